@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""Lane testbench: PRBS7 from the bench through the transmitter, pads and channel."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.measure import MeasurementError, energy_per_bit, measure_eye, read_wrdata  # noqa: E402
+from model.prbs import prbs7  # noqa: E402
+
+UI = 400e-12
+EDGE = 60e-12
+START = 2 * UI              # first clk8 edge at the bench sources
+LAUNCH = 0.5e-9             # word bits leave the bench this long after clk8
+STARTUP_UI = 16
+COMPARED_BITS = 127
+LATENCY_MAX_UI = 48
+CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
+
+# Codes held fixed until the logic finds them on the model
+PRE_SEGMENTS = 0
+POST_SEGMENTS = 4
+PU_CODE = 8
+
+TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            raise BenchError(f"{name} names no file: {env[name]}")
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
+    return env
+
+
+def segment_codes(pre, post):
+    """Thermometer allocation: pre segments first, then post, then main."""
+    if pre < 0 or post < 0 or pre + post > 12:
+        raise BenchError(f"bad allocation pre {pre} post {post}")
+    taps, signs = [], []
+    for segment in range(12):
+        if segment < pre:
+            taps.append(TAP_PRE)
+            signs.append(1)
+        elif segment < pre + post:
+            taps.append(TAP_POST)
+            signs.append(1)
+        else:
+            taps.append(TAP_MAIN)
+            signs.append(0)
+    return taps, signs
+
+
+def main_stream(pattern, n_bits):
+    if pattern == "prbs":
+        period = prbs7(127)
+        return np.array([period[i % 127] for i in range(-1, n_bits + 1)], dtype=np.int8)
+    if pattern == "single":
+        bits = np.zeros(n_bits + 2, dtype=np.int8)
+        bits[1 + STARTUP_UI + 8] = 1
+        return bits
+    raise BenchError(f"unknown pattern {pattern}")
+
+
+def word_pwl(bits, vdd):
+    """PWL points of one word-bit line: a new value at each launch, held for 8 UI."""
+    points = [(0.0, vdd * bits[0])]
+    for word, value in enumerate(bits):
+        t = START + word * 8 * UI + LAUNCH
+        previous = points[-1][1]
+        level = vdd * value
+        if level != previous:
+            points.append((t, previous))
+            points.append((t + EDGE, level))
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def sources(stream, vdd, t_stop, pu_code, pre, post):
+    """Bench sources: clocks, word bits, static register bits and the two supplies."""
+    lines = [f"vddip vdd 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
+
+    # clocks
+    for k in range(4):
+        delay = START + k * UI - EDGE / 2
+        lines.append(f"vph{k} ph_src[{k}] 0 pulse(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{2 * UI - EDGE:.4e} {4 * UI:.4e})")
+    lines.append(f"vclk8 clk8_src 0 pulse(0 {vdd} {START - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
+                 f"{4 * UI - EDGE:.4e} {8 * UI:.4e})")
+    lines.append(f"vcalclk cal_clk_src 0 pulse(0 {vdd} {START + 16 * UI:.4e} {EDGE:.3e} {EDGE:.3e} "
+                 f"{CAL_PERIOD / 2 - EDGE:.4e} {CAL_PERIOD:.4e})")
+
+    # word bits: main is the stream, pre one bit ahead, post one bit behind
+    n_words = int(np.ceil(t_stop / (8 * UI))) + 1
+    taps = {"main": stream[1:], "pre": stream[2:], "post": stream[:-1]}
+    for name, bits in taps.items():
+        padded = np.zeros(8 * n_words, dtype=np.int8)
+        count = min(len(bits), len(padded))
+        padded[:count] = bits[:count]
+        for i in range(8):
+            lines.append(f"v{name}{i} {name}_src[{i}] 0 pwl({word_pwl(padded[i::8], vdd)})")
+
+    # static register bits
+    seg_taps, seg_signs = segment_codes(pre, post)
+    for segment, (tap, sign) in enumerate(zip(seg_taps, seg_signs)):
+        lines.append(f"vtap{2 * segment + 1} tap_src[{2 * segment + 1}] 0 {vdd * (tap >> 1)}")
+        lines.append(f"vtap{2 * segment} tap_src[{2 * segment}] 0 {vdd * (tap & 1)}")
+        lines.append(f"vsign{segment} sign_src[{segment}] 0 {vdd * sign}")
+    for bit in range(5):
+        lines.append(f"vcode{bit} code_src[{bit}] 0 {vdd * ((pu_code >> bit) & 1)}")
+    lines.append("vselect select_src 0 0")
+    return lines
+
+
+def lane_instance():
+    def bus(name, hi):
+        return " ".join(f"{name}[{i}]" for i in range(hi, -1, -1))
+    ports = [bus("pre_src", 7), bus("main_src", 7), bus("post_src", 7), "clk8_src", bus("ph_src", 3),
+             bus("tap_src", 23), bus("sign_src", 11), bus("code_src", 4),
+             "select_src cal_clk_src cal_result near_p near_n rx_p rx_n vdd vdd_bench 0 lane"]
+    return "xlane " + " ".join(ports)
+
+
+def write_deck(run_dir, env, vdd, t_stop, stream, args):
+    lines = [f"* tamseg lane, {args.pattern}, corner {env['SIGNOFF_CORNER']}",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'netlist' / 'segment.spice'}",
+             f".include {ROOT / 'netlist' / 'lane.spice'}",
+             f".include {ROOT / 'channel' / 'channel.spice'}",
+             ""]
+    lines += sources(stream, vdd, t_stop, args.pu_code, args.pre, args.post)
+    lines += ["", lane_instance(), "rrx rx_p rx_n 100", "",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7",
+              f"tran 1p {t_stop:.4e} 0 5p",
+              "wrdata lane.txt v(rx_p) v(rx_n) v(near_p) v(near_n) i(vddip)",
+              ".endc",
+              ".end"]
+    deck = run_dir / "lane.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def write_spiceinit(run_dir):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in OSDI:
+        path = osdi / name
+        if not path.is_file():
+            raise BenchError(f"missing OSDI model {path}")
+        lines.append(f"osdi {path}")
+    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(run_dir, deck):
+    log = run_dir / "lane.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}', see {log}")
+
+
+def polarity(t, near, stream):
+    """Sign of the near-end response to the single 1, relative to the idle level."""
+    one = int(np.flatnonzero(stream[1:])[0])
+    t_one = START + one * UI
+    idle = np.median(near[(t > START + 8 * UI) & (t < t_one)])
+    window = (t > t_one) & (t < t_one + 12 * UI)
+    if not window.any():
+        raise MeasurementError("the single 1 falls outside the run")
+    excursion = near[window] - idle
+    peak = excursion[np.argmax(np.abs(excursion))]
+    if abs(peak) < 0.05:
+        raise MeasurementError(f"no response to the single 1 ({peak * 1e3:.1f} mV)")
+    return int(np.sign(peak)), peak
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pattern", choices=("prbs", "single"), default="prbs")
+    parser.add_argument("--pre", type=int, default=PRE_SEGMENTS)
+    parser.add_argument("--post", type=int, default=POST_SEGMENTS)
+    parser.add_argument("--pu-code", type=int, default=PU_CODE)
+    args = parser.parse_args()
+
+    env = environment()
+    run_dir = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    if args.pattern == "prbs":
+        n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
+    else:
+        n_bits = STARTUP_UI + 40
+    t_stop = START + n_bits * UI
+    stream = main_stream(args.pattern, n_bits)
+
+    write_spiceinit(run_dir)
+    deck = write_deck(run_dir, env, vdd, t_stop, stream, args)
+    run_ngspice(run_dir, deck)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    wave = read_wrdata(run_dir / "lane.txt", ["v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)"])
+    t = wave["time"]
+    far = wave["v(rx_p)"] - wave["v(rx_n)"]
+    near = wave["v(near_p)"] - wave["v(near_n)"]
+
+    if args.pattern == "single":
+        sign, peak = polarity(t, near, stream)
+        print(f"sign = {sign}")
+        print(f"peak_mv = {peak * 1e3:.1f}")
+        print(f"cpu_s = {cpu:.0f}")
+        return
+
+    sent = stream[1:]
+    eye = measure_eye(t, far, sent, START, UI, STARTUP_UI, COMPARED_BITS, (0, LATENCY_MAX_UI))
+    near_eye = measure_eye(t, near, sent, START, UI, STARTUP_UI, COMPARED_BITS, (0, 16))
+    energy = energy_per_bit(t, -wave["i(vddip)"], vdd, START + (STARTUP_UI + near_eye.latency_ui) * UI,
+                            COMPARED_BITS, UI)
+
+    print(f"errors = {eye.errors}")
+    print(f"bits = {eye.bits}")
+    print(f"latency_ui = {eye.latency_ui}")
+    print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.eye_width_ui:.4f}")
+    print(f"near_eye_height_mv = {near_eye.eye_height * 1e3:.2f}")
+    print(f"near_latency_ui = {near_eye.latency_ui}")
+    print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasurementError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
