@@ -1,0 +1,1 @@
+"""Link model and waveform measurements of the tamseg lane."""
