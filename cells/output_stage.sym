@@ -1,0 +1,33 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -50 100 50 {}
+T {@symname} -90 -70 0 0 0.3 0.3 {}
+T {@name} -90 55 0 0 0.2 0.2 {}
+L 4 -120 -30 -100 -30 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=down_n[47:0] dir=inout}
+T {down_n[47:0]} -95 -36 0 0 0.2 0.2 {}
+L 4 -120 -10 -100 -10 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=down_p[47:0] dir=inout}
+T {down_p[47:0]} -95 -16 0 0 0.2 0.2 {}
+L 4 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=pu_g[4:0] dir=inout}
+T {pu_g[4:0]} -95 4 0 0 0.2 0.2 {}
+L 4 100 -30 120 -30 {}
+B 5 117.5 -32.5 122.5 -27.5 {name=out_p dir=inout}
+T {out_p} 95 -36 0 1 0.2 0.2 {}
+L 4 100 -10 120 -10 {}
+B 5 117.5 -12.5 122.5 -7.5 {name=out_n dir=inout}
+T {out_n} 95 -16 0 1 0.2 0.2 {}
+L 4 100 10 120 10 {}
+B 5 117.5 7.5 122.5 12.5 {name=vdd dir=inout}
+T {vdd} 95 4 0 1 0.2 0.2 {}
+L 4 100 30 120 30 {}
+B 5 117.5 27.5 122.5 32.5 {name=vss dir=inout}
+T {vss} 95 24 0 1 0.2 0.2 {}
