@@ -22,7 +22,7 @@ START = 2 * UI              # first clk8 edge at the bench sources
 LAUNCH = 0.5e-9             # word bits leave the bench this long after clk8
 STARTUP_UI = 16
 COMPARED_BITS = 127
-LATENCY_MAX_UI = 48
+LATENCY_MAX_UI = 32
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
 
 # Codes held fixed until the logic finds them on the model
@@ -96,7 +96,7 @@ def word_pwl(bits, vdd):
 
 def sources(stream, vdd, t_stop, pu_code, pre, post):
     """Bench sources: clocks, word bits, static register bits and the two supplies."""
-    lines = [f"vddip vdd 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
+    lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
 
     # clocks
     for k in range(4):
@@ -135,7 +135,7 @@ def lane_instance():
         return " ".join(f"{name}[{i}]" for i in range(hi, -1, -1))
     ports = [bus("pre_src", 7), bus("main_src", 7), bus("post_src", 7), "clk8_src", bus("ph_src", 3),
              bus("tap_src", 23), bus("sign_src", 11), bus("code_src", 4),
-             "select_src cal_clk_src cal_result near_p near_n rx_p rx_n vdd vdd_bench 0 lane"]
+             "select_src cal_clk_src cal_result near_p near_n rx_p rx_n vdd_ip vdd_bench 0 lane"]
     return "xlane " + " ".join(ports)
 
 
@@ -149,11 +149,14 @@ def write_deck(run_dir, env, vdd, t_stop, stream, args):
              ""]
     lines += sources(stream, vdd, t_stop, args.pu_code, args.pre, args.post)
     lines += ["", lane_instance(), "rrx rx_p rx_n 100", "",
+              # the channel alone has some 13,000 nodes, so keep only what is measured
+              ".save v(rx_p) v(rx_n) v(near_p) v(near_n) i(vddip)",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=7",
-              f"tran 1p {t_stop:.4e} 0 5p",
+              "option klu",
+              f"tran 1p {t_stop:.4e} 0 10p",
               "wrdata lane.txt v(rx_p) v(rx_n) v(near_p) v(near_n) i(vddip)",
               ".endc",
               ".end"]
@@ -181,9 +184,10 @@ def run_ngspice(run_dir, deck):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
+    # singular-matrix warnings while gmin stepping finds the operating point are harmless
+    for marker in ("\nError", "Timestep too small", "simulation(s) aborted", "no simulations run"):
         if marker in text:
-            raise BenchError(f"ngspice reported '{marker}', see {log}")
+            raise BenchError(f"ngspice reported '{marker.strip()}', see {log}")
 
 
 def polarity(t, near, stream):

@@ -319,49 +319,49 @@ cw_post_word6 post_word[6] vss 20f
 xbuf_post7 post_word[7] post_src[7] vdd_bench vss sg13g2_buf_2
 cw_post_word7 post_word[7] vss 20f
 
-* static register bits
-xbuf_tap0 seg_tap[0] tap_src[0] vdd_bench vss sg13g2_buf_1
-xbuf_tap1 seg_tap[1] tap_src[1] vdd_bench vss sg13g2_buf_1
-xbuf_tap2 seg_tap[2] tap_src[2] vdd_bench vss sg13g2_buf_1
-xbuf_tap3 seg_tap[3] tap_src[3] vdd_bench vss sg13g2_buf_1
-xbuf_tap4 seg_tap[4] tap_src[4] vdd_bench vss sg13g2_buf_1
-xbuf_tap5 seg_tap[5] tap_src[5] vdd_bench vss sg13g2_buf_1
-xbuf_tap6 seg_tap[6] tap_src[6] vdd_bench vss sg13g2_buf_1
-xbuf_tap7 seg_tap[7] tap_src[7] vdd_bench vss sg13g2_buf_1
-xbuf_tap8 seg_tap[8] tap_src[8] vdd_bench vss sg13g2_buf_1
-xbuf_tap9 seg_tap[9] tap_src[9] vdd_bench vss sg13g2_buf_1
-xbuf_tap10 seg_tap[10] tap_src[10] vdd_bench vss sg13g2_buf_1
-xbuf_tap11 seg_tap[11] tap_src[11] vdd_bench vss sg13g2_buf_1
-xbuf_tap12 seg_tap[12] tap_src[12] vdd_bench vss sg13g2_buf_1
-xbuf_tap13 seg_tap[13] tap_src[13] vdd_bench vss sg13g2_buf_1
-xbuf_tap14 seg_tap[14] tap_src[14] vdd_bench vss sg13g2_buf_1
-xbuf_tap15 seg_tap[15] tap_src[15] vdd_bench vss sg13g2_buf_1
-xbuf_tap16 seg_tap[16] tap_src[16] vdd_bench vss sg13g2_buf_1
-xbuf_tap17 seg_tap[17] tap_src[17] vdd_bench vss sg13g2_buf_1
-xbuf_tap18 seg_tap[18] tap_src[18] vdd_bench vss sg13g2_buf_1
-xbuf_tap19 seg_tap[19] tap_src[19] vdd_bench vss sg13g2_buf_1
-xbuf_tap20 seg_tap[20] tap_src[20] vdd_bench vss sg13g2_buf_1
-xbuf_tap21 seg_tap[21] tap_src[21] vdd_bench vss sg13g2_buf_1
-xbuf_tap22 seg_tap[22] tap_src[22] vdd_bench vss sg13g2_buf_1
-xbuf_tap23 seg_tap[23] tap_src[23] vdd_bench vss sg13g2_buf_1
-xbuf_sign0 seg_sign[0] sign_src[0] vdd_bench vss sg13g2_buf_1
-xbuf_sign1 seg_sign[1] sign_src[1] vdd_bench vss sg13g2_buf_1
-xbuf_sign2 seg_sign[2] sign_src[2] vdd_bench vss sg13g2_buf_1
-xbuf_sign3 seg_sign[3] sign_src[3] vdd_bench vss sg13g2_buf_1
-xbuf_sign4 seg_sign[4] sign_src[4] vdd_bench vss sg13g2_buf_1
-xbuf_sign5 seg_sign[5] sign_src[5] vdd_bench vss sg13g2_buf_1
-xbuf_sign6 seg_sign[6] sign_src[6] vdd_bench vss sg13g2_buf_1
-xbuf_sign7 seg_sign[7] sign_src[7] vdd_bench vss sg13g2_buf_1
-xbuf_sign8 seg_sign[8] sign_src[8] vdd_bench vss sg13g2_buf_1
-xbuf_sign9 seg_sign[9] sign_src[9] vdd_bench vss sg13g2_buf_1
-xbuf_sign10 seg_sign[10] sign_src[10] vdd_bench vss sg13g2_buf_1
-xbuf_sign11 seg_sign[11] sign_src[11] vdd_bench vss sg13g2_buf_1
-xbuf_code0 pu_code[0] code_src[0] vdd_bench vss sg13g2_buf_1
-xbuf_code1 pu_code[1] code_src[1] vdd_bench vss sg13g2_buf_1
-xbuf_code2 pu_code[2] code_src[2] vdd_bench vss sg13g2_buf_1
-xbuf_code3 pu_code[3] code_src[3] vdd_bench vss sg13g2_buf_1
-xbuf_code4 pu_code[4] code_src[4] vdd_bench vss sg13g2_buf_1
-xbuf_select cal_select select_src vdd_bench vss sg13g2_buf_1
+* static register bits, through the source resistance of a register output
+rtap0 seg_tap[0] tap_src[0] 1k
+rtap1 seg_tap[1] tap_src[1] 1k
+rtap2 seg_tap[2] tap_src[2] 1k
+rtap3 seg_tap[3] tap_src[3] 1k
+rtap4 seg_tap[4] tap_src[4] 1k
+rtap5 seg_tap[5] tap_src[5] 1k
+rtap6 seg_tap[6] tap_src[6] 1k
+rtap7 seg_tap[7] tap_src[7] 1k
+rtap8 seg_tap[8] tap_src[8] 1k
+rtap9 seg_tap[9] tap_src[9] 1k
+rtap10 seg_tap[10] tap_src[10] 1k
+rtap11 seg_tap[11] tap_src[11] 1k
+rtap12 seg_tap[12] tap_src[12] 1k
+rtap13 seg_tap[13] tap_src[13] 1k
+rtap14 seg_tap[14] tap_src[14] 1k
+rtap15 seg_tap[15] tap_src[15] 1k
+rtap16 seg_tap[16] tap_src[16] 1k
+rtap17 seg_tap[17] tap_src[17] 1k
+rtap18 seg_tap[18] tap_src[18] 1k
+rtap19 seg_tap[19] tap_src[19] 1k
+rtap20 seg_tap[20] tap_src[20] 1k
+rtap21 seg_tap[21] tap_src[21] 1k
+rtap22 seg_tap[22] tap_src[22] 1k
+rtap23 seg_tap[23] tap_src[23] 1k
+rsign0 seg_sign[0] sign_src[0] 1k
+rsign1 seg_sign[1] sign_src[1] 1k
+rsign2 seg_sign[2] sign_src[2] 1k
+rsign3 seg_sign[3] sign_src[3] 1k
+rsign4 seg_sign[4] sign_src[4] 1k
+rsign5 seg_sign[5] sign_src[5] 1k
+rsign6 seg_sign[6] sign_src[6] 1k
+rsign7 seg_sign[7] sign_src[7] 1k
+rsign8 seg_sign[8] sign_src[8] 1k
+rsign9 seg_sign[9] sign_src[9] 1k
+rsign10 seg_sign[10] sign_src[10] 1k
+rsign11 seg_sign[11] sign_src[11] 1k
+rcode0 pu_code[0] code_src[0] 1k
+rcode1 pu_code[1] code_src[1] 1k
+rcode2 pu_code[2] code_src[2] 1k
+rcode3 pu_code[3] code_src[3] 1k
+rcode4 pu_code[4] code_src[4] 1k
+rselect cal_select select_src 1k
 
 xtx pre_word[7] pre_word[6] pre_word[5] pre_word[4] pre_word[3] pre_word[2] pre_word[1]
 + pre_word[0] main_word[7] main_word[6] main_word[5] main_word[4] main_word[3] main_word[2]
