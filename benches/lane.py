@@ -28,7 +28,7 @@ CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
 # Codes held fixed until the logic finds them on the model
 PRE_SEGMENTS = 0
 POST_SEGMENTS = 4
-PU_CODE = 8
+PU_CODE = 0
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -156,6 +156,9 @@ def write_deck(run_dir, env, vdd, t_stop, stream, args):
               "set wr_vecnames",
               "option numdgt=7",
               "option klu",
+              # At -40 C the dynamic nodes leak so little that KLU's operating point finds
+              # them singular. 1e12 ohm to ground is far below anything the measurement sees.
+              "option rshunt=1e12",
               f"tran 1p {t_stop:.4e} 0 10p",
               "wrdata lane.txt v(rx_p) v(rx_n) v(near_p) v(near_n) i(vddip)",
               ".endc",
@@ -219,7 +222,7 @@ def main():
     if args.pattern == "prbs":
         n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
     else:
-        n_bits = STARTUP_UI + 40
+        n_bits = STARTUP_UI + 24
     t_stop = START + n_bits * UI
     stream = main_stream(args.pattern, n_bits)
 

@@ -1,0 +1,149 @@
+retimer: walking one and walking zero, each stream bit checked in its pulse window
+
+* supplies: kit buffers stand for the PLL drivers and the logic, on the bench supply
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+
+* clocks: UI 0 is the clk8 rising edge at 0.4 ns, one UI is 400 ps
+vclk8 clk8_source 0 pulse(0 {vdd} 0.37n 60p 60p 1.54n 3.2n)
+vph0 ph0_source 0 pulse(0 {vdd} 0.37n 60p 60p 0.74n 1.6n)
+vph1 ph1_source 0 pulse(0 {vdd} 0.77n 60p 60p 0.74n 1.6n)
+vph2 ph2_source 0 pulse(0 {vdd} 1.17n 60p 60p 0.74n 1.6n)
+vph3 ph3_source 0 pulse(0 {vdd} 1.57n 60p 60p 0.74n 1.6n)
+xdrive8 clk8_in clk8_source bench 0 sg13g2_buf_4
+xdrive0 ph0_in ph0_source bench 0 sg13g2_buf_4
+xdrive1 ph1_in ph1_source bench 0 sg13g2_buf_4
+xdrive2 ph2_in ph2_source bench 0 sg13g2_buf_4
+xdrive3 ph3_in ph3_source bench 0 sg13g2_buf_4
+xclock8 clk8_in clk8 vdd 0 clock_buffer
+xclock0 ph0_in ph0 vdd 0 clock_buffer
+xclock1 ph1_in ph1 vdd 0 clock_buffer
+xclock2 ph2_in ph2 vdd 0 clock_buffer
+xclock3 ph3_in ph3 vdd 0 clock_buffer
+cclock8 clk8 0 100f
+cclock0 ph0 0 300f
+cclock1 ph1 0 300f
+cclock2 ph2 0 300f
+cclock3 ph3 0 300f
+
+* words: word w is launched 0.5 ns after clk8 rises at 0.4 ns + w * 3.2 ns
+* words 0, 1 and 18 are zero, 2 to 9 walk a one from bit 0 to bit 7, 10 to 17 walk a zero
+vword0 word0 0 pwl(0 0 7.27n 0 7.33n {vdd} 10.47n {vdd} 10.53n 0 36.07n 0 36.13n {vdd} 58.47n {vdd} 58.53n 0)
+vword1 word1 0 pwl(0 0 10.47n 0 10.53n {vdd} 13.67n {vdd} 13.73n 0 32.87n 0 32.93n {vdd} 36.07n {vdd} 36.13n 0
++ 39.27n 0 39.33n {vdd} 58.47n {vdd} 58.53n 0)
+vword2 word2 0 pwl(0 0 13.67n 0 13.73n {vdd} 16.87n {vdd} 16.93n 0 32.87n 0 32.93n {vdd} 39.27n {vdd} 39.33n 0
++ 42.47n 0 42.53n {vdd} 58.47n {vdd} 58.53n 0)
+vword3 word3 0 pwl(0 0 16.87n 0 16.93n {vdd} 20.07n {vdd} 20.13n 0 32.87n 0 32.93n {vdd} 42.47n {vdd} 42.53n 0
++ 45.67n 0 45.73n {vdd} 58.47n {vdd} 58.53n 0)
+vword4 word4 0 pwl(0 0 20.07n 0 20.13n {vdd} 23.27n {vdd} 23.33n 0 32.87n 0 32.93n {vdd} 45.67n {vdd} 45.73n 0
++ 48.87n 0 48.93n {vdd} 58.47n {vdd} 58.53n 0)
+vword5 word5 0 pwl(0 0 23.27n 0 23.33n {vdd} 26.47n {vdd} 26.53n 0 32.87n 0 32.93n {vdd} 48.87n {vdd} 48.93n 0
++ 52.07n 0 52.13n {vdd} 58.47n {vdd} 58.53n 0)
+vword6 word6 0 pwl(0 0 26.47n 0 26.53n {vdd} 29.67n {vdd} 29.73n 0 32.87n 0 32.93n {vdd} 52.07n {vdd} 52.13n 0
++ 55.27n 0 55.33n {vdd} 58.47n {vdd} 58.53n 0)
+vword7 word7 0 pwl(0 0 29.67n 0 29.73n {vdd} 55.27n {vdd} 55.33n 0)
+xlogic0 d0 word0 bench 0 sg13g2_buf_2
+xlogic1 d1 word1 bench 0 sg13g2_buf_2
+xlogic2 d2 word2 bench 0 sg13g2_buf_2
+xlogic3 d3 word3 bench 0 sg13g2_buf_2
+xlogic4 d4 word4 bench 0 sg13g2_buf_2
+xlogic5 d5 word5 bench 0 sg13g2_buf_2
+xlogic6 d6 word6 bench 0 sg13g2_buf_2
+xlogic7 d7 word7 bench 0 sg13g2_buf_2
+
+xdut d7 d6 d5 d4 d3 d2 d1 d0 clk8 ph3 ph2 ph1 ph0 q3 q2 q1 q0 qb3 qb2 qb1 qb0 vdd 0 retimer
+
+* loads: twelve tap_select inputs that all pick this tap (27.5 fF each, with the
+* pulse-generator input and its wire behind the gate) and 100 fF of wire
+ctaps0 q0 0 330f
+ctaps1 q1 0 330f
+ctaps2 q2 0 330f
+ctaps3 q3 0 330f
+ctapsb0 qb0 0 330f
+ctapsb1 qb1 0 330f
+ctapsb2 qb2 0 330f
+ctapsb3 qb3 0 330f
+cwire0 q0 0 100f
+cwire1 q1 0 100f
+cwire2 q2 0 100f
+cwire3 q3 0 100f
+cwireb0 qb0 0 100f
+cwireb1 qb1 0 100f
+cwireb2 qb2 0 100f
+cwireb3 qb3 0 100f
+
+.tran 2p 65n
+
+.control
+set num_threads=1
+run
+linearize v(vdd) v(ph0) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
+let step = time[1] - time[0]
+let count = length(time)
+let ui = 400p
+let half = v(vdd)[0] / 2
+
+* clock insertion delay, from the ph0 rise at 3.6 ns to its buffered copy
+let first = floor((3.5n - time[0]) / step + 0.5)
+let last = floor((4.2n - time[0]) / step + 0.5)
+let t = time[first, last]
+let clock = v(ph0)[first, last]
+let size = length(t)
+let up = (clock[1, size - 1] gt half) * (clock[0, size - 2] le half)
+let j = floor((vecmin(up * t[1, size - 1] + (1 - up)) - t[0]) / step + 0.5)
+let delay = t[j] - step * (clock[j] - half) / (clock[j] - clock[j - 1]) - 3.6n
+let edges = mean(up) * (size - 1)
+
+* pulse windows: bit b of word w leaves from UI 8w + b + 4 to 8w + b + 5
+* a margin runs from the last change before the window, or to the first after it,
+* and reads 3 UI when the output holds still for longer
+let errors = 0
+let windows = 0
+let setup = 10
+let hold = 10
+let reach = floor(3.5 * ui / step)
+foreach w 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+  foreach k 0 1 2 3
+    foreach h 0 1
+      let word = $w
+      let b = $k + 4 * $h
+      let one = (word ge 2) * (word le 9) * (b eq (word - 2)) + (word ge 10) * (word le 17) * (b ne (word - 10))
+      let start = 0.4n + delay + (8 * word + b + 4) * ui
+      let centre = floor((start + 0.5 * ui - time[0]) / step + 0.5)
+      let early = centre - reach
+      let late = centre + reach
+      let before = time[early + 1, centre]
+      let after = time[centre + 1, late]
+      let wrong = 0
+      foreach s q qb
+        * q carries the bit and qb its complement
+        let level = v($s$k) gt half
+        let wrong = wrong + (level[centre] ne one)
+        let flips = level[early + 1, centre] ne level[early, centre - 1]
+        let change = vecmax(flips * before + (1 - flips) * before[0])
+        let margin = (start - change) / ui
+        let setup = (margin lt setup) * margin + (margin ge setup) * setup
+        let flips = level[centre + 1, late] ne level[centre, late - 1]
+        let change = vecmin(flips * after + (1 - flips) * after[reach - 1])
+        let margin = (change - start - ui) / ui
+        let hold = (margin lt hold) * margin + (margin ge hold) * hold
+        let one = 1 - one
+      end
+      let errors = errors + (wrong gt 0)
+      let windows = windows + 1
+    end
+  end
+end
+
+* the clock edge must be found, and the last window must lie inside the run
+if abs(edges - 1) < 0.01 & late < count
+  echo "window_errors = $&errors"
+  echo "windows = $&windows"
+  echo "setup_margin_ui = $&setup"
+  echo "hold_margin_ui = $&hold"
+else
+  echo "retimer: clock edge or last window not found in the run"
+end
+.endc
+
+.end

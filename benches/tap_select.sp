@@ -1,0 +1,143 @@
+tap_select: every tap code and both signs, each stream checked
+
+* supplies: kit buffers stand for the retimer outputs and the logic, on the bench supply
+vdd vdd 0 {vdd}
+vbench bench 0 {vdd}
+
+* streams: slot j lasts 1 ns from 10 ns + j ns, and stream k carries the count c = j + k,
+* pre bit 0, main bit 1 and post bit 2, so the three taps and the four streams all differ
+* (the sources start 8 ns early, a whole number of their periods, to be running by then)
+vpre0 pre0_source 0 pulse(0 {vdd} 2.97n 60p 60p 0.94n 2n)
+vpre1 pre1_source 0 pulse(0 {vdd} 1.97n 60p 60p 0.94n 2n)
+vpre2 pre2_source 0 pulse(0 {vdd} 2.97n 60p 60p 0.94n 2n)
+vpre3 pre3_source 0 pulse(0 {vdd} 1.97n 60p 60p 0.94n 2n)
+vpreb0 preb0_source 0 pulse({vdd} 0 2.97n 60p 60p 0.94n 2n)
+vpreb1 preb1_source 0 pulse({vdd} 0 1.97n 60p 60p 0.94n 2n)
+vpreb2 preb2_source 0 pulse({vdd} 0 2.97n 60p 60p 0.94n 2n)
+vpreb3 preb3_source 0 pulse({vdd} 0 1.97n 60p 60p 0.94n 2n)
+vmain0 main0_source 0 pulse(0 {vdd} 3.97n 60p 60p 1.94n 4n)
+vmain1 main1_source 0 pulse(0 {vdd} 2.97n 60p 60p 1.94n 4n)
+vmain2 main2_source 0 pulse(0 {vdd} 1.97n 60p 60p 1.94n 4n)
+vmain3 main3_source 0 pulse(0 {vdd} 4.97n 60p 60p 1.94n 4n)
+vmainb0 mainb0_source 0 pulse({vdd} 0 3.97n 60p 60p 1.94n 4n)
+vmainb1 mainb1_source 0 pulse({vdd} 0 2.97n 60p 60p 1.94n 4n)
+vmainb2 mainb2_source 0 pulse({vdd} 0 1.97n 60p 60p 1.94n 4n)
+vmainb3 mainb3_source 0 pulse({vdd} 0 4.97n 60p 60p 1.94n 4n)
+vpost0 post0_source 0 pulse(0 {vdd} 5.97n 60p 60p 3.94n 8n)
+vpost1 post1_source 0 pulse(0 {vdd} 4.97n 60p 60p 3.94n 8n)
+vpost2 post2_source 0 pulse(0 {vdd} 3.97n 60p 60p 3.94n 8n)
+vpost3 post3_source 0 pulse(0 {vdd} 2.97n 60p 60p 3.94n 8n)
+vpostb0 postb0_source 0 pulse({vdd} 0 5.97n 60p 60p 3.94n 8n)
+vpostb1 postb1_source 0 pulse({vdd} 0 4.97n 60p 60p 3.94n 8n)
+vpostb2 postb2_source 0 pulse({vdd} 0 3.97n 60p 60p 3.94n 8n)
+vpostb3 postb3_source 0 pulse({vdd} 0 2.97n 60p 60p 3.94n 8n)
+xdrive_pre0 pre0 pre0_source bench 0 sg13g2_buf_2
+xdrive_pre1 pre1 pre1_source bench 0 sg13g2_buf_2
+xdrive_pre2 pre2 pre2_source bench 0 sg13g2_buf_2
+xdrive_pre3 pre3 pre3_source bench 0 sg13g2_buf_2
+xdrive_preb0 preb0 preb0_source bench 0 sg13g2_buf_2
+xdrive_preb1 preb1 preb1_source bench 0 sg13g2_buf_2
+xdrive_preb2 preb2 preb2_source bench 0 sg13g2_buf_2
+xdrive_preb3 preb3 preb3_source bench 0 sg13g2_buf_2
+xdrive_main0 main0 main0_source bench 0 sg13g2_buf_2
+xdrive_main1 main1 main1_source bench 0 sg13g2_buf_2
+xdrive_main2 main2 main2_source bench 0 sg13g2_buf_2
+xdrive_main3 main3 main3_source bench 0 sg13g2_buf_2
+xdrive_mainb0 mainb0 mainb0_source bench 0 sg13g2_buf_2
+xdrive_mainb1 mainb1 mainb1_source bench 0 sg13g2_buf_2
+xdrive_mainb2 mainb2 mainb2_source bench 0 sg13g2_buf_2
+xdrive_mainb3 mainb3 mainb3_source bench 0 sg13g2_buf_2
+xdrive_post0 post0 post0_source bench 0 sg13g2_buf_2
+xdrive_post1 post1 post1_source bench 0 sg13g2_buf_2
+xdrive_post2 post2 post2_source bench 0 sg13g2_buf_2
+xdrive_post3 post3 post3_source bench 0 sg13g2_buf_2
+xdrive_postb0 postb0 postb0_source bench 0 sg13g2_buf_2
+xdrive_postb1 postb1 postb1_source bench 0 sg13g2_buf_2
+xdrive_postb2 postb2 postb2_source bench 0 sg13g2_buf_2
+xdrive_postb3 postb3 postb3_source bench 0 sg13g2_buf_2
+
+* settings: sign is bit 0 of the setting j / 8, tap[0] bit 1 and tap[1] bit 2
+vsign sign_source 0 pulse(0 {vdd} 17.97n 60p 60p 7.94n 16n)
+vtap0 tap0_source 0 pulse(0 {vdd} 25.97n 60p 60p 15.94n 32n)
+vtap1 tap1_source 0 pulse(0 {vdd} 41.97n 60p 60p 31.94n 64n)
+xdrive_sign sign sign_source bench 0 sg13g2_buf_2
+xdrive_tap0 tap0 tap0_source bench 0 sg13g2_buf_2
+xdrive_tap1 tap1 tap1_source bench 0 sg13g2_buf_2
+
+xdut pre3 pre2 pre1 pre0 preb3 preb2 preb1 preb0 main3 main2 main1 main0 mainb3 mainb2 mainb1 mainb0
++ post3 post2 post1 post0 postb3 postb2 postb1 postb0 tap1 tap0 sign d3 d2 d1 d0 db3 db2 db1 db0 vdd 0 tap_select
+
+* loads: one pulse-generator data input (5 fF) and 10 fF of wire
+cload0 d0 0 15f
+cload1 d1 0 15f
+cload2 d2 0 15f
+cload3 d3 0 15f
+cloadb0 db0 0 15f
+cloadb1 db1 0 15f
+cloadb2 db2 0 15f
+cloadb3 db3 0 15f
+
+.tran 2p 74.2n
+
+.control
+set num_threads=1
+run
+linearize v(vdd) v(pre0) v(d0) v(d1) v(d2) v(d3) v(db0) v(db1) v(db2) v(db3)
+let step = time[1] - time[0]
+let count = length(time)
+let half = v(vdd)[0] / 2
+let reference = v(pre0) gt half
+
+* each slot is checked 0.8 ns in; a delay is taken from the pre0 edge that opens the slot,
+* except in the first slot of a setting, where tap and sign move as well
+let errors = 0
+let checks = 0
+let delay = 0
+let edges = 0
+let slot = 0
+while slot < 64
+  let setting = floor(slot / 8)
+  let sign = setting - 2 * floor(setting / 2)
+  let tap = floor(setting / 2)
+  let start = floor((10n + slot * 1n - time[0]) / step + 0.5)
+  let probe = floor((10.8n + slot * 1n - time[0]) / step + 0.5)
+  let span = time[start + 1, probe]
+  let flips = reference[start + 1, probe] ne reference[start, probe - 1]
+  let opened = vecmin(flips * span + (1 - flips) * span[length(span) - 1])
+  let timed = (slot - 8 * setting) gt 0
+  foreach k 0 1 2 3
+    let count_k = slot + $k
+    let pre = floor(count_k) - 2 * floor(count_k / 2)
+    let main = floor(count_k / 2) - 2 * floor(count_k / 4)
+    let post = floor(count_k / 4) - 2 * floor(count_k / 8)
+    let picked = (tap eq 1) * pre + (tap eq 2) * post + ((tap eq 0) + (tap eq 3)) * main
+    let one = picked + sign - 2 * picked * sign
+    foreach s d db
+      * d carries the picked stream and db its complement
+      let level = v($s$k) gt half
+      let errors = errors + (level[probe] ne one)
+      let checks = checks + 1
+      let flips = level[start + 1, probe] ne level[start, probe - 1]
+      let moved = vecmax(flips)
+      let change = vecmax(flips * span)
+      let late = timed * moved * (change - opened)
+      let delay = (late gt delay) * late + (late le delay) * delay
+      let edges = edges + timed * moved
+      let one = 1 - one
+    end
+  end
+  let slot = slot + 1
+end
+
+* the run must reach the last probe, and outputs must have moved
+if probe < count & edges > 100
+  echo "select_errors = $&errors"
+  echo "select_checks = $&checks"
+  let delay_ps = delay * 1e12
+  echo "select_delay_ps = $&delay_ps"
+else
+  echo "tap_select: run too short or outputs never moved"
+end
+.endc
+
+.end
