@@ -78,7 +78,7 @@ The transmitter top is ``tamseg_tx`` in ``netlist/lane.spice``.
 Performance
 -----------
 
-Schematic runs of the ``lane`` bench: PRBS7 at 2.5 Gb/s through the pads and the channel model
+Schematic runs of the ``lane`` bench in ``signoff run signoff/tamseg.toml``: PRBS7 at 2.5 Gb/s through the pads and the channel model
 (14 dB at 1.25 GHz), 127 bits compared after 16 UI of start-up, allocation pre 0, main 8, post 4,
 pu_code 0. The far end is two pads and a 100 ohm resistor.
 
@@ -91,29 +91,29 @@ pu_code 0. The far end is two pads and a 100 ohm resistor.
      - Fast
      - Limit
    * - bit errors (127 compared)
-     - RESULT_T_ERR
-     - RESULT_S_ERR
-     - RESULT_F_ERR
+     - 0
+     - 0
+     - 0
      - 0
    * - far-end eye height (mVppd)
-     - RESULT_T_EYE
-     - RESULT_S_EYE
-     - RESULT_F_EYE
+     - 80.5
+     - 50.9
+     - 115.5
      - 50 at slow, on the extracted output stage
    * - far-end eye width (UI)
-     - RESULT_T_WID
-     - RESULT_S_WID
-     - RESULT_F_WID
+     - 0.859
+     - 0.859
+     - 0.875
      - 0.55
    * - energy per bit (pJ)
-     - RESULT_T_EN
-     - RESULT_S_EN
-     - RESULT_F_EN
+     - 7.49
+     - 5.43
+     - 10.30
      - 18 at typical (stretch 10)
    * - latency, bench word to receiver (UI)
-     - RESULT_T_LAT
-     - RESULT_S_LAT
-     - RESULT_F_LAT
+     - 21
+     - 22
+     - 21
      -
 
 Block figures, schematic, from the block benches (typical, slow, fast):
@@ -136,6 +136,11 @@ Block figures, schematic, from the block benches (typical, slow, fast):
      - 251
      - 555
      - ``driver``
+   * - clock buffer 20-80 % rise into 640 fF (ps)
+     - 40.8
+     - 56.4
+     - 29.6
+     - ``clock_buffer``
    * - pulse width at half height (UI)
      - 1.083
      - 1.094

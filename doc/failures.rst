@@ -55,3 +55,84 @@ Symbol pins declared as inputs stopped the netlister
 
 xschem exited with code 10 when a symbol's pins were ``dir=in`` while the schematic used
 ``iopin``. Every symbol pin is ``dir=inout``.
+
+Wide devices drawn as one finger were slow
+------------------------------------------
+
+A 32 to 64 um device drawn with ng=1 gave well under half the current per micron of the same
+width in fingers, so clock edges came out near 100 ps. In the PSP model a single long finger
+carries its gate resistance and stress effects as drawn. Every wide device is split into
+fingers of 4 um or less (10 um or less in the pulse generator's output devices).
+
+The pulse generator's clamp held the precharge too high
+-------------------------------------------------------
+
+A diode clamp at L = 0.13 um held the pulse node near 0.55 V, because its threshold is about
+150 mV above that of the MUX device at L = 0.4 um, and the MUX device then carried several
+percent of its on current in the precharge UI. The clamp now uses a long channel like the MUX
+device. A PMOS-fed precharge ramp spread from 0.21 to 0.55 V over the corners, so the precharge
+current now comes from a 19 kohm rppd, giving 0.27 to 0.41 V (``pulse`` bench).
+
+A pull-down on ph_b fought the pulse generator's pull-up
+--------------------------------------------------------
+
+The first generator ended its pulse with a pull-down on ph_b while the pull-up was cut one gate
+later, which cost about 38 fC per bit in crowbar current. The pull-down is now in series with a
+device that shares its gate with the pull-up, so the two switch together.
+
+Matched rise and fall paths gave a current dip at the handover
+--------------------------------------------------------------
+
+With the rising edge of pulse k+1 and the falling edge of pulse k matched in delay, the two MUX
+gates crossed near 0.6 V, where each device carries well under half its current, and the segment
+current dipped at every handover. The rising path now leads by about 30 ps so that the gates cross
+near 0.9 V. The ripple is 18 % of I_seg at typical and 32 % at slow (``segment_pulses``), which
+stays open as a bandwidth cost rather than an error.
+
+Retimer streams came late
+-------------------------
+
+With minimum-size latches and a small driver into the 430 fF of a stream net, d4 changed 1.2 UI
+after its clock at typical and 1.55 UI at slow, which left no setup before the pulse window.
+Tapered output drivers, a stronger stream latch and clocking the stream latches directly from
+ph k+2 and its complement ph k (no local inverters) brought it to 0.8 UI at slow. The setup
+margin at the retimer output is 1.20 UI at slow (``retimer``).
+
+A two-level tap_select was too slow
+-----------------------------------
+
+Selecting the tap and then the sign with minimum transmission gates took 190 ps at typical,
+because a 0.3/0.6 um gate is about 19 kohm at mid-rail. tap_select is now one level of 0.6/1.2 um
+gates with decoded enables (84 ps at typical, 118 ps at slow), at the cost of 52 more devices per
+segment. Minimum decode gates also left the enables settling for 0.7 ns after a code change, with
+outputs fighting at mid-rail meanwhile, so the enable gates are 1/2 um.
+
+Comparator decisions followed the previous state
+------------------------------------------------
+
+The SR latch loaded the StrongARM outputs differently depending on q, which gave 15 mV of
+hysteresis at 0.65 V and 34 mV at 1.05 V. The outputs now drive the NAND gates' bottom devices.
+The input pair also fell into triode before the latch took over, which made the decision sensitive
+to output load imbalance and let the latch devices dominate the offset at 1.05 V (3 sigma of
+5.5 mV). A weaker tail, 120 fF cap_cmim on the pair's drains, larger latch devices and a 20 um²
+input pair (twice the plan) bring 3 sigma to 3.6 mV (``strongarm``, 30 mismatch samples,
+typical). Minimum-length reset devices kicked the inputs by 0.5 V through 5 kohm, and a weaker
+reset left the precharge incomplete at slow. The reset devices are 0.5/0.5 um.
+
+The clock buffer was sized for too small a load
+-----------------------------------------------
+
+The clock buffer was first sized for 300 fF, but each phase net carries the clock inputs of 24
+pulse generators (6.6 fF on ph_a and 30.6 fF on ph_b), three retimers and 150 fF of wire, about
+640 fF. Its devices were doubled (48/108 um last stage) for 56 ps edges at slow into 640 fF
+(``clock_buffer``).
+
+The lane took 10 CPU seconds per UI
+-----------------------------------
+
+The whole lane has about 4,500 devices and the channel some 13,000 nodes. With the default
+solver and a 5 ps step limit it ran at 10 CPU s per UI. KLU and a 10 ps step limit bring it to
+about 4.6 s per UI, with the near-end waveform within 5 mV and the far end within 0.3 mV of the
+finer run. At the fast corner (−40 C) KLU then failed to find the operating point, because the
+dynamic nodes leak too little to be defined. A 1e12 ohm shunt on every node (``rshunt``) lets it
+converge.

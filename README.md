@@ -27,16 +27,23 @@ yet. The run column names the bench and corner.
 
 | figure | value | limit | run | source |
 |---|---|---|---|---|
-| PRBS7 bit errors, through pads and channel | RESULT_ERRORS | 0 | `lane`, typical | schematic |
-| bits compared | RESULT_BITS | at least 127 | `lane`, typical | schematic |
-| far-end eye height | RESULT_EYE mVppd | 50 (on the extracted layout, slow corner) | `lane`, typical | schematic |
-| far-end eye width | RESULT_WIDTH UI | 0.55 (same) | `lane`, typical | schematic |
-| energy per bit | RESULT_ENERGY pJ/bit | 18 (stretch 10) | `lane`, typical | schematic |
-| latency, bench word to receiver | RESULT_LATENCY UI | | `lane`, typical | schematic |
-| a single 1 at the near end | positive | positive | `polarity`, typical | schematic |
-| channel SDD21 at 1.25 GHz | −14.00 dB | −14.0 ± 0.2 | `tests/test_channel.py` | channel model |
+| PRBS7 bit errors through pads and channel | 0, 0, 0 | 0 | `lane`, typical, slow, fast | schematic |
+| bits compared in each run | 127 | at least 127 | `lane`, each corner | schematic |
+| far-end eye height | 80.5, 50.9, 115.5 mVppd | 50 at every corner, on the extracted output stage | `lane`, typical, slow, fast | schematic |
+| far-end eye width | 0.859, 0.859, 0.875 UI | 0.55 | `lane`, typical, slow, fast | schematic |
+| energy per bit | 7.49 pJ/bit | 18 (stretch 10), typical | `lane`, typical | schematic |
+| latency, bench word to receiver | 21, 22, 21 UI | | `lane`, typical, slow, fast | schematic |
+| a single 1 at the near end | positive (+282 mV) | positive | `polarity`, typical | schematic |
+| channel SDD21 at 1.25 GHz | −14.00 dB | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
 
-The lane runs with the segment allocation pre 0, main 8, post 4 and pu_code 8 set by hand,
+The lane figures come from `signoff run signoff/tamseg.toml` on the commit that added this
+table. The eye rows of the specification ask for the extracted output stage, which is not drawn
+yet, so these eye figures are from the schematic and count only as a first cut. The slow-corner
+eye has under 1 mV of margin, because the segment current follows the corner (see
+`doc/failures.rst`). The eye plots `doc/eye_typical.png` and `doc/eye_slow.png` are drawn by
+`benches/plot_eye.py` from the `lane.txt` that those runs leave in their run folders.
+
+The lane runs with the segment allocation pre 0, main 8, post 4 and pu_code 0 set by hand,
 because the logic that trains them is not built yet. Every row of the specification that is not
 met or not built yet is listed in `signoff/pending`, which CI prints.
 
