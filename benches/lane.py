@@ -197,10 +197,11 @@ def polarity(t, near, stream):
     """Sign of the near-end response to the single 1, relative to the idle level."""
     one = int(np.flatnonzero(stream[1:])[0])
     t_one = START + one * UI
-    idle = np.median(near[(t > START + 8 * UI) & (t < t_one)])
+    before = (t > START + 8 * UI) & (t < t_one)
     window = (t > t_one) & (t < t_one + 12 * UI)
-    if not window.any():
+    if not before.any() or not window.any() or t[-1] < t_one + 12 * UI:
         raise MeasurementError("the single 1 falls outside the run")
+    idle = np.median(near[before])
     excursion = near[window] - idle
     peak = excursion[np.argmax(np.abs(excursion))]
     if abs(peak) < 0.05:

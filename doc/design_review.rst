@@ -26,8 +26,9 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - Pull-up range 0 to 1.55 mA in 50 uA steps. The calibration compares the replica's high
        side with ref_high as well as its low side with ref_low and stops at the first code that
        passes both.
-     - The pu_code sweep of ``benches/pullup_sweep.sp`` (typical, once at slow and fast by
-       hand). The zout bench over every code and the zout rows are not built yet.
+     - The pu_code sweep of ``benches/pullup_sweep.sp``, run with ``signoff sim`` at the three
+       corners. No row uses it yet, so CI does not run it. The zout bench over every code and the
+       zout rows are not built yet.
    * - R2
      - The retimer's timing table paired stream bits with the wrong pulse windows, so five of
        every eight bits would come from the next word.
@@ -35,23 +36,25 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - First latch transparent while clk8 is high, second latch (bits 4 to 7) while clk8 is low,
        stream latch k while ph k+2 is high. Bit k leaves in window k+4 and bit k+4 in window k+8,
        with 1 UI of setup and hold.
-     - ``benches/retimer.sp`` (walking one and walking zero, ``retimer.window_errors``). The
-       whole segment path is checked by the lane's error count.
+     - ``benches/retimer.sp`` (walking one and walking zero), row ``retimer_windows`` at every
+       corner. The whole segment path is checked by the lane's error count at every corner.
    * - R3
      - A failed calibration left code 31, where the high side is 20 to 31 ohm, and a small
        comparator input pair had an offset of nine code steps.
      - serious
      - On failure or time-out the code returns to 0. The strongarm input pair is about
        10 um² so that 3 sigma of offset is under two steps.
-     - ``benches/strongarm.sp`` (offset from fixed-seed mismatch samples). The cocotb cases
-       for failed calibration and time-out are not built yet.
+     - ``benches/strongarm.sp`` with 30 fixed-seed mismatch samples, run with ``signoff sim``
+       (3 sigma of 3.6 mV). No row uses it yet. The cocotb cases for failed calibration and
+       time-out are not built yet.
    * - R4
      - The slow-corner eye had no margin, and the tailless segment current had no control.
      - serious
      - MUX devices sized for at least 0.9 mA at the slow corner. Far-end eye target 80 mVppd
        at slow.
-     - ``benches/driver.sp`` prints I_seg and the near-end swing (typical in CI). The slow-corner
-       eye on the extracted output stage is not built yet.
+     - ``benches/driver.sp`` prints I_seg and the near-end swing, run with ``signoff sim`` at the
+       three corners. The first cut misses the 0.9 mA (0.40 mA at slow), which is open in
+       ``signoff/pending``. The slow-corner eye on the extracted output stage is not built yet.
    * - R5
      - The lane inverted the data, so every 1 arrived negative.
      - moderate
