@@ -9,7 +9,7 @@ precharged pulse generators. The pulses drive a stackless quarter-rate 4:1 MUX t
 stage of a tailless CML driver on rppd loads, with binary-weighted pull-up current sources beside
 the loads.
 
-This issue of the datasheet describes the first lane, closed at the typical corner on schematics.
+This revision of the datasheet describes the first lane, closed at the typical corner on schematics.
 The logic, the link model and the drawn output stage are not built yet.
 
 Operation

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had only the
-specification and the plan. They worked cases through it by hand and reported the faults below.
+The plan was reviewed before any circuit was designed, with only the specification and the
+plan as input. Concrete cases were worked through it by hand, and the faults below were found.
 Each fault was checked against the kit's model files and the plan was corrected before design
 started. No limit was eased. A second reading of the corrected plan added cases S1 to S4.
 
