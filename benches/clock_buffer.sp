@@ -15,68 +15,28 @@ cload out 0 640f
 .control
 set num_threads=1
 run
-linearize v(in) v(out) v(vdd) i(vdd)
-let step = time[1] - time[0]
-let supply = v(vdd)[0]
 
 * third cycle, from 3.5 ns to 5.1 ns
-let first = floor((3.5n - time[0]) / step + 0.5)
-let last = floor((5.1n - time[0]) / step + 0.5)
-let size = last - first + 1
-let t = time[first, last]
-let later = t[1, size - 1]
-let out = v(out)[first, last]
-let in = v(in)[first, last]
-let hits = 0
+let supply = v(vdd)[0]
+let low = 0.2 * supply
+let mid = 0.5 * supply
+let high = 0.8 * supply
+meas tran rise20 when v(out)=$&low rise=1 from=3.5n > /dev/null
+meas tran rise80 when v(out)=$&high rise=1 from=3.5n > /dev/null
+meas tran fall80 when v(out)=$&high fall=1 from=3.5n > /dev/null
+meas tran fall20 when v(out)=$&low fall=1 from=3.5n > /dev/null
+meas tran delay_up trig v(in) val=$&mid rise=1 td=3.5n targ v(out) val=$&mid rise=1 td=3.5n > /dev/null
+meas tran delay_down trig v(in) val=$&mid fall=1 td=3.5n targ v(out) val=$&mid fall=1 td=3.5n > /dev/null
+meas tran charge integ i(vdd) from=3.5n to=5.1n > /dev/null
 
-* crossing times, interpolated between samples
-let level = 0.2 * supply
-let up = (out[1, size - 1] gt level) * (out[0, size - 2] le level)
-let down = (out[1, size - 1] lt level) * (out[0, size - 2] ge level)
-let j = floor((vecmin(up * later + (1 - up)) - t[0]) / step + 0.5)
-let rise20 = t[j] - step * (out[j] - level) / (out[j] - out[j - 1])
-let j = floor((vecmin(down * later + (1 - down)) - t[0]) / step + 0.5)
-let fall20 = t[j] - step * (out[j] - level) / (out[j] - out[j - 1])
-let hits = hits + mean(up) * (size - 1) + mean(down) * (size - 1)
-
-let level = 0.8 * supply
-let up = (out[1, size - 1] gt level) * (out[0, size - 2] le level)
-let down = (out[1, size - 1] lt level) * (out[0, size - 2] ge level)
-let j = floor((vecmin(up * later + (1 - up)) - t[0]) / step + 0.5)
-let rise80 = t[j] - step * (out[j] - level) / (out[j] - out[j - 1])
-let j = floor((vecmin(down * later + (1 - down)) - t[0]) / step + 0.5)
-let fall80 = t[j] - step * (out[j] - level) / (out[j] - out[j - 1])
-let hits = hits + mean(up) * (size - 1) + mean(down) * (size - 1)
-
-let level = 0.5 * supply
-let up = (out[1, size - 1] gt level) * (out[0, size - 2] le level)
-let down = (out[1, size - 1] lt level) * (out[0, size - 2] ge level)
-let j = floor((vecmin(up * later + (1 - up)) - t[0]) / step + 0.5)
-let out_rise = t[j] - step * (out[j] - level) / (out[j] - out[j - 1])
-let j = floor((vecmin(down * later + (1 - down)) - t[0]) / step + 0.5)
-let out_fall = t[j] - step * (out[j] - level) / (out[j] - out[j - 1])
-let hits = hits + mean(up) * (size - 1) + mean(down) * (size - 1)
-let up = (in[1, size - 1] gt level) * (in[0, size - 2] le level)
-let down = (in[1, size - 1] lt level) * (in[0, size - 2] ge level)
-let j = floor((vecmin(up * later + (1 - up)) - t[0]) / step + 0.5)
-let in_rise = t[j] - step * (in[j] - level) / (in[j] - in[j - 1])
-let j = floor((vecmin(down * later + (1 - down)) - t[0]) / step + 0.5)
-let in_fall = t[j] - step * (in[j] - level) / (in[j] - in[j - 1])
-let hits = hits + mean(up) * (size - 1) + mean(down) * (size - 1)
-
-* exactly one clean edge of each kind at each level, or no figures
-if abs(hits - 8) < 0.01
-  let rise_ps = (rise80 - rise20) * 1e12
-  let fall_ps = (fall20 - fall80) * 1e12
-  let delay_ps = (out_rise - in_rise + out_fall - in_fall) * 0.5e12
-  let energy_pj = -mean(i(vdd)[first + 1, last]) * 1.6n * supply * 1e12
-  echo "rise_ps = $&rise_ps"
-  echo "fall_ps = $&fall_ps"
-  echo "delay_ps = $&delay_ps"
-  echo "energy_pj = $&energy_pj"
-else
-  echo "clock_buffer: output edges not found in the measured cycle"
-end
+let rise_ps = (rise80 - rise20) * 1e12
+let fall_ps = (fall20 - fall80) * 1e12
+let delay_ps = (delay_up + delay_down) * 0.5e12
+let energy_pj = -charge * supply * 1e12
+echo "rise_ps = $&rise_ps"
+echo "fall_ps = $&fall_ps"
+echo "delay_ps = $&delay_ps"
+echo "energy_pj = $&energy_pj"
 .endc
 
 .end
