@@ -1,7 +1,6 @@
 output stage DC levels, segment current and near-end swing
 
-* The IP's supply net is named supply rather than vdd. A node named like the
-* parameter vdd is rewritten to {vdd} inside the kit's parameterised subcircuits.
+* IP supply
 vsup supply 0 {vdd}
 
 * gate buffers on a bench supply

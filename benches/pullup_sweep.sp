@@ -1,7 +1,6 @@
 pull-up code sweep of the output stage and its replica
 
-* The IP's supply net is named supply rather than vdd. A node named like the
-* parameter vdd is rewritten to {vdd} inside the kit's parameterised subcircuits.
+* IP supply
 vsup supply 0 {vdd}
 
 * gate buffers on a bench supply

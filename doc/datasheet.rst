@@ -180,9 +180,10 @@ driver, and its pull-up current sources beside the loads. The following changed.
 * The paper's precharge is a weak pull-up against a stronger pull-down. Here the precharge current
   comes from an rppd and a diode-connected device at the MUX's own channel length clamps the
   level, because a ratioed fight cost about 9 fC per bit and a PMOS-fed ramp spread from 0.21 to
-  0.55 V over the corners.
+  0.55 V over the corners (scratch runs of those versions, not kept).
 * The paper fine-tunes the tap weights with the driver's bias voltage. tamseg has no such bias
   yet, so the MUX gate is pulled to the supply and the segment current follows the corner (0.40 to
   0.96 mA). See the design failures.
 * The pull-up current is calibrated by a replica at 1:24 with a StrongARM comparator. The replica
-  is 1:24 rather than 1:12 to keep its standing current to 0.18 pJ/bit.
+  is 1:24 rather than 1:12 to keep its standing current to 0.18 pJ/bit (370 uA at typical,
+  ``pullup_sweep`` bench).

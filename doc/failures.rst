@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each note gives what failed, why, and what was done about it. The runs are schematic runs at the
-corner named.
+Each note gives what failed, why, and what was done about it. Every run is a schematic run.
+Figures of the present design name their bench. Figures of a version that was replaced come from
+scratch runs of that version, at typical unless a corner is named, which were not kept.
 
 Tailless segment current spreads 2.4 to 1 over corners
 ------------------------------------------------------
