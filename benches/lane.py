@@ -81,6 +81,22 @@ def main_stream(pattern, n_bits):
     raise BenchError(f"unknown pattern {pattern}")
 
 
+def tap_words(stream, n_words):
+    """Words of each tap, bit 0 sent first: main is the stream, pre one bit ahead, post one behind.
+
+    stream holds one bit before and one after the bits sent, as main_stream gives it. Returns
+    an array of shape (n_words, 8) for each tap, padded with zeros past the end of the stream.
+    """
+    taps = {"main": stream[1:], "pre": stream[2:], "post": stream[:-1]}
+    words = {}
+    for name, bits in taps.items():
+        padded = np.zeros(8 * n_words, dtype=np.int8)
+        count = min(len(bits), len(padded))
+        padded[:count] = bits[:count]
+        words[name] = padded.reshape(n_words, 8)
+    return words
+
+
 def word_pwl(bits, vdd):
     """PWL points of one word-bit line: a new value at each launch, held for 8 UI."""
     points = [(0.0, vdd * bits[0])]
@@ -108,15 +124,11 @@ def sources(stream, vdd, t_stop, pu_code, pre, post):
     lines.append(f"vcalclk cal_clk_src 0 pulse(0 {vdd} {START + 16 * UI:.4e} {EDGE:.3e} {EDGE:.3e} "
                  f"{CAL_PERIOD / 2 - EDGE:.4e} {CAL_PERIOD:.4e})")
 
-    # word bits: main is the stream, pre one bit ahead, post one bit behind
+    # word bits
     n_words = int(np.ceil(t_stop / (8 * UI))) + 1
-    taps = {"main": stream[1:], "pre": stream[2:], "post": stream[:-1]}
-    for name, bits in taps.items():
-        padded = np.zeros(8 * n_words, dtype=np.int8)
-        count = min(len(bits), len(padded))
-        padded[:count] = bits[:count]
+    for name, words in tap_words(stream, n_words).items():
         for i in range(8):
-            lines.append(f"v{name}{i} {name}_src[{i}] 0 pwl({word_pwl(padded[i::8], vdd)})")
+            lines.append(f"v{name}{i} {name}_src[{i}] 0 pwl({word_pwl(words[:, i], vdd)})")
 
     # static register bits
     seg_taps, seg_signs = segment_codes(pre, post)
