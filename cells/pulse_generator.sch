@@ -61,7 +61,7 @@ T {1.5u each, pull gate low on ph_a to open the pulse} 460 650 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=MPO_p l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 0 0 0 {name=l37 lab=gate_p}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l38 lab=p}
-C {devices/lab_pin.sym} 800 -30 0 0 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l39 lab=vdrv}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l40 lab=vdd}
 T {5u in 2 fingers, 33 ps rise into the MUX gate and 10 fF} 720 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 200 0 0 {name=MNS_p l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MPO_n l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1800 0 0 0 {name=l95 lab=gate_n}
 C {devices/lab_pin.sym} 1840 30 0 0 {name=l96 lab=n}
-C {devices/lab_pin.sym} 1840 -30 0 0 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} 1840 -30 0 0 {name=l97 lab=vdrv}
 C {devices/lab_pin.sym} 1840 0 0 0 {name=l98 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 200 0 0 {name=MNS_n l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1800 200 0 0 {name=l99 lab=gate_n}
@@ -179,5 +179,6 @@ C {devices/iopin.sym} -300 -40 0 0 {name=p3 lab=ph_a}
 C {devices/iopin.sym} -300 -10 0 0 {name=p4 lab=ph_b}
 C {devices/iopin.sym} -300 20 0 0 {name=p5 lab=p}
 C {devices/iopin.sym} -300 50 0 0 {name=p6 lab=n}
-C {devices/iopin.sym} -300 80 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -300 110 0 0 {name=p8 lab=vss}
+C {devices/iopin.sym} -300 80 0 0 {name=p7 lab=vdrv}
+C {devices/iopin.sym} -300 110 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -300 140 0 0 {name=p9 lab=vss}
