@@ -1,16 +1,16 @@
 four pulse_generators as in one segment, driving eight MUX devices into the driver loads
 
-* supplies, generators on their own source
+* MUX device as drawn in the output stage, and the pulse-node wire of the lane
+.param mux_w=5u mux_ng=2 mux_l=0.4u
+.param pulse_wire=10f
+
+* supplies: bench buffers, clock buffers and the generators each on their own source
 Vbench vdd_bench 0 {vdd}
+Vclock vdd_clock 0 {vdd}
 Vdut vdd_dut 0 {vdd}
 
-* stand-in for clock_buffer, 20 to 80 % edges of about 40 ps into 300 fF at typical
-.subckt clock_stand_in in out vdd vss
-XP1 mid in vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-XN1 mid in vss vss sg13_lv_nmos w=6u l=0.13u ng=2
-XP2 out mid vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
-XN2 out mid vss vss sg13_lv_nmos w=24u l=0.13u ng=4
-.ends
+* vdrv at its running value, vdd - 0.12 V, until the driver bias cell is netlisted
+Vdrv vdrv 0 {vdd-0.12}
 
 * four phases, UI 400 ps, phase k rises at 1.6 ns + k UI
 Vclock0 clock0 0 PULSE(0 {vdd} 1.6n 60p 60p 740p 1.6n)
@@ -21,14 +21,18 @@ Xsource0 buffered0 clock0 vdd_bench 0 sg13g2_buf_4
 Xsource1 buffered1 clock1 vdd_bench 0 sg13g2_buf_4
 Xsource2 buffered2 clock2 vdd_bench 0 sg13g2_buf_4
 Xsource3 buffered3 clock3 vdd_bench 0 sg13g2_buf_4
-Xtree0 buffered0 ph0 vdd_bench 0 clock_stand_in
-Xtree1 buffered1 ph1 vdd_bench 0 clock_stand_in
-Xtree2 buffered2 ph2 vdd_bench 0 clock_stand_in
-Xtree3 buffered3 ph3 vdd_bench 0 clock_stand_in
-Cphase0 ph0 0 300f
-Cphase1 ph1 0 300f
-Cphase2 ph2 0 300f
-Cphase3 ph3 0 300f
+Xbuffer0 buffered0 ph0 vdd_clock 0 clock_buffer
+Xbuffer1 buffered1 ph1 vdd_clock 0 clock_buffer
+Xbuffer2 buffered2 ph2 vdd_clock 0 clock_buffer
+Xbuffer3 buffered3 ph3 vdd_clock 0 clock_buffer
+
+* A lane phase net is 640 fF: ph k is ph_a of 12 generators (6.6 fF each) and ph_b of
+* another 12 (30.6 fF each), plus the clock pins of three retimers and 150 fF of wire.
+* Here each phase is ph_a of one generator and ph_b of another, and the capacitor is the rest.
+Cphase0 ph0 0 {640f - 6.6f - 30.6f}
+Cphase1 ph1 0 {640f - 6.6f - 30.6f}
+Cphase2 ph2 0 {640f - 6.6f - 30.6f}
+Cphase3 ph3 0 {640f - 6.6f - 30.6f}
 
 * bits 1101000110010111101001100011110100, bit j in UI j, stream j mod 4, set 2 UI before its window
 Vdata0 data0 0 PWL(0 {vdd} 2.45n {vdd} 2.51n 0 4.05n 0 4.11n {vdd} 5.65n {vdd} 5.71n 0 7.25n 0 7.31n {vdd} 8.85n {vdd} 8.91n 0 12.05n 0 12.11n {vdd} 13.65n {vdd} 13.71n 0)
@@ -56,35 +60,37 @@ Cwire_d_b2 d_b2 0 10f
 Cwire_d3 d3 0 10f
 Cwire_d_b3 d_b3 0 10f
 
-Xpulse0 d0 d_b0 ph0 ph1 down_n0 down_p0 vdd_dut 0 pulse_generator
-Xpulse1 d1 d_b1 ph1 ph2 down_n1 down_p1 vdd_dut 0 pulse_generator
-Xpulse2 d2 d_b2 ph2 ph3 down_n2 down_p2 vdd_dut 0 pulse_generator
-Xpulse3 d3 d_b3 ph3 ph0 down_n3 down_p3 vdd_dut 0 pulse_generator
+Vsense_drv vdrv vdrv_pin 0
+Xpulse0 d0 d_b0 ph0 ph1 down_n0 down_p0 vdrv_pin vdd_dut 0 pulse_generator
+Xpulse1 d1 d_b1 ph1 ph2 down_n1 down_p1 vdrv_pin vdd_dut 0 pulse_generator
+Xpulse2 d2 d_b2 ph2 ph3 down_n2 down_p2 vdrv_pin vdd_dut 0 pulse_generator
+Xpulse3 d3 d_b3 ph3 ph0 down_n3 down_p3 vdrv_pin vdd_dut 0 pulse_generator
 
-* each pulse node drives one MUX gate through 10 fF of wire
-Cwire_n0 down_n0 0 10f
-Cwire_p0 down_p0 0 10f
-Cwire_n1 down_n1 0 10f
-Cwire_p1 down_p1 0 10f
-Cwire_n2 down_n2 0 10f
-Cwire_p2 down_p2 0 10f
-Cwire_n3 down_n3 0 10f
-Cwire_p3 down_p3 0 10f
-Xmux_n0 sense_n down_n0 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-Xmux_p0 sense_p down_p0 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-Xmux_n1 sense_n down_n1 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-Xmux_p1 sense_p down_p1 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-Xmux_n2 sense_n down_n2 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-Xmux_p2 sense_p down_p2 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-Xmux_n3 sense_n down_n3 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
-Xmux_p3 sense_p down_p3 0 0 sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+* each pulse node drives one MUX gate through its wire
+Cwire_n0 down_n0 0 {pulse_wire}
+Cwire_p0 down_p0 0 {pulse_wire}
+Cwire_n1 down_n1 0 {pulse_wire}
+Cwire_p1 down_p1 0 {pulse_wire}
+Cwire_n2 down_n2 0 {pulse_wire}
+Cwire_p2 down_p2 0 {pulse_wire}
+Cwire_n3 down_n3 0 {pulse_wire}
+Cwire_p3 down_p3 0 {pulse_wire}
+Xmux_n0 sense_n down_n0 0 0 sg13_lv_nmos w={mux_w} l={mux_l} ng={mux_ng} m=1
+Xmux_p0 sense_p down_p0 0 0 sg13_lv_nmos w={mux_w} l={mux_l} ng={mux_ng} m=1
+Xmux_n1 sense_n down_n1 0 0 sg13_lv_nmos w={mux_w} l={mux_l} ng={mux_ng} m=1
+Xmux_p1 sense_p down_p1 0 0 sg13_lv_nmos w={mux_w} l={mux_l} ng={mux_ng} m=1
+Xmux_n2 sense_n down_n2 0 0 sg13_lv_nmos w={mux_w} l={mux_l} ng={mux_ng} m=1
+Xmux_p2 sense_p down_p2 0 0 sg13_lv_nmos w={mux_w} l={mux_l} ng={mux_ng} m=1
+Xmux_n3 sense_n down_n3 0 0 sg13_lv_nmos w={mux_w} l={mux_l} ng={mux_ng} m=1
+Xmux_p3 sense_p down_p3 0 0 sg13_lv_nmos w={mux_w} l={mux_l} ng={mux_ng} m=1
 
-* drain current sensed on each side, then 51 ohm loads and 100 ohm across
+* One segment's share of the driver loads: 12 x 51 ohm per side and 12 x 100 ohm across,
+* so that the drains sit at the lane's levels with every segment on the same data.
 Vsense_n out_n sense_n 0
 Vsense_p out_p sense_p 0
-Rload_n vdd_bench out_n 51
-Rload_p vdd_bench out_p 51
-Racross out_p out_n 100
+Rload_n vdd_bench out_n 612
+Rload_p vdd_bench out_p 612
+Racross out_p out_n 1200
 
 .tran 1p 15.2n
 
@@ -93,17 +99,35 @@ set num_threads=1
 run
 
 * steady part, 26 UI from 4.0 ns
+let supply = v(vdd_dut)[0]
 let total = i(Vsense_n) + i(Vsense_p)
 meas tran peak max total from=4.0n to=14.4n > /dev/null
 meas tran trough min total from=4.0n to=14.4n > /dev/null
 meas tran mean avg total from=4.0n to=14.4n > /dev/null
-meas tran charge integ i(Vdut) from=4.0n to=14.4n > /dev/null
+meas tran charge_vdd integ i(Vdut) from=4.0n to=14.4n > /dev/null
+meas tran charge_drv integ i(Vsense_drv) from=4.0n to=14.4n > /dev/null
+meas tran vdrv_mean avg v(vdrv_pin) from=4.0n to=14.4n > /dev/null
+
+* gate voltage where one pulse hands over to the next, 1 to 1 on down_n and 0 to 0 on down_p
+meas tran cross_n find v(down_n3) when v(down_n2)=v(down_n3) from=7.5n to=8.1n > /dev/null
+meas tran cross_p find v(down_p1) when v(down_p0)=v(down_p1) from=11.5n to=12.1n > /dev/null
+
 let i_seg_ma = mean*1e3
 let ripple_fraction = (peak - trough)/mean
-let charge_fc = -charge/(4*26)*1e15
+let handover_v = cross_n*(cross_n le cross_p) + cross_p*(cross_n gt cross_p)
+let vdd_fc_per_ui = -charge_vdd/26*1e15
+let vdrv_fc_per_ui = charge_drv/26*1e15
+let lane_pj_per_bit = 12*(vdd_fc_per_ui + vdrv_fc_per_ui)*1e-3*supply
+echo "vdrv_v = $&vdrv_mean"
 echo "i_seg_ma = $&i_seg_ma"
 echo "ripple_fraction = $&ripple_fraction"
-echo "charge_fc_per_bit = $&charge_fc"
+echo "handover_v = $&handover_v"
+echo "vdd_fc_per_ui = $&vdd_fc_per_ui"
+echo "vdrv_fc_per_ui = $&vdrv_fc_per_ui"
+echo "lane_pj_per_bit = $&lane_pj_per_bit"
+
+* ngspice -b would run the transient a second time after this script, so stop here
+quit
 .endc
 
 .end
