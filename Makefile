@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-CELLS := clock_buffer retimer tap_select pulse_generator output_stage pullup_bias replica strongarm pad_esd
+CELLS := clock_buffer retimer tap_select pulse_generator driver_bias output_stage pullup_bias replica strongarm pad_esd
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all venv cells channel pytest test lane signoff clean

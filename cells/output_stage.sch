@@ -69,13 +69,13 @@ C {devices/lab_pin.sym} 1620 -330 0 0 {name=l41 lab=pu_g[4]}
 C {devices/lab_pin.sym} 1660 -300 0 1 {name=l42 lab=out_n}
 C {devices/lab_pin.sym} 1660 -360 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1660 -330 0 1 {name=l44 lab=vdd}
-T {MUX 2 x 1.2 um / 0.4 um, index 4s+k, sized at the fast corner, where twelve in parallel must keep the low side above 40 ohm} -100 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -60 0 0 {name=MMP[47:0] l=0.4u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MUX 4 x 1.75 um / 0.4 um, index 4s+k: 0.81 mA with the gate at vdd - 0.15 V at ss, 1.14 V, 105 C and rppd best case; 0.4 um keeps r_out over 6 kohm at the low level} -100 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -60 0 0 {name=MMP[47:0] l=0.4u w=7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 0 -60 0 0 {name=l45 lab=down_p[47:0]}
 C {devices/lab_pin.sym} 40 -90 0 1 {name=l46 lab=out_p}
 C {devices/lab_pin.sym} 40 -30 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 40 -60 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -60 0 0 {name=MMN[47:0] l=0.4u w=2.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -60 0 0 {name=MMN[47:0] l=0.4u w=7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -60 0 0 {name=l49 lab=down_n[47:0]}
 C {devices/lab_pin.sym} 1040 -90 0 1 {name=l50 lab=out_n}
 C {devices/lab_pin.sym} 1040 -30 0 1 {name=l51 lab=vss}

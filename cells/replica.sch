@@ -6,6 +6,7 @@ S {}
 E {}
 C {devices/iopin.sym} -600 -1000 0 0 {name=p1 lab=pu_g[4:0]}
 C {devices/iopin.sym} -600 -980 0 0 {name=p2 lab=select}
+C {devices/iopin.sym} -600 -880 0 0 {name=p7 lab=vdrv}
 C {devices/iopin.sym} -600 -960 0 0 {name=p3 lab=inp}
 C {devices/iopin.sym} -600 -940 0 0 {name=p4 lab=inn}
 C {devices/iopin.sym} -600 -920 0 0 {name=p5 lab=vdd}
@@ -20,8 +21,8 @@ C {devices/lab_pin.sym} 200 -630 0 1 {name=l4 lab=high}
 C {sg13g2_pr/rppd.sym} 400 -660 0 0 {name=RRX w=1e-6 l=9.015e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -690 0 1 {name=l5 lab=low}
 C {devices/lab_pin.sym} 400 -630 0 1 {name=l6 lab=high}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MMR l=0.4u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} -20 -500 0 0 {name=l7 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -500 0 0 {name=MMR l=0.4u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 -500 0 0 {name=l7 lab=vdrv}
 C {devices/lab_pin.sym} 20 -530 0 1 {name=l8 lab=low}
 C {devices/lab_pin.sym} 20 -470 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 20 -500 0 1 {name=l10 lab=vss}

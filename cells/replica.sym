@@ -11,20 +11,23 @@ B 4 -100 -50 100 50 {}
 T {@symname} -90 -70 0 0 0.3 0.3 {}
 T {@name} -90 55 0 0 0.2 0.2 {}
 L 4 -120 -30 -100 -30 {}
-B 5 -122.5 -32.5 -117.5 -27.5 {name=pu_g[4:0] dir=inout}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=pu_g[4:0] dir=inout sim_pinnumber=1}
 T {pu_g[4:0]} -95 -36 0 0 0.2 0.2 {}
 L 4 -120 -10 -100 -10 {}
-B 5 -122.5 -12.5 -117.5 -7.5 {name=select dir=inout}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=select dir=inout sim_pinnumber=2}
+L 4 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=vdrv dir=inout sim_pinnumber=3}
+T {vdrv} -95 4 0 0 0.2 0.2 {}
 T {select} -95 -16 0 0 0.2 0.2 {}
 L 4 100 -30 120 -30 {}
-B 5 117.5 -32.5 122.5 -27.5 {name=inp dir=inout}
+B 5 117.5 -32.5 122.5 -27.5 {name=inp dir=inout sim_pinnumber=4}
 T {inp} 95 -36 0 1 0.2 0.2 {}
 L 4 100 -10 120 -10 {}
-B 5 117.5 -12.5 122.5 -7.5 {name=inn dir=inout}
+B 5 117.5 -12.5 122.5 -7.5 {name=inn dir=inout sim_pinnumber=5}
 T {inn} 95 -16 0 1 0.2 0.2 {}
 L 4 100 10 120 10 {}
-B 5 117.5 7.5 122.5 12.5 {name=vdd dir=inout}
+B 5 117.5 7.5 122.5 12.5 {name=vdd dir=inout sim_pinnumber=6}
 T {vdd} 95 4 0 1 0.2 0.2 {}
 L 4 100 30 120 30 {}
-B 5 117.5 27.5 122.5 32.5 {name=vss dir=inout}
+B 5 117.5 27.5 122.5 32.5 {name=vss dir=inout sim_pinnumber=7}
 T {vss} 95 24 0 1 0.2 0.2 {}

@@ -1,6 +1,6 @@
 * tamseg transmitter slice and the lane around it
 
-* Transmitter top: retimers, twelve segments, output stage, pull-up bias and calibration replica.
+* Transmitter top: retimers, driver bias, twelve segments, output stage, pull-up bias and calibration replica.
 * Wire loads are estimates until the blocks are drawn; each sits on the net it loads.
 .subckt tamseg_tx pre_word[7] pre_word[6] pre_word[5] pre_word[4] pre_word[3] pre_word[2]
 + pre_word[1] pre_word[0] main_word[7] main_word[6] main_word[5] main_word[4] main_word[3]
@@ -60,67 +60,71 @@ cw_post4b_2 post4_b[2] vss 100f
 cw_post4_3 post4[3] vss 100f
 cw_post4b_3 post4_b[3] vss 100f
 
+* regulated high level of the pulses, run along all twelve segments and to the replica
+xbias vdrv vdd vss driver_bias
+cw_vdrv vdrv vss 300f
+
 * segments
 xseg0 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[1] seg_tap[0] seg_sign[0] ph[3]
 + ph[2] ph[1] ph[0] down_n[3] down_n[2] down_n[1] down_n[0] down_p[3] down_p[2] down_p[1]
-+ down_p[0] vdd vss segment
++ down_p[0] vdrv vdd vss segment
 xseg1 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[3] seg_tap[2] seg_sign[1] ph[3]
 + ph[2] ph[1] ph[0] down_n[7] down_n[6] down_n[5] down_n[4] down_p[7] down_p[6] down_p[5]
-+ down_p[4] vdd vss segment
++ down_p[4] vdrv vdd vss segment
 xseg2 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[5] seg_tap[4] seg_sign[2] ph[3]
 + ph[2] ph[1] ph[0] down_n[11] down_n[10] down_n[9] down_n[8] down_p[11] down_p[10] down_p[9]
-+ down_p[8] vdd vss segment
++ down_p[8] vdrv vdd vss segment
 xseg3 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[7] seg_tap[6] seg_sign[3] ph[3]
 + ph[2] ph[1] ph[0] down_n[15] down_n[14] down_n[13] down_n[12] down_p[15] down_p[14] down_p[13]
-+ down_p[12] vdd vss segment
++ down_p[12] vdrv vdd vss segment
 xseg4 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[9] seg_tap[8] seg_sign[4] ph[3]
 + ph[2] ph[1] ph[0] down_n[19] down_n[18] down_n[17] down_n[16] down_p[19] down_p[18] down_p[17]
-+ down_p[16] vdd vss segment
++ down_p[16] vdrv vdd vss segment
 xseg5 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[11] seg_tap[10] seg_sign[5] ph[3]
 + ph[2] ph[1] ph[0] down_n[23] down_n[22] down_n[21] down_n[20] down_p[23] down_p[22] down_p[21]
-+ down_p[20] vdd vss segment
++ down_p[20] vdrv vdd vss segment
 xseg6 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[13] seg_tap[12] seg_sign[6] ph[3]
 + ph[2] ph[1] ph[0] down_n[27] down_n[26] down_n[25] down_n[24] down_p[27] down_p[26] down_p[25]
-+ down_p[24] vdd vss segment
++ down_p[24] vdrv vdd vss segment
 xseg7 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[15] seg_tap[14] seg_sign[7] ph[3]
 + ph[2] ph[1] ph[0] down_n[31] down_n[30] down_n[29] down_n[28] down_p[31] down_p[30] down_p[29]
-+ down_p[28] vdd vss segment
++ down_p[28] vdrv vdd vss segment
 xseg8 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[17] seg_tap[16] seg_sign[8] ph[3]
 + ph[2] ph[1] ph[0] down_n[35] down_n[34] down_n[33] down_n[32] down_p[35] down_p[34] down_p[33]
-+ down_p[32] vdd vss segment
++ down_p[32] vdrv vdd vss segment
 xseg9 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[19] seg_tap[18] seg_sign[9] ph[3]
 + ph[2] ph[1] ph[0] down_n[39] down_n[38] down_n[37] down_n[36] down_p[39] down_p[38] down_p[37]
-+ down_p[36] vdd vss segment
++ down_p[36] vdrv vdd vss segment
 xseg10 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[21] seg_tap[20] seg_sign[10] ph[3]
 + ph[2] ph[1] ph[0] down_n[43] down_n[42] down_n[41] down_n[40] down_p[43] down_p[42] down_p[41]
-+ down_p[40] vdd vss segment
++ down_p[40] vdrv vdd vss segment
 xseg11 pre4[3] pre4[2] pre4[1] pre4[0] pre4_b[3] pre4_b[2] pre4_b[1] pre4_b[0] main4[3] main4[2]
 + main4[1] main4[0] main4_b[3] main4_b[2] main4_b[1] main4_b[0] post4[3] post4[2] post4[1]
 + post4[0] post4_b[3] post4_b[2] post4_b[1] post4_b[0] seg_tap[23] seg_tap[22] seg_sign[11] ph[3]
 + ph[2] ph[1] ph[0] down_n[47] down_n[46] down_n[45] down_n[44] down_p[47] down_p[46] down_p[45]
-+ down_p[44] vdd vss segment
++ down_p[44] vdrv vdd vss segment
 
 * pulse node to MUX gate wiring
 cw_dn0 down_n[0] vss 10f
@@ -240,7 +244,7 @@ cw_outp out_p vss 50f
 cw_outn out_n vss 50f
 
 * calibration replica and comparator
-xrep pu_g[4] pu_g[3] pu_g[2] pu_g[1] pu_g[0] cal_select cal_inp cal_inn vdd vss replica
+xrep pu_g[4] pu_g[3] pu_g[2] pu_g[1] pu_g[0] cal_select vdrv cal_inp cal_inn vdd vss replica
 xcmp cal_inp cal_inn cal_clk cal_result vdd vss strongarm
 
 * near-end pads
