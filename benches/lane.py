@@ -2,6 +2,7 @@
 """Lane testbench: PRBS7 from the bench through the transmitter, pads and channel."""
 
 import argparse
+import json
 import os
 import resource
 import subprocess
@@ -20,15 +21,10 @@ UI = 400e-12
 EDGE = 60e-12
 START = 2 * UI              # first clk8 edge at the bench sources
 LAUNCH = 0.5e-9             # word bits leave the bench this long after clk8
-STARTUP_UI = 16
+STARTUP_UI = 64            # vdrv settles from its stopped level within this
 COMPARED_BITS = 127
 LATENCY_MAX_UI = 32
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
-
-# Codes held fixed until the logic finds them on the model
-PRE_SEGMENTS = 0
-POST_SEGMENTS = 4
-PU_CODE = 0
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -151,15 +147,15 @@ def lane_instance():
     return "xlane " + " ".join(ports)
 
 
-def write_deck(run_dir, env, vdd, t_stop, stream, args):
-    lines = [f"* tamseg lane, {args.pattern}, corner {env['SIGNOFF_CORNER']}",
+def write_deck(run_dir, env, vdd, t_stop, stream, pu_code, pre, post, pattern):
+    lines = [f"* tamseg lane, {pattern}, corner {env['SIGNOFF_CORNER']}",
              f".include {env['SIGNOFF_HEADER']}",
              f".include {env['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'netlist' / 'segment.spice'}",
              f".include {ROOT / 'netlist' / 'lane.spice'}",
              f".include {ROOT / 'channel' / 'channel.spice'}",
              ""]
-    lines += sources(stream, vdd, t_stop, args.pu_code, args.pre, args.post)
+    lines += sources(stream, vdd, t_stop, pu_code, pre, post)
     lines += ["", lane_instance(), "rrx rx_p rx_n 100", "",
               # the channel alone has some 13,000 nodes, so keep only what is measured
               ".save v(rx_p) v(rx_n) v(near_p) v(near_n) i(vddip)",
@@ -221,28 +217,78 @@ def polarity(t, near, stream):
     return int(np.sign(peak)), peak
 
 
+def find_codes(run_dir, characterisation_path):
+    """pu_code and the allocation, found by tamseg_ctrl in Icarus around the model."""
+    out = run_dir / "codes.json"
+    log = run_dir / "find_codes.log"
+    with open(log, "w") as handle:
+        result = subprocess.run([sys.executable, "-m", "tb.find_codes", "--characterisation",
+                                 str(characterisation_path), "--out", str(out)],
+                                cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"the logic found no codes (exit {result.returncode}), see {log}")
+    try:
+        codes = json.loads(out.read_text())
+        pre, post, pu_code = int(codes["pre"]), int(codes["post"]), int(codes["pu_code"])
+        registers = ([int(bit) for bit in codes["seg_tap"]], [int(bit) for bit in codes["seg_sign"]])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"cannot read the codes in {out}: {error}") from error
+
+    # the register bits the logic drives must be the allocation it reports
+    taps, signs = segment_codes(pre, post)
+    expected = ([(taps[bit // 2] >> (bit % 2)) & 1 for bit in range(24)], signs)
+    if registers != expected:
+        raise BenchError(f"seg_tap and seg_sign in {out} are not the allocation pre {pre} post {post}")
+    return codes, pre, post, pu_code
+
+
+def model_eye(characterisation_path, sent, pre, post):
+    """The model's far-end eye of exactly the bits that the transistor lane sent."""
+    from model.link import Link, LinkError
+
+    try:
+        link = Link.from_characterisation(characterisation_path)
+        t, v = link.predict(sent, pre, post)
+    except LinkError as error:
+        raise BenchError(f"model: {error}") from error
+    return measure_eye(t, v, sent, 0.0, UI, STARTUP_UI, COMPARED_BITS, (0, LATENCY_MAX_UI))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pattern", choices=("prbs", "single"), default="prbs")
-    parser.add_argument("--pre", type=int, default=PRE_SEGMENTS)
-    parser.add_argument("--post", type=int, default=POST_SEGMENTS)
-    parser.add_argument("--pu-code", type=int, default=PU_CODE)
     args = parser.parse_args()
 
     env = environment()
     run_dir = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
+
+    # codes: the logic around the model of this corner, or every segment on main for the wiring check
     if args.pattern == "prbs":
+        from model.characterise import CharacteriseError, characterise
+
+        try:
+            data, characterise_cpu = characterise(run_dir, dict(os.environ))
+        except CharacteriseError as error:
+            raise BenchError(str(error)) from error
+        if "calibration" not in data:
+            raise BenchError("the characterisation has no calibration sweep")
+        characterisation_path = run_dir / f"characterisation_{env['SIGNOFF_CORNER']}.json"
+        characterisation_path.write_text(json.dumps(data, indent=1) + "\n")
+        codes, pre, post, pu_code = find_codes(run_dir, characterisation_path)
         n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
     else:
+        pre, post, pu_code = 0, 0, 0
         n_bits = STARTUP_UI + 24
     t_stop = START + n_bits * UI
     stream = main_stream(args.pattern, n_bits)
 
     write_spiceinit(run_dir)
-    deck = write_deck(run_dir, env, vdd, t_stop, stream, args)
+    deck = write_deck(run_dir, env, vdd, t_stop, stream, pu_code, pre, post, args.pattern)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run_ngspice(run_dir, deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    lane_cpu = cpu - before
 
     wave = read_wrdata(run_dir / "lane.txt", ["v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)"])
     t = wave["time"]
@@ -261,6 +307,10 @@ def main():
     near_eye = measure_eye(t, near, sent, START, UI, STARTUP_UI, COMPARED_BITS, (0, 16))
     energy = energy_per_bit(t, -wave["i(vddip)"], vdd, START + (STARTUP_UI + near_eye.latency_ui) * UI,
                             COMPARED_BITS, UI)
+    predicted = model_eye(characterisation_path, sent, pre, post)
+    if eye.eye_height <= 0:
+        raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
+    model_error = 100 * abs(predicted.eye_height - eye.eye_height) / eye.eye_height
 
     print(f"errors = {eye.errors}")
     print(f"bits = {eye.bits}")
@@ -270,6 +320,16 @@ def main():
     print(f"near_eye_height_mv = {near_eye.eye_height * 1e3:.2f}")
     print(f"near_latency_ui = {near_eye.latency_ui}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
+    print(f"model_eye_height_mv = {predicted.eye_height * 1e3:.2f}")
+    print(f"model_eye_width_ui = {predicted.eye_width_ui:.4f}")
+    print(f"model_error_pct = {model_error:.2f}")
+    print(f"pu_code = {pu_code}")
+    print(f"pre = {pre}")
+    print(f"post = {post}")
+    print(f"cal_fail = {int(bool(codes['cal_fail']))}")
+    print(f"train_fail = {int(bool(codes['train_fail']))}")
+    print(f"characterise_cpu_s = {characterise_cpu:.0f}")
+    print(f"lane_cpu_s = {lane_cpu:.0f}")
     print(f"cpu_s = {cpu:.0f}")
 
 
