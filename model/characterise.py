@@ -1,0 +1,348 @@
+#!/usr/bin/env python3
+"""Near-end edges of one segment at one corner, from a short transistor run of the transmitter."""
+
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import characterisation  # noqa: E402
+from model.measure import MeasurementError, read_wrdata  # noqa: E402
+
+UI = 400e-12
+EDGE = 60e-12
+START = 2 * UI              # first clk8 and ph0 edge at the bench sources
+LAUNCH = 0.5e-9             # word bits leave the bench this long after clk8
+WINDOW_LAG_UI = 4           # stream bit k leaves in the pulse window k + 4 after its clk8 edge
+PHASES = 64                 # samples per UI of the edge traces
+
+# The test segment takes the pre stream, which is low for RISE_BIT bits, high for HOLD_UI bits
+# and low again. RISE_BIT + WINDOW_LAG_UI is a multiple of 4, so generator 0 opens the step.
+RISE_BIT = 16
+HOLD_UI = 18
+TAIL_UI = 18
+SETTLE_UI = 4
+
+# Eleven segments hold the main stream, which is all zeros: five inverted, six not.
+TEST_SEGMENT = 0
+INVERTED = range(1, 6)
+TAP_MAIN, TAP_PRE = 0, 1
+PU_CODE = 0
+
+# Near end as the channel loads it: 50 ohm from each pad to a common node, so 100 ohm
+# differential and no common-mode current at DC, as the channel with its 100 ohm far end.
+# The node is held to ground by 20 pF, so above about 300 MHz the common mode also sees the
+# channel's 50 ohm per leg.
+TERMINATION = 50.0
+COMMON_MODE_CAP = 20e-12
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+GENERATOR = "model/characterise.py, run by the model bench (signoff sim signoff/tamseg.toml model --corner CORNER)"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
+             "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise CharacteriseError("missing environment: " + " ".join(missing))
+    env = {name: os.environ[name] for name in names}
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(env[name]).is_file():
+            raise CharacteriseError(f"{name} names no file: {env[name]}")
+    if not os.environ.get("PDK_ROOT"):
+        raise CharacteriseError("PDK_ROOT is not set")
+    return env
+
+
+def rise_time():
+    return START + (RISE_BIT + WINDOW_LAG_UI) * UI
+
+
+def fall_time():
+    return rise_time() + HOLD_UI * UI
+
+
+def stop_time():
+    return fall_time() + TAIL_UI * UI
+
+
+def pre_stream(n_bits):
+    stream = np.zeros(n_bits, dtype=np.int8)
+    stream[RISE_BIT:RISE_BIT + HOLD_UI] = 1
+    return stream
+
+
+def word_pwl(bits, vdd):
+    """One word-bit line: a new value at each clk8 launch, held for 8 UI."""
+    points = [(0.0, vdd * bits[0])]
+    for word, value in enumerate(bits):
+        t = START + word * 8 * UI + LAUNCH
+        previous = points[-1][1]
+        level = vdd * value
+        if level != previous:
+            points.append((t, previous))
+            points.append((t + EDGE, level))
+    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+
+def segment_codes():
+    taps, signs = [], []
+    for segment in range(12):
+        taps.append(TAP_PRE if segment == TEST_SEGMENT else TAP_MAIN)
+        signs.append(1 if segment in INVERTED else 0)
+    return taps, signs
+
+
+def bus(name, high):
+    return " ".join(f"{name}[{i}]" for i in range(high, -1, -1))
+
+
+def bench_lines(vdd):
+    lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}", ""]
+
+    # clocks through the kit's buffers
+    lines.append("* clocks")
+    for k in range(4):
+        delay = START + k * UI - EDGE / 2
+        lines.append(f"vph{k} ph_src{k} 0 pulse(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{2 * UI - EDGE:.4e} {4 * UI:.4e})")
+        lines.append(f"xbuf_ph{k} ph_src{k} ph_in[{k}] vdd_bench 0 sg13g2_buf_4")
+    lines.append(f"vclk8 clk8_src 0 pulse(0 {vdd} {START - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
+                 f"{4 * UI - EDGE:.4e} {8 * UI:.4e})")
+    lines.append("xbuf_clk8 clk8_src clk8_in vdd_bench 0 sg13g2_buf_4")
+    lines.append("")
+
+    # word bits
+    lines.append("* word bits, pre carries the step and main and post stay low")
+    n_words = int(np.ceil(stop_time() / (8 * UI))) + 1
+    pre = np.zeros(8 * n_words, dtype=np.int8)
+    stream = pre_stream(8 * n_words)
+    pre[:stream.size] = stream
+    words = {"pre": pre.reshape(n_words, 8)}
+    for name in ("pre", "main", "post"):
+        for i in range(8):
+            word = f"{name}_word[{i}]"
+            if name == "pre":
+                lines.append(f"v{name}{i} {name}_src{i} 0 pwl({word_pwl(words['pre'][:, i], vdd)})")
+            else:
+                lines.append(f"v{name}{i} {name}_src{i} 0 0")
+            lines.append(f"xbuf_{name}{i} {name}_src{i} {word} vdd_bench 0 sg13g2_buf_2")
+            lines.append(f"cw_{name}_word{i} {word} 0 20f")
+    lines.append("")
+
+    # static register bits through a register's source resistance
+    lines.append("* register bits")
+    taps, signs = segment_codes()
+    for segment, (tap, sign) in enumerate(zip(taps, signs)):
+        lines.append(f"vtap{2 * segment + 1} tap_src{2 * segment + 1} 0 {vdd * (tap >> 1)}")
+        lines.append(f"rtap{2 * segment + 1} seg_tap[{2 * segment + 1}] tap_src{2 * segment + 1} 1k")
+        lines.append(f"vtap{2 * segment} tap_src{2 * segment} 0 {vdd * (tap & 1)}")
+        lines.append(f"rtap{2 * segment} seg_tap[{2 * segment}] tap_src{2 * segment} 1k")
+        lines.append(f"vsign{segment} sign_src{segment} 0 {vdd * sign}")
+        lines.append(f"rsign{segment} seg_sign[{segment}] sign_src{segment} 1k")
+    for bit in range(5):
+        lines.append(f"vcode{bit} code_src{bit} 0 {vdd * ((PU_CODE >> bit) & 1)}")
+        lines.append(f"rcode{bit} pu_code[{bit}] code_src{bit} 1k")
+    lines.append("vselect select_src 0 0")
+    lines.append("rselect cal_select select_src 1k")
+    lines.append("vcalclk cal_clk_src 0 0")
+    lines.append("rcalclk cal_clk cal_clk_src 1k")
+    return lines
+
+
+def transmitter_line():
+    ports = [bus("pre_word", 7), bus("main_word", 7), bus("post_word", 7), "clk8_in", bus("ph_in", 3),
+             bus("seg_tap", 23), bus("seg_sign", 11), bus("pu_code", 4),
+             "cal_select cal_clk cal_result near_p near_n vdd_ip 0 tamseg_tx"]
+    return "xtx " + " ".join(ports)
+
+
+def write_deck(run_dir, env, vdd):
+    lines = [f"* tamseg characterisation, one segment's edges, corner {env['SIGNOFF_CORNER']}",
+             f".include {env['SIGNOFF_HEADER']}",
+             f".include {env['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'netlist' / 'segment.spice'}",
+             f".include {ROOT / 'netlist' / 'lane.spice'}",
+             ""]
+    lines += bench_lines(vdd)
+    lines += ["", transmitter_line(), "",
+              "* near-end load",
+              f"rterm_p near_p near_mid {TERMINATION}",
+              f"rterm_n near_n near_mid {TERMINATION}",
+              f"cterm near_mid 0 {COMMON_MODE_CAP}",
+              "",
+              ".save v(near_p) v(near_n) i(vddip)",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=7",
+              "option klu",
+              # as in the lane: KLU finds the cold dynamic nodes singular without a shunt
+              "option rshunt=1e12",
+              f"tran 1p {stop_time():.4e} 0 5p",
+              "wrdata edges.txt v(near_p) v(near_n) i(vddip)",
+              ".endc",
+              ".end"]
+    deck = run_dir / "characterise.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def write_spiceinit(run_dir):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in OSDI:
+        path = osdi / name
+        if not path.is_file():
+            raise CharacteriseError(f"missing OSDI model {path}")
+        lines.append(f"osdi {path}")
+    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_ngspice(run_dir, deck):
+    log = run_dir / "characterise.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
+                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise CharacteriseError(f"ngspice exited with {result.returncode}, see {log}")
+    for marker in ("\nError", "Timestep too small", "simulation(s) aborted", "no simulations run"):
+        if marker in text:
+            raise CharacteriseError(f"ngspice reported '{marker.strip()}', see {log}")
+    return cpu
+
+
+def extract_edges(t, near, ui=UI, t_rise=None, t_fall=None, hold_ui=HOLD_UI, tail_ui=TAIL_UI):
+    """Rising and falling traces sampled from their window edges, each less its level before."""
+    t_rise = rise_time() if t_rise is None else t_rise
+    t_fall = fall_time() if t_fall is None else t_fall
+    dt = ui / PHASES
+    settle = SETTLE_UI * ui
+    if t[0] > t_rise - settle or t[-1] < t_fall + tail_ui * ui - dt:
+        raise MeasurementError(
+            f"the run covers {t[0]:.4g} to {t[-1]:.4g} s, which misses an edge or its settling")
+
+    def trace(start, length_ui):
+        level = np.mean(np.interp(start - settle + np.arange(SETTLE_UI * PHASES) * dt, t, near))
+        samples = np.interp(start + np.arange(int(length_ui * PHASES)) * dt, t, near)
+        return samples - level
+
+    rise = trace(t_rise, hold_ui)
+    fall = trace(t_fall, tail_ui)
+    count = SETTLE_UI * PHASES
+    rise_step = float(np.mean(rise[-count:]))
+    fall_step = float(np.mean(fall[-count:]))
+    if rise_step <= 0 or fall_step >= 0:
+        raise MeasurementError(
+            f"the segment's steps have the wrong sign (rise {rise_step * 1e3:.1f} mV, "
+            f"fall {fall_step * 1e3:.1f} mV)")
+    if abs(rise_step + fall_step) > 0.2 * (rise_step - fall_step) / 2:
+        raise MeasurementError(
+            f"rise and fall differ by more than 20 % ({rise_step * 1e3:.1f}, {fall_step * 1e3:.1f} mV)")
+
+    # The response must start inside the window it was sent in.
+    half = 0.5 * rise_step
+    crossing = int(np.argmax(rise > half))
+    if rise[crossing] <= half or not 0 < crossing * dt < 1.5 * ui:
+        raise MeasurementError(
+            f"the rising step crosses half height {crossing * dt / ui:.2f} UI after its window opens")
+    return dt, rise, fall, (rise_step - fall_step) / 2
+
+
+def git_commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "netlist"], cwd=ROOT,
+                               capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    if result.returncode != 0:
+        return "unknown"
+    commit = result.stdout.strip()
+    return commit + (" with uncommitted cells or netlists" if dirty.stdout.strip() else "")
+
+
+def calibration_sweep(run_dir, env):
+    """The replica and strongarm at every pull-up code, or None where that sweep is not built."""
+    try:
+        from model import calibration
+    except ModuleNotFoundError as error:
+        if error.name != "model.calibration":
+            raise
+        return None
+    try:
+        return calibration.sweep(run_dir, env)
+    except calibration.CalibrationError as error:
+        raise CharacteriseError(f"calibration sweep failed: {error}") from error
+
+
+def characterise(run_dir, env):
+    run_dir = Path(run_dir)
+    vdd = float(env["SIGNOFF_VDD"])
+    write_spiceinit(run_dir)
+    deck = write_deck(run_dir, env, vdd)
+    cpu = run_ngspice(run_dir, deck)
+
+    wave = read_wrdata(run_dir / "edges.txt", ["v(near_p)", "v(near_n)"])
+    dt, rise, fall, segment_v = extract_edges(wave["time"], wave["v(near_p)"] - wave["v(near_n)"])
+
+    data = {
+        "format": characterisation.FORMAT,
+        "generator": GENERATOR.replace("CORNER", env["SIGNOFF_CORNER"]),
+        "commit": git_commit(),
+        "corner": env["SIGNOFF_CORNER"],
+        "process": env["SIGNOFF_PROCESS"],
+        "vdd": vdd,
+        "temp": float(env["SIGNOFF_TEMP"]),
+        "source": "schematic",
+        "ui_s": UI,
+        "edges": {"dt_s": dt, "rise_v": [round(float(v), 7) for v in rise],
+                  "fall_v": [round(float(v), 7) for v in fall]},
+        "levels": {"segment_v": round(segment_v, 7)},
+        "pu_code_characterised": PU_CODE,
+    }
+    sweep = calibration_sweep(run_dir, env)
+    if sweep is not None:
+        data["calibration"] = sweep
+    return data, cpu
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, help="characterisation file (default: in the run folder)")
+    arguments = parser.parse_args(argv)
+
+    env = environment()
+    run_dir = Path(env["SIGNOFF_DIR"])
+    out = arguments.out or run_dir / f"characterisation_{env['SIGNOFF_CORNER']}.json"
+    data, cpu = characterise(run_dir, env)
+    out.write_text(json.dumps(data, indent=1) + "\n")
+    characterisation.read(out)
+
+    print(f"segment_mv = {data['levels']['segment_v'] * 1e3:.2f}")
+    print(f"calibration_codes = {len(data['calibration']['codes']) if 'calibration' in data else 0}")
+    print(f"characterise_cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (CharacteriseError, MeasurementError, characterisation.CharacterisationError) as error:
+        print(f"characterisation failed: {error}", file=sys.stderr)
+        sys.exit(1)
