@@ -48,3 +48,19 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# tamseg_ctrl: cocotb cases and reset test, the bench's own tests, a quick synthesis, the training trace
+.PHONY: logic logic-pytest logic-synth training-trace
+
+logic: venv
+	$(PY) -m tb.logic_bench
+
+logic-pytest: venv
+	$(PY) -m pytest -q tb
+
+logic-synth:
+	@mkdir -p build/work/logic
+	yosys -q -l build/work/logic/synth.log -p 'read_slang rtl/*.sv; synth -top tamseg_ctrl; stat'
+
+training-trace: venv
+	$(PY) -m tb.plot_trace --characterisation tests/cases/characterisation_typical.json --out doc/training_trace.png

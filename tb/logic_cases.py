@@ -1,6 +1,7 @@
 """Self-checking cases of tamseg_ctrl, closed around the link model or a scripted stand-in."""
 
 import itertools
+import os
 import random
 from pathlib import Path
 
@@ -10,23 +11,18 @@ import numpy as np
 from benches.lane import tap_words
 from model.prbs import prbs7
 from tb import harness as bench
+from tb.checks import CAL_CYCLES, REPORT_DELAY_UI, SEED, check_codes, expect, follow_search
 from tb.harness import BenchFailure, Harness
-from tb.reference import SearchReference
 from tb.stubs import ScriptedFarEnd, TableComparator, expected_calibration, random_rule, target_rule
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-SEED = 1
-
-# Far-end timing of the model cases, in UI
-REPORT_DELAY_UI = 32
+# another folder of characterisations can be named in TAMSEG_CHARACTERISATIONS
+CASES = Path(os.environ.get("TAMSEG_CHARACTERISATIONS", ROOT / "tests" / "cases"))
 LONG_REPORT_DELAY_UI = 120
 
 # a channel this much longer than the 14 dB one is closed at every allocation
 CLOSED_LENGTH_SCALE = 3.0
 
-# cycles allowed for a calibration: 65 comparator periods of 16 cycles, and some
-CAL_CYCLES = 1200
 
 
 def characterisation(corner):
@@ -56,31 +52,6 @@ def passing_comparator(code=0):
 
 def bits_of(words):
     return np.array([(word >> i) & 1 for word in words for i in range(8)], dtype=np.int8)
-
-
-def expect(condition, message):
-    if not condition:
-        raise BenchFailure(message)
-
-
-def check_codes(h, what):
-    expect(not h.bound_violations, f"{what}: allocation out of bounds {h.bound_violations[:3]}")
-    expect(not h.stale_accepted(), f"{what}: reports accepted from windows sent with another allocation "
-           f"{[(r.window, sorted(r.allocations), r.allocation_at_accept) for r in h.stale_accepted()[:3]]}")
-
-
-def follow_search(h, start=(0, 0)):
-    """Replay the accepted reports through the reference and compare every move and the end."""
-    reference = SearchReference(*start)
-    accepted = h.accepted()
-    for index, report in enumerate(accepted):
-        expect(report.allocation_at_accept == (reference.pre, reference.post),
-               f"report {index} (window {report.window}) met allocation {report.allocation_at_accept}, "
-               f"the rule gives {(reference.pre, reference.post)}")
-        reference.accept(report.post_sign, report.pre_sign, min(int(report.errors), 255))
-        if reference.done:
-            expect(index == len(accepted) - 1, f"the search went on after it converged at report {index}")
-    return reference
 
 
 async def finish_training(h, limit):
@@ -294,7 +265,8 @@ async def training_14db(dut):
     pre, post = h.allocation
     expect(reference.done, "the search did not converge")
     expect(not status["train_fail"], f"train_fail at {h.allocation}")
-    expect(post in (3, 4), f"trained to pre {pre} post {post}, not post 3 or 4")
+    expect(post in (3, 4), f"trained to pre {pre} post {post}, not post 3 or 4; "
+           f"trace {[(r.window, r.allocation_at_accept, r.post_sign, r.pre_sign, r.errors) for r in h.accepted()]}")
 
 
 @cocotb.test()

@@ -40,11 +40,15 @@ def run_cocotb(test_module, build_dir, testcase=None, extra_env=None, log_name="
         results.unlink()
 
     environment = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
-                   "COCOTB_LOG_LEVEL": "WARNING"}
+                   "COCOTB_LOG_LEVEL": "WARNING",
+                   # pytest's assertion rewriting would recompile scipy on every import
+                   "COCOTB_REWRITE_ASSERTION_FILES": ""}
     environment.update(extra_env or {})
 
     runner = get_runner("icarus")
     log = build_dir / log_name
+    # Under pytest the runner stops on a failed case by itself; the callers here judge the results.
+    pytest_test = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
         runner.build(sources=RTL, hdl_toplevel="tamseg_ctrl", build_dir=build_dir, always=True,
                      timescale=("1ns", "1ps"), build_args=["-Wall", "-Wno-timescale"],
@@ -56,6 +60,9 @@ def run_cocotb(test_module, build_dir, testcase=None, extra_env=None, log_name="
         raise SimulationError(f"cocotb runner stopped ({error}), see {log}") from error
     except Exception as error:
         raise SimulationError(f"cocotb run failed: {error}, see {log}") from error
+    finally:
+        if pytest_test is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = pytest_test
     if not results.is_file():
         raise SimulationError(f"cocotb wrote no results, see {log}")
     return results

@@ -1,0 +1,209 @@
+tamseg_ctrl ports and registers
+===============================
+
+tamseg_ctrl is the lane's control logic, written in SystemVerilog (``rtl/``). It runs on clk8
+(312.5 MHz) alone. After reset it calibrates the pull-up current against the replica, then
+searches the segment allocation with the far end's reports, then sends data. Until the search
+has ended the lane carries the logic's own PRBS7 (x^7 + x^6 + 1, seed all ones), because the far
+end counts its errors on that pattern. After that ``user_select`` picks the user's words or the
+PRBS7.
+
+Data path
+---------
+
+A 16-bit word is taken every second clk8 cycle and sent as two bytes, low byte first, bit 0 of
+each byte first. The tap words follow the lane testbench's ``tap_words``: main is the stream, pre
+is the stream one bit ahead and post one bit behind. For example, if the stream is
+b0 b1 b2 ... and a main word holds b8 to b15, the pre word holds b9 to b16 and the post word b7
+to b14. To have b16 in hand, main runs one byte behind the serialiser.
+
+The segment codes are a thermometer of the two tap counts: segments 0 to pre − 1 take the pre tap
+(code 1, sign 1), the next post segments take the post tap (code 2, sign 1) and the rest take
+main (code 0, sign 0). Segment s uses ``seg_tap[2s+1:2s]`` and ``seg_sign[s]``. All tap, sign
+and code outputs come straight from flip-flops, so they are static between changes.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 8 67
+
+   * - Port
+     - Dir
+     - Description
+   * - clk8
+     - in
+     - 312.5 MHz clock of all the logic
+   * - rst_n
+     - in
+     - asynchronous reset, active low; released through a two-flop synchroniser
+   * - user_word[15:0]
+     - in
+     - user data, sampled on the rising clk8 edge that ends a cycle with word_load high
+   * - user_select
+     - in
+     - 1 sends user_word once training has ended, 0 sends the PRBS7
+   * - word_load
+     - out
+     - high in the cycle before user_word is sampled
+   * - pre_word[7:0], main_word[7:0], post_word[7:0]
+     - out
+     - tap words for the retimers, bit 0 sent first, new on every rising clk8 edge
+   * - seg_tap[23:0], seg_sign[11:0]
+     - out
+     - tap code and sign of each segment
+   * - pu_code[4:0]
+     - out
+     - pull-up current code
+   * - cal_select
+     - out
+     - replica check under way, 0 for the low side and 1 for the high side
+   * - cal_clk
+     - out
+     - comparator clock, clk8 / 16 (19.5 MHz), running only during calibration
+   * - cal_result
+     - in
+     - comparator decision, 1 when the selected check passes; asynchronous, two-flop synchroniser
+   * - report_strobe
+     - in
+     - far-end report strobe, asynchronous, two-flop synchroniser; a report is taken on its rising edge
+   * - report_post_sign, report_pre_sign
+     - in
+     - sign bits of the report, 0 for +1 and 1 for −1
+   * - report_errors[7:0]
+     - in
+     - errors in the report's window, saturated at 255 by the far end
+   * - reg_write, reg_address[3:0], reg_write_data[15:0]
+     - in
+     - register port, written on the rising clk8 edge while reg_write is high
+   * - reg_read_data[15:0]
+     - out
+     - register at reg_address, one cycle after the address
+   * - cal_done, cal_fail
+     - out
+     - calibration has ended, and it ended without a code that passes both checks
+   * - train_done, train_fail
+     - out
+     - segment search has ended, and errors remain with the allocation kept
+
+The report payload is read from its pins, not synchronised, so the far end must set it at least
+one clk8 cycle before the strobe rises and hold it until the strobe falls. The strobe must stay
+high for at least three clk8 cycles and low for at least three.
+
+Registers
+---------
+
+Unused bits and addresses read 0. Writes to read-only registers are ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 8 12 52
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x0
+     - CONTROL
+     - rw
+     - 0x0000
+     - bit 0 restart: writing 1 starts the sequence again from calibration (reads 0). Bit 1
+       cal_clock_off: holds cal_clk low.
+   * - 0x1
+     - STATUS
+     - ro
+     - 0x0000
+     - bit 0 cal_done, bit 1 cal_fail, bit 2 train_done, bit 3 train_fail, bit 4 calibration
+       timed out, bit 5 search timed out, bits 9:8 sequencer state (0 start, 1 calibration,
+       2 training, 3 data)
+   * - 0x2
+     - CODES
+     - ro
+     - 0x0000
+     - bits 4:0 pu_code, bits 9:8 pre count, bits 14:12 post count
+   * - 0x3
+     - CAL_TIMEOUT
+     - rw
+     - 96
+     - calibration time-out in comparator periods (16 clk8 cycles each)
+   * - 0x4
+     - TRAIN_TIMEOUT
+     - rw
+     - 16
+     - search time-out in units of 1024 clk8 cycles
+   * - 0x5
+     - REPORT_LAG
+     - rw
+     - 64
+     - clk8 cycles after an allocation change during which reports are discarded
+   * - 0x6
+     - START
+     - rw
+     - 0x0000
+     - bits 1:0 pre count and bits 6:4 post count at the start of the search, clamped into the
+       bounds; taken at each start of the sequence
+   * - 0x7
+     - REPORTS
+     - ro
+     - 0x0000
+     - reports accepted by the search since the sequence started, wrapping at 16 bits
+   * - 0x8
+     - BEST_ERRORS
+     - ro
+     - 0x00ff
+     - bits 7:0 error count of the allocation the search would keep at a time-out
+
+A time-out of 0 acts as 1. Settings written during a phase apply to that phase at once, so the
+time-outs and the report lag can be set while the first calibration runs.
+
+Calibration
+-----------
+
+The calibration starts at pu_code 0 and checks each code twice, first the low side
+(cal_select 0) and then the high side (cal_select 1). One check takes one comparator period of
+16 clk8 cycles. The code and the select change as cal_clk falls, which leaves the replica half a
+period (25.6 ns) to settle before the comparator decides on the next rising edge. The decision is
+read at the following fall.
+
+It stops at the first code that passes both checks, with cal_done. While only the low check
+fails it steps the code up. It ends with cal_done, cal_fail and pu_code 0 in three cases:
+
+* the high check fails, because a higher code only lifts the high side further;
+* code 31 fails the low check;
+* the time-out expires. A full search takes at most 64 periods, so the reset value of 96
+  periods is only reached if the comparator stops deciding.
+
+A decision counts only if cal_clk rose in that period. With cal_clock_off set no decision is
+made, and the time-out is what ends the calibration. This is how the bench stops the comparator
+clock.
+
+Segment search
+--------------
+
+The far end reports, for each window of bits, the sign of the correlation between its slicer
+error and the previous decision (residual post-cursor), the same for the next decision
+(residual pre-cursor), and its error count. Each report that is accepted moves the counts by
+its signs: post count += post sign, then pre count += pre sign, within pre 0 to 2, post 0 to 4
+and pre + post at most 4. A move that would leave these bounds is not made, and that sign counts
+as settled. The allocation changes only when a report is accepted.
+
+The far end's windows run free of the logic, and a report arrives a flight time, a window and a
+report delay after its window's first bit left. After every change, and at the start of the
+search, reports are discarded for REPORT_LAG cycles. REPORT_LAG must therefore be at least
+(flight + window + report delay) / 8 cycles, plus about 12 cycles for the strobe handshake and
+the synchroniser. With a 256-bit window and the reset value of 64 cycles, flight and report
+delay may add up to about 160 UI.
+
+A sign is settled in a window when it differs from the sign of the previous accepted report or
+when it pushes against a bound. The search ends with train_done when both signs have been
+settled in four accepted windows in a row, all with no errors, and keeps the allocation of the
+last one.
+
+If the time-out expires first, the search keeps the latest allocation that had an error-free
+window. If there was none, it keeps the first allocation with the fewest errors. train_done is
+set, STATUS bit 5 records the time-out, and train_fail is set only if the allocation kept had
+errors. A channel that no allocation opens therefore ends with train_fail and the least bad
+allocation, while a search that dithers between a clean and an unclean allocation ends without
+train_fail.

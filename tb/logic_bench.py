@@ -1,0 +1,135 @@
+"""Logic bench: every cocotb case of tamseg_ctrl, each in its own simulator run, and the reset test."""
+
+import argparse
+import ast
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from tb.simulate import BUILD, RTL, ROOT, SimulationError, check_tools, read_results, run_cocotb
+
+CASE_MODULE = "tb.logic_cases"
+CASE_FILE = ROOT / "tb" / "logic_cases.py"
+RESET_BENCH = ROOT / "tb" / "reset_tb.sv"
+FIXTURES = [ROOT / "tests" / "cases" / f"characterisation_{corner}.json" for corner in ("typical", "slow", "fast")]
+PARALLEL_RUNS = 2
+
+
+class BenchError(Exception):
+    pass
+
+
+def case_names(path=CASE_FILE):
+    """Names of the functions in a cocotb test module that carry @cocotb.test()."""
+    try:
+        tree = ast.parse(Path(path).read_text(), filename=str(path))
+    except (OSError, SyntaxError) as error:
+        raise BenchError(f"cannot read the cases in {path}: {error}") from error
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.AsyncFunctionDef):
+            for decorator in node.decorator_list:
+                target = decorator.func if isinstance(decorator, ast.Call) else decorator
+                if ast.unparse(target) == "cocotb.test":
+                    names.append(node.name)
+    if not names:
+        raise BenchError(f"no cocotb cases in {path}")
+    return names
+
+
+def run_case(name):
+    """(passed, message) of one case, run alone in its own build folder."""
+    build_dir = BUILD / "cases" / name
+    try:
+        results = run_cocotb(CASE_MODULE, build_dir, testcase=name)
+        outcomes = read_results(results)
+    except SimulationError as error:
+        return False, f"did not run: {error}"
+    if name not in outcomes:
+        return False, f"did not run: no result for it in {results}"
+    if len(outcomes) != 1:
+        return False, f"did not run alone: {sorted(outcomes)}"
+    passed, message = outcomes[name]
+    if passed is None:
+        return False, "did not run: skipped"
+    return passed, message
+
+
+def parse_reset_output(text):
+    """unknown_outputs and output_bits printed by the reset test."""
+    figures = {}
+    for key in ("output_bits", "unknown_outputs"):
+        found = re.findall(rf"^{key} = (\d+)$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise BenchError(f"the reset test printed {len(found)} lines of {key}")
+        figures[key] = int(found[0])
+    if figures["output_bits"] == 0:
+        raise BenchError("the reset test checked no output bit")
+    return figures
+
+
+def run_reset_test():
+    build_dir = BUILD / "reset"
+    build_dir.mkdir(parents=True, exist_ok=True)
+    image = build_dir / "reset.vvp"
+    log = build_dir / "reset.log"
+    with open(log, "w") as handle:
+        compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
+                                   "-s", "tamseg_reset_tb", *map(str, RTL), str(RESET_BENCH)],
+                                  stdout=handle, stderr=subprocess.STDOUT)
+    if compiled.returncode != 0:
+        raise BenchError(f"the reset test did not compile, see {log}")
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=build_dir)
+    log.write_text(log.read_text() + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the reset test exited with {result.returncode}, see {log}")
+    return parse_reset_output(result.stdout)["unknown_outputs"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cases", nargs="*", help="run only these cases")
+    args = parser.parse_args()
+
+    # the cases read the committed characterisations, whatever the shell says
+    os.environ.pop("TAMSEG_CHARACTERISATIONS", None)
+    check_tools()
+    missing = [str(path) for path in FIXTURES if not path.is_file()]
+    if missing:
+        raise BenchError("missing characterisations: " + " ".join(missing))
+
+    names = case_names()
+    unknown = sorted(set(args.cases) - set(names))
+    if unknown:
+        raise BenchError("no such case: " + " ".join(unknown))
+    selected = args.cases or names
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        outcomes = dict(zip(selected, pool.map(run_case, selected)))
+    unknown_outputs = run_reset_test()
+
+    for name in selected:
+        passed, message = outcomes[name]
+        print(f"case {name}: {'pass' if passed else 'FAIL ' + message}", file=sys.stderr)
+    not_run = [name for name, (passed, message) in outcomes.items() if message.startswith("did not run")]
+    failed = sum(1 for passed, _ in outcomes.values() if not passed)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+
+    print(f"cases = {len(selected)}")
+    print(f"failed_cases = {failed}")
+    print(f"unknown_outputs = {unknown_outputs}")
+    print(f"cpu_s = {cpu:.0f}")
+    if not_run:
+        raise BenchError("cases that did not run: " + " ".join(not_run))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
