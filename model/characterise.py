@@ -119,10 +119,10 @@ def bench_lines(vdd):
         delay = START + k * UI - EDGE / 2
         lines.append(f"vph{k} ph_src{k} 0 pulse(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
                      f"{2 * UI - EDGE:.4e} {4 * UI:.4e})")
-        lines.append(f"xbuf_ph{k} ph_src{k} ph_in[{k}] vdd_bench 0 sg13g2_buf_4")
+        lines.append(f"xbuf_ph{k} ph_in[{k}] ph_src{k} vdd_bench 0 sg13g2_buf_4")
     lines.append(f"vclk8 clk8_src 0 pulse(0 {vdd} {START - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
                  f"{4 * UI - EDGE:.4e} {8 * UI:.4e})")
-    lines.append("xbuf_clk8 clk8_src clk8_in vdd_bench 0 sg13g2_buf_4")
+    lines.append("xbuf_clk8 clk8_in clk8_src vdd_bench 0 sg13g2_buf_4")
     lines.append("")
 
     # word bits
@@ -139,7 +139,7 @@ def bench_lines(vdd):
                 lines.append(f"v{name}{i} {name}_src{i} 0 pwl({word_pwl(words['pre'][:, i], vdd)})")
             else:
                 lines.append(f"v{name}{i} {name}_src{i} 0 0")
-            lines.append(f"xbuf_{name}{i} {name}_src{i} {word} vdd_bench 0 sg13g2_buf_2")
+            lines.append(f"xbuf_{name}{i} {word} {name}_src{i} vdd_bench 0 sg13g2_buf_2")
             lines.append(f"cw_{name}_word{i} {word} 0 20f")
     lines.append("")
 
@@ -184,7 +184,7 @@ def write_deck(run_dir, env, vdd):
               f"rterm_n near_n near_mid {TERMINATION}",
               f"cterm near_mid 0 {COMMON_MODE_CAP}",
               "",
-              ".save v(near_p) v(near_n) i(vddip)",
+              ".save v(near_p) v(near_n) v(xtx.vdrv) i(vddip)",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -192,8 +192,8 @@ def write_deck(run_dir, env, vdd):
               "option klu",
               # as in the lane: KLU finds the cold dynamic nodes singular without a shunt
               "option rshunt=1e12",
-              f"tran 1p {stop_time():.4e} 0 5p",
-              "wrdata edges.txt v(near_p) v(near_n) i(vddip)",
+              f"tran 1p {stop_time():.4e} 0 10p",
+              "wrdata edges.txt v(near_p) v(near_n) v(xtx.vdrv) i(vddip)",
               ".endc",
               ".end"]
     deck = run_dir / "characterise.sp"
@@ -265,6 +265,16 @@ def extract_edges(t, near, ui=UI, t_rise=None, t_fall=None, hold_ui=HOLD_UI, tai
     return dt, rise, fall, (rise_step - fall_step) / 2
 
 
+def vdrv_drift(t, vdrv):
+    """Change of vdrv, averaged over 4 UI, from just before the rising edge to the end of the run."""
+    window = SETTLE_UI * UI
+    start = (t > rise_time() - window) & (t <= rise_time())
+    end = t > stop_time() - window
+    if not start.any() or not end.any():
+        raise MeasurementError("the run does not cover the vdrv windows")
+    return float(np.mean(vdrv[end]) - np.mean(vdrv[start]))
+
+
 def git_commit():
     try:
         result = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -299,8 +309,9 @@ def characterise(run_dir, env):
     deck = write_deck(run_dir, env, vdd)
     cpu = run_ngspice(run_dir, deck)
 
-    wave = read_wrdata(run_dir / "edges.txt", ["v(near_p)", "v(near_n)"])
+    wave = read_wrdata(run_dir / "edges.txt", ["v(near_p)", "v(near_n)", "v(xtx.vdrv)"])
     dt, rise, fall, segment_v = extract_edges(wave["time"], wave["v(near_p)"] - wave["v(near_n)"])
+    drift = vdrv_drift(wave["time"], wave["v(xtx.vdrv)"])
 
     data = {
         "format": characterisation.FORMAT,
@@ -316,6 +327,7 @@ def characterise(run_dir, env):
                   "fall_v": [round(float(v), 7) for v in fall]},
         "levels": {"segment_v": round(segment_v, 7)},
         "pu_code_characterised": PU_CODE,
+        "vdrv_drift_v": round(drift, 6),
     }
     sweep = calibration_sweep(run_dir, env)
     if sweep is not None:
@@ -337,6 +349,7 @@ def main(argv=None):
 
     print(f"segment_mv = {data['levels']['segment_v'] * 1e3:.2f}")
     print(f"calibration_codes = {len(data['calibration']['codes']) if 'calibration' in data else 0}")
+    print(f"vdrv_drift_mv = {data['vdrv_drift_v'] * 1e3:.2f}")
     print(f"characterise_cpu_s = {cpu:.0f}")
 
 
