@@ -24,6 +24,8 @@ RESTART = 0x1
 CAL_CLOCK_OFF = 0x2
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
+STROBE_HIGH_CYCLES = 4
+STROBE_LOW_CYCLES = 4
 BYTE_BITS = [[(value >> i) & 1 for i in range(8)] for value in range(256)]
 PRE_MAX, POST_MAX, SUM_MAX = 2, 4, 4
 
@@ -98,7 +100,7 @@ class Harness:
         self.queue = []
         self.received = []
         self.strobe_cycles = 0
-        self.quiet_cycles = 8
+        self.quiet_cycles = STROBE_LOW_CYCLES
         self.accepted_count = 0
 
         self.allocation = (0, 0)
@@ -233,21 +235,23 @@ class Harness:
             self.accepted_count += 1
 
     def _strobe(self):
+        """Far-end handshake: payload one cycle ahead of the strobe, strobe high 4 cycles, low at least 4."""
         dut = self.dut
         if self.strobe_cycles:
             self.strobe_cycles -= 1
-            if self.strobe_cycles == 0:
+            if self.strobe_cycles == STROBE_HIGH_CYCLES:
+                dut.report_strobe.value = 1
+            elif self.strobe_cycles == 0:
                 dut.report_strobe.value = 0
                 self.quiet_cycles = 0
             return
         self.quiet_cycles += 1
-        if self.queue and self.quiet_cycles >= 4:
+        if self.queue and self.quiet_cycles >= STROBE_LOW_CYCLES:
             report = self.queue.pop(0)
             dut.report_post_sign.value = int(report.post_sign < 0)
             dut.report_pre_sign.value = int(report.pre_sign < 0)
             dut.report_errors.value = min(int(report.errors), 255)
-            dut.report_strobe.value = 1
-            self.strobe_cycles = 4
+            self.strobe_cycles = STROBE_HIGH_CYCLES + 1
             # allocations change only when a report is accepted, so this one meets the allocation in force now
             report.allocation_at_accept = self.allocation
             self.received.append(report)

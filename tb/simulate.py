@@ -39,8 +39,10 @@ def run_cocotb(test_module, build_dir, testcase=None, extra_env=None, log_name="
     if results.exists():
         results.unlink()
 
-    environment = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
-                   "COCOTB_LOG_LEVEL": "WARNING",
+    # The runner hands this process's sys.path to the simulator as PYTHONPATH.
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    environment = {"COCOTB_LOG_LEVEL": "WARNING",
                    # pytest's assertion rewriting would recompile scipy on every import
                    "COCOTB_REWRITE_ASSERTION_FILES": ""}
     environment.update(extra_env or {})
