@@ -14,7 +14,6 @@ module tamseg_calibration (
     output logic       period_tick,
     output logic [4:0] pu_code,
     output logic       select,
-    output logic       busy,
     output logic       finished,
     output logic       done,
     output logic       fail,
@@ -23,6 +22,7 @@ module tamseg_calibration (
 
     localparam logic [4:0] TOP_CODE = 5'd31;
 
+    logic       busy;
     logic [3:0] divider;
     logic       clocked;
     logic       low_pass;

@@ -64,8 +64,8 @@ module tamseg_ctrl (
     logic        data_mode;
     logic [1:0]  state;
 
-    logic        cal_period_tick, cal_busy, cal_finished, cal_timed_out;
-    logic        search_busy, search_finished, train_timed_out;
+    logic        cal_period_tick, cal_finished, cal_timed_out;
+    logic        search_finished, train_timed_out;
     logic [1:0]  pre_count;
     logic [2:0]  post_count;
     logic [15:0] accepted_count;
@@ -114,7 +114,7 @@ module tamseg_ctrl (
         .clk8, .reset_n,
         .start(cal_start), .expired(cal_expired), .clock_off(cal_clock_off), .result(cal_result_sync),
         .cal_clk, .period_tick(cal_period_tick), .pu_code, .select(cal_select),
-        .busy(cal_busy), .finished(cal_finished), .done(cal_done), .fail(cal_fail),
+        .finished(cal_finished), .done(cal_done), .fail(cal_fail),
         .timed_out(cal_timed_out));
 
     // segment search
@@ -124,7 +124,7 @@ module tamseg_ctrl (
         .start_pre, .start_post, .report_lag,
         .report_valid, .report_post_sign, .report_pre_sign, .report_errors,
         .pre_count, .post_count,
-        .busy(search_busy), .finished(search_finished), .done(train_done), .fail(train_fail),
+        .finished(search_finished), .done(train_done), .fail(train_fail),
         .timed_out(train_timed_out), .accepted_count, .best_errors);
 
     tamseg_segments segments (.clk8, .reset_n, .pre_count, .post_count, .seg_tap, .seg_sign);

@@ -20,7 +20,6 @@ module tamseg_search (
     input  logic [7:0]  report_errors,
     output logic [1:0]  pre_count,
     output logic [2:0]  post_count,
-    output logic        busy,
     output logic        finished,
     output logic        done,
     output logic        fail,
@@ -34,6 +33,7 @@ module tamseg_search (
     localparam logic [2:0] SUM_MAX  = 3'd4;
     localparam logic [2:0] SETTLED_WINDOWS = 3'd4;
 
+    logic        busy;
     logic [1:0]  load_pre;
     logic [2:0]  load_post;
     logic [15:0] lag_count;

@@ -17,10 +17,10 @@ module tamseg_segments (
 
     always_comb begin
         for (int s = 0; s < 12; s++) begin
-            if (s < pre_count) begin
+            if (s < int'(pre_count)) begin
                 tap_code[2*s +: 2] = TAP_PRE;
                 sign_code[s]       = 1'b1;
-            end else if (s < pre_count + post_count) begin
+            end else if (s < int'(pre_count) + int'(post_count)) begin
                 tap_code[2*s +: 2] = TAP_POST;
                 sign_code[s]       = 1'b1;
             end else begin
