@@ -17,10 +17,16 @@ UI = 400e-12
 PERIOD = 128 * UI           # strongarm clock of the logic, 19.5 MHz
 EDGE = 60e-12
 REGISTER_OHMS = "1k"        # source resistance of a register output
-PROBE_FREQUENCY = 1e6
+PROBE_AMPS = 50e-6         # moves an output by about 2.5 mV
+TRAN_STEP = 5e-9
+
+# The DC sweep steps a state and, within it, a probe point. With the impedance, a code's
+# states are the 13 output levels and then the high check at level 0, and the points are no
+# probe, a probe into out_p and one into out_n. Without it, a code's states are the two checks.
+PROBES = 3
 
 # Wire-load estimates placed on the nets this bench builds
-VDRV_WIRE = "200f"
+VDRV_WIRE = "300f"
 PULSE_WIRE = "10f"
 OUTPUT_WIRE = "50f"
 
@@ -33,6 +39,7 @@ MARGIN_LEAD = 1e-9
 SETTLE_TOLERANCE = 2e-3
 
 LOG = "calibration.log"
+TABLE = "calibration_dc.txt"
 WAVE = "calibration.txt"
 
 
@@ -50,7 +57,8 @@ class Sweep:
     settle_error: float         # largest difference of the transient input from the DC margin
     levels: np.ndarray | None   # (CODES, LEVELS, 2) DC v(out_p), v(out_n)
     vdrv: np.ndarray | None     # (CODES, LEVELS)
-    probes: np.ndarray | None   # (CODES, LEVELS, 2 probed sides, 2 nodes) complex, p then n
+    probe_dv: np.ndarray | None  # (CODES, LEVELS, probed side, node) rise for PROBE_AMPS,
+                                 # sides and nodes ordered p, n
 
     def calibration(self):
         """The calibration part of the characterisation JSON."""
@@ -88,8 +96,7 @@ def sweep(run_dir, env, impedance=False):
         deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, impedance))
     run_ngspice(run_dir, "calibration.sp", LOG)
 
-    text = (run_dir / LOG).read_text(errors="replace")
-    result = read_sweep(text, run_dir / WAVE, vdd, impedance)
+    result = read_sweep(run_dir, vdd, impedance)
     return result if impedance else result.calibration()
 
 
@@ -114,11 +121,17 @@ def bus(name, high):
     return " ".join(f"{name}[{i}]" for i in range(high, -1, -1))
 
 
+def grid(impedance):
+    """(states per code, probe points) of the DC sweep."""
+    return (LEVELS + 1, PROBES) if impedance else (2, 1)
+
+
 def deck(header, netlist, vdd, impedance):
     checks = 2 * CODES
     codes = [index // 2 for index in range(checks)]
     selects = [index % 2 for index in range(checks)]
     t_stop = check_time(checks - 1) + PERIOD / 2
+    per_code, points = grid(impedance)
 
     title = "calibration sweep" + (" and output impedance" if impedance else "")
     lines = [f"* tamseg {title}",
@@ -133,15 +146,22 @@ def deck(header, netlist, vdd, impedance):
              "xdriver_bias vdrv vdd 0 driver_bias",
              f"cw_vdrv vdrv 0 {VDRV_WIRE}",
              "",
+             "* sweep state and probe point",
+             "vstate state 0 dc 0",
+             "vpoint point 0 dc 0",
+             f"bcode code_value 0 v = floor((v(state) + 0.5) / {per_code})",
+             f"bsub sub_value 0 v = v(state) - {per_code} * v(code_value)",
+             "",
              "* pull-up code and check select from the logic's registers",
-             "* A DC source in series with each PWL lets the operating-point loop step the code",
-             "* while the transient steps it in time. The PWL is 0 at t = 0."]
+             "* Each PWL steps the transient and sits on a bench source that steps the DC sweep.",
+             "* Both are 0 at the start of either analysis."]
     for bit in range(5):
         values = [(code >> bit) & 1 for code in codes]
-        lines += [f"vcode_dc{bit} code_dc[{bit}] 0 dc 0",
+        lines += [f"bcode_dc{bit} code_dc[{bit}] 0 v = {vdd} * (floor((v(code_value) + 0.25) / {2 ** bit})"
+                  f" - 2 * floor((v(code_value) + 0.25) / {2 ** (bit + 1)}))",
                   f"vcode{bit} code_src[{bit}] code_dc[{bit}] pwl({step_pwl(values, vdd)})",
                   f"rcode{bit} code[{bit}] code_src[{bit}] {REGISTER_OHMS}"]
-    lines += ["vselect_dc select_dc 0 dc 0",
+    lines += [f"bselect_dc select_dc 0 v = {vdd} * (v(sub_value) > {per_code - 1.5})",
               f"vselect select_src select_dc pwl({step_pwl(selects, vdd)})",
               f"rselect select select_src {REGISTER_OHMS}",
               "",
@@ -160,39 +180,28 @@ def deck(header, netlist, vdd, impedance):
               "vsync_clk q_clk 0 0"]
     if impedance:
         lines += output_stage_lines(vdd)
-    saved = ["v(q)", "v(inp)", "v(inn)", "v(cal_clk)", "v(vdrv)"]
+    saved = ["v(state)", "v(point)", "v(q)", "v(inp)", "v(inn)", "v(cal_clk)", "v(vdrv)"]
     if impedance:
         saved += ["v(out_p)", "v(out_n)"]
+    table = saved[:2] + saved[3:5] + saved[6:]
     lines += ["",
               ".save " + " ".join(saved),
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
-              "option numdgt=7",
+              "option numdgt=9",
+              "option klu",
               # The dynamic nodes of the pulse generators leak little at -40 C, and 1e12 ohm
               # to ground keeps the operating point defined without loading anything measured.
               "option rshunt=1e12",
-              "let code = 0",
-              "let bit_level = 0",
-              f"while const.code < {CODES}"]
-    for bit in range(5):
-        lines += [f"  let const.bit_level = (floor(const.code / {2 ** bit}) - 2 * floor(const.code / {2 ** (bit + 1)})) * {vdd}",
-                  f"  alter vcode_dc{bit} dc = $&const.bit_level"]
-    for select in (0, 1):
-        lines += [f"  alter vselect_dc dc = {vdd * select}",
-                  "  op",
-                  "  let vin_p = v(inp)",
-                  "  let vin_n = v(inn)",
-                  f'  echo "margin $&const.code {select} $&vin_p $&vin_n"']
-    lines.append("  alter vselect_dc dc = 0")
-    if impedance:
-        lines += level_loop(vdd)
-    lines += ["  let const.code = const.code + 1",
-              "end",
-              "",
-              "* the logic's sequence in time, from code 0",
-              *(f"alter vcode_dc{bit} dc = 0" for bit in range(5)),
-              f"tran 20p {t_stop:.5e} 0 1n",
+              # Each point starts from the last one, so only the first needs a full operating point.
+              (f"dc vpoint 0 {points - 1} 1 vstate 0 {CODES * per_code - 1} 1" if impedance
+               else f"dc vstate 0 {CODES * per_code - 1} 1"),
+              f"wrdata {TABLE} " + " ".join(table),
+              # Trapezoidal steps stopped this transient with a time step too small near a
+              # decision at typical, so it integrates by Gear's method.
+              "option method=gear",
+              f"tran 20p {t_stop:.5e} 0 {TRAN_STEP:g}",
               f"wrdata {WAVE} v(q) v(inp) v(inn) v(cal_clk)",
               'echo "sweep done"',
               ".endc",
@@ -209,10 +218,12 @@ def output_stage_lines(vdd):
     for phase, source in enumerate(("ph_high", "ph_low", "ph_low", "ph_high")):
         lines.append(f"xbuf_ph{phase} ph[{phase}] {source} vdd_bench 0 sg13g2_buf_4")
 
-    lines += ["", "* segment data from kit buffers standing in for tap_select"]
+    lines += ["", "* segment data from kit buffers standing in for tap_select",
+              "* the first `level` segments send 1 and pull out_n low",
+              f"blevel level 0 v = v(sub_value) * (v(sub_value) < {LEVELS - 0.5})"]
     for segment in range(SEGMENTS):
-        lines += [f"vd{segment} d_src[{segment}] 0 dc 0",
-                  f"vdb{segment} d_b_src[{segment}] 0 dc {vdd}",
+        lines += [f"bd{segment} d_src[{segment}] 0 v = {vdd} * (v(level) > {segment + 0.5})",
+                  f"bd_b{segment} d_b_src[{segment}] 0 v = {vdd} * (v(level) < {segment + 0.5})",
                   f"xbuf_d{segment} d[{segment}] d_src[{segment}] vdd_bench 0 sg13g2_buf_2",
                   f"xbuf_d_b{segment} d_b[{segment}] d_b_src[{segment}] vdd_bench 0 sg13g2_buf_2"]
 
@@ -226,41 +237,17 @@ def output_stage_lines(vdd):
                       f"cw_dp{index} down_p[{index}] 0 {PULSE_WIRE}"]
 
     lines += ["",
-              "* output stage, pads, near-end receiver and the small-signal probes",
+              "* output stage, pads and near-end receiver",
               f"xdrv {bus('down_n', 47)} {bus('down_p', 47)} {bus('pu_g', 4)} out_p out_n vdd 0 output_stage",
               f"cw_outp out_p 0 {OUTPUT_WIRE}",
               f"cw_outn out_n 0 {OUTPUT_WIRE}",
               "xpad_p out_p vdd 0 pad_esd",
               "xpad_n out_n vdd 0 pad_esd",
               "rrx out_p out_n 100",
-              "iprobe_p 0 out_p dc 0 ac 0",
-              "iprobe_n 0 out_n dc 0 ac 0"]
-    return lines
-
-
-def level_loop(vdd):
-    """Control lines for one code: every output level, each side probed alone."""
-    lines = []
-    for level in range(LEVELS):
-        if level:
-            segment = level - 1
-            lines += [f"  alter vd{segment} dc = {vdd}", f"  alter vdb{segment} dc = 0"]
-        lines += ["  op",
-                  "  let level_p = v(out_p)",
-                  "  let level_n = v(out_n)",
-                  "  let level_vdrv = v(vdrv)",
-                  f'  echo "level $&const.code {level} $&level_p $&level_n $&level_vdrv"']
-        for side in ("p", "n"):
-            lines += [f"  alter iprobe_{side} acmag = 1",
-                      f"  ac lin 1 {PROBE_FREQUENCY:g} {PROBE_FREQUENCY:g}",
-                      "  let re_p = real(v(out_p))",
-                      "  let im_p = imag(v(out_p))",
-                      "  let re_n = real(v(out_n))",
-                      "  let im_n = imag(v(out_n))",
-                      f'  echo "probe $&const.code {level} {side} $&re_p $&im_p $&re_n $&im_n"',
-                      f"  alter iprobe_{side} acmag = 0"]
-    for segment in range(SEGMENTS):
-        lines += [f"  alter vd{segment} dc = 0", f"  alter vdb{segment} dc = {vdd}"]
+              "",
+              "* probe current into one output at a time"]
+    for side, point in (("p", 1), ("n", 2)):
+        lines.append(f"bprobe_{side} 0 out_{side} i = {PROBE_AMPS:g} * (abs(v(point) - {point}) < 0.25)")
     return lines
 
 
@@ -302,76 +289,71 @@ def run_ngspice(run_dir, deck_name, log_name):
 
 # Reading
 
-def _numbers(fields, count, number, line):
-    if len(fields) != count:
-        raise CalibrationError(f"log line {number}: {len(fields)} fields, {count} expected: {line!r}")
-    try:
-        values = [float(field) for field in fields]
-    except ValueError as error:
-        raise CalibrationError(f"log line {number}: {error}: {line!r}") from error
-    if not all(np.isfinite(values)):
-        raise CalibrationError(f"log line {number}: value is not finite: {line!r}")
-    return values
+def read_table(path, impedance):
+    """The DC sweep as written by wrdata, checked against the grid it must cover.
 
-
-def _index(value, size, what, number):
-    if value != int(value) or not 0 <= value < size:
-        raise CalibrationError(f"log line {number}: {what} {value} out of range")
-    return int(value)
-
-
-def parse_log(text, impedance):
-    """The margin, level and probe lines that the deck echoes, checked complete.
-
-    Returns (margins, levels, vdrv, probes) as Sweep holds them; the last three are
-    None without impedance.
+    Returns a dict of arrays shaped (codes, states per code, probe points) for each column.
     """
-    margins = np.full((CODES, 2), np.nan)
-    levels = np.full((CODES, LEVELS, 2), np.nan)
-    vdrv = np.full((CODES, LEVELS), np.nan)
-    probes = np.full((CODES, LEVELS, 2, 2), np.nan, dtype=complex)
-    done = False
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CalibrationError(f"cannot read {path}: {error}") from error
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise CalibrationError(f"{path} is empty")
 
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        tag = fields[0]
-        if tag == "margin":
-            code, select, inp, inn = _numbers(fields[1:], 4, number, line)
-            code = _index(code, CODES, "code", number)
-            select = _index(select, 2, "select", number)
-            margins[code, select] = inp - inn
-        elif tag == "level":
-            code, level, out_p, out_n, rail = _numbers(fields[1:], 5, number, line)
-            code = _index(code, CODES, "code", number)
-            level = _index(level, LEVELS, "level", number)
-            levels[code, level] = (out_p, out_n)
-            vdrv[code, level] = rail
-        elif tag == "probe":
-            if len(fields) != 8 or fields[3] not in ("p", "n"):
-                raise CalibrationError(f"log line {number}: garbled probe line: {line!r}")
-            side = "pn".index(fields[3])
-            code, level, rp, ip, rn, i_n = _numbers(fields[1:3] + fields[4:], 6, number, line)
-            code = _index(code, CODES, "code", number)
-            level = _index(level, LEVELS, "level", number)
-            probes[code, level, side] = (complex(rp, ip), complex(rn, i_n))
-        elif line.strip() == "sweep done":
-            done = True
+    header = rows[0]
+    names = ["v(state)", "v(point)", "v(inp)", "v(inn)", "v(vdrv)"]
+    if impedance:
+        names += ["v(out_p)", "v(out_n)"]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise CalibrationError(f"{path}: no column for {', '.join(missing)}")
 
-    if not done:
-        raise CalibrationError("the run did not reach its end")
-    missing = np.argwhere(np.isnan(margins))
-    if missing.size:
-        code, select = missing[0]
-        raise CalibrationError(f"no margin for code {code} select {select}")
-    if not impedance:
-        return margins, None, None, None
-    for name, table in (("level", levels), ("vdrv", vdrv), ("probe", probes)):
-        missing = np.argwhere(np.isnan(table))
-        if missing.size:
-            raise CalibrationError(f"no {name} for code {missing[0][0]} level {missing[0][1]}")
-    return margins, levels, vdrv, probes
+    per_code, points = grid(impedance)
+    states = CODES * per_code
+    body = rows[1:]
+    if len(body) != states * points:
+        raise CalibrationError(f"{path}: {len(body)} rows, the sweep has {states * points} points")
+    values = np.empty((len(body), len(header)))
+    for row, fields in enumerate(body):
+        if len(fields) != len(header):
+            raise CalibrationError(f"{path} line {row + 2}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values[row] = [float(field) for field in fields]
+        except ValueError as error:
+            raise CalibrationError(f"{path} line {row + 2}: {error}") from error
+    if not np.all(np.isfinite(values)):
+        raise CalibrationError(f"{path}: a value is not finite")
+
+    # the probe point runs fastest
+    table = {name: values[:, header.index(name)].reshape(CODES, per_code, points) for name in names}
+    expected_state = np.repeat(np.arange(states), points).reshape(CODES, per_code, points)
+    expected_point = np.tile(np.arange(points), states).reshape(CODES, per_code, points)
+    if (np.max(np.abs(table["v(state)"] - expected_state)) > 1e-6
+            or np.max(np.abs(table["v(point)"] - expected_point)) > 1e-6):
+        raise CalibrationError(f"{path}: the rows are not the sweep's grid in order")
+    return table
+
+
+def margins_from(table):
+    """v(inp) - v(inn) of each code at both checks, with every segment sending 0."""
+    difference = table["v(inp)"][:, :, 0] - table["v(inn)"][:, :, 0]
+    return np.column_stack([difference[:, 0], difference[:, -1]])
+
+
+def outputs_from(table):
+    """Levels, vdrv and the probes' voltage rises, shaped per code and level."""
+    out_p = table["v(out_p)"][:, :LEVELS]
+    out_n = table["v(out_n)"][:, :LEVELS]
+    levels = np.stack([out_p[:, :, 0], out_n[:, :, 0]], axis=-1)
+    vdrv = table["v(vdrv)"][:, :LEVELS, 0].copy()
+    probe_dv = np.empty((CODES, LEVELS, 2, 2))
+    for side, point in ((0, 1), (1, 2)):
+        probe_dv[:, :, side, 0] = out_p[:, :, point] - out_p[:, :, 0]
+        probe_dv[:, :, side, 1] = out_n[:, :, point] - out_n[:, :, 0]
+    return levels, vdrv, probe_dv
 
 
 def read_decisions(t, q, inp, inn, vdd):
@@ -392,18 +374,28 @@ def read_decisions(t, q, inp, inn, vdd):
     return decisions, difference
 
 
-def read_sweep(text, wave_path, vdd, impedance):
-    margins, levels, vdrv, probes = parse_log(text, impedance)
+def read_sweep(run_dir, vdd, impedance):
+    run_dir = Path(run_dir)
+    text = (run_dir / LOG).read_text(errors="replace")
+    if not re.search(r"(?m)^sweep done\s*$", text):
+        raise CalibrationError(f"the run did not reach its end, see {run_dir / LOG}")
+    table = read_table(run_dir / TABLE, impedance)
+    margins = margins_from(table)
+    levels = vdrv = probe_dv = None
+    if impedance:
+        levels, vdrv, probe_dv = outputs_from(table)
+
     try:
-        wave = read_wrdata(wave_path, ["v(q)", "v(inp)", "v(inn)"])
+        wave = read_wrdata(run_dir / WAVE, ["v(q)", "v(inp)", "v(inn)"])
     except MeasurementError as error:
         raise CalibrationError(str(error)) from error
     decisions, difference = read_decisions(wave["time"], wave["v(q)"], wave["v(inp)"],
                                            wave["v(inn)"], vdd)
-    settle_error = float(np.max(np.abs(difference - margins)))
+    settle = np.abs(difference - margins)
+    settle_error = float(settle.max())
     if settle_error > SETTLE_TOLERANCE:
-        code, select = np.unravel_index(np.argmax(np.abs(difference - margins)), margins.shape)
+        code, select = np.unravel_index(np.argmax(settle), settle.shape)
         raise CalibrationError(
             f"the comparator inputs differ from their DC margin by {settle_error * 1e3:.1f} mV "
             f"at code {code} select {select}, so they had not settled before the decision")
-    return Sweep(vdd, margins, decisions, settle_error, levels, vdrv, probes)
+    return Sweep(vdd, margins, decisions, settle_error, levels, vdrv, probe_dv)

@@ -12,66 +12,101 @@ CASES = Path(__file__).parent / "cases"
 VDD = 1.2
 
 
-def read_case(name):
-    return (CASES / name).read_text()
-
-
 def test_margins_are_inp_minus_inn_for_each_check():
-    margins, levels, vdrv, probes = calibration.parse_log(read_case("calibration_good.log"), False)
+    table = calibration.read_table(CASES / "calibration_dc_good.txt", False)
+    margins = calibration.margins_from(table)
     assert margins.shape == (CODES, 2)
     assert margins[0, 0] == pytest.approx(0.02, abs=1e-9)
     assert margins[31, 0] == pytest.approx(0.082, abs=1e-9)
     assert margins[0, 1] == pytest.approx(0.02, abs=1e-9)
     assert margins[31, 1] == pytest.approx(-0.011, abs=1e-9)
-    assert levels is None and vdrv is None and probes is None
 
 
 @pytest.mark.parametrize("name, message", [
-    ("calibration_missing_margin.log", "no margin for code 17 select 1"),
-    ("calibration_garbled.log", "log line 38"),
-    ("calibration_unfinished.log", "did not reach its end"),
+    ("calibration_dc_missing_row.txt", "63 rows, the sweep has 64"),
+    ("calibration_dc_garbled.txt", "line 37"),
+    ("calibration_dc_out_of_order.txt", "grid"),
+    ("calibration_dc_no_column.txt", "no column for v\\(vdrv\\)"),
 ])
-def test_bad_logs_fail(name, message):
+def test_bad_tables_fail(name, message):
     with pytest.raises(CalibrationError, match=message):
-        calibration.parse_log(read_case(name), False)
+        calibration.read_table(CASES / name, False)
 
 
-def impedance_log(skip=None, side_word="n"):
-    lines = [line for line in read_case("calibration_good.log").splitlines() if line != "sweep done"]
+def impedance_table_text():
+    """A full impedance sweep in which each value encodes where it was taken."""
+    per_code, points = calibration.grid(True)
+    names = ["v-sweep", "v(state)", "v(point)", "v(inp)", "v(inn)", "v(vdrv)", "v(out_p)", "v(out_n)"]
+    lines = [" ".join(names)]
     for code in range(CODES):
-        for level in range(LEVELS):
-            lines.append(f"level {code} {level} {0.9 + 0.01 * level} {1.0 - 0.01 * level} 1.05")
-            for side in ("p", side_word):
-                line = f"probe {code} {level} {side} 30.0 -0.1 20.0 -0.05"
-                if (code, level, side) != skip:
-                    lines.append(line)
-    lines.append("sweep done")
+        for sub in range(per_code):
+            state = code * per_code + sub
+            high_check = sub == per_code - 1
+            level = 0 if high_check else sub
+            for point in range(points):
+                inp, inn = (1.12, 1.10) if high_check else (0.80 + 0.001 * code, 0.78)
+                out_p = 0.80 + 0.02 * level + 1e-3 * (point == 1) + 0.3e-3 * (point == 2)
+                out_n = 1.04 - 0.02 * level + 0.3e-3 * (point == 1) + 2e-3 * (point == 2)
+                values = [point, state, point, inp, inn, 0.84 + 0.001 * code, out_p, out_n]
+                lines.append(" ".join(f"{value:.9e}" for value in values))
     return "\n".join(lines) + "\n"
 
 
-def test_impedance_lines_fill_every_code_and_level():
-    margins, levels, vdrv, probes = calibration.parse_log(impedance_log(), True)
+def test_impedance_table_gives_levels_and_probe_rises(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(impedance_table_text())
+    table = calibration.read_table(path, True)
+    margins = calibration.margins_from(table)
+    levels, vdrv, probe_dv = calibration.outputs_from(table)
+    assert margins[5, 0] == pytest.approx(0.025)
+    assert margins[5, 1] == pytest.approx(0.02)
     assert levels.shape == (CODES, LEVELS, 2)
-    assert levels[3, 12, 0] == pytest.approx(1.02)
-    assert levels[3, 12, 1] == pytest.approx(0.88)
-    assert vdrv[31, 0] == pytest.approx(1.05)
-    assert probes[5, 7, 1, 0] == complex(30.0, -0.1)
-    assert probes[5, 7, 1, 1] == complex(20.0, -0.05)
+    assert levels[3, 12] == pytest.approx([1.04, 0.80])
+    assert levels[3, 0] == pytest.approx([0.80, 1.04])
+    assert vdrv[31, 4] == pytest.approx(0.871)
+    assert probe_dv[7, 6, 0] == pytest.approx([1e-3, 0.3e-3])
+    assert probe_dv[7, 6, 1] == pytest.approx([0.3e-3, 2e-3])
 
 
-def test_a_missing_probe_fails():
-    with pytest.raises(CalibrationError, match="no probe for code 4 level 9"):
-        calibration.parse_log(impedance_log(skip=(4, 9, "n")), True)
+def write_wave(path, t, q, inp, inn):
+    lines = [" time v(q) v(inp) v(inn) v(cal_clk)"]
+    lines += [f" {a:.9e} {b:.6e} {c:.6e} {d:.6e} 0" for a, b, c, d in zip(t, q, inp, inn)]
+    path.write_text("\n".join(lines) + "\n")
 
 
-def test_a_probe_of_no_side_fails():
-    with pytest.raises(CalibrationError, match="garbled probe"):
-        calibration.parse_log(impedance_log(side_word="x"), True)
+def sweep_folder(tmp_path, finished=True, input_shift=0.0):
+    (tmp_path / calibration.LOG).write_text("sweep done\n" if finished else "no. of data rows\n")
+    (tmp_path / calibration.TABLE).write_text((CASES / "calibration_dc_good.txt").read_text())
+    table = calibration.read_table(CASES / "calibration_dc_good.txt", False)
+    margins = calibration.margins_from(table)
+    t, q, inp, inn = decision_waveform((margins.ravel() > 0).astype(int))
+    times = np.array([calibration.check_time(index) for index in range(2 * CODES)])
+    # check j holds its inputs from half a period before its clock edge to half a period after
+    index = np.clip(np.searchsorted(times, t + calibration.PERIOD / 2, side="right") - 1, 0, None)
+    inn = np.full_like(t, 0.5)
+    inp = inn + margins.ravel()[index] + input_shift
+    write_wave(tmp_path / calibration.WAVE, t, q, inp, inn)
+    return margins
 
 
-def test_impedance_is_required_when_asked():
-    with pytest.raises(CalibrationError, match="no level for code 0 level 0"):
-        calibration.parse_log(read_case("calibration_good.log"), True)
+def test_whole_sweep_reads_back(tmp_path):
+    margins = sweep_folder(tmp_path)
+    result = calibration.read_sweep(tmp_path, VDD, False)
+    assert result.margins == pytest.approx(margins)
+    assert result.decisions.tolist() == (margins > 0).astype(int).tolist()
+    assert result.settle_error < 1e-4
+
+
+def test_unfinished_run_fails(tmp_path):
+    sweep_folder(tmp_path, finished=False)
+    with pytest.raises(CalibrationError, match="did not reach its end"):
+        calibration.read_sweep(tmp_path, VDD, False)
+
+
+def test_unsettled_inputs_fail(tmp_path):
+    sweep_folder(tmp_path, input_shift=5e-3)
+    with pytest.raises(CalibrationError, match="not settled"):
+        calibration.read_sweep(tmp_path, VDD, False)
 
 
 def decision_waveform(pattern, q_level=None):
