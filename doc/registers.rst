@@ -94,7 +94,9 @@ high for at least three clk8 cycles and low for at least three.
 Registers
 ---------
 
-Unused bits and addresses read 0. Writes to read-only registers are ignored.
+Unused bits and addresses read 0. Writes to read-only registers are ignored. Because reset is
+released through the synchroniser, writes in the first two clk8 cycles after rst_n rises are
+lost.
 
 .. list-table::
    :header-rows: 1
