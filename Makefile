@@ -8,7 +8,9 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 CELLS := clock_buffer retimer tap_select pulse_generator driver_bias output_stage pullup_bias replica strongarm pad_esd
-CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+CELL_SOURCE ?= cells
+CELL_BUILD ?= build/cells
+CELL_NETLISTS := $(CELLS:%=$(CELL_BUILD)/%.spice)
 
 .PHONY: all venv cells channel pytest test lane signoff clean
 
@@ -21,13 +23,17 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # xschem leaf cells to SPICE subcircuits
+# xschem exits 0 and prints nothing when it cannot find a symbol. It only says so in its log and
+# leaves a comment in place of the device, so both are searched, and a log that is missing fails.
 cells: $(CELL_NETLISTS)
-build/cells/%.spice: cells/%.sch
-	@mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o $(CURDIR)/build/cells -N $*.spice $<
+$(CELL_BUILD)/%.spice: $(CELL_SOURCE)/%.sch
+	@mkdir -p $(CELL_BUILD) $(HOME)/.xschem
+	@rm -f $@ $(CELL_BUILD)/$*.log
+	xschem -n -s -q -x -l $(abspath $(CELL_BUILD))/$*.log --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(CELL_BUILD)) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
-	@! grep -qi 'symbol not found\|^\*\* missing' $@ || { echo "netlist of $* has unresolved symbols"; rm -f $@; exit 1; }
+	@grep -i -e 'symbol not found' -e 'is missing' $(CELL_BUILD)/$*.log $@; test $$? -eq 1 \
+	    || { echo "netlist of $* has unresolved symbols"; rm -f $@; exit 1; }
 
 # channel model, regenerated from its per-unit-length values
 channel: venv
