@@ -34,11 +34,12 @@ def main(argv=None):
              (f"2 mV noise, {eye.JITTER_UI} UI rms jitter", eye.NOISE_V, eye.JITTER_UI, "C0")]
     for label, noise, jitter, colour in cases:
         result = eye.statistical_eye(link, arguments.pre, arguments.post, noise_v=noise, jitter_ui=jitter)
-        rate = np.clip(result.error_rate, 1e-40, 1)
+        # the density's round-off floor is near 1e-17, so nothing under 1e-16 is drawn
+        rate = np.where(result.error_rate < 1e-16, np.nan, result.error_rate)
         axes.semilogy(result.phases_ui, rate, color=colour,
                       label=f"{label}: {result.width_ui:.3f} UI at 1e-12")
     axes.axhline(eye.BER, color="C3", linewidth=0.8, linestyle="--")
-    axes.set_ylim(1e-30, 1)
+    axes.set_ylim(1e-16, 1)
     axes.set_xlim(-0.5, 0.5)
     axes.set_xlabel("sampling phase from the peak-distortion centre (UI)")
     axes.set_ylabel("bit error rate")

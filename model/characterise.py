@@ -26,9 +26,11 @@ PHASES = 64                 # samples per UI of the edge traces
 
 # The test segment takes the pre stream, which is low for RISE_BIT bits, high for HOLD_UI bits
 # and low again. RISE_BIT + WINDOW_LAG_UI is a multiple of 4, so generator 0 opens the step.
-RISE_BIT = 16
-HOLD_UI = 18
-TAIL_UI = 18
+# vdrv needs about 36 UI after the clocks start to settle within 1 mV at typical, and an edge
+# taken while it moves carries the drift of the other segments' level.
+RISE_BIT = 36
+HOLD_UI = 16
+TAIL_UI = 16
 SETTLE_UI = 4
 
 # Eleven segments hold the main stream, which is all zeros: five inverted, six not.
@@ -229,7 +231,12 @@ def run_ngspice(run_dir, deck):
 
 
 def extract_edges(t, near, ui=UI, t_rise=None, t_fall=None, hold_ui=HOLD_UI, tail_ui=TAIL_UI):
-    """Rising and falling traces sampled from their window edges, each less its level before."""
+    """Rising and falling traces sampled from their window edges, each less its level before.
+
+    The level before an edge ripples at the UI rate in proportion to the near-end level, so the
+    last SETTLE_UI before the edge are repeated forward as its baseline. The trace then starts
+    at zero and carries the change of the ripple as well as the change of the level.
+    """
     t_rise = rise_time() if t_rise is None else t_rise
     t_fall = fall_time() if t_fall is None else t_fall
     dt = ui / PHASES
@@ -239,9 +246,11 @@ def extract_edges(t, near, ui=UI, t_rise=None, t_fall=None, hold_ui=HOLD_UI, tai
             f"the run covers {t[0]:.4g} to {t[-1]:.4g} s, which misses an edge or its settling")
 
     def trace(start, length_ui):
-        level = np.mean(np.interp(start - settle + np.arange(SETTLE_UI * PHASES) * dt, t, near))
-        samples = np.interp(start + np.arange(int(length_ui * PHASES)) * dt, t, near)
-        return samples - level
+        count = int(length_ui * PHASES)
+        period = SETTLE_UI * PHASES
+        before = np.interp(start - settle + np.arange(period) * dt, t, near)
+        samples = np.interp(start + np.arange(count) * dt, t, near)
+        return samples - np.resize(before, count)
 
     rise = trace(t_rise, hold_ui)
     fall = trace(t_fall, tail_ui)

@@ -26,14 +26,27 @@ def check_allocation(pre, post):
     return int(pre), int(post), SEGMENTS - int(pre) - int(post)
 
 
+def fold(trace):
+    """Mean of the last SETTLED_UI of a trace over those UI, one UI of PHASES samples."""
+    return trace[-SETTLED_UI * PHASES:].reshape(SETTLED_UI, PHASES).mean(axis=0)
+
+
 def resample(trace, dt, ui):
-    """A trace on a grid of PHASES samples per UI, held at its settled mean past its end."""
+    """A trace on a grid of PHASES samples per UI, continued past its end by its settled ripple.
+
+    The segment's level ripples at the UI rate, so the last UI are folded into one and repeated.
+    The trace starts at a window edge, so sample n of the record is at phase n mod PHASES.
+    """
     step = ui / PHASES
-    length = RECORD_UI * PHASES
     times = np.arange(trace.size) * dt
-    grid = np.arange(length) * step
-    settled = np.mean(trace[times >= times[-1] - SETTLED_UI * ui])
-    return np.where(grid <= times[-1], np.interp(grid, times, trace), settled), settled
+    measured = np.interp(np.arange(int(np.floor(times[-1] / step)) + 1) * step, times, trace)
+    measured = measured[:measured.size // PHASES * PHASES]
+    if measured.size < SETTLED_UI * PHASES:
+        raise LinkError("an edge trace is shorter than its settling window")
+    ripple = fold(measured)
+    record = np.resize(ripple, RECORD_UI * PHASES)
+    record[:measured.size] = measured
+    return record, float(ripple.mean())
 
 
 def symmetric_edges(rise, fall, rise_settled, fall_settled):
@@ -66,9 +79,10 @@ class Link:
         except channel.ChannelError as error:
             raise LinkError(str(error)) from error
 
-        # one segment's far-end step and the pulse of a single bit
+        # one segment's far-end step, its settled ripple over one UI, and the pulse of a single bit
         self.step = (self.far_rise - self.far_fall) / 2
-        self.step_settled = float(np.mean(self.step[-SETTLED_UI * PHASES:]))
+        self.settled = fold(self.step)
+        self.step_settled = float(self.settled.mean())
         self.pulse = self.step - np.concatenate([np.zeros(PHASES), self.step[:-PHASES]])
         if self.step_settled <= 0 or self.pulse.max() <= 0:
             raise LinkError("the far-end pulse of a segment is not positive")
@@ -134,14 +148,15 @@ class Link:
         # Each edge is its settled step, which is the staircase of what the group sends,
         # plus a transient that dies out inside the edge record.
         length = (bits.size + int(np.ceil(self.flight_ui)) + 8) * PHASES
-        rise_transient = self.far_rise - self.step_settled
-        fall_transient = self.far_fall + self.step_settled
+        settled = np.resize(self.settled, length)
+        rise_transient = self.far_rise - np.resize(self.settled, self.far_rise.size)
+        fall_transient = self.far_fall + np.resize(self.settled, self.far_fall.size)
         wave = np.zeros(length)
         for count, sent in groups:
             if count == 0:
                 continue
             staircase = np.repeat(sent - 0.5, PHASES)
-            wave += count * self.step_settled * np.pad(staircase, (0, length - staircase.size), mode="edge")
+            wave += count * settled * np.pad(staircase, (0, length - staircase.size), mode="edge")
             change = np.diff(sent)
             rises = np.zeros(bits.size * PHASES)
             falls = np.zeros(bits.size * PHASES)

@@ -114,11 +114,11 @@ def test_rising_and_falling_edges_are_not_swapped(uneven_link):
     _, wave = uneven_link.predict(bits, 0, 0)
     base = -6 * uneven_link.step_settled
     expected = base + 12 * uneven_link.far_rise[:wave.size - 20 * PHASES]
-    assert np.allclose(wave[20 * PHASES:], expected, atol=1e-9)
+    assert np.allclose(wave[20 * PHASES:], expected, atol=1e-6)
 
     _, wave = uneven_link.predict(1 - bits, 0, 0)
     expected = -base + 12 * uneven_link.far_fall[:wave.size - 20 * PHASES]
-    assert np.allclose(wave[20 * PHASES:], expected, atol=1e-9)
+    assert np.allclose(wave[20 * PHASES:], expected, atol=1e-6)
 
 
 def test_uneven_edges_settle_equal_and_opposite(uneven_link):

@@ -1,0 +1,92 @@
+import numpy as np
+import pytest
+
+from model import characterise
+from model.measure import MeasurementError
+
+UI = characterise.UI
+
+
+def near_end(step=0.04, rise_tau=30e-12, fall_tau=30e-12, lag=80e-12, before=-0.08, ripple=0.0):
+    """Near end of the characterisation run: one segment's step on top of the other eleven."""
+    t = np.arange(0, characterise.stop_time() + UI, 2e-12)
+    t_rise = characterise.rise_time() + lag
+    t_fall = characterise.fall_time() + lag
+    rise = np.where(t > t_rise, 1 - np.exp(-(t - t_rise) / rise_tau), 0.0)
+    fall = np.where(t > t_fall, 1 - np.exp(-(t - t_fall) / fall_tau), 0.0)
+    v = before + step * (rise - fall) + ripple * np.sin(2 * np.pi * t / UI)
+    return t, v
+
+
+def test_known_step_is_measured():
+    dt, rise, fall, segment = characterise.extract_edges(*near_end())
+    assert dt == UI / characterise.PHASES
+    assert segment == pytest.approx(0.04, rel=1e-3)
+    assert rise[0] == pytest.approx(0.0, abs=1e-6)
+    assert rise[-1] == pytest.approx(0.04, rel=1e-3)
+    assert fall[-1] == pytest.approx(-0.04, rel=1e-3)
+    assert len(rise) * dt >= 16 * UI and len(fall) * dt >= 16 * UI
+    # the rise starts when the lag says, not a UI early or late
+    assert np.argmax(rise > 0.02) * dt == pytest.approx(80e-12 + 30e-12 * np.log(2), abs=dt)
+
+
+def test_uneven_edges_are_kept_apart():
+    _, rise, fall, _ = characterise.extract_edges(*near_end(rise_tau=20e-12, fall_tau=60e-12))
+    assert np.argmax(rise > 0.02) < np.argmax(fall < -0.02)
+
+
+def test_inverted_step_fails():
+    t, v = near_end()
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        characterise.extract_edges(t, -v)
+
+
+def test_step_outside_its_window_fails():
+    with pytest.raises(MeasurementError, match="after its window opens"):
+        characterise.extract_edges(*near_end(lag=2 * UI))
+
+
+def test_short_run_fails():
+    t, v = near_end()
+    keep = t < characterise.fall_time() + 4 * UI
+    with pytest.raises(MeasurementError, match="misses"):
+        characterise.extract_edges(t[keep], v[keep])
+
+
+def test_unequal_steps_fail():
+    t, v = near_end()
+    v = v + 0.03 * (t > characterise.fall_time() + 5 * UI)
+    with pytest.raises(MeasurementError, match="differ"):
+        characterise.extract_edges(t, v)
+
+
+# Deck
+
+def deck_lines(tmp_path):
+    env = {"SIGNOFF_CORNER": "typical", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    return characterise.write_deck(tmp_path, env, 1.2).read_text().splitlines()
+
+
+def test_bench_buffers_drive_the_transmitter(tmp_path):
+    # kit buffers are X A VDD VSS: the transmitter's input is the output of each buffer
+    buffers = [line.split() for line in deck_lines(tmp_path) if line.startswith("xbuf")]
+    assert len(buffers) == 5 + 24
+    for fields in buffers:
+        assert "_src" in fields[2]
+        assert "_src" not in fields[1]
+
+
+def test_only_the_test_segment_takes_the_pre_stream(tmp_path):
+    taps, signs = characterise.segment_codes()
+    assert taps[characterise.TEST_SEGMENT] == characterise.TAP_PRE
+    assert signs[characterise.TEST_SEGMENT] == 0
+    assert taps.count(characterise.TAP_MAIN) == 11
+    # five of the other eleven are inverted, so the near end sits near its middle
+    assert sum(signs) == 5
+
+
+def test_pre_stream_rises_and_falls_once():
+    stream = characterise.pre_stream(64)
+    assert list(np.flatnonzero(np.diff(stream))) == [characterise.RISE_BIT - 1,
+                                                    characterise.RISE_BIT + characterise.HOLD_UI - 1]
+    assert (characterise.RISE_BIT + characterise.WINDOW_LAG_UI) % 4 == 0
