@@ -20,11 +20,15 @@ xclock0 ph0_in ph0 vdd 0 clock_buffer
 xclock1 ph1_in ph1 vdd 0 clock_buffer
 xclock2 ph2_in ph2 vdd 0 clock_buffer
 xclock3 ph3_in ph3 vdd 0 clock_buffer
-cclock8 clk8 0 100f
-cclock0 ph0 0 300f
-cclock1 ph1 0 300f
-cclock2 ph2 0 300f
-cclock3 ph3 0 300f
+* clock loads: each phase net carries 640 fF in all, as in the lane. This retimer's own
+* clock pins are about 15 fF of it, and the capacitor stands for the other two retimers (30 fF),
+* the clock pins of 24 pulse generators (12 on ph_a at 6.6 fF, 12 on ph_b at 30.6 fF) and
+* 150 fF of wire. On clk8 it stands for the other two retimers (7 fF) and 50 fF of wire.
+cclock8 clk8 0 57f
+cclock0 ph0 0 625f
+cclock1 ph1 0 625f
+cclock2 ph2 0 625f
+cclock3 ph3 0 625f
 
 * words: word w is launched 0.5 ns after clk8 rises at 0.4 ns + w * 3.2 ns
 * words 0, 1 and 18 are zero, 2 to 9 walk a one from bit 0 to bit 7, 10 to 17 walk a zero
@@ -77,31 +81,27 @@ cwireb3 qb3 0 100f
 .control
 set num_threads=1
 run
-linearize v(vdd) v(ph0) v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3)
-let step = time[1] - time[0]
-let count = length(time)
 let ui = 400p
 let half = v(vdd)[0] / 2
+let finish = time[length(time) - 1]
 
-* clock insertion delay, from the ph0 rise at 3.6 ns to its buffered copy
-let first = floor((3.5n - time[0]) / step + 0.5)
-let last = floor((4.2n - time[0]) / step + 0.5)
-let t = time[first, last]
-let clock = v(ph0)[first, last]
-let size = length(t)
-let up = (clock[1, size - 1] gt half) * (clock[0, size - 2] le half)
-let j = floor((vecmin(up * t[1, size - 1] + (1 - up)) - t[0]) / step + 0.5)
-let delay = t[j] - step * (clock[j] - half) / (clock[j] - clock[j - 1]) - 3.6n
-let edges = mean(up) * (size - 1)
+* Every measure starts from -1 and is counted as missing if it stays there, because a failed
+* meas leaves the value of the one before it in the loop.
+let missing = 0
+
+* clock insertion delay, from the ph0 source midpoint at 3.6 ns to the buffered ph0
+let edge = -1
+meas tran edge when v(ph0)=$&half rise=1 from=3.5n to=4.2n > /dev/null
+let missing = missing + (edge eq -1)
+let delay = edge - 3.6n
 
 * pulse windows: bit b of word w leaves from UI 8w + b + 4 to 8w + b + 5
-* a margin runs from the last change before the window, or to the first after it,
-* and reads 3 UI when the output holds still for longer
+* A margin runs from the last crossing before the window, or to the first after it, and reads
+* 3 UI when the output holds still for longer.
 let errors = 0
 let windows = 0
-let setup = 10
-let hold = 10
-let reach = floor(3.5 * ui / step)
+let setup = 3
+let hold = 3
 foreach w 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   foreach k 0 1 2 3
     foreach h 0 1
@@ -109,24 +109,44 @@ foreach w 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
       let b = $k + 4 * $h
       let one = (word ge 2) * (word le 9) * (b eq (word - 2)) + (word ge 10) * (word le 17) * (b ne (word - 10))
       let start = 0.4n + delay + (8 * word + b + 4) * ui
-      let centre = floor((start + 0.5 * ui - time[0]) / step + 0.5)
-      let early = centre - reach
-      let late = centre + reach
-      let before = time[early + 1, centre]
-      let after = time[centre + 1, late]
+      let centre = start + 0.5 * ui
+      let early = centre - 3.5 * ui
+      let late = centre + 3.5 * ui
       let wrong = 0
       foreach s q qb
         * q carries the bit and qb its complement
-        let level = v($s$k) gt half
-        let wrong = wrong + (level[centre] ne one)
-        let flips = level[early + 1, centre] ne level[early, centre - 1]
-        let change = vecmax(flips * before + (1 - flips) * before[0])
-        let margin = (start - change) / ui
-        let setup = (margin lt setup) * margin + (margin ge setup) * setup
-        let flips = level[centre + 1, late] ne level[centre, late - 1]
-        let change = vecmin(flips * after + (1 - flips) * after[reach - 1])
-        let margin = (change - start - ui) / ui
-        let hold = (margin lt hold) * margin + (margin ge hold) * hold
+        let level = -1
+        meas tran level find v($s$k) at=$&centre > /dev/null
+        let missing = missing + (level eq -1)
+        let wrong = wrong + ((level gt half) ne one)
+
+        * setup side
+        let low = -1
+        let high = -1
+        meas tran low min v($s$k) from=$&early to=$&centre > /dev/null
+        meas tran high max v($s$k) from=$&early to=$&centre > /dev/null
+        let missing = missing + (low eq -1) + (high eq -1)
+        if low lt half & high gt half
+          let change = -1
+          meas tran change when v($s$k)=$&half cross=LAST from=$&early to=$&centre > /dev/null
+          let missing = missing + (change eq -1)
+          let margin = (start - change) / ui
+          let setup = (margin lt setup) * margin + (margin ge setup) * setup
+        end
+
+        * hold side
+        let low = -1
+        let high = -1
+        meas tran low min v($s$k) from=$&centre to=$&late > /dev/null
+        meas tran high max v($s$k) from=$&centre to=$&late > /dev/null
+        let missing = missing + (low eq -1) + (high eq -1)
+        if low lt half & high gt half
+          let change = -1
+          meas tran change when v($s$k)=$&half cross=1 from=$&centre to=$&late > /dev/null
+          let missing = missing + (change eq -1)
+          let margin = (change - start - ui) / ui
+          let hold = (margin lt hold) * margin + (margin ge hold) * hold
+        end
         let one = 1 - one
       end
       let errors = errors + (wrong gt 0)
@@ -135,14 +155,15 @@ foreach w 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
   end
 end
 
-* the clock edge must be found, and the last window must lie inside the run
-if abs(edges - 1) < 0.01 & late < count
+* the last window must lie inside the run
+let missing = missing + (late gt finish)
+if missing eq 0
   echo "window_errors = $&errors"
   echo "windows = $&windows"
   echo "setup_margin_ui = $&setup"
   echo "hold_margin_ui = $&hold"
 else
-  echo "retimer: clock edge or last window not found in the run"
+  echo "Error: retimer: $&missing measures found nothing"
 end
 .endc
 

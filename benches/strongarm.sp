@@ -56,6 +56,10 @@ set num_threads=1
 let half = vddc/2
 let tclk = tclkc
 
+* Every measure starts from -1 and is counted as missing if it stays there, because a failed
+* meas leaves the value of the one before it.
+let missing = 0
+
 * the sequence of cases
 let tend = 11.5*tclk
 tran 20p $&tend
@@ -71,14 +75,19 @@ foreach case $cases
   let tfrom = tdecide - 2n
   let vq = -1
   meas tran vq find v(q) at=$&tsample > /dev/null
-  if vq ge 0
-    let bit = vq gt half
-    echo "q_$case = $&bit"
-  end
-  let tcq = -1
-  meas tran tcq trig v(clk) val=$&half rise=1 td=$&tfrom targ v(q) val=$&half cross=1 td=$&tfrom > /dev/null
-  if tcq lt tclk/2
-    if tcq gt worst
+  let missing = missing + (vq eq -1)
+  let bit = vq gt half
+  echo "q_$case = $&bit"
+  let low = -1
+  let high = -1
+  meas tran low min v(q) from=$&tfrom to=$&tsample > /dev/null
+  meas tran high max v(q) from=$&tfrom to=$&tsample > /dev/null
+  let missing = missing + (low eq -1) + (high eq -1)
+  if low lt half & high gt half
+    let tcq = -1
+    meas tran tcq trig v(clk) val=$&half rise=1 td=$&tfrom targ v(q) val=$&half cross=1 td=$&tfrom > /dev/null
+    let missing = missing + (tcq eq -1)
+    if tcq lt tclk/2 & tcq gt worst
       let worst = tcq
     end
   end
@@ -90,12 +99,11 @@ echo "delay_ns = $&delay_ns"
 * supply energy of the comparator, averaged over the ten decisions
 let tstart = tclk
 let tstop = 11*tclk
-let charge = 0
+let charge = -1
 meas tran charge integ i(VDD) from=$&tstart to=$&tstop > /dev/null
-if charge lt 0
-  let energy_fj = -charge*vddc/10*1e15
-  echo "energy_fj = $&energy_fj"
-end
+let missing = missing + (charge eq -1)
+let energy_fj = -charge*vddc/10*1e15
+echo "energy_fj = $&energy_fj"
 
 * kickback at the input pins over both clock edges, at each level
 let kick = abs(v(inp) - v(inp_src))
@@ -105,22 +113,21 @@ foreach first 1.5 3.5
   let tstop = ($first + 0.75)*tclk
   let kickmax = -1
   meas tran kickmax max kick from=$&tstart to=$&tstop > /dev/null
-  if kickmax gt kickback
-    let kickback = kickmax
-  end
+  let missing = missing + (kickmax eq -1)
+  let kickback = (kickmax gt kickback) * kickmax + (kickmax le kickback) * kickback
 end
-if kickback gt 0
-  let kickback_mv = kickback*1e3
-  echo "kickback_mv = $&kickback_mv"
-end
+let kickback_mv = kickback*1e3
+echo "kickback_mv = $&kickback_mv"
 
 * offset: binary search on the first cycle's difference, at each level
-* Control vectors do not survive a reset, so the search keeps its state in variables.
+* Control vectors do not survive a reset, so the search keeps its state, and its count of
+* missing measures, in variables.
 let x = tclk/2 + 15n
 set tstop = "$&x"
 let x = tclk/2 + 14n
 set tsample = "$&x"
 set halfway = "$&half"
+set lost = "$&missing"
 foreach level 065 105
   let x = $level/100
   alterparam cm0 = $&x
@@ -132,7 +139,10 @@ foreach level 065 105
     alterparam d0 = $middle
     reset
     tran 20p $tstop
+    let vq = -1
     meas tran vq find v(q) at=$tsample > /dev/null
+    let x = $lost + (vq eq -1)
+    set lost = "$&x"
     if vq gt $halfway
       set high = $middle
     else
@@ -141,5 +151,8 @@ foreach level 065 105
   end
   let offset_mv = 500*($low + $high)
   echo "offset_{$level}_mv = $&offset_mv"
+end
+if $lost > 0
+  echo "Error: strongarm: $lost measures found nothing"
 end
 .endc

@@ -82,11 +82,11 @@ cloadb3 db3 0 15f
 .control
 set num_threads=1
 run
-linearize v(vdd) v(pre0) v(d0) v(d1) v(d2) v(d3) v(db0) v(db1) v(db2) v(db3)
-let step = time[1] - time[0]
-let count = length(time)
 let half = v(vdd)[0] / 2
-let reference = v(pre0) gt half
+
+* Every measure starts from -1 and is counted as missing if it stays there, because a failed
+* meas leaves the value of the one before it in the loop.
+let missing = 0
 
 * each slot is checked 0.8 ns in; a delay is taken from the pre0 edge that opens the slot,
 * except in the first slot of a setting, where tap and sign move as well
@@ -95,16 +95,16 @@ let checks = 0
 let delay = 0
 let edges = 0
 let slot = 0
-while slot < 64
+while slot lt 64
   let setting = floor(slot / 8)
   let sign = setting - 2 * floor(setting / 2)
   let tap = floor(setting / 2)
-  let start = floor((10n + slot * 1n - time[0]) / step + 0.5)
-  let probe = floor((10.8n + slot * 1n - time[0]) / step + 0.5)
-  let span = time[start + 1, probe]
-  let flips = reference[start + 1, probe] ne reference[start, probe - 1]
-  let opened = vecmin(flips * span + (1 - flips) * span[length(span) - 1])
+  let start = 10n + slot * 1n
+  let probe = start + 0.8n
   let timed = (slot - 8 * setting) gt 0
+  let opened = -1
+  meas tran opened when v(pre0)=$&half cross=1 from=$&start to=$&probe > /dev/null
+  let missing = missing + (opened eq -1)
   foreach k 0 1 2 3
     let count_k = slot + $k
     let pre = floor(count_k) - 2 * floor(count_k / 2)
@@ -114,29 +114,40 @@ while slot < 64
     let one = picked + sign - 2 * picked * sign
     foreach s d db
       * d carries the picked stream and db its complement
-      let level = v($s$k) gt half
-      let errors = errors + (level[probe] ne one)
+      let level = -1
+      meas tran level find v($s$k) at=$&probe > /dev/null
+      let missing = missing + (level eq -1)
+      let errors = errors + ((level gt half) ne one)
       let checks = checks + 1
-      let flips = level[start + 1, probe] ne level[start, probe - 1]
-      let moved = vecmax(flips)
-      let change = vecmax(flips * span)
-      let late = timed * moved * (change - opened)
-      let delay = (late gt delay) * late + (late le delay) * delay
-      let edges = edges + timed * moved
+
+      * last crossing in the slot, if the output moved
+      let low = -1
+      let high = -1
+      meas tran low min v($s$k) from=$&start to=$&probe > /dev/null
+      meas tran high max v($s$k) from=$&start to=$&probe > /dev/null
+      let missing = missing + (low eq -1) + (high eq -1)
+      if timed & low lt half & high gt half
+        let change = -1
+        meas tran change when v($s$k)=$&half cross=LAST from=$&start to=$&probe > /dev/null
+        let missing = missing + (change eq -1)
+        let late = change - opened
+        let delay = (late gt delay) * late + (late le delay) * delay
+        let edges = edges + 1
+      end
       let one = 1 - one
     end
   end
   let slot = slot + 1
 end
 
-* the run must reach the last probe, and outputs must have moved
-if probe < count & edges > 100
+* outputs must have moved
+if missing eq 0 & edges gt 100
   echo "select_errors = $&errors"
   echo "select_checks = $&checks"
   let delay_ps = delay * 1e12
   echo "select_delay_ps = $&delay_ps"
 else
-  echo "tap_select: run too short or outputs never moved"
+  echo "Error: tap_select: $&missing measures found nothing, $&edges output edges timed"
 end
 .endc
 
