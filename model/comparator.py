@@ -3,22 +3,48 @@
 import math
 import operator
 
+import numpy as np
+
 from model import characterisation
 
 LOW_CHECK, HIGH_CHECK = 0, 1
-# Where the transistor strongarm and the sign of its input disagree by more than this,
-# the sweep is taken as garbled rather than as offset.
-DISAGREEMENT_V = 5e-3
+# Edge of an inferred threshold that the sweep bounds on one side only
+UNBOUNDED_STEP = 1e-3
 
 
 class ComparatorError(Exception):
     pass
 
 
-class Comparator:
-    """Decides each check from the DC margin at the comparator inputs plus an input offset.
+def threshold(margins, decisions, name):
+    """Input difference at which the transistor strongarm turns from fail to pass.
 
-    Both margins are inp - inn, so a positive offset_v favours a pass on either check.
+    Zero where the sweep agrees with it, else the middle of the gap that the sweep leaves
+    between its largest failing and smallest passing margin. A failing margin above a passing
+    one fits no threshold, so the sweep is taken as garbled.
+    """
+    passing = margins[decisions]
+    failing = margins[~decisions]
+    low = failing.max() if failing.size else -np.inf
+    high = passing.min() if passing.size else np.inf
+    if low >= high:
+        raise ComparatorError(
+            f"{name} check: the strongarm failed at {low * 1e3:.1f} mV but passed at {high * 1e3:.1f} mV")
+    if low < 0 < high:
+        return 0.0
+    if not np.isfinite(high):
+        return float(low + UNBOUNDED_STEP)
+    if not np.isfinite(low):
+        return float(high - UNBOUNDED_STEP)
+    return float((low + high) / 2)
+
+
+class Comparator:
+    """Decides each check from the DC margin at the comparator inputs, an input offset and the
+    strongarm's own threshold as the transistor sweep shows it.
+
+    Both margins are inp - inn, so a positive offset_v favours a pass on either check. At zero
+    offset the decisions are those of the transistor sweep.
     """
 
     def __init__(self, calibration: characterisation.Calibration, offset_v=0.0):
@@ -26,14 +52,10 @@ class Comparator:
             raise ComparatorError(f"offset must be finite, not {offset_v}")
         self.calibration = calibration
         self.offset_v = float(offset_v)
-        for name, margins, decisions in (
-                ("low", calibration.low_margin_v, calibration.low_pass),
-                ("high", calibration.high_margin_v, calibration.high_pass)):
-            for code, (margin, decision) in enumerate(zip(margins, decisions)):
-                if abs(margin) > DISAGREEMENT_V and (margin > 0) != bool(decision):
-                    raise ComparatorError(
-                        f"{name} check at code {code}: the strongarm decided {int(decision)} "
-                        f"with {margin * 1e3:.1f} mV at its inputs")
+        self.thresholds = {
+            LOW_CHECK: threshold(np.asarray(calibration.low_margin_v), np.asarray(calibration.low_pass, dtype=bool), "low"),
+            HIGH_CHECK: threshold(np.asarray(calibration.high_margin_v), np.asarray(calibration.high_pass, dtype=bool), "high"),
+        }
 
     @classmethod
     def from_characterisation(cls, path, offset_v=0.0):
@@ -58,4 +80,4 @@ class Comparator:
 
     def decide(self, code, select) -> bool:
         """True when the selected check passes at this code."""
-        return self.margin(code, select) + self.offset_v > 0
+        return self.margin(code, select) + self.offset_v > self.thresholds[select]

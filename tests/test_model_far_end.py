@@ -145,12 +145,33 @@ def test_comparator_without_calibration_fails(tmp_path):
         Comparator.from_characterisation(path)
 
 
-def test_comparator_with_decisions_against_margins_fails(tmp_path):
+@pytest.mark.parametrize("code, decided", [(13, 0), (12, 1)])
+def test_comparator_takes_the_strongarm_threshold(tmp_path, code, decided):
+    # the transistor fails the high check where its input is still +7 mV (code 13) or passes
+    # it at -1.7 mV (code 16), and the model must agree at zero offset
+    low, high = margins()
+    calibration = model_fixtures.calibration(low, high)
+    if decided == 0:
+        calibration["high_pass"][code] = 0
+        for later in range(code, 32):
+            calibration["high_pass"][later] = 0
+    else:
+        calibration["high_pass"][16] = 1
+    path = model_fixtures.write(tmp_path / "c.json", model_fixtures.characterisation(calibration=calibration))
+    comparator = Comparator.from_characterisation(path)
+    assert [int(comparator.decide(c, 1)) for c in range(32)] == calibration["high_pass"]
+    if decided == 0:
+        assert high[code] < comparator.thresholds[1] < high[code - 1]
+    else:
+        assert high[17] < comparator.thresholds[1] < high[16]
+
+
+def test_comparator_with_crossed_decisions_fails(tmp_path):
     low, high = margins()
     calibration = model_fixtures.calibration(low, high)
     calibration["low_pass"][30] = 0
     path = model_fixtures.write(tmp_path / "c.json", model_fixtures.characterisation(calibration=calibration))
-    with pytest.raises(ComparatorError, match="code 30"):
+    with pytest.raises(ComparatorError, match="low check"):
         Comparator.from_characterisation(path)
 
 
