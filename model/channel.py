@@ -85,15 +85,14 @@ def _cached_transfer(points, dt, length_scale):
     return transfer
 
 
-def filter_to_far_end(near, dt, length_scale=1.0):
-    """Far-end waveform of a near-end record that starts and ends settled.
+def filter_to_far_end(record, dt, length_scale=1.0):
+    """Far-end waveform of a near-end record that starts and ends at zero.
 
-    The record is differentiated, filtered and integrated again, so its settled end carries
-    through the DC transfer of the channel. The caller pads it so the circular FFT does not wrap.
+    The record is filtered circularly, so it must run on long enough for the far end to settle
+    before it wraps round.
     """
-    near = np.asarray(near, dtype=float)
-    if near.ndim != 1 or near.size < 2 or not np.all(np.isfinite(near)):
+    record = np.asarray(record, dtype=float)
+    if record.ndim != 1 or record.size < 2 or not np.all(np.isfinite(record)):
         raise ChannelError("near-end record must be a finite list of at least two values")
-    slope = np.diff(near, prepend=0.0)
-    transfer = _cached_transfer(near.size, float(dt), float(length_scale))
-    return np.cumsum(np.fft.irfft(np.fft.rfft(slope) * transfer, near.size))
+    transfer = _cached_transfer(record.size, float(dt), float(length_scale))
+    return np.fft.irfft(np.fft.rfft(record) * transfer, record.size)

@@ -43,23 +43,22 @@ def resample(trace, dt, ui):
     measured = measured[:measured.size // PHASES * PHASES]
     if measured.size < SETTLED_UI * PHASES:
         raise LinkError("an edge trace is shorter than its settling window")
-    ripple = fold(measured)
-    record = np.resize(ripple, RECORD_UI * PHASES)
+    record = np.resize(fold(measured), RECORD_UI * PHASES)
     record[:measured.size] = measured
-    return record, float(ripple.mean())
+    return record
 
 
-def symmetric_edges(rise, fall, rise_settled, fall_settled):
-    """Rising and falling edges that settle to equal and opposite levels.
+def symmetric_edges(rise, fall):
+    """Rising and falling edges that settle to equal and opposite levels and ripple.
 
-    An edge pair whose settled levels differ would walk the superposed waveform away over a
-    long pattern. Half the difference is carried by the step shape, so the early part of each
-    edge is kept as it was measured.
+    An edge pair whose settled parts differ would walk the superposed waveform away over a long
+    pattern. The settled part of their sum is taken away in proportion to the step's progress,
+    a UI average of the step, so the early part of each edge is kept as it was measured.
     """
     step = (rise - fall) / 2
     common = (rise + fall) / 2
-    step_settled = (rise_settled - fall_settled) / 2
-    common = common - (rise_settled + fall_settled) / 2 * step / step_settled
+    progress = np.convolve(step, np.ones(PHASES) / PHASES)[:step.size] / fold(step).mean()
+    common = common - np.resize(fold(common), common.size) * progress
     return step + common, common - step
 
 
@@ -70,12 +69,12 @@ class Link:
         self.ui = data.ui_s
         self.dt = data.ui_s / PHASES
 
-        rise, rise_settled = resample(data.rise_v, data.dt_s, data.ui_s)
-        fall, fall_settled = resample(data.fall_v, data.dt_s, data.ui_s)
-        self.near_rise, self.near_fall = symmetric_edges(rise, fall, rise_settled, fall_settled)
+        rise = resample(data.rise_v, data.dt_s, data.ui_s)
+        fall = resample(data.fall_v, data.dt_s, data.ui_s)
+        self.near_rise, self.near_fall = symmetric_edges(rise, fall)
         try:
-            self.far_rise = channel.filter_to_far_end(self.near_rise, self.dt, self.length_scale)
-            self.far_fall = channel.filter_to_far_end(self.near_fall, self.dt, self.length_scale)
+            self.far_rise = self.far_edge(self.near_rise)
+            self.far_fall = self.far_edge(self.near_fall)
         except channel.ChannelError as error:
             raise LinkError(str(error)) from error
 
@@ -86,6 +85,18 @@ class Link:
         self.pulse = self.step - np.concatenate([np.zeros(PHASES), self.step[:-PHASES]])
         if self.step_settled <= 0 or self.pulse.max() <= 0:
             raise LinkError("the far-end pulse of a segment is not positive")
+
+    def far_edge(self, near):
+        """Far-end edge of a near-end edge record, which ends in its settled ripple.
+
+        The edge is filtered as a pulse: the same edge taken away again one record later, where
+        the ripple of the two cancels. The far end is exact until the flight time after that.
+        """
+        size = near.size
+        ripple = fold(near)
+        later = np.concatenate([near, np.resize(ripple, size)])
+        pulse = later - np.concatenate([np.zeros(size), near])
+        return channel.filter_to_far_end(pulse, self.dt, self.length_scale)[:size]
 
     @classmethod
     def from_characterisation(cls, path, length_scale=1.0):
