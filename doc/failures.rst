@@ -137,3 +137,26 @@ about 4.6 s per UI, with the near-end waveform within 5 mV and the far end withi
 finer run. At the fast corner (−40 C) KLU then failed to find the operating point, because the
 dynamic nodes leak too little to be defined. A 1e12 ohm shunt on every node (``rshunt``) lets it
 converge.
+
+Characterisation edges were taken while vdrv settled
+-----------------------------------------------------
+
+The first characterisation run took the segment's rising edge 20 UI after the clocks started.
+vdrv was still climbing from its level with the clocks stopped (0.80 to 0.84 V at typical), so the
+level of the other eleven segments moved under the edge, and vdrv moved by 22 mV between the edge
+and the end of the run (``model``, typical). The edges now start 40 UI after the clocks, where
+vdrv moves by 1.0 mV over the rest of the run (``model``, typical). The run is 74 UI instead of
+the 56 UI planned.
+
+The near-end level of a segment ripples at the UI rate
+------------------------------------------------------
+
+One segment's near-end step does not settle to a flat level. It ripples between 16 and 46 mV in
+every UI around a mean of 34 mV, with its low point at the handover between pulse generators
+(``model``, typical). Two versions of the model broke on this. Taking the level before an edge as a
+constant made the step cross half height at the window edge itself, so the edge check failed. Carrying
+the ripple through the channel by differentiating the near end, filtering and integrating again
+left an integration constant from the filtered ripple, and the far-end step of a segment came out
+at 13 mV instead of 30 mV. The characterisation now repeats the last 4 UI before each edge as its
+baseline, and the link continues each edge with its settled ripple and filters it as a pulse that
+returns to zero one record later, where the two ripples cancel.
