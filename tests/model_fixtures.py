@@ -12,7 +12,7 @@ DELAY = 60e-12
 
 def edge(tau, length_ui=18, amplitude=SEGMENT_V):
     time = np.arange(length_ui * 64) * DT
-    return np.where(time > DELAY, amplitude * (1 - np.exp(-(time - DELAY) / tau)), 0.0)
+    return amplitude * (1 - np.exp(-np.maximum(time - DELAY, 0) / tau))
 
 
 def characterisation(rise_tau=40e-12, fall_tau=40e-12, calibration=None, **changes):

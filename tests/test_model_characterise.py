@@ -12,8 +12,8 @@ def near_end(step=0.04, rise_tau=30e-12, fall_tau=30e-12, lag=80e-12, before=-0.
     t = np.arange(0, characterise.stop_time() + UI, 2e-12)
     t_rise = characterise.rise_time() + lag
     t_fall = characterise.fall_time() + lag
-    rise = np.where(t > t_rise, 1 - np.exp(-(t - t_rise) / rise_tau), 0.0)
-    fall = np.where(t > t_fall, 1 - np.exp(-(t - t_fall) / fall_tau), 0.0)
+    rise = 1 - np.exp(-np.maximum(t - t_rise, 0) / rise_tau)
+    fall = 1 - np.exp(-np.maximum(t - t_fall, 0) / fall_tau)
     v = before + step * (rise - fall) + ripple * np.sin(2 * np.pi * t / UI)
     return t, v
 
