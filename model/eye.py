@@ -3,7 +3,6 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.special import erfc
 
 from model.link import PHASES, Link
 
@@ -12,7 +11,6 @@ JITTER_UI = 0.02
 BER = 1e-12
 FINE = 2                    # statistical eye phases per link sample
 JITTER_SPAN = 8             # jitter taken to this many sigma
-VOLTAGE_STEP = 100e-6
 
 
 class EyeError(Exception):
@@ -97,36 +95,6 @@ def peak_distortion_eye(link: Link, pre, post) -> PeakDistortion:
     width = open_span(around > 0, PHASES // 2, PHASES)
     return PeakDistortion(height_v=float(heights[best]), width_ui=width / PHASES,
                           phase_ui=(centre * PHASES + best) / PHASES, heights_v=around)
-
-
-def gaussian_tail(x):
-    """Probability that a unit normal variable exceeds x."""
-    return 0.5 * erfc(np.asarray(x) / np.sqrt(2))
-
-
-def isi_distribution(cursors, step=VOLTAGE_STEP):
-    """Distribution of sum(b_k h_k / 2) over b_k = +-1, on a grid of the given step.
-
-    Returns the grid and the probability of each point. Each cursor splits its half between
-    the two neighbouring points, so small cursors are kept rather than rounded away.
-    """
-    cursors = np.asarray(cursors, dtype=float)
-    cursors = cursors[np.abs(cursors) > step / 100]
-    reach = np.abs(cursors).sum() / 2
-    count = int(np.ceil(reach / step)) + 2
-    grid = np.arange(-count, count + 1) * step
-    probability = np.zeros(grid.size)
-    probability[count] = 1.0
-    for cursor in cursors:
-        shifted = np.zeros(grid.size)
-        for direction in (1, -1):
-            offset = direction * cursor / 2 / step
-            whole = int(np.floor(offset))
-            fraction = offset - whole
-            shifted += 0.5 * (1 - fraction) * np.roll(probability, whole)
-            shifted += 0.5 * fraction * np.roll(probability, whole + 1)
-        probability = shifted
-    return grid, probability
 
 
 def noisy_isi_density(cursors, noise_v, step, points):

@@ -2,6 +2,7 @@ import json
 
 import numpy as np
 import pytest
+from scipy.special import erfc
 
 from channel import gen_channel
 from model import channel, characterisation, eye
@@ -220,11 +221,33 @@ def test_jitter_narrows_the_statistical_eye():
     assert clean.width_ui - jittered.width_ui == pytest.approx(2 * 7.034 * 0.02, abs=0.03)
 
 
+def isi_distribution(cursors, step):
+    """Distribution of sum(b_k h_k / 2) over b_k = +-1 by direct convolution on a grid.
+
+    Each cursor splits its half between the two neighbouring points of the grid.
+    """
+    reach = np.abs(cursors).sum() / 2
+    count = int(np.ceil(reach / step)) + 2
+    grid = np.arange(-count, count + 1) * step
+    probability = np.zeros(grid.size)
+    probability[count] = 1.0
+    for cursor in cursors:
+        shifted = np.zeros(grid.size)
+        for direction in (1, -1):
+            offset = direction * cursor / 2 / step
+            whole = int(np.floor(offset))
+            fraction = offset - whole
+            shifted += 0.5 * (1 - fraction) * np.roll(probability, whole)
+            shifted += 0.5 * fraction * np.roll(probability, whole + 1)
+        probability = shifted
+    return grid, probability
+
+
 def test_statistical_eye_agrees_with_direct_convolution(link):
     cursors, main = link.cursors(0, 4)
     others = np.delete(cursors, main)
-    grid, probability = eye.isi_distribution(others, step=25e-6)
-    direct = np.dot(probability, eye.gaussian_tail((cursors[main] / 2 + grid) / 0.002))
+    grid, probability = isi_distribution(others, step=25e-6)
+    direct = np.dot(probability, 0.5 * erfc((cursors[main] / 2 + grid) / 0.002 / np.sqrt(2)))
     density, points = eye.noisy_isi_density(others, 0.002, 0.25e-3, 4096)
     below = np.sum(density[points < -cursors[main] / 2]) * 0.25e-3
     assert below == pytest.approx(direct, rel=0.1, abs=1e-14)
