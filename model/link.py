@@ -118,27 +118,27 @@ class Link:
         later = np.concatenate([zeros, self.pulse[:-PHASES]])
         return main * self.pulse - pre * earlier - post * later
 
-    def cursors(self, pre, post):
-        """Far-end cursors in volts at the phase that opens the widest peak-distortion eye."""
-        pulse = self.allocation_pulse(pre, post)
-        samples = pulse.reshape(-1, PHASES).T
+    def _best(self, pre, post):
+        """Samples of the allocation pulse by phase, the phase of the highest peak-distortion
+        eye and the UI of its main cursor."""
+        samples = self.allocation_pulse(pre, post).reshape(-1, PHASES).T
         main = np.argmax(samples, axis=1)
         heights = 2 * samples[np.arange(PHASES), main] - np.abs(samples).sum(axis=1)
         phase = int(np.argmax(heights))
+        return samples, phase, int(main[phase])
+
+    def cursors(self, pre, post):
+        """Far-end cursors in volts at the phase of the highest peak-distortion eye."""
+        samples, phase, centre = self._best(pre, post)
         row = samples[phase]
-        centre = int(main[phase])
         start = max(0, centre - CURSORS_BEFORE)
         stop = min(row.size, centre + CURSORS_AFTER + 1)
         return row[start:stop].copy(), centre - start
 
     def best_phase(self, pre, post):
         """Sampling instant of the main cursor in UI after its window opens."""
-        pulse = self.allocation_pulse(pre, post)
-        samples = pulse.reshape(-1, PHASES).T
-        main = np.argmax(samples, axis=1)
-        heights = 2 * samples[np.arange(PHASES), main] - np.abs(samples).sum(axis=1)
-        phase = int(np.argmax(heights))
-        return (int(main[phase]) * PHASES + phase) / PHASES
+        _, phase, centre = self._best(pre, post)
+        return (centre * PHASES + phase) / PHASES
 
     def predict(self, bits, pre, post):
         """Far-end differential waveform of these bits, t = 0 where the first bit's window opens.
