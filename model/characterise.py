@@ -26,9 +26,9 @@ PHASES = 64                 # samples per UI of the edge traces
 
 # The test segment takes the pre stream, which is low for RISE_BIT bits, high for HOLD_UI bits
 # and low again. RISE_BIT + WINDOW_LAG_UI is a multiple of 4, so generator 0 opens the step.
-# vdrv needs about 36 UI after the clocks start to settle within 1 mV at typical, and an edge
-# taken while it moves carries the drift of the other segments' level.
-RISE_BIT = 36
+# The step waits the lane's 64 UI of start-up for vdrv, because an edge taken while vdrv moves
+# carries the drift of the other segments' level (30 mV of vdrv after 40 UI at slow).
+RISE_BIT = 60
 HOLD_UI = 16
 TAIL_UI = 16
 SETTLE_UI = 4
