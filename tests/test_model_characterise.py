@@ -86,7 +86,7 @@ def test_only_the_test_segment_takes_the_pre_stream(tmp_path):
 
 
 def test_pre_stream_rises_and_falls_once():
-    stream = characterise.pre_stream(64)
+    stream = characterise.pre_stream(characterise.RISE_BIT + characterise.HOLD_UI + 8)
     assert list(np.flatnonzero(np.diff(stream))) == [characterise.RISE_BIT - 1,
                                                     characterise.RISE_BIT + characterise.HOLD_UI - 1]
     assert (characterise.RISE_BIT + characterise.WINDOW_LAG_UI) % 4 == 0
