@@ -160,3 +160,25 @@ left an integration constant from the filtered ripple, and the far-end step of a
 at 13 mV instead of 30 mV. The characterisation now repeats the last 4 UI before each edge as its
 baseline, and the link continues each edge with its settled ripple and filters it as a pulse that
 returns to zero one record later, where the two ripples cancel.
+
+The segment search stopped at the under-equalised end of its dither
+--------------------------------------------------------------------
+
+The first search kept the allocation of the last of its four settled windows. On the 14 dB
+channel the far end's pre sign is positive at pre 0 (the residual pre-cursor is 3 to 5 mV
+against a step of about 14 mV for one segment), and with pre 1 the post sign turns negative at
+post 3. Because pre and post move in the same window, the search settles into a diagonal dither
+between pre 0, post 2 and pre 1, post 3, and which end it kept depended on the parity of the
+settled windows. The logic case ``training_14db`` (logic bench, typical, model) ended at pre 0,
+post 2. The peak-distortion eye of the link model at that allocation is 58 mVppd at typical and
+49 mVppd at slow, against 122 and 98 at pre 1, post 3 and 148 and 121 at pre 0, post 4 (link
+model cursors, typical and slow, a hand run outside any bench). In twelve noise seeds of a
+Python replay of the rule around the model's far end (hand runs, not kept), the old rule ended at pre 0, post 2 in two
+of them at typical and in seven at slow.
+
+Moving pre and post in alternate windows was tried first. It ended at pre 2, post 2 in 15 of 16
+replays (eye 60 mVppd at typical), so it was dropped. The search now keeps, of its four settled
+windows, the allocation with the most tap segments and then the most post segments, because the
+under-equalised end of a dither closes the eye much more than the over-equalised end opens it.
+The same replays then end at pre 1, post 3 or pre 0, post 4 at both corners, and the logic cases
+``training_14db`` and ``training_14db_slow`` (logic bench, model) end at post 3 or 4.

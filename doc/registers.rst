@@ -200,8 +200,11 @@ delay may add up to about 160 UI.
 
 A sign is settled in a window when it differs from the sign of the previous accepted report or
 when it pushes against a bound. The search ends with train_done when both signs have been
-settled in four accepted windows in a row, all with no errors, and keeps the allocation of the
-last one.
+settled in four accepted windows in a row, all with no errors. A settled search dithers between
+neighbouring allocations, so it keeps the allocation of those four windows with the most tap
+segments (pre + post), then the most post segments, then the earliest. On the 14 dB channel, for
+example, the search dithers between pre 0, post 2 and pre 1, post 3 and keeps pre 1, post 3,
+because the under-equalised end has a far smaller eye.
 
 If the time-out expires first, the search keeps the latest allocation that had an error-free
 window. If there was none, it keeps the first allocation with the fewest errors. train_done is

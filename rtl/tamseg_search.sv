@@ -45,6 +45,8 @@ module tamseg_search (
     logic        best_valid;
     logic [1:0]  best_pre;
     logic [2:0]  best_post;
+    logic [1:0]  streak_pre;
+    logic [2:0]  streak_post;
 
     logic        post_up, pre_up;
     logic        post_at_limit, pre_at_limit;
@@ -52,8 +54,10 @@ module tamseg_search (
     logic [1:0]  next_pre;
     logic        post_settled, pre_settled;
     logic        clean_window;
+    logic        settled_window;
     logic        converged;
     logic        changed;
+    logic        more_equalised;
 
     // start allocation, clamped into the bounds
     always_comb begin
@@ -77,9 +81,17 @@ module tamseg_search (
 
         post_settled  = post_at_limit || (have_previous && report_post_sign != previous_post_sign);
         pre_settled   = pre_at_limit || (have_previous && report_pre_sign != previous_pre_sign);
-        clean_window  = report_errors == 8'd0;
-        converged     = post_settled && pre_settled && clean_window && settled_count == SETTLED_WINDOWS - 3'd1;
-        changed       = next_post != post_count || next_pre != pre_count;
+        clean_window   = report_errors == 8'd0;
+        settled_window = post_settled && pre_settled && clean_window;
+        converged      = settled_window && settled_count == SETTLED_WINDOWS - 3'd1;
+        changed        = next_post != post_count || next_pre != pre_count;
+
+        // A settled search dithers between neighbouring allocations, often pre and post together
+        // (0/2 and 1/3 on the 14 dB channel). Of the four settled windows we keep the one with more
+        // tap segments, then more post, because the under-equalised side closes the eye far more.
+        more_equalised = {1'b0, pre_count} + post_count > {1'b0, streak_pre} + streak_post
+                         || ({1'b0, pre_count} + post_count == {1'b0, streak_pre} + streak_post
+                             && post_count > streak_post);
     end
 
     always_ff @(posedge clk8 or negedge reset_n) begin
@@ -100,6 +112,8 @@ module tamseg_search (
             best_pre           <= 2'd0;
             best_post          <= 3'd0;
             best_errors        <= 8'hff;
+            streak_pre         <= 2'd0;
+            streak_post        <= 3'd0;
             accepted_count     <= 16'd0;
         end else begin
             finished <= 1'b0;
@@ -147,12 +161,21 @@ module tamseg_search (
                     best_errors <= report_errors;
                 end
 
+                if (settled_window && (settled_count == 3'd0 || more_equalised)) begin
+                    streak_pre  <= pre_count;
+                    streak_post <= post_count;
+                end
+
                 if (converged) begin
                     busy     <= 1'b0;
                     finished <= 1'b1;
                     done     <= 1'b1;
+                    if (!more_equalised) begin
+                        pre_count  <= streak_pre;
+                        post_count <= streak_post;
+                    end
                 end else begin
-                    settled_count <= (post_settled && pre_settled && clean_window) ? settled_count + 3'd1 : 3'd0;
+                    settled_count <= settled_window ? settled_count + 3'd1 : 3'd0;
                     pre_count     <= next_pre;
                     post_count    <= next_post;
                     if (changed)

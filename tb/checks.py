@@ -34,4 +34,6 @@ def follow_search(h, start=(0, 0)):
         reference.accept(report.post_sign, report.pre_sign, min(int(report.errors), 255))
         if reference.done:
             expect(index == len(accepted) - 1, f"the search went on after it converged at report {index}")
+            expect(h.allocation == (reference.pre, reference.post),
+                   f"converged on {h.allocation}, the rule keeps {(reference.pre, reference.post)}")
     return reference

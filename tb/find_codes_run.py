@@ -63,9 +63,10 @@ async def find_codes(dut):
     await h.until("cal_done", CAL_CYCLES)
     if not calibrate_only:
         await h.until("train_done", TRAIN_CYCLES)
+    await h.cycles(4)
+    if not calibrate_only:
         check_codes(h, "find_codes")
         follow_search(h)
-    await h.cycles(4)
 
     status = h.status()
     if h.allocation is None:

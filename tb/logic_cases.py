@@ -255,18 +255,32 @@ async def train(h, timeout_units=None, report_lag=None, start=None):
     return await finish_training(h, limit)
 
 
-@cocotb.test()
-async def training_14db(dut):
-    """The 14 dB channel from post 0 must train to post 3 or 4 with no errors left."""
-    h = Harness(dut, comparator=model_comparator("typical"), far_end=model_far_end("typical"))
+async def train_14db(dut, corner):
+    h = Harness(dut, comparator=model_comparator(corner), far_end=model_far_end(corner))
     status = await train(h)
-    check_codes(h, "14 dB channel")
+    check_codes(h, f"14 dB channel, {corner}")
     reference = follow_search(h)
     pre, post = h.allocation
     expect(reference.done, "the search did not converge")
     expect(not status["train_fail"], f"train_fail at {h.allocation}")
     expect(post in (3, 4), f"trained to pre {pre} post {post}, not post 3 or 4; "
            f"trace {[(r.window, r.allocation_at_accept, r.post_sign, r.pre_sign, r.errors) for r in h.accepted()]}")
+
+
+@cocotb.test()
+async def training_14db(dut):
+    """The 14 dB channel from post 0 must train to post 3 or 4 with no errors left."""
+    await train_14db(dut, "typical")
+
+
+@cocotb.test()
+async def training_14db_slow(dut):
+    await train_14db(dut, "slow")
+
+
+@cocotb.test()
+async def training_14db_fast(dut):
+    await train_14db(dut, "fast")
 
 
 @cocotb.test()

@@ -35,6 +35,7 @@ class SearchReference:
         self.pre, self.post = clamp_start(pre, post)
         self.previous = None
         self.settled = 0
+        self.streak = []
         self.done = False
         self.best = None          # (errors, pre, post)
 
@@ -52,9 +53,13 @@ class SearchReference:
 
         if post_settled and pre_settled and errors == 0:
             self.settled += 1
+            self.streak.append((self.pre, self.post))
         else:
             self.settled = 0
+            self.streak = []
         if self.settled == SETTLED_WINDOWS:
+            # the most tap segments of the settled windows, then the most post, then the earliest
+            self.pre, self.post = max(self.streak, key=lambda allocation: (sum(allocation), allocation[1]))
             self.done = True
             return
         self.pre, self.post = moved.pre, moved.post

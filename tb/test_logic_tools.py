@@ -115,7 +115,25 @@ def test_search_converges_after_four_settled_clean_windows():
         reference.accept(sign, -1, 0)
     assert not reference.done and reference.settled == 3
     reference.accept(+1, -1, 0)
-    assert reference.done and (reference.pre, reference.post) == (0, 2)
+    assert reference.done and (reference.pre, reference.post) == (0, 3)
+
+
+def test_a_diagonal_dither_keeps_its_more_equalised_end():
+    reference = SearchReference(0, 2)
+    for signs in ((+1, +1), (-1, -1), (+1, +1), (-1, -1)):     # (0, 2) and (1, 3) in turn
+        reference.accept(*signs, 0)
+    assert not reference.done and (reference.pre, reference.post) == (0, 2)
+    reference.accept(+1, +1, 0)
+    assert reference.done and (reference.pre, reference.post) == (1, 3)
+
+
+def test_equal_segment_counts_keep_the_more_post():
+    reference = SearchReference(1, 2)
+    for signs in ((+1, -1), (-1, +1), (+1, -1), (-1, +1)):     # (1, 2) and (0, 3) in turn
+        reference.accept(*signs, 0)
+    assert not reference.done and (reference.pre, reference.post) == (1, 2)
+    reference.accept(+1, -1, 0)
+    assert reference.done and (reference.pre, reference.post) == (0, 3)
 
 
 @pytest.mark.parametrize("errors, kept", [((9, 4), (0, 1)), ((4, 9), (0, 0)), ((9, 4, 6, 4), (0, 1))])
