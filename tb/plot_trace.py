@@ -42,13 +42,18 @@ def plot(codes, out, title):
     figure, (counts, errors) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 3.6), dpi=90)
     counts.step(columns["window"], columns["post"], where="post", marker="o", markersize=3, label="post")
     counts.step(columns["window"], columns["pre"], where="post", marker="s", markersize=3, label="pre")
+    if isinstance(codes.get("pre"), int) and isinstance(codes.get("post"), int):
+        end = columns["window"][-1] + 1
+        counts.plot([end], [codes["post"]], "*", color="tab:blue", markersize=9, label="post kept")
+        counts.plot([end], [codes["pre"]], "*", color="tab:orange", markersize=9, label="pre kept")
     counts.set_ylabel("segments")
     counts.set_ylim(-0.3, 4.3)
-    counts.legend(loc="upper left", fontsize=8)
+    counts.legend(loc="upper left", fontsize=7, ncol=2)
     counts.set_title(title, fontsize=9)
     errors.plot(columns["window"], columns["errors"], marker="o", markersize=3, color="tab:red")
     errors.set_ylabel("errors")
     errors.set_xlabel("far-end window (256 bits)")
+    errors.xaxis.get_major_locator().set_params(integer=True)
     for axis in (counts, errors):
         axis.grid(alpha=0.3)
     figure.tight_layout()
