@@ -1,10 +1,9 @@
-// Sign-sign search of the segment allocation, driven by the far end's reports.
-// Each accepted report moves the post count by its post sign and the pre count by its pre sign,
-// within pre 0 to 2, post 0 to 4 and pre + post at most 4. After a change every report is
-// discarded for report_lag cycles, so the next one accepted covers a window sent wholly with the
-// new allocation. The search ends when both signs have alternated, or pushed against a limit,
-// in four error-free windows in a row. At the time-out it keeps the latest error-free allocation,
-// or failing that the one with the fewest errors, and flags train_fail only if that one had errors.
+// Sign-sign search of the segment allocation, driven by the far end's reports. Each accepted
+// report adds its post sign to the post count and its pre sign to the pre count, within pre 0 to 2,
+// post 0 to 4 and pre + post at most 4, and reports are then discarded for report_lag cycles so the
+// next one covers a window sent wholly with the new allocation. The search ends after four settled
+// error-free windows in a row, or at the time-out with the latest error-free allocation (else the
+// one with the fewest errors) and train_fail only if that one had errors.
 module tamseg_search (
     input  logic        clk8,
     input  logic        reset_n,
@@ -70,17 +69,17 @@ module tamseg_search (
     // Sign bit 0 means +1. Post moves first, so a pre step that would pass the sum limit
     // after the post step is held and counts as settled.
     always_comb begin
-        post_up       = !report_post_sign;
-        pre_up        = !report_pre_sign;
-        post_at_limit = post_up ? (post_count == POST_MAX || {1'b0, pre_count} + post_count == SUM_MAX)
-                                : post_count == 3'd0;
-        next_post     = post_at_limit ? post_count : (post_up ? post_count + 3'd1 : post_count - 3'd1);
-        pre_at_limit  = pre_up ? (pre_count == PRE_MAX || {1'b0, pre_count} + next_post == SUM_MAX)
-                               : pre_count == 2'd0;
-        next_pre      = pre_at_limit ? pre_count : (pre_up ? pre_count + 2'd1 : pre_count - 2'd1);
+        post_up        = !report_post_sign;
+        pre_up         = !report_pre_sign;
+        post_at_limit  = post_up ? (post_count == POST_MAX || {1'b0, pre_count} + post_count == SUM_MAX)
+                                 : post_count == 3'd0;
+        next_post      = post_at_limit ? post_count : (post_up ? post_count + 3'd1 : post_count - 3'd1);
+        pre_at_limit   = pre_up ? (pre_count == PRE_MAX || {1'b0, pre_count} + next_post == SUM_MAX)
+                                : pre_count == 2'd0;
+        next_pre       = pre_at_limit ? pre_count : (pre_up ? pre_count + 2'd1 : pre_count - 2'd1);
 
-        post_settled  = post_at_limit || (have_previous && report_post_sign != previous_post_sign);
-        pre_settled   = pre_at_limit || (have_previous && report_pre_sign != previous_pre_sign);
+        post_settled   = post_at_limit || (have_previous && report_post_sign != previous_post_sign);
+        pre_settled    = pre_at_limit || (have_previous && report_pre_sign != previous_pre_sign);
         clean_window   = report_errors == 8'd0;
         settled_window = post_settled && pre_settled && clean_window;
         converged      = settled_window && settled_count == SETTLED_WINDOWS - 3'd1;
