@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Output impedance testbench: single-ended impedance over the swing at the code the logic finds."""
+
+import json
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.lane import UI, BenchError, environment  # noqa: E402
+from model import calibration  # noqa: E402
+from model.calibration import CODES, CalibrationError  # noqa: E402
+from model.characterisation import FORMAT  # noqa: E402
+from model.zout import ImpedanceError, ImpedanceTable  # noqa: E402
+
+TABLE = "zout_codes.txt"
+
+
+def write_characterisation(path, env, sweep):
+    """The calibration part, with the corner's header, as the logic's code search reads it."""
+    for name in ("SIGNOFF_PROCESS", "SIGNOFF_TEMP"):
+        if not os.environ.get(name):
+            raise BenchError(f"missing environment: {name}")
+    data = {"format": FORMAT,
+            "corner": env["SIGNOFF_CORNER"],
+            "process": os.environ["SIGNOFF_PROCESS"],
+            "vdd": float(env["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "source": "schematic",
+            "ui_s": UI,
+            "calibration": sweep.calibration()}
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def read_codes(path):
+    try:
+        codes = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no readable codes in {path}: {error}") from error
+    if not isinstance(codes, dict):
+        raise BenchError(f"{path} does not hold an object")
+    code = codes.get("pu_code")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
+        raise BenchError(f"{path}: pu_code {code!r} is not a code")
+    for key in ("cal_done", "cal_fail"):
+        if not isinstance(codes.get(key), bool):
+            raise BenchError(f"{path}: {key} is {codes.get(key)!r}, not true or false")
+    return codes
+
+
+def find_codes(run_dir, characterisation):
+    """Run the logic around the comparator model of this sweep, calibration alone."""
+    out = run_dir / "codes.json"
+    command = [sys.executable, "-m", "tb.find_codes", "--characterisation", str(characterisation),
+               "--out", str(out), "--calibrate-only"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = run_dir / "find_codes.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        last = (result.stderr.strip() or result.stdout.strip() or "no output").splitlines()[-1]
+        raise BenchError(f"the logic's code search failed ({last}), see {log}")
+    return read_codes(out)
+
+
+def write_table(path, sweep, table):
+    header = ("code low_pass high_pass low_margin_mv high_margin_mv z_min z_max z_low z_high "
+              "v_low v_high v_sd vdrv")
+    lines = [header]
+    for code in range(CODES):
+        row = table.row(code)
+        lines.append(
+            f"{code:4d} {sweep.decisions[code, 0]:8d} {sweep.decisions[code, 1]:9d} "
+            f"{sweep.margins[code, 0] * 1e3:13.2f} {sweep.margins[code, 1] * 1e3:14.2f} "
+            f"{row['z_min']:5.1f} {row['z_max']:5.1f} {row['z_low']:5.1f} {row['z_high']:6.1f} "
+            f"{row['v_low']:5.3f} {row['v_high']:6.3f} {row['v_sd']:4.3f} {sweep.vdrv[code, 0]:5.3f}")
+    path.write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def main():
+    env = environment()
+    run_dir = Path(env["SIGNOFF_DIR"])
+
+    sweep = calibration.sweep(run_dir, env, impedance=True)
+    table = ImpedanceTable.from_probes(sweep.vdd, sweep.levels, sweep.probe_dv,
+                                       current=calibration.PROBE_AMPS)
+    lines = write_table(run_dir / TABLE, sweep, table)
+
+    characterisation = run_dir / "calibration.json"
+    write_characterisation(characterisation, env, sweep)
+    codes = find_codes(run_dir, characterisation)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # the table goes to the log as well, without "=" so that no line reads as a figure
+    print("\n".join(lines))
+    z_min, z_max = table.extremes(codes["pu_code"])
+    print(f"min_ohm = {z_min:.2f}")
+    print(f"max_ohm = {z_max:.2f}")
+    print(f"pu_code = {codes['pu_code']}")
+    print(f"cal_fail = {int(codes['cal_fail'])}")
+    print(f"settle_mv = {sweep.settle_error * 1e3:.3f}")
+    print(f"cpu_s = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, CalibrationError, ImpedanceError) as error:
+        print(f"zout bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
