@@ -182,3 +182,15 @@ windows, the allocation with the most tap segments and then the most post segmen
 under-equalised end of a dither closes the eye much more than the over-equalised end opens it.
 The same replays then end at pre 1, post 3 or pre 0, post 4 at both corners, and the logic cases
 ``training_14db`` and ``training_14db_slow`` (logic bench, model) end at post 3 or 4.
+
+The netlisting check passed a missing symbol
+--------------------------------------------
+
+The Makefile searched the netlist for "symbol not found" to stop on a symbol that xschem could
+not find. With ``-q`` xschem prints nothing and exits 0 in that case. It writes
+``l_s_d(): Symbol not found: sg13g2_pr/missing_device.sym`` to its log only, and leaves the
+comment ``*  M2 -  missing_device  IS MISSING !!!!`` in place of the device, so the old check kept
+a netlist with a device missing (``tests/cases/build_missing_symbol.sch``, run through the old
+rule). The rule now asks xschem for a log with ``-l`` and searches both the log and the netlist,
+and a log that is missing fails too. ``tests/test_build.py`` runs the rule on that case and on a
+good schematic.

@@ -1,0 +1,145 @@
+Crossed corners
+===============
+
+The sign-off corners move everything together. Slow is ss transistors at 1.14 V and 105 C with
+rppd and cap_cmim at their worst case, and fast is ff at 1.26 V and −40 C with both at their best
+case. A part can also meet the opposite pairings, so we run each block's shortest bench at three
+crossed cases:
+
+* slow and cold: the slow corner at −40 C
+* fast and hot at low supply: the fast corner at 105 C and 1.14 V
+* resistors against transistors: ss transistors with rppd at its best case, and ff transistors
+  with rppd at its worst case
+
+These runs are not part of CI. Every figure below is from the schematic, run once with
+``signoff sim signoff/tamseg.toml BENCH`` and the options in the run column. Note that each name
+given to ``--at`` needs its own option (``--at temp=105 --at vdd=1.14``), because a comma makes a
+sweep of one name.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 40 12 12
+
+   * - Block
+     - Bench
+     - Crossing
+     - Figures
+     - Limit
+     - Result
+   * - clock_buffer
+     - ``clock_buffer``
+     - slow and cold
+     - rise 50.1 ps, fall 47.9 ps (56.4 and 53.6 ps at the slow corner)
+     - 60 ps
+     - pass
+   * - clock_buffer
+     - ``clock_buffer``
+     - fast, hot, low supply
+     - rise 38.9 ps, fall 38.7 ps (29.6 and 28.4 ps at the fast corner)
+     - 60 ps
+     - pass
+   * - retimer
+     - ``retimer``
+     - slow and cold
+     - 0 window errors in 144, setup margin 1.25 UI, hold margin 1.58 UI (1.20 and 1.62 UI at
+       the slow corner)
+     - 0 errors
+     - pass
+   * - retimer
+     - ``retimer``
+     - fast, hot, low supply
+     - 0 window errors in 144, setup margin 1.48 UI, hold margin 1.39 UI (1.59 and 1.31 UI at
+       the fast corner)
+     - 0 errors
+     - pass
+   * - tap_select
+     - ``tap_select``
+     - slow and cold
+     - 0 errors in 512 checks, delay 115.4 ps (118.8 ps at the slow corner)
+     - 0 errors
+     - pass
+   * - tap_select
+     - ``tap_select``
+     - fast, hot, low supply
+     - 0 errors in 512 checks, delay 71.6 ps (56.3 ps at the fast corner)
+     - 0 errors
+     - pass
+   * - strongarm
+     - ``strongarm``
+     - slow and cold
+     - all ten decisions right, worst decision time 8.26 ns, 720 fJ per decision, kickback 107 mV
+     - no row
+     - works
+   * - strongarm
+     - ``strongarm``
+     - fast, hot, low supply
+     - all ten decisions right, worst decision time 6.88 ns, 755 fJ per decision, kickback 116 mV
+     - no row
+     - works
+   * - pad_esd
+     - ``pad``
+     - slow and cold
+     - 212.7 fF at mid-supply, 214.7 fF at either rail
+     - no row
+     - no limit
+   * - pad_esd
+     - ``pad``
+     - fast, hot, low supply
+     - 188.0 fF at mid-supply, 191.9 fF at either rail
+     - no row
+     - no limit
+
+The runs were made as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Options of ``signoff sim``
+   * - slow and cold
+     - ``--corner slow --at temp=-40``
+   * - fast, hot, low supply
+     - ``--corner fast --at temp=105 --at vdd=1.14``
+
+None of these five blocks contains a resistor, so the crossing of resistors against transistors
+is the plain corner for them and was not run. It matters for driver_bias, pulse_generator,
+pullup_bias, replica and the output stage, whose benches are not covered here.
+
+Setting the resistor corner apart from the process
+--------------------------------------------------
+
+A ``[[corner]]`` picks the kit's model sections with its process, res, cap and hbt keys, while
+``at`` only sets vdd, temp and deck parameters. The kit's three rppd sections differ in the sheet
+resistance alone, which they set as the parameter ``rsh_rppd`` (234, 260 and 286 ohm at bcs, typ
+and wcs). signoff writes each ``at`` parameter after the model sections, and the last ``.param``
+wins, so ``at = {rsh_rppd = [234]}`` on the slow corner gives ss transistors with rppd at its best
+case. A probe deck with one rppd of 26 squares shows it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Resistance (ohm)
+   * - ``--corner typical``
+     - 6748
+   * - ``--corner slow``
+     - 7528
+   * - ``--corner slow --at rsh_rppd=234``
+     - 6171
+   * - ``--corner fast --at rsh_rppd=286``
+     - 7352
+
+The capacitor corner can be crossed the same way with ``cap_carea`` and ``cap_cpara`` (0.9 times
+typical at bcs, 1.1 times at wcs). signoff refuses an ``at`` parameter that the deck never uses, so
+a bench that takes this crossing must name it. A ``.csparam rppd_sheet = {rsh_rppd}`` printed
+from ``.control`` does that and also records the sheet resistance that the run used.
+
+As a row of the project's own, the crossed case of the driver bias review (ss, 1.14 V, 105 C,
+rppd at best case) reads as follows on a bench whose deck names ``rsh_rppd``::
+
+    corners = ["slow"]
+    reason = "the crossed case is ss transistors with rppd at its best case"
+    at = {rsh_rppd = [234]}
