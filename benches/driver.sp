@@ -3,8 +3,9 @@ output stage DC levels, segment current and near-end swing
 * IP supply
 vsup supply 0 {vdd}
 
-* gate buffers on a bench supply
-vbench vbench 0 {vdd}
+* driver bias; the gate buffers run from vdrv and stand in for the pulse generators' output devices
+xbias vdrv supply 0 driver_bias
+cw_vdrv vdrv 0 300f
 
 * MUX current sense
 vsense vss_dut 0 0
@@ -20,30 +21,30 @@ Xdut
 * data high sends 1 on every segment
 vdata data 0 {vdd}
 vdata_b data_b 0 0
-Xbn0 dn0 data vbench 0 sg13g2_buf_4
-Xbn4 dn4 data vbench 0 sg13g2_buf_4
-Xbn8 dn8 data vbench 0 sg13g2_buf_4
-Xbn12 dn12 data vbench 0 sg13g2_buf_4
-Xbn16 dn16 data vbench 0 sg13g2_buf_4
-Xbn20 dn20 data vbench 0 sg13g2_buf_4
-Xbn24 dn24 data vbench 0 sg13g2_buf_4
-Xbn28 dn28 data vbench 0 sg13g2_buf_4
-Xbn32 dn32 data vbench 0 sg13g2_buf_4
-Xbn36 dn36 data vbench 0 sg13g2_buf_4
-Xbn40 dn40 data vbench 0 sg13g2_buf_4
-Xbn44 dn44 data vbench 0 sg13g2_buf_4
-Xbp0 dp0 data_b vbench 0 sg13g2_buf_4
-Xbp4 dp4 data_b vbench 0 sg13g2_buf_4
-Xbp8 dp8 data_b vbench 0 sg13g2_buf_4
-Xbp12 dp12 data_b vbench 0 sg13g2_buf_4
-Xbp16 dp16 data_b vbench 0 sg13g2_buf_4
-Xbp20 dp20 data_b vbench 0 sg13g2_buf_4
-Xbp24 dp24 data_b vbench 0 sg13g2_buf_4
-Xbp28 dp28 data_b vbench 0 sg13g2_buf_4
-Xbp32 dp32 data_b vbench 0 sg13g2_buf_4
-Xbp36 dp36 data_b vbench 0 sg13g2_buf_4
-Xbp40 dp40 data_b vbench 0 sg13g2_buf_4
-Xbp44 dp44 data_b vbench 0 sg13g2_buf_4
+Xbn0 dn0 data vdrv 0 sg13g2_buf_4
+Xbn4 dn4 data vdrv 0 sg13g2_buf_4
+Xbn8 dn8 data vdrv 0 sg13g2_buf_4
+Xbn12 dn12 data vdrv 0 sg13g2_buf_4
+Xbn16 dn16 data vdrv 0 sg13g2_buf_4
+Xbn20 dn20 data vdrv 0 sg13g2_buf_4
+Xbn24 dn24 data vdrv 0 sg13g2_buf_4
+Xbn28 dn28 data vdrv 0 sg13g2_buf_4
+Xbn32 dn32 data vdrv 0 sg13g2_buf_4
+Xbn36 dn36 data vdrv 0 sg13g2_buf_4
+Xbn40 dn40 data vdrv 0 sg13g2_buf_4
+Xbn44 dn44 data vdrv 0 sg13g2_buf_4
+Xbp0 dp0 data_b vdrv 0 sg13g2_buf_4
+Xbp4 dp4 data_b vdrv 0 sg13g2_buf_4
+Xbp8 dp8 data_b vdrv 0 sg13g2_buf_4
+Xbp12 dp12 data_b vdrv 0 sg13g2_buf_4
+Xbp16 dp16 data_b vdrv 0 sg13g2_buf_4
+Xbp20 dp20 data_b vdrv 0 sg13g2_buf_4
+Xbp24 dp24 data_b vdrv 0 sg13g2_buf_4
+Xbp28 dp28 data_b vdrv 0 sg13g2_buf_4
+Xbp32 dp32 data_b vdrv 0 sg13g2_buf_4
+Xbp36 dp36 data_b vdrv 0 sg13g2_buf_4
+Xbp40 dp40 data_b vdrv 0 sg13g2_buf_4
+Xbp44 dp44 data_b vdrv 0 sg13g2_buf_4
 
 * pull-up code, fixed through 10 kohm
 .param pu_code=0
@@ -69,6 +70,7 @@ iprobe_n 0 out_n dc 0 ac 0
 .control
 * results kept across analyses
 let vdd_level = 0
+let vdrv_level = 0
 let one_p = 0
 let one_n = 0
 let mux = 0
@@ -79,6 +81,7 @@ let c_high = 0
 * all segments send 1
 op
 let const.vdd_level = v(supply)
+let const.vdrv_level = v(vdrv)
 let const.one_p = v(out_p)
 let const.one_n = v(out_n)
 let const.mux = i(vsense)
@@ -104,6 +107,7 @@ let swing = 1e3 * ((const.one_p - const.one_n) - (v(out_p) - v(out_n)))
 let idd_ma = 1e3 * const.idd
 let c_cell = 1e15 * (const.c_low + const.c_high + abs(const.c_low - const.c_high)) / 2
 echo "i_seg_ma = $&i_seg"
+echo "vdrv_v = $&const.vdrv_level"
 echo "swing_mvppd = $&swing"
 echo "v_low = $&const.one_n"
 echo "v_high = $&const.one_p"

@@ -3,8 +3,9 @@ pull-up code sweep of the output stage and its replica
 * IP supply
 vsup supply 0 {vdd}
 
-* gate buffers on a bench supply
-vbench vbench 0 {vdd}
+* driver bias; the gate buffers run from vdrv and stand in for the pulse generators' output devices
+xbias vdrv supply 0 driver_bias
+cw_vdrv vdrv 0 300f
 
 * lowest state, every segment sending 1
 Xdut
@@ -13,18 +14,18 @@ Xdut
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 out_p out_n supply 0 output_stage
-Xbn0 dn0 vbench vbench 0 sg13g2_buf_4
-Xbn4 dn4 vbench vbench 0 sg13g2_buf_4
-Xbn8 dn8 vbench vbench 0 sg13g2_buf_4
-Xbn12 dn12 vbench vbench 0 sg13g2_buf_4
-Xbn16 dn16 vbench vbench 0 sg13g2_buf_4
-Xbn20 dn20 vbench vbench 0 sg13g2_buf_4
-Xbn24 dn24 vbench vbench 0 sg13g2_buf_4
-Xbn28 dn28 vbench vbench 0 sg13g2_buf_4
-Xbn32 dn32 vbench vbench 0 sg13g2_buf_4
-Xbn36 dn36 vbench vbench 0 sg13g2_buf_4
-Xbn40 dn40 vbench vbench 0 sg13g2_buf_4
-Xbn44 dn44 vbench vbench 0 sg13g2_buf_4
+Xbn0 dn0 supply vdrv 0 sg13g2_buf_4
+Xbn4 dn4 supply vdrv 0 sg13g2_buf_4
+Xbn8 dn8 supply vdrv 0 sg13g2_buf_4
+Xbn12 dn12 supply vdrv 0 sg13g2_buf_4
+Xbn16 dn16 supply vdrv 0 sg13g2_buf_4
+Xbn20 dn20 supply vdrv 0 sg13g2_buf_4
+Xbn24 dn24 supply vdrv 0 sg13g2_buf_4
+Xbn28 dn28 supply vdrv 0 sg13g2_buf_4
+Xbn32 dn32 supply vdrv 0 sg13g2_buf_4
+Xbn36 dn36 supply vdrv 0 sg13g2_buf_4
+Xbn40 dn40 supply vdrv 0 sg13g2_buf_4
+Xbn44 dn44 supply vdrv 0 sg13g2_buf_4
 
 * pads, receiver and the small-signal probes
 cpad_p out_p 0 200f
@@ -49,7 +50,7 @@ rsel sel_source select 10k
 vsense_bias supply supply_bias 0
 vsense_replica supply supply_replica 0
 Xbias code4 code3 code2 code1 code0 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 supply_bias 0 pullup_bias
-Xreplica pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 select inp inn supply_replica 0 replica
+Xreplica pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 select vdrv inp inn supply_replica 0 replica
 cinp inp 0 20f
 cinn inn 0 20f
 
@@ -71,19 +72,21 @@ let ref_high = 0
 let replica_high = 0
 let z_low = 0
 let z_high = 0
-let first_code = -1
+let vdrv_level = 0
+let cal_code = -1
 let low_pass_code = -1
 let high_fail_code = -1
 let z40_code = -1
 let low_first = 0
 let low_last = 0
-let first_z_low = 0
-let first_z_high = 0
-let first_margin = 0
-let first_vsd = 0
+let cal_z_low = 0
+let cal_z_high = 0
+let cal_margin = 0
+let cal_vsd = 0
 
 op
 let const.vdd_level = v(supply)
+let const.vdrv_level = v(vdrv)
 let const.lsb = 1e6 * @n.xbias.xmpd.nsg13_lv_pmos[ids] / 2
 let const.bias_current = 1e6 * i(vsense_bias)
 let const.replica_current = 1e6 * i(vsense_replica)
@@ -100,7 +103,7 @@ while const.code < 32
   let const.level = (const.code - 2 * floor(const.code / 2)) * const.vdd_level
   alter vc0 dc = $&const.level
 
-  * levels and the low check; V_DSAT comes from the replica's MUX finger at the same gate level
+  * levels and the low check; V_DSAT comes from the replica MUX device, at the same gate level and current density
   alter vsel dc = 0
   op
   let const.low = v(out_n)
@@ -129,15 +132,15 @@ while const.code < 32
 
   echo "$&const.code $&const.z_low $&const.z_high $&const.low $&const.high $&const.margin $&const.vsd | $&const.replica_low $&const.ref_low | $&const.ref_high $&const.replica_high"
 
-  * code 0 has no pull-up on, so only the MUX side decides it
-  if const.first_code < 0
-    if const.margin > 0
-      if const.z_high > 40
-        let const.first_code = const.code
-        let const.first_z_low = const.z_low
-        let const.first_z_high = const.z_high
-        let const.first_margin = const.margin
-        let const.first_vsd = const.vsd
+  * the calibration stops at the first code that passes both checks
+  if const.cal_code < 0
+    if const.replica_low > const.ref_low
+      if const.replica_high < const.ref_high
+        let const.cal_code = const.code
+        let const.cal_z_low = const.z_low
+        let const.cal_z_high = const.z_high
+        let const.cal_margin = const.margin
+        let const.cal_vsd = const.vsd
       end
     end
   end
@@ -163,12 +166,14 @@ while const.code < 32
   let const.code = const.code + 1
 end
 
+* -1 is printed for a check that never flips over the 32 codes
 let step = 1e3 * (low_last - low_first) / 31
-echo "first_code = $&first_code"
-echo "z_low_ohm = $&first_z_low"
-echo "z_high_ohm = $&first_z_high"
-echo "margin_v = $&first_margin"
-echo "vsd_v = $&first_vsd"
+echo "vdrv_v = $&vdrv_level"
+echo "cal_code = $&cal_code"
+echo "z_low_ohm = $&cal_z_low"
+echo "z_high_ohm = $&cal_z_high"
+echo "margin_v = $&cal_margin"
+echo "vsd_v = $&cal_vsd"
 echo "low_pass_code = $&low_pass_code"
 echo "high_fail_code = $&high_fail_code"
 echo "z40_code = $&z40_code"

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -600 -960 0 0 {name=p3 lab=inp}
 C {devices/iopin.sym} -600 -940 0 0 {name=p4 lab=inn}
 C {devices/iopin.sym} -600 -920 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -600 -900 0 0 {name=p6 lab=vss}
-T {1:24 copy of the lowest state, one MUX finger (half a segment's device), 24 x R_TX and 24 x 100 ohm, for about 0.2 pJ/bit} -100 -760 0 0 0.25 0.25 {}
+T {1:24 copy of the lowest state: two MUX fingers (half a segment's device) gated from vdrv, 24 x R_TX and 24 x 100 ohm, for about 0.2 pJ/bit} -100 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 -660 0 0 {name=RLL w=1e-6 l=4.465e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -690 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 0 -630 0 1 {name=l2 lab=low}
@@ -77,17 +77,17 @@ C {devices/lab_pin.sym} 1520 -300 0 0 {name=l47 lab=pu_g[4]}
 C {devices/lab_pin.sym} 1560 -270 0 1 {name=l48 lab=high}
 C {devices/lab_pin.sym} 1560 -330 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 1560 -300 0 1 {name=l50 lab=vdd}
-T {48 kohm dividers, ref_low 0.64 vdd (MUX saturation edge plus about 0.1 V), ref_high 0.945 vdd (just above the slow corner's high level at code 0)} -100 -160 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 -60 0 0 {name=RDL1 w=1e-6 l=66.589e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -90 0 1 {name=l51 lab=vdd}
+T {48 kohm dividers: ref_low 0.70 vdrv, which sits 0.16 V above the MUX saturation edge at every corner; ref_high 0.918 vdd, which fails where the pull-up has about 0.1 V left, 20 mV above the code-0 high level} -100 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 -60 0 0 {name=RDL1 w=1e-6 l=55.115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -90 0 1 {name=l51 lab=vdrv}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l52 lab=ref_low}
-C {sg13g2_pr/rppd.sym} 0 60 0 0 {name=RDL2 w=1e-6 l=118.592e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 60 0 0 {name=RDL2 w=1e-6 l=128.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l53 lab=ref_low}
 C {devices/lab_pin.sym} 0 90 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RDH1 w=1e-6 l=9.944e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -60 0 0 {name=RDH1 w=1e-6 l=14.87e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 -90 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l56 lab=ref_high}
-C {sg13g2_pr/rppd.sym} 200 60 0 0 {name=RDH2 w=1e-6 l=175.237e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 60 0 0 {name=RDH2 w=1e-6 l=169.21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 200 30 0 1 {name=l57 lab=ref_high}
 C {devices/lab_pin.sym} 200 90 0 1 {name=l58 lab=vss}
 T {select 0 gives (low, ref_low), select 1 gives (ref_high, high), minimum static switches} 750 -160 0 0 0.25 0.25 {}

@@ -194,3 +194,67 @@ a netlist with a device missing (``tests/cases/build_missing_symbol.sch``, run t
 rule). The rule now asks xschem for a log with ``-l`` and searches both the log and the netlist,
 and a log that is missing fails too. ``tests/test_build.py`` runs the rule on that case and on a
 good schematic.
+
+The planned MUX width was short of the crossed case
+---------------------------------------------------
+
+The plan sized the MUX device at about 5 um by 0.4 um for the gate at vdd − 0.12 V at ss,
+1.14 V and 105 C with rppd at its best case. In that case the regulated segment current is
+0.81 mA (vdd / rppd is 1.04 of typical), and a 5 um device carries 0.62 mA at a 1.02 V gate and a
+0.80 V drain (hand DC runs of the device alone, schematic). The MUX device is now 7 um in four
+1.75 um fingers, which needs a 0.99 V gate there, and the 1:4 replica in driver_bias is one of
+those fingers. Its gate is about 40 % larger than the plan's, so the pulse node is heavier
+than the plan's 35 fF.
+
+The first driver bias loops had no gain at the slow corner
+----------------------------------------------------------
+
+The error amplifier is a five-transistor stage with its input pair at the replica's drain level
+(0.7 vdd), so its tail sits near 0.47 V and its output must stay above about 0.65 V. The first
+cuts drove the pass device's gate diode from an NMOS transconductor, which needed the amplifier's
+output between 0.40 V (clocks stopped) and 0.95 V (slow corner running). The input pair went
+into triode at one end or the other, the loop gain fell to 4 to 20 dB, and the segment current
+moved by up to 18 % between the stopped and the running load (loop broken at the replica gate,
+hand AC runs at every corner, with the running load modelled as 470 ohm to 0.3 V and the
+precharge return as 1.58 kohm from vdd). A PMOS transconductor into an NMOS mirror now pulls
+the gate diode, and a 12 kohm lift resistor on the gate node keeps the mirror's current range
+narrow. The amplifier then stays between 0.6 and 0.9 V, and the loop gain is 24 to 42 dB except
+at the crossed case while running (13 dB).
+
+The integrator traded phase margin against settling
+---------------------------------------------------
+
+With a 2 pF integrating capacitor (zero near 40 MHz) the loop crosses at 79 MHz at typical and
+142 MHz at fast, and the phase margin at fast with the clocks stopped was 33 degrees (same hand
+AC runs). With 4 pF (zero near 20 MHz) the margin is at least 48 degrees at every corner, but
+the settling after the clocks start slowed from 26 UI to 43 UI at typical, and at the slow corner
+vdrv had not settled within the 64 UI of the ``driver_bias`` bench (slow). The crossover spreads
+from 7 MHz (crossed case) to 139 MHz (fast) because the pass device is in triode at the slow
+corners and saturated at the fast one.
+
+A node named vdd beside the vdd parameter
+-----------------------------------------
+
+In the first ``driver_bias`` bench the IP supply node was called ``vdd``, the same name as the
+corner's parameter. ngspice then left the output stage's loads unconnected (out_n at 0 V and
+1.2 mA from the supply, operating point at typical) while the driver bias itself biased
+correctly. The IP supply node of that bench is ``vdd_ip``.
+
+Measures with param expressions failed on a second pass
+-------------------------------------------------------
+
+``.meas tran NAME param='...'`` lines evaluated once with the right value and then printed
+``failed`` in the same run when the deck ran its analysis from ``.control``, so the sign-off
+read no value. The ``driver_bias`` bench measures in ``.control`` and prints its figures with
+``echo``.
+
+The calibration's high check never failed
+-----------------------------------------
+
+With the MUX gate on vdrv the low level is 0.70 vdd at every corner, and at code 0 the replica's
+low side clears the old ref_low (0.64 vdd) by 0.06 vdd. The old ref_high (0.945 vdd) was above
+the replica's high side at every code, so a calibration that walked upward could take Z_high
+to 37 ohm at typical and 32 ohm at fast (``pullup_sweep``, typical and fast). ref_high is now
+0.918 vdd, which fails at code 12 to 13 at every corner while Z_high is still 41.8 ohm or more,
+and passes code 0 by 20 to 26 mV. ref_low is now 0.70 vdrv, a divider from the MUX gate level,
+which sits 0.16 V above the MUX device's V_DSAT at every corner.
