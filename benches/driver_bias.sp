@@ -194,6 +194,14 @@ cw_outp out_p 0 50f
 cw_outn out_n 0 50f
 rrx out_p out_n 100
 
+* Static copy of the output stage with its twelve phase-0 down_n gates on vdrv: the current
+* of one on MUX device at the running point. Its gates add about 0.25 pF to vdrv.
+xcopy 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdd_ip vdd_ip vdd_ip vdd_ip vdd_ip copy_p copy_n vdd_ip copy_vss output_stage
+vcopy copy_vss 0 0
+rcopy copy_p copy_n 100
+
 .tran 1p 26.6n 0 10p
 
 .control
@@ -213,10 +221,12 @@ let headroom = (supply - running) * 1e3
 let ripple = (top - bottom) * 1e3
 let stopped_headroom = (supply - stopped) * 1e3
 
-* Exactly one MUX device per segment is on outside the handovers, so the stage's mean
-* current over whole UIs is twelve times the mean segment current.
+* segment current: one on device of the static copy, and the switching stage's mean with
+* its handovers
+meas tran copy_mean avg i(vcopy) from=20.2n to=26.6n > /dev/null
 meas tran stage_mean avg i(vstage) from=20.2n to=26.6n > /dev/null
-let i_seg = stage_mean / 12 * 1e3
+let i_seg = copy_mean / 12 * 1e3
+let i_seg_mean = stage_mean / 12 * 1e3
 
 * settling: the last UI whose mean vdrv is more than 1 % from the running value
 let settle = 0
@@ -244,6 +254,7 @@ echo "ripple_mv = $&ripple"
 let sheet_ohm = v(sheet)[0]
 echo "rppd_sheet_ohm = $&sheet_ohm"
 echo "i_seg_ma = $&i_seg"
+echo "i_seg_mean_ma = $&i_seg_mean"
 if missing = 0
   echo "settle_ui = $&settle"
 else
