@@ -258,3 +258,12 @@ to 37 ohm at typical and 32 ohm at fast (``pullup_sweep``, typical and fast). re
 0.918 vdd, which fails at code 12 to 13 at every corner while Z_high is still 41.8 ohm or more,
 and passes code 0 by 20 to 26 mV. ref_low is now 0.70 vdrv, a divider from the MUX gate level,
 which sits 0.16 V above the MUX device's V_DSAT at every corner.
+
+vdrv still moved after 40 UI at the slow corner
+-----------------------------------------------
+
+With the edges 40 UI after the clocks, vdrv moved by 31 mV over the rest of the characterisation
+at the slow corner (``model``, slow), and the rising and falling steps of the segment differed by
+12 %. The edges now wait the lane's 64 UI of start-up, and the run is 98 UI. vdrv still moves by
+19 mV after that at slow (3.4 mV at typical), so the two steps differ by 7 % there. The model
+takes their mean, so each edge is within about 4 % of the level the lane settles to.
