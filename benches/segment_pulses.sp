@@ -1,16 +1,18 @@
 four pulse_generators as in one segment, driving eight MUX devices into the driver loads
 
 * MUX device as drawn in the output stage, and the pulse-node wire of the lane
-.param mux_w=5u mux_ng=2 mux_l=0.4u
+.param mux_w=7u mux_ng=4 mux_l=0.4u
 .param pulse_wire=10f
 
-* supplies: bench buffers, clock buffers and the generators each on their own source
+* supplies: bench buffers, clock buffers, driver bias and the generators each on their own source
 Vbench vdd_bench 0 {vdd}
 Vclock vdd_clock 0 {vdd}
+Vbias vdd_bias 0 {vdd}
 Vdut vdd_dut 0 {vdd}
 
-* vdrv at its running value, vdd - 0.12 V, until the driver bias cell is netlisted
-Vdrv vdrv 0 {vdd-0.12}
+* vdrv from the driver bias cell, with the lane's vdrv wire
+Xbias vdrv vdd_bias 0 driver_bias
+Cwire_drv vdrv 0 300f
 
 * four phases, UI 400 ps, phase k rises at 1.6 ns + k UI
 Vclock0 clock0 0 PULSE(0 {vdd} 1.6n 60p 60p 740p 1.6n)
@@ -26,13 +28,14 @@ Xbuffer1 buffered1 ph1 vdd_clock 0 clock_buffer
 Xbuffer2 buffered2 ph2 vdd_clock 0 clock_buffer
 Xbuffer3 buffered3 ph3 vdd_clock 0 clock_buffer
 
-* A lane phase net is 640 fF: ph k is ph_a of 12 generators (6.6 fF each) and ph_b of
-* another 12 (30.6 fF each), plus the clock pins of three retimers and 150 fF of wire.
+* A lane phase net is 640 fF, what the clock buffer was sized for: ph k is ph_a of 12
+* generators (9.5 fF each at typical) and ph_b of another 12 (28.6 fF each), plus the clock
+* pins of three retimers (44 fF) and 150 fF of wire. Those add up to 651 fF.
 * Here each phase is ph_a of one generator and ph_b of another, and the capacitor is the rest.
-Cphase0 ph0 0 {640f - 6.6f - 30.6f}
-Cphase1 ph1 0 {640f - 6.6f - 30.6f}
-Cphase2 ph2 0 {640f - 6.6f - 30.6f}
-Cphase3 ph3 0 {640f - 6.6f - 30.6f}
+Cphase0 ph0 0 {640f - 9.5f - 28.6f}
+Cphase1 ph1 0 {640f - 9.5f - 28.6f}
+Cphase2 ph2 0 {640f - 9.5f - 28.6f}
+Cphase3 ph3 0 {640f - 9.5f - 28.6f}
 
 * bits 1101000110010111101001100011110100, bit j in UI j, stream j mod 4, set 2 UI before its window
 Vdata0 data0 0 PWL(0 {vdd} 2.45n {vdd} 2.51n 0 4.05n 0 4.11n {vdd} 5.65n {vdd} 5.71n 0 7.25n 0 7.31n {vdd} 8.85n {vdd} 8.91n 0 12.05n 0 12.11n {vdd} 13.65n {vdd} 13.71n 0)
@@ -108,9 +111,18 @@ meas tran charge_vdd integ i(Vdut) from=4.0n to=14.4n > /dev/null
 meas tran charge_drv integ i(Vsense_drv) from=4.0n to=14.4n > /dev/null
 meas tran vdrv_mean avg v(vdrv_pin) from=4.0n to=14.4n > /dev/null
 
-* gate voltage where one pulse hands over to the next, 1 to 1 on down_n and 0 to 0 on down_p
-meas tran cross_n find v(down_n3) when v(down_n2)=v(down_n3) from=7.5n to=8.1n > /dev/null
-meas tran cross_p find v(down_p1) when v(down_p0)=v(down_p1) from=11.5n to=12.1n > /dev/null
+* gate voltage where one pulse hands over to the next, as the lowest point of the higher of
+* the two gates after the clock edge: 1 to 1 on down_n (UI 14 to 15, ph3), 0 to 0 on down_p
+* (UI 24 to 25, ph1)
+let half = supply/2
+meas tran edge_n when v(ph3)=$&half rise=4 > /dev/null
+meas tran edge_p when v(ph1)=$&half rise=7 > /dev/null
+let end_n = edge_n + 350p
+let end_p = edge_p + 350p
+let upper_n = v(down_n2)*(v(down_n2) ge v(down_n3)) + v(down_n3)*(v(down_n2) lt v(down_n3))
+let upper_p = v(down_p0)*(v(down_p0) ge v(down_p1)) + v(down_p1)*(v(down_p0) lt v(down_p1))
+meas tran cross_n min upper_n from=$&edge_n to=$&end_n > /dev/null
+meas tran cross_p min upper_p from=$&edge_p to=$&end_p > /dev/null
 
 let i_seg_ma = mean*1e3
 let ripple_fraction = (peak - trough)/mean
