@@ -267,3 +267,58 @@ at the slow corner (``model``, slow), and the rising and falling steps of the se
 12 %. The edges now wait the lane's 64 UI of start-up, and the run is 98 UI. vdrv still moves by
 19 mV after that at slow (3.4 mV at typical), so the two steps differ by 7 % there. The model
 takes their mean, so each edge is within about 4 % of the level the lane settles to.
+
+The pulse generator's clamp let the wider MUX device conduct at fast
+--------------------------------------------------------------------
+
+With the MUX device at 7 um by 0.4 um and its gate driven from vdrv, the MUX carried 5.7 % of its
+on current at the end of the precharge at the fast corner (``pulse``, fast), against a 5 % row.
+Its on current now sits at the regulated I_seg while the clamp (3 um at L = 0.3 um) still held
+the node at 0.39 V. The clamp is now a copy of the MUX device (7 um in four fingers, L = 0.4 um),
+so its diode voltage follows the MUX threshold, and the figure is 1.7 % at fast, 0.6 % at typical
+and 0.3 % at slow (``pulse``).
+
+The pulse edges lost their lead against vdrv
+--------------------------------------------
+
+vdrv runs at 0.84, 0.92 and 0.79 V (``pulse``, typical, slow, fast), so the output PMOS has a
+third less gate drive than it had from vdd, and it only turns on once its gate has fallen from
+vdd to about vdrv less its threshold, 70 % of the gate swing. With the first generator on the
+new node the rise from the precharge level took 75, 83 and 66 ps and the rising edge led the
+falling one by 4.5, 12.9 and 0.8 ps (``pulse``, typical, slow, fast). The two MUX gates then
+crossed near the device threshold at each handover.
+
+The width row bounds the lead, because the width at half height is 1 UI plus the lead. The lead
+spreads with the corner (largest at slow), so it can be at most about 37 ps at slow. We tried
+the following in scratch runs of ``pulse`` and ``segment_pulses`` with vdrv from bench sources at
+0.844, 0.915 and 0.788 V:
+
+* a larger output device alone (10 um), which sped the rise to 54 and 48 ps (typical, fast) but
+  left the lead at 8 and −4 ps,
+* a stronger gate pull-down (2 to 3.5 um) against the pull-up that ends the pulse, which sets the
+  lead but spread it from 16 ps at fast to 58 ps at slow, over the width row,
+* the gate's high level at vdrv, which reversed the spread (lead of 114 to 168 ps at fast, 5 to
+  83 ps at slow), because the pull-up and the series device then only see vdrv,
+* parking the gate at vdrv in the UI before the window and lifting it to vdd after the window,
+  which is kept.
+
+The parking path is three 0.5 um PMOS from vdrv in series, on while ph_a and ph_b are low and d
+is 1, so it never fights the gate pull-up. It shortens the rise delay most at fast, where vdrv
+is lowest, and narrows the lead to 13, 25 and 37 ps (``pulse``, fast, typical, slow). The gate
+charge it returns to vdrv is spent by the next pulse in the same UI, so vdrv still sources on
+average (1.2 fC per generator and UI at fast).
+
+The handover dip is still deep. The higher of the two gates falls to 0.56, 0.63 and 0.48 V at
+the handover, and the segment current swings by 73, 55 and 97 % of its mean (``segment_pulses``,
+typical, slow, fast), against 18 and 32 % in the first lane.
+This stays open as a bandwidth cost. A faster rise needs a larger output device again, which the
+energy below does not allow.
+
+The pulse generators spend 1.6 pJ/bit
+-------------------------------------
+
+The larger output device and gate drivers raise the lane's share of the pulse generators to 1.59
+pJ/bit at typical (``pulse``, typical: 23.8 fC per generator and UI from vdd and 3.9 fC from
+vdrv), against 1.2 pJ/bit in the plan, and 1.60, 1.50 and 1.72 pJ/bit in ``segment_pulses`` at
+typical, slow and fast. The first generator on the new node drew 1.21 pJ/bit (``pulse``,
+typical). This stays open against the plan's budget.
