@@ -245,6 +245,10 @@ while k < 64
   end
   let k = k + 1
 end
+* a run that ends outside the band has not settled within it
+if settle = 64
+  let settle = 65
+end
 
 echo "vdrv_stopped_v = $&stopped"
 echo "stopped_headroom_mv = $&stopped_headroom"
