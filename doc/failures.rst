@@ -322,3 +322,17 @@ pJ/bit at typical (``pulse``, typical: 23.8 fC per generator and UI from vdd and
 vdrv), against 1.2 pJ/bit in the plan, and 1.60, 1.50 and 1.72 pJ/bit in ``segment_pulses`` at
 typical, slow and fast. The first generator on the new node drew 1.21 pJ/bit (``pulse``,
 typical). This stays open against the plan's budget.
+
+vdrv sags at the slow corner once the clocks run
+------------------------------------------------
+
+At the slow corner vdrv sits at 0.918 V with the clocks held and falls to a 0.866 V mean over the
+last 16 UI of the 64-UI ``driver_bias`` run, still moving, with 33 mV of ripple. The on device of
+the static output-stage copy then carries 0.578 mA against the 0.65 mA budget, and the switching
+stage's mean segment current is only 0.260 mA (``driver_bias``, slow). At typical the same bench
+gives 16 mV of ripple and settles in 43 UI, and at fast 9.9 mV and 28 UI. The loop crosses at
+only 17 to 18 MHz at the slow corner (hand AC runs), so the proportional part of the loop
+leaves a large error after the load step and the 20 MHz integrator takes it back slowly. The
+mean current also shows that the pulses do not reach vdrv for most of the UI at the slow corner
+with the 7 um MUX gate. This is open: the generator's output device must be resized for the new
+gate, and the loop needs more gain at the slow corners without losing margin at fast.
