@@ -314,6 +314,7 @@ def calibration_sweep(run_dir, env):
 def characterise(run_dir, env):
     run_dir = Path(run_dir)
     vdd = float(env["SIGNOFF_VDD"])
+    commit = git_commit()
     write_spiceinit(run_dir)
     deck = write_deck(run_dir, env, vdd)
     cpu = run_ngspice(run_dir, deck)
@@ -325,7 +326,7 @@ def characterise(run_dir, env):
     data = {
         "format": characterisation.FORMAT,
         "generator": GENERATOR.replace("CORNER", env["SIGNOFF_CORNER"]),
-        "commit": git_commit(),
+        "commit": commit,
         "corner": env["SIGNOFF_CORNER"],
         "process": env["SIGNOFF_PROCESS"],
         "vdd": vdd,
