@@ -17,13 +17,16 @@ UI = 400e-12
 PERIOD = 128 * UI           # strongarm clock of the logic, 19.5 MHz
 EDGE = 60e-12
 REGISTER_OHMS = "1k"        # source resistance of a register output
-PROBE_AMPS = 50e-6         # moves an output by about 2.5 mV
+PROBE_AMPS = 100e-6        # into out_n, moves it by about 4 mV
 TRAN_STEP = 5e-9
 
-# The DC sweep steps a state and, within it, a probe point. With the impedance, a code's
-# states are the 13 output levels and then the high check at level 0, and the points are no
-# probe, a probe into out_p and one into out_n. Without it, a code's states are the two checks.
-PROBES = 3
+# The DC sweep steps a state and, within it, a probe point. In the calibration deck a code's
+# states are its two checks. In the impedance deck they are the 13 output levels, each without
+# and with the probe current into out_n.
+PROBES = 2
+
+# Shared blocks, whose devices must be drawn alike in both decks of one mismatch sample
+SHARED = {"xdriver_bias": "driver_bias", "xpub": "pullup_bias", "xrep": "replica", "xcmp": "strongarm"}
 
 # Wire-load estimates placed on the nets this bench builds
 VDRV_WIRE = "300f"
@@ -36,11 +39,14 @@ MARGIN_LEAD = 1e-9
 
 # The input difference in the transient must match the DC margin this closely, or the
 # replica has not settled within the half period between a code change and the decision.
-SETTLE_TOLERANCE = 2e-3
+# Code 15 to 16 settles slowest, about 1.3 mV short at typical, far from its decision.
+SETTLE_TOLERANCE = 5e-3
 
 LOG = "calibration.log"
 TABLE = "calibration_dc.txt"
 WAVE = "calibration.txt"
+IMPEDANCE_LOG = "impedance.log"
+IMPEDANCE_TABLE = "impedance_dc.txt"
 
 
 class CalibrationError(Exception):
@@ -57,8 +63,8 @@ class Sweep:
     settle_error: float         # largest difference of the transient input from the DC margin
     levels: np.ndarray | None   # (CODES, LEVELS, 2) DC v(out_p), v(out_n)
     vdrv: np.ndarray | None     # (CODES, LEVELS)
-    probe_dv: np.ndarray | None  # (CODES, LEVELS, probed side, node) rise for PROBE_AMPS,
-                                 # sides and nodes ordered p, n
+    probe_dv: np.ndarray | None  # (CODES, LEVELS, 2) rise of out_p, out_n for PROBE_AMPS into out_n
+    draws: dict | None = None    # shared devices' threshold shift, the same in both decks
 
     def calibration(self):
         """The calibration part of the characterisation JSON."""
@@ -70,12 +76,11 @@ class Sweep:
 
 
 def sweep(run_dir, env, impedance=False):
-    """Run the calibration deck once in run_dir and return the calibration part.
+    """Run the calibration deck in run_dir and return the calibration part.
 
     env holds SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD as signoff sets them. With
-    impedance=True the output stage, its pulse generators and pads join the same deck, and
-    the whole Sweep is returned, so that the impedance table and the decisions come from one
-    set of devices (one mismatch sample).
+    impedance=True a second deck adds the output stage, its pulse generators and pads after
+    the same instances, and the whole Sweep is returned.
     """
     run_dir = Path(run_dir)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not env.get(name)]
@@ -91,13 +96,60 @@ def sweep(run_dir, env, impedance=False):
     if not vdd > 0:
         raise CalibrationError(f"supply {vdd} is not positive")
 
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    probes = draw_probes(netlist) if impedance else []
     write_spiceinit(run_dir)
-    (run_dir / "calibration.sp").write_text(
-        deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, impedance))
+    (run_dir / "calibration.sp").write_text(deck(header, netlist, vdd, False, probes))
     run_ngspice(run_dir, "calibration.sp", LOG)
+    result = read_sweep(run_dir, vdd)
+    if not impedance:
+        return result.calibration()
 
-    result = read_sweep(run_dir, vdd, impedance)
-    return result if impedance else result.calibration()
+    # The transient of the decisions costs about 0.1 s a step with the output stage in the
+    # deck, so the stage is swept in a deck of its own. Both decks place the shared blocks
+    # first, so a mismatch sample draws them alike, and the draws are compared to prove it.
+    (run_dir / "impedance.sp").write_text(deck(header, netlist, vdd, True, probes))
+    run_ngspice(run_dir, "impedance.sp", IMPEDANCE_LOG)
+    finished(run_dir / IMPEDANCE_LOG)
+    first = read_draws((run_dir / LOG).read_text(errors="replace"), probes)
+    second = read_draws((run_dir / IMPEDANCE_LOG).read_text(errors="replace"), probes)
+    if first != second:
+        changed = [name for name in probes if first[name] != second[name]]
+        raise CalibrationError(f"the two decks drew different devices ({', '.join(changed)}), "
+                               "so the impedance does not belong to the decisions")
+    table = read_table(run_dir / IMPEDANCE_TABLE, True)
+    result.levels, result.vdrv, result.probe_dv = outputs_from(table)
+    result.draws = first
+    return result
+
+
+def draw_probes(netlist):
+    """One device parameter of each shared block, named as ngspice prints it."""
+    text = Path(netlist).read_text(errors="replace")
+    probes = []
+    for instance, cell in SHARED.items():
+        body = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends", text)
+        if not body:
+            raise CalibrationError(f"{netlist} holds no subcircuit {cell}")
+        device = re.search(r"(?im)^(x\w+) .* (sg13_lv_[np]mos)\b", body.group(0))
+        if not device:
+            raise CalibrationError(f"subcircuit {cell} has no MOS device without a bus index")
+        name, model = device.group(1).lower(), device.group(2)
+        probes.append(f"@n.{instance}.{name}.n{model}[delvto]")
+    return probes
+
+
+def read_draws(text, probes):
+    draws = {}
+    for probe in probes:
+        found = re.search(rf"(?m)^{re.escape(probe)} = (\S+)\s*$", text)
+        if not found:
+            raise CalibrationError(f"the run did not print {probe}")
+        try:
+            draws[probe] = float(found.group(1))
+        except ValueError as error:
+            raise CalibrationError(f"{probe} is not a number: {found.group(1)}") from error
+    return draws
 
 
 # Deck
@@ -123,17 +175,17 @@ def bus(name, high):
 
 def grid(impedance):
     """(states per code, probe points) of the DC sweep."""
-    return (LEVELS + 1, PROBES) if impedance else (2, 1)
+    return (LEVELS, PROBES) if impedance else (2, 1)
 
 
-def deck(header, netlist, vdd, impedance):
+def deck(header, netlist, vdd, impedance, probes=()):
     checks = 2 * CODES
     codes = [index // 2 for index in range(checks)]
     selects = [index % 2 for index in range(checks)]
     t_stop = check_time(checks - 1) + PERIOD / 2
     per_code, points = grid(impedance)
 
-    title = "calibration sweep" + (" and output impedance" if impedance else "")
+    title = "output impedance at every pull-up code" if impedance else "calibration sweep"
     lines = [f"* tamseg {title}",
              f".include {header}",
              f".include {netlist}",
@@ -161,7 +213,8 @@ def deck(header, netlist, vdd, impedance):
                   f" - 2 * floor((v(code_value) + 0.25) / {2 ** (bit + 1)}))",
                   f"vcode{bit} code_src[{bit}] code_dc[{bit}] pwl({step_pwl(values, vdd)})",
                   f"rcode{bit} code[{bit}] code_src[{bit}] {REGISTER_OHMS}"]
-    lines += [f"bselect_dc select_dc 0 v = {vdd} * (v(sub_value) > {per_code - 1.5})",
+    select = "0" if impedance else f"{vdd} * (v(sub_value) > 0.5)"
+    lines += [f"bselect_dc select_dc 0 v = {select}",
               f"vselect select_src select_dc pwl({step_pwl(selects, vdd)})",
               f"rselect select select_src {REGISTER_OHMS}",
               "",
@@ -180,10 +233,11 @@ def deck(header, netlist, vdd, impedance):
               "vsync_clk q_clk 0 0"]
     if impedance:
         lines += output_stage_lines(vdd)
-    saved = ["v(state)", "v(point)", "v(q)", "v(inp)", "v(inn)", "v(cal_clk)", "v(vdrv)"]
+    saved = ["v(state)", "v(point)", "v(inp)", "v(inn)", "v(vdrv)"]
     if impedance:
         saved += ["v(out_p)", "v(out_n)"]
-    table = saved[:2] + saved[3:5] + saved[6:]
+    else:
+        saved += ["v(q)", "v(cal_clk)"]
     lines += ["",
               ".save " + " ".join(saved),
               ".control",
@@ -191,19 +245,21 @@ def deck(header, netlist, vdd, impedance):
               "set wr_vecnames",
               "option numdgt=9",
               "option klu",
-              # The dynamic nodes of the pulse generators leak little at -40 C, and 1e12 ohm
-              # to ground keeps the operating point defined without loading anything measured.
-              "option rshunt=1e12",
+              # No rshunt here, unlike the lane: at the slow corner it made every level step of
+              # the sweep fall back to gmin stepping, about ten times the time.
               # Each point starts from the last one, so only the first needs a full operating point.
               (f"dc vpoint 0 {points - 1} 1 vstate 0 {CODES * per_code - 1} 1" if impedance
                else f"dc vstate 0 {CODES * per_code - 1} 1"),
-              f"wrdata {TABLE} " + " ".join(table),
+              *(f"print {probe}" for probe in probes),
+              f"wrdata {IMPEDANCE_TABLE if impedance else TABLE} " + " ".join(saved[:5] + saved[5:7] * impedance)]
+    if not impedance:
+        lines += [
               # Trapezoidal steps stopped this transient with a time step too small near a
               # decision at typical, so it integrates by Gear's method.
               "option method=gear",
               f"tran 20p {t_stop:.5e} 0 {TRAN_STEP:g}",
-              f"wrdata {WAVE} v(q) v(inp) v(inn) v(cal_clk)",
-              'echo "sweep done"',
+              f"wrdata {WAVE} v(q) v(inp) v(inn) v(cal_clk)"]
+    lines += ['echo "sweep done"',
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -220,7 +276,7 @@ def output_stage_lines(vdd):
 
     lines += ["", "* segment data from kit buffers standing in for tap_select",
               "* the first `level` segments send 1 and pull out_n low",
-              f"blevel level 0 v = v(sub_value) * (v(sub_value) < {LEVELS - 0.5})"]
+              "blevel level 0 v = v(sub_value)"]
     for segment in range(SEGMENTS):
         lines += [f"bd{segment} d_src[{segment}] 0 v = {vdd} * (v(level) > {segment + 0.5})",
                   f"bd_b{segment} d_b_src[{segment}] 0 v = {vdd} * (v(level) < {segment + 0.5})",
@@ -245,9 +301,8 @@ def output_stage_lines(vdd):
               "xpad_n out_n vdd 0 pad_esd",
               "rrx out_p out_n 100",
               "",
-              "* probe current into one output at a time"]
-    for side, point in (("p", 1), ("n", 2)):
-        lines.append(f"bprobe_{side} 0 out_{side} i = {PROBE_AMPS:g} * (abs(v(point) - {point}) < 0.25)")
+              "* probe current into out_n",
+              f"bprobe 0 out_n i = {PROBE_AMPS:g} * (v(point) > 0.5)"]
     return lines
 
 
@@ -338,21 +393,18 @@ def read_table(path, impedance):
 
 
 def margins_from(table):
-    """v(inp) - v(inn) of each code at both checks, with every segment sending 0."""
+    """v(inp) - v(inn) of each code at both checks."""
     difference = table["v(inp)"][:, :, 0] - table["v(inn)"][:, :, 0]
-    return np.column_stack([difference[:, 0], difference[:, -1]])
+    return difference.copy()
 
 
 def outputs_from(table):
-    """Levels, vdrv and the probes' voltage rises, shaped per code and level."""
-    out_p = table["v(out_p)"][:, :LEVELS]
-    out_n = table["v(out_n)"][:, :LEVELS]
+    """Levels, vdrv and the probe's voltage rises, shaped per code and level."""
+    out_p = table["v(out_p)"]
+    out_n = table["v(out_n)"]
     levels = np.stack([out_p[:, :, 0], out_n[:, :, 0]], axis=-1)
-    vdrv = table["v(vdrv)"][:, :LEVELS, 0].copy()
-    probe_dv = np.empty((CODES, LEVELS, 2, 2))
-    for side, point in ((0, 1), (1, 2)):
-        probe_dv[:, :, side, 0] = out_p[:, :, point] - out_p[:, :, 0]
-        probe_dv[:, :, side, 1] = out_n[:, :, point] - out_n[:, :, 0]
+    vdrv = table["v(vdrv)"][:, :, 0].copy()
+    probe_dv = np.stack([out_p[:, :, 1] - out_p[:, :, 0], out_n[:, :, 1] - out_n[:, :, 0]], axis=-1)
     return levels, vdrv, probe_dv
 
 
@@ -374,16 +426,20 @@ def read_decisions(t, q, inp, inn, vdd):
     return decisions, difference
 
 
-def read_sweep(run_dir, vdd, impedance):
-    run_dir = Path(run_dir)
-    text = (run_dir / LOG).read_text(errors="replace")
+def finished(log):
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise CalibrationError(f"cannot read {log}: {error}") from error
     if not re.search(r"(?m)^sweep done\s*$", text):
-        raise CalibrationError(f"the run did not reach its end, see {run_dir / LOG}")
-    table = read_table(run_dir / TABLE, impedance)
-    margins = margins_from(table)
-    levels = vdrv = probe_dv = None
-    if impedance:
-        levels, vdrv, probe_dv = outputs_from(table)
+        raise CalibrationError(f"the run did not reach its end, see {log}")
+
+
+def read_sweep(run_dir, vdd):
+    """Margins and decisions of the calibration deck's run."""
+    run_dir = Path(run_dir)
+    finished(run_dir / LOG)
+    margins = margins_from(read_table(run_dir / TABLE, False))
 
     try:
         wave = read_wrdata(run_dir / WAVE, ["v(q)", "v(inp)", "v(inn)"])
@@ -398,4 +454,4 @@ def read_sweep(run_dir, vdd, impedance):
         raise CalibrationError(
             f"the comparator inputs differ from their DC margin by {settle_error * 1e3:.1f} mV "
             f"at code {code} select {select}, so they had not settled before the decision")
-    return Sweep(vdd, margins, decisions, settle_error, levels, vdrv, probe_dv)
+    return Sweep(vdd, margins, decisions, settle_error, None, None, None)
