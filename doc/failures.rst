@@ -336,3 +336,26 @@ leaves a large error after the load step and the 20 MHz integrator takes it back
 mean current also shows that the pulses do not reach vdrv for most of the UI at the slow corner
 with the 7 um MUX gate. This is open: the generator's output device must be resized for the new
 gate, and the loop needs more gain at the slow corners without losing margin at fast.
+
+The strongarm's kickback shifts the high check by 10 to 25 mV
+-------------------------------------------------------------
+
+In the calibration sweep of the ``zout`` bench the transistor strongarm fails the high check while
+the DC margin at its inputs is still clearly positive. At typical it fails from code 2 with
++18.9 mV at its inputs (+22.9 mV at code 0), at slow from code 6 with +9.9 mV, and at fast it
+fails already at code 0 with +25.2 mV. The low check passes at every code and corner with over
+160 mV of margin. The model's comparator takes a decision against a margin of more than 5 mV as a
+garbled sweep, so the logic finds no code at typical and the ``zout`` bench fails there.
+
+The cause is kickback through unequal source impedances. In the high check inp sees the ref_high
+divider (about 3.55 kohm) and inn sees the replica's high node (about 1.16 kohm). The clock edge
+kicks both inputs by 50 to 100 mV, and during regeneration their difference swings to about
+-7 mV at 0.6 ns after the edge with +13.5 mV at DC (``zout`` run, typical, with the first set of
+references). The strongarm alone at a common mode of 1.13 V, in a hand run with the inputs
+stepped by 1 mV a cycle, turns over at -1 mV from ideal sources and at 0 mV with 3.55 kohm on
+both inputs, but at +18 mV with 3.55 kohm on inp and 1.16 kohm on inn.
+
+The shift is seven code steps at typical against the two that the design review allows for the
+comparator (R3). It needs a fix in the replica, such as equal source impedances at both
+comparator inputs in each check, or a cap_cmim on inp and inn large enough to hold the kick well
+under a code step. It is open.
