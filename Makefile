@@ -44,7 +44,7 @@ lane: all
 	signoff sim signoff/tamseg.toml lane --corner typical
 
 pytest: all
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q tests tb
 
 signoff: all
 	signoff run signoff/tamseg.toml
