@@ -167,6 +167,9 @@ def write_deck(run_dir, env, vdd, t_stop, stream, pu_code, pre, post, pattern):
               # At -40 C the dynamic nodes leak so little that KLU's operating point finds
               # them singular. 1e12 ohm to ground is far below anything the measurement sees.
               "option rshunt=1e12",
+              # Newton, gmin and source stepping all fail on the whole transmitter and cost
+              # about 4 CPU minutes before the transient op finds the point, so go straight there.
+              "optran 0 0 0 1n 200n 0",
               f"tran 1p {t_stop:.4e} 0 10p",
               "wrdata lane.txt v(rx_p) v(rx_n) v(near_p) v(near_n) i(vddip)",
               ".endc",

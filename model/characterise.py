@@ -194,6 +194,8 @@ def write_deck(run_dir, env, vdd):
               "option klu",
               # as in the lane: KLU finds the cold dynamic nodes singular without a shunt
               "option rshunt=1e12",
+              # as in the lane: the operating point comes from the transient op alone
+              "optran 0 0 0 1n 200n 0",
               f"tran 1p {stop_time():.4e} 0 10p",
               "wrdata edges.txt v(near_p) v(near_n) v(xtx.vdrv) i(vddip)",
               ".endc",
