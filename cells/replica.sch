@@ -104,12 +104,12 @@ C {devices/lab_pin.sym} 820 80 0 1 {name=l66 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -60 0 0 {name=MTP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=l67 lab=select}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l68 lab=inp}
-C {devices/lab_pin.sym} 1020 -90 0 1 {name=l69 lab=low}
+C {devices/lab_pin.sym} 1020 -90 0 1 {name=l69 lab=low_tap}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l70 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 80 0 0 {name=MTN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 80 0 0 {name=l71 lab=select_b}
 C {devices/lab_pin.sym} 1020 50 0 1 {name=l72 lab=inp}
-C {devices/lab_pin.sym} 1020 110 0 1 {name=l73 lab=low}
+C {devices/lab_pin.sym} 1020 110 0 1 {name=l73 lab=low_tap}
 C {devices/lab_pin.sym} 1020 80 0 1 {name=l74 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -60 0 0 {name=MTP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -60 0 0 {name=l75 lab=select_b}
@@ -134,10 +134,19 @@ C {devices/lab_pin.sym} 1340 80 0 1 {name=l90 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -60 0 0 {name=MTP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -60 0 0 {name=l91 lab=select_b}
 C {devices/lab_pin.sym} 1500 -30 0 1 {name=l92 lab=inn}
-C {devices/lab_pin.sym} 1500 -90 0 1 {name=l93 lab=high}
+C {devices/lab_pin.sym} 1500 -90 0 1 {name=l93 lab=high_tap}
 C {devices/lab_pin.sym} 1500 -60 0 1 {name=l94 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 80 0 0 {name=MTN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 80 0 0 {name=l95 lab=select}
 C {devices/lab_pin.sym} 1500 50 0 1 {name=l96 lab=inn}
-C {devices/lab_pin.sym} 1500 110 0 1 {name=l97 lab=high}
+C {devices/lab_pin.sym} 1500 110 0 1 {name=l97 lab=high_tap}
 C {devices/lab_pin.sym} 1500 80 0 1 {name=l98 lab=vss}
+T {Series resistors bring the replica nodes up to the divider impedance that faces them in the same check. The strongarm kicks both inputs on the clock edge, and with 3.55 kohm on inp against 1.16 kohm on inn the high check moved by 18 mV} 750 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 800 360 0 0 {name=RSH w=1e-6 l=9.015e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 330 0 1 {name=l99 lab=high}
+C {devices/lab_pin.sym} 800 390 0 1 {name=l100 lab=high_tap}
+T {2.4 kohm: 1.16 kohm of the high node plus this gives the 3.55 kohm of ref_high} 700 420 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1200 360 0 0 {name=RSL w=1e-6 l=33.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 330 0 1 {name=l101 lab=low}
+C {devices/lab_pin.sym} 1200 390 0 1 {name=l102 lab=low_tap}
+T {8.8 kohm: brings the low node to about the 10 kohm of ref_low} 1100 420 0 0 0.18 0.18 {}
