@@ -76,7 +76,7 @@ def write_table(path, sweep, table):
             f"{code:4d} {sweep.decisions[code, 0]:8d} {sweep.decisions[code, 1]:9d} "
             f"{sweep.margins[code, 0] * 1e3:13.2f} {sweep.margins[code, 1] * 1e3:14.2f} "
             f"{row['z_min']:5.1f} {row['z_max']:5.1f} {row['z_low']:5.1f} {row['z_high']:6.1f} "
-            f"{row['v_low']:5.3f} {row['v_high']:6.3f} {row['v_sd']:4.3f} {sweep.vdrv[code, 0]:5.3f}")
+            f"{row['v_low']:5.3f} {row['v_high']:6.3f} {row['v_sd']:4.3f} {sweep.vdrv[code]:5.3f}")
     path.write_text("\n".join(lines) + "\n")
     return lines
 

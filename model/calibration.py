@@ -21,8 +21,8 @@ PROBE_AMPS = 100e-6        # into out_n, moves it by about 4 mV
 TRAN_STEP = 5e-9
 
 # The DC sweep steps a state and, within it, a probe point. In the calibration deck a code's
-# states are its two checks. In the impedance deck they are the 13 output levels, each without
-# and with the probe current into out_n.
+# states are its two checks. The impedance deck has one state a code, since it holds all 13 output
+# levels at once, and two probe points, without and with the probe current into out_n.
 PROBES = 2
 
 # Shared blocks, whose devices must be drawn alike in both decks of one mismatch sample
@@ -30,7 +30,6 @@ SHARED = {"xdriver_bias": "driver_bias", "xpub": "pullup_bias", "xrep": "replica
 
 # Wire-load estimates placed on the nets this bench builds
 VDRV_WIRE = "300f"
-PULSE_WIRE = "10f"
 OUTPUT_WIRE = "50f"
 
 # The decision is read a quarter period after the clock rises and the inputs 1 ns before it
@@ -62,7 +61,7 @@ class Sweep:
     decisions: np.ndarray       # (CODES, 2) strongarm q, 1 when inp > inn
     settle_error: float         # largest difference of the transient input from the DC margin
     levels: np.ndarray | None   # (CODES, LEVELS, 2) DC v(out_p), v(out_n)
-    vdrv: np.ndarray | None     # (CODES, LEVELS)
+    vdrv: np.ndarray | None     # (CODES,) with the clocks stopped
     probe_dv: np.ndarray | None  # (CODES, LEVELS, 2) rise of out_p, out_n for PROBE_AMPS into out_n
     draws: dict | None = None    # shared devices' threshold shift, the same in both decks
 
@@ -79,8 +78,8 @@ def sweep(run_dir, env, impedance=False):
     """Run the calibration deck in run_dir and return the calibration part.
 
     env holds SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD as signoff sets them. With
-    impedance=True a second deck adds the output stage, its pulse generators and pads after
-    the same instances, and the whole Sweep is returned.
+    impedance=True a second deck adds one output stage a level, with its pads and receiver,
+    after the same instances, and the whole Sweep is returned.
     """
     run_dir = Path(run_dir)
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not env.get(name)]
@@ -175,7 +174,15 @@ def bus(name, high):
 
 def grid(impedance):
     """(states per code, probe points) of the DC sweep."""
-    return (LEVELS, PROBES) if impedance else (2, 1)
+    return (1, PROBES) if impedance else (2, 1)
+
+
+def level_nodes(level):
+    return f"out_p_{level}", f"out_n_{level}"
+
+
+def level_columns():
+    return [f"v({node})" for level in range(LEVELS) for node in level_nodes(level)]
 
 
 def deck(header, netlist, vdd, impedance, probes=()):
@@ -235,7 +242,7 @@ def deck(header, netlist, vdd, impedance, probes=()):
         lines += output_stage_lines(vdd)
     saved = ["v(state)", "v(point)", "v(inp)", "v(inn)", "v(vdrv)"]
     if impedance:
-        saved += ["v(out_p)", "v(out_n)"]
+        saved += level_columns()
     else:
         saved += ["v(q)", "v(cal_clk)"]
     lines += ["",
@@ -251,7 +258,7 @@ def deck(header, netlist, vdd, impedance, probes=()):
               (f"dc vpoint 0 {points - 1} 1 vstate 0 {CODES * per_code - 1} 1" if impedance
                else f"dc vstate 0 {CODES * per_code - 1} 1"),
               *(f"print {probe}" for probe in probes),
-              f"wrdata {IMPEDANCE_TABLE if impedance else TABLE} " + " ".join(saved[:5] + saved[5:7] * impedance)]
+              f"wrdata {IMPEDANCE_TABLE if impedance else TABLE} " + " ".join(saved if impedance else saved[:5])]
     if not impedance:
         lines += [
               # Trapezoidal steps stopped this transient with a time step too small near a
@@ -266,43 +273,37 @@ def deck(header, netlist, vdd, impedance, probes=()):
 
 
 def output_stage_lines(vdd):
-    """Output stage with its 48 pulse generators held in one UI, pads and receiver."""
+    """One output stage for each level, with its pads, receiver and probe.
+
+    Copy k has segments 0 to k-1 pulling out_n and the rest pulling out_p, each through the MUX
+    device of its first pulse generator, whose gate is wired to vdrv. Every other MUX gate is
+    wired to vss. A generator's on output device holds its gate at vdrv with no gate current,
+    so at DC the wire gives the same gate voltage without the generators' floating nodes, which
+    sent every level step into gmin stepping at slow and fast.
+    """
     lines = ["",
-             "* phases held in the window of generator 0: ph0 and ph3 high, ph1 and ph2 low",
-             f"vph_high ph_high 0 {vdd}",
-             "vph_low ph_low 0 0"]
-    for phase, source in enumerate(("ph_high", "ph_low", "ph_low", "ph_high")):
-        lines.append(f"xbuf_ph{phase} ph[{phase}] {source} vdd_bench 0 sg13g2_buf_4")
-
-    lines += ["", "* segment data from kit buffers standing in for tap_select",
-              "* the first `level` segments send 1 and pull out_n low",
-              "blevel level 0 v = v(sub_value)"]
-    for segment in range(SEGMENTS):
-        lines += [f"bd{segment} d_src[{segment}] 0 v = {vdd} * (v(level) > {segment + 0.5})",
-                  f"bd_b{segment} d_b_src[{segment}] 0 v = {vdd} * (v(level) < {segment + 0.5})",
-                  f"xbuf_d{segment} d[{segment}] d_src[{segment}] vdd_bench 0 sg13g2_buf_2",
-                  f"xbuf_d_b{segment} d_b[{segment}] d_b_src[{segment}] vdd_bench 0 sg13g2_buf_2"]
-
-    lines += ["", "* pulse generators, generator k of a segment opens on ph k and closes on ph k+1"]
-    for segment in range(SEGMENTS):
-        for phase in range(4):
-            index = 4 * segment + phase
-            lines += [f"xgen{index} d[{segment}] d_b[{segment}] ph[{phase}] ph[{(phase + 1) % 4}] "
-                      f"down_n[{index}] down_p[{index}] vdrv vdd 0 pulse_generator",
-                      f"cw_dn{index} down_n[{index}] 0 {PULSE_WIRE}",
-                      f"cw_dp{index} down_p[{index}] 0 {PULSE_WIRE}"]
-
-    lines += ["",
-              "* output stage, pads and near-end receiver",
-              f"xdrv {bus('down_n', 47)} {bus('down_p', 47)} {bus('pu_g', 4)} out_p out_n vdd 0 output_stage",
-              f"cw_outp out_p 0 {OUTPUT_WIRE}",
-              f"cw_outn out_n 0 {OUTPUT_WIRE}",
-              "xpad_p out_p vdd 0 pad_esd",
-              "xpad_n out_n vdd 0 pad_esd",
-              "rrx out_p out_n 100",
-              "",
-              "* probe current into out_n",
-              f"bprobe 0 out_n i = {PROBE_AMPS:g} * (v(point) > 0.5)"]
+             "* one output stage a level, gates of open windows on vdrv and the rest on vss",
+             "* With mismatch every copy draws its own output stage and pads, so one sample holds",
+             "* 13 output-stage draws against the single stage of the transmitter."]
+    for level in range(LEVELS):
+        out_p, out_n = level_nodes(level)
+        down_n = ["0"] * (4 * SEGMENTS)
+        down_p = ["0"] * (4 * SEGMENTS)
+        for segment in range(SEGMENTS):
+            if segment < level:
+                down_n[4 * segment] = "vdrv"
+            else:
+                down_p[4 * segment] = "vdrv"
+        gates = " ".join(reversed(down_n)) + " " + " ".join(reversed(down_p))
+        lines += ["",
+                  f"* level {level}",
+                  f"xdrv{level} {gates} {bus('pu_g', 4)} {out_p} {out_n} vdd 0 output_stage",
+                  f"cw_outp{level} {out_p} 0 {OUTPUT_WIRE}",
+                  f"cw_outn{level} {out_n} 0 {OUTPUT_WIRE}",
+                  f"xpad_p{level} {out_p} vdd 0 pad_esd",
+                  f"xpad_n{level} {out_n} vdd 0 pad_esd",
+                  f"rrx{level} {out_p} {out_n} 100",
+                  f"bprobe{level} 0 {out_n} i = {PROBE_AMPS:g} * (v(point) > 0.5)"]
     return lines
 
 
@@ -361,7 +362,7 @@ def read_table(path, impedance):
     header = rows[0]
     names = ["v(state)", "v(point)", "v(inp)", "v(inn)", "v(vdrv)"]
     if impedance:
-        names += ["v(out_p)", "v(out_n)"]
+        names += level_columns()
     missing = [name for name in names if name not in header]
     if missing:
         raise CalibrationError(f"{path}: no column for {', '.join(missing)}")
@@ -399,11 +400,11 @@ def margins_from(table):
 
 
 def outputs_from(table):
-    """Levels, vdrv and the probe's voltage rises, shaped per code and level."""
-    out_p = table["v(out_p)"]
-    out_n = table["v(out_n)"]
+    """Levels and the probe's voltage rises shaped (code, level, side), and vdrv of each code."""
+    out_p = np.stack([table[f"v(out_p_{level})"][:, 0, :] for level in range(LEVELS)], axis=1)
+    out_n = np.stack([table[f"v(out_n_{level})"][:, 0, :] for level in range(LEVELS)], axis=1)
     levels = np.stack([out_p[:, :, 0], out_n[:, :, 0]], axis=-1)
-    vdrv = table["v(vdrv)"][:, :, 0].copy()
+    vdrv = table["v(vdrv)"][:, 0, 0].copy()
     probe_dv = np.stack([out_p[:, :, 1] - out_p[:, :, 0], out_n[:, :, 1] - out_n[:, :, 0]], axis=-1)
     return levels, vdrv, probe_dv
 

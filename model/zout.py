@@ -32,6 +32,23 @@ def side_impedance(dv_self, dv_other, current, receiver=RECEIVER_OHMS):
     return float(z)
 
 
+def far_side_impedance(dv_far, dv_near, receiver=RECEIVER_OHMS):
+    """Resistance of the output that is not probed: all it takes of the probe step comes
+    through the receiver, (dv_near - dv_far) / receiver."""
+    values = np.array([dv_far, dv_near, receiver], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ImpedanceError(f"probe values {values.tolist()} are not all finite")
+    if not receiver > 0:
+        raise ImpedanceError(f"receiver resistance {receiver} is not positive")
+    through = (dv_near - dv_far) / receiver
+    if not through > 0:
+        raise ImpedanceError("no probe current reaches the far output through the receiver")
+    z = dv_far / through
+    if not z > 0:
+        raise ImpedanceError(f"output resistance {z:.3g} ohm is not positive")
+    return float(z)
+
+
 @dataclass
 class ImpedanceTable:
     """Impedance and level of each output at each code and output level.
@@ -48,13 +65,13 @@ class ImpedanceTable:
 
     @classmethod
     def from_probes(cls, vdd, levels, probes, current, receiver=RECEIVER_OHMS):
-        """levels[code, level] = (v_out_p, v_out_n); probes[code, level, probed side, node]
-        is the rise of each node for a probe step of current, sides and nodes ordered p, n."""
+        """levels[code, level] = (v_out_p, v_out_n); probes[code, level] = (rise of out_p, rise
+        of out_n) for a step of current into out_n, which gives both sides at once."""
         levels = np.asarray(levels, dtype=float)
         probes = np.asarray(probes, dtype=float)
         if levels.ndim != 3 or levels.shape[2] != 2:
             raise ImpedanceError(f"levels have shape {levels.shape}, not (codes, levels, 2)")
-        if probes.shape != levels.shape[:2] + (2, 2):
+        if probes.shape != levels.shape:
             raise ImpedanceError(f"probes have shape {probes.shape}, levels {levels.shape}")
         if not np.all(np.isfinite(levels)):
             raise ImpedanceError("an output level is missing or not finite")
@@ -63,10 +80,10 @@ class ImpedanceTable:
         z_n = np.empty((codes, count))
         for code in range(codes):
             for level in range(count):
-                (pp, pn), (np_, nn) = probes[code, level]
+                rise_p, rise_n = probes[code, level]
                 try:
-                    z_p[code, level] = side_impedance(pp, pn, current, receiver)
-                    z_n[code, level] = side_impedance(nn, np_, current, receiver)
+                    z_n[code, level] = side_impedance(rise_n, rise_p, current, receiver)
+                    z_p[code, level] = far_side_impedance(rise_p, rise_n, receiver)
                 except ImpedanceError as error:
                     raise ImpedanceError(f"code {code} level {level}: {error}") from None
         return cls(vdd, z_p, z_n, levels[:, :, 0], levels[:, :, 1])

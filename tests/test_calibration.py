@@ -36,36 +36,80 @@ def test_bad_tables_fail(name, message):
 def impedance_table_text():
     """A full impedance sweep in which each value encodes where it was taken."""
     per_code, points = calibration.grid(True)
-    names = ["v-sweep", "v(state)", "v(point)", "v(inp)", "v(inn)", "v(vdrv)", "v(out_p)", "v(out_n)"]
+    names = ["v-sweep", "v(state)", "v(point)", "v(inp)", "v(inn)", "v(vdrv)"] + calibration.level_columns()
     lines = [" ".join(names)]
     for code in range(CODES):
-        for sub in range(per_code):
-            state = code * per_code + sub
-            high_check = sub == per_code - 1
-            level = 0 if high_check else sub
-            for point in range(points):
-                inp, inn = (1.12, 1.10) if high_check else (0.80 + 0.001 * code, 0.78)
-                out_p = 0.80 + 0.02 * level + 1e-3 * (point == 1) + 0.3e-3 * (point == 2)
-                out_n = 1.04 - 0.02 * level + 0.3e-3 * (point == 1) + 2e-3 * (point == 2)
-                values = [point, state, point, inp, inn, 0.84 + 0.001 * code, out_p, out_n]
-                lines.append(" ".join(f"{value:.9e}" for value in values))
+        for point in range(points):
+            values = [point, code, point, 0.9, 0.8, 0.84 + 0.001 * code]
+            for level in range(LEVELS):
+                values += [0.80 + 0.02 * level + 1e-3 * point, 1.04 - 0.02 * level + 3e-3 * point]
+            lines.append(" ".join(f"{value:.9e}" for value in values))
     return "\n".join(lines) + "\n"
 
 
 def test_impedance_table_gives_levels_and_probe_rises(tmp_path):
     path = tmp_path / "table.txt"
     path.write_text(impedance_table_text())
-    table = calibration.read_table(path, True)
-    margins = calibration.margins_from(table)
-    levels, vdrv, probe_dv = calibration.outputs_from(table)
-    assert margins[5, 0] == pytest.approx(0.025)
-    assert margins[5, 1] == pytest.approx(0.02)
+    levels, vdrv, probe_dv = calibration.outputs_from(calibration.read_table(path, True))
     assert levels.shape == (CODES, LEVELS, 2)
     assert levels[3, 12] == pytest.approx([1.04, 0.80])
     assert levels[3, 0] == pytest.approx([0.80, 1.04])
-    assert vdrv[31, 4] == pytest.approx(0.871)
-    assert probe_dv[7, 6, 0] == pytest.approx([1e-3, 0.3e-3])
-    assert probe_dv[7, 6, 1] == pytest.approx([0.3e-3, 2e-3])
+    assert vdrv.shape == (CODES,)
+    assert vdrv[31] == pytest.approx(0.871)
+    assert probe_dv[7, 6] == pytest.approx([1e-3, 3e-3])
+
+
+def test_impedance_table_needs_every_level(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(impedance_table_text().replace("v(out_n_12)", "v(out_n_13)"))
+    with pytest.raises(CalibrationError, match="no column for v\\(out_n_12\\)"):
+        calibration.read_table(path, True)
+
+
+NETLIST = """.subckt replica pu_g[4] pu_g[3] pu_g[2] pu_g[1] pu_g[0] select vdrv inp inn vdd vss
+XRLL vdd low vss rppd w=1e-6 l=4.465e-6 m=1 b=0
+XMP[0] low pu_g[0] vdd vdd sg13_lv_pmos w=0.5u l=0.2u ng=1 m=1
+XMMR low vdrv vss vss sg13_lv_nmos w=3.5u l=0.4u ng=2 m=1
+.ends
+.subckt strongarm inp inn clk q vdd vss
+XM9 xp clk vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+.ends
+.subckt pullup_bias code[4] code[3] code[2] code[1] code[0] pu_g[4] pu_g[3] pu_g[2] pu_g[1] pu_g[0] vdd vss
+XMPD bias bias vdd vdd sg13_lv_pmos w=12u l=0.2u ng=12 m=2
+.ends
+.subckt driver_bias vdrv vdd vss
+XMREP sense vdrv vss vss sg13_lv_nmos w=1.75u l=0.4u ng=1 m=1
+.ends
+"""
+
+
+def test_draw_probes_name_one_device_of_each_shared_block(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    probes = calibration.draw_probes(path)
+    assert probes == ["@n.xdriver_bias.xmrep.nsg13_lv_nmos[delvto]", "@n.xpub.xmpd.nsg13_lv_pmos[delvto]",
+                      "@n.xrep.xmmr.nsg13_lv_nmos[delvto]", "@n.xcmp.xm9.nsg13_lv_pmos[delvto]"]
+    log = "\n".join(f"{probe} = {0.001 * index:.6e}" for index, probe in enumerate(probes))
+    draws = calibration.read_draws(log, probes)
+    assert draws[probes[2]] == pytest.approx(0.002)
+    with pytest.raises(CalibrationError, match="did not print"):
+        calibration.read_draws(log, probes + ["@n.xnone.xm1.nsg13_lv_nmos[delvto]"])
+
+
+def test_draw_probes_need_every_shared_block(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST.replace("driver_bias", "other_bias"))
+    with pytest.raises(CalibrationError, match="no subcircuit driver_bias"):
+        calibration.draw_probes(path)
+
+
+def test_both_decks_place_the_shared_instances_first_and_alike():
+    def instances(text):
+        return [line for line in text.splitlines() if line[:1] and line[0] in "xr"]
+    shared = instances(calibration.deck("header.spice", "cells.spice", VDD, False))
+    full = instances(calibration.deck("header.spice", "cells.spice", VDD, True))
+    assert full[:len(shared)] == shared
+    assert len(full) == len(shared) + 4 * LEVELS
 
 
 def write_wave(path, t, q, inp, inn):
@@ -91,7 +135,7 @@ def sweep_folder(tmp_path, finished=True, input_shift=0.0):
 
 def test_whole_sweep_reads_back(tmp_path):
     margins = sweep_folder(tmp_path)
-    result = calibration.read_sweep(tmp_path, VDD, False)
+    result = calibration.read_sweep(tmp_path, VDD)
     assert result.margins == pytest.approx(margins)
     assert result.decisions.tolist() == (margins > 0).astype(int).tolist()
     assert result.settle_error < 1e-4
@@ -100,13 +144,13 @@ def test_whole_sweep_reads_back(tmp_path):
 def test_unfinished_run_fails(tmp_path):
     sweep_folder(tmp_path, finished=False)
     with pytest.raises(CalibrationError, match="did not reach its end"):
-        calibration.read_sweep(tmp_path, VDD, False)
+        calibration.read_sweep(tmp_path, VDD)
 
 
 def test_unsettled_inputs_fail(tmp_path):
     sweep_folder(tmp_path, input_shift=5e-3)
     with pytest.raises(CalibrationError, match="not settled"):
-        calibration.read_sweep(tmp_path, VDD, False)
+        calibration.read_sweep(tmp_path, VDD)
 
 
 def decision_waveform(pattern, q_level=None):
@@ -160,12 +204,27 @@ def test_calibration_part_has_the_characterisation_keys():
 
 def test_deck_uses_the_interface_port_orders():
     text = calibration.deck("header.spice", "cells.spice", VDD, True)
+    assert "\ntran " not in text
     assert "xdriver_bias vdrv vdd 0 driver_bias" in text
     assert ("xrep pu_g[4] pu_g[3] pu_g[2] pu_g[1] pu_g[0] select vdrv inp inn vdd 0 replica"
             in text)
-    assert "xgen5 d[1] d_b[1] ph[1] ph[2] down_n[5] down_p[5] vdrv vdd 0 pulse_generator" in text
-    assert text.count("pulse_generator\n") == 48
+    assert "pulse_generator" not in text
+    assert text.count("output_stage\n") == LEVELS
     assert "output_stage" not in calibration.deck("header.spice", "cells.spice", VDD, False)
+
+
+def test_each_copy_opens_one_window_a_segment_on_its_level_side():
+    text = calibration.deck("header.spice", "cells.spice", VDD, True)
+    for level in (0, 3, 12):
+        line = next(line for line in text.splitlines() if line.startswith(f"xdrv{level} "))
+        fields = line.split()
+        down_n = fields[1:49][::-1]
+        down_p = fields[49:97][::-1]
+        assert fields[97:104] == ["pu_g[4]", "pu_g[3]", "pu_g[2]", "pu_g[1]", "pu_g[0]",
+                                  f"out_p_{level}", f"out_n_{level}"]
+        assert [index for index, net in enumerate(down_n) if net == "vdrv"] == [4 * s for s in range(level)]
+        assert [index for index, net in enumerate(down_p) if net == "vdrv"] == [4 * s for s in range(level, 12)]
+        assert set(down_n + down_p) == {"0", "vdrv"}
 
 
 def test_code_bits_step_half_a_period_before_their_check():

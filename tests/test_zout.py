@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.zout import ImpedanceError, ImpedanceTable, side_impedance
+from model.zout import ImpedanceError, ImpedanceTable, far_side_impedance, side_impedance
 
 RECEIVER = 100.0
 STEP = 50e-6
@@ -23,6 +23,15 @@ def test_known_network_gives_each_side_back():
     assert side_impedance(rise_n, rise_p, STEP) == pytest.approx(40.0, rel=1e-9)
     rise_p, rise_n = probe_rise(55.0, 40.0, "p")
     assert side_impedance(rise_p, rise_n, STEP) == pytest.approx(55.0, rel=1e-9)
+
+
+def test_one_probe_gives_the_far_side_too():
+    rise_p, rise_n = probe_rise(55.0, 40.0, "n")
+    assert far_side_impedance(rise_p, rise_n) == pytest.approx(55.0, rel=1e-9)
+    rise_p, rise_n = probe_rise(40.0, 55.0, "n")
+    assert far_side_impedance(rise_p, rise_n) == pytest.approx(40.0, rel=1e-9)
+    with pytest.raises(ImpedanceError, match="receiver"):
+        far_side_impedance(rise_n, rise_p)
 
 
 def test_receiver_share_is_taken_out():
@@ -47,11 +56,10 @@ def test_receiver_taking_the_whole_step_fails():
 
 def table_from(z_p, z_n):
     codes, levels = z_p.shape
-    rises = np.empty((codes, levels, 2, 2))
+    rises = np.empty((codes, levels, 2))
     for code in range(codes):
         for level in range(levels):
-            rises[code, level, 0] = probe_rise(z_p[code, level], z_n[code, level], "p")
-            rises[code, level, 1] = probe_rise(z_p[code, level], z_n[code, level], "n")
+            rises[code, level] = probe_rise(z_p[code, level], z_n[code, level], "n")
     out_p = np.linspace(0.9, 1.05, levels)[None, :].repeat(codes, 0)
     out_n = out_p[:, ::-1]
     levels_v = np.stack([out_p, out_n], axis=-1)
@@ -94,19 +102,20 @@ def test_missing_level_fails():
     levels = np.full((2, 13, 2), 1.0)
     levels[1, 4, 0] = np.nan
     with pytest.raises(ImpedanceError, match="level"):
-        ImpedanceTable.from_probes(VDD, levels, np.full((2, 13, 2, 2), 1e-3), STEP)
+        ImpedanceTable.from_probes(VDD, levels, np.full((2, 13, 2), 1e-3), STEP)
 
 
 def test_garbled_probe_names_its_code_and_level():
-    rises = np.full((2, 13, 2, 2), 1e-3)
-    rises[1, 7, 1, 1] = np.nan
+    rises = np.empty((2, 13, 2))
+    rises[:, :] = probe_rise(50.0, 50.0, "n")
+    rises[1, 7, 1] = np.nan
     with pytest.raises(ImpedanceError, match="code 1 level 7"):
         ImpedanceTable.from_probes(VDD, np.full((2, 13, 2), 1.0), rises, STEP)
 
 
 def test_wrong_shapes_and_codes_fail():
     with pytest.raises(ImpedanceError, match="shape"):
-        ImpedanceTable.from_probes(VDD, np.full((2, 13, 2), 1.0), np.full((2, 12, 2, 2), 1e-3), STEP)
+        ImpedanceTable.from_probes(VDD, np.full((2, 13, 2), 1.0), np.full((2, 12, 2), 1e-3), STEP)
     table = table_from(np.full((2, 13), 50.0), np.full((2, 13), 50.0))
     for code in (2, -1, 1.5, True):
         with pytest.raises(ImpedanceError, match="not in the table"):
