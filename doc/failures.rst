@@ -359,3 +359,45 @@ The shift is seven code steps at typical against the two that the design review 
 comparator (R3). It needs a fix in the replica, such as equal source impedances at both
 comparator inputs in each check, or a cap_cmim on inp and inn large enough to hold the kick well
 under a code step. It is open.
+
+Kickback fix in the replica, and what the first attempt did
+-----------------------------------------------------------
+
+We first put a cap_cmim of 2 to 4 pF on each of the four source nodes (low, high, ref_low and
+ref_high) so that the strongarm's kick would land on held nodes. That made it worse. The kick
+charge then decays with the divider's own time constant (7 ns on ref_high, 40 ns on ref_low), so
+its mean current left a 2.5 mV difference between the input just before the decision and the DC
+margin, and the inputs kept drifting by about 20 mV while the clock was high. At typical the
+strongarm left q at 0.77 V a quarter period after the edge at code 16, and at fast the transient
+stopped with a time step too small on the replica's high node (calibration sweep of the ``zout``
+deck, hand runs).
+
+The fix that stays is two rppd resistors in series with the replica nodes, ahead of their
+transmission gates: 2.4 kohm on the high node, which brings its 1.16 kohm up to the 3.55 kohm of
+ref_high, and 8.8 kohm on the low node, to about the 10 kohm of ref_low. Both inputs now see the
+same impedance in each check and the kick cancels. The high check now turns over between the DC
+margins below, against +18.9 mV at typical, +9.9 mV at slow and +25.2 mV at fast before.
+
+======== ============================ ============================ ==========
+Corner   Last passing margin (mV)     First failing margin (mV)    Settle (mV)
+======== ============================ ============================ ==========
+typical  +2.12 (code 11)              +0.34 (code 12)              0.42
+slow     +1.75 (code 11)              +0.14 (code 12)              1.8
+fast     +3.66 (code 12)              +1.63 (code 13)              0.13
+======== ============================ ============================ ==========
+
+The low check keeps at least 160 mV of margin. These are hand runs of the calibration deck with
+the driver_bias cell as committed before this change. At fast the threshold may still sit up to
+3.7 mV from zero, under two code steps.
+
+The impedance deck fell back to gmin stepping
+---------------------------------------------
+
+The impedance deck held 48 pulse generators in a static window. Their dynamic nodes made every
+DC level step fall back to gmin stepping at slow and fast, about an hour a run. The deck now
+holds 13 copies of the output stage, copy k wired for level k with the open MUX gates on vdrv
+and the rest on vss, so one DC point a code solves every level. A hand run takes about 25 CPU
+seconds at typical and at slow. vdrv then sits at the driver_bias operating point with the clocks
+stopped (0.846 V at typical and 0.917 V at slow) and not at its running value. With mismatch
+each copy draws its own output stage, which gives 13 output-stage samples for each mismatch
+sample.
