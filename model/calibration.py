@@ -18,7 +18,9 @@ PERIOD = 128 * UI           # strongarm clock of the logic, 19.5 MHz
 EDGE = 60e-12
 REGISTER_OHMS = "1k"        # source resistance of a register output
 PROBE_AMPS = 100e-6        # into out_n, moves it by about 4 mV
-TRAN_STEP = 5e-9
+# A 5 ns step limit let the transient stop with a time step too small during a decision at
+# typical, so the step is held to 1 ns, which costs about 15 % more time.
+TRAN_STEP = 1e-9
 
 # The DC sweep steps a state and, within it, a probe point. In the calibration deck a code's
 # states are its two checks. The impedance deck has one state a code, since it holds all 13 output
