@@ -401,3 +401,14 @@ seconds at typical and at slow. vdrv then sits at the driver_bias operating poin
 stopped (0.846 V at typical and 0.917 V at slow) and not at its running value. With mismatch
 each copy draws its own output stage, which gives 13 output-stage samples for each mismatch
 sample.
+
+The calibration transient stopped during a decision at typical
+---------------------------------------------------------------
+
+With the series resistors in the replica and the driver_bias cell then in the working tree, the
+calibration transient of the ``zout`` bench stopped at typical 2.4 ns after the clock edge of
+check 6 with a time step too small (reported on the driver_bias reference node, whose level had
+not moved). A 1e12 ohm rshunt or a 1 ns step limit each got through the whole sweep. We kept the
+1 ns limit because it adds no conductance to the circuit and costs about 15 % more time. The
+bench then gave 47.23 ohm to 50.98 ohm at pu_code 0 with 0.10 mV of settling error (``zout``,
+typical).
