@@ -85,6 +85,9 @@ def write_deck(folder, env, vdd, post, t_stop, stream):
               # At -40 C the dynamic nodes leak so little that KLU's operating point finds
               # them singular. 1e12 ohm to ground is far below anything the measurement sees.
               "option rshunt=1e12",
+              # The usual operating point steps run for minutes on the whole transmitter before
+              # giving up, so the transient op finds it directly.
+              "optran 0 0 0 1n 200n 0",
               f"tran 1p {t_stop:.4e} 0 10p",
               "wrdata near.txt v(near_p) v(near_n)",
               ".endc",
