@@ -38,30 +38,33 @@ cret_ph2 ph2 0 44f
 cw_ph3 ph3 0 150f
 cret_ph3 ph3 0 44f
 
-* main streams from bench buffers, held at 0 while the clocks are held; stream k takes a new
-* bit 2 UI before each of its windows, with a different period on each stream
+* main streams, held at 0 while the clocks are held; stream k takes a new bit 2 UI before each
+* of its windows, with a different period on each stream
+* Each stream feeds twelve tap_select pass gates, so it comes from a buf_16, close to the
+* retimer's 24 um / 12 um output inverter. A buf_2 took about 1 ns to move it at the slow corner,
+* and changed bits reached their generators after the window had opened.
 vmain0 main_src0 0 pulse(0 {vdd} 1.37n 60p 60p 1.54n 3.2n)
 vmain_b0 main_b_src0 0 pulse({vdd} 0 1.37n 60p 60p 1.54n 3.2n)
-xsrc_main0 main0 main_src0 vdd_bench 0 sg13g2_buf_2
-xsrc_main_b0 main_b0 main_b_src0 vdd_bench 0 sg13g2_buf_2
+xsrc_main0 main0 main_src0 vdd_bench 0 sg13g2_buf_16
+xsrc_main_b0 main_b0 main_b_src0 vdd_bench 0 sg13g2_buf_16
 cw_main0 main0 0 100f
 cw_main_b0 main_b0 0 100f
 vmain1 main_src1 0 pulse(0 {vdd} 1.77n 60p 60p 3.14n 4.8n)
 vmain_b1 main_b_src1 0 pulse({vdd} 0 1.77n 60p 60p 3.14n 4.8n)
-xsrc_main1 main1 main_src1 vdd_bench 0 sg13g2_buf_2
-xsrc_main_b1 main_b1 main_b_src1 vdd_bench 0 sg13g2_buf_2
+xsrc_main1 main1 main_src1 vdd_bench 0 sg13g2_buf_16
+xsrc_main_b1 main_b1 main_b_src1 vdd_bench 0 sg13g2_buf_16
 cw_main1 main1 0 100f
 cw_main_b1 main_b1 0 100f
 vmain2 main_src2 0 pulse(0 {vdd} 2.17n 60p 60p 3.14n 6.4n)
 vmain_b2 main_b_src2 0 pulse({vdd} 0 2.17n 60p 60p 3.14n 6.4n)
-xsrc_main2 main2 main_src2 vdd_bench 0 sg13g2_buf_2
-xsrc_main_b2 main_b2 main_b_src2 vdd_bench 0 sg13g2_buf_2
+xsrc_main2 main2 main_src2 vdd_bench 0 sg13g2_buf_16
+xsrc_main_b2 main_b2 main_b_src2 vdd_bench 0 sg13g2_buf_16
 cw_main2 main2 0 100f
 cw_main_b2 main_b2 0 100f
 vmain3 main_src3 0 pulse(0 {vdd} 2.57n 60p 60p 4.74n 8n)
 vmain_b3 main_b_src3 0 pulse({vdd} 0 2.57n 60p 60p 4.74n 8n)
-xsrc_main3 main3 main_src3 vdd_bench 0 sg13g2_buf_2
-xsrc_main_b3 main_b3 main_b_src3 vdd_bench 0 sg13g2_buf_2
+xsrc_main3 main3 main_src3 vdd_bench 0 sg13g2_buf_16
+xsrc_main_b3 main_b3 main_b_src3 vdd_bench 0 sg13g2_buf_16
 cw_main3 main3 0 100f
 cw_main_b3 main_b3 0 100f
 

@@ -16,17 +16,17 @@ C {sg13g2_pr/rppd.sym} 0 -400 0 0 {name=RBOT w=1e-6 l=107.42e-6 model=rppd body=
 C {devices/lab_pin.sym} 0 -430 0 0 {name=l3 lab=vref}
 C {devices/lab_pin.sym} 0 -370 0 0 {name=l4 lab=vss}
 T {28 kohm with heads: V_ref = 0.70 vdd, the low output level at code 0} -60 -350 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RREF4 w=2e-6 l=13.93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=RREF4 w=2e-6 l=13.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l6 lab=sense}
-T {4 R_ref, 1846 ohm: I_seg / 4 = 0.3 vdd / 4 R_ref, 0.195 mA at typical} -60 -150 0 0 0.18 0.18 {}
+T {4 R_ref, 1816 ohm: I_seg / 4 = 0.3 vdd / 4 R_ref, 0.198 mA at typical, 2 % over 0.78 mA so that slow keeps 0.65 mA while vdrv sags 20 mV} -60 -150 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MREP l=0.4u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l7 lab=vdrv}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l8 lab=sense}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l10 lab=vss}
 T {one 1.75 um finger of the 7 um, 4-finger MUX device} -60 50 0 0 0.18 0.18 {}
-T {error amplifier, 10 uA a side, with its PI network} 240 -760 0 0 0.25 0.25 {}
+T {error amplifier, 20 uA a side, with its PI network} 240 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=RBIAS w=1e-6 l=124.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -630 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 300 -570 0 0 {name=l12 lab=nbias}
@@ -37,44 +37,44 @@ C {devices/lab_pin.sym} 320 -430 0 0 {name=l14 lab=nbias}
 C {devices/lab_pin.sym} 320 -370 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 -400 0 0 {name=l16 lab=vss}
 T {bias diode, long for the tail's output resistance} 240 -350 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MTAIL l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -200 0 0 {name=MTAIL l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l17 lab=nbias}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l18 lab=tail}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 320 -200 0 0 {name=l20 lab=vss}
-T {tail, 20 uA} 240 -150 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MINP l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 40 uA, twice the bias diode: the integrator then slews 0.1 V in about 6 ns at slow} 240 -150 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MINP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l21 lab=vref}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l22 lab=mirror}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l24 lab=vss}
-T {16 um / 1 um, weak inversion to keep the tail low} 240 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MINN l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4 um / 1 um, small gate so the sense pole stays above 1 GHz} 240 50 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MINN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l25 lab=sense}
 C {devices/lab_pin.sym} 320 170 0 0 {name=l26 lab=amp}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l27 lab=tail}
 C {devices/lab_pin.sym} 320 200 0 0 {name=l28 lab=vss}
-T {16 um / 1 um on sense: too much replica current raises amp and throttles the pass device} 240 250 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MLOADD l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 um / 1 um on sense: too much replica current raises amp and throttles the pass device} 240 250 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MLOADD l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l29 lab=mirror}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l31 lab=mirror}
 C {devices/lab_pin.sym} 320 400 0 0 {name=l32 lab=vdd}
-T {8 um / 0.5 um, wide so that the mirror sits near 0.75 V} 240 450 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MLOAD l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 um / 0.25 um, short to keep the mirror pole above 1 GHz} 240 450 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MLOAD l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l33 lab=mirror}
 C {devices/lab_pin.sym} 320 570 0 0 {name=l34 lab=vdd}
 C {devices/lab_pin.sym} 320 630 0 0 {name=l35 lab=amp}
 C {devices/lab_pin.sym} 320 600 0 0 {name=l36 lab=vdd}
-T {8 um / 0.5 um} 240 650 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RZ w=2e-6 l=15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {4 um / 0.25 um} 240 650 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 300 800 0 0 {name=RZ w=2e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 770 0 0 {name=l37 lab=amp}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l38 lab=zero}
-T {2 kohm: sets the loop gain above the zero, about 70 MHz crossover at typical} 240 850 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CI model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+T {2.5 kohm: sets the loop gain above the zero, about 70 MHz crossover at typical} 240 850 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 300 1000 0 0 {name=CI model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 970 0 0 {name=l39 lab=zero}
 C {devices/lab_pin.sym} 300 1030 0 0 {name=l40 lab=vss}
-T {4 pF: zero near 20 MHz, phase margin at least 48 degrees at every corner} 240 1050 0 0 0.18 0.18 {}
+T {2 pF: zero near 32 MHz, fast enough to settle in 64 UI at slow, with 48 degrees or more of phase margin at every corner} 240 1050 0 0 0.18 0.18 {}
 T {pass device, its gate buffered by a current mirror} 540 -760 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=MDRIVE l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l41 lab=amp}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 920 -630 0 0 {name=l64 lab=vdrv}
 C {devices/lab_pin.sym} 920 -570 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 920 -600 0 0 {name=l66 lab=vss}
 T {two MUX fingers as a diode, I_seg / 2: sinks more than the precharge return of 12 open windows} 840 -550 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=CRES model=cap_cmim w=35e-6 l=35e-6 m=10 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 -400 0 0 {name=CRES model=cap_cmim w=35e-6 l=35e-6 m=15 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -430 0 0 {name=l67 lab=vdrv}
 C {devices/lab_pin.sym} 900 -370 0 0 {name=l68 lab=vss}
-T {18 pF: UI-rate ripple about 12 mV at typical} 840 -350 0 0 0.18 0.18 {}
+T {27 pF: each UI draws about 0.45 pC for 12 MUX gates, so the ripple stays near 17 mV} 840 -350 0 0 0.18 0.18 {}

@@ -412,3 +412,74 @@ not moved). A 1e12 ohm rshunt or a 1 ns step limit each got through the whole sw
 1 ns limit because it adds no conductance to the circuit and costs about 15 % more time. The
 bench then gave 47.23 ohm to 50.98 ohm at pu_code 0 with 0.10 mV of settling error (``zout``,
 typical).
+
+The driver bias bench starved the generators of data at the slow corner
+-----------------------------------------------------------------------
+
+Each main stream of the ``driver_bias`` bench came from a ``sg13g2_buf_2`` and fed twelve
+tap_select pass gates with the generators behind them. At the slow corner the stream took about
+1 ns to move, so a bit that had changed reached its generator late. The pulse then opened 330 ps
+after ph_a rose, against 141 ps in the ``pulse`` bench, and generators whose bit had changed
+often missed their window altogether. The switching stage carried a mean of 0.283 mA per segment
+against 0.585 mA through the static copy, and because the load on vdrv changed from UI to UI its
+UI means wandered by 30 to 40 mV (``driver_bias``, slow). The ripple of 44.5 mV and the missing
+settling that we blamed on the loop and on the 7 um MUX gate came mostly from this. In the lane
+the retimer drives each stream with a 24 um / 12 um inverter, so the bench now uses
+``sg13g2_buf_16``. With it the stage mean is 0.635 mA at slow (``driver_bias``, slow, with the
+new loop below).
+
+The driver bias loop was slowed by its integrator
+-------------------------------------------------
+
+After the clocks start, the error amplifier's output must move by about 0.1 V at the slow
+corner, and it charged the 4 pF integrator capacitor from a 20 uA tail. That alone took about
+20 ns, about 50 UI. A smaller capacitor or a larger tail raised the crossover at fast, where the
+phase margin was only 48 degrees. Most of the lost phase at fast was in the amplifier itself:
+the 8 um / 0.5 um mirror had a pole of a few hundred MHz, and the 16 um input pair loaded the sense
+node. We made the mirror 4 um / 0.25 um and the pair 4 um / 1 um, which bought about 15 degrees
+at fast, and spent it on a 40 uA tail (MTAIL doubled), a 2 pF capacitor and 2.5 kohm in RZ. The
+reservoir went from 18 to 27 pF for the ripple. The hand AC runs (loop broken at the replica
+gate, running and stopped loads) give:
+
+=========  ==================  ==================  ==================  ==================
+state      typical             slow                fast                crossed
+=========  ==================  ==================  ==================  ==================
+before     73 MHz, 75 deg      18 MHz, 108 deg     139 MHz, 48 deg     7 MHz, 113 deg
+running    70 MHz, 72 deg      28 MHz, 89 deg      129 MHz, 60 deg     13 MHz, 100 deg
+stopped    37 MHz, 55 deg      20 MHz, 58 deg      67 MHz, 49 deg      20 MHz, 61 deg
+=========  ==================  ==================  ==================  ==================
+
+The first row is the running load with the old loop. Other attempts in the same hand runs, each
+judged by the worst phase margin and by a closed-loop load step from the stopped to the running
+load at the slow corner:
+
+* a 320 um pass device, which doubled the slow crossover but halved the gate pole and left
+  24 degrees at fast,
+* the same with MGATE doubled, which kept the margin but gained little at slow,
+* a beta-multiplier bias for the tail, which held the tail current within 20 % over the corners
+  but cost four more devices for about the same result as the doubled tail,
+* less lift current at the pass gate, which lowered the loop gain with the clocks stopped,
+* 1.4 and 1.5 pF integrators, which settled faster but left 32 to 42 degrees at fast with the
+  clocks stopped.
+
+With the loop fixed the slow sag was still about 20 mV, and the static copy carried 0.644 mA at
+slow against 0.796 mA at typical (``driver_bias``). R_ref is therefore 1.6 % smaller, which sets
+I_seg about 2 % over the plan's 0.78 mA at typical.
+
+=================  ========  ========  ========  ========
+``driver_bias``    typical   slow      fast      crossed
+=================  ========  ========  ========  ========
+I_seg (mA)         0.808     0.653     0.955     0.789
+stage mean (mA)    0.790     0.635     0.923     0.795
+headroom (mV)      347       232       463       164
+ripple (mV)        10.1      25.6      8.3       26.5
+settling (UI)      34        49        19        48
+stopped (mV)       343       209       462       136
+=================  ========  ========  ========  ========
+
+The crossed case is the slow corner with rppd at 234 ohm per square. The ripple row is still
+missed at the slow corner and in the crossed case. Typical shows that the UI-rate sawtooth on
+27 pF is about 10 mV, and at slow vdrv is still outside the 1 % band in the first UI of the
+ripple window, so most of the 25.6 mV is likely the tail of the settling. A faster tail needs
+the integrator zero higher, which the phase margin at fast with the clocks stopped (49 degrees)
+does not allow with this amplifier.
