@@ -483,3 +483,25 @@ missed at the slow corner and in the crossed case. Typical shows that the UI-rat
 ripple window, so most of the 25.6 mV is likely the tail of the settling. A faster tail needs
 the integrator zero higher, which the phase margin at fast with the clocks stopped (49 degrees)
 does not allow with this amplifier.
+
+Residual shift of the high check in the signoff runs
+----------------------------------------------------
+
+With the driver_bias cell of the working tree at the time (vdrv held at 0.856 V at typical), the
+``zout`` bench puts the high check's threshold between the DC margins in this table. It is
+above zero at every corner, so a small part of the kick or an offset of the strongarm remains,
+and it sits over the 2.6 mV that we aimed for at typical and fast.
+
+======== ========================== ==========================
+Corner   Last passing margin (mV)   First failing margin (mV)
+======== ========================== ==========================
+typical  +4.08                      +2.33
+slow     +2.36                      +0.76
+fast     +3.66                      +1.63
+======== ========================== ==========================
+
+Of ten mismatch samples at typical, the worst (sample 5) turns over between +5.89 mV and
++4.07 mV, about three code steps. In every run the logic stops at pu_code 0, where the high
+check keeps more than 20 mV of margin, so the impedance rows do not depend on the shift. A
+somewhat larger series resistor on the high node should center the threshold. It has not been
+tried.
