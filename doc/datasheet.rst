@@ -9,8 +9,12 @@ precharged pulse generators. The pulses drive a stackless quarter-rate 4:1 MUX t
 stage of a tailless CML driver on rppd loads, with binary-weighted pull-up current sources beside
 the loads.
 
-This revision of the datasheet describes the first lane, closed at the typical corner on schematics.
-The logic, the link model and the drawn output stage are not built yet.
+The MUX gates are driven to a regulated rail vdrv rather than to the supply, so the segment
+current no longer follows the corner. After reset the control logic (tamseg_ctrl) calibrates the
+pull-up current against a replica and a StrongARM comparator, then searches the segment
+allocation with the far end's error reports, then sends data. This revision describes the lane on
+schematics at three corners, with the codes that tamseg_ctrl finds around the link model. The
+output stage is not drawn yet, and the logic has not been through the place-and-route flow.
 
 Operation
 ---------
@@ -25,13 +29,56 @@ stable for at least 1 UI on each side of its window.
 
 Pulse generator k of a segment fires while ph k is high and ph k+1 is low. During the UI before
 its window the pulse node is precharged through an rppd to a level held by a diode clamp near the
-MUX device's threshold, and in the window it is pulled to the supply. Generator k's p output
+MUX device's threshold, and in the window it is pulled to vdrv. Generator k's p output
 drives down_n[4s+k], which pulls out_n low, so a 1 makes out_p − out_n positive. At any moment
 each segment has exactly one of its eight MUX devices on, so the driver current is steered and not
 switched.
 
 Segments are allocated as a thermometer code, pre first, then post, then main. The pre and post
 segments run with sign 1, which inverts their stream and gives the FFE its negative taps.
+
+Driver bias
+-----------
+
+A MUX device gated to the supply carries a current that spreads about 2.4 to 1 between the fast
+and the slow corner. The pulse generators therefore pull the MUX gates up to vdrv, which
+driver_bias regulates so that a 1:4 replica of a MUX device, with its drain held at the nominal
+low output level by 4 R_ref from vdd, carries I_seg / 4 = (vdd − V_ref) / (4 R_ref). R_ref is an
+rppd and V_ref an rppd divider of vdd (0.70 vdd), so I_seg follows vdd over rppd and the swing
+across R_TX follows the supply. An amplifier drives the gate of a 160 um PMOS pass device through
+a mirror buffer, so the loop is fast enough to settle within the lane's 64 UI of start-up. A
+bleeder of two MUX fingers gives vdrv an operating point below vdd with the clocks stopped, and a
+27 pF cap_cmim reservoir holds the UI-rate ripple. Every UI exactly one pulse node of each
+segment rises, so vdrv supplies the same charge whatever the data.
+
+The output stage has 96 MUX devices of 7 um by 0.4 um (four fingers), sized so that vdrv stays at
+least 120 mV under vdd at ss, 1.14 V and 105 C with rppd at its best case. The loads are rppd,
+51 ohm per side at typical with both heads.
+
+Calibration and training
+------------------------
+
+The pull-up calibration starts at pu_code 0. At each code the strongarm first checks that the
+replica's low side is above ref_low (0.70 vdrv, about 0.16 V above the MUX device's saturation
+voltage), then that its high side is below ref_high (0.918 vdd). It stops at the first code that
+passes both and steps up while only the low check fails. If the high check fails first, the top
+code is reached or the time-out expires, cal_fail is set and the code returns to 0, which leaves
+the impedance to the loads. Each comparator input sees the same source resistance in each check,
+so the strongarm's clock kick moves both alike.
+
+The segment search is a sign-sign loop on the far end's reports. For each window the far end
+reports the sign of the correlation between its slicer error and the previous decision (residual
+post-cursor), the same for the next decision (residual pre-cursor), and its error count. The logic
+adds the post sign to the post count and the pre sign to the pre count, within pre 0 to 2, post 0
+to 4 and pre + post at most 4. A sign that pushes against a limit counts as settled. After each
+change the logic discards reports for ``REPORT_LAG`` cycles, so that every report it uses covers
+a window sent wholly with the new allocation. The search stops when both signs have alternated or
+settled for four windows with no errors, and keeps the allocation with the most tap segments of
+those four. The ports and registers of tamseg_ctrl are in ``doc/registers.rst``.
+
+For example, on the 14 dB channel at typical the search starts at pre 0, post 0 and ends at pre 1,
+post 3 after 21 windows (``doc/training_trace.png``, drawn by ``tb/plot_trace.py`` from
+``tb.find_codes`` on the typical characterisation).
 
 Ports of the transmitter
 ------------------------
@@ -78,9 +125,13 @@ The transmitter top is ``tamseg_tx`` in ``netlist/lane.spice``.
 Performance
 -----------
 
-Schematic runs of the ``lane`` bench in ``signoff run signoff/tamseg.toml``: PRBS7 at 2.5 Gb/s through the pads and the channel model
-(14 dB at 1.25 GHz), 127 bits compared after 16 UI of start-up, allocation pre 0, main 8, post 4,
-pu_code 0. The far end is two pads and a 100 ohm resistor.
+All figures are from the schematic in ngspice, from the link model or from Icarus, as the
+source column says, at the corners of the specification (typical tt, 1.2 V, 25 C; slow ss,
+1.14 V, 105 C with rppd and cap_cmim at worst case; fast ff, 1.26 V, −40 C at best case). The
+runs and their caveats are those of the results table in the README. The channel is the
+project's own model, and no compliance with a standard is claimed. A transient run of 127
+bits proves no low error rate, and ngspice's devices are silent in transient, so the bit error
+rate is given only as the model's estimate (the timing margin at 1e-12).
 
 .. list-table::
    :header-rows: 1
@@ -90,33 +141,101 @@ pu_code 0. The far end is two pads and a 100 ohm resistor.
      - Slow
      - Fast
      - Limit
-   * - bit errors (127 compared)
+     - Run
+     - Source
+   * - PRBS7 bit errors, 127 bits compared
      - 0
+     - 
+     - 
      - 0
-     - 0
-     - 0
+     - ``lane`` (hand, typical)
+     - schematic
    * - far-end eye height (mVppd)
-     - 80.5
-     - 50.9
-     - 115.5
-     - 50 at slow, on the extracted output stage
+     - 87.6
+     - 
+     - 
+     - 50, on the extracted stage
+     - ``lane`` (hand, typical)
+     - schematic
    * - far-end eye width (UI)
      - 0.859
-     - 0.859
-     - 0.875
+     - 
+     - 
      - 0.55
+     - ``lane`` (hand, typical)
+     - schematic
    * - energy per bit (pJ)
-     - 7.49
-     - 5.43
-     - 10.30
-     - 18 at typical (stretch 10)
-   * - latency, bench word to receiver (UI)
-     - 21
-     - 22
-     - 21
-     -
+     - 9.10
+     - 
+     - 
+     - 18 (stretch 10)
+     - ``lane`` (hand, typical)
+     - schematic
+   * - model eye height on the same bits (mVppd), error against transistors
+     - 86.4, 1.4 %
+     - 
+     - 
+     - 20 %
+     - ``lane`` (hand, typical)
+     - model
+   * - codes found by tamseg_ctrl (pu_code; pre, post)
+     - 0; 1, 3
+     - 0; 1, 3
+     - 0 (cal_fail); 1, 3
+     - 
+     - ``lane``
+     - Icarus around the model
+   * - timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise
+     - 0.500
+     - 0.469
+     - 0.516
+     - 0.15
+     - ``model``
+     - model, estimate
+   * - single-ended impedance over the swing after calibration (ohm)
+     - 47.2 to 51.0
+     - 52.0 to 56.3
+     - 42.6 to 46.1
+     - 40 to 60
+     - ``zout``
+     - schematic
+   * - the same, ten mismatch samples (ohm)
+     - 47.1 to 51.3
+     - 
+     - 
+     - 40 to 60
+     - ``zout --samples 10``
+     - schematic
+   * - de-emphasis, 1 to 4 of 12 segments on post (dB)
+     - 1.49, 3.42, 5.91, 9.42
+     - 
+     - 
+     - 1.6, 3.5, 6.0, 9.5 ± 1
+     - ``deemph``
+     - schematic
+   * - segment current (mA)
+     - 0.808
+     - 0.653
+     - 0.955
+     - 0.65 at slow
+     - ``driver_bias``
+     - schematic
+   * - logic cases around the model, failed, unknown outputs after reset
+     - 19, 0, 0
+     - 
+     - 
+     - 0 failed, 0 unknown
+     - ``logic``
+     - Icarus and cocotb
+   * - channel SDD21 at 1.25 GHz
+     - −14.00 dB
+     - 
+     - 
+     - −14.0 ± 0.2 dB
+     - ``tests/test_channel.py``
+     - channel model
 
-Block figures, schematic, from the block benches (typical, slow, fast):
+Block figures, schematic (typical, slow, fast):
 
 .. list-table::
    :header-rows: 1
@@ -126,41 +245,59 @@ Block figures, schematic, from the block benches (typical, slow, fast):
      - Slow
      - Fast
      - Bench
-   * - segment current I_seg (mA)
-     - 0.64
-     - 0.40
-     - 0.96
-     - ``driver``
+   * - vdd less vdrv, running (mV)
+     - 347
+     - 232
+     - 463
+     - ``driver_bias``
+   * - vdrv settling from the clocks' start (UI)
+     - 34
+     - 49
+     - 19
+     - ``driver_bias``
+   * - vdrv ripple (mV)
+     - 10.1
+     - 25.6
+     - 8.3
+     - ``driver_bias``
    * - near-end swing, all segments on main (mVppd)
-     - 388
-     - 251
-     - 555
+     - 494
+     - 441
+     - 550
      - ``driver``
+   * - pulse width at half height (UI)
+     - 1.065
+     - 1.097
+     - 1.035
+     - ``pulse``
+   * - MUX current while precharged, of its on current
+     - 0.57 %
+     - 0.27 %
+     - 1.70 %
+     - ``pulse``
+   * - pulse generators' share of the energy (pJ/bit)
+     - 1.60
+     - 1.51
+     - 1.72
+     - ``pulse``
    * - clock buffer 20-80 % rise into 640 fF (ps)
      - 40.8
      - 56.4
      - 29.6
      - ``clock_buffer``
-   * - pulse width at half height (UI)
-     - 1.083
-     - 1.094
-     - 1.064
-     - ``pulse``
-   * - pulse precharge level (V)
-     - 0.347
-     - 0.268
-     - 0.412
-     - ``pulse``
-   * - comparator offset sigma at 0.65 V, 30 samples (mV)
-     - 1.02
-     -
-     -
-     - ``strongarm --samples 30``
    * - pad capacitance at mid-supply (fF)
      - 200
      - 217
      - 183
      - ``pad``
+
+The model's budgets at the allocation the logic finds (``model`` bench, typical, slow, fast):
+ISI costs 31.6, 26.7 and 36.3 mV of eye height, 2 mV rms noise 28.1 mV at 1e-12, random
+jitter 2.5, 1.0 and 3.5 mV, and the 3 sigma offset of one phase's MUX devices 5.9, 4.4 and 6.6 mV.
+In time, ISI and noise cost 0.38, 0.44 and 0.36 UI and jitter 0.12, 0.09 and 0.13 UI.
+The characterisation fixtures in ``tests/cases/characterisation_*.json``, which the logic's
+cases use, are generated by ``model/characterise.py`` through the ``model`` bench, and each
+records the commit of the cells it was made from.
 
 What changed from the original design
 -------------------------------------
@@ -181,9 +318,16 @@ driver, and its pull-up current sources beside the loads. The following changed.
   comes from an rppd and a diode-connected device at the MUX's own channel length clamps the
   level, because a ratioed fight cost about 9 fC per bit and a PMOS-fed ramp spread from 0.21 to
   0.55 V over the corners (scratch runs of those versions, not kept).
-* The paper fine-tunes the tap weights with the driver's bias voltage. tamseg has no such bias
-  yet, so the MUX gate is pulled to the supply and the segment current follows the corner (0.40 to
-  0.96 mA). See the design failures.
-* The pull-up current is calibrated by a replica at 1:24 with a StrongARM comparator. The replica
-  is 1:24 rather than 1:12 to keep its standing current to 0.18 pJ/bit (370 uA at typical,
-  ``pullup_sweep`` bench).
+* The paper fine-tunes the tap weights with the driver's bias voltage. tamseg uses such a bias to
+  hold the segment current across corners instead: the first lane pulled the MUX gates to the
+  supply, and its segment current spread from 0.40 to 0.96 mA between the slow and the fast
+  corner, which left the slow far-end eye with under 1 mV of margin. The regulated vdrv brings
+  that spread to 0.65 to 0.96 mA, at the cost of a bias cell, MUX devices about three times wider
+  (so that vdrv keeps 120 mV of headroom at the worst crossed case) and pulse generators retimed
+  for the larger gate (1.6 pJ/bit against 1.2 planned). The change and its review are in
+  ``doc/design_review.rst`` (cases D1 to D5).
+* The pull-up current is calibrated by a replica at 1:24 with a StrongARM comparator, checked on
+  both the low and the high side. The replica is 1:24 rather than 1:12 to keep its standing
+  current small (about 0.2 pJ/bit).
+* The segment allocation is found by a sign-sign search on far-end error reports rather than set
+  by hand, so the coarse taps follow the channel.

@@ -26,9 +26,10 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - Pull-up range 0 to 1.55 mA in 50 uA steps. The calibration compares the replica's high
        side with ref_high as well as its low side with ref_low and stops at the first code that
        passes both.
-     - The pu_code sweep of ``benches/pullup_sweep.sp``, run with ``signoff sim`` at the three
-       corners. No row uses it yet, so CI does not run it. The zout bench over every code and the
-       zout rows are not built yet.
+     - The zout bench at every corner, which runs the pu_code sweep on transistors, takes the code
+       that tamseg_ctrl finds around it and prints the impedance over the whole swing (rows
+       ``zout_low`` and ``zout_high``). ``benches/pullup_sweep.sp`` prints Z_low, Z_high and the
+       pull-up's V_SD at every code, run with ``signoff sim`` at the three corners.
    * - R2
      - The retimer's timing table paired stream bits with the wrong pulse windows, so five of
        every eight bits would come from the next word.
@@ -44,17 +45,20 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - serious
      - On failure or time-out the code returns to 0. The strongarm input pair is about
        10 um² so that 3 sigma of offset is under two steps.
-     - ``benches/strongarm.sp`` with 30 fixed-seed mismatch samples, run with ``signoff sim``
-       (3 sigma of 3.6 mV). No row uses it yet. The cocotb cases for failed calibration and
-       time-out are not built yet.
+     - The cocotb cases ``calibration_cannot_succeed``, ``calibration_top_code``,
+       ``calibration_high_fails_first`` and ``calibration_clock_stopped``, each of which checks
+       that the code returns to 0 as well as the flag (``logic`` bench, row ``logic_cases``). The
+       ten mismatch samples of the zout bench (rows ``zout_low_mismatch`` and
+       ``zout_high_mismatch``), each characterising its own replica and comparator.
    * - R4
      - The slow-corner eye had no margin, and the tailless segment current had no control.
      - serious
      - MUX devices sized for at least 0.9 mA at the slow corner. Far-end eye target 80 mVppd
        at slow.
-     - ``benches/driver.sp`` prints I_seg and the near-end swing, run with ``signoff sim`` at the
-       three corners. The first cut misses the 0.9 mA (0.40 mA at slow), which is open in
-       ``signoff/pending``. The slow-corner eye on the extracted output stage is not built yet.
+     - Replaced by the driver bias (D1 to D5): the segment current no longer depends on a device
+       gated to the supply. The ``driver_bias`` bench prints I_seg at every corner (rows
+       ``segment_current`` and ``segment_current_typical``), and the lane prints the slow-corner
+       eye. The eye on the extracted output stage is not built yet.
    * - R5
      - The lane inverted the data, so every 1 arrived negative.
      - moderate
@@ -67,12 +71,15 @@ yet, the column says so and the item stands in ``signoff/pending``.
        timed out.
      - moderate
      - post count += post sign, pre count += pre sign.
-     - Not built yet (logic and its cocotb bench).
+     - The cocotb case ``training_14db`` at typical, slow and fast, from post 0 on the 14 dB
+       model channel, which must end at post 3 or 4, and the planted fault
+       ``tests/faults/logic_post_sign_reversed.patch``, which the logic cases catch.
    * - R7
      - The search bounds allowed allocations whose taps sum to zero.
      - moderate
      - pre + post at most 4, so main keeps 8 segments. "Best" is the fewest errors reported.
-     - Not built yet (logic and its cocotb bench).
+     - The cocotb case ``search_random_signs``, which asserts the bounds at every change over at
+       least 2,000 windows and on the allocation kept.
    * - R8
      - A 160-UI lane run could not compare 127 bits after the channel's flight time, and an eye
        centred near phase 0 read too narrow when its span did not wrap.
@@ -87,14 +94,15 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - moderate
      - R_TX is 51 ohm at typical with heads and metal included. The MUX devices keep over
        4 kohm of output resistance at the lowest level.
-     - The pu_code sweep prints the impedance at each corner. The zout rows on the extracted
-       output stage are not built yet.
+     - The zout rows at every corner on the schematic output stage. On the extracted output stage
+       they are not built yet.
    * - R10
      - The MUX gate capacitance was over budget, so lifting a pulse node cost more than planned.
      - moderate
      - 16 fF plus wire per gate. Pulse generators budgeted at 1.2 pJ/bit, 9.8 pJ/bit in all.
-     - ``benches/pulse.sp`` (one generator into one MUX gate and its wire, supply charge per bit)
-       and the lane's energy row.
+     - ``benches/pulse.sp`` (one generator into one MUX gate and its wire, charge per bit from vdd
+       and from vdrv) and the lane's energy row. The wider MUX device of D5 raised the generators
+       to about 1.6 pJ/bit at typical, which is recorded in the design failures.
    * - R11
      - The simulation cost counted half the transistors, so faults planted on the lane would
        take CI past its time aim.
@@ -118,10 +126,69 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - The segment search cannot finish when a tap count rests at its limit.
      - moderate
      - A sign that pushes against a limit counts as settled. train_fail only when errors remain.
-     - Not built yet (logic).
+     - The cocotb cases ``search_limit_settled`` and ``search_timeout_keeps_latest_clean``.
    * - S4
      - Far-end reports lag allocation changes, so the signs never alternate on a real link.
      - moderate
      - Discard reports until one covers a window sent wholly with the new allocation. The cocotb
        far end gets free-running windows, flight time and report delay.
-     - Not built yet (logic and model).
+     - The cocotb case ``training_report_lag``, whose model far end has free-running windows,
+       flight time and a report delay. tamseg_ctrl discards reports for ``REPORT_LAG`` cycles
+       after each change.
+
+Driver bias
+-----------
+
+The first lane's segment current followed the corner from 0.40 to 0.96 mA, so the pulses now
+rise to a regulated rail vdrv set by a replica MUX device (the paper's driver bias). That change
+was reviewed in the same way, with the specification, the plan and the first lane's notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A PMOS pass device only sources, and each generator's precharge path returns current into
+       vdrv, so with the clocks stopped vdrv sat at vdd, where the widened MUX devices pull the
+       low side to about 30 ohm at fast.
+     - serious
+     - A bleeder on vdrv that sinks more than the precharge return and the pass device's leakage.
+       The impedance is measured at the running point.
+     - ``driver_bias`` bench, row ``vdrv_stopped`` (vdrv below vdd with the clocks held) at every
+       corner. The zout bench measures with the MUX gates on vdrv from the driver_bias cell.
+   * - D2
+     - A slow loop dominated by its amplifier settles in about 180 UI, so the lane would need
+       hours of start-up.
+     - serious
+     - A fast loop with a buffered pass gate, settling within the lane's 64 UI of start-up.
+     - ``driver_bias`` bench with the 48-generator load, row ``vdrv_settling`` at every corner.
+       The lane starts up for 64 UI.
+   * - D3
+     - I_seg follows vdd over rppd (−15 % to +18 %), so a nominal 0.65 mA left the slow eye at 60
+       to 72 mVppd, and the highest demand is at ss, 1.14 V, 105 C with rppd at best case.
+     - serious
+     - I_seg 0.78 mA at typical, headroom sized at that crossed case.
+     - ``driver_bias`` rows ``segment_current``, ``vdrv_headroom`` and ``vdrv_headroom_crossed``
+       (slow corner with the rppd sheet of the best case), and the lane's slow-corner eye.
+   * - D4
+     - The calibration replica gated its MUX device from vdd while the stage used vdrv, so its
+       low level and ref_low no longer matched the stage.
+     - moderate
+     - The replica gets a vdrv port. ref_low is 0.70 vdrv, which sits 0.16 V above the MUX
+       device's V_DSAT at every corner.
+     - The zout rows at every corner and their ten mismatch samples, with the code that the logic
+       finds around the transistor sweep.
+   * - D5
+     - The 120 mV headroom needs a wider MUX device, whose gate no longer fits the pulse
+       generator's edges and the 16 fF budget.
+     - moderate
+     - MUX devices of 7 um by 0.4 um in four fingers (5 um carried 0.62 mA at the crossed case
+       against 0.81 mA needed), pulse generator retimed for the node, clamp a copy of the MUX
+       device, replica in driver_bias at 1:4.
+     - ``pulse`` and ``segment_pulses`` benches at the three corners (rows ``pulse_width``,
+       ``pulse_off_current``, ``pulse_idle``) and the lane's energy row.

@@ -10,42 +10,56 @@ Tao, "Design of a Configurable Segmented FFE High-Speed SerDes Transmitter", Sem
 Optoelectronics, 2024.
 
 ```
- word ──► tamseg_ctrl (RTL, not built yet) ──pre, main, post words──► retimer ×3 ──4-UI streams──┐
- clk8 312.5 MHz ─► clock_buffer                                                                  │
- ph0..ph3 625 MHz ─► clock_buffer ×4 ────────────────────────────────┐                           │
-                                                                      ▼                           ▼
+ word ──► tamseg_ctrl (RTL) ──pre, main, post words──► retimer ×3 ──4-UI streams──────────────┐
+ clk8 312.5 MHz ─► clock_buffer     │ seg_tap, seg_sign, pu_code                              │
+ ph0..ph3 625 MHz ─► clock_buffer ×4 ────────────────────────────────┐                          │
+                                                                      ▼                          ▼
                       12 × segment (tap_select + 4 × pulse_generator) ──down_n, down_p──► output_stage
- pu_code ─► pullup_bias ──pu_g──► output_stage, replica ──► strongarm ──► cal_result
+ driver_bias ──vdrv──► pulse generators, replica
+ pu_code ─► pullup_bias ──pu_g──► output_stage, replica ──► strongarm ──cal_result──► tamseg_ctrl
                      out_p, out_n ─► pad_esd ─► channel (14 dB at 1.25 GHz) ─► pad_esd ─► 100 ohm
 ```
 
+The MUX gates rise to a regulated rail vdrv (driver_bias), so the segment current holds across
+corners. After reset tamseg_ctrl calibrates the pull-up current against the replica and the
+strongarm, then finds the segment allocation with a sign-sign search on the far end's error
+reports. The datasheet is `doc/datasheet.rst`.
+
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with hand-written SPICE above
-them) simulated in ngspice, unless the row says otherwise. Nothing is extracted from a layout
-yet. The run column names the bench and corner.
+Every figure comes from ngspice on the schematic (xschem leaf cells with hand-written SPICE above
+them), from the link model, or from Icarus, as the source column says. Nothing is extracted from a
+layout yet, and the eye rows of the specification ask for the extracted output stage, so the eye
+figures below count only as schematic figures. The run column names the bench and corner; each
+was run with `signoff sim signoff/tamseg.toml BENCH --corner CORNER` during the session that
+added this table, except where it says "hand", which is the deck that bench wrote, run by hand
+with `ngspice -b` and measured with the bench's own functions.
 
-| figure | value | limit | run | source |
-|---|---|---|---|---|
-| PRBS7 bit errors through pads and channel | 0, 0, 0 | 0 | `lane`, typical, slow, fast | schematic |
-| bits compared in each run | 127 | at least 127 | `lane`, each corner | schematic |
-| far-end eye height | 80.5, 50.9, 115.5 mVppd | 50 at every corner, on the extracted output stage | `lane`, typical, slow, fast | schematic |
-| far-end eye width | 0.859, 0.859, 0.875 UI | 0.55 | `lane`, typical, slow, fast | schematic |
-| energy per bit | 7.49 pJ/bit | 18 (stretch 10), typical | `lane`, typical | schematic |
-| latency, bench word to receiver | 21, 22, 21 UI | | `lane`, typical, slow, fast | schematic |
-| a single 1 at the near end | positive (+282 mV) | positive | `polarity`, typical | schematic |
-| channel SDD21 at 1.25 GHz | −14.00 dB | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
+| figure | typical | slow | fast | limit | run | source |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, 127 bits compared | 0 | | | 0 | `lane` (hand, typical) | schematic |
+| far-end eye height (mVppd) | 87.6 | | | 50, on the extracted stage | `lane` (hand, typical) | schematic |
+| far-end eye width (UI) | 0.859 | | | 0.55 | `lane` (hand, typical) | schematic |
+| energy per bit (pJ) | 9.10 | | | 18 (stretch 10) | `lane` (hand, typical) | schematic |
+| model eye height on the same bits (mVppd), error against transistors | 86.4, 1.4 % | | | 20 % | `lane` (hand, typical) | model |
+| codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0 (cal_fail); 1, 3 | | `lane` | Icarus around the model |
+| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.500 | 0.469 | 0.516 | 0.15 | `model` | model, estimate |
+| single-ended impedance over the swing after calibration (ohm) | 47.2 to 51.0 | 52.0 to 56.3 | 42.6 to 46.1 | 40 to 60 | `zout` | schematic |
+| the same, ten mismatch samples (ohm) | 47.1 to 51.3 | | | 40 to 60 | `zout --samples 10` | schematic |
+| de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.49, 3.42, 5.91, 9.42 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | schematic |
+| segment current (mA) | 0.808 | 0.653 | 0.955 | 0.65 at slow | `driver_bias` | schematic |
+| logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
+| channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
 
-The lane figures come from `signoff run signoff/tamseg.toml` on the commit that added this
-table. The eye rows of the specification ask for the extracted output stage, which is not drawn
-yet, so these eye figures are from the schematic and count only as a first cut. The slow-corner
-eye has under 1 mV of margin, because the segment current follows the corner (see
-`doc/failures.rst`). The eye plots `doc/eye_typical.png` and `doc/eye_slow.png` are drawn by
-`benches/plot_eye.py` from the `lane.txt` that those runs leave in their run folders.
-
-The lane runs with the segment allocation pre 0, main 8, post 4 and pu_code 0 set by hand,
-because the logic that trains them is not built yet. Every row of the specification that is not
-met or not built yet is listed in `signoff/pending`, which CI prints.
+The typical lane figures come from a lane run made before the last change to driver_bias (the
+27 pF reservoir and the 1.6 % lower R_ref), the fast calibration failure from a run before the
+replica's kickback fix, and the de-emphasis from a run before both; the CI run of this commit
+prints the present figures, and its log is the record. The slow and fast lane runs of this
+session were stopped before they finished, so those cells are empty. Every row of the
+specification that is not met or not built yet is listed in `signoff/pending`, which CI prints.
+The plots in `doc/` are the channel loss (`channel_loss.png`), the first lane's eyes
+(`eye_typical.png`, `eye_slow.png`), the training trace at typical (`training_trace.png`) and the
+model's bathtub at typical (`bathtub.png`), each with its generator named in the datasheet.
 
 ## Running it
 
@@ -57,8 +71,9 @@ Run the tests and the sign-off as CI does (`.ci/run` calls this):
 
     make test
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and
-`signoff`, the project's sign-off tool. The last line that `signoff run` prints is its verdict,
+The project needs ngspice, xschem, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3.11 (numpy, scipy, scikit-rf, matplotlib, pytest and cocotb, installed into `.venv` by
+make) and `signoff`, the project's sign-off tool. The last line that `signoff run` prints is its verdict,
 and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list.
 
@@ -70,7 +85,9 @@ on the pending list.
 | `netlist/` | hand-written SPICE levels: `segment.spice` and `lane.spice` |
 | `channel/` | the channel generator and the generated `channel.spice` |
 | `benches/` | ngspice testbenches and the lane testbench script |
-| `model/` | waveform measurements and the PRBS7 reference |
+| `model/` | the link model (channel, peak distortion, statistical eye, far end, comparator), the corner characterisation and the waveform measurements |
+| `rtl/` | tamseg_ctrl in SystemVerilog |
+| `tb/` | cocotb cases around the model, the Icarus reset test, the logic bench and `find_codes` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest for the measurements and the channel; inputs in `tests/cases/` |
-| `doc/` | datasheet, design review table, design failures and plots |
+| `tests/` | pytest for the measurements, the model and the build; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | datasheet, register map, design review table, design failures, crossed corners and plots |
