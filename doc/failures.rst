@@ -505,3 +505,15 @@ Of ten mismatch samples at typical, the worst (sample 5) turns over between +5.8
 check keeps more than 20 mV of margin, so the impedance rows do not depend on the shift. A
 somewhat larger series resistor on the high node should center the threshold. It has not been
 tried.
+
+The whole transmitter's operating point took 5 CPU minutes
+------------------------------------------------------------
+
+With the driver bias and the retimed pulse generators, Newton iteration, gmin stepping and source
+stepping all failed on the whole transmitter, and only ngspice's final transient operating point
+found it, after about 285 CPU s at typical. The lane, characterisation and de-emphasis decks now go
+straight to the transient operating point (``optran 0 0 0 1n 200n 0``), which finds the same vdrv
+within 5 uV in about 60 CPU s at typical, slow and fast (hand runs of the characterisation deck
+with ``op`` in place of ``tran``). The transient itself still costs about 9 CPU s per UI at
+typical, twice the first lane's, so a lane run of 227 UI takes about 45 CPU minutes there (a hand
+run of the ``lane`` bench's typical deck).
