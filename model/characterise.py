@@ -300,13 +300,9 @@ def git_commit():
 
 
 def calibration_sweep(run_dir, env):
-    """The replica and strongarm at every pull-up code, or None where that sweep is not built."""
-    try:
-        from model import calibration
-    except ModuleNotFoundError as error:
-        if error.name != "model.calibration":
-            raise
-        return None
+    """The replica and strongarm at every pull-up code."""
+    from model import calibration
+
     try:
         return calibration.sweep(run_dir, env)
     except calibration.CalibrationError as error:
@@ -341,9 +337,7 @@ def characterise(run_dir, env):
         "pu_code_characterised": PU_CODE,
         "vdrv_drift_v": round(drift, 6),
     }
-    sweep = calibration_sweep(run_dir, env)
-    if sweep is not None:
-        data["calibration"] = sweep
+    data["calibration"] = calibration_sweep(run_dir, env)
     return data, cpu
 
 
