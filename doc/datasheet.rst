@@ -181,14 +181,14 @@ rate is given only as the model's estimate (the timing margin at 1e-12).
    * - codes found by tamseg_ctrl (pu_code; pre, post)
      - 0; 1, 3
      - 0; 1, 3
-     - 0 (cal_fail); 1, 3
+     - 0; 1, 3
      - 
      - ``lane``
      - Icarus around the model
    * - timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise
      - 0.500
-     - 0.469
-     - 0.516
+     - 0.484
+     - 0.523
      - 0.15
      - ``model``
      - model, estimate
@@ -207,7 +207,7 @@ rate is given only as the model's estimate (the timing margin at 1e-12).
      - ``zout --samples 10``
      - schematic
    * - de-emphasis, 1 to 4 of 12 segments on post (dB)
-     - 1.49, 3.42, 5.91, 9.42
+     - 1.51, 3.44, 5.94, 9.44
      - 
      - 
      - 1.6, 3.5, 6.0, 9.5 ± 1

@@ -30,10 +30,8 @@ reports. The datasheet is `doc/datasheet.rst`.
 Every figure comes from ngspice on the schematic (xschem leaf cells with hand-written SPICE above
 them), from the link model, or from Icarus, as the source column says. Nothing is extracted from a
 layout yet, and the eye rows of the specification ask for the extracted output stage, so the eye
-figures below count only as schematic figures. The run column names the bench and corner; each
-was run with `signoff sim signoff/tamseg.toml BENCH --corner CORNER` during the session that
-added this table, except where it says "hand", which is the deck that bench wrote, run by hand
-with `ngspice -b` and measured with the bench's own functions.
+figures below count only as schematic figures. The run column names the bench, and the paragraph below the table says which run of it each
+figure comes from.
 
 | figure | typical | slow | fast | limit | run | source |
 |---|---|---|---|---|---|---|
@@ -42,20 +40,20 @@ with `ngspice -b` and measured with the bench's own functions.
 | far-end eye width (UI) | 0.859 | | | 0.55 | `lane` (hand, typical) | schematic |
 | energy per bit (pJ) | 9.10 | | | 18 (stretch 10) | `lane` (hand, typical) | schematic |
 | model eye height on the same bits (mVppd), error against transistors | 86.4, 1.4 % | | | 20 % | `lane` (hand, typical) | model |
-| codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0 (cal_fail); 1, 3 | | `lane` | Icarus around the model |
-| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.500 | 0.469 | 0.516 | 0.15 | `model` | model, estimate |
+| codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0; 1, 3 | | `lane` | Icarus around the model |
+| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.500 | 0.484 | 0.523 | 0.15 | `model` | model, estimate |
 | single-ended impedance over the swing after calibration (ohm) | 47.2 to 51.0 | 52.0 to 56.3 | 42.6 to 46.1 | 40 to 60 | `zout` | schematic |
 | the same, ten mismatch samples (ohm) | 47.1 to 51.3 | | | 40 to 60 | `zout --samples 10` | schematic |
-| de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.49, 3.42, 5.91, 9.42 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | schematic |
+| de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.51, 3.44, 5.94, 9.44 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | schematic |
 | segment current (mA) | 0.808 | 0.653 | 0.955 | 0.65 at slow | `driver_bias` | schematic |
 | logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
 
-The typical lane figures come from a lane run made before the last change to driver_bias (the
-27 pF reservoir and the 1.6 % lower R_ref), the fast calibration failure from a run before the
-replica's kickback fix, and the de-emphasis from a run before both; the CI run of this commit
-prints the present figures, and its log is the record. The slow and fast lane runs of this
-session were stopped before they finished, so those cells are empty. Every row of the
+The lane figures at typical come from a hand run of the lane bench's typical deck made before
+the last change to driver_bias (the 27 pF reservoir and the 1.6 % lower R_ref). The codes, the
+timing margin, the impedance, the de-emphasis and the segment current come from the CI run of
+commit cbdf544 on a clean clone. The slow and fast lane runs of that CI run had not finished when
+this table was written, so those cells are empty. Every row of the
 specification that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 The plots in `doc/` are the channel loss (`channel_loss.png`), the first lane's eyes
 (`eye_typical.png`, `eye_slow.png`), the training trace at typical (`training_trace.png`) and the
