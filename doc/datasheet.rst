@@ -145,38 +145,38 @@ rate is given only as the model's estimate (the timing margin at 1e-12).
      - Source
    * - PRBS7 bit errors, 127 bits compared
      - 0
-     - 
+     - 0
      - 
      - 0
-     - ``lane`` (hand, typical)
+     - ``lane``
      - schematic
    * - far-end eye height (mVppd)
-     - 87.6
-     - 
+     - 90.7
+     - 76.9
      - 
      - 50, on the extracted stage
-     - ``lane`` (hand, typical)
+     - ``lane``
      - schematic
    * - far-end eye width (UI)
      - 0.859
-     - 
+     - 0.828
      - 
      - 0.55
-     - ``lane`` (hand, typical)
+     - ``lane``
      - schematic
    * - energy per bit (pJ)
-     - 9.10
+     - 9.33
+     - 7.86
      - 
-     - 
-     - 18 (stretch 10)
-     - ``lane`` (hand, typical)
+     - 18 at typical (stretch 10)
+     - ``lane``
      - schematic
    * - model eye height on the same bits (mVppd), error against transistors
-     - 86.4, 1.4 %
-     - 
+     - 90.4, 0.3 %
+     - 78.2, 1.7 %
      - 
      - 20 %
-     - ``lane`` (hand, typical)
+     - ``lane``
      - model
    * - codes found by tamseg_ctrl (pu_code; pre, post)
      - 0; 1, 3
