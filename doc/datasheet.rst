@@ -146,35 +146,35 @@ rate is given only as the model's estimate (the timing margin at 1e-12).
    * - PRBS7 bit errors, 127 bits compared
      - 0
      - 0
-     - 
+     - 0
      - 0
      - ``lane``
      - schematic
    * - far-end eye height (mVppd)
      - 90.7
      - 76.9
-     - 
+     - 100.9
      - 50, on the extracted stage
      - ``lane``
      - schematic
    * - far-end eye width (UI)
      - 0.859
      - 0.828
-     - 
+     - 0.875
      - 0.55
      - ``lane``
      - schematic
    * - energy per bit (pJ)
      - 9.33
      - 7.86
-     - 
+     - 10.93
      - 18 at typical (stretch 10)
      - ``lane``
      - schematic
    * - model eye height on the same bits (mVppd), error against transistors
      - 90.4, 0.3 %
      - 78.2, 1.7 %
-     - 
+     - 100.5, 0.4 %
      - 20 %
      - ``lane``
      - model

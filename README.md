@@ -35,11 +35,11 @@ figure comes from.
 
 | figure | typical | slow | fast | limit | run | source |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, 127 bits compared | 0 | 0 | | 0 | `lane` | schematic |
-| far-end eye height (mVppd) | 90.7 | 76.9 | | 50, on the extracted stage | `lane` | schematic |
-| far-end eye width (UI) | 0.859 | 0.828 | | 0.55 | `lane` | schematic |
-| energy per bit (pJ) | 9.33 | 7.86 | | 18 at typical (stretch 10) | `lane` | schematic |
-| model eye height on the same bits (mVppd), error against transistors | 90.4, 0.3 % | 78.2, 1.7 % | | 20 % | `lane` | model |
+| PRBS7 bit errors, 127 bits compared | 0 | 0 | 0 | 0 | `lane` | schematic |
+| far-end eye height (mVppd) | 90.7 | 76.9 | 100.9 | 50, on the extracted stage | `lane` | schematic |
+| far-end eye width (UI) | 0.859 | 0.828 | 0.875 | 0.55 | `lane` | schematic |
+| energy per bit (pJ) | 9.33 | 7.86 | 10.93 | 18 at typical (stretch 10) | `lane` | schematic |
+| model eye height on the same bits (mVppd), error against transistors | 90.4, 0.3 % | 78.2, 1.7 % | 100.5, 0.4 % | 20 % | `lane` | model |
 | codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0; 1, 3 | | `lane` | Icarus around the model |
 | timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.500 | 0.484 | 0.523 | 0.15 | `model` | model, estimate |
 | single-ended impedance over the swing after calibration (ohm) | 47.2 to 51.0 | 52.0 to 56.3 | 42.6 to 46.1 | 40 to 60 | `zout` | schematic |
@@ -49,8 +49,8 @@ figure comes from.
 | logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
 
-All figures come from the CI run of commit cbdf544 on a clean clone. Its fast lane run had not
-finished when this table was written, so those cells are empty. Every row of the
+All figures come from the CI run of commit cbdf544 on a clean clone. That run passed with SIGNOFF OPEN
+in about 82 minutes of wall time on 8 cores, and both planted faults were caught. Every row of the
 specification that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 The plots in `doc/` are the channel loss (`channel_loss.png`), the first lane's eyes
 (`eye_typical.png`, `eye_slow.png`), the training trace at typical (`training_trace.png`) and the
