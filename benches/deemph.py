@@ -11,16 +11,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.lane import (START, UI, BenchError, environment, run_ngspice, sources,  # noqa: E402
-                          write_spiceinit)
+from benches.lane import sources  # noqa: E402
 from model.deemph import deemphasis  # noqa: E402
-from model.measure import MeasurementError, read_wrdata  # noqa: E402
+from model.measure import read_wrdata  # noqa: E402
+from model.ngspice import (START, UI, bus, environment, includes, run_bench, run_ngspice,  # noqa: E402
+                           transient, write_spiceinit)
 
 POSTS = (1, 2, 3, 4)
 RUN_BITS = 6
 RUNS = 4
 LATENCY_UI = 8              # more than the pipeline's 4 UI and gate delays
 PARALLEL = 2
+NEAR_VECTORS = ("v(near_p)", "v(near_n)")
 
 # A shorter start-up than the lane's: vdrv stopped and running differ by 3 mV at typical
 # (driver_bias bench), and a slow drift scales both levels of a ratio alike.
@@ -35,10 +37,6 @@ def runs_stream(n_bits):
     """Alternating runs of RUN_BITS, with one bit before and one after as lane.sources takes them."""
     index = np.arange(-1, n_bits + 1)
     return ((index // RUN_BITS) % 2).astype(np.int8)
-
-
-def bus(name, high):
-    return " ".join(f"{name}[{i}]" for i in range(high, -1, -1))
 
 
 def drivers():
@@ -69,29 +67,12 @@ def transmitter():
 
 def write_deck(folder, env, vdd, post, t_stop, stream):
     lines = [f"* tamseg near-end de-emphasis, post {post}, corner {env['SIGNOFF_CORNER']}",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'netlist' / 'segment.spice'}",
-             f".include {ROOT / 'netlist' / 'lane.spice'}",
+             *includes(env),
              ""]
     lines += sources(stream, vdd, t_stop, PU_CODE, 0, post)
-    lines += ["", *drivers(), "", transmitter(), "rrx near_p near_n 100", "",
-              ".save v(near_p) v(near_n)",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
-              "option klu",
-              # At -40 C the dynamic nodes leak so little that KLU's operating point finds
-              # them singular. 1e12 ohm to ground is far below anything the measurement sees.
-              "option rshunt=1e12",
-              # The usual operating point steps run for minutes on the whole transmitter before
-              # giving up, so the transient op finds it directly.
-              "optran 0 0 0 1n 200n 0",
-              f"tran 1p {t_stop:.4e} 0 10p",
-              "wrdata near.txt v(near_p) v(near_n)",
-              ".endc",
-              ".end"]
+    lines += ["", *drivers(), "", transmitter(), "rrx near_p near_n 100", ""]
+    lines += transient(t_stop, "near.txt", NEAR_VECTORS)
+
     deck = folder / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -121,7 +102,7 @@ def main():
           f"the zero crossing and half a UI before the next, {RUNS} runs of {RUN_BITS} bits "
           f"from UI {first_ui}")
     for post, deck in decks.items():
-        wave = read_wrdata(deck.parent / "near.txt", ["v(near_p)", "v(near_n)"])
+        wave = read_wrdata(deck.parent / "near.txt", list(NEAR_VECTORS))
         near = wave["v(near_p)"] - wave["v(near_n)"]
         result = deemphasis(wave["time"], near, START + first_ui * UI, UI, RUN_BITS, RUNS)
         print(f"post{post}_db = {result.db:.3f}")
@@ -131,8 +112,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasurementError) as error:
-        print(f"deemph bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "deemph bench")

@@ -15,37 +15,17 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.measure import MeasurementError, energy_per_bit, measure_eye, read_wrdata  # noqa: E402
+from model.ngspice import (EDGE, START, UI, BenchError, bus, environment, includes,  # noqa: E402
+                           run_bench, run_ngspice, transient, word_pwl, write_spiceinit)
 from model.prbs import prbs7  # noqa: E402
 
-UI = 400e-12
-EDGE = 60e-12
-START = 2 * UI              # first clk8 edge at the bench sources
-LAUNCH = 0.5e-9             # word bits leave the bench this long after clk8
 STARTUP_UI = 64            # vdrv settles from its stopped level within this
 COMPARED_BITS = 127
 LATENCY_MAX_UI = 32
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
+LANE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("missing environment: " + " ".join(missing))
-    env = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(env[name]).is_file():
-            raise BenchError(f"{name} names no file: {env[name]}")
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set")
-    return env
 
 
 def segment_codes(pre, post):
@@ -93,19 +73,6 @@ def tap_words(stream, n_words):
     return words
 
 
-def word_pwl(bits, vdd):
-    """PWL points of one word-bit line: a new value at each launch, held for 8 UI."""
-    points = [(0.0, vdd * bits[0])]
-    for word, value in enumerate(bits):
-        t = START + word * 8 * UI + LAUNCH
-        previous = points[-1][1]
-        level = vdd * value
-        if level != previous:
-            points.append((t, previous))
-            points.append((t + EDGE, level))
-    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
-
-
 def sources(stream, vdd, t_stop, pu_code, pre, post):
     """Bench sources: clocks, word bits, static register bits and the two supplies."""
     lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
@@ -139,8 +106,6 @@ def sources(stream, vdd, t_stop, pu_code, pre, post):
 
 
 def lane_instance():
-    def bus(name, hi):
-        return " ".join(f"{name}[{i}]" for i in range(hi, -1, -1))
     ports = [bus("pre_src", 7), bus("main_src", 7), bus("post_src", 7), "clk8_src", bus("ph_src", 3),
              bus("tap_src", 23), bus("sign_src", 11), bus("code_src", 4),
              "select_src cal_clk_src cal_result near_p near_n rx_p rx_n vdd_ip vdd_bench 0 lane"]
@@ -149,59 +114,17 @@ def lane_instance():
 
 def write_deck(run_dir, env, vdd, t_stop, stream, pu_code, pre, post, pattern):
     lines = [f"* tamseg lane, {pattern}, corner {env['SIGNOFF_CORNER']}",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'netlist' / 'segment.spice'}",
-             f".include {ROOT / 'netlist' / 'lane.spice'}",
-             f".include {ROOT / 'channel' / 'channel.spice'}",
+             *includes(env, ROOT / "channel" / "channel.spice"),
              ""]
     lines += sources(stream, vdd, t_stop, pu_code, pre, post)
-    lines += ["", lane_instance(), "rrx rx_p rx_n 100", "",
-              # the channel alone has some 13,000 nodes, so keep only what is measured
-              ".save v(rx_p) v(rx_n) v(near_p) v(near_n) i(vddip)",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
-              "option klu",
-              # At -40 C the dynamic nodes leak so little that KLU's operating point finds
-              # them singular. 1e12 ohm to ground is far below anything the measurement sees.
-              "option rshunt=1e12",
-              # Newton, gmin and source stepping all fail on the whole transmitter and cost
-              # about 4 CPU minutes before the transient op finds the point, so go straight there.
-              "optran 0 0 0 1n 200n 0",
-              f"tran 1p {t_stop:.4e} 0 10p",
-              "wrdata lane.txt v(rx_p) v(rx_n) v(near_p) v(near_n) i(vddip)",
-              ".endc",
-              ".end"]
+    lines += ["", lane_instance(), "rrx rx_p rx_n 100", ""]
+
+    # the channel alone has some 13,000 nodes, so only the measured vectors are saved
+    lines += transient(t_stop, "lane.txt", LANE_VECTORS)
+
     deck = run_dir / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-def write_spiceinit(run_dir):
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        path = osdi / name
-        if not path.is_file():
-            raise BenchError(f"missing OSDI model {path}")
-        lines.append(f"osdi {path}")
-    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(run_dir, deck):
-    log = run_dir / "lane.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    # singular-matrix warnings while gmin stepping finds the operating point are harmless
-    for marker in ("\nError", "Timestep too small", "simulation(s) aborted", "no simulations run"):
-        if marker in text:
-            raise BenchError(f"ngspice reported '{marker.strip()}', see {log}")
 
 
 def polarity(t, near, stream):
@@ -268,12 +191,9 @@ def main():
 
     # codes: the logic around the model of this corner, or every segment on main for the wiring check
     if args.pattern == "prbs":
-        from model.characterise import CharacteriseError, characterise
+        from model.characterise import characterise
 
-        try:
-            data, characterise_cpu = characterise(run_dir, dict(os.environ))
-        except CharacteriseError as error:
-            raise BenchError(str(error)) from error
+        data, characterise_cpu = characterise(run_dir, dict(os.environ))
         if "calibration" not in data:
             raise BenchError("the characterisation has no calibration sweep")
         characterisation_path = run_dir / f"characterisation_{env['SIGNOFF_CORNER']}.json"
@@ -288,12 +208,10 @@ def main():
 
     write_spiceinit(run_dir)
     deck = write_deck(run_dir, env, vdd, t_stop, stream, pu_code, pre, post, args.pattern)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_ngspice(run_dir, deck)
+    lane_cpu = run_ngspice(run_dir, deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    lane_cpu = cpu - before
 
-    wave = read_wrdata(run_dir / "lane.txt", ["v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)"])
+    wave = read_wrdata(run_dir / "lane.txt", list(LANE_VECTORS))
     t = wave["time"]
     far = wave["v(rx_p)"] - wave["v(rx_n)"]
     near = wave["v(near_p)"] - wave["v(near_n)"]
@@ -337,8 +255,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasurementError) as error:
-        print(f"lane bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "lane bench")

@@ -3,8 +3,6 @@
 
 import argparse
 import json
-import os
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,13 +12,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import characterisation  # noqa: E402
+from model import characterisation, ngspice  # noqa: E402
 from model.measure import MeasurementError, read_wrdata  # noqa: E402
+from model.ngspice import (EDGE, START, UI, BenchError, bus, includes, run_bench,  # noqa: E402
+                           run_ngspice, transient, word_pwl, write_spiceinit)
 
-UI = 400e-12
-EDGE = 60e-12
-START = 2 * UI              # first clk8 and ph0 edge at the bench sources
-LAUNCH = 0.5e-9             # word bits leave the bench this long after clk8
 WINDOW_LAG_UI = 4           # stream bit k leaves in the pulse window k + 4 after its clk8 edge
 PHASES = 64                 # samples per UI of the edge traces
 
@@ -46,27 +42,15 @@ PU_CODE = 0
 TERMINATION = 50.0
 COMMON_MODE_CAP = 20e-12
 
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+EDGE_VECTORS = ("v(near_p)", "v(near_n)", "v(xtx.vdrv)", "i(vddip)")
 GENERATOR = "model/characterise.py, run by the model bench (signoff sim signoff/tamseg.toml model --corner CORNER)"
 
-
-class CharacteriseError(Exception):
-    pass
+# the model bench catches failures under this name
+CharacteriseError = BenchError
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER",
-             "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise CharacteriseError("missing environment: " + " ".join(missing))
-    env = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(env[name]).is_file():
-            raise CharacteriseError(f"{name} names no file: {env[name]}")
-    if not os.environ.get("PDK_ROOT"):
-        raise CharacteriseError("PDK_ROOT is not set")
-    return env
+    return ngspice.environment("SIGNOFF_PROCESS", "SIGNOFF_TEMP")
 
 
 def rise_time():
@@ -87,29 +71,12 @@ def pre_stream(n_bits):
     return stream
 
 
-def word_pwl(bits, vdd):
-    """One word-bit line: a new value at each clk8 launch, held for 8 UI."""
-    points = [(0.0, vdd * bits[0])]
-    for word, value in enumerate(bits):
-        t = START + word * 8 * UI + LAUNCH
-        previous = points[-1][1]
-        level = vdd * value
-        if level != previous:
-            points.append((t, previous))
-            points.append((t + EDGE, level))
-    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
-
-
 def segment_codes():
     taps, signs = [], []
     for segment in range(12):
         taps.append(TAP_PRE if segment == TEST_SEGMENT else TAP_MAIN)
         signs.append(1 if segment in INVERTED else 0)
     return taps, signs
-
-
-def bus(name, high):
-    return " ".join(f"{name}[{i}]" for i in range(high, -1, -1))
 
 
 def bench_lines(vdd):
@@ -174,10 +141,7 @@ def transmitter_line():
 
 def write_deck(run_dir, env, vdd):
     lines = [f"* tamseg characterisation, one segment's edges, corner {env['SIGNOFF_CORNER']}",
-             f".include {env['SIGNOFF_HEADER']}",
-             f".include {env['SIGNOFF_NETLIST']}",
-             f".include {ROOT / 'netlist' / 'segment.spice'}",
-             f".include {ROOT / 'netlist' / 'lane.spice'}",
+             *includes(env),
              ""]
     lines += bench_lines(vdd)
     lines += ["", transmitter_line(), "",
@@ -185,51 +149,12 @@ def write_deck(run_dir, env, vdd):
               f"rterm_p near_p near_mid {TERMINATION}",
               f"rterm_n near_n near_mid {TERMINATION}",
               f"cterm near_mid 0 {COMMON_MODE_CAP}",
-              "",
-              ".save v(near_p) v(near_n) v(xtx.vdrv) i(vddip)",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=7",
-              "option klu",
-              # as in the lane: KLU finds the cold dynamic nodes singular without a shunt
-              "option rshunt=1e12",
-              # as in the lane: the operating point comes from the transient op alone
-              "optran 0 0 0 1n 200n 0",
-              f"tran 1p {stop_time():.4e} 0 10p",
-              "wrdata edges.txt v(near_p) v(near_n) v(xtx.vdrv) i(vddip)",
-              ".endc",
-              ".end"]
+              ""]
+    lines += transient(stop_time(), "edges.txt", EDGE_VECTORS)
+
     deck = run_dir / "characterise.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-def write_spiceinit(run_dir):
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        path = osdi / name
-        if not path.is_file():
-            raise CharacteriseError(f"missing OSDI model {path}")
-        lines.append(f"osdi {path}")
-    (run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(run_dir, deck):
-    log = run_dir / "characterise.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise CharacteriseError(f"ngspice exited with {result.returncode}, see {log}")
-    for marker in ("\nError", "Timestep too small", "simulation(s) aborted", "no simulations run"):
-        if marker in text:
-            raise CharacteriseError(f"ngspice reported '{marker.strip()}', see {log}")
-    return cpu
 
 
 def extract_edges(t, near, ui=UI, t_rise=None, t_fall=None, hold_ui=HOLD_UI, tail_ui=TAIL_UI):
@@ -306,7 +231,7 @@ def calibration_sweep(run_dir, env):
     try:
         return calibration.sweep(run_dir, env)
     except calibration.CalibrationError as error:
-        raise CharacteriseError(f"calibration sweep failed: {error}") from error
+        raise BenchError(f"calibration sweep failed: {error}") from error
 
 
 def characterise(run_dir, env):
@@ -360,8 +285,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (CharacteriseError, MeasurementError, characterisation.CharacterisationError) as error:
-        print(f"characterisation failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "characterisation", characterisation.CharacterisationError)

@@ -32,17 +32,6 @@ def test_stream_is_prbs7_with_one_bit_either_side():
     assert np.array_equal(stream[128:150], period[:22])
 
 
-def test_word_line_changes_only_at_launches():
-    vdd = 1.2
-    text = lane.word_pwl(np.array([0, 1, 1, 0]), vdd)
-    values = [float(v) for v in text.split()]
-    times, levels = values[0::2], values[1::2]
-    first = lane.START + 1 * 8 * lane.UI + lane.LAUNCH
-    last = lane.START + 3 * 8 * lane.UI + lane.LAUNCH
-    assert times == pytest.approx([0, first, first + lane.EDGE, last, last + lane.EDGE], abs=1e-15)
-    assert levels == pytest.approx([0, 0, vdd, vdd, 0])
-
-
 def single_one_waveform(sign, size=0.3):
     stream = lane.main_stream("single", lane.STARTUP_UI + 24)
     one = int(np.flatnonzero(stream[1:])[0])

@@ -1,0 +1,172 @@
+"""Deck pieces and ngspice runs shared by the transistor benches."""
+
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from model import ngspice
+from model.measure import MeasurementError
+
+
+# Deck pieces
+
+def test_word_line_changes_only_at_launches():
+    vdd = 1.2
+    text = ngspice.word_pwl(np.array([0, 1, 1, 0]), vdd)
+    values = [float(v) for v in text.split()]
+    times, levels = values[0::2], values[1::2]
+    first = ngspice.START + 1 * 8 * ngspice.UI + ngspice.LAUNCH
+    last = ngspice.START + 3 * 8 * ngspice.UI + ngspice.LAUNCH
+    assert times == pytest.approx([0, first, first + ngspice.EDGE, last, last + ngspice.EDGE], abs=1e-15)
+    assert levels == pytest.approx([0, 0, vdd, vdd, 0])
+
+
+def test_bus_runs_from_its_high_bit():
+    assert ngspice.bus("code", 2) == "code[2] code[1] code[0]"
+
+
+def test_includes_put_the_kit_and_cells_before_the_hand_netlists():
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    lines = ngspice.includes(env, "channel.spice")
+    assert [line.split()[1].rsplit("/", 1)[-1] for line in lines] == [
+        "header.spice", "cells.spice", "segment.spice", "lane.spice", "channel.spice"]
+    assert all(line.startswith(".include ") for line in lines)
+
+
+def test_transient_saves_and_writes_the_same_vectors():
+    lines = ngspice.transient(3.2e-8, "out.txt", ("v(a)", "i(vx)"))
+    assert lines[0] == ".save v(a) i(vx)"
+    assert "wrdata out.txt v(a) i(vx)" in lines
+    assert "tran 1p 3.2000e-08 0 10p" in lines
+    assert lines[-2:] == [".endc", ".end"]
+    control = lines[lines.index(".control"):]
+    assert control.index("option rshunt=1e12") < control.index("optran 0 0 0 1n 200n 0") < \
+        control.index("tran 1p 3.2000e-08 0 10p")
+
+
+# Environment
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("*\n")
+    values = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+              "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+              "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_CORNER": "typical",
+              "PDK_ROOT": str(tmp_path)}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    return values
+
+
+def test_environment_reads_the_run_settings(signoff_env, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    env = ngspice.environment("SIGNOFF_TEMP")
+    assert env["SIGNOFF_CORNER"] == "typical" and env["SIGNOFF_TEMP"] == "25"
+    assert "PDK_ROOT" not in env
+
+
+def test_environment_names_every_missing_setting(signoff_env, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(ngspice.BenchError, match="missing environment: SIGNOFF_VDD SIGNOFF_TEMP"):
+        ngspice.environment("SIGNOFF_TEMP")
+
+
+def test_environment_needs_the_netlist_file(signoff_env, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(ngspice.BenchError, match="SIGNOFF_NETLIST names no file"):
+        ngspice.environment()
+
+
+def test_environment_needs_the_pdk(signoff_env, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(ngspice.BenchError, match="PDK_ROOT"):
+        ngspice.environment()
+
+
+# Models and runs
+
+def osdi_folder(root):
+    folder = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    folder.mkdir(parents=True)
+    return folder
+
+
+def test_spiceinit_loads_every_osdi_model(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    folder = osdi_folder(tmp_path)
+    for name in ngspice.OSDI:
+        (folder / name).write_text("")
+    ngspice.write_spiceinit(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[0] == "set num_threads=1"
+    assert lines[2:] == [f"osdi {folder / name}" for name in ngspice.OSDI]
+
+
+def test_spiceinit_without_a_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    osdi_folder(tmp_path)
+    with pytest.raises(ngspice.BenchError, match="missing OSDI model"):
+        ngspice.write_spiceinit(tmp_path)
+
+
+def fake_ngspice(tmp_path, monkeypatch, output, status=0):
+    """An ngspice on PATH that prints output and exits with status."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{output}'\nexit {status}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.end\n")
+    return deck
+
+
+def test_clean_run_leaves_its_log_beside_the_deck(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, "done")
+    cpu = ngspice.run_ngspice(tmp_path, deck)
+    assert cpu >= 0
+    assert (tmp_path / "bench.log").read_text() == "done\n"
+
+
+def test_run_with_a_nonzero_exit_fails(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, "done", status=1)
+    with pytest.raises(ngspice.BenchError, match="exited with 1"):
+        ngspice.run_ngspice(tmp_path, deck)
+
+
+@pytest.mark.parametrize("output", ["Timestep too small", "note\nError: no such node"])
+def test_run_that_reports_a_failure_fails(tmp_path, monkeypatch, output):
+    deck = fake_ngspice(tmp_path, monkeypatch, output)
+    with pytest.raises(ngspice.BenchError, match="ngspice reported"):
+        ngspice.run_ngspice(tmp_path, deck)
+
+
+# Exit status
+
+class OtherError(Exception):
+    pass
+
+
+@pytest.mark.parametrize("error", [ngspice.BenchError("no deck"), MeasurementError("no deck"),
+                                   OtherError("no deck")])
+def test_known_failures_exit_with_one_line(error, capsys):
+    def main():
+        raise error
+
+    with pytest.raises(SystemExit) as stop:
+        ngspice.run_bench(main, "test bench", OtherError)
+    assert stop.value.code == 1
+    assert capsys.readouterr().err == "test bench failed: no deck\n"
+
+
+def test_other_exceptions_pass_through():
+    def main():
+        raise KeyError("corner")
+
+    with pytest.raises(KeyError):
+        ngspice.run_bench(main, "test bench")
