@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import budget, characterisation, characterise, eye  # noqa: E402
 from model.link import Link, LinkError, check_allocation  # noqa: E402
 from model.measure import MeasurementError, measure_eye  # noqa: E402
+from model.ngspice import BenchError  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 # Allocation used until the logic's search can run on the model
@@ -130,7 +131,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (characterise.CharacteriseError, characterisation.CharacterisationError, MeasurementError,
+    except (BenchError, characterisation.CharacterisationError, MeasurementError,
             LinkError, eye.EyeError, budget.BudgetError, ModelBenchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

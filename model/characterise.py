@@ -45,9 +45,6 @@ COMMON_MODE_CAP = 20e-12
 EDGE_VECTORS = ("v(near_p)", "v(near_n)", "v(xtx.vdrv)", "i(vddip)")
 GENERATOR = "model/characterise.py, run by the model bench (signoff sim signoff/tamseg.toml model --corner CORNER)"
 
-# the model bench catches failures under this name
-CharacteriseError = BenchError
-
 
 def environment():
     return ngspice.environment("SIGNOFF_PROCESS", "SIGNOFF_TEMP")
