@@ -205,7 +205,7 @@ xcopy 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vd
 vcopy copy_vss 0 0
 rcopy copy_p copy_n 100
 
-.tran 1p 26.6n 0 10p
+.tran 1p 33.0n 0 10p
 
 .control
 set num_threads=1
@@ -214,11 +214,12 @@ option klu
 option rshunt=1e12
 run
 
-* running point: the last 16 UI
+* running point: UI 64 to 80 after the clocks start, because the lane sends data only after
+* its 64 UI of start-up
 meas tran stopped find v(vdrv) at=0.9n > /dev/null
-meas tran running avg v(vdrv) from=20.2n to=26.6n > /dev/null
-meas tran top max v(vdrv) from=20.2n to=26.6n > /dev/null
-meas tran bottom min v(vdrv) from=20.2n to=26.6n > /dev/null
+meas tran running avg v(vdrv) from=26.6n to=33.0n > /dev/null
+meas tran top max v(vdrv) from=26.6n to=33.0n > /dev/null
+meas tran bottom min v(vdrv) from=26.6n to=33.0n > /dev/null
 let supply = v(vdd_ip)[0]
 let headroom = (supply - running) * 1e3
 let ripple = (top - bottom) * 1e3
@@ -226,8 +227,8 @@ let stopped_headroom = (supply - stopped) * 1e3
 
 * segment current: one on device of the static copy, and the switching stage's mean with
 * its handovers
-meas tran copy_mean avg i(vcopy) from=20.2n to=26.6n > /dev/null
-meas tran stage_mean avg i(vstage) from=20.2n to=26.6n > /dev/null
+meas tran copy_mean avg i(vcopy) from=26.6n to=33.0n > /dev/null
+meas tran stage_mean avg i(vstage) from=26.6n to=33.0n > /dev/null
 let i_seg = copy_mean / 12 * 1e3
 let i_seg_mean = stage_mean / 12 * 1e3
 
@@ -235,7 +236,7 @@ let i_seg_mean = stage_mean / 12 * 1e3
 let settle = 0
 let missing = 0
 let k = 0
-while k < 64
+while k < 80
   let from = 1.000000e-09 + k * 4.000e-10
   let to = from + 4.000e-10
   let mean = -1
@@ -249,8 +250,8 @@ while k < 64
   let k = k + 1
 end
 * a run that ends outside the band has not settled within it
-if settle = 64
-  let settle = 65
+if settle = 80
+  let settle = 81
 end
 
 echo "vdrv_stopped_v = $&stopped"
