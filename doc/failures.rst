@@ -517,3 +517,34 @@ within 5 uV in about 60 CPU s at typical, slow and fast (hand runs of the charac
 with ``op`` in place of ``tran``). The transient itself still costs about 9 CPU s per UI at
 typical, twice the first lane's, so a lane run of 227 UI takes about 45 CPU minutes there (a hand
 run of the ``lane`` bench's typical deck).
+
+A reference resistor slip stopped the calibration sweep
+-------------------------------------------------------
+
+The model bench needs a planted slip in a cell that closes the model's eye, so that its timing
+margin misses the 0.15 UI row. We first drew the driver bias reference resistor RREF4 ten times
+too long (137 um for 13.7 um). The replica then sinks a tenth of its current, vdrv runs at 0.58 V
+instead of about 0.86 V, and the segment's near-end step falls from 40.05 to 7.73 mV (``model``,
+typical, the step read by hand from the characterisation's edges). The bench printed no margin,
+though. With vdrv that low the replica's low node sits at 1.16 V against 0.32 V on ref_low, and
+the calibration transient stopped with "Timestep too small" at 2.409 us, in the low check of
+pu_code 23 about 2 ns after a comparator clock edge. The 23 codes before it passed with the same
+inputs, and a hand rerun of the same deck stopped at the same point, so we take it for ngspice
+losing a strongarm that is driven far outside its input range. A bench that stops catches
+nothing, and any slip in the driver bias that cuts the current lowers vdrv in the same way.
+
+The slip that is kept draws the output stage's MUX devices 0.7 um wide for 7 um on both sides.
+vdrv and the calibration sweep are left as they are, every segment steers about a tenth of its
+current, and the bench runs to its end with the eye closed at every corner:
+
+==================  ==============  =================  ==================  =======
+``model`` run       near step (mV)  main cursor (mV)   timing margin (UI)  CPU (s)
+==================  ==============  =================  ==================  =======
+clean, typical      40.05           118.59             0.500               942
+slip, typical       4.51            13.14              0                   1016
+slip, slow          3.68            10.67              0                   961
+slip, fast          5.47            15.89              0                   999
+==================  ==============  =================  ==================  =======
+
+Note that with the eye closed the bench prints a negative ISI cost (−15.00 mV at typical),
+because the statistical height it subtracts is clipped at zero.
