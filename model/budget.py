@@ -78,7 +78,8 @@ class Budget:
 def budget(link, pre, post, offset_v, noise_v=eye.NOISE_V, jitter_ui=eye.JITTER_UI, ber=eye.BER):
     """Costs in the order noise, ISI, jitter, mismatch, each against the eye before it.
 
-    Noise alone costs twice its Gaussian tail at the error rate. ISI is what the statistical
+    Noise alone costs twice its Gaussian tail at the error rate, and at most the main cursor, which
+    it closes on its own when the tail is larger. ISI is what the statistical
     eye with noise loses beyond that, which is less than the peak-distortion worst case,
     because the worst pattern is rarer than the error rate. In time, ISI and noise are
     taken together.
@@ -89,7 +90,7 @@ def budget(link, pre, post, offset_v, noise_v=eye.NOISE_V, jitter_ui=eye.JITTER_
     jittered = eye.statistical_eye(link, pre, post, noise_v=noise_v, jitter_ui=jitter_ui, ber=ber)
     offset = eye.statistical_eye(link, pre, post, noise_v=noise_v, jitter_ui=jitter_ui, ber=ber,
                                  offset_v=offset_v)
-    noise_cost = 2 * noise_v * norm.isf(ber)
+    noise_cost = min(2 * noise_v * norm.isf(ber), cursors[main])
     return Budget(
         main_mv=cursors[main] * 1e3,
         pd_height_mv=worst.height_v * 1e3,

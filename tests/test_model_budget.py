@@ -51,6 +51,20 @@ def test_costs_add_up_to_the_statistical_eye(link):
     assert min(costs.isi_mv, costs.jitter_mv, costs.mismatch_mv, costs.jitter_ui) > 0
 
 
+def test_a_closed_eye_has_no_negative_cost(tmp_path):
+    # a tenth of the segment step: the noise tail alone is larger than the main cursor
+    data = model_fixtures.characterisation()
+    data["edges"] = {"dt_s": model_fixtures.DT,
+                     "rise_v": list(model_fixtures.edge(40e-12, amplitude=0.004)),
+                     "fall_v": list(-model_fixtures.edge(40e-12, amplitude=0.004))}
+    data["levels"] = {"segment_v": 0.004}
+    weak = Link.from_characterisation(model_fixtures.write(tmp_path / "weak.json", data))
+    costs = budget.budget(weak, 0, 4, 0.0003)
+    assert costs.height_mv == 0 and costs.timing_margin_ui == 0
+    assert costs.noise_mv == pytest.approx(costs.main_mv)
+    assert min(costs.isi_mv, costs.jitter_mv, costs.mismatch_mv) >= 0
+
+
 def test_larger_offset_costs_more(link):
     small = eye.statistical_eye(link, 0, 4, offset_v=0.001)
     large = eye.statistical_eye(link, 0, 4, offset_v=0.006)
