@@ -85,7 +85,10 @@ def main():
     env = environment()
     run_dir = Path(env["SIGNOFF_DIR"])
 
-    sweep = calibration.sweep(run_dir, env, impedance=True)
+    # vdrv as the running lane holds it, then calibration and impedance at that value
+    running = calibration.running_point(run_dir, env)
+    running_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    sweep = calibration.sweep(run_dir, env, impedance=True, running=running)
     table = ImpedanceTable.from_probes(sweep.vdd, sweep.levels, sweep.probe_dv,
                                        current=calibration.PROBE_AMPS)
     lines = write_table(run_dir / TABLE, sweep, table)
@@ -103,6 +106,11 @@ def main():
     print(f"pu_code = {codes['pu_code']}")
     print(f"cal_fail = {int(codes['cal_fail'])}")
     print(f"settle_mv = {sweep.settle_error * 1e3:.3f}")
+    print(f"vdrv_running_v = {running.vdrv:.4f}")
+    print(f"vdrv_run_ui = {running.uis}")
+    print(f"vdrv_settle_ui = {running.settle_ui}")
+    print(f"rppd_sheet_ohm = {running.sheet_ohm:.1f}")
+    print(f"running_cpu_s = {running_cpu:.0f}")
     print(f"cpu_s = {cpu:.0f}")
 
 

@@ -19,8 +19,9 @@ EDGE = 60e-12
 REGISTER_OHMS = "1k"        # source resistance of a register output
 PROBE_AMPS = 100e-6        # into out_n, moves it by about 4 mV
 # A 5 ns step limit let the transient stop with a time step too small during a decision at
-# typical, so the step is held to 1 ns, which costs about 15 % more time.
-TRAN_STEP = 1e-9
+# typical, and with vdrv held at its running value a 1 ns limit still stopped at fast, so the
+# step is held to 0.5 ns. It costs about 20 % more time than 1 ns.
+TRAN_STEP = 0.5e-9
 
 # The DC sweep steps a state and, within it, a probe point. In the calibration deck a code's
 # states are its two checks. The impedance deck has one state a code, since it holds all 13 output
@@ -43,11 +44,36 @@ MARGIN_LEAD = 1e-9
 # Code 15 to 16 settles slowest, about 1.3 mV short at typical, far from its decision.
 SETTLE_TOLERANCE = 5e-3
 
+# Running point: the lane's clocks start one nanosecond in and run for 64 UI, and vdrv is the
+# mean of the last 16. The phases and streams are those of the driver bias testbench.
+RUN_START = 1e-9
+RUN_UIS = 64
+# 64 UI cost 345 CPU s at typical and 399 s at fast, where vdrv settles in 34 and 19 UI, so
+# those corners run 2 UI past the settling and the mean. A run that has not settled before its
+# last 16 UI is repeated over 64 UI.
+SHORT_RUNS = {"typical": 52, "fast": 37}
+RUN_WINDOW_UIS = 16
+SETTLE_BAND = 0.01
+# A 40 ps step limit gives the running mean of a 10 ps limit within 1 uV at typical, and
+# takes 27 % less time. Larger limits gain little more, because the error control holds the
+# steps near 17 ps anyway.
+RUN_MAX_STEP = 40e-12
+PHASES = [(1, 1.37e-9), (0, 0.97e-9), (0, 1.37e-9), (1, 0.97e-9)]   # (held level, first edge)
+STREAMS = [(1.37e-9, 1.54e-9, 3.2e-9), (1.77e-9, 3.14e-9, 4.8e-9), (2.17e-9, 3.14e-9, 6.4e-9),
+           (2.57e-9, 4.74e-9, 8e-9)]                               # (first edge, top, period)
+PHASE_WIRE = "150f"
+RETIMER_CLOCK_PINS = "44f"
+STREAM_WIRE = "100f"
+PULSE_WIRE = "10f"
+SEGMENT_NETLIST = Path(__file__).resolve().parents[1] / "netlist" / "segment.spice"
+
 LOG = "calibration.log"
 TABLE = "calibration_dc.txt"
 WAVE = "calibration.txt"
 IMPEDANCE_LOG = "impedance.log"
 IMPEDANCE_TABLE = "impedance_dc.txt"
+RUNNING_LOG = "running.log"
+RUNNING_WAVE = "running.txt"
 
 
 class CalibrationError(Exception):
@@ -65,7 +91,7 @@ class Sweep:
     levels: np.ndarray | None   # (CODES, LEVELS, 2) DC v(out_p), v(out_n)
     vdrv: np.ndarray | None     # (CODES,) with the clocks stopped
     probe_dv: np.ndarray | None  # (CODES, LEVELS, 2) rise of out_p, out_n for PROBE_AMPS into out_n
-    draws: dict | None = None    # shared devices' threshold shift, the same in both decks
+    draws: dict | None = None    # shared devices' threshold shift, the same in every deck
 
     def calibration(self):
         """The calibration part of the characterisation JSON."""
@@ -76,14 +102,19 @@ class Sweep:
                 "high_margin_v": [float(value) for value in self.margins[:, 1]]}
 
 
-def sweep(run_dir, env, impedance=False):
-    """Run the calibration deck in run_dir and return the calibration part.
+@dataclass
+class RunningPoint:
+    """vdrv with the lane's clocks running, from one transient of the driver bias and its load."""
 
-    env holds SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD as signoff sets them. With
-    impedance=True a second deck adds one output stage a level, with its pads and receiver,
-    after the same instances, and the whole Sweep is returned.
-    """
-    run_dir = Path(run_dir)
+    vdrv: float                 # mean over the last RUN_WINDOW_UIS
+    uis: int                    # UI of running clocks
+    settle_ui: int              # last UI whose mean lies outside SETTLE_BAND of vdrv
+    sheet_ohm: float            # rppd sheet resistance of the run
+    draws: dict
+
+
+def inputs(env):
+    """Header, netlist and supply from the environment that signoff sets."""
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not env.get(name)]
     if missing:
         raise CalibrationError("missing environment: " + " ".join(missing))
@@ -96,32 +127,73 @@ def sweep(run_dir, env, impedance=False):
         raise CalibrationError(f"SIGNOFF_VDD is not a number: {env['SIGNOFF_VDD']}") from error
     if not vdd > 0:
         raise CalibrationError(f"supply {vdd} is not positive")
+    return env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd
 
-    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    probes = draw_probes(netlist) if impedance else []
+
+def sweep(run_dir, env, impedance=False, running=None):
+    """Run the calibration deck in run_dir and return the calibration part.
+
+    env holds SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD as signoff sets them. With
+    impedance=True a second deck adds one output stage a level, with its pads and receiver,
+    after the same instances, and the whole Sweep is returned. With a RunningPoint both decks
+    hold vdrv at its running value, and their draws must match those of the running deck.
+    """
+    run_dir = Path(run_dir)
+    header, netlist, vdd = inputs(env)
+    vdrv = None if running is None else running.vdrv
+    probes = draw_probes(netlist) if impedance or running is not None else []
     write_spiceinit(run_dir)
-    (run_dir / "calibration.sp").write_text(deck(header, netlist, vdd, False, probes))
+    (run_dir / "calibration.sp").write_text(deck(header, netlist, vdd, False, probes, vdrv))
     run_ngspice(run_dir, "calibration.sp", LOG)
     result = read_sweep(run_dir, vdd)
+    draws = {}
+    if probes:
+        draws = read_draws((run_dir / LOG).read_text(errors="replace"), probes)
+    if running is not None:
+        same_draws(running.draws, draws, "the running deck", "the calibration deck")
     if not impedance:
         return result.calibration()
 
     # The transient of the decisions costs about 0.1 s a step with the output stage in the
-    # deck, so the stage is swept in a deck of its own. Both decks place the shared blocks
+    # deck, so the stage is swept in a deck of its own. Every deck places the shared blocks
     # first, so a mismatch sample draws them alike, and the draws are compared to prove it.
-    (run_dir / "impedance.sp").write_text(deck(header, netlist, vdd, True, probes))
+    (run_dir / "impedance.sp").write_text(deck(header, netlist, vdd, True, probes, vdrv))
     run_ngspice(run_dir, "impedance.sp", IMPEDANCE_LOG)
     finished(run_dir / IMPEDANCE_LOG)
-    first = read_draws((run_dir / LOG).read_text(errors="replace"), probes)
     second = read_draws((run_dir / IMPEDANCE_LOG).read_text(errors="replace"), probes)
-    if first != second:
-        changed = [name for name in probes if first[name] != second[name]]
-        raise CalibrationError(f"the two decks drew different devices ({', '.join(changed)}), "
-                               "so the impedance does not belong to the decisions")
+    same_draws(draws, second, "the calibration deck", "the impedance deck")
     table = read_table(run_dir / IMPEDANCE_TABLE, True)
     result.levels, result.vdrv, result.probe_dv = outputs_from(table)
-    result.draws = first
+    result.draws = draws
     return result
+
+
+def running_point(run_dir, env):
+    """Run the driver bias with the lane's 48 pulse generators on vdrv and its clocks running."""
+    run_dir = Path(run_dir)
+    header, netlist, vdd = inputs(env)
+    probes = draw_probes(netlist)
+    write_spiceinit(run_dir)
+
+    def run(uis):
+        (run_dir / "running.sp").write_text(running_deck(header, netlist, vdd, probes, uis))
+        run_ngspice(run_dir, "running.sp", RUNNING_LOG)
+        return read_running(run_dir, probes, uis)
+
+    point = run(SHORT_RUNS.get(env.get("SIGNOFF_CORNER"), RUN_UIS))
+    if point.settle_ui > point.uis - RUN_WINDOW_UIS and point.uis < RUN_UIS:
+        point = run(RUN_UIS)
+    if point.settle_ui > point.uis:
+        raise CalibrationError(f"vdrv did not settle within {SETTLE_BAND:.0%} of its mean in "
+                               f"{point.uis} UI, see {run_dir / RUNNING_WAVE}")
+    return point
+
+
+def same_draws(first, second, first_name, second_name):
+    if first != second:
+        changed = sorted(name for name in set(first) | set(second) if first.get(name) != second.get(name))
+        raise CalibrationError(f"{first_name} and {second_name} drew different devices "
+                               f"({', '.join(changed)}), so their results do not belong together")
 
 
 def draw_probes(netlist):
@@ -138,6 +210,66 @@ def draw_probes(netlist):
         name, model = device.group(1).lower(), device.group(2)
         probes.append(f"@n.{instance}.{name}.n{model}[delvto]")
     return probes
+
+
+def read_running(run_dir, probes, uis=RUN_UIS):
+    """The running point from the log and waveform of the running deck."""
+    run_dir = Path(run_dir)
+    finished(run_dir / RUNNING_LOG)
+    text = (run_dir / RUNNING_LOG).read_text(errors="replace")
+    try:
+        wave = read_wrdata(run_dir / RUNNING_WAVE, ["v(vdrv)"])
+    except MeasurementError as error:
+        raise CalibrationError(str(error)) from error
+    vdrv, settle_ui = running_mean(wave["time"], wave["v(vdrv)"], uis)
+    return RunningPoint(vdrv, uis, settle_ui, read_sheet(text), read_draws(text, probes))
+
+
+def read_sheet(text):
+    found = re.findall(r"(?m)^rppd_sheet = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise CalibrationError(f"the run printed the rppd sheet resistance {len(found)} times, not once")
+    try:
+        sheet = float(found[0])
+    except ValueError as error:
+        raise CalibrationError(f"rppd sheet resistance {found[0]!r} is not a number") from error
+    if not 100 < sheet < 1000:
+        raise CalibrationError(f"rppd sheet resistance {sheet} ohm is not a sheet resistance of rppd")
+    return sheet
+
+
+def running_mean(t, v, uis=RUN_UIS):
+    """Mean of vdrv over the last RUN_WINDOW_UIS of a run of uis UI, and the UI after which
+    every UI mean stays within SETTLE_BAND of it (0 to uis, or uis + 1 if it never does)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise CalibrationError("the running waveform has no usable samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise CalibrationError("the running waveform holds a value that is not finite")
+    if not RUN_WINDOW_UIS <= uis <= RUN_UIS:
+        raise CalibrationError(f"a run of {uis} UI does not hold the {RUN_WINDOW_UIS}-UI mean")
+    end = RUN_START + uis * UI
+    if t[0] > RUN_START or t[-1] < end * (1 - 1e-9):
+        raise CalibrationError(f"the running waveform covers {t[0]:.3e} to {t[-1]:.3e} s, "
+                               f"not {RUN_START:.3e} to {end:.3e} s")
+
+    def mean(start, stop):
+        inside = (t > start) & (t < stop)
+        times = np.concatenate([[start], t[inside], [stop]])
+        values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+        return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+    window = RUN_START + (uis - RUN_WINDOW_UIS) * UI
+    running = mean(window, end)
+    settle = 0
+    for ui in range(uis):
+        start = RUN_START + ui * UI
+        if abs(mean(start, start + UI) - running) > SETTLE_BAND * running:
+            settle = ui + 1
+    if settle == uis:
+        settle += 1
+    return running, settle
 
 
 def read_draws(text, probes):
@@ -187,7 +319,9 @@ def level_columns():
     return [f"v({node})" for level in range(LEVELS) for node in level_nodes(level)]
 
 
-def deck(header, netlist, vdd, impedance, probes=()):
+def deck(header, netlist, vdd, impedance, probes=(), vdrv=None):
+    """Calibration or impedance deck. vdrv=None leaves vdrv on the driver bias, with the
+    clocks stopped, and a value holds it there by a source."""
     checks = 2 * CODES
     codes = [index // 2 for index in range(checks)]
     selects = [index % 2 for index in range(checks)]
@@ -203,9 +337,7 @@ def deck(header, netlist, vdd, impedance, probes=()):
              f"vddip vdd 0 {vdd}",
              f"vbench vdd_bench 0 {vdd}",
              "",
-             "* driver bias",
-             "xdriver_bias vdrv vdd 0 driver_bias",
-             f"cw_vdrv vdrv 0 {VDRV_WIRE}",
+             *driver_bias_lines(vdrv),
              "",
              "* sweep state and probe point",
              "vstate state 0 dc 0",
@@ -266,9 +398,120 @@ def deck(header, netlist, vdd, impedance, probes=()):
               # Trapezoidal steps stopped this transient with a time step too small near a
               # decision at typical, so it integrates by Gear's method.
               "option method=gear",
+              # With vdrv held at its running value the slow corner also stopped, 6 ns after
+              # a clock edge. A 1e12 ohm shunt gets through, and it is set after the DC sweep,
+              # which it would send into gmin stepping.
+              "option rshunt=1e12",
               f"tran 20p {t_stop:.5e} 0 {TRAN_STEP:g}",
               f"wrdata {WAVE} v(q) v(inp) v(inn) v(cal_clk)"]
     lines += ['echo "sweep done"',
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def driver_bias_lines(vdrv):
+    if vdrv is None:
+        return ["* driver bias",
+                "xdriver_bias vdrv vdd 0 driver_bias",
+                f"cw_vdrv vdrv 0 {VDRV_WIRE}"]
+    # The driver bias stays in the deck, unloaded, so that a mismatch sample draws the
+    # devices after it as in the running deck.
+    return ["* driver bias, off vdrv, and vdrv held at its running value",
+            "xdriver_bias vdrv_bias vdd 0 driver_bias",
+            f"cw_vdrv vdrv_bias 0 {VDRV_WIRE}",
+            f"vrunning vdrv 0 {vdrv:.6f}"]
+
+
+def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
+    """Driver bias, replica and comparator as in the calibration deck, then the lane's twelve
+    segments and output stage on vdrv, with the clocks held until RUN_START."""
+    t_stop = RUN_START + uis * UI
+    lines = ["* tamseg vdrv with the clocks running",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {SEGMENT_NETLIST}",
+             "",
+             "* supplies",
+             f"vddip vdd 0 {vdd}",
+             f"vbench vdd_bench 0 {vdd}",
+             "",
+             "* rppd sheet resistance of the run",
+             "vsheet sheet 0 {rsh_rppd}",
+             "",
+             "* driver bias",
+             "xdriver_bias vdrv vdd 0 driver_bias",
+             f"cw_vdrv vdrv 0 {VDRV_WIRE}",
+             "",
+             "* pull-up bias at code 0, replica and comparator, clock stopped"]
+    lines += [f"rcode{bit} code[{bit}] 0 {REGISTER_OHMS}" for bit in range(5)]
+    lines += [f"rselect select 0 {REGISTER_OHMS}",
+              f"xpub {bus('code', 4)} {bus('pu_g', 4)} vdd 0 pullup_bias",
+              f"xrep {bus('pu_g', 4)} select vdrv inp inn vdd 0 replica",
+              "xcmp inp inn cal_clk q vdd 0 strongarm",
+              "vcal_clk cal_clk 0 0",
+              "",
+              "* phases held mid UI 0, which opens generator 0 of every segment, then started"]
+    for phase, (held, edge) in enumerate(PHASES):
+        start, end = (vdd, 0) if held else (0, vdd)
+        lines += [f"vph{phase} ph_src{phase} 0 pulse({start} {end} {edge:.4e} {EDGE:.3e} {EDGE:.3e} "
+                  f"{2 * UI - EDGE:.4e} {4 * UI:.4e})",
+                  f"xsrc_ph{phase} ph_in{phase} ph_src{phase} vdd_bench 0 sg13g2_buf_4",
+                  f"xclk{phase} ph_in{phase} ph{phase} vdd 0 clock_buffer",
+                  f"cw_ph{phase} ph{phase} 0 {PHASE_WIRE}",
+                  f"cret_ph{phase} ph{phase} 0 {RETIMER_CLOCK_PINS}"]
+    lines += ["",
+              "* main streams, each with its own period, from buffers as strong as the retimer's"]
+    for stream, (edge, top, period) in enumerate(STREAMS):
+        shape = f"{edge:.4e} {EDGE:.3e} {EDGE:.3e} {top:.4e} {period:.4e}"
+        lines += [f"vmain{stream} main_src{stream} 0 pulse(0 {vdd} {shape})",
+                  f"vmain_b{stream} main_b_src{stream} 0 pulse({vdd} 0 {shape})",
+                  f"xsrc_main{stream} main{stream} main_src{stream} vdd_bench 0 sg13g2_buf_16",
+                  f"xsrc_main_b{stream} main_b{stream} main_b_src{stream} vdd_bench 0 sg13g2_buf_16",
+                  f"cw_main{stream} main{stream} 0 {STREAM_WIRE}",
+                  f"cw_main_b{stream} main_b{stream} 0 {STREAM_WIRE}"]
+    idle = " ".join(["idle"] * 8)
+    mains = " ".join(f"main{k}" for k in range(3, -1, -1))
+    mains_b = " ".join(f"main_b{k}" for k in range(3, -1, -1))
+    phases = " ".join(f"ph{k}" for k in range(3, -1, -1))
+    lines += ["",
+              "* twelve segments on main, pre and post streams idle",
+              f"ridle idle 0 {REGISTER_OHMS}",
+              f"rregister register 0 {REGISTER_OHMS}"]
+    for segment in range(SEGMENTS):
+        down_n = " ".join(f"dn{4 * segment + k}" for k in range(3, -1, -1))
+        down_p = " ".join(f"dp{4 * segment + k}" for k in range(3, -1, -1))
+        lines.append(f"xseg{segment} {idle} {mains} {mains_b} {idle} register register register "
+                     f"{phases} {down_n} {down_p} vdrv vdd 0 segment")
+    lines += ["", "* pulse nodes to the MUX gates"]
+    for index in range(4 * SEGMENTS):
+        lines += [f"cw_dn{index} dn{index} 0 {PULSE_WIRE}", f"cw_dp{index} dp{index} 0 {PULSE_WIRE}"]
+    down_n = " ".join(f"dn{index}" for index in range(4 * SEGMENTS - 1, -1, -1))
+    down_p = " ".join(f"dp{index}" for index in range(4 * SEGMENTS - 1, -1, -1))
+    lines += ["",
+              "* output stage, pads and receiver",
+              f"xstage {down_n} {down_p} {bus('pu_g', 4)} out_p out_n vdd 0 output_stage",
+              f"cw_outp out_p 0 {OUTPUT_WIRE}",
+              f"cw_outn out_n 0 {OUTPUT_WIRE}",
+              "xpad_p out_p vdd 0 pad_esd",
+              "xpad_n out_n vdd 0 pad_esd",
+              "rrx out_p out_n 100",
+              "",
+              ".save v(vdrv) v(sheet)",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=9",
+              "option klu",
+              # The dynamic nodes leak little at -40 C, and without a shunt KLU's operating
+              # point is singular there, as in the driver bias testbench.
+              "option rshunt=1e12",
+              f"tran 1p {t_stop:.5e} 0 {RUN_MAX_STEP:g}",
+              *(f"print {probe}" for probe in probes),
+              "let sheet_ohm = v(sheet)[0]",
+              'echo "rppd_sheet = $&sheet_ohm"',
+              f"wrdata {RUNNING_WAVE} v(vdrv)",
+              'echo "sweep done"',
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"

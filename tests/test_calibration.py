@@ -1,5 +1,6 @@
 """Deck, log parser and decision reader of the calibration sweep."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -103,13 +104,135 @@ def test_draw_probes_need_every_shared_block(tmp_path):
         calibration.draw_probes(path)
 
 
+def instances(text):
+    return [line for line in text.splitlines() if line[:1] and line[0] in "xr"]
+
+
 def test_both_decks_place_the_shared_instances_first_and_alike():
-    def instances(text):
-        return [line for line in text.splitlines() if line[:1] and line[0] in "xr"]
     shared = instances(calibration.deck("header.spice", "cells.spice", VDD, False))
     full = instances(calibration.deck("header.spice", "cells.spice", VDD, True))
     assert full[:len(shared)] == shared
     assert len(full) == len(shared) + 4 * LEVELS
+
+
+def subcircuit_instances(text):
+    return [line.split()[0] for line in text.splitlines() if line.startswith("x")]
+
+
+@pytest.mark.parametrize("impedance", [False, True])
+def test_running_deck_draws_the_shared_blocks_first_in_the_same_order(impedance):
+    held = calibration.deck("header.spice", "cells.spice", VDD, impedance, vdrv=0.853)
+    running = calibration.running_deck("header.spice", "cells.spice", VDD)
+    shared = list(calibration.SHARED)
+    assert subcircuit_instances(held)[:len(shared)] == shared
+    assert subcircuit_instances(running)[:len(shared)] == shared
+
+
+def test_held_decks_take_vdrv_from_a_source_and_not_from_the_driver_bias():
+    held = calibration.deck("header.spice", "cells.spice", VDD, True, vdrv=0.853)
+    lines = held.splitlines()
+    assert "vrunning vdrv 0 0.853000" in lines
+    assert "xdriver_bias vdrv_bias vdd 0 driver_bias" in lines
+    assert not any(line.startswith("xdriver_bias vdrv ") for line in lines)
+    stopped = calibration.deck("header.spice", "cells.spice", VDD, True)
+    assert "xdriver_bias vdrv vdd 0 driver_bias" in stopped.splitlines()
+    assert "vrunning" not in stopped
+
+
+def test_running_deck_loads_vdrv_with_every_generator_and_the_stage():
+    running = calibration.running_deck("header.spice", "cells.spice", VDD)
+    segments = [line for line in running.splitlines() if line.startswith("xseg")]
+    assert len(segments) == calibration.SEGMENTS
+    assert all(line.split()[-4:] == ["vdrv", "vdd", "0", "segment"] for line in segments)
+    stage = [line for line in running.splitlines() if line.startswith("xstage")]
+    assert len(stage) == 1 and "dn47" in stage[0] and "dp0" in stage[0]
+    assert f".include {calibration.SEGMENT_NETLIST}" in running.splitlines()
+
+
+def running_wave(settle_ui, level=0.853, start=0.95, ripple=5e-3):
+    """vdrv steps from start to level at the end of UI settle_ui - 1, with a UI-rate sawtooth."""
+    ui = calibration.UI
+    t = np.linspace(0, calibration.RUN_START + calibration.RUN_UIS * ui, 20001)
+    v = np.full_like(t, level) + ripple * (((t - calibration.RUN_START) / ui) % 1 - 0.5)
+    v[t < calibration.RUN_START + settle_ui * ui] = start
+    return t, v
+
+
+def test_running_mean_and_settling():
+    vdrv, settle = calibration.running_mean(*running_wave(34))
+    assert vdrv == pytest.approx(0.853, abs=2e-5)
+    assert settle == 34
+    vdrv, settle = calibration.running_mean(*running_wave(0))
+    assert settle == 0
+
+
+def test_running_mean_names_a_run_that_never_settles():
+    t, v = running_wave(0)
+    _, settle = calibration.running_mean(t, v + 0.2 * t / t[-1])
+    assert settle == calibration.RUN_UIS + 1
+
+
+def test_running_mean_needs_the_whole_run():
+    t, v = running_wave(10)
+    short = t < t[-1] - calibration.UI
+    with pytest.raises(CalibrationError, match="covers"):
+        calibration.running_mean(t[short], v[short])
+    v[100] = np.nan
+    with pytest.raises(CalibrationError, match="not finite"):
+        calibration.running_mean(t, v)
+
+
+PROBES = ["@n.xdriver_bias.xmrep.nsg13_lv_nmos[delvto]", "@n.xrep.xmmr.nsg13_lv_nmos[delvto]"]
+
+
+def running_folder(path, log=None, wave=True):
+    if log is None:
+        log = "\n".join([f"{PROBES[0]} = 1.5e-03", f"{PROBES[1]} = -2.0e-03", "rppd_sheet = 2.340000e+02",
+                         "sweep done"])
+    (path / calibration.RUNNING_LOG).write_text(log + "\n")
+    if wave:
+        t, v = running_wave(20)
+        lines = [" time v(vdrv)"] + [f" {a:.9e} {b:.9e}" for a, b in zip(t, v)]
+        (path / calibration.RUNNING_WAVE).write_text("\n".join(lines) + "\n")
+
+
+def test_running_point_reads_back(tmp_path):
+    running_folder(tmp_path)
+    point = calibration.read_running(tmp_path, PROBES)
+    assert point.vdrv == pytest.approx(0.853, abs=2e-5)
+    assert point.settle_ui == 20
+    assert point.sheet_ohm == pytest.approx(234.0)
+    assert point.draws == {PROBES[0]: pytest.approx(1.5e-3), PROBES[1]: pytest.approx(-2e-3)}
+
+
+@pytest.mark.parametrize("log, wave, message", [
+    ("rppd_sheet = 234\n", True, "did not reach its end"),
+    ("rppd_sheet = 234\nsweep done", False, "cannot read"),
+    (f"{PROBES[0]} = 1e-3\n{PROBES[1]} = 0\nsweep done", True, "sheet resistance 0 times"),
+    (f"{PROBES[0]} = 1e-3\n{PROBES[1]} = 0\nrppd_sheet = abc\nsweep done", True, "not a number"),
+    (f"{PROBES[0]} = 1e-3\n{PROBES[1]} = 0\nrppd_sheet = 2.6\nsweep done", True, "not a sheet resistance"),
+    (f"{PROBES[0]} = 1e-3\nrppd_sheet = 260\nsweep done", True, "did not print"),
+])
+def test_bad_running_output_fails(tmp_path, log, wave, message):
+    running_folder(tmp_path, log, wave)
+    with pytest.raises(CalibrationError, match=message):
+        calibration.read_running(tmp_path, PROBES)
+
+
+def test_garbled_running_wave_fails(tmp_path):
+    running_folder(tmp_path)
+    path = tmp_path / calibration.RUNNING_WAVE
+    lines = path.read_text().splitlines()
+    lines[500] = " 1.0e-10 0.8x"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CalibrationError, match="line 501"):
+        calibration.read_running(tmp_path, PROBES)
+
+
+def test_different_draws_fail():
+    calibration.same_draws({"a": 1.0}, {"a": 1.0}, "one", "two")
+    with pytest.raises(CalibrationError, match="one and two drew different devices \\(b\\)"):
+        calibration.same_draws({"a": 1.0, "b": 2.0}, {"a": 1.0, "b": 2.5}, "one", "two")
 
 
 def write_wave(path, t, q, inp, inn):
@@ -244,3 +367,64 @@ def test_missing_environment_fails(tmp_path):
         calibration.sweep(tmp_path, {"SIGNOFF_HEADER": str(tmp_path / "none.spice"),
                                      "SIGNOFF_NETLIST": str(tmp_path / "none.spice"),
                                      "SIGNOFF_VDD": "1.2"})
+
+
+def test_running_mean_of_a_short_run():
+    ui = calibration.UI
+    t, v = running_wave(30)
+    end = calibration.RUN_START + 52 * ui
+    kept = t <= end + ui / 2
+    vdrv, settle = calibration.running_mean(t[kept], v[kept], 52)
+    assert vdrv == pytest.approx(0.853, abs=2e-5)
+    assert settle == 30
+    with pytest.raises(CalibrationError, match="does not hold"):
+        calibration.running_mean(t, v, calibration.RUN_WINDOW_UIS - 1)
+
+
+def fake_running(monkeypatch, tmp_path, settle_ui):
+    """running_point with ngspice replaced by a waveform that settles at settle_ui."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    probes = calibration.draw_probes(netlist)
+    lengths = []
+
+    def run_ngspice(run_dir, deck_name, log_name):
+        stop = float(re.search(r"(?m)^tran 1p (\S+)", (run_dir / deck_name).read_text()).group(1))
+        lengths.append(round((stop - calibration.RUN_START) / calibration.UI))
+        log = [f"{probe} = 0" for probe in probes] + ["rppd_sheet = 260", "sweep done"]
+        (run_dir / log_name).write_text("\n".join(log) + "\n")
+        t, v = running_wave(settle_ui)
+        kept = t <= stop + calibration.UI / 2
+        lines = [" time v(vdrv)"] + [f" {a:.9e} {b:.9e}" for a, b in zip(t[kept], v[kept])]
+        (run_dir / calibration.RUNNING_WAVE).write_text("\n".join(lines) + "\n")
+
+    monkeypatch.setattr(calibration, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(calibration, "write_spiceinit", lambda run_dir: None)
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2",
+           "SIGNOFF_CORNER": "typical"}
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    return env, run_dir, lengths
+
+
+def test_short_run_at_typical(monkeypatch, tmp_path):
+    env, run_dir, lengths = fake_running(monkeypatch, tmp_path, 30)
+    point = calibration.running_point(run_dir, env)
+    assert lengths == [calibration.SHORT_RUNS["typical"]]
+    assert (point.uis, point.settle_ui) == (calibration.SHORT_RUNS["typical"], 30)
+
+
+def test_short_run_that_settles_late_is_repeated_over_64_ui(monkeypatch, tmp_path):
+    env, run_dir, lengths = fake_running(monkeypatch, tmp_path, 40)
+    point = calibration.running_point(run_dir, env)
+    assert lengths == [calibration.SHORT_RUNS["typical"], calibration.RUN_UIS]
+    assert (point.uis, point.settle_ui) == (calibration.RUN_UIS, 40)
+
+
+def test_other_corners_run_64_ui(monkeypatch, tmp_path):
+    env, run_dir, lengths = fake_running(monkeypatch, tmp_path, 49)
+    env["SIGNOFF_CORNER"] = "slow"
+    assert calibration.running_point(run_dir, env).uis == calibration.RUN_UIS
+    assert lengths == [calibration.RUN_UIS]
