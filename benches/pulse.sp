@@ -4,6 +4,9 @@ pulse_generator into one MUX gate with lane clocks and a stepping data stream
 .param mux_w=7u mux_ng=4 mux_l=0.4u
 .param pulse_wire=10f
 
+* sheet resistance of rppd as a node voltage, printed so that a crossed case shows which one it ran
+Vsheet sheet 0 {rsh_rppd}
+
 * supplies: bench buffers, clock buffers, driver bias and the generator each on their own source
 Vbench vdd_bench 0 {vdd}
 Vclock vdd_clock 0 {vdd}
@@ -138,6 +141,8 @@ echo "vdrv_fc_per_ui = $&vdrv_fc_per_ui"
 echo "lane_pj_per_bit = $&lane_pj_per_bit"
 echo "ph_a_load_ff = $&ph_a_load_ff"
 echo "ph_b_load_ff = $&ph_b_load_ff"
+let sheet_ohm = v(sheet)[0]
+echo "rppd_sheet_ohm = $&sheet_ohm"
 
 * off-state current: a copy of the MUX device held at the precharge level, against the
 * same copy at the top of the pulse, so that the ramp's feedthrough is left out
