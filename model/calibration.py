@@ -44,13 +44,14 @@ MARGIN_LEAD = 1e-9
 # Code 15 to 16 settles slowest, about 1.3 mV short at typical, far from its decision.
 SETTLE_TOLERANCE = 5e-3
 
-# Running point: the lane's clocks start one nanosecond in and run for 64 UI, and vdrv is the
-# mean of the last 16. The phases and streams are those of the driver bias testbench.
+# Running point: the lane's clocks start one nanosecond in, and vdrv is the mean of the last 16
+# UI. The lane sends data after 64 UI of start-up, so the run lasts 80 UI, and the phases and
+# streams are those of the driver bias testbench.
 RUN_START = 1e-9
-RUN_UIS = 64
-# 64 UI cost 345 CPU s at typical and 399 s at fast, where vdrv settles in 34 and 19 UI, so
-# those corners run 2 UI past the settling and the mean. A run that has not settled before its
-# last 16 UI is repeated over 64 UI.
+RUN_UIS = 80
+# 64 UI already cost 345 CPU s at typical and 399 s at fast, where vdrv settles in 35 and 19 UI,
+# so those corners stop 1 to 2 UI after the settling and the mean. A run that has not settled
+# before its last 16 UI is repeated over the whole 80 UI.
 SHORT_RUNS = {"typical": 52, "fast": 37}
 RUN_WINDOW_UIS = 16
 SETTLE_BAND = 0.01

@@ -416,14 +416,14 @@ def test_short_run_at_typical(monkeypatch, tmp_path):
     assert (point.uis, point.settle_ui) == (calibration.SHORT_RUNS["typical"], 30)
 
 
-def test_short_run_that_settles_late_is_repeated_over_64_ui(monkeypatch, tmp_path):
+def test_short_run_that_settles_late_is_repeated_over_the_whole_run(monkeypatch, tmp_path):
     env, run_dir, lengths = fake_running(monkeypatch, tmp_path, 40)
     point = calibration.running_point(run_dir, env)
     assert lengths == [calibration.SHORT_RUNS["typical"], calibration.RUN_UIS]
     assert (point.uis, point.settle_ui) == (calibration.RUN_UIS, 40)
 
 
-def test_other_corners_run_64_ui(monkeypatch, tmp_path):
+def test_other_corners_run_the_whole_run(monkeypatch, tmp_path):
     env, run_dir, lengths = fake_running(monkeypatch, tmp_path, 49)
     env["SIGNOFF_CORNER"] = "slow"
     assert calibration.running_point(run_dir, env).uis == calibration.RUN_UIS
