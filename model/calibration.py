@@ -28,8 +28,11 @@ TRAN_STEP = 0.5e-9
 # levels at once, and two probe points, without and with the probe current into out_n.
 PROBES = 2
 
-# Shared blocks, whose devices must be drawn alike in both decks of one mismatch sample
-SHARED = {"xdriver_bias": "driver_bias", "xpub": "pullup_bias", "xrep": "replica", "xcmp": "strongarm"}
+# Shared blocks, whose devices must be drawn alike in every deck of one mismatch sample. A
+# deck with the driver bias on vdrv places it ahead of them, and the running deck after them,
+# because the decks that hold vdrv leave it out.
+SHARED = {"xpub": "pullup_bias", "xrep": "replica", "xcmp": "strongarm"}
+DRIVER_BIAS = {"xdriver_bias": "driver_bias"}
 
 # Wire-load estimates placed on the nets this bench builds
 VDRV_WIRE = "300f"
@@ -142,7 +145,11 @@ def sweep(run_dir, env, impedance=False, running=None):
     run_dir = Path(run_dir)
     header, netlist, vdd = inputs(env)
     vdrv = None if running is None else running.vdrv
-    probes = draw_probes(netlist) if impedance or running is not None else []
+    probes = []
+    if running is not None:
+        probes = draw_probes(netlist, SHARED)
+    elif impedance:
+        probes = draw_probes(netlist, {**DRIVER_BIAS, **SHARED})
     write_spiceinit(run_dir)
     (run_dir / "calibration.sp").write_text(deck(header, netlist, vdd, False, probes, vdrv))
     run_ngspice(run_dir, "calibration.sp", LOG)
@@ -151,12 +158,13 @@ def sweep(run_dir, env, impedance=False, running=None):
     if probes:
         draws = read_draws((run_dir / LOG).read_text(errors="replace"), probes)
     if running is not None:
-        same_draws(running.draws, draws, "the running deck", "the calibration deck")
+        shared = {name: running.draws.get(name) for name in draws}
+        same_draws(shared, draws, "the running deck", "the calibration deck")
     if not impedance:
         return result.calibration()
 
     # The transient of the decisions costs about 0.1 s a step with the output stage in the
-    # deck, so the stage is swept in a deck of its own. Every deck places the shared blocks
+    # deck, so the stage is swept in a deck of its own. The decks place the same blocks
     # first, so a mismatch sample draws them alike, and the draws are compared to prove it.
     (run_dir / "impedance.sp").write_text(deck(header, netlist, vdd, True, probes, vdrv))
     run_ngspice(run_dir, "impedance.sp", IMPEDANCE_LOG)
@@ -173,7 +181,7 @@ def running_point(run_dir, env):
     """Run the driver bias with the lane's 48 pulse generators on vdrv and its clocks running."""
     run_dir = Path(run_dir)
     header, netlist, vdd = inputs(env)
-    probes = draw_probes(netlist)
+    probes = draw_probes(netlist, {**SHARED, **DRIVER_BIAS})
     write_spiceinit(run_dir)
 
     def run(uis):
@@ -197,11 +205,11 @@ def same_draws(first, second, first_name, second_name):
                                f"({', '.join(changed)}), so their results do not belong together")
 
 
-def draw_probes(netlist):
-    """One device parameter of each shared block, named as ngspice prints it."""
+def draw_probes(netlist, blocks):
+    """One device parameter of each block, named as ngspice prints it."""
     text = Path(netlist).read_text(errors="replace")
     probes = []
-    for instance, cell in SHARED.items():
+    for instance, cell in blocks.items():
         body = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends", text)
         if not body:
             raise CalibrationError(f"{netlist} holds no subcircuit {cell}")
@@ -416,17 +424,16 @@ def driver_bias_lines(vdrv):
         return ["* driver bias",
                 "xdriver_bias vdrv vdd 0 driver_bias",
                 f"cw_vdrv vdrv 0 {VDRV_WIRE}"]
-    # The driver bias stays in the deck, unloaded, so that a mismatch sample draws the
-    # devices after it as in the running deck.
-    return ["* driver bias, off vdrv, and vdrv held at its running value",
-            "xdriver_bias vdrv_bias vdd 0 driver_bias",
-            f"cw_vdrv vdrv_bias 0 {VDRV_WIRE}",
+    # An unloaded driver bias beside the source kept the impedance deck of a mismatch sample
+    # in gmin stepping for minutes, so the deck leaves it out.
+    return ["* vdrv held at its running value",
             f"vrunning vdrv 0 {vdrv:.6f}"]
 
 
 def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
-    """Driver bias, replica and comparator as in the calibration deck, then the lane's twelve
-    segments and output stage on vdrv, with the clocks held until RUN_START."""
+    """Pull-up bias, replica and comparator as in the calibration deck, then the driver bias
+    and the lane's twelve segments and output stage on vdrv, with the clocks held until
+    RUN_START."""
     t_stop = RUN_START + uis * UI
     lines = ["* tamseg vdrv with the clocks running",
              f".include {header}",
@@ -440,10 +447,6 @@ def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
              "* rppd sheet resistance of the run",
              "vsheet sheet 0 {rsh_rppd}",
              "",
-             "* driver bias",
-             "xdriver_bias vdrv vdd 0 driver_bias",
-             f"cw_vdrv vdrv 0 {VDRV_WIRE}",
-             "",
              "* pull-up bias at code 0, replica and comparator, clock stopped"]
     lines += [f"rcode{bit} code[{bit}] 0 {REGISTER_OHMS}" for bit in range(5)]
     lines += [f"rselect select 0 {REGISTER_OHMS}",
@@ -451,6 +454,10 @@ def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
               f"xrep {bus('pu_g', 4)} select vdrv inp inn vdd 0 replica",
               "xcmp inp inn cal_clk q vdd 0 strongarm",
               "vcal_clk cal_clk 0 0",
+              "",
+              "* driver bias",
+              "xdriver_bias vdrv vdd 0 driver_bias",
+              f"cw_vdrv vdrv 0 {VDRV_WIRE}",
               "",
               "* phases held mid UI 0, which opens generator 0 of every segment, then started"]
     for phase, (held, edge) in enumerate(PHASES):

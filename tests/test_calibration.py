@@ -87,7 +87,7 @@ XMREP sense vdrv vss vss sg13_lv_nmos w=1.75u l=0.4u ng=1 m=1
 def test_draw_probes_name_one_device_of_each_shared_block(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    probes = calibration.draw_probes(path)
+    probes = calibration.draw_probes(path, {**calibration.DRIVER_BIAS, **calibration.SHARED})
     assert probes == ["@n.xdriver_bias.xmrep.nsg13_lv_nmos[delvto]", "@n.xpub.xmpd.nsg13_lv_pmos[delvto]",
                       "@n.xrep.xmmr.nsg13_lv_nmos[delvto]", "@n.xcmp.xm9.nsg13_lv_pmos[delvto]"]
     log = "\n".join(f"{probe} = {0.001 * index:.6e}" for index, probe in enumerate(probes))
@@ -101,7 +101,7 @@ def test_draw_probes_need_every_shared_block(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST.replace("driver_bias", "other_bias"))
     with pytest.raises(CalibrationError, match="no subcircuit driver_bias"):
-        calibration.draw_probes(path)
+        calibration.draw_probes(path, calibration.DRIVER_BIAS)
 
 
 def instances(text):
@@ -125,15 +125,15 @@ def test_running_deck_draws_the_shared_blocks_first_in_the_same_order(impedance)
     running = calibration.running_deck("header.spice", "cells.spice", VDD)
     shared = list(calibration.SHARED)
     assert subcircuit_instances(held)[:len(shared)] == shared
-    assert subcircuit_instances(running)[:len(shared)] == shared
+    assert subcircuit_instances(running)[:len(shared) + 1] == shared + ["xdriver_bias"]
+    stopped = calibration.deck("header.spice", "cells.spice", VDD, impedance)
+    assert subcircuit_instances(stopped)[:len(shared) + 1] == ["xdriver_bias"] + shared
 
 
-def test_held_decks_take_vdrv_from_a_source_and_not_from_the_driver_bias():
+def test_held_decks_take_vdrv_from_a_source_alone():
     held = calibration.deck("header.spice", "cells.spice", VDD, True, vdrv=0.853)
-    lines = held.splitlines()
-    assert "vrunning vdrv 0 0.853000" in lines
-    assert "xdriver_bias vdrv_bias vdd 0 driver_bias" in lines
-    assert not any(line.startswith("xdriver_bias vdrv ") for line in lines)
+    assert "vrunning vdrv 0 0.853000" in held.splitlines()
+    assert "driver_bias" not in held
     stopped = calibration.deck("header.spice", "cells.spice", VDD, True)
     assert "xdriver_bias vdrv vdd 0 driver_bias" in stopped.splitlines()
     assert "vrunning" not in stopped
@@ -387,7 +387,7 @@ def fake_running(monkeypatch, tmp_path, settle_ui):
     netlist.write_text(NETLIST)
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
-    probes = calibration.draw_probes(netlist)
+    probes = calibration.draw_probes(netlist, {**calibration.SHARED, **calibration.DRIVER_BIAS})
     lengths = []
 
     def run_ngspice(run_dir, deck_name, log_name):
