@@ -91,6 +91,66 @@ Results
      - 188.0 fF at mid-supply, 191.9 fF at either rail
      - no row
      - no limit
+   * - pulse_generator
+     - ``pulse``
+     - slow and cold
+     - width 1.047 UI, MUX current while precharged 0.002 % of its on current, idle output
+       26.8 mV (1.097 UI, 0.27 % and 24.2 mV at the slow corner)
+     - 0.9 to 1.1 UI, 5 %, 0.1 V
+     - pass
+   * - pulse_generator
+     - ``pulse``
+     - fast, hot, low supply
+     - width 1.082 UI, precharged current 2.53 %, idle output 25.4 mV (1.035 UI, 1.70 % and
+       30.5 mV at the fast corner)
+     - 0.9 to 1.1 UI, 5 %, 0.1 V
+     - pass
+   * - pulse_generator
+     - ``pulse``
+     - ss, rppd at best case
+     - width 1.130 UI, precharged current 0.40 %, idle output 24.2 mV, vdrv 1.002 V (1.097 UI,
+       0.27 %, 24.2 mV and 0.928 V at the slow corner)
+     - 0.9 to 1.1 UI, 5 %, 0.1 V
+     - miss (width)
+   * - pulse_generator
+     - ``pulse``
+     - ff, rppd at worst case
+     - width 1.004 UI, precharged current 0.67 %, idle output 30.5 mV (1.035 UI, 1.70 % and
+       30.5 mV at the fast corner)
+     - 0.9 to 1.1 UI, 5 %, 0.1 V
+     - pass
+   * - driver_bias
+     - ``driver_bias``
+     - slow and cold
+     - I_seg 0.694 mA, headroom 292 mV, ripple 6.8 mV, settling 35 UI, headroom stopped 290 mV,
+       stage mean 0.630 mA (0.675 mA, 221 mV, 14.5 mV, 58 UI, 209 mV and 0.660 mA at the slow
+       corner)
+     - 0.65 to 0.97 mA, 120 mV, 20 mV, 64 UI, 100 mV
+     - pass
+   * - driver_bias
+     - ``driver_bias``
+     - fast, hot, low supply
+     - I_seg 0.858 mA, headroom 263 mV, ripple 11.3 mV, settling 46 UI, headroom stopped
+       257 mV, stage mean 0.873 mA (0.955 mA, 463 mV, 8.2 mV, 19 UI, 462 mV and 0.923 mA at
+       the fast corner)
+     - 0.65 to 0.97 mA, 120 mV, 20 mV, 64 UI, 100 mV
+     - pass
+   * - driver_bias
+     - ``driver_bias``
+     - ss, rppd at best case
+     - I_seg 0.813 mA, headroom 152 mV, ripple 16.0 mV, settling 57 UI, headroom stopped
+       136 mV, stage mean 0.822 mA (0.675 mA, 221 mV, 14.5 mV, 58 UI, 209 mV and 0.660 mA at
+       the slow corner)
+     - 0.65 to 0.97 mA, 120 mV, 20 mV, 64 UI, 100 mV
+     - pass
+   * - driver_bias
+     - ``driver_bias``
+     - ff, rppd at worst case
+     - I_seg 0.786 mA, headroom 513 mV, ripple 7.2 mV, settling 21 UI, headroom stopped 512 mV,
+       stage mean 0.724 mA (0.955 mA, 463 mV, 8.2 mV, 19 UI, 462 mV and 0.923 mA at the fast
+       corner)
+     - 0.65 to 0.97 mA, 120 mV, 20 mV, 64 UI, 100 mV
+     - pass
 
 The runs were made as follows.
 
@@ -103,10 +163,30 @@ The runs were made as follows.
      - ``--corner slow --at temp=-40``
    * - fast, hot, low supply
      - ``--corner fast --at temp=105 --at vdd=1.14``
+   * - ss, rppd at best case
+     - ``--corner slow --at rsh_rppd=234.0``
+   * - ff, rppd at worst case
+     - ``--corner fast --at rsh_rppd=286.0``
 
-None of these five blocks contains a resistor, so the crossing of resistors against transistors
-is the plain corner for them and was not run. It matters for driver_bias, pulse_generator,
-pullup_bias, replica and the output stage, whose benches are not covered here.
+The clock buffer, retimer, tap_select, strongarm and pad_esd contain no resistor, so the crossing
+of resistors against transistors is the plain corner for them and was not run. The pulse
+generator holds two rppd precharge resistors, and driver_bias sets the segment current from rppd,
+so both were run with rppd crossed. The ``pulse`` bench feeds its generator from the driver_bias
+cell, so its vdrv moves with the crossing too. The sheet resistances are those of the kit's
+ngspice resistor corners (sections res_bcs and res_wcs). pullup_bias, replica and the output
+stage also hold rppd, and their benches are not covered here.
+
+The ``driver_bias`` figures take the running point over UI 64 to 80 after the clocks start. The
+stage mean is the switching stage's mean current per segment, which no row judges. It falls to
+0.630 mA at slow and cold, most likely because the pulses overlap less there (a lead of 19 ps
+against 39 ps at the slow corner, ``pulse``), while the static copy still carries 0.694 mA.
+
+The pulse generator misses its width row with ss transistors and rppd at its best case. vdrv is
+then 74 mV higher than at the slow corner, the output device turns on earlier and off later, and
+the pulse is 12 ps wider than the row allows. Every single device change that we tried to
+shorten it also cut the overlap at the locked corners and with it the segment's current at slow,
+so the design is unchanged and the case is listed as open. The design failures give the
+attempts under "The pulse is too wide at the slow corner with rppd at its best case".
 
 Setting the resistor corner apart from the process
 --------------------------------------------------

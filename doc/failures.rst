@@ -548,3 +548,76 @@ slip, fast          5.47            15.89              0                   999
 
 Note that with the eye closed the bench prints a negative ISI cost (−15.00 mV at typical),
 because the statistical height it subtracts is clipped at zero.
+
+The ripple window lay in the settling tail
+------------------------------------------
+
+The ``driver_bias`` bench ran 64 UI after the clocks started and took the running mean, the ripple,
+the copy's current and the settling reference over UI 48 to 64. At the slow corner vdrv was still
+climbing there, so the ripple row read the end of the settling as well as the UI-rate sawtooth.
+The lane sends data only after its 64 UI of start-up, so the bench now runs 80 UI and takes all of
+these over UI 64 to 80. The circuit is the one of the note above. Each cell of the table gives the
+old window and then the new one (``driver_bias``, the crossed case is the slow corner with
+``--at rsh_rppd=234.0``).
+
+=================  ==============  ==============  ==============  ==============
+``driver_bias``    typical         slow            fast            crossed
+=================  ==============  ==============  ==============  ==============
+ripple (mV)        10.1 / 8.5      25.6 / 14.5     8.3 / 8.2       26.5 / 16.0
+settling (UI)      34 / 35         49 / 58         19 / 19         48 / 57
+I_seg (mA)         0.808 / 0.811   0.653 / 0.675   0.955 / 0.955   0.789 / 0.813
+stage mean (mA)    0.790 / 0.792   0.635 / 0.660   0.923 / 0.923   0.795 / 0.822
+headroom (mV)      347 / 346       232 / 221       463 / 463       164 / 152
+=================  ==============  ==============  ==============  ==============
+
+The ripple row now passes at every corner and in the crossed case. At the slow corner the 14.5 mV
+is a sawtooth of 8.1 to 8.3 mV in every UI on a mean that still rises by 6.3 mV across the window
+(a hand run of the same deck at slow with vdrv written out, which gives 25.4 mV over the old
+window). The settling figure grows because its reference is now the later and higher level. At the
+slow corner every UI mean is within 1 % of it from UI 58 on, so the settling row keeps 6 UI of
+margin there, and vdrv still moves by about 0.3 mV a UI at the end of the run.
+
+The pulse is too wide at the slow corner with rppd at its best case
+-------------------------------------------------------------------
+
+With rppd at its best case the regulated segment current is about a fifth higher, and at the slow
+corner vdrv rises from 0.928 to 1.002 V (``pulse``, slow and slow with ``--at rsh_rppd=234.0``).
+The output device then turns on earlier and off later. The rise delay falls from 139 to 130 ps
+and the fall delay grows from 178 to 182 ps, so the lead grows from 39 to 52 ps and the width at
+half height is 1.130 UI against the 1.1 UI of its row. The slow corner itself gives 1.097 UI.
+
+The gate of the output device is not parked at vdrv when the window opens, at any corner. After
+ph_b falls, enable_p rises through two 0.5 um PMOS in series, and 100 ps before ph_a rises it has
+reached only 0.69 V at slow (0.97 V at typical and 1.19 V at fast). MGE therefore holds the gate
+near vdd against the park path, and 50 ps before ph_a rises the gate sits at 1.14, 1.14 and
+1.10 V (slow, typical, fast) against vdrv at 0.93, 0.86 and 0.80 V (hand runs of the ``pulse``
+deck with the generator's nodes written out). The output device turns on once its gate has
+fallen from there to vdrv less its threshold, which comes sooner the higher vdrv is.
+
+We tried single changes to both sides of the generator in hand runs of the ``pulse`` and
+``segment_pulses`` decks of these runs. The last column is the segment's mean current and its
+peak-to-peak swing as a fraction of the mean (``segment_pulses``, slow).
+
+==========================  ==========  =====  =======  =====  ==========  ==============
+Change                      slow, bcs   slow   typical  fast   fast, wcs   slow segment
+==========================  ==========  =====  =======  =====  ==========  ==============
+none                        1.130       1.097  1.065    1.035  1.004       0.672 mA, 47 %
+MGE 3.5 um                  1.092       1.058  1.045    1.022  0.991       0.646 mA, 73 %
+MGE 4 um                    1.057       1.022           1.012  0.981       0.621 mA, 97 %
+MNS 6 um                    1.091       1.056  1.034    1.008  0.973       0.644 mA, 72 %
+MED 3.6 um                  1.088       1.053  1.047    1.024  0.993       0.641 mA, 78 %
+MEA and MEB 1 um            1.166       1.136  1.076    1.040  1.009
+MEA, MEB 1 um, MGE 4.5 um   1.104       1.075  1.034    1.011  0.981       0.661 mA, 60 %
+==========================  ==========  =====  =======  =====  ==========  ==============
+
+The first five columns are the width at half height in UI. The bcs and wcs columns are the slow
+and fast corners with rppd at 234 and 286 ohm per square. MED also adds 4.4 fF to each
+generator's ph_b pin, which the clock buffer was not sized for.
+
+Every change that brings the crossed case under 1.1 UI shortens the overlap at the locked corners
+as well, and the segment's mean current at slow falls to 0.62 to 0.66 mA with a deeper dip at
+each handover (the typical swing goes from 67 % to between 81 % and 96 %). We kept none of them,
+since each is a weaker design at the locked corners for the sake of one crossed case. A park path
+that works (MEA and MEB at 1 um) widens the pulse at the slow corner to 1.136 UI, so the slow
+corner meets its row today only because the park does not act there. The width at the crossed
+case stays open. It needs a lead that tracks vdrv less, which no single device change here gives.
