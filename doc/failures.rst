@@ -621,3 +621,55 @@ since each is a weaker design at the locked corners for the sake of one crossed 
 that works (MEA and MEB at 1 um) widens the pulse at the slow corner to 1.136 UI, so the slow
 corner meets its row today only because the park does not act there. The width at the crossed
 case stays open. It needs a lead that tracks vdrv less, which no single device change here gives.
+
+Calibration and impedance at the running point
+----------------------------------------------
+
+The design review's case D1 asks for the impedance at the running point, while the ``zout``
+bench held the open MUX gates on vdrv from the driver bias with the clocks stopped. The bench
+now first runs the driver bias with the lane's twelve segments, clock buffers and output stage on
+vdrv and the clocks running, as the ``driver_bias`` bench does, and then holds vdrv at the mean
+of the last 16 UI by a source in the calibration and impedance decks. Three things failed on the
+way.
+
+With vdrv held, the calibration transient stopped with a time step too small at slow, 6.6 ns
+after the comparator clock edge of the high check of code 24, and at fast 1.4 ns after the edge
+of the low check of code 18. ngspice named the pull-up bias's code nodes both times. Ten times
+the Newton iterations per time point (itl4 = 100) stopped at the same point. A 1e12 ohm shunt,
+set after the DC sweep, got slow through but not fast. At fast a 0.5 ns step limit on top of it
+got through, and so did a 1e9 ohm shunt alone. The deck now has the 1e12 ohm shunt and the
+0.5 ns limit. In hand runs of the bench's decks every change that got through gave the same
+decisions, and at typical the same as without any change.
+
+The held decks first kept the driver bias, unloaded, ahead of the pull-up bias, replica and
+comparator, so that a mismatch sample would draw those three alike in every deck. In sample 1
+at typical the impedance deck then sat in gmin stepping at its first point for over 4 CPU
+minutes, and the same deck without the driver bias finished in 12 s. The held decks now leave
+the driver bias out, and the running deck places it after the three shared blocks. Every deck
+prints one device's threshold shift in each shared block, and the bench compares them.
+
+The transient with the 48 generators is the costly part. 64 UI with the ``driver_bias`` bench's
+10 ps step limit took 507 CPU s at typical. A 40 ps limit gave the same mean within 1 uV in
+372 s, and 100 ps saved only 6 % more, because the error control holds the steps near 17 ps
+anyway. The run lasts 80 UI and averages UI 64 to 80, like the ``driver_bias`` bench, except at
+typical and fast. There it stops 1 to 2 UI after vdrv has settled and been averaged for 16 UI
+(52 and 37 UI), and it is repeated over 80 UI if vdrv has not settled before its last 16 UI.
+The short runs read about 3 mV low (0.8501 V at typical against 0.8529 V over UI 48 to 64, and
+0.7943 V at fast against 0.7970 V), which moved the impedance by 0.05 ohm at most. The fast
+corner at 105 C and 1.14 V took the repeat and cost 749 CPU s in its two running decks.
+
+=======================  ================  ================  ================
+``zout``                 typical           slow              fast
+=======================  ================  ================  ================
+vdrv running (V)         0.8501            0.9194            0.7943
+run, settled (UI)        52, 31            80, 58            37, 17
+impedance (ohm)          47.32 to 50.98    52.22 to 56.29    42.67 to 46.05
+pu_code                  0                 0                 0
+running deck (CPU s)     334               333               276
+whole bench (CPU s)      394               387               324
+=======================  ================  ================  ================
+
+The same bench with vdrv stopped gave 47.23 to 50.98 ohm at typical in 48 CPU s. Two mismatch
+samples at typical give 47.25 to 51.08 ohm and 47.21 to 51.14 ohm, both at pu_code 0 with vdrv
+at 0.8555 and 0.8557 V. The CPU time of one run varies by about 20 % with the load of the
+machine (268 and 334 s for the running deck in two runs at typical).
