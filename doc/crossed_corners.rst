@@ -151,6 +151,34 @@ Results
        corner)
      - 0.65 to 0.97 mA, 120 mV, 20 mV, 64 UI, 100 mV
      - pass
+   * - output_stage
+     - ``zout``
+     - slow and cold
+     - 51.64 to 55.46 ohm at pu_code 0, vdrv running at 0.8475 V (52.22 to 56.29 ohm and
+       0.9194 V at the slow corner)
+     - 40 to 60 ohm
+     - pass
+   * - output_stage
+     - ``zout``
+     - fast, hot, low supply
+     - 42.47 to 46.64 ohm at pu_code 0, vdrv running at 0.8770 V (42.67 to 46.05 ohm and
+       0.7943 V at the fast corner)
+     - 40 to 60 ohm
+     - pass
+   * - output_stage
+     - ``zout``
+     - ss, rppd at best case
+     - 43.11 to 46.65 ohm at pu_code 0, vdrv running at 0.9876 V (52.22 to 56.29 ohm and
+       0.9194 V at the slow corner)
+     - 40 to 60 ohm
+     - pass
+   * - output_stage
+     - ``zout``
+     - ff, rppd at worst case
+     - 51.34 to 55.46 ohm at pu_code 0, vdrv running at 0.7428 V (42.67 to 46.05 ohm and
+       0.7943 V at the fast corner)
+     - 40 to 60 ohm
+     - pass
 
 The runs were made as follows.
 
@@ -174,12 +202,21 @@ generator holds two rppd precharge resistors, and driver_bias sets the segment c
 so both were run with rppd crossed. The ``pulse`` bench feeds its generator from the driver_bias
 cell, so its vdrv moves with the crossing too. The sheet resistances are those of the kit's
 ngspice resistor corners (sections res_bcs and res_wcs). pullup_bias, replica and the output
-stage also hold rppd, and their benches are not covered here.
+stage also hold rppd, and the ``zout`` bench, which holds all three, was run with rppd crossed.
 
 The ``driver_bias`` figures take the running point over UI 64 to 80 after the clocks start. The
 stage mean is the switching stage's mean current per segment, which no row judges. It falls to
 0.630 mA at slow and cold, most likely because the pulses overlap less there (a lead of 19 ps
 against 39 ps at the slow corner, ``pulse``), while the static copy still carries 0.694 mA.
+
+The ``zout`` figures are the lowest and highest single-ended impedance over the swing at the
+code that the logic finds, with vdrv held at the running value that the same run measures first.
+The logic stops at pu_code 0 in every crossing, as at the corners. The crossings stay within
+0.2 ohm of the spread of the three corners (42.67 to 56.29 ohm), and the lowest figure, 42.47 ohm,
+is ff transistors at 105 C and 1.14 V. signoff writes an ``at`` parameter into the header that a
+command bench includes as well, and the bench prints the sheet resistance of its running deck
+(``rppd_sheet_ohm``), 234 and 286 ohm in the two resistor crossings. These runs used the bench's
+cell list with clock_buffer, tap_select and pulse_generator added, which its running deck needs.
 
 The pulse generator misses its width row with ss transistors and rppd at its best case. vdrv is
 then 74 mV higher than at the slow corner, the output device turns on earlier and off later, and
