@@ -1,4 +1,4 @@
-"""Pull-up calibration sweep of the replica and strongarm on transistors."""
+"""Pull-up calibration sweep of the replica and strongarm on transistors, and vdrv at its running point."""
 
 import os
 import re
@@ -20,7 +20,7 @@ REGISTER_OHMS = "1k"        # source resistance of a register output
 PROBE_AMPS = 100e-6        # into out_n, moves it by about 4 mV
 # A 5 ns step limit let the transient stop with a time step too small during a decision at
 # typical, and with vdrv held at its running value a 1 ns limit still stopped at fast, so the
-# step is held to 0.5 ns. It costs about 20 % more time than 1 ns.
+# step is held to 0.5 ns. It costs 5 to 13 CPU s a run more than 1 ns.
 TRAN_STEP = 0.5e-9
 
 # The DC sweep steps a state and, within it, a probe point. In the calibration deck a code's
@@ -93,7 +93,7 @@ class Sweep:
     decisions: np.ndarray       # (CODES, 2) strongarm q, 1 when inp > inn
     settle_error: float         # largest difference of the transient input from the DC margin
     levels: np.ndarray | None   # (CODES, LEVELS, 2) DC v(out_p), v(out_n)
-    vdrv: np.ndarray | None     # (CODES,) with the clocks stopped
+    vdrv: np.ndarray | None     # (CODES,) as the impedance deck held it
     probe_dv: np.ndarray | None  # (CODES, LEVELS, 2) rise of out_p, out_n for PROBE_AMPS into out_n
     draws: dict | None = None    # shared devices' threshold shift, the same in every deck
 
