@@ -160,7 +160,10 @@ was reviewed in the same way, with the specification, the plan and the first lan
      - A bleeder on vdrv that sinks more than the precharge return and the pass device's leakage.
        The impedance is measured at the running point.
      - ``driver_bias`` bench, row ``vdrv_stopped`` (vdrv below vdd with the clocks held) at every
-       corner. The zout bench measures with the MUX gates on vdrv from the driver_bias cell.
+       corner. The ``zout`` bench runs the driver bias with the lane's 48 pulse generators and
+       output stage on vdrv and the clocks running, and calibrates and measures the impedance with
+       vdrv held at its running mean (``zout.vdrv_running_v``), at every corner and in each
+       mismatch sample.
    * - D2
      - A slow loop dominated by its amplifier settles in about 180 UI, so the lane would need
        hours of start-up.
