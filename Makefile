@@ -56,7 +56,7 @@ clean:
 	rm -rf build
 
 # tamseg_ctrl: cocotb cases and reset test, the bench's own tests, a quick synthesis, the training trace
-.PHONY: logic logic-pytest logic-synth training-trace
+.PHONY: logic logic-pytest logic-synth training-trace bathtub eyes
 
 logic: venv
 	$(PY) -m tb.logic_bench
@@ -70,3 +70,13 @@ logic-synth:
 
 training-trace: venv
 	$(PY) -m tb.plot_trace --characterisation tests/cases/characterisation_typical.json --out doc/training_trace.png
+
+bathtub: venv
+	$(PY) benches/plot_bathtub.py tests/cases/characterisation_typical.json --pre 1 --post 3 --out doc/bathtub.png
+
+# eyes from the lane runs of a signoff run (RUNS is its build/signoff/tamseg/spec/lane folder)
+RUNS ?= build/signoff/tamseg/spec/lane
+eyes: venv
+	for corner in typical slow fast; do \
+	    $(PY) benches/plot_eye.py $(RUNS)/$$corner/lane.txt doc/eye_$$corner.png --title "far-end eye, $$corner" || exit 1; \
+	done
