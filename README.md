@@ -42,16 +42,20 @@ figure comes from.
 | model eye height on the same bits (mVppd), error against transistors | 90.4, 0.3 % | 78.2, 1.7 % | 100.5, 0.4 % | 20 % | `lane` | model |
 | codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0; 1, 3 | | `lane` | Icarus around the model |
 | timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.500 | 0.484 | 0.523 | 0.15 | `model` | model, estimate |
-| single-ended impedance over the swing after calibration (ohm) | 47.2 to 51.0 | 52.0 to 56.3 | 42.6 to 46.1 | 40 to 60 | `zout` | schematic |
-| the same, ten mismatch samples (ohm) | 47.1 to 51.3 | | | 40 to 60 | `zout --samples 10` | schematic |
+| single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.3 to 51.0 | 52.2 to 56.3 | 42.7 to 46.1 | 40 to 60 | `zout` | schematic |
+| the same, ten mismatch samples (ohm) | 47.2 to 51.3 | | | 40 to 60 | `zout --samples 10` | schematic |
 | de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.51, 3.44, 5.94, 9.44 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | schematic |
-| segment current (mA) | 0.808 | 0.653 | 0.955 | 0.65 at slow | `driver_bias` | schematic |
+| segment current (mA) | 0.811 | 0.675 | 0.955 | 0.65 at slow | `driver_bias` | schematic |
 | logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
 
 All figures come from the CI run of commit cbdf544 on a clean clone. That run passed with SIGNOFF OPEN
 in about 82 minutes of wall time on 8 cores, and both planted faults were caught. Every row of the
 specification that is not met or not built yet is listed in `signoff/pending`, which CI prints.
+Each block's shortest bench was also run once, outside CI, at slow and cold, at fast and hot
+with a low supply, and with rppd crossed against the transistors (`doc/crossed_corners.rst`).
+The one miss is the pulse width at slow with rppd at its best case, 1.130 UI against 1.1 UI,
+which is kept as the row `pulse_width_crossed` and stands in `signoff/pending`.
 The plots in `doc/` are the channel loss (`channel_loss.png`), the first lane's eyes
 (`eye_typical.png`, `eye_slow.png`), the training trace at typical (`training_trace.png`) and the
 model's bathtub at typical (`bathtub.png`), each with its generator named in the datasheet.
