@@ -49,15 +49,18 @@ figure comes from.
 | logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
 
-All figures come from the CI run of commit cbdf544 on a clean clone. That run passed with SIGNOFF OPEN
-in about 82 minutes of wall time on 8 cores, and both planted faults were caught. Every row of the
+All figures come from the CI run of commit f0ab234 on a clean clone. That run passed with SIGNOFF OPEN
+(spec 34 of 40 items passed, the six others pending) in 119 minutes of wall time on 8 cores, and
+all three planted faults were caught. The wall time is over the 30-minute aim and close to CI's
+120-minute limit, mostly the three lane corners and the model bench that the MUX-width fault
+reruns at every corner. Every row of the
 specification that is not met or not built yet is listed in `signoff/pending`, which CI prints.
 Each block's shortest bench was also run once, outside CI, at slow and cold, at fast and hot
 with a low supply, and with rppd crossed against the transistors (`doc/crossed_corners.rst`).
 The one miss is the pulse width at slow with rppd at its best case, 1.130 UI against 1.1 UI,
 which is kept as the row `pulse_width_crossed` and stands in `signoff/pending`.
-The plots in `doc/` are the channel loss (`channel_loss.png`), the first lane's eyes
-(`eye_typical.png`, `eye_slow.png`), the training trace at typical (`training_trace.png`) and the
+The plots in `doc/` are the channel loss (`channel_loss.png`), the lane's eyes from that run
+(`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical (`training_trace.png`) and the
 model's bathtub at typical (`bathtub.png`), each with its generator named in the datasheet.
 
 ## Running it
