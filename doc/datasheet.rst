@@ -242,7 +242,10 @@ rate is given only as the model's estimate (the timing margin at 1e-12).
      - ``tests/test_channel.py``
      - channel model
 
-Block figures, schematic (typical, slow, fast):
+Block figures, schematic (typical, slow, fast). The driver_bias, pulse and clock_buffer figures
+are from the CI run of f0ab234. The near-end swing (``driver``) and the pad capacitance (``pad``)
+come from ``signoff sim`` runs of those benches in an earlier session on the same cells. They
+have no row, so CI does not run them, and they were not rerun on f0ab234.
 
 .. list-table::
    :header-rows: 1
