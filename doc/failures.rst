@@ -674,6 +674,9 @@ samples at typical give 47.25 to 51.08 ohm and 47.21 to 51.14 ohm, both at pu_co
 at 0.8555 and 0.8557 V. The CPU time of one run varies by about 20 % with the load of the
 machine (268 and 334 s for the running deck in two runs at typical).
 
-The negative ISI cost of a closed eye is mended. The budget now caps the noise cost at the main
+A closed eye printed a negative ISI cost
+----------------------------------------
+
+The negative ISI cost of a closed eye, met with the MUX width slip above, is mended. The budget now caps the noise cost at the main
 cursor, which noise closes on its own when its tail is larger, so every cost of a closed eye is
 zero or positive (``tests/test_model_budget.py``, a tenth of the segment step).
