@@ -80,3 +80,23 @@ eyes: venv
 	for corner in typical slow fast; do \
 	    $(PY) benches/plot_eye.py $(RUNS)/$$corner/lane.txt doc/eye_$$corner.png --title "far-end eye, $$corner" || exit 1; \
 	done
+
+# output stage layout: Magic draws it with the kit's generators, then EXTBlock goes over the
+# rppd loads, which Magic writes without it
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout layout-plot
+
+layout: build/layout/output_stage.gds
+
+build/layout/output_stage.gds: layout/output_stage.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/output_stage.tcl \
+	    < /dev/null > build/layout/output_stage.log 2>&1
+	@# Magic exits 0 after an error in the script, so its log is searched
+	@test -s $@ && ! grep -q '^Error' build/layout/output_stage.log \
+	    || { tail -20 build/layout/output_stage.log; rm -f $@; echo "Magic failed on $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-plot: build/layout/output_stage.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/output_stage_layout.png
