@@ -278,7 +278,7 @@ foreach y [list $y_low $y_high] {
     stack {via1 via2 via3} -0.15 [expr {$y - 0.15}] 0.15 [expr {$y + 0.15}]
 }
 rect m4 -0.25 [expr {$y_low - 0.25}] 0.25 [expr {$y_high + 0.25}]
-label_at {pu_g[4]} m4 0.0 [expr {($y_low + $y_high) / 2.0}]
+label_at {pu_g[4]} m4 0.0 $y_high
 label_at {pu_g[3]} m1 0.0 [expr {$p_row3 - 0.45}]
 label_at {pu_g[0]} m1 0.0 [expr {$p_top + 0.45}]
 label_at {pu_g[1]} m2 0.0 [expr {$p_top + 1.75}]
