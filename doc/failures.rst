@@ -680,3 +680,42 @@ A closed eye printed a negative ISI cost
 The negative ISI cost of a closed eye, met with the MUX width slip above, is mended. The budget now caps the noise cost at the main
 cursor, which noise closes on its own when its tail is larger, so every cost of a closed eye is
 zero or positive (``tests/test_model_budget.py``, a tenth of the segment step).
+
+Output stage layout
+-------------------
+
+The output stage is drawn by ``layout/output_stage.tcl`` with the kit's Magic generators. Each
+side has two MUX rows of 96 fingers and four pull-up rows, with the drains of a row collected
+on Metal3 and Metal4 straps over it. The figures below come from the extracted layout, in the
+``stage`` bench of ``signoff/output_stage.toml``, and not from the schematic.
+
+Pull-up rows too far from an n-well tie
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing failed DRC rule LU.a, which allows at most 20 um from P+ active in an n-well
+to an n-well tie, at 8 places in pull-up rows 1 and 2. The ring procedure had been given the
+coordinates of the outer side alone, so the ntap ring of each half was a single strip at its
+outer end, up to 38 um from the fingers near the centre. The ring now has its bottom, top and
+outer sides on each half and is closed by the mirror image at the centre, which puts every
+pull-up finger within 8 um of a tie.
+
+Output node wiring near its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing that passed DRC and LVS gave 739.97 fF in the ``stage`` bench at typical.
+That meets the 800 fF limit, but the wiring of out_p alone was 249 fF, close to the 260 fF that
+the schematic's 539 fF leaves, with 108 fF of it to vdd and 94 fF to vss. Two choices of the
+drawing made most of the part that could be avoided. The vss and vdd rails between the rows
+had a Metal3 layer 0.35 um beside the Metal3 out straps (47 fF), and the out trunk was a
+Metal5 plate over the whole side, over the rails and the n-well (11 fF).
+
+The rails are now on Metal1 and Metal2 only and wider, so that each trunk keeps 12 um of metal
+(vss 6.1 and 6.0 um, vdd two rails of 3.1 and 3.0 um). The out trunk is a 12 um Metal5 spine
+over the middle of the rows with a Metal5 strap down from the load, and the gate straps run
+beyond the poly contacts, away from the ends of the drain contacts. The out_p wiring is now
+188.5 fF. The whole signoff run gives 690.46, 696.79 and 689.98 fF at typical, slow and fast.
+
+Most of what is left lies in the finger rows themselves. From the kit's Magic coefficients we
+estimate about 38 fF for the Metal1 of the pull-up drain contacts beside their source
+contacts, 0.30 um apart, and 20 fF for the same in the MUX rows, 0.50 um apart. The fringe from
+the drain contacts to the gates adds 16 fF to pu_g and 17.5 fF to down_p.
