@@ -14,7 +14,7 @@ CELL_NETLISTS := $(CELLS:%=$(CELL_BUILD)/%.spice)
 
 .PHONY: all venv cells channel pytest test lane signoff clean
 
-all: venv cells
+all: venv cells layout extracted
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -46,8 +46,12 @@ lane: all
 pytest: all
 	$(PY) -m pytest -q tests tb
 
+# both configurations run whole, and make fails if either does
+CONFIGS := output_stage tamseg
 signoff: all
-	signoff run signoff/tamseg.toml
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
 
 # what CI runs
 test: pytest signoff
@@ -96,7 +100,18 @@ build/layout/output_stage.gds: layout/output_stage.tcl layout/extblock.py
 	@# Magic exits 0 after an error in the script, so its log is searched
 	@test -s $@ && ! grep -q '^Error' build/layout/output_stage.log \
 	    || { tail -20 build/layout/output_stage.log; rm -f $@; echo "Magic failed on $@"; exit 1; }
+	@test -n "$(PYTHON_EXE)" || { rm -f $@; echo "PYTHON_EXE, a Python with the klayout module, is not set"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
 layout-plot: build/layout/output_stage.gds
 	$(PYTHON_EXE) layout/plot_layout.py $< doc/output_stage_layout.png
+
+# The lane and the benches above the output stage simulate Magic's extraction with its parallel
+# fingers merged (1128 fingers as 106 devices, the same nets, junctions and capacitors), because
+# finger by finger it is ten times the schematic's device count in every transmitter deck.
+.PHONY: extracted
+extracted: build/extracted/output_stage.merged.spice
+build/extracted/output_stage.merged.spice: build/layout/output_stage.gds build/cells/output_stage.spice \
+        layout/merge_fingers.py
+	signoff extract signoff/output_stage.toml output_stage
+	python3 layout/merge_fingers.py build/extracted/output_stage.spice $@

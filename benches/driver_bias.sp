@@ -193,8 +193,6 @@ xpub code code code code code pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 vdd_ip 0 pullup_bias
 rcode code 0 1k
 xpad_p out_p vdd_ip 0 pad_esd
 xpad_n out_n vdd_ip 0 pad_esd
-cw_outp out_p 0 50f
-cw_outn out_n 0 50f
 rrx out_p out_n 100
 
 * Static copy of the output stage with its twelve phase-0 down_n gates on vdrv: the current

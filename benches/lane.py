@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.measure import MeasurementError, energy_per_bit, measure_eye, read_wrdata  # noqa: E402
-from model.ngspice import (EDGE, START, UI, BenchError, bus, environment, includes,  # noqa: E402
-                           run_bench, run_ngspice, transient, word_pwl, write_spiceinit)
+from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, environment,  # noqa: E402
+                           includes, run_bench, run_ngspice, transient, word_pwl, write_spiceinit)
 from model.prbs import prbs7  # noqa: E402
 
 STARTUP_UI = 64            # vdrv settles from its stopped level within this
@@ -188,6 +188,7 @@ def main():
     env = environment()
     run_dir = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
+    wiring = drawn_wiring(env["SIGNOFF_NETLIST"])
 
     # codes: the logic around the model of this corner, or every segment on main for the wiring check
     if args.pattern == "prbs":
@@ -219,6 +220,7 @@ def main():
     if args.pattern == "single":
         sign, peak = polarity(t, near, stream)
         print(f"sign = {sign}")
+        print(f"stage_wiring_ff = {wiring * 1e15:.1f}")
         print(f"peak_mv = {peak * 1e3:.1f}")
         print(f"cpu_s = {cpu:.0f}")
         return
@@ -244,6 +246,7 @@ def main():
     print(f"model_eye_height_mv = {predicted.eye_height * 1e3:.2f}")
     print(f"model_eye_width_ui = {predicted.eye_width_ui:.4f}")
     print(f"model_error_pct = {model_error:.2f}")
+    print(f"stage_wiring_ff = {wiring * 1e15:.1f}")
     print(f"pu_code = {pu_code}")
     print(f"pre = {pre}")
     print(f"post = {post}")

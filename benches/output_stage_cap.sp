@@ -1,7 +1,10 @@
 output stage: capacitance of out_p at 1.25 GHz with the out_p MUX devices on
 
+* A node named vdd on an instance line turned into a node "{vdd}" in the run deck, which left
+* the loads and pull-ups floating, so the supply node is named supply.
+
 * gate level of an open pulse window (vdrv at its typical running point)
-Vsupply vdd 0 {vdd}
+Vsupply supply 0 {vdd}
 Vgate_on gate_on 0 0.85
 Vgate_off gate_off 0 0
 
@@ -21,7 +24,7 @@ Xstage gate_off gate_off gate_off gate_off gate_off gate_off gate_off gate_off g
 + gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
 + gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
 + gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on gate_on
-+ gate_on gate_on gate_on gate_on gate_on gate_on pull pull pull pull pull out_p out_n vdd 0
++ gate_on gate_on gate_on gate_on gate_on gate_on pull pull pull pull pull out_p out_n supply 0
 + output_stage
 
 .control

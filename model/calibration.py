@@ -36,7 +36,6 @@ DRIVER_BIAS = {"xdriver_bias": "driver_bias"}
 
 # Wire-load estimates placed on the nets this bench builds
 VDRV_WIRE = "300f"
-OUTPUT_WIRE = "50f"
 
 # The decision is read a quarter period after the clock rises and the inputs 1 ns before it
 READ_DELAY = PERIOD / 4
@@ -499,8 +498,6 @@ def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
     lines += ["",
               "* output stage, pads and receiver",
               f"xstage {down_n} {down_p} {bus('pu_g', 4)} out_p out_n vdd 0 output_stage",
-              f"cw_outp out_p 0 {OUTPUT_WIRE}",
-              f"cw_outn out_n 0 {OUTPUT_WIRE}",
               "xpad_p out_p vdd 0 pad_esd",
               "xpad_n out_n vdd 0 pad_esd",
               "rrx out_p out_n 100",
@@ -551,8 +548,6 @@ def output_stage_lines(vdd):
         lines += ["",
                   f"* level {level}",
                   f"xdrv{level} {gates} {bus('pu_g', 4)} {out_p} {out_n} vdd 0 output_stage",
-                  f"cw_outp{level} {out_p} 0 {OUTPUT_WIRE}",
-                  f"cw_outn{level} {out_n} 0 {OUTPUT_WIRE}",
                   f"xpad_p{level} {out_p} vdd 0 pad_esd",
                   f"xpad_n{level} {out_n} vdd 0 pad_esd",
                   f"rrx{level} {out_p} {out_n} 100",

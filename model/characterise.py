@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import characterisation, ngspice  # noqa: E402
 from model.measure import MeasurementError, read_wrdata  # noqa: E402
-from model.ngspice import (EDGE, START, UI, BenchError, bus, includes, run_bench,  # noqa: E402
-                           run_ngspice, transient, word_pwl, write_spiceinit)
+from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, includes,  # noqa: E402
+                           run_bench, run_ngspice, transient, word_pwl, write_spiceinit)
 
 WINDOW_LAG_UI = 4           # stream bit k leaves in the pulse window k + 4 after its clk8 edge
 PHASES = 64                 # samples per UI of the edge traces
@@ -221,6 +221,14 @@ def git_commit():
     return commit + (" with uncommitted cells or netlists" if dirty.stdout.strip() else "")
 
 
+def netlist_source(netlist):
+    try:
+        drawn_wiring(netlist)
+    except BenchError:
+        return "schematic"
+    return "schematic, output stage extracted"
+
+
 def calibration_sweep(run_dir, env):
     """The replica and strongarm at every pull-up code."""
     from model import calibration
@@ -251,7 +259,7 @@ def characterise(run_dir, env):
         "process": env["SIGNOFF_PROCESS"],
         "vdd": vdd,
         "temp": float(env["SIGNOFF_TEMP"]),
-        "source": "schematic",
+        "source": netlist_source(env["SIGNOFF_NETLIST"]),
         "ui_s": UI,
         "edges": {"dt_s": dt, "rise_v": [round(float(v), 7) for v in rise],
                   "fall_v": [round(float(v), 7) for v in fall]},

@@ -1,6 +1,7 @@
 """Deck pieces, environment and ngspice runs shared by the transistor benches."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -18,6 +19,8 @@ LAUNCH = 0.5e-9             # word bits leave the bench this long after clk8
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+DRAWN_CELL = "output_stage"
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 FAILURE_MARKERS = ("\nError", "Timestep too small", "simulation(s) aborted", "no simulations run")
 
 
@@ -121,3 +124,44 @@ def run_bench(main, name, *errors):
     except (BenchError, MeasurementError, *errors) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def capacitance(text):
+    """A SPICE value such as 2.4f, 2.4fF or 2.4e-15, in farad."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(text)
+    number, unit = float(match.group(1)), match.group(2).lower()
+    if not unit:
+        return number
+    if unit[0] not in SCALE:
+        raise ValueError(text)
+    return number * SCALE[unit[0]]
+
+
+def drawn_wiring(netlist, cell=DRAWN_CELL):
+    """Wiring capacitance of the drawn cell in the run's netlist.
+
+    The schematic of the output stage holds no capacitor, and its extraction holds its wiring
+    as capacitors, so a netlist without any is the schematic and the lane stops on it.
+    """
+    total, inside, found = 0.0, False, False
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside, found = True, True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("c") and len(words) >= 4:
+            try:
+                total += capacitance(words[3])
+            except ValueError as error:
+                raise BenchError(f"cannot read the capacitor {words[0]} of {cell}: {line}") from error
+    if not found:
+        raise BenchError(f"{netlist} holds no {cell}")
+    if total <= 0:
+        raise BenchError(f"the {cell} in {netlist} is its schematic; the lane needs the extracted layout")
+    return total

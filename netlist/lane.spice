@@ -1,7 +1,8 @@
 * tamseg transmitter slice and the lane around it
 
 * Transmitter top: retimers, driver bias, twelve segments, output stage, pull-up bias and calibration replica.
-* Wire loads are estimates until the blocks are drawn; each sits on the net it loads.
+* Wire loads are estimates for the blocks not drawn yet; each sits on the net it loads. The
+* output stage is drawn, and its extraction holds the wiring of out_p and out_n.
 .subckt tamseg_tx pre_word[7] pre_word[6] pre_word[5] pre_word[4] pre_word[3] pre_word[2]
 + pre_word[1] pre_word[0] main_word[7] main_word[6] main_word[5] main_word[4] main_word[3]
 + main_word[2] main_word[1] main_word[0] post_word[7] post_word[6] post_word[5] post_word[4]
@@ -240,8 +241,6 @@ xdrv down_n[47] down_n[46] down_n[45] down_n[44] down_n[43] down_n[42] down_n[41
 + out_n vdd vss output_stage
 xpub pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] pu_g[4] pu_g[3] pu_g[2] pu_g[1]
 + pu_g[0] vdd vss pullup_bias
-cw_outp out_p vss 50f
-cw_outn out_n vss 50f
 
 * calibration replica and comparator
 xrep pu_g[4] pu_g[3] pu_g[2] pu_g[1] pu_g[0] cal_select vdrv cal_inp cal_inn vdd vss replica

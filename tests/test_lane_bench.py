@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import lane
+from model import ngspice
 from model.measure import MeasurementError
 from model.prbs import prbs7
 
@@ -60,3 +61,37 @@ def test_polarity_on_a_short_record_fails():
     keep = t < lane.START + 10 * lane.UI
     with pytest.raises(MeasurementError):
         lane.polarity(t[keep], near[keep], stream)
+
+
+def test_capacitor_values_read_as_spice_does():
+    assert ngspice.capacitance("2.4f") == pytest.approx(2.4e-15)
+    assert ngspice.capacitance("2.4fF") == pytest.approx(2.4e-15)
+    assert ngspice.capacitance("3e-15") == pytest.approx(3e-15)
+    with pytest.raises(ValueError):
+        ngspice.capacitance("{cw}")
+
+
+def test_lane_stops_on_the_schematic_output_stage(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt output_stage out_p out_n vdd vss\n"
+                       "XRLP vdd out_p vss rppd w=20e-6 l=3.655e-6\n"
+                       ".ends\n"
+                       ".subckt pad_esd pad vdd vss\nC1 pad vss 200f\n.ends\n")
+    with pytest.raises(ngspice.BenchError, match="schematic"):
+        ngspice.drawn_wiring(netlist)
+
+
+def test_lane_reads_the_wiring_of_the_extracted_output_stage(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt output_stage out_p out_n vdd vss\n"
+                       "X0 out_p a vss vss sg13_lv_nmos w=1.75u l=0.4u\n"
+                       "C0 out_p vss 12.5f\nC1 out_n vss 0.5f\n"
+                       ".ends\n")
+    assert ngspice.drawn_wiring(netlist) == pytest.approx(13e-15)
+
+
+def test_lane_stops_without_an_output_stage(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pad_esd pad vdd vss\n.ends\n")
+    with pytest.raises(ngspice.BenchError, match="holds no"):
+        ngspice.drawn_wiring(netlist)
