@@ -57,8 +57,8 @@ yet, the column says so and the item stands in ``signoff/pending``.
        at slow.
      - Replaced by the driver bias (D1 to D5): the segment current no longer depends on a device
        gated to the supply. The ``driver_bias`` bench prints I_seg at every corner (rows
-       ``segment_current`` and ``segment_current_typical``), and the lane prints the slow-corner
-       eye. The eye on the extracted output stage is not built yet.
+       ``segment_current`` and ``segment_current_typical``), and the lane's eye rows at the slow
+       corner on the extracted output stage.
    * - R5
      - The lane inverted the data, so every 1 arrived negative.
      - moderate
@@ -94,8 +94,8 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - moderate
      - R_TX is 51 ohm at typical with heads and metal included. The MUX devices keep over
        4 kohm of output resistance at the lowest level.
-     - The zout rows at every corner on the schematic output stage. On the extracted output stage
-       they are not built yet.
+     - The zout rows at every corner and the ten mismatch samples, on the extracted output stage
+       (the ``zout`` bench holds it, so it simulates the extraction).
    * - R10
      - The MUX gate capacitance was over budget, so lifting a pulse node cost more than planned.
      - moderate
@@ -121,7 +121,12 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - serious
      - A configuration of kind analog for the drawn output stage, with a layout fault. The lane
        uses the extracted netlist and fails without it.
-     - Not built yet (layout). The eye rows stay pending until then.
+     - ``signoff/output_stage.toml`` (kind analog: DRC, LVS, extraction and the row
+       ``output_capacitance``) with the layout fault ``tests/faults/layout_mux_drain_open.patch``,
+       caught by LVS. In ``signoff/tamseg.toml`` the output stage has its layout and the merged
+       extraction, so every bench that holds it simulates the drawing. The lane stops with an
+       error when the output stage in its netlist has no extracted wiring
+       (``tests/test_lane_bench.py``), and prints that wiring as ``lane.stage_wiring_ff``.
    * - S3
      - The segment search cannot finish when a tap count rests at its limit.
      - moderate

@@ -719,3 +719,19 @@ Most of what is left lies in the finger rows themselves. From the kit's Magic co
 estimate about 38 fF for the Metal1 of the pull-up drain contacts beside their source
 contacts, 0.30 um apart, and 20 fF for the same in the MUX rows, 0.50 um apart. The fringe from
 the drain contacts to the gates adds 16 fF to pu_g and 17.5 fF to down_p.
+
+Capacitance bench with its supply floating
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above were taken with the supply of the ``stage`` bench floating. The bench named
+its supply node ``vdd``, and in the deck that signoff runs, which ends in a ``.param`` line of
+100 spare parameters, ngspice read that node on the 105-node instance line of the output stage
+as a separate node ``{vdd}``. The two loads and the pull-up sources then sat on a node of their
+own between out_p and out_n (2.94 mA flowed from out_n to out_p through both loads in an
+operating point of the run deck, and none from the supply). The same deck by hand, without the
+spare parameters, connects the node. The bench's supply node is now named ``supply``, and the
+loads draw 6.86 mA from it at typical. With the loads tied to the supply the whole signoff run
+of ``signoff/output_stage.toml`` gives 617.97, 627.85 and 612.41 fF at typical, slow and fast.
+The lane and the other transmitter decks name their supplies ``vdd_ip``, ``supply`` or
+``vdd_dut`` on wide instance lines, and their command benches write their own decks without the
+spare parameters.
