@@ -735,3 +735,17 @@ of ``signoff/output_stage.toml`` gives 617.97, 627.85 and 612.41 fF at typical, 
 The lane and the other transmitter decks name their supplies ``vdd_ip``, ``supply`` or
 ``vdd_dut`` on wide instance lines, and their command benches write their own decks without the
 spare parameters.
+
+Schematic faults of a drawn block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two planted circuit faults were slips in the output stage's schematic: the out_p load drawn ten
+times too long (caught by ``zout_high``) and the MUX devices drawn a tenth of their width
+(caught by ``timing_margin``). Once the output stage has its layout in ``signoff/tamseg.toml``,
+every bench that holds it simulates the extraction, and a slip in the schematic alone no longer
+reaches a simulation. Those faults now belong to the drawing, where LVS catches any difference
+from the schematic, and the layout fault stands for them there. The circuit faults moved to
+blocks that are still simulated from their schematics: the clock buffer's output PMOS drawn a
+tenth of its width (``tests/faults/clock_drive_slip.patch``, 272.9 ps against 60 ps in a
+``signoff sim`` of ``clock_buffer`` at typical on a patched copy) and a slip in the pulse
+generator for the model row.
