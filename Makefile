@@ -43,8 +43,11 @@ channel: venv
 lane: all
 	signoff sim signoff/tamseg.toml lane --corner typical
 
+# pytest prints its log in one piece when it ends, because make test runs it beside signoff
 pytest: all
-	$(PY) -m pytest -q tests tb
+	@mkdir -p build
+	@$(PY) -m pytest -q tests tb > build/pytest.log 2>&1; status=$$?; \
+	    echo "== pytest"; cat build/pytest.log; exit $$status
 
 # both configurations run whole, and make fails if either does
 CONFIGS := output_stage tamseg
@@ -53,8 +56,9 @@ signoff: all
 	    signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-# what CI runs
-test: pytest signoff
+# what CI runs: pytest and both sign-off configurations side by side
+test: all
+	@$(MAKE) --no-print-directory -j2 pytest signoff
 
 clean:
 	rm -rf build
