@@ -119,3 +119,8 @@ build/extracted/output_stage.merged.spice: build/layout/output_stage.gds build/c
         layout/merge_fingers.py
 	signoff extract signoff/output_stage.toml output_stage
 	python3 layout/merge_fingers.py build/extracted/output_stage.spice $@
+
+# tamseg_ctrl through the stock OpenROAD flow, built in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON_SYS) flow/run_flow.py
