@@ -749,3 +749,52 @@ blocks that are still simulated from their schematics: the clock buffer's output
 tenth of its width (``tests/faults/clock_drive_slip.patch``, 272.9 ps against 60 ps in a
 ``signoff sim`` of ``clock_buffer`` at typical on a patched copy) and a slip in the pulse
 generator for the model row.
+
+The pulse generator slip for the model row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench's timing margin hardly moves while a slip weakens the segment, and then falls
+to zero within a small further loss, once noise has closed the statistical eye. Scaling the
+edges of the MPO run below in the model gives 0.30 UI at 0.6 of its step and zero at 0.5, so a
+slip that only shrinks the pulse has to bring the near-end step from 40 mV down to about 11 mV
+at typical. The bench also stops when the rising step crosses half height 1.5 UI or later after
+its window opens (0.97 UI on the clean design at typical). A slip that shrinks the pulse by
+opening it late therefore stops the bench before it closes the eye.
+
+Each slip below was drawn on both sides of the generator. The step is the segment's near-end
+step, and the margin is ``timing_margin_ui``.
+
+=========================  =======  ===============================================  =========
+Slip                       Corner   ``model`` run                                    Margin
+=========================  =======  ===============================================  =========
+MPO 1.2 um for 12 um       typical  ran to its end, step 21.36 mV                    0.492 UI
+MPO 1.2 um for 12 um       slow     ran to its end, step 15.87 mV                    0.398 UI
+MNE 0.24 um for 2.4 um     typical  stopped, half height crossed at 1.50 UI          none
+MGE 0.3 um for 3 um        typical  ran to its end, step 71.03 mV                    0 UI
+MGE 0.3 um for 3 um        slow     stopped, half height crossed at 2.14 UI          none
+MGE 0.3 um for 3 um        fast     ran to its end, step 66.96 mV                    0.375 UI
+=========================  =======  ===============================================  =========
+
+The MNE run's edges give a step of 7.96 mV, which would have closed the eye. Other slips went
+no further than the block benches at typical, where the clean generator gives a segment mean
+of 0.791 mA (``segment_pulses``) and a pulse that rises 99 ps after ph_a (``pulse``):
+
+=========================  =====================  ==========================================
+Slip                       Segment mean (mA)      Pulse
+=========================  =====================  ==========================================
+MPO 1.3 um long            0.268                  rises 436 ps after ph_a, 0.47 UI wide
+MNA 0.24 um for 2.4 um     0.315                  rises 277 ps after ph_a, 0.58 UI wide
+MNA 1.3 um long            0.548                  rises 226 ps after ph_a, 0.82 UI wide
+MPO as sg13_hv_pmos        0.570                  rises in 137 ps (20-80 %)
+RW 3.6 um long             0.870                  precharge 0.43 V, pre-cursor 1 %
+MEB 1.3 um long            0.035                  none measurable
+MGE 30 um for 3 um         0.034                  none measurable
+=========================  =====================  ==========================================
+
+The slip that is kept draws MGE a tenth of its width (``tests/faults/pulse_end_width_slip.patch``).
+The weak MGE lifts the output device's gate so slowly that each pulse runs on into the next UI.
+The width at half height is 2.04, 2.50 and 1.65 UI at typical, slow and fast (``pulse``), against
+1.07 UI on the clean design at typical, so every bit leaks into the one after it. At typical the
+logic's allocation (pre 2, post 2) leaves a peak-distortion height of -53.17 mV and no
+statistical eye. At slow the first UI of the rising step reaches only 24.6 of its 74.5 mV, and
+the bench stops on the crossing check. The fault is therefore caught at typical alone.
