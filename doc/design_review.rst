@@ -115,7 +115,11 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - serious
      - Constrain the tap outputs in the SDC from the retimer's need, and launch the lane bench's
        words at that latest arrival.
-     - Not built yet (flow). The lane bench launches its words 0.5 ns after clk8.
+     - Open, in ``signoff/pending``. ``flow/constraint.sdc`` bounds the tap words by named
+       values (latest 1.3 ns, earliest 0.1 ns after clk8), which are still estimates, and the
+       lane launches its words 0.5 ns after clk8. Hand runs of ``benches/retimer_window.sp`` with
+       the launch swept keep every stream bit 1 UI clear of its window up to 0.70 ns at slow,
+       while the routed logic delivers its words up to 1.11 ns after its clk8 port at slow.
    * - S2
      - The eye rows could pass on a schematic output stage while its layout is never checked.
      - serious

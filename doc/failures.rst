@@ -798,3 +798,19 @@ The width at half height is 2.04, 2.50 and 1.65 UI at typical, slow and fast (``
 logic's allocation (pre 2, post 2) leaves a peak-distortion height of -53.17 mV and no
 statistical eye. At slow the first UI of the rising step reaches only 24.6 of its 74.5 mV, and
 the bench stops on the crossing check. The fault is therefore caught at typical alone.
+
+The flow under make -j
+----------------------
+
+The first CI run with the flow bench (a clean clone of 7bd5688) failed it: the stock flow's make
+stopped with "No rule to make target ... 2_1_floorplan.sdc" at once. ``make test`` runs pytest
+beside the two sign-off runs with ``make -j2``, and MAKEFLAGS passed from that make through
+signoff to ``flow/run_flow.py`` and on to the stock flow, whose makefile is not written for
+parallel jobs. The same script passed from a shell (``make flow``) because nothing set
+MAKEFLAGS there. ``flow/run_flow.py`` now removes MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEFILES from
+the flow's environment.
+
+In the same CI run the lane bench at typical and fast ran past its 90-minute time-out. The lane
+at slow took 923 CPU s of characterisation and 2811 CPU s of transient, and the machine carried
+up to eleven ngspice runs on eight cores for most of the run, because hand runs of the retimer
+sweep went on beside CI. The time-out is now 150 minutes.

@@ -82,6 +82,11 @@ def main():
     # under a long TMPDIR.
     env = dict(os.environ, HOME=str(home), TMPDIR="/tmp")
 
+    # Under make -j (make test runs pytest beside signoff) MAKEFLAGS reaches this script, and
+    # the stock flow's own make then builds its steps out of order and stops.
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES"):
+        env.pop(name, None)
+
     # synthesis to final report and GDS
     # The flow's own `make lvs` fails as installed, so the flow stops at its final report and GDS.
     run(["make", "-C", env["FLOW_HOME"],
