@@ -27,45 +27,56 @@ reports. The datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure comes from ngspice on the schematic (xschem leaf cells with hand-written SPICE above
-them), from the link model, or from Icarus, as the source column says. Nothing is extracted from a
-layout yet, and the eye rows of the specification ask for the extracted output stage, so the eye
-figures below count only as schematic figures. The run column names the bench, and the paragraph below the table says which run of it each
-figure comes from.
+The output stage is drawn (`layout/output_stage.tcl`) and every transmitter bench simulates its
+extraction, with the other blocks on their schematics; the source column says "extracted stage"
+for those figures. Model figures come from the link model characterised on the same netlists,
+and the logic's from Icarus and the stock OpenROAD flow. The run column names the bench, and the
+paragraph below the table names the run.
 
 | figure | typical | slow | fast | limit | run | source |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, 127 bits compared | 0 | 0 | 0 | 0 | `lane` | schematic |
-| far-end eye height (mVppd) | 90.7 | 76.9 | 100.9 | 50, on the extracted stage | `lane` | schematic |
-| far-end eye width (UI) | 0.859 | 0.828 | 0.875 | 0.55 | `lane` | schematic |
-| energy per bit (pJ) | 9.33 | 7.86 | 10.93 | 18 at typical (stretch 10) | `lane` | schematic |
-| model eye height on the same bits (mVppd), error against transistors | 90.4, 0.3 % | 78.2, 1.7 % | 100.5, 0.4 % | 20 % | `lane` | model |
-| codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0; 1, 3 | | `lane` | Icarus around the model |
-| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.500 | 0.484 | 0.523 | 0.15 | `model` | model, estimate |
-| single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.3 to 51.0 | 52.2 to 56.3 | 42.7 to 46.1 | 40 to 60 | `zout` | schematic |
-| the same, ten mismatch samples (ohm) | 47.2 to 51.3 | | | 40 to 60 | `zout --samples 10` | schematic |
-| de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.51, 3.44, 5.94, 9.44 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | schematic |
-| segment current (mA) | 0.811 | 0.675 | 0.955 | 0.65 at slow | `driver_bias` | schematic |
+| PRBS7 bit errors, 127 bits compared | 0 | 0 | not run | 0 | `lane` | extracted stage |
+| far-end eye height (mVppd) | 90.31 | 76.59 | not run | 50 | `lane` | extracted stage |
+| far-end eye width (UI) | 0.859 | 0.828 | not run | 0.55 | `lane` | extracted stage |
+| energy per bit (pJ) | 9.33 | 7.87 | not run | 18 at typical (stretch 10) | `lane` | extracted stage |
+| model eye height on the same bits (mVppd), error against transistors | 89.89, 0.5 % | 77.77, 1.6 % | not run | 20 % | `lane` | model |
+| codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0; 1, 3 | | `lane`, `model` | Icarus around the model |
+| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.508 | 0.477 | 0.516 | 0.15 | `model` | model, estimate |
+| single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.38 to 51.04 | 52.29 to 56.37 | 42.72 to 46.11 | 40 to 60 | `zout` | extracted stage |
+| the same, ten mismatch samples (ohm) | 47.22 to 51.27 | | | 40 to 60 | `zout`, samples | extracted stage |
+| de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.49, 3.43, 5.92, 9.43 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | extracted stage |
+| segment current (mA) | 0.810 | 0.674 | 0.955 | 0.65 at slow | `driver_bias` | extracted stage |
+| output capacitance of the drawn stage alone (fF) | 617.97 | 627.85 | 612.41 | 800 | `stage` | extracted layout |
 | logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
+| routing violations; setup and hold slack at slow and fast (ns) | 0; 0.085, 0.089 (slow), 0.826, 0.096 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
 
-All figures come from the CI run of commit f0ab234 on a clean clone. That run passed with SIGNOFF OPEN
-(spec 34 of 40 items passed, the six others pending) in 119 minutes of wall time on 8 cores, and
-all three planted faults were caught. The wall time is over the 30-minute aim and close to CI's
-120-minute limit, mostly the three lane corners and the model bench that the MUX-width fault
-reruns at every corner. Every row of the
-specification that is not met or not built yet is listed in `signoff/pending`, which CI prints.
-Each block's shortest bench was also run once, outside CI, at slow and cold, at fast and hot
-with a low supply, and with rppd crossed against the transistors (`doc/crossed_corners.rst`).
-The one miss is the pulse width at slow with rppd at its best case, 1.130 UI against 1.1 UI,
-which is kept as the row `pulse_width_crossed` and stands in `signoff/pending`.
-The plots in `doc/` are the channel loss (`channel_loss.png`), the lane's eyes from that run
-(`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical (`training_trace.png`) and the
-model's bathtub at typical (`bathtub.png`), each with its generator named in the datasheet.
+The slow lane, the model, zout, de-emphasis, driver bias, logic and output-stage figures come from
+the CI run of commit 7bd5688 on a clean clone beside a copy of shared with an empty HOME. That
+run did not pass: the lane bench at typical and fast ran past its 90-minute time-out while hand
+runs went on beside CI, and the flow bench stopped because make's job flags reached the stock
+flow. Both are mended in later commits (`doc/failures.rst`), whose whole CI run has not been made.
+The typical lane figures come from a `signoff sim` run of the lane at typical on commit 2cbd2d6
+with the same extracted stage, and the flow figures from a `signoff sim` run of the flow bench
+with make's job flags set, after the mend. The lane at fast has not been run on the extracted
+stage; on the schematic stage (CI run of f0ab234) it gave 0 errors and a 100.9 mVppd, 0.875 UI
+eye. `signoff run signoff/output_stage.toml` passed whole in that CI run (SIGNOFF PASS, DRC
+zero, LVS matched, layout fault caught).
+
+Every row of the specification that is not met or not built yet is listed in `signoff/pending`,
+which CI prints. The open items are review case S1 (the SDC's tap-word bounds are estimates, and
+the retimer's measured window at slow is earlier than the routed logic delivers its words), the
+pulse width at slow with rppd at its best case (1.130 UI against 1.1 UI, a crossed case of the
+project's own) and the replica's high check. The plots in `doc/` are the channel loss
+(`channel_loss.png`), the lane's eyes on the schematic stage from the CI run of f0ab234
+(`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
+(`training_trace.png`), the model's bathtub at typical (`bathtub.png`) and the drawn output
+stage (`output_stage_layout.png`), each with its generator named in the datasheet.
 
 ## Running it
 
-Set up the Python environment, netlist the cells and run the lane at the typical corner:
+Set up the Python environment, netlist the cells, draw and extract the output stage and run the
+lane at the typical corner:
 
     make lane
 
@@ -73,9 +84,12 @@ Run the tests and the sign-off as CI does (`.ci/run` calls this):
 
     make test
 
-The project needs ngspice, xschem, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3.11 (numpy, scipy, scikit-rf, matplotlib, pytest and cocotb, installed into `.venv` by
-make) and `signoff`, the project's sign-off tool. The last line that `signoff run` prints is its verdict,
+The project needs ngspice, xschem, Icarus Verilog, Magic, Yosys and OpenROAD with the stock
+OpenROAD flow under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, a Python with KLayout's
+module in `$PYTHON_EXE`, Python 3.11 (numpy, scipy, scikit-rf, matplotlib, pytest and cocotb,
+installed into `.venv` by make) and `signoff`, the project's sign-off tool. `make test` runs
+both configurations, `signoff/output_stage.toml` (the drawn output stage) and
+`signoff/tamseg.toml` (the lane, the blocks, the model and the logic). The last line that `signoff run` prints is its verdict,
 and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list.
 
@@ -88,7 +102,9 @@ on the pending list.
 | `channel/` | the channel generator and the generated `channel.spice` |
 | `benches/` | ngspice testbenches and the lane testbench script |
 | `model/` | the link model (channel, peak distortion, statistical eye, far end, comparator), the corner characterisation and the waveform measurements |
+| `layout/` | the Magic script of the output stage, its EXTBlock step, the finger merge of its extraction and its plot |
 | `rtl/` | tamseg_ctrl in SystemVerilog |
+| `flow/` | tamseg_ctrl through the stock OpenROAD flow: configuration, SDC and the script that prints slack and violations |
 | `tb/` | cocotb cases around the model, the Icarus reset test, the logic bench and `find_codes` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest for the measurements, the model and the build; inputs in `tests/cases/`, planted faults in `tests/faults/` |
