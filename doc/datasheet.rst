@@ -133,13 +133,18 @@ The transmitter top is ``tamseg_tx`` in ``netlist/lane.spice``.
 Performance
 -----------
 
-All figures are from the schematic in ngspice, from the link model or from Icarus, as the
-source column says, at the corners of the specification (typical tt, 1.2 V, 25 C; slow ss,
-1.14 V, 105 C with rppd and cap_cmim at worst case; fast ff, 1.26 V, −40 C at best case). The
-runs and their caveats are those of the results table in the README. The channel is the
-project's own model, and no compliance with a standard is claimed. A transient run of 127
-bits proves no low error rate, and ngspice's devices are silent in transient, so the bit error
-rate is given only as the model's estimate (the timing margin at 1e-12).
+The corners are those of the specification (typical tt, 1.2 V, 25 C; slow ss, 1.14 V, 105 C with
+rppd and cap_cmim at worst case; fast ff, 1.26 V, −40 C at best case). "Extracted stage" means
+the transmitter with its output stage extracted from the drawing (merged fingers) and every
+other block on its schematic. The slow lane, model, zout, de-emphasis, driver bias, logic and
+output-stage figures come from the CI run of commit 7bd5688, in which the lane at typical and
+fast ran past its time-out. The typical lane figures come from a ``signoff sim`` run of the lane
+on commit 2cbd2d6 with the same extracted stage. The lane at fast has not been run on the
+extracted stage (on the schematic stage, CI run of f0ab234: 0 errors, 100.9 mVppd, 0.875 UI).
+The channel is the project's own model, and no compliance with a standard is claimed. A
+transient run of 127 bits proves no low error rate, and ngspice's devices are silent in
+transient, so the bit error rate is given only as the model's estimate (the timing margin at
+1e-12).
 
 .. list-table::
    :header-rows: 1
@@ -154,35 +159,35 @@ rate is given only as the model's estimate (the timing margin at 1e-12).
    * - PRBS7 bit errors, 127 bits compared
      - 0
      - 0
-     - 0
+     - not run
      - 0
      - ``lane``
-     - schematic
+     - extracted stage
    * - far-end eye height (mVppd)
-     - 90.7
-     - 76.9
-     - 100.9
-     - 50, on the extracted stage
+     - 90.31
+     - 76.59
+     - not run
+     - 50
      - ``lane``
-     - schematic
+     - extracted stage
    * - far-end eye width (UI)
      - 0.859
      - 0.828
-     - 0.875
+     - not run
      - 0.55
      - ``lane``
-     - schematic
+     - extracted stage
    * - energy per bit (pJ)
      - 9.33
-     - 7.86
-     - 10.93
+     - 7.87
+     - not run
      - 18 at typical (stretch 10)
      - ``lane``
-     - schematic
+     - extracted stage
    * - model eye height on the same bits (mVppd), error against transistors
-     - 90.4, 0.3 %
-     - 78.2, 1.7 %
-     - 100.5, 0.4 %
+     - 89.89, 0.5 %
+     - 77.77, 1.6 %
+     - not run
      - 20 %
      - ``lane``
      - model
@@ -190,61 +195,71 @@ rate is given only as the model's estimate (the timing margin at 1e-12).
      - 0; 1, 3
      - 0; 1, 3
      - 0; 1, 3
-     - 
-     - ``lane``
+     -
+     - ``lane``, ``model``
      - Icarus around the model
    * - timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise
-     - 0.500
-     - 0.484
-     - 0.523
+     - 0.508
+     - 0.477
+     - 0.516
      - 0.15
      - ``model``
      - model, estimate
    * - single-ended impedance over the swing after calibration, vdrv running (ohm)
-     - 47.3 to 51.0
-     - 52.2 to 56.3
-     - 42.7 to 46.1
+     - 47.38 to 51.04
+     - 52.29 to 56.37
+     - 42.72 to 46.11
      - 40 to 60
      - ``zout``
-     - schematic
+     - extracted stage
    * - the same, ten mismatch samples (ohm)
-     - 47.2 to 51.3
-     - 
-     - 
+     - 47.22 to 51.27
+     -
+     -
      - 40 to 60
-     - ``zout --samples 10``
-     - schematic
+     - ``zout``, samples
+     - extracted stage
    * - de-emphasis, 1 to 4 of 12 segments on post (dB)
-     - 1.51, 3.44, 5.94, 9.44
-     - 
-     - 
+     - 1.49, 3.43, 5.92, 9.43
+     -
+     -
      - 1.6, 3.5, 6.0, 9.5 ± 1
      - ``deemph``
-     - schematic
+     - extracted stage
    * - segment current (mA)
-     - 0.811
-     - 0.675
+     - 0.810
+     - 0.674
      - 0.955
      - 0.65 at slow
      - ``driver_bias``
-     - schematic
+     - extracted stage
+   * - output capacitance of the drawn stage alone (fF)
+     - 617.97
+     - 627.85
+     - 612.41
+     - 800
+     - ``stage``
+     - extracted layout
    * - logic cases around the model, failed, unknown outputs after reset
      - 19, 0, 0
-     - 
-     - 
+     -
+     -
      - 0 failed, 0 unknown
      - ``logic``
      - Icarus and cocotb
    * - channel SDD21 at 1.25 GHz
      - −14.00 dB
-     - 
-     - 
+     -
+     -
      - −14.0 ± 0.2 dB
      - ``tests/test_channel.py``
      - channel model
 
-Block figures, schematic (typical, slow, fast). The driver_bias, pulse and clock_buffer figures
-are from the CI run of f0ab234. The near-end swing (``driver``) and the pad capacitance (``pad``)
+Block figures (typical, slow, fast), schematic blocks, the driver bias with the extracted
+output stage. The driver_bias, pulse and clock_buffer figures are from the CI run of f0ab234, and
+the CI run of 7bd5688, with the output stage extracted, gave I_seg 0.810, 0.674 and 0.955 mA,
+ripple 8.7, 14.8 and 8.5 mV, pulse width 1.065, 1.097 and 1.035 UI and clock rise 40.8, 56.4
+and 29.6 ps. The near-end swing (``driver``) and the pad capacitance (``pad``)
 come from ``signoff sim`` runs of those benches in an earlier session on the same cells. They
 have no row, so CI does not run them, and they were not rerun on f0ab234.
 
@@ -302,10 +317,11 @@ have no row, so CI does not run them, and they were not rerun on f0ab234.
      - 183
      - ``pad``
 
-The model's budgets at the allocation the logic finds (``model`` bench, typical, slow, fast):
-ISI costs 32.9, 28.9 and 37.8 mV of eye height, 2 mV rms noise 28.1 mV at 1e-12, random
-jitter 3.5, 2.0 and 4.5 mV, and the 3 sigma offset of one phase's MUX devices 6.2, 5.4 and 5.9 mV.
-In time, ISI and noise cost 0.38, 0.41 and 0.36 UI and jitter 0.13, 0.10 and 0.12 UI.
+The model's budgets at the allocation the logic finds (``model`` bench, typical, slow, fast, CI
+run of 7bd5688): ISI costs 33.1, 28.7 and 37.6 mV of eye height, 2 mV rms noise 28.1 mV at
+1e-12, random jitter 4.0, 3.0 and 4.0 mV, and the 3 sigma offset of one phase's MUX devices 5.2,
+4.4 and 6.8 mV. In time, ISI and noise cost 0.38, 0.41 and 0.36 UI and jitter 0.12, 0.12 and
+0.13 UI.
 The characterisation fixtures in ``tests/cases/characterisation_*.json``, which the logic's
 cases use, are generated by ``model/characterise.py`` through the ``model`` bench, and each
 records the commit of the cells it was made from.
