@@ -391,20 +391,24 @@ the rising edge.
      - 0
      - 0
    * - setup slack, slow (ns)
-     - 0.085
+     - −0.514
      - 0
    * - hold slack, slow (ns)
-     - 0.089
+     - 0.092
      - 0
    * - setup slack, fast (ns)
-     - 0.826
+     - 0.117
      - 0
    * - hold slack, fast (ns)
      - 0.096
      - 0
 
-These come from ``make flow`` on commit 5eed09a (about 14 minutes on two cores). The block has
-252 registers and about 1,500 cells, at 49 % utilisation.
+These come from a ``signoff sim`` run of the flow bench with the SDC's tap-word bounds taken
+from the retimer window bench (latest 0.60 ns, earliest −1.15 ns after clk8). With the earlier
+estimate of 1.3 ns latest (commit 5eed09a) every slack was positive (setup 0.085 ns at slow).
+The routed logic's own clock tree delays its words by about 0.6 ns at slow, so the setup slack
+at slow is negative and stands in ``signoff/pending``. The block has 252 registers and about
+1,500 cells, at 49 % utilisation.
 
 Plots
 -----

@@ -37,8 +37,9 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - First latch transparent while clk8 is high, second latch (bits 4 to 7) while clk8 is low,
        stream latch k while ph k+2 is high. Bit k leaves in window k+4 and bit k+4 in window k+8,
        with 1 UI of setup and hold.
-     - ``benches/retimer.sp`` (walking one and walking zero), row ``retimer_windows`` at every
-       corner. The whole segment path is checked by the lane's error count at every corner.
+     - ``benches/retimer.sp`` (walking one and walking zero), rows ``retimer_windows``,
+       ``retimer_setup`` and ``retimer_hold`` (1 UI each side of the window) at every corner. The
+       whole segment path is checked by the lane's error count at every corner.
    * - R3
      - A failed calibration left code 31, where the high side is 20 to 31 ohm, and a small
        comparator input pair had an offset of nine code steps.
@@ -115,11 +116,13 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - serious
      - Constrain the tap outputs in the SDC from the retimer's need, and launch the lane bench's
        words at that latest arrival.
-     - Open, in ``signoff/pending``. ``flow/constraint.sdc`` bounds the tap words by named
-       values (latest 1.3 ns, earliest 0.1 ns after clk8), which are still estimates, and the
-       lane launches its words 0.5 ns after clk8. Hand runs of ``benches/retimer_window.sp`` with
-       the launch swept keep every stream bit 1 UI clear of its window up to 0.70 ns at slow,
-       while the routed logic delivers its words up to 1.11 ns after its clk8 port at slow.
+     - ``flow/constraint.sdc`` bounds the tap words from hand runs of
+       ``benches/retimer_window.sp`` with the launch swept in 50 ps steps: every stream bit stays
+       1 UI clear of its window up to a launch of 0.70, 0.80 and 0.90 ns at slow, typical and fast,
+       and the previous word holds from −1.35, −1.45 and −1.50 ns. The SDC allows 0.60 ns at the
+       latest and −1.15 ns at the earliest, and the lane launches its words at 0.60 ns. The
+       routed logic misses the latest bound at slow (row ``flow_setup_slow``, open in
+       ``signoff/pending``), because its own clock tree delays its words.
    * - S2
      - The eye rows could pass on a schematic output stage while its layout is never checked.
      - serious

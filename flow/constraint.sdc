@@ -1,11 +1,13 @@
 # tamseg_ctrl constraints
 
 # Tap word window at the retimers, in ns after the rising clk8 edge at this block's clk8 port
-# (estimates until the retimer's window is measured)
-# first latch closes at the falling edge (1.6 ns) plus the retimer's clock buffer, less its setup
-set tap_latest_ns 1.3
-# second latch (bits 4 to 7) closes at the rising edge plus the retimer's clock buffer, plus its hold
-set tap_earliest_ns 0.1
+# latest: benches/retimer_window.sp at slow keeps every stream bit 1 UI clear of its window up to
+# a launch of 0.70 ns and not at 0.75 ns, less 100 ps
+set tap_latest_ns 0.60
+# earliest: the same bench at slow loses the previous word at a launch of -1.40 ns (-1.30 ns at the
+# retimer pins), plus 100 ps. The first latch closing on the previous word at the falling edge
+# sets it, and it is checked as a hold at the launching edge with a negative bound.
+set tap_earliest_ns -1.15
 
 # other ports, as fractions of the clock period
 set input_max_fraction 0.4

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 UI = 400e-12
 EDGE = 60e-12
 START = 2 * UI              # first clk8 and ph0 edge at the bench sources
-LAUNCH = 0.5e-9             # word bits leave the bench this long after clk8
+LAUNCH = 0.6e-9             # word bits leave the bench at the SDC's latest tap word arrival
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")

@@ -48,7 +48,7 @@ paragraph below the table names the run.
 | segment current (mA) | 0.810 | 0.674 | 0.955 | 0.65 at slow | `driver_bias` | extracted stage |
 | output capacitance of the drawn stage alone (fF) | 617.97 | 627.85 | 612.41 | 800 | `stage` | extracted layout |
 | logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
-| routing violations; setup and hold slack at slow and fast (ns) | 0; 0.085, 0.089 (slow), 0.826, 0.096 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
+| routing violations; setup and hold slack at slow and fast (ns) | 0; −0.514, 0.092 (slow), 0.117, 0.096 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
 
 The slow lane, the model, zout, de-emphasis, driver bias, logic and output-stage figures come from
@@ -58,14 +58,15 @@ runs went on beside CI, and the flow bench stopped because make's job flags reac
 flow. Both are mended in later commits (`doc/failures.rst`), whose whole CI run has not been made.
 The typical lane figures come from a `signoff sim` run of the lane at typical on commit 2cbd2d6
 with the same extracted stage, and the flow figures from a `signoff sim` run of the flow bench
-with make's job flags set, after the mend. The lane at fast has not been run on the extracted
+after the mend, with the SDC's tap-word bounds from the retimer's measured window (0.60 ns
+latest). The lane launches its words at that latest arrival, which no lane run has used yet. The lane at fast has not been run on the extracted
 stage; on the schematic stage (CI run of f0ab234) it gave 0 errors and a 100.9 mVppd, 0.875 UI
 eye. `signoff run signoff/output_stage.toml` passed whole in that CI run (SIGNOFF PASS, DRC
 zero, LVS matched, layout fault caught).
 
 Every row of the specification that is not met or not built yet is listed in `signoff/pending`,
-which CI prints. The open items are review case S1 (the SDC's tap-word bounds are estimates, and
-the retimer's measured window at slow is earlier than the routed logic delivers its words), the
+which CI prints. The open items are the flow's setup slack at slow (−0.514 ns once the SDC holds the retimer's
+measured window, because the logic's own clock tree delays its tap words, review case S1), the
 pulse width at slow with rppd at its best case (1.130 UI against 1.1 UI, a crossed case of the
 project's own) and the replica's high check. The plots in `doc/` are the channel loss
 (`channel_loss.png`), the lane's eyes on the schematic stage from the CI run of f0ab234
