@@ -814,3 +814,13 @@ In the same CI run the lane bench at typical and fast ran past its 90-minute tim
 at slow took 923 CPU s of characterisation and 2811 CPU s of transient, and the machine carried
 up to eleven ngspice runs on eight cores for most of the run, because hand runs of the retimer
 sweep went on beside CI. The time-out is now 150 minutes.
+
+The pulse generator slip in CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the CI run of 7bd5688 the fault ``pulse_end_width_slip`` was not counted as caught. Its model
+bench gave 0 UI of timing margin at typical, but stopped at slow on the characterisation's check
+of the rising step (2.14 UI after its window opens), and signoff reads a corner that gives no
+value as an error of the row rather than as a catch. The fault stays in and stands in
+``signoff/pending`` until a slip is found that moves the margin under 0.15 UI at one corner
+without stopping the bench at another.
