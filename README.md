@@ -53,9 +53,12 @@ paragraph below the table names the run.
 
 The slow lane, the model, zout, de-emphasis, driver bias, logic and output-stage figures come from
 the CI run of commit 7bd5688 on a clean clone beside a copy of shared with an empty HOME. That
-run did not pass: the lane bench at typical and fast ran past its 90-minute time-out while hand
-runs went on beside CI, and the flow bench stopped because make's job flags reached the stock
-flow. Both are mended in later commits (`doc/failures.rst`), whose whole CI run has not been made.
+run failed after 127 minutes of wall time (over CI's 120), with the verdict `SIGNOFF FAIL tamseg`:
+the lane bench at typical and fast ran past its 90-minute time-out while hand runs went on beside
+CI, the flow bench stopped because make's job flags reached the stock flow, and the planted
+pulse-generator fault was not counted as caught. The first two are mended in later commits
+(`doc/failures.rst`), whose whole CI run has not been made, and the third stands in
+`signoff/pending`.
 The typical lane figures come from a `signoff sim` run of the lane at typical on commit 2cbd2d6
 with the same extracted stage, and the flow figures from a `signoff sim` run of the flow bench
 after the mend, with the SDC's tap-word bounds from the retimer's measured window (0.60 ns
