@@ -40,8 +40,8 @@ set other_outputs [get_ports {word_load seg_tap[*] seg_sign[*] pu_code[*] cal_se
 
 # tap words
 # The latest arrival is checked against the falling edge, where the first latch closes, and the
-# earliest against the rising edge of the launch, where the second latch closes. Both count from
-# clk8 at this block's port, so the logic's own clock tree adds to the arrival.
+# earliest as a hold at the launching edge with the negative bound above. Both count from clk8 at
+# this block's port, so the logic's own clock tree adds to the arrival.
 set_output_delay -clock clk8 -clock_fall -max [expr {$period_ns / 2 - $tap_latest_ns}] $tap_words
 set_output_delay -clock clk8 -min [expr {-$tap_earliest_ns}] -add_delay $tap_words
 
