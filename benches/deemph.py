@@ -15,7 +15,7 @@ from benches.lane import sources  # noqa: E402
 from model.deemph import deemphasis  # noqa: E402
 from model.measure import read_wrdata  # noqa: E402
 from model.ngspice import (START, UI, bus, environment, includes, run_bench, run_ngspice,  # noqa: E402
-                           transient, write_spiceinit)
+                           transient, transient_cost, write_spiceinit)
 
 POSTS = (1, 2, 3, 4)
 RUN_BITS = 6
@@ -108,7 +108,12 @@ def main():
         print(f"post{post}_db = {result.db:.3f}")
         print(f"post{post}_transition_mv = {result.transition_v * 1e3:.1f}")
         print(f"post{post}_steady_mv = {result.steady_v * 1e3:.1f}")
+    uis = t_stop / UI
+    costs = [transient_cost(deck.parent / "lane.log", uis) for deck in decks.values()]
     print(f"cpu_s = {cpu:.0f}")
+    print(f"cpu_s_per_ui = {cpu / (len(decks) * uis):.2f}")
+    for name in ("points_per_ui", "iterations_per_ui"):
+        print(f"{name} = {np.mean([cost[name] for cost in costs]):.1f}")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.measure import MeasurementError, energy_per_bit, measure_eye, read_wrdata  # noqa: E402
 from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, environment,  # noqa: E402
-                           includes, run_bench, run_ngspice, transient, word_pwl, write_spiceinit)
+                           includes, run_bench, run_ngspice, transient, transient_cost, word_pwl,
+                           write_spiceinit)
 from model.prbs import prbs7  # noqa: E402
 
 STARTUP_UI = 64            # vdrv settles from its stopped level within this
@@ -180,6 +181,14 @@ def model_eye(characterisation_path, sent, pre, post):
     return measure_eye(t, v, sent, 0.0, UI, STARTUP_UI, COMPARED_BITS, (0, LATENCY_MAX_UI))
 
 
+def print_cost(name, cpu, uis, cost):
+    print(f"{name}_cpu_s = {cpu:.0f}")
+    print(f"{name}_uis = {uis:.1f}")
+    print(f"{name}_cpu_s_per_ui = {cpu / uis:.2f}")
+    print(f"{name}_points_per_ui = {cost['points_per_ui']:.1f}")
+    print(f"{name}_iterations_per_ui = {cost['iterations_per_ui']:.1f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pattern", choices=("prbs", "single"), default="prbs")
@@ -192,9 +201,10 @@ def main():
 
     # codes: the logic around the model of this corner, or every segment on main for the wiring check
     if args.pattern == "prbs":
-        from model.characterise import characterise
+        from model.characterise import characterise, stop_time
 
         data, characterise_cpu = characterise(run_dir, dict(os.environ))
+        characterise_uis = stop_time() / UI
         if "calibration" not in data:
             raise BenchError("the characterisation has no calibration sweep")
         characterisation_path = run_dir / f"characterisation_{env['SIGNOFF_CORNER']}.json"
@@ -211,6 +221,8 @@ def main():
     deck = write_deck(run_dir, env, vdd, t_stop, stream, pu_code, pre, post, args.pattern)
     lane_cpu = run_ngspice(run_dir, deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    lane_uis = t_stop / UI
+    cost = transient_cost(run_dir / "lane.log", lane_uis)
 
     wave = read_wrdata(run_dir / "lane.txt", list(LANE_VECTORS))
     t = wave["time"]
@@ -222,6 +234,7 @@ def main():
         print(f"sign = {sign}")
         print(f"stage_wiring_ff = {wiring * 1e15:.1f}")
         print(f"peak_mv = {peak * 1e3:.1f}")
+        print_cost("lane", lane_cpu, lane_uis, cost)
         print(f"cpu_s = {cpu:.0f}")
         return
 
@@ -252,8 +265,9 @@ def main():
     print(f"post = {post}")
     print(f"cal_fail = {int(bool(codes['cal_fail']))}")
     print(f"train_fail = {int(bool(codes['train_fail']))}")
-    print(f"characterise_cpu_s = {characterise_cpu:.0f}")
-    print(f"lane_cpu_s = {lane_cpu:.0f}")
+    print_cost("characterise", characterise_cpu, characterise_uis,
+               transient_cost(run_dir / "characterise.log", characterise_uis))
+    print_cost("lane", lane_cpu, lane_uis, cost)
     print(f"cpu_s = {cpu:.0f}")
 
 

@@ -15,6 +15,7 @@ from benches.lane import UI, BenchError, environment  # noqa: E402
 from model import calibration  # noqa: E402
 from model.calibration import CODES, CalibrationError  # noqa: E402
 from model.characterisation import FORMAT  # noqa: E402
+from model.ngspice import transient_cost  # noqa: E402
 from model.zout import ImpedanceError, ImpedanceTable  # noqa: E402
 
 TABLE = "zout_codes.txt"
@@ -111,6 +112,9 @@ def main():
     print(f"vdrv_settle_ui = {running.settle_ui}")
     print(f"rppd_sheet_ohm = {running.sheet_ohm:.1f}")
     print(f"running_cpu_s = {running_cpu:.0f}")
+    cost = transient_cost(run_dir / calibration.RUNNING_LOG, calibration.RUN_START / UI + running.uis)
+    for name, value in cost.items():
+        print(f"running_{name} = {value:.2f}")
     print(f"cpu_s = {cpu:.0f}")
 
 

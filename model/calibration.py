@@ -512,6 +512,7 @@ def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
               # point is singular there, as in the driver bias testbench.
               "option rshunt=1e12",
               f"tran 1p {t_stop:.5e} 0 {RUN_MAX_STEP:g}",
+              "rusage all",
               *(f"print {probe}" for probe in probes),
               "let sheet_ohm = v(sheet)[0]",
               'echo "rppd_sheet = $&sheet_ohm"',

@@ -83,6 +83,7 @@ def transient(t_stop, output, vectors):
             # about 4 CPU minutes before the transient op finds the point, so go straight there.
             "optran 0 0 0 1n 200n 0",
             f"tran 1p {t_stop:.4e} 0 10p",
+            "rusage all",
             f"wrdata {output} {vectors}",
             ".endc",
             ".end"]
@@ -115,6 +116,22 @@ def run_ngspice(run_dir, deck):
         if marker in text:
             raise BenchError(f"ngspice reported '{marker.strip()}', see {log}")
     return cpu
+
+
+def transient_cost(log, uis):
+    """Time points and Newton iterations per UI of the transient in an ngspice log with rusage."""
+    text = Path(log).read_text(errors="replace")
+    counts = {}
+    for name in ("Transient timepoints", "Transient iterations", "Transient analysis time"):
+        found = re.findall(rf"^{name} = ([0-9.eE+-]+)", text, re.MULTILINE)
+        if not found:
+            raise BenchError(f"{log} reports no '{name}'")
+        counts[name] = float(found[-1])
+    if uis <= 0:
+        raise BenchError(f"a run of {uis} UI has no cost per UI")
+    return {"points_per_ui": counts["Transient timepoints"] / uis,
+            "iterations_per_ui": counts["Transient iterations"] / uis,
+            "tran_cpu_s_per_ui": counts["Transient analysis time"] / uis}
 
 
 def run_bench(main, name, *errors):
