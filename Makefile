@@ -43,11 +43,8 @@ channel: venv
 lane: all
 	signoff sim signoff/tamseg.toml lane --corner typical
 
-# pytest prints its log in one piece when it ends, because make test runs it beside signoff
 pytest: all
-	@mkdir -p build
-	@$(PY) -m pytest -q tests tb > build/pytest.log 2>&1; status=$$?; \
-	    echo "== pytest"; cat build/pytest.log; exit $$status
+	$(PY) -m pytest -q tests tb
 
 # both configurations run whole, and make fails if either does
 CONFIGS := output_stage tamseg
@@ -56,9 +53,20 @@ signoff: all
 	    signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-# what CI runs: pytest and both sign-off configurations side by side
+# What CI runs. The lane's configuration starts at once on every core, because its slow lane
+# bench is the longest run. The drawn stage's configuration (on two cores) and pytest run beside
+# it in the background of this recipe, not as make jobs, so that no job flags reach the tools.
 test: all
-	@$(MAKE) --no-print-directory -j2 pytest signoff
+	@mkdir -p build
+	@( $(PY) -m pytest -q tests tb > build/pytest.log 2>&1; echo $$? > build/pytest.status ) & \
+	( signoff run -j 2 signoff/output_stage.toml > build/output_stage.log 2>&1; \
+	    echo $$? > build/output_stage.status ) & \
+	status=0; signoff run signoff/tamseg.toml || status=1; wait; \
+	echo "== signoff output_stage"; cat build/output_stage.log; \
+	echo "== pytest"; cat build/pytest.log; \
+	test "$$(cat build/output_stage.status)" = 0 || status=1; \
+	test "$$(cat build/pytest.status)" = 0 || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -15,16 +15,23 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.measure import MeasurementError, energy_per_bit, measure_eye, read_wrdata  # noqa: E402
+from model.characterise import RUNNING_NODES  # noqa: E402
 from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, environment,  # noqa: E402
-                           includes, run_bench, run_ngspice, transient, transient_cost, word_pwl,
-                           write_spiceinit)
+                           includes, operating_point, read_operating_point, run_bench, run_ngspice,
+                           start_lines, transient, transient_cost, word_pwl, write_spiceinit)
 from model.prbs import prbs7  # noqa: E402
 
-STARTUP_UI = 64            # vdrv settles from its stopped level within this
+# The PRBS run starts with the driver bias at the running point of the bench's own
+# characterisation, and the wiring check from the clocks stopped, where vdrv needs the full 64 UI.
+STARTUP_UI = 16
+STOPPED_STARTUP_UI = 64
+START_TOLERANCE = 1e-3      # vdrv at the first time point against the running point held
+SETTLE_BAND = 0.01
 COMPARED_BITS = 127
 LATENCY_MAX_UI = 32
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
-LANE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
+TRANSMITTER = "xlane.xtx."
+LANE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)", f"v({TRANSMITTER}vdrv)")
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
 
@@ -53,7 +60,7 @@ def main_stream(pattern, n_bits):
         return np.array([period[i % 127] for i in range(-1, n_bits + 1)], dtype=np.int8)
     if pattern == "single":
         bits = np.zeros(n_bits + 2, dtype=np.int8)
-        bits[1 + STARTUP_UI + 8] = 1
+        bits[1 + STOPPED_STARTUP_UI + 8] = 1
         return bits
     raise BenchError(f"unknown pattern {pattern}")
 
@@ -113,19 +120,62 @@ def lane_instance():
     return "xlane " + " ".join(ports)
 
 
-def write_deck(run_dir, env, vdd, t_stop, stream, pu_code, pre, post, pattern):
+def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern):
     lines = [f"* tamseg lane, {pattern}, corner {env['SIGNOFF_CORNER']}",
              *includes(env, ROOT / "channel" / "channel.spice"),
              ""]
     lines += sources(stream, vdd, t_stop, pu_code, pre, post)
     lines += ["", lane_instance(), "rrx rx_p rx_n 100", ""]
+    return lines
+
+
+def write_deck(run_dir, lines, t_stop, start=None):
+    """The lane's transient, from the clocks stopped or, with start, from the running point.
+
+    start holds the operating point of the same deck with the clocks stopped, as Newton's first
+    guess, and the driver bias's slow states, which the operating point holds.
+    """
+    lines = list(lines)
+    if start is not None:
+        nodeset, held = start
+        lines += start_lines(nodeset, held) + [""]
 
     # the channel alone has some 13,000 nodes, so only the measured vectors are saved
-    lines += transient(t_stop, "lane.txt", LANE_VECTORS)
+    lines += transient(t_stop, "lane.txt", LANE_VECTORS, from_nodeset=start is not None)
 
     deck = run_dir / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def stopped_point(run_dir, lines):
+    """Every node voltage of the lane deck with its clocks stopped, found by the transient op."""
+    deck = run_dir / "lane_op.sp"
+    deck.write_text("\n".join(list(lines) + operating_point("lane_op.txt")) + "\n")
+    cpu = run_ngspice(run_dir, deck)
+    return read_operating_point(run_dir / "lane_op.txt"), cpu
+
+
+def running_start(data):
+    """The slow states of the driver bias at the end of the characterisation, by lane node."""
+    try:
+        point = data["running_point_v"]
+        return {TRANSMITTER + node: float(point[node]) for node in RUNNING_NODES}
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the characterisation has no running point: {error}") from error
+
+
+def settle_ui(t, vdrv, startup_ui):
+    """UI from the first clock edge until every UI mean of vdrv stays within SETTLE_BAND of
+    its mean over the compared bits, and the largest deviation of a UI mean from it."""
+    edges = START + np.arange(0, int(round((t[-1] - START) / UI))) * UI
+    means = np.array([np.mean(vdrv[(t >= a) & (t < a + UI)]) for a in edges])
+    if means.size <= startup_ui or not np.all(np.isfinite(means)):
+        raise MeasurementError("the run holds no UI of vdrv after its start-up")
+    running = float(np.mean(means[startup_ui:]))
+    outside = np.flatnonzero(np.abs(means - running) > SETTLE_BAND * running)
+    settled = int(outside[-1]) + 1 if outside.size else 0
+    return settled, float(np.max(np.abs(means - running)))
 
 
 def polarity(t, near, stream):
@@ -181,6 +231,19 @@ def model_eye(characterisation_path, sent, pre, post):
     return measure_eye(t, v, sent, 0.0, UI, STARTUP_UI, COMPARED_BITS, (0, LATENCY_MAX_UI))
 
 
+def lane_figures(wave, stream, vdd, startup_ui=STARTUP_UI):
+    """Far-end eye, near-end eye and energy per bit of a lane run, on the compared bits."""
+    t = wave["time"]
+    sent = stream[1:]
+    far = wave["v(rx_p)"] - wave["v(rx_n)"]
+    near = wave["v(near_p)"] - wave["v(near_n)"]
+    eye = measure_eye(t, far, sent, START, UI, startup_ui, COMPARED_BITS, (0, LATENCY_MAX_UI))
+    near_eye = measure_eye(t, near, sent, START, UI, startup_ui, COMPARED_BITS, (0, 16))
+    energy = energy_per_bit(t, -wave["i(vddip)"], vdd, START + (startup_ui + near_eye.latency_ui) * UI,
+                            COMPARED_BITS, UI)
+    return eye, near_eye, energy
+
+
 def print_cost(name, cpu, uis, cost):
     print(f"{name}_cpu_s = {cpu:.0f}")
     print(f"{name}_uis = {uis:.1f}")
@@ -210,27 +273,30 @@ def main():
         characterisation_path = run_dir / f"characterisation_{env['SIGNOFF_CORNER']}.json"
         characterisation_path.write_text(json.dumps(data, indent=1) + "\n")
         codes, pre, post, pu_code = find_codes(run_dir, characterisation_path)
+        held = running_start(data)
         n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
     else:
         pre, post, pu_code = 0, 0, 0
-        n_bits = STARTUP_UI + 24
+        n_bits = STOPPED_STARTUP_UI + 24
     t_stop = START + n_bits * UI
     stream = main_stream(args.pattern, n_bits)
 
     write_spiceinit(run_dir)
-    deck = write_deck(run_dir, env, vdd, t_stop, stream, pu_code, pre, post, args.pattern)
+    lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern)
+    start, op_cpu = None, 0.0
+    if args.pattern == "prbs":
+        nodeset, op_cpu = stopped_point(run_dir, lines)
+        start = (nodeset, held)
+    deck = write_deck(run_dir, lines, t_stop, start)
     lane_cpu = run_ngspice(run_dir, deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     lane_uis = t_stop / UI
     cost = transient_cost(run_dir / "lane.log", lane_uis)
 
     wave = read_wrdata(run_dir / "lane.txt", list(LANE_VECTORS))
-    t = wave["time"]
-    far = wave["v(rx_p)"] - wave["v(rx_n)"]
-    near = wave["v(near_p)"] - wave["v(near_n)"]
 
     if args.pattern == "single":
-        sign, peak = polarity(t, near, stream)
+        sign, peak = polarity(wave["time"], wave["v(near_p)"] - wave["v(near_n)"], stream)
         print(f"sign = {sign}")
         print(f"stage_wiring_ff = {wiring * 1e15:.1f}")
         print(f"peak_mv = {peak * 1e3:.1f}")
@@ -238,12 +304,15 @@ def main():
         print(f"cpu_s = {cpu:.0f}")
         return
 
-    sent = stream[1:]
-    eye = measure_eye(t, far, sent, START, UI, STARTUP_UI, COMPARED_BITS, (0, LATENCY_MAX_UI))
-    near_eye = measure_eye(t, near, sent, START, UI, STARTUP_UI, COMPARED_BITS, (0, 16))
-    energy = energy_per_bit(t, -wave["i(vddip)"], vdd, START + (STARTUP_UI + near_eye.latency_ui) * UI,
-                            COMPARED_BITS, UI)
-    predicted = model_eye(characterisation_path, sent, pre, post)
+    # a Newton failure falls back on the transient op, which drops the held states
+    vdrv = wave[f"v({TRANSMITTER}vdrv)"]
+    if abs(vdrv[0] - held[TRANSMITTER + "vdrv"]) > START_TOLERANCE:
+        raise BenchError(f"the lane started with vdrv at {vdrv[0]:.4f} V, not at the running point "
+                         f"{held[TRANSMITTER + 'vdrv']:.4f} V, see {run_dir / 'lane.log'}")
+    settled, excursion = settle_ui(wave["time"], vdrv, STARTUP_UI)
+
+    eye, near_eye, energy = lane_figures(wave, stream, vdd)
+    predicted = model_eye(characterisation_path, stream[1:], pre, post)
     if eye.eye_height <= 0:
         raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
     model_error = 100 * abs(predicted.eye_height - eye.eye_height) / eye.eye_height
@@ -265,8 +334,12 @@ def main():
     print(f"post = {post}")
     print(f"cal_fail = {int(bool(codes['cal_fail']))}")
     print(f"train_fail = {int(bool(codes['train_fail']))}")
+    print(f"vdrv_start_v = {vdrv[0]:.4f}")
+    print(f"vdrv_settle_ui = {settled}")
+    print(f"vdrv_excursion_mv = {excursion * 1e3:.2f}")
     print_cost("characterise", characterise_cpu, characterise_uis,
                transient_cost(run_dir / "characterise.log", characterise_uis))
+    print(f"operating_point_cpu_s = {op_cpu:.0f}")
     print_cost("lane", lane_cpu, lane_uis, cost)
     print(f"cpu_s = {cpu:.0f}")
 

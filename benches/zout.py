@@ -110,6 +110,7 @@ def main():
     print(f"vdrv_running_v = {running.vdrv:.4f}")
     print(f"vdrv_run_ui = {running.uis}")
     print(f"vdrv_settle_ui = {running.settle_ui}")
+    print(f"vdrv_window_unsettled_ui = {max(0, running.settle_ui - (running.uis - calibration.RUN_WINDOW_UIS))}")
     print(f"rppd_sheet_ohm = {running.sheet_ohm:.1f}")
     print(f"running_cpu_s = {running_cpu:.0f}")
     cost = transient_cost(run_dir / calibration.RUNNING_LOG, calibration.RUN_START / UI + running.uis)

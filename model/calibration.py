@@ -52,8 +52,8 @@ SETTLE_TOLERANCE = 5e-3
 RUN_START = 1e-9
 RUN_UIS = 80
 # 64 UI already cost 345 CPU s at typical and 399 s at fast, where vdrv settles in 35 and 19 UI,
-# so those corners stop 1 to 2 UI after the settling and the mean. A run that has not settled
-# before its last 16 UI is repeated over the whole 80 UI.
+# so those corners stop 1 to 2 UI after the settling and the mean. The run is never repeated:
+# one that settles inside its last 16 UI prints how far into them it settled.
 SHORT_RUNS = {"typical": 52, "fast": 37}
 RUN_WINDOW_UIS = 16
 SETTLE_BAND = 0.01
@@ -189,8 +189,6 @@ def running_point(run_dir, env):
         return read_running(run_dir, probes, uis)
 
     point = run(SHORT_RUNS.get(env.get("SIGNOFF_CORNER"), RUN_UIS))
-    if point.settle_ui > point.uis - RUN_WINDOW_UIS and point.uis < RUN_UIS:
-        point = run(RUN_UIS)
     if point.settle_ui > point.uis:
         raise CalibrationError(f"vdrv did not settle within {SETTLE_BAND:.0%} of its mean in "
                                f"{point.uis} UI, see {run_dir / RUNNING_WAVE}")

@@ -42,7 +42,10 @@ PU_CODE = 0
 TERMINATION = 50.0
 COMMON_MODE_CAP = 20e-12
 
-EDGE_VECTORS = ("v(near_p)", "v(near_n)", "v(xtx.vdrv)", "i(vddip)")
+EDGE_VECTORS = ("v(near_p)", "v(near_n)", "v(xtx.vdrv)", "v(xtx.xbias.zero)", "v(xtx.xbias.amp)", "i(vddip)")
+
+# The driver bias's slow states: the reservoir on vdrv and the error amplifier's integrator
+RUNNING_NODES = {"vdrv": "v(xtx.vdrv)", "xbias.zero": "v(xtx.xbias.zero)", "xbias.amp": "v(xtx.xbias.amp)"}
 GENERATOR = "model/characterise.py, run by the model bench (signoff sim signoff/tamseg.toml model --corner CORNER)"
 
 
@@ -208,6 +211,14 @@ def vdrv_drift(t, vdrv):
     return float(np.mean(vdrv[end]) - np.mean(vdrv[start]))
 
 
+def running_point(t, wave):
+    """The driver bias's slow states, each the mean of its last SETTLE_UI of the run."""
+    end = t > stop_time() - SETTLE_UI * UI
+    if not end.any():
+        raise MeasurementError("the run does not cover its last UI")
+    return {node: round(float(np.mean(wave[vector][end])), 6) for node, vector in RUNNING_NODES.items()}
+
+
 def git_commit():
     try:
         result = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -247,7 +258,7 @@ def characterise(run_dir, env):
     deck = write_deck(run_dir, env, vdd)
     cpu = run_ngspice(run_dir, deck)
 
-    wave = read_wrdata(run_dir / "edges.txt", ["v(near_p)", "v(near_n)", "v(xtx.vdrv)"])
+    wave = read_wrdata(run_dir / "edges.txt", list(EDGE_VECTORS))
     dt, rise, fall, segment_v = extract_edges(wave["time"], wave["v(near_p)"] - wave["v(near_n)"])
     drift = vdrv_drift(wave["time"], wave["v(xtx.vdrv)"])
 
@@ -266,6 +277,7 @@ def characterise(run_dir, env):
         "levels": {"segment_v": round(segment_v, 7)},
         "pu_code_characterised": PU_CODE,
         "vdrv_drift_v": round(drift, 6),
+        "running_point_v": running_point(wave["time"], wave),
     }
     data["calibration"] = calibration_sweep(run_dir, env)
     return data, cpu

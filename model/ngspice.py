@@ -21,6 +21,11 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 DRAWN_CELL = "output_stage"
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+# Transient of the transmitter decks: step limit, solver and the shunt that KLU needs at -40 C,
+# where the dynamic nodes leak so little that its operating point finds them singular. 1e12 ohm
+# to ground is far below anything the measurement sees.
+MAX_STEP = "10p"
+SETTINGS = ("set wr_singlescale", "set wr_vecnames", "option klu", "option rshunt=1e12")
 FAILURE_MARKERS = ("\nError", "Timestep too small", "simulation(s) aborted", "no simulations run")
 
 
@@ -67,31 +72,71 @@ def includes(env, *extra):
     return [f".include {path}" for path in paths]
 
 
-def transient(t_stop, output, vectors):
-    """Save and write only the named vectors, from a transient of the whole transmitter."""
+def transient(t_stop, output, vectors, from_nodeset=False):
+    """Save and write only the named vectors, from a transient of the whole transmitter.
+
+    With from_nodeset the operating point is found by Newton iteration from the deck's .nodeset
+    lines, which honours its .ic lines, and by the transient operating point only if that fails.
+    """
     vectors = " ".join(vectors)
     return [f".save {vectors}",
             ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
+            *SETTINGS,
             "option numdgt=7",
-            "option klu",
-            # At -40 C the dynamic nodes leak so little that KLU's operating point finds
-            # them singular. 1e12 ohm to ground is far below anything the measurement sees.
-            "option rshunt=1e12",
             # Newton, gmin and source stepping all fail on the whole transmitter and cost
             # about 4 CPU minutes before the transient op finds the point, so go straight there.
-            "optran 0 0 0 1n 200n 0",
-            f"tran 1p {t_stop:.4e} 0 10p",
+            f"optran {int(from_nodeset)} 0 0 1n 200n 0",
+            f"tran 1p {t_stop:.4e} 0 {MAX_STEP}",
             "rusage all",
             f"wrdata {output} {vectors}",
             ".endc",
             ".end"]
 
 
+def operating_point(output):
+    """Control lines that find the deck's operating point and print every node voltage."""
+    return [".control",
+            *SETTINGS,
+            "option numdgt=7",
+            "optran 0 0 0 1n 200n 0",
+            "op",
+            f"print all > {output}",
+            ".endc",
+            ".end"]
+
+
+def read_operating_point(path):
+    """Node voltages of a printed operating point, without device-internal nodes and branch currents."""
+    values = {}
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"cannot read the operating point: {error}") from error
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or "#" in name or not name:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError as error:
+            raise BenchError(f"{path}: cannot read '{line.strip()}'") from error
+    if not values:
+        raise BenchError(f"{path} holds no node voltage")
+    return values
+
+
+def start_lines(nodeset, initial):
+    """.nodeset lines for every node of an operating point and .ic lines for the nodes held."""
+    guesses = [f"v({name})={value:.7g}" for name, value in nodeset.items() if name not in initial]
+    held = [f"v({name})={value:.7g}" for name, value in initial.items()]
+    return ([".nodeset " + " ".join(guesses[i:i + 6]) for i in range(0, len(guesses), 6)]
+            + [".ic " + " ".join(held)])
+
+
 def write_spiceinit(run_dir):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     for name in OSDI:
         path = osdi / name
         if not path.is_file():
@@ -122,7 +167,7 @@ def transient_cost(log, uis):
     """Time points and Newton iterations per UI of the transient in an ngspice log with rusage."""
     text = Path(log).read_text(errors="replace")
     counts = {}
-    for name in ("Transient timepoints", "Transient iterations", "Transient analysis time"):
+    for name in ("Transient timepoints", "Transient iterations"):
         found = re.findall(rf"^{name} = ([0-9.eE+-]+)", text, re.MULTILINE)
         if not found:
             raise BenchError(f"{log} reports no '{name}'")
@@ -130,8 +175,7 @@ def transient_cost(log, uis):
     if uis <= 0:
         raise BenchError(f"a run of {uis} UI has no cost per UI")
     return {"points_per_ui": counts["Transient timepoints"] / uis,
-            "iterations_per_ui": counts["Transient iterations"] / uis,
-            "tran_cpu_s_per_ui": counts["Transient analysis time"] / uis}
+            "iterations_per_ui": counts["Transient iterations"] / uis}
 
 
 def run_bench(main, name, *errors):

@@ -416,11 +416,11 @@ def test_short_run_at_typical(monkeypatch, tmp_path):
     assert (point.uis, point.settle_ui) == (calibration.SHORT_RUNS["typical"], 30)
 
 
-def test_short_run_that_settles_late_is_repeated_over_the_whole_run(monkeypatch, tmp_path):
+def test_short_run_that_settles_late_fails_and_is_not_repeated(monkeypatch, tmp_path):
     env, run_dir, lengths = fake_running(monkeypatch, tmp_path, 40)
-    point = calibration.running_point(run_dir, env)
-    assert lengths == [calibration.SHORT_RUNS["typical"], calibration.RUN_UIS]
-    assert (point.uis, point.settle_ui) == (calibration.RUN_UIS, 40)
+    with pytest.raises(calibration.CalibrationError, match="did not settle"):
+        calibration.running_point(run_dir, env)
+    assert lengths == [calibration.SHORT_RUNS["typical"]]
 
 
 def test_other_corners_run_the_whole_run(monkeypatch, tmp_path):

@@ -34,9 +34,9 @@ def test_stream_is_prbs7_with_one_bit_either_side():
 
 
 def single_one_waveform(sign, size=0.3):
-    stream = lane.main_stream("single", lane.STARTUP_UI + 24)
+    stream = lane.main_stream("single", lane.STOPPED_STARTUP_UI + 24)
     one = int(np.flatnonzero(stream[1:])[0])
-    t = np.linspace(0, lane.START + (lane.STARTUP_UI + 24) * lane.UI, 4001)
+    t = np.linspace(0, lane.START + (lane.STOPPED_STARTUP_UI + 24) * lane.UI, 4001)
     centre = lane.START + (one + 5.5) * lane.UI
     near = -0.1 + sign * size * np.exp(-(((t - centre) / (0.5 * lane.UI)) ** 2))
     return t, near, stream
@@ -95,3 +95,33 @@ def test_lane_stops_without_an_output_stage(tmp_path):
     netlist.write_text(".subckt pad_esd pad vdd vss\n.ends\n")
     with pytest.raises(ngspice.BenchError, match="holds no"):
         ngspice.drawn_wiring(netlist)
+
+
+# Start from the running point
+
+def test_settling_counts_the_ui_outside_the_band():
+    t = np.arange(0, lane.START + 40 * lane.UI, lane.UI / 20)
+    vdrv = np.full(t.size, 0.85)
+    vdrv[(t >= lane.START + 3 * lane.UI) & (t < lane.START + 5 * lane.UI)] = 0.80
+    settled, excursion = lane.settle_ui(t, vdrv, 16)
+    assert settled == 5
+    assert excursion == pytest.approx(0.05, rel=1e-6)
+
+
+def test_settling_of_a_run_already_settled_is_zero():
+    t = np.arange(0, lane.START + 40 * lane.UI, lane.UI / 20)
+    assert lane.settle_ui(t, np.full(t.size, 0.85), 16) == (0, pytest.approx(0.0))
+
+
+def test_settling_needs_ui_after_the_start_up():
+    t = np.arange(0, lane.START + 10 * lane.UI, lane.UI / 20)
+    with pytest.raises(lane.MeasurementError):
+        lane.settle_ui(t, np.full(t.size, 0.85), 16)
+
+
+def test_running_start_names_the_lane_nodes():
+    data = {"running_point_v": {"vdrv": 0.85, "xbias.zero": 0.76, "xbias.amp": 0.761}}
+    assert lane.running_start(data) == {"xlane.xtx.vdrv": 0.85, "xlane.xtx.xbias.zero": 0.76,
+                                        "xlane.xtx.xbias.amp": 0.761}
+    with pytest.raises(lane.BenchError):
+        lane.running_start({"running_point_v": {"vdrv": 0.85}})

@@ -103,7 +103,8 @@ def test_spiceinit_loads_every_osdi_model(tmp_path, monkeypatch):
     ngspice.write_spiceinit(tmp_path)
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
     assert lines[0] == "set num_threads=1"
-    assert lines[2:] == [f"osdi {folder / name}" for name in ngspice.OSDI]
+    assert "set norefvalue" in lines
+    assert lines[3:] == [f"osdi {folder / name}" for name in ngspice.OSDI]
 
 
 def test_spiceinit_without_a_model_fails(tmp_path, monkeypatch):
@@ -170,3 +171,31 @@ def test_other_exceptions_pass_through():
 
     with pytest.raises(KeyError):
         ngspice.run_bench(main, "test bench")
+
+
+# Operating point and start
+
+def test_operating_point_keeps_node_voltages_only(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("near_p = 3.1e-01\nxlane.xtx.vdrv = 8.55e-01\nvddip#branch = -3.2e-02\n"
+                    "n.xtx.xm1.nsg13_lv_nmos#gp = 1.2\n\n")
+    assert ngspice.read_operating_point(path) == {"near_p": 0.31, "xlane.xtx.vdrv": 0.855}
+
+
+@pytest.mark.parametrize("text", ["", "vddip#branch = 1\n", "near_p = high\n"])
+def test_garbled_or_empty_operating_point_fails(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(ngspice.BenchError):
+        ngspice.read_operating_point(path)
+
+
+def test_start_holds_the_running_nodes_and_guesses_the_rest():
+    lines = ngspice.start_lines({"a": 1.0, "vdrv": 0.9, "b[0]": 0.25}, {"vdrv": 0.85})
+    assert lines == [".nodeset v(a)=1 v(b[0])=0.25", ".ic v(vdrv)=0.85"]
+
+
+def test_transient_from_nodeset_tries_newton_first():
+    control = ngspice.transient(1e-9, "out.txt", ("v(a)",), from_nodeset=True)
+    assert "optran 1 0 0 1n 200n 0" in control
+    assert "optran 0 0 0 1n 200n 0" in ngspice.transient(1e-9, "out.txt", ("v(a)",))
