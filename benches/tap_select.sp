@@ -83,6 +83,8 @@ cloadb3 db3 0 15f
 set num_threads=1
 run
 let half = v(vdd)[0] / 2
+let low_mark = 0.2 * v(vdd)[0]
+let high_mark = 0.8 * v(vdd)[0]
 
 * Every measure starts from -1 and is counted as missing if it stays there, because a failed
 * meas leaves the value of the one before it in the loop.
@@ -93,6 +95,7 @@ let missing = 0
 let errors = 0
 let checks = 0
 let delay = 0
+let slowest = 0
 let edges = 0
 let slot = 0
 while slot lt 64
@@ -133,6 +136,18 @@ while slot lt 64
         let late = change - opened
         let delay = (late gt delay) * late + (late le delay) * delay
         let edges = edges + 1
+
+        * 20 to 80 % edge into the generator; a swing that does not finish counts as the
+        * whole slot, so that a weak output still prints a figure
+        let leaves = -1
+        let arrives = -1
+        meas tran leaves when v($s$k)=$&low_mark cross=LAST from=$&start to=$&probe > /dev/null
+        meas tran arrives when v($s$k)=$&high_mark cross=LAST from=$&start to=$&probe > /dev/null
+        let edge = abs(arrives - leaves)
+        if leaves eq -1 | arrives eq -1
+          let edge = probe - start
+        end
+        let slowest = (edge gt slowest) * edge + (edge le slowest) * slowest
       end
       let one = 1 - one
     end
@@ -146,6 +161,8 @@ if missing eq 0 & edges gt 100
   echo "select_checks = $&checks"
   let delay_ps = delay * 1e12
   echo "select_delay_ps = $&delay_ps"
+  let edge_ps = slowest * 1e12
+  echo "select_edge_ps = $&edge_ps"
 else
   echo "Error: tap_select: $&missing measures found nothing, $&edges output edges timed"
 end
