@@ -30,6 +30,6 @@ cload out 0 640f
 * The measures run once, after the analysis. A run command here would simulate twice.
 .control
 set num_threads=1
+rusage time
 .endc
-
 .end

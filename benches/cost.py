@@ -23,7 +23,8 @@ def deck_cost(log_text, deck_text):
     found = ANALYSIS.findall(log_text)
     if not found:
         raise BenchError("the run's log reports no 'Total analysis time'")
-    cpu = sum(float(value) for value in found)
+    # each report is the total so far
+    cpu = max(float(value) for value in found)
     stops = TRAN.findall(deck_text)
     if len(stops) != 1:
         return cpu, None

@@ -113,5 +113,6 @@ echo "v_low = $&const.one_n"
 echo "v_high = $&const.one_p"
 echo "idd_ma = $&idd_ma"
 echo "c_out_ff = $&c_cell"
+rusage time
 .endc
 .end

@@ -203,11 +203,12 @@ xcopy 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vdrv 0 0 0 vd
 vcopy copy_vss 0 0
 rcopy copy_p copy_n 100
 
-.tran 1p 33.0n 0 10p
+.tran 1p 33.0n 0 20p
 
 .control
 set num_threads=1
 option klu
+option reltol=3e-3
 * the dynamic nodes leak little at -40 C; 1e12 ohm keeps KLU's operating point defined
 option rshunt=1e12
 run
@@ -266,6 +267,6 @@ if missing = 0
 else
   echo "settling not measured: $&missing UI means failed"
 end
+rusage time
 .endc
-
 .end

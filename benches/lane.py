@@ -22,13 +22,13 @@ from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, envir
 from model.prbs import prbs7  # noqa: E402
 
 # The PRBS run starts with the driver bias at the running point of the bench's own
-# characterisation, and the wiring check from the clocks stopped, where vdrv needs the full 64 UI.
+# characterisation. The wiring check starts from the clocks stopped, and its single 1 reads only
+# a sign, which the 30 mV dip of vdrv in its first 40 UI does not change.
 STARTUP_UI = 16
-STOPPED_STARTUP_UI = 64
 START_TOLERANCE = 1e-3      # vdrv at the first time point against the running point held
 SETTLE_BAND = 0.01
 COMPARED_BITS = 127
-LATENCY_MAX_UI = 32
+LATENCY_MAX_UI = 28        # far-end latency 21 UI at typical
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
 TRANSMITTER = "xlane.xtx."
 LANE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)", f"v({TRANSMITTER}vdrv)")
@@ -60,7 +60,7 @@ def main_stream(pattern, n_bits):
         return np.array([period[i % 127] for i in range(-1, n_bits + 1)], dtype=np.int8)
     if pattern == "single":
         bits = np.zeros(n_bits + 2, dtype=np.int8)
-        bits[1 + STOPPED_STARTUP_UI + 8] = 1
+        bits[1 + STARTUP_UI + 8] = 1
         return bits
     raise BenchError(f"unknown pattern {pattern}")
 
@@ -85,10 +85,16 @@ def sources(stream, vdd, t_stop, pu_code, pre, post):
     """Bench sources: clocks, word bits, static register bits and the two supplies."""
     lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
 
-    # clocks
+    # Clocks, held until START as in the UI before it: ph2 and ph3 high, so that generator 3 of
+    # every segment has its window open and the output stage carries its running current. Held
+    # all low, every window closes, the pulse nodes float, and the stage draws 34 mA at typical
+    # with its outputs at 0.39 V, which the channel takes two round trips to recover from.
     for k in range(4):
-        delay = START + k * UI - EDGE / 2
-        lines.append(f"vph{k} ph_src[{k}] 0 pulse(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+        if k < 2:
+            delay, levels = START + k * UI - EDGE / 2, f"0 {vdd}"
+        else:
+            delay, levels = START + (k - 2) * UI - EDGE / 2, f"{vdd} 0"
+        lines.append(f"vph{k} ph_src[{k}] 0 pulse({levels} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
                      f"{2 * UI - EDGE:.4e} {4 * UI:.4e})")
     lines.append(f"vclk8 clk8_src 0 pulse(0 {vdd} {START - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
                  f"{4 * UI - EDGE:.4e} {8 * UI:.4e})")
@@ -277,7 +283,7 @@ def main():
         n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
     else:
         pre, post, pu_code = 0, 0, 0
-        n_bits = STOPPED_STARTUP_UI + 24
+        n_bits = STARTUP_UI + 24
     t_stop = START + n_bits * UI
     stream = main_stream(args.pattern, n_bits)
 

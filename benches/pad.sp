@@ -21,5 +21,6 @@ let cap_high_ff = -imag(i(vhigh)) / omega * 1e15
 print cap_ff
 print cap_low_ff
 print cap_high_ff
+rusage time
 .endc
 .end

@@ -181,5 +181,6 @@ echo "lsb_ua = $&lsb"
 echo "step_mv = $&step"
 echo "bias_ua = $&bias_current"
 echo "replica_ua = $&replica_current"
+rusage time
 .endc
 .end

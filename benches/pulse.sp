@@ -158,6 +158,7 @@ let off_fraction = $off_value/(-i(Vreplica_drain))
 echo "off_fraction = $&off_fraction"
 
 * ngspice -b would run the transient a second time after this script, so stop here
+rusage time
 quit
 .endc
 

@@ -165,6 +165,6 @@ if missing eq 0
 else
   echo "Error: retimer: $&missing measures found nothing"
 end
+rusage time
 .endc
-
 .end

@@ -139,6 +139,7 @@ echo "vdrv_fc_per_ui = $&vdrv_fc_per_ui"
 echo "lane_pj_per_bit = $&lane_pj_per_bit"
 
 * ngspice -b would run the transient a second time after this script, so stop here
+rusage time
 quit
 .endc
 

@@ -37,6 +37,7 @@ def variant(deck_text, step, options):
     if not found:
         raise BenchError("the lane deck has no 'tran 1p STOP 0 STEP' line")
     text = TRAN.sub(f"tran 1p {found.group(1)} 0 {step}", deck_text)
+    text = re.sub(r"^option reltol=\S+\n", "", text, flags=re.MULTILINE)
     if options:
         text = text.replace("option klu\n", f"option klu\noption {options}\n", 1)
     return text, float(found.group(1))

@@ -155,4 +155,5 @@ end
 if $lost > 0
   echo "Error: strongarm: $lost measures found nothing"
 end
+rusage time
 .endc

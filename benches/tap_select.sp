@@ -77,7 +77,7 @@ cloadb1 db1 0 15f
 cloadb2 db2 0 15f
 cloadb3 db3 0 15f
 
-.tran 2p 74.2n
+.tran 2p 74.2n 0 10p
 
 .control
 set num_threads=1
@@ -166,6 +166,6 @@ if missing eq 0 & edges gt 100
 else
   echo "Error: tap_select: $&missing measures found nothing, $&edges output edges timed"
 end
+rusage time
 .endc
-
 .end

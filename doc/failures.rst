@@ -824,3 +824,60 @@ of the rising step (2.14 UI after its window opens), and signoff reads a corner 
 value as an error of the row rather than as a catch. The fault stays in and stands in
 ``signoff/pending`` until a slip is found that moves the margin under 0.15 UI at one corner
 without stopping the bench at another.
+
+The lane could not start from its running point by .ic alone
+------------------------------------------------------------
+
+The lane should start with the driver bias where the bench's own characterisation left it,
+so that its start-up does not wait for vdrv to settle from the stopped clocks. The
+characterisation ends with vdrv at 0.8534 V and the integrator node of the error amplifier at
+0.7227 V at typical, against 0.8557 V and 0.7541 V with the clocks stopped, and from the stopped
+point vdrv dips by 33 mV once the clocks start and takes about 40 UI to come back. Three ways of
+starting from the running point failed in hand runs of the characterisation deck at typical:
+
+- ``.ic`` with the transient operating point (``optran 0 0 0``), which the decks use because
+  Newton, gmin and source stepping fail on the whole transmitter: ngspice ignores the ``.ic``
+  lines there, and a small RC deck showed the same.
+- ``.ic`` with Newton iteration and gmin and source stepping from no first guess: gmin and
+  source stepping failed after 3 CPU minutes, as without ``.ic``.
+- ``tran ... uic`` with every node voltage of the stopped operating point and vdrv set to its
+  running value: the devices' internal nodes cannot take an ``.ic`` ("IC on non-existent
+  node") and start at 0 V, so the supply drew 600 mA in the first UI and vdrv was thrown to
+  0.94 V before it fell to 0.81 V.
+
+What works is Newton iteration from a ``.nodeset`` of every node of the stopped operating point,
+with ``.ic`` on vdrv and the amplifier's two integrator nodes: it converged in 11 iterations and
+the transient starts with vdrv at the value held. The lane bench therefore finds the stopped
+operating point of its own deck once with the transient op, and starts the transient from it
+with the characterisation's running values held. The stopped operating point replaces the
+transient op that the lane's transient used to run, so it costs no more.
+
+A step limit that did not bind
+------------------------------
+
+The transmitter decks ran with a 10 ps step limit, and the median step of the lane at typical
+was exactly 10 ps (48.6 time points a UI, a hand count on the lane waveform of the ``lane``
+bench). The error control, not the limit, then held the step: with a 20 ps limit the same deck
+took 41.9 time points a UI, and only reltol 3e-3 with the 20 ps limit brought it to 29.2 time
+points and 113 Newton iterations a UI, against 49.7 and 180. The choice was made against a
+reference run (``benches/step_study.py``, results in the datasheet).
+
+ngspice reports elapsed time
+----------------------------
+
+The ``zout`` bench printed 7.98 s a UI of "Transient analysis time" for its running deck, while
+the process itself used 6.7 CPU s a UI by its resource usage. This ngspice build measures its
+analysis times as elapsed time. The command benches print CPU time from the operating system,
+and the deck benches print ngspice's analysis time under its own name (``analysis_s``).
+
+The running deck of the impedance bench carried twelve tap_selects
+------------------------------------------------------------------
+
+The ``zout`` bench runs the driver bias with the lane's 48 pulse generators to find vdrv at its
+running point, and it fed them through twelve segments, tap_select included. tap_select draws
+nothing from vdrv and was half the deck's devices. The generators now take the main streams from
+the same buffers, with the tap_selects' gate and wire load on each stream line. At typical
+vdrv ran at 0.8498 V both ways, the impedance was 47.38 to 51.04 ohm both ways, and the running
+deck took 118 CPU s instead of 364 (with reltol 3e-3 as well, ``signoff sim`` at typical without
+samples). A run that had not settled 16 UI before its end used to be repeated over 80 UI; it
+now fails, and the bench prints how many UI of its window were still settling.

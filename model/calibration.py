@@ -68,7 +68,9 @@ PHASE_WIRE = "150f"
 RETIMER_CLOCK_PINS = "44f"
 STREAM_WIRE = "100f"
 PULSE_WIRE = "10f"
-SEGMENT_NETLIST = Path(__file__).resolve().parents[1] / "netlist" / "segment.spice"
+# each stream line into twelve segments: about 16 fF of tap_select's on and off gates and 10 fF
+# of wire to the generators for each segment
+SELECT_LOAD = "320f"
 
 LOG = "calibration.log"
 TABLE = "calibration_dc.txt"
@@ -429,13 +431,12 @@ def driver_bias_lines(vdrv):
 
 def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
     """Pull-up bias, replica and comparator as in the calibration deck, then the driver bias
-    and the lane's twelve segments and output stage on vdrv, with the clocks held until
+    and the lane's 48 pulse generators and output stage on vdrv, with the clocks held until
     RUN_START."""
     t_stop = RUN_START + uis * UI
     lines = ["* tamseg vdrv with the clocks running",
              f".include {header}",
              f".include {netlist}",
-             f".include {SEGMENT_NETLIST}",
              "",
              "* supplies",
              f"vddip vdd 0 {vdd}",
@@ -475,19 +476,19 @@ def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
                   f"xsrc_main_b{stream} main_b{stream} main_b_src{stream} vdd_bench 0 sg13g2_buf_16",
                   f"cw_main{stream} main{stream} 0 {STREAM_WIRE}",
                   f"cw_main_b{stream} main_b{stream} 0 {STREAM_WIRE}"]
-    idle = " ".join(["idle"] * 8)
-    mains = " ".join(f"main{k}" for k in range(3, -1, -1))
-    mains_b = " ".join(f"main_b{k}" for k in range(3, -1, -1))
-    phases = " ".join(f"ph{k}" for k in range(3, -1, -1))
+    # The generators take the main streams straight from the buffers. A segment's tap_select
+    # draws nothing from vdrv and holds half the deck's devices, so the deck leaves it out and
+    # puts its wire and gate load on each stream line.
     lines += ["",
-              "* twelve segments on main, pre and post streams idle",
-              f"ridle idle 0 {REGISTER_OHMS}",
-              f"rregister register 0 {REGISTER_OHMS}"]
+              "* twelve segments' generators on the main streams, generator k on ph k and ph k+1"]
+    for stream in range(4):
+        lines += [f"cw_select_main{stream} main{stream} 0 {SELECT_LOAD}",
+                  f"cw_select_main_b{stream} main_b{stream} 0 {SELECT_LOAD}"]
     for segment in range(SEGMENTS):
-        down_n = " ".join(f"dn{4 * segment + k}" for k in range(3, -1, -1))
-        down_p = " ".join(f"dp{4 * segment + k}" for k in range(3, -1, -1))
-        lines.append(f"xseg{segment} {idle} {mains} {mains_b} {idle} register register register "
-                     f"{phases} {down_n} {down_p} vdrv vdd 0 segment")
+        for k in range(4):
+            index = 4 * segment + k
+            lines.append(f"xgen{index} main{k} main_b{k} ph{k} ph{(k + 1) % 4} dn{index} dp{index} "
+                         f"vdrv vdd 0 pulse_generator")
     lines += ["", "* pulse nodes to the MUX gates"]
     for index in range(4 * SEGMENTS):
         lines += [f"cw_dn{index} dn{index} 0 {PULSE_WIRE}", f"cw_dp{index} dp{index} 0 {PULSE_WIRE}"]
@@ -509,6 +510,7 @@ def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
               # The dynamic nodes leak little at -40 C, and without a shunt KLU's operating
               # point is singular there, as in the driver bias testbench.
               "option rshunt=1e12",
+              "option reltol=3e-3",
               f"tran 1p {t_stop:.5e} 0 {RUN_MAX_STEP:g}",
               "rusage all",
               *(f"print {probe}" for probe in probes),

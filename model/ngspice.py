@@ -21,11 +21,13 @@ ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 DRAWN_CELL = "output_stage"
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-# Transient of the transmitter decks: step limit, solver and the shunt that KLU needs at -40 C,
-# where the dynamic nodes leak so little that its operating point finds them singular. 1e12 ohm
-# to ground is far below anything the measurement sees.
-MAX_STEP = "10p"
-SETTINGS = ("set wr_singlescale", "set wr_vecnames", "option klu", "option rshunt=1e12")
+# Transient of the transmitter decks. The step limit and reltol were chosen against a run with a
+# 5 ps limit and reltol 1e-4 (benches/step_study.py). KLU's operating point finds the dynamic
+# nodes singular at -40 C, where they leak so little, so every node has 1e12 ohm to ground, far
+# below anything the measurement sees.
+MAX_STEP = "20p"
+SETTINGS = ("set wr_singlescale", "set wr_vecnames", "option klu", "option reltol=3e-3",
+            "option rshunt=1e12")
 FAILURE_MARKERS = ("\nError", "Timestep too small", "simulation(s) aborted", "no simulations run")
 
 

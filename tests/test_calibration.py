@@ -141,12 +141,16 @@ def test_held_decks_take_vdrv_from_a_source_alone():
 
 def test_running_deck_loads_vdrv_with_every_generator_and_the_stage():
     running = calibration.running_deck("header.spice", "cells.spice", VDD)
-    segments = [line for line in running.splitlines() if line.startswith("xseg")]
-    assert len(segments) == calibration.SEGMENTS
-    assert all(line.split()[-4:] == ["vdrv", "vdd", "0", "segment"] for line in segments)
+    generators = [line.split() for line in running.splitlines() if line.startswith("xgen")]
+    assert len(generators) == 4 * calibration.SEGMENTS
+    assert all(words[-4:] == ["vdrv", "vdd", "0", "pulse_generator"] for words in generators)
+    # generator k of every segment opens on ph k and closes on ph k+1, and takes stream k
+    assert [words[1:5] for words in generators[4:8]] == [
+        ["main0", "main_b0", "ph0", "ph1"], ["main1", "main_b1", "ph1", "ph2"],
+        ["main2", "main_b2", "ph2", "ph3"], ["main3", "main_b3", "ph3", "ph0"]]
     stage = [line for line in running.splitlines() if line.startswith("xstage")]
     assert len(stage) == 1 and "dn47" in stage[0] and "dp0" in stage[0]
-    assert f".include {calibration.SEGMENT_NETLIST}" in running.splitlines()
+    assert not any("segment" in line.split()[-1:] for line in running.splitlines() if line.startswith("x"))
 
 
 def running_wave(settle_ui, level=0.853, start=0.95, ripple=5e-3):

@@ -27,6 +27,11 @@ def test_deck_without_one_transient_has_no_cost_per_ui():
     assert deck_cost(LOG, "* bench\n.tran 1p 4n\n.control\ntran 1p 8n\n.endc\n")[1] is None
 
 
+def test_deck_cost_takes_the_last_running_total():
+    cpu, _ = deck_cost("Total analysis time (seconds) = 3.5\n" + LOG, ".tran 1p 4n\n")
+    assert cpu == pytest.approx(12.5)
+
+
 def test_log_without_analysis_time_fails():
     with pytest.raises(BenchError, match="Total analysis time"):
         deck_cost("Total elapsed time (seconds) = 3\n", ".tran 1p 4n\n")

@@ -39,11 +39,12 @@ def test_transient_saves_and_writes_the_same_vectors():
     lines = ngspice.transient(3.2e-8, "out.txt", ("v(a)", "i(vx)"))
     assert lines[0] == ".save v(a) i(vx)"
     assert "wrdata out.txt v(a) i(vx)" in lines
-    assert "tran 1p 3.2000e-08 0 10p" in lines
+    assert "tran 1p 3.2000e-08 0 20p" in lines
+    assert "option reltol=3e-3" in lines
     assert lines[-2:] == [".endc", ".end"]
     control = lines[lines.index(".control"):]
     assert control.index("option rshunt=1e12") < control.index("optran 0 0 0 1n 200n 0") < \
-        control.index("tran 1p 3.2000e-08 0 10p")
+        control.index("tran 1p 3.2000e-08 0 20p")
 
 
 # Environment
