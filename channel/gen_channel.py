@@ -26,12 +26,13 @@ FIT_HIGH = 10e9
 SKIN_POLES = np.logspace(math.log10(15e6), math.log10(10e9), 5)
 DIELECTRIC_POLES = np.logspace(math.log10(30e6), math.log10(15e9), 5)
 
-# A 4 ps section cuts off at 80 GHz, so dispersion below 8 GHz stays small.
-# The loss branches of eight sections are lumped into one of them to keep
-# the node count, and with it the lane's run time, down. The groups are
-# 32 ps apart, which puts their periodic loading at 15.6 GHz.
-MAX_SECTION_DELAY = 4e-12
-LOSS_GROUP = 8
+# A 7 ps section cuts off at 45 GHz. Its dispersion adds less than 0.2 % of the
+# peak to the pulse response, well under what the lane's own 10 ps time step adds.
+# The loss branches of six sections are lumped into one of them to keep the
+# node count, and with it the lane's run time, down. The groups are 42 ps
+# apart, which puts their periodic loading at 11.9 GHz.
+MAX_SECTION_DELAY = 7e-12
+LOSS_GROUP = 6
 
 GENERATE_COMMAND = "python -m channel.gen_channel --write channel/channel.spice"
 
@@ -191,6 +192,11 @@ def segment_arms(segment):
     no_pairs = np.zeros(len(SKIN_POLES))
     no_branches = np.zeros(len(DIELECTRIC_POLES))
 
+    # The top dielectric branch (15 GHz) is a plain capacitor across the band, and lumped it
+    # would load the line once a group. Its capacitance is spread back over the sections and
+    # taken from the middle one, so only its loss is lumped.
+    spread = geometric_capacitance(segment) * strength * branch_weights[-1] * step
+
     arms = []
     for start in range(0, count, LOSS_GROUP):
         size = min(LOSS_GROUP, count - start)
@@ -198,13 +204,23 @@ def segment_arms(segment):
         for index in range(start, start + size):
             arms.append(SeriesArm(inductance / 2, 0.0, no_pairs))
             if index == start + size // 2:
+                middle = capacitance + spread - size * spread
+                if middle <= 0:
+                    raise ValueError(f"{segment.name}: a loss group of {size} leaves no capacitance in its middle")
                 branches = geometric_capacitance(segment) * strength * branch_weights * group
-                arms.append(ShuntArm(capacitance, branches))
                 pairs = segment.skin_resistance * pair_weights * group
-                arms.append(SeriesArm(inductance / 2, segment.dc_resistance * group, pairs))
+
+                # The series loss goes between two halves of the node capacitor. In a series arm
+                # it would see the mid-arm impedance, which falls with frequency, and the ladder
+                # would lose 0.7 dB more than the line at 8 GHz. At the node it sees the rising
+                # node impedance instead, so it falls short by about as much as the shunt loss
+                # beside it overshoots.
+                arms.append(ShuntArm(middle / 2, branches))
+                arms.append(SeriesArm(0.0, segment.dc_resistance * group, pairs))
+                arms.append(ShuntArm(middle / 2, no_branches))
             else:
-                arms.append(ShuntArm(capacitance, no_branches))
-                arms.append(SeriesArm(inductance / 2, 0.0, no_pairs))
+                arms.append(ShuntArm(capacitance + spread, no_branches))
+            arms.append(SeriesArm(inductance / 2, 0.0, no_pairs))
     return arms
 
 
@@ -297,7 +313,9 @@ def _value(number):
 
 def _series_lines(index, arm, start, end):
     """One series arm as a chain of links from start to end, a skin pair being one link."""
-    links = [[(f"L{index}", arm.inductance)]]
+    links = []
+    if arm.inductance > 0:
+        links.append([(f"L{index}", arm.inductance)])
     if arm.resistance > 0:
         links.append([(f"R{index}", arm.resistance)])
     for pole_index, (pole, resistance) in enumerate(zip(SKIN_POLES, arm.pair_resistances)):
