@@ -146,7 +146,7 @@ def write_deck(run_dir, lines, t_stop, start=None):
         nodeset, held = start
         lines += start_lines(nodeset, held) + [""]
 
-    # the channel alone has some 13,000 nodes, so only the measured vectors are saved
+    # the channel alone has some 9,000 unknowns, so only the measured vectors are saved
     lines += transient(t_stop, "lane.txt", LANE_VECTORS, from_nodeset=start is not None)
 
     deck = run_dir / "lane.sp"

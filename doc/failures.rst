@@ -881,3 +881,25 @@ vdrv ran at 0.8498 V both ways, the impedance was 47.38 to 51.04 ohm both ways, 
 deck took 118 CPU s instead of 364 (with reltol 3e-3 as well, ``signoff sim`` at typical without
 samples). A run that had not settled 16 UI before its end used to be repeated over 80 UI; it
 now fails, and the bench prints how many UI of its window were still settling.
+
+The channel ladder would not coarsen as it stood
+------------------------------------------------
+
+The channel's two ladders (1,647 sections a leg of 4 ps, the loss of eight sections lumped into
+one, 13,223 equations) cost about 0.5 CPU s a UI on their own, about a tenth of a lane UI once the
+transmitter got cheaper. Longer sections failed the ladder's check against the line at 8 GHz
+(0.5 dB at most): 5 ps sections in groups of eight lost 0.80 dB more than the line, 6 ps 1.28 dB and
+8 ps 6.0 dB. The lumped loss was the cause. Its series part sat in a series arm, and its highest
+dielectric branch, which acts as a plain capacitor in the band, was lumped with it, so the error
+grew with the square of the section delay. The series loss now sits between two halves of the node
+capacitor and the capacitance of that branch is spread over the group, and the ladder uses 7 ps
+sections with the loss lumped every six (942 sections a leg, 8,867 equations). Loss sites more than
+about 42 ps apart resonated near 10 GHz and were 1.5 to 1.9 dB off the line there, and four fit
+poles instead of five broke the fit's own checks, so both were left as they are.
+
+The new ladder's pulse response (400 ps, ngspice with a 1 ps step) is within 0.76 % of the peak of
+the inverse FFT of the line's S21 (0.56 % before), SDD21 is −13.997 dB at 1.25 GHz and the flight
+time is unchanged at 6.584 ns. The channel alone then costs 0.44 to 0.62 of what it did, at the
+same time points a UI (hand runs of the channel with a PRBS7 source at 10 and 20 ps step limits).
+In the test's own deck, whose 5 ps step adds about as much error as the sections, the response is
+1.25 % off the peak (0.91 % before), inside that test's 5 % limit.
