@@ -22,16 +22,21 @@ from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, envir
 from model.prbs import prbs7  # noqa: E402
 
 # The PRBS run starts with the driver bias at the running point of the bench's own
-# characterisation. The wiring check starts from the clocks stopped, and its single 1 reads only
-# a sign, which the 30 mV dip of vdrv in its first 40 UI does not change.
-STARTUP_UI = 16
+# characterisation, so vdrv is within 1 % of its running value after about 6 UI. The start-up
+# stays at 64 UI because of the output common mode. With the clocks held it sits at 0.71 V, the
+# precharged nodes having drifted at DC, and the channel, open to the common mode at its far end,
+# takes two round trips of 16.5 UI and more to bring it to 0.96 V, which costs 10 mVppd of eye and
+# 0.3 pJ/bit when the compared bits start at 16 UI. The wiring check reads only a sign.
+STARTUP_UI = 64
+SINGLE_STARTUP_UI = 16
 START_TOLERANCE = 1e-3      # vdrv at the first time point against the running point held
 SETTLE_BAND = 0.01
 COMPARED_BITS = 127
 LATENCY_MAX_UI = 28        # far-end latency 21 UI at typical
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
 TRANSMITTER = "xlane.xtx."
-LANE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)", f"v({TRANSMITTER}vdrv)")
+FIGURE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
+LANE_VECTORS = FIGURE_VECTORS + (f"v({TRANSMITTER}vdrv)",)
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
 
@@ -60,7 +65,7 @@ def main_stream(pattern, n_bits):
         return np.array([period[i % 127] for i in range(-1, n_bits + 1)], dtype=np.int8)
     if pattern == "single":
         bits = np.zeros(n_bits + 2, dtype=np.int8)
-        bits[1 + STARTUP_UI + 8] = 1
+        bits[1 + SINGLE_STARTUP_UI + 8] = 1
         return bits
     raise BenchError(f"unknown pattern {pattern}")
 
@@ -283,7 +288,7 @@ def main():
         n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
     else:
         pre, post, pu_code = 0, 0, 0
-        n_bits = STARTUP_UI + 24
+        n_bits = SINGLE_STARTUP_UI + 24
     t_stop = START + n_bits * UI
     stream = main_stream(args.pattern, n_bits)
 

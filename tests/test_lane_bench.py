@@ -34,9 +34,9 @@ def test_stream_is_prbs7_with_one_bit_either_side():
 
 
 def single_one_waveform(sign, size=0.3):
-    stream = lane.main_stream("single", lane.STARTUP_UI + 24)
+    stream = lane.main_stream("single", lane.SINGLE_STARTUP_UI + 24)
     one = int(np.flatnonzero(stream[1:])[0])
-    t = np.linspace(0, lane.START + (lane.STARTUP_UI + 24) * lane.UI, 4001)
+    t = np.linspace(0, lane.START + (lane.SINGLE_STARTUP_UI + 24) * lane.UI, 4001)
     centre = lane.START + (one + 5.5) * lane.UI
     near = -0.1 + sign * size * np.exp(-(((t - centre) / (0.5 * lane.UI)) ** 2))
     return t, near, stream
