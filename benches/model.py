@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import budget, characterisation, characterise, eye  # noqa: E402
 from model.link import Link, LinkError, check_allocation  # noqa: E402
 from model.measure import MeasurementError, measure_eye  # noqa: E402
-from model.ngspice import BenchError  # noqa: E402
+from model.ngspice import BenchError, transient_cost  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 # Allocation used until the logic's search can run on the model
@@ -123,7 +123,12 @@ def main():
         print(f"cost_{name}_mv = {getattr(costs, name + '_mv'):.2f}")
     for name in ("isi_noise", "jitter", "mismatch"):
         print(f"cost_{name}_ui = {getattr(costs, name + '_ui'):.4f}")
+    uis = characterise.stop_time() / characterise.UI
+    cost = transient_cost(run_dir / "characterise.log", uis)
     print(f"spice_cpu_s = {spice_cpu:.0f}")
+    print(f"characterise_cpu_s_per_ui = {spice_cpu / uis:.2f}")
+    print(f"characterise_points_per_ui = {cost['points_per_ui']:.1f}")
+    print(f"characterise_iterations_per_ui = {cost['iterations_per_ui']:.1f}")
     usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"cpu_s = {usage:.0f}")
 

@@ -4,6 +4,7 @@
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -108,6 +109,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.0f}")
 
 
 if __name__ == "__main__":

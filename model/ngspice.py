@@ -26,6 +26,10 @@ SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # nodes singular at -40 C, where they leak so little, so every node has 1e12 ohm to ground, far
 # below anything the measurement sees.
 MAX_STEP = "20p"
+# The transient op's step. With the clocks held the precharged nodes only drift, so the point is
+# not unique. 10 ns steps took two thirds of the time of 1 ns steps on the lane deck and moved no
+# node by more than 18 mV, while 30 ns of 1 ns steps took as long and left MUX gates 0.43 V away.
+OPTRAN_STEP = "10n"
 SETTINGS = ("set wr_singlescale", "set wr_vecnames", "option klu", "option reltol=3e-3",
             "option rshunt=1e12")
 FAILURE_MARKERS = ("\nError", "Timestep too small", "simulation(s) aborted", "no simulations run")
@@ -87,7 +91,7 @@ def transient(t_stop, output, vectors, from_nodeset=False):
             "option numdgt=7",
             # Newton, gmin and source stepping all fail on the whole transmitter and cost
             # about 4 CPU minutes before the transient op finds the point, so go straight there.
-            f"optran {int(from_nodeset)} 0 0 1n 200n 0",
+            f"optran {int(from_nodeset)} 0 0 {OPTRAN_STEP} 200n 0",
             f"tran 1p {t_stop:.4e} 0 {MAX_STEP}",
             "rusage all",
             f"wrdata {output} {vectors}",
@@ -100,7 +104,7 @@ def operating_point(output):
     return [".control",
             *SETTINGS,
             "option numdgt=7",
-            "optran 0 0 0 1n 200n 0",
+            f"optran 0 0 0 {OPTRAN_STEP} 200n 0",
             "op",
             f"print all > {output}",
             ".endc",

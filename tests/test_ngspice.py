@@ -43,7 +43,7 @@ def test_transient_saves_and_writes_the_same_vectors():
     assert "option reltol=3e-3" in lines
     assert lines[-2:] == [".endc", ".end"]
     control = lines[lines.index(".control"):]
-    assert control.index("option rshunt=1e12") < control.index("optran 0 0 0 1n 200n 0") < \
+    assert control.index("option rshunt=1e12") < control.index("optran 0 0 0 10n 200n 0") < \
         control.index("tran 1p 3.2000e-08 0 20p")
 
 
@@ -198,5 +198,5 @@ def test_start_holds_the_running_nodes_and_guesses_the_rest():
 
 def test_transient_from_nodeset_tries_newton_first():
     control = ngspice.transient(1e-9, "out.txt", ("v(a)",), from_nodeset=True)
-    assert "optran 1 0 0 1n 200n 0" in control
-    assert "optran 0 0 0 1n 200n 0" in ngspice.transient(1e-9, "out.txt", ("v(a)",))
+    assert "optran 1 0 0 10n 200n 0" in control
+    assert "optran 0 0 0 10n 200n 0" in ngspice.transient(1e-9, "out.txt", ("v(a)",))
