@@ -76,7 +76,7 @@ cwireb1 qb1 0 100f
 cwireb2 qb2 0 100f
 cwireb3 qb3 0 100f
 
-.tran 2p 65n
+.tran 2p 65n 0 10p
 
 .control
 set num_threads=1

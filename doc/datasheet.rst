@@ -410,6 +410,153 @@ The routed logic's own clock tree delays its words by about 0.6 ns at slow, so t
 at slow is negative and stands in ``signoff/pending``. The block has 252 registers and about
 1,500 cells, at 49 % utilisation.
 
+Simulation cost
+---------------
+
+Device evaluation (PSP103 through OSDI) is about 90 % of a transmitter transient, so the cost
+follows devices times time points times Newton iterations. The transmitter holds the cells below
+(counted in the netlists that ``make cells`` and ``make extracted`` write).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Instances
+     - Devices each, before
+     - Devices each, now
+   * - tap_select
+     - 12
+     - 156
+     - 150
+   * - pulse_generator
+     - 48
+     - 35
+     - 35
+   * - retimer
+     - 3
+     - 252
+     - RETIMER_NOW
+   * - output_stage (extraction, fingers merged)
+     - 1
+     - 108
+     - 108
+   * - clock_buffer, driver_bias, pullup_bias, replica, strongarm, pad_esd
+     - 5, 1, 1, 1, 1, 2
+     - 4, 21, 32, 30, 21, 3
+     - the same
+
+tap_select keeps one transmission gate in each path. A 3:1 tap choice followed by a 2:1 sign
+swap would need 104 devices, but two gates in series made the data 75 to 90 ps later at the slow
+corner, which cut the segment current from 0.62 to 0.56 mA in a segment whose streams arrive
+1.2 UI ahead of their window (``doc/failures.rst``). Only the decode became leaner.
+
+The transient settings were chosen against a reference run of the same lane deck at typical
+with a 5 ps step limit and reltol 1e-4 (``benches/step_study.py`` on the lane deck of a
+``signoff sim`` run at typical of commit 1eba9bd, 64 UI of start-up). A setting must keep the
+far-end eye height within 1 mV of the reference, its width within 1/64 UI, the same errors and
+latency, and the energy within 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Eye height (mVppd)
+     - Eye width (UI)
+     - Errors, latency (UI)
+     - Energy (pJ/bit)
+     - Time points a UI
+     - Newton iterations a UI
+     - Agrees
+   * - reference, 5 ps, reltol 1e-4
+     - 90.46
+     - 0.8594
+     - 0, 21
+     - 9.326
+     - 105.9
+     - 356.4
+     -
+   * - 10 ps, reltol 1e-3 (before)
+     - 90.31
+     - 0.8594
+     - 0, 21
+     - 9.327
+     - 49.7
+     - 180.1
+     - yes
+   * - 20 ps, reltol 1e-3
+     - 89.98
+     - 0.8750
+     - 0, 21
+     - 9.324
+     - 41.9
+     - 157.5
+     - yes
+   * - 20 ps, reltol 3e-3 (chosen)
+     - 90.43
+     - 0.8750
+     - 0, 21
+     - 9.323
+     - 29.2
+     - 112.8
+     - yes
+
+With a 10 ps limit the median step of the lane was the limit itself, but doubling the limit
+removed only a sixth of the time points, because the error control then held the step. The
+looser reltol is what removes the rest. The transient operating point now takes 10 ns steps
+instead of 1 ns. The impedance bench's running deck keeps its 40 ps limit and takes reltol 3e-3,
+and its 48 pulse generators take the main streams directly, because a tap_select draws nothing
+from vdrv. The ``driver_bias`` bench takes the lane's settings (at typical its figures moved by
+at most 0.2 mV of ripple and 0.05 uA of segment current, ``signoff sim`` before and after).
+
+The lane now starts from the running point that its own characterisation reached: the
+characterisation's last 4 UI give vdrv and the error amplifier's two integrator nodes, and the
+lane finds the stopped operating point of its own deck once and starts its transient from it by
+Newton iteration with those three nodes held. vdrv is then within 1 % of its running value after
+about 6 UI instead of 35. The start-up stays at 64 UI all the same, because the output common mode
+with the clocks held sits 0.25 V under its running level and the channel, open to the common mode
+at its far end, takes two round trips to recover. A run with 16 UI of start-up read 80.64 mVppd
+and 9.643 pJ/bit against 90.31 mVppd and 9.327 pJ/bit (``signoff sim`` at typical of the lane
+with the clocks held as below). The lane's clocks are now held as in the UI before their first
+edge (ph2 and ph3 high), where all four held low had left the common mode at 0.39 V.
+
+The channel keeps its RLGC ladder with 7 ps sections instead of 4 ps, which cut its equations
+from 13,223 to 8,867 with its pulse response still within 0.76 % of the peak of the inverse FFT
+of its S21 (``doc/failures.rst``).
+
+Each deck at typical, before and after. CPU s a UI are CPU time from the operating system
+divided by the simulated UI. They were measured with other runs beside them on the eight cores,
+which makes one run up to about 1.5 times slower, so the time points and iterations are the
+better comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck (UI)
+     - Time points a UI, before / after
+     - Newton iterations a UI, before / after
+     - CPU s a UI, before / after
+   * - lane (227 / 223)
+     - 49.7 / LANE_POINTS
+     - 180.1 / LANE_ITER
+     - 13.18 / LANE_CPU
+   * - characterisation (98)
+     - 46.6 / CHAR_POINTS
+     - 166.9 / CHAR_ITER
+     - 11.17 / CHAR_CPU
+   * - zout running deck (54.5 at typical)
+     - 28.95 / 19.43
+     - 111.7 / 78.9
+     - 6.68 / 2.17
+   * - de-emphasis, four decks (70 each)
+     - 47.1 / 27.6
+     - 169.2 / 107.3
+     - 11.67 / 5.66
+
+The "before" column comes from ``signoff sim`` runs at typical of commit 1eba9bd (lane,
+``zout`` without samples, ``deemph``). The zout and de-emphasis "after" figures come from
+``signoff sim`` runs at typical of the changes above, and the lane and characterisation figures
+from the CI run named in the README.
+
 Plots
 -----
 

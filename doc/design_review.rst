@@ -182,7 +182,8 @@ was reviewed in the same way, with the specification, the plan and the first lan
      - serious
      - A fast loop with a buffered pass gate, settling within the lane's 64 UI of start-up.
      - ``driver_bias`` bench with the 48-generator load, row ``vdrv_settling`` at every corner.
-       The lane starts up for 64 UI.
+       The lane starts from the running point of its own characterisation and still starts up
+       for 64 UI, which the output common mode through the channel needs.
    * - D3
      - I_seg follows vdd over rppd (−15 % to +18 %), so a nominal 0.65 mA left the slow eye at 60
        to 72 mVppd, and the highest demand is at ss, 1.14 V, 105 C with rppd at best case.
@@ -207,3 +208,23 @@ was reviewed in the same way, with the specification, the plan and the first lan
        device, replica in driver_bias at 1:4.
      - ``pulse`` and ``segment_pulses`` benches at the three corners (rows ``pulse_width``,
        ``pulse_off_current``, ``pulse_idle``) and the lane's energy row.
+   * - E3
+     - The first simulation budget was out of reach. At 9 CPU s a UI the slow lane bench was a
+       sequential 62 CPU minutes and the rest of CI about 340, while the step control alone held
+       the step near the 10 ps limit.
+     - serious
+     - A 20 ps step limit with reltol 3e-3, chosen against a 5 ps, reltol 1e-4 reference run of
+       the lane, a transient operating point in 10 ns steps, a leaner tap_select decode, a
+       coarser channel ladder with the same pulse response, an impedance running deck without
+       tap_selects, and the lane starting from its characterisation's running point. The lane's
+       64 UI of start-up stayed, because of the output common mode (``doc/failures.rst``).
+     - ``benches/step_study.py`` (datasheet, Simulation cost), the CPU time and CPU s a UI that
+       every bench prints, and the wall and CPU time that ``.ci/run`` prints.
+   * - T7
+     - CI ran at its time limit: 118 of 120 minutes at the last landing, 527 CPU minutes on a
+       clean clone.
+     - moderate
+     - The simulation budget of E3. ``make test`` starts the lane's configuration at once on every
+       core, with the drawn stage's configuration and pytest beside it, and no run is repeated
+       inside a bench (the impedance bench's repeat of an unsettled running deck is gone).
+     - The wall and CPU time that ``.ci/run`` prints, recorded in the README.
