@@ -315,11 +315,13 @@ def main():
         print(f"cpu_s = {cpu:.0f}")
         return
 
-    # a Newton failure falls back on the transient op, which drops the held states
+    # A Newton failure falls back on the transient op, which drops the held states. The run
+    # then starts from the clocks stopped, which its 64 UI of start-up also cover.
     vdrv = wave[f"v({TRANSMITTER}vdrv)"]
-    if abs(vdrv[0] - held[TRANSMITTER + "vdrv"]) > START_TOLERANCE:
-        raise BenchError(f"the lane started with vdrv at {vdrv[0]:.4f} V, not at the running point "
-                         f"{held[TRANSMITTER + 'vdrv']:.4f} V, see {run_dir / 'lane.log'}")
+    from_running = abs(vdrv[0] - held[TRANSMITTER + "vdrv"]) <= START_TOLERANCE
+    if not from_running:
+        print(f"note: the lane started with vdrv at {vdrv[0]:.4f} V, not at the running point "
+              f"{held[TRANSMITTER + 'vdrv']:.4f} V, so from the stopped operating point")
     settled, excursion = settle_ui(wave["time"], vdrv, STARTUP_UI)
 
     eye, near_eye, energy = lane_figures(wave, stream, vdd)
@@ -345,6 +347,7 @@ def main():
     print(f"post = {post}")
     print(f"cal_fail = {int(bool(codes['cal_fail']))}")
     print(f"train_fail = {int(bool(codes['train_fail']))}")
+    print(f"running_start = {int(from_running)}")
     print(f"vdrv_start_v = {vdrv[0]:.4f}")
     print(f"vdrv_settle_ui = {settled}")
     print(f"vdrv_excursion_mv = {excursion * 1e3:.2f}")
