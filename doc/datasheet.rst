@@ -136,11 +136,8 @@ Performance
 The corners are those of the specification (typical tt, 1.2 V, 25 C; slow ss, 1.14 V, 105 C with
 rppd and cap_cmim at worst case; fast ff, 1.26 V, −40 C at best case). "Extracted stage" means
 the transmitter with its output stage extracted from the drawing (merged fingers) and every
-other block on its schematic. The slow lane, model, zout, de-emphasis, driver bias, logic and
-output-stage figures come from the CI run of commit 7bd5688, in which the lane at typical and
-fast ran past its time-out. The typical lane figures come from a ``signoff sim`` run of the lane
-on commit 2cbd2d6 with the same extracted stage. The lane at fast has not been run on the
-extracted stage (on the schematic stage, CI run of f0ab234: 0 errors, 100.9 mVppd, 0.875 UI).
+other block on its schematic. Every figure of this table comes from the CI run of commit
+CI_COMMIT named in the README, on a clean clone beside a copy of shared with an empty HOME.
 The channel is the project's own model, and no compliance with a standard is claimed. A
 transient run of 127 bits proves no low error rate, and ngspice's devices are silent in
 transient, so the bit error rate is given only as the model's estimate (the timing margin at
@@ -159,35 +156,35 @@ transient, so the bit error rate is given only as the model's estimate (the timi
    * - PRBS7 bit errors, 127 bits compared
      - 0
      - 0
-     - not run
+     - 0
      - 0
      - ``lane``
      - extracted stage
    * - far-end eye height (mVppd)
-     - 90.31
-     - 76.59
-     - not run
+     - 90.40
+     - 74.66
+     - 100.73
      - 50
      - ``lane``
      - extracted stage
    * - far-end eye width (UI)
+     - 0.875
      - 0.859
-     - 0.828
-     - not run
+     - 0.875
      - 0.55
      - ``lane``
      - extracted stage
    * - energy per bit (pJ)
-     - 9.33
-     - 7.87
-     - not run
+     - 9.34
+     - 7.90
+     - 10.96
      - 18 at typical (stretch 10)
      - ``lane``
      - extracted stage
    * - model eye height on the same bits (mVppd), error against transistors
-     - 89.89, 0.5 %
-     - 77.77, 1.6 %
-     - not run
+     - 89.65, 0.8 %
+     - 77.79, 4.2 %
+     - 99.80, 0.9 %
      - 20 %
      - ``lane``
      - model
@@ -200,27 +197,27 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - Icarus around the model
    * - timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise
      - 0.508
-     - 0.477
-     - 0.516
+     - 0.484
+     - 0.523
      - 0.15
      - ``model``
      - model, estimate
    * - single-ended impedance over the swing after calibration, vdrv running (ohm)
      - 47.38 to 51.04
-     - 52.29 to 56.37
-     - 42.72 to 46.11
+     - 52.28 to 56.37
+     - 42.71 to 46.11
      - 40 to 60
      - ``zout``
      - extracted stage
-   * - the same, ten mismatch samples (ohm)
-     - 47.22 to 51.27
+   * - the same, mismatch samples (ohm)
+     - 47.21 to 51.27 in 9 of 10 (sample 6 stopped, see the README)
      -
      -
      - 40 to 60
      - ``zout``, samples
      - extracted stage
    * - de-emphasis, 1 to 4 of 12 segments on post (dB)
-     - 1.49, 3.43, 5.92, 9.43
+     - 1.49, 3.42, 5.91, 9.42
      -
      -
      - 1.6, 3.5, 6.0, 9.5 ± 1
@@ -435,7 +432,7 @@ follows devices times time points times Newton iterations. The transmitter holds
    * - retimer
      - 3
      - 252
-     - RETIMER_NOW
+     - 252
    * - output_stage (extraction, fingers merged)
      - 1
      - 108
@@ -536,13 +533,13 @@ better comparison.
      - Newton iterations a UI, before / after
      - CPU s a UI, before / after
    * - lane (227 / 223)
-     - 49.7 / LANE_POINTS
-     - 180.1 / LANE_ITER
-     - 13.18 / LANE_CPU
+     - 49.7 / 29.6
+     - 180.1 / 114.5
+     - 13.18 / 6.91
    * - characterisation (98)
-     - 46.6 / CHAR_POINTS
-     - 166.9 / CHAR_ITER
-     - 11.17 / CHAR_CPU
+     - 46.6 / 27.2
+     - 166.9 / 104.0
+     - 11.17 / 5.33
    * - zout running deck (54.5 at typical)
      - 28.95 / 19.43
      - 111.7 / 78.9

@@ -903,3 +903,13 @@ time is unchanged at 6.584 ns. The channel alone then costs 0.44 to 0.62 of what
 same time points a UI (hand runs of the channel with a PRBS7 source at 10 and 20 ps step limits).
 In the test's own deck, whose 5 ps step adds about as much error as the sections, the response is
 1.25 % off the peak (0.91 % before), inside that test's 5 % limit.
+
+A mismatch sample stopped the calibration transient
+---------------------------------------------------
+
+In the CI run of commit 22c3585 the ``zout`` bench stopped in mismatch sample 6 at typical: its
+calibration transient ended at 1.847 us with "Timestep too small", trouble with node
+``xrep.select_b``, with vdrv held at 0.8511 V. The sample passed in earlier CI runs, whose running
+deck still held the tap_selects and so drew its mismatch differently and gave a different vdrv.
+With the transient's 0.5 ns step limit at 0.3 ns or 0.25 ns the same deck ran to its end (hand
+runs of the sample's own deck), and the limit is now 0.25 ns.
