@@ -137,7 +137,7 @@ The corners are those of the specification (typical tt, 1.2 V, 25 C; slow ss, 1.
 rppd and cap_cmim at worst case; fast ff, 1.26 V, −40 C at best case). "Extracted stage" means
 the transmitter with its output stage extracted from the drawing (merged fingers) and every
 other block on its schematic. Every figure of this table comes from the CI run of commit
-CI_COMMIT named in the README, on a clean clone beside a copy of shared with an empty HOME.
+22c3585 named in the README, on a clean clone beside a copy of shared with an empty HOME.
 The channel is the project's own model, and no compliance with a standard is claimed. A
 transient run of 127 bits proves no low error rate, and ngspice's devices are silent in
 transient, so the bit error rate is given only as the model's estimate (the timing margin at
@@ -210,7 +210,7 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - ``zout``
      - extracted stage
    * - the same, mismatch samples (ohm)
-     - 47.21 to 51.27 in 9 of 10 (sample 6 stopped, see the README)
+     - 47.21 to 51.27 in 9 of 10 (sample 6 stopped, pending)
      -
      -
      - 40 to 60

@@ -912,4 +912,7 @@ calibration transient ended at 1.847 us with "Timestep too small", trouble with 
 ``xrep.select_b``, with vdrv held at 0.8511 V. The sample passed in earlier CI runs, whose running
 deck still held the tap_selects and so drew its mismatch differently and gave a different vdrv.
 With the transient's 0.5 ns step limit at 0.3 ns or 0.25 ns the same deck ran to its end (hand
-runs of the sample's own deck), and the limit is now 0.25 ns.
+runs of the sample's own deck). The whole ``zout`` bench with a 0.25 ns limit (``signoff sim`` at
+the three corners with ten samples) then passed sample 6 and stopped in sample 5 in the same way,
+so the limit stays at 0.5 ns and the mismatch rows stand in ``signoff/pending`` until the
+calibration transient is made robust.

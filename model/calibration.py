@@ -19,10 +19,9 @@ EDGE = 60e-12
 REGISTER_OHMS = "1k"        # source resistance of a register output
 PROBE_AMPS = 100e-6        # into out_n, moves it by about 4 mV
 # A 5 ns step limit let the transient stop with a time step too small during a decision at
-# typical, and with vdrv held at its running value a 1 ns limit still stopped at fast. 0.5 ns
-# stopped in mismatch sample 6 at typical (trouble with the replica's select_b, 1.85 us in), so
-# the step is held to 0.25 ns.
-TRAN_STEP = 0.25e-9
+# typical, and with vdrv held at its running value a 1 ns limit still stopped at fast, so the
+# step is held to 0.5 ns. One mismatch sample at typical still stops (doc/failures.rst).
+TRAN_STEP = 0.5e-9
 
 # The DC sweep steps a state and, within it, a probe point. In the calibration deck a code's
 # states are its two checks. The impedance deck has one state a code, since it holds all 13 output

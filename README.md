@@ -53,15 +53,18 @@ paragraph below the table names the run.
 | CPU time of the lane bench (min) | 38.3 | 35.8 | 40.6 | 35 | `lane` | |
 
 Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit 22c3585
-beside a copy of shared with an empty HOME, which took WALL minutes of wall time and CPU CPU
-minutes in all on eight cores. Its verdict was `SIGNOFF FAIL tamseg`, for one reason outside the
-pending list: mismatch sample 6 of the `zout` bench stopped in its calibration transient with a
-time step too small, so the two mismatch rows had no value (`doc/failures.rst`). The transient's
-step limit is halved since; the `zout` bench alone was then rerun at the three corners with its
-ten samples (ZOUT_CHECK), and the whole CI run of that commit has not been made. Two hand runs of
-that sample's deck and a helper's hand runs of the retimer bench went on beside the last part of
-the CI run. `signoff run signoff/output_stage.toml` passed whole in it (SIGNOFF PASS, DRC zero,
-LVS matched, layout fault caught), and pytest passed.
+beside a copy of shared with an empty HOME, which took 73 minutes of wall time on eight cores,
+over the 60-minute budget. Its CPU time was printed as 0.0 minutes, because `.ci/run` called
+`times` in a subshell, which is mended since and not rerun. Its verdict was `SIGNOFF FAIL
+tamseg`, for one reason outside the pending list: mismatch sample 6 of the `zout` bench stopped
+in its calibration transient with a time step too small, so the two mismatch rows had no value.
+A 0.25 ns step limit moved the stop to sample 5 (`signoff sim` of the `zout` bench at the three
+corners with ten samples), so the limit stays at 0.5 ns and the two rows stand in
+`signoff/pending` (`doc/failures.rst`). No whole CI run of the commits after 22c3585 has been
+made. Two hand runs of that sample's deck, the `zout` check and a helper's hand runs of the
+retimer bench went on beside the last part of the CI run. `signoff run
+signoff/output_stage.toml` passed whole in it (SIGNOFF PASS, DRC zero, LVS matched, layout fault
+caught), and pytest passed (323 tests).
 
 The lane benches took 38.3, 35.8 and 40.6 CPU minutes at typical, slow and fast, over the
 35-minute budget of the simulation cost, with up to eleven runs on the eight cores. The datasheet's
@@ -71,7 +74,8 @@ Every row of the specification that is not met or not built yet is listed in `si
 which CI prints. The open items are the flow's setup slack at slow (−0.514 ns, because the logic's
 own clock tree delays its tap words, review case S1), the pulse width at slow with rppd at its
 best case (1.130 UI against 1.1 UI, a crossed case of the project's own), the replica's high
-check and the planted pulse-generator fault, which stops its bench at slow. The plots in `doc/`
+check, the impedance bench's mismatch sample whose calibration transient stops, and the planted
+pulse-generator fault, which stops its bench at slow. The plots in `doc/`
 are the channel loss (`channel_loss.png`), the lane's eyes on the schematic stage from the CI run
 of f0ab234 (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
 (`training_trace.png`), the model's bathtub at typical (`bathtub.png`) and the drawn output stage
