@@ -432,7 +432,7 @@ follows devices times time points times Newton iterations. The transmitter holds
    * - retimer
      - 3
      - 252
-     - 252
+     - 148 (after the CI run of 22c3585, which had 252)
    * - output_stage (extraction, fingers merged)
      - 1
      - 108

@@ -916,3 +916,20 @@ runs of the sample's own deck). The whole ``zout`` bench with a 0.25 ns limit (`
 the three corners with ten samples) then passed sample 6 and stopped in sample 5 in the same way,
 so the limit stays at 0.5 ns and the mismatch rows stand in ``signoff/pending`` until the
 calibration transient is made robust.
+
+The lean retimer's first cuts
+-----------------------------
+
+The retimer was redrawn with 148 devices in place of 252: transmission-gate first and select
+latches, no clocked keepers (every storage node is rewritten within 4 UI, and at slow no node moved
+more than 84 mV toward mid-rail over the walking-one run), a weak keeper on each stream node and one
+stream inverter driving both output chains. Three first cuts failed. An 8/4 um stream inverter with
+a 6/3 um pre-driver left d4_b settling 340 ps after ph k+2 at slow (319 ps before) and setup fell to
+1.147 UI, so both became 12/6 um (309 ps, 1.223 UI). Select gates of 0.3/0.3 um left the mux moving
+when the stream latch opened, so they stay 0.6/0.6 um. A 0.3 um NMOS in the first latch, gated two
+inversions after the clk8 pin, let a late word through at a launch of -1.5125 ns at fast (10 window
+errors), which a 2.4/1.2 um second clk8 inverter and a 0.15 um NMOS mended. With the lean cell the
+``retimer`` rows hold or improve at the three corners (setup 1.450, 1.223, 1.598 UI and hold 1.454,
+1.641, 1.322 UI at typical, slow and fast, ``signoff sim`` of commit e30e38f) and the launch window
+of ``benches/retimer_window.sp`` is 50 ps wider on the late side at every corner. The lane has not
+been run with it.
