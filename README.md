@@ -61,7 +61,7 @@ in its calibration transient with a time step too small, so the two mismatch row
 A 0.25 ns step limit moved the stop to sample 5 (`signoff sim` of the `zout` bench at the three
 corners with ten samples), so the limit stays at 0.5 ns and the two rows stand in
 `signoff/pending` (`doc/failures.rst`). No whole CI run of the commits after 22c3585 has been
-made. Two hand runs of that sample's deck, the `zout` check and a helper's hand runs of the
+made. Two hand runs of that sample's deck, the `zout` check and other hand runs of the
 retimer bench went on beside the last part of the CI run. `signoff run
 signoff/output_stage.toml` passed whole in it (SIGNOFF PASS, DRC zero, LVS matched, layout fault
 caught), and pytest passed (323 tests).
