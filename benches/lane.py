@@ -21,20 +21,24 @@ from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, envir
                            start_lines, transient, transient_cost, word_pwl, write_spiceinit)
 from model.prbs import prbs7  # noqa: E402
 
-# The PRBS run starts with the driver bias at the running point of the bench's own
-# characterisation, so vdrv is within 1 % of its running value after about 6 UI. The start-up
-# stays at 64 UI because of the output common mode. With the clocks held it sits at 0.71 V, the
-# precharged nodes having drifted at DC, and the channel, open to the common mode at its far end,
-# takes two round trips of 16.5 UI and more to bring it to 0.96 V, which costs 10 mVppd of eye and
-# 0.3 pJ/bit when the compared bits start at 16 UI. The wiring check reads only a sign.
-STARTUP_UI = 64
+# The PRBS run starts from the running point of the bench's own characterisation, the driver
+# bias's slow states and the pads' common mode, with its clocks held for only PRBS_START. Held
+# for 2 UI, the driver bias lifted vdrv by 20 mV and the pads sent a common-mode dip of 0.15 V
+# down the channel, which came back after 32 UI. The compared bits start after 40 UI, because
+# the edges' tails reach that far back: the model's eye moves by 5 mV between 24 and 32 UI and
+# its width until 40 UI, with constant bits ahead of the stream. The wiring check reads only a
+# sign and starts from the clocks stopped.
+PRBS_START = 100e-12
+STARTUP_UI = 40
 SINGLE_STARTUP_UI = 16
 START_TOLERANCE = 1e-3      # vdrv at the first time point against the running point held
 SETTLE_BAND = 0.01
 COMPARED_BITS = 127
-LATENCY_MAX_UI = 28        # far-end latency 21 UI at typical
+LATENCY_MAX_UI = 24        # far-end latency 21 UI at typical and fast, 22 at slow
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
 TRANSMITTER = "xlane.xtx."
+CHANNEL = "xlane.xch."
+FOLLOW_PADS = (CHANNEL, TRANSMITTER + "xpad_p.", TRANSMITTER + "xpad_n.", "xlane.xpad_rxp.", "xlane.xpad_rxn.")
 FIGURE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
 LANE_VECTORS = FIGURE_VECTORS + (f"v({TRANSMITTER}vdrv)",)
 
@@ -86,31 +90,31 @@ def tap_words(stream, n_words):
     return words
 
 
-def sources(stream, vdd, t_stop, pu_code, pre, post):
+def sources(stream, vdd, t_stop, pu_code, pre, post, start=START):
     """Bench sources: clocks, word bits, static register bits and the two supplies."""
     lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
 
-    # Clocks, held until START as in the UI before it: ph2 and ph3 high, so that generator 3 of
+    # Clocks, held until start as in the UI before it: ph2 and ph3 high, so that generator 3 of
     # every segment has its window open and the output stage carries its running current. Held
     # all low, every window closes, the pulse nodes float, and the stage draws 34 mA at typical
     # with its outputs at 0.39 V, which the channel takes two round trips to recover from.
     for k in range(4):
         if k < 2:
-            delay, levels = START + k * UI - EDGE / 2, f"0 {vdd}"
+            delay, levels = start + k * UI - EDGE / 2, f"0 {vdd}"
         else:
-            delay, levels = START + (k - 2) * UI - EDGE / 2, f"{vdd} 0"
+            delay, levels = start + (k - 2) * UI - EDGE / 2, f"{vdd} 0"
         lines.append(f"vph{k} ph_src[{k}] 0 pulse({levels} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
                      f"{2 * UI - EDGE:.4e} {4 * UI:.4e})")
-    lines.append(f"vclk8 clk8_src 0 pulse(0 {vdd} {START - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
+    lines.append(f"vclk8 clk8_src 0 pulse(0 {vdd} {start - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
                  f"{4 * UI - EDGE:.4e} {8 * UI:.4e})")
-    lines.append(f"vcalclk cal_clk_src 0 pulse(0 {vdd} {START + 16 * UI:.4e} {EDGE:.3e} {EDGE:.3e} "
+    lines.append(f"vcalclk cal_clk_src 0 pulse(0 {vdd} {start + 16 * UI:.4e} {EDGE:.3e} {EDGE:.3e} "
                  f"{CAL_PERIOD / 2 - EDGE:.4e} {CAL_PERIOD:.4e})")
 
     # word bits
     n_words = int(np.ceil(t_stop / (8 * UI))) + 1
     for name, words in tap_words(stream, n_words).items():
         for i in range(8):
-            lines.append(f"v{name}{i} {name}_src[{i}] 0 pwl({word_pwl(words[:, i], vdd)})")
+            lines.append(f"v{name}{i} {name}_src[{i}] 0 pwl({word_pwl(words[:, i], vdd, start)})")
 
     # static register bits
     seg_taps, seg_signs = segment_codes(pre, post)
@@ -131,11 +135,11 @@ def lane_instance():
     return "xlane " + " ".join(ports)
 
 
-def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern):
+def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern, start=START):
     lines = [f"* tamseg lane, {pattern}, corner {env['SIGNOFF_CORNER']}",
              *includes(env, ROOT / "channel" / "channel.spice"),
              ""]
-    lines += sources(stream, vdd, t_stop, pu_code, pre, post)
+    lines += sources(stream, vdd, t_stop, pu_code, pre, post, start)
     lines += ["", lane_instance(), "rrx rx_p rx_n 100", ""]
     return lines
 
@@ -143,8 +147,7 @@ def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern):
 def write_deck(run_dir, lines, t_stop, start=None):
     """The lane's transient, from the clocks stopped or, with start, from the running point.
 
-    start holds the operating point of the same deck with the clocks stopped, as Newton's first
-    guess, and the driver bias's slow states, which the operating point holds.
+    start holds Newton's guesses and the pinned node voltages of start_point.
     """
     lines = list(lines)
     if start is not None:
@@ -176,10 +179,44 @@ def running_start(data):
         raise BenchError(f"the characterisation has no running point: {error}") from error
 
 
-def settle_ui(t, vdrv, startup_ui):
+def running_common_mode(data):
+    """The pads' common mode at the end of the characterisation, whose load has the channel's DC."""
+    try:
+        return float(data["near_common_mode_v"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the characterisation has no near-end common mode: {error}") from error
+
+
+def start_point(stopped, held, common_mode):
+    """Newton's guesses and the pinned node voltages that start the lane from its running point.
+
+    The transmitter is pinned where its stopped operating point left it, apart from the driver
+    bias, whose slow states are held at the characterisation's values and whose other nodes (the
+    capacitors' inner nodes among them) are left to follow. The pads are pinned at the running
+    common mode with their stopped difference, and the channel, far-end pads and ESD cells follow
+    them; their legs carry no common-mode current at DC, so the channel's DC solution moves with
+    the pads as a whole. Without this the common mode takes two flights of 21 UI to come up.
+    """
+    try:
+        shift = common_mode - (stopped["near_p"] + stopped["near_n"]) / 2
+    except KeyError as error:
+        raise BenchError(f"the stopped point has no pad voltage {error}") from error
+    moved = {name: value + shift for name, value in stopped.items()
+             if name.startswith(FOLLOW_PADS) or name in ("rx_p", "rx_n")}
+    if not any(name.startswith(CHANNEL) for name in moved):
+        raise BenchError(f"the stopped point holds no node of the channel {CHANNEL}")
+    bias = {name: value for name, value in stopped.items()
+            if name.startswith(TRANSMITTER + "xbias.") and name not in held}
+    pinned = {name: value for name, value in stopped.items() if name not in moved and name not in bias}
+    pinned.update({pad: stopped[pad] + shift for pad in ("near_p", "near_n")})
+    pinned.update(held)
+    return {**moved, **bias}, pinned
+
+
+def settle_ui(t, vdrv, startup_ui, start=START):
     """UI from the first clock edge until every UI mean of vdrv stays within SETTLE_BAND of
     its mean over the compared bits, and the largest deviation of a UI mean from it."""
-    edges = START + np.arange(0, int(round((t[-1] - START) / UI))) * UI
+    edges = start + np.arange(0, int(round((t[-1] - start) / UI))) * UI
     means = np.array([np.mean(vdrv[(t >= a) & (t < a + UI)]) for a in edges])
     if means.size <= startup_ui or not np.all(np.isfinite(means)):
         raise MeasurementError("the run holds no UI of vdrv after its start-up")
@@ -242,15 +279,15 @@ def model_eye(characterisation_path, sent, pre, post):
     return measure_eye(t, v, sent, 0.0, UI, STARTUP_UI, COMPARED_BITS, (0, LATENCY_MAX_UI))
 
 
-def lane_figures(wave, stream, vdd, startup_ui=STARTUP_UI):
+def lane_figures(wave, stream, vdd, startup_ui=STARTUP_UI, start=START):
     """Far-end eye, near-end eye and energy per bit of a lane run, on the compared bits."""
     t = wave["time"]
     sent = stream[1:]
     far = wave["v(rx_p)"] - wave["v(rx_n)"]
     near = wave["v(near_p)"] - wave["v(near_n)"]
-    eye = measure_eye(t, far, sent, START, UI, startup_ui, COMPARED_BITS, (0, LATENCY_MAX_UI))
-    near_eye = measure_eye(t, near, sent, START, UI, startup_ui, COMPARED_BITS, (0, 16))
-    energy = energy_per_bit(t, -wave["i(vddip)"], vdd, START + (startup_ui + near_eye.latency_ui) * UI,
+    eye = measure_eye(t, far, sent, start, UI, startup_ui, COMPARED_BITS, (0, LATENCY_MAX_UI))
+    near_eye = measure_eye(t, near, sent, start, UI, startup_ui, COMPARED_BITS, (0, 16))
+    energy = energy_per_bit(t, -wave["i(vddip)"], vdd, start + (startup_ui + near_eye.latency_ui) * UI,
                             COMPARED_BITS, UI)
     return eye, near_eye, energy
 
@@ -286,19 +323,21 @@ def main():
         codes, pre, post, pu_code = find_codes(run_dir, characterisation_path)
         held = running_start(data)
         n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
+        first_edge = PRBS_START
     else:
         pre, post, pu_code = 0, 0, 0
         n_bits = SINGLE_STARTUP_UI + 24
-    t_stop = START + n_bits * UI
+        first_edge = START
+    t_stop = first_edge + n_bits * UI
     stream = main_stream(args.pattern, n_bits)
 
     write_spiceinit(run_dir)
-    lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern)
-    start, op_cpu = None, 0.0
+    lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge)
+    initial, op_cpu = None, 0.0
     if args.pattern == "prbs":
         nodeset, op_cpu = stopped_point(run_dir, lines)
-        start = (nodeset, held)
-    deck = write_deck(run_dir, lines, t_stop, start)
+        initial = start_point(nodeset, held, running_common_mode(data))
+    deck = write_deck(run_dir, lines, t_stop, initial)
     lane_cpu = run_ngspice(run_dir, deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     lane_uis = t_stop / UI
@@ -322,9 +361,9 @@ def main():
     if not from_running:
         print(f"note: the lane started with vdrv at {vdrv[0]:.4f} V, not at the running point "
               f"{held[TRANSMITTER + 'vdrv']:.4f} V, so from the stopped operating point")
-    settled, excursion = settle_ui(wave["time"], vdrv, STARTUP_UI)
+    settled, excursion = settle_ui(wave["time"], vdrv, STARTUP_UI, first_edge)
 
-    eye, near_eye, energy = lane_figures(wave, stream, vdd)
+    eye, near_eye, energy = lane_figures(wave, stream, vdd, STARTUP_UI, first_edge)
     predicted = model_eye(characterisation_path, stream[1:], pre, post)
     if eye.eye_height <= 0:
         raise BenchError("the transistor eye is closed, so the model cannot be compared with it")

@@ -29,7 +29,7 @@ def main():
     far = wave["v(rx_p)"] - wave["v(rx_n)"]
     n_bits = lane.STARTUP_UI + lane.COMPARED_BITS + lane.LATENCY_MAX_UI + 2
     sent = lane.main_stream("prbs", n_bits)[1:]
-    eye = measure_eye(t, far, sent, lane.START, lane.UI, lane.STARTUP_UI, lane.COMPARED_BITS,
+    eye = measure_eye(t, far, sent, lane.PRBS_START, lane.UI, lane.STARTUP_UI, lane.COMPARED_BITS,
                       (0, lane.LATENCY_MAX_UI))
 
     # two UI per trace, centred on the best phase
@@ -37,7 +37,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     offsets = np.linspace(-1, 1, 161)
     for bit in range(lane.STARTUP_UI, lane.STARTUP_UI + lane.COMPARED_BITS):
-        times = lane.START + (bit + eye.latency_ui + centre + offsets) * lane.UI
+        times = lane.PRBS_START + (bit + eye.latency_ui + centre + offsets) * lane.UI
         axes.plot(offsets, np.interp(times, t, far) * 1e3, color="tab:blue", alpha=0.25, linewidth=0.8)
     axes.set_xlabel("time from the sampling phase (UI)")
     axes.set_ylabel("out_p - out_n at the receiver (mV)")

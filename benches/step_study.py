@@ -11,9 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.lane import FIGURE_VECTORS, STARTUP_UI, lane_figures, main_stream  # noqa: E402
+from benches.lane import FIGURE_VECTORS, PRBS_START, STARTUP_UI, lane_figures, main_stream  # noqa: E402
 from model.measure import read_wrdata  # noqa: E402
-from model.ngspice import START, UI, BenchError, run_bench, run_ngspice, transient_cost  # noqa: E402
+from model.ngspice import UI, BenchError, run_bench, run_ngspice, transient_cost  # noqa: E402
 
 # name: step limit and options; the first is the reference
 SETTINGS = {
@@ -50,7 +50,7 @@ def supply(deck_text):
     return float(found.group(1))
 
 
-def run(source, folder, name, step, options, cpu=None, startup_ui=STARTUP_UI):
+def run(source, folder, name, step, options, cpu=None, startup_ui=STARTUP_UI, first_edge=PRBS_START):
     """Run one setting in its folder, or with cpu given, measure the run already in folder."""
     text, t_stop = variant((source / "lane.sp").read_text(), step, options)
     if cpu is None:
@@ -61,9 +61,10 @@ def run(source, folder, name, step, options, cpu=None, startup_ui=STARTUP_UI):
         (folder / "cpu_s.txt").write_text(f"{cpu:.1f}\n")
     uis = t_stop / UI
     cost = transient_cost(folder / "lane.log", uis)
-    bits = round((t_stop - START) / UI)
+    bits = round((t_stop - first_edge) / UI)
     wave = read_wrdata(folder / "lane.txt", list(FIGURE_VECTORS))
-    eye, near_eye, energy = lane_figures(wave, main_stream("prbs", bits), supply(text), startup_ui)
+    eye, near_eye, energy = lane_figures(wave, main_stream("prbs", bits), supply(text), startup_ui,
+                                        first_edge)
     return {"name": name, "step": step, "options": options or "default", "height_mv": eye.eye_height * 1e3,
             "width_ui": eye.eye_width_ui, "errors": eye.errors, "latency_ui": eye.latency_ui,
             "energy_pj": energy * 1e12, "cpu_s_per_ui": cpu / uis, **cost}
@@ -77,6 +78,8 @@ def main():
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--startup-ui", type=int, default=STARTUP_UI,
                         help="start-up of the lane deck before its compared bits")
+    parser.add_argument("--first-edge-ps", type=float, default=PRBS_START * 1e12,
+                        help="first clock edge of the lane deck (800 before the running start)")
     parser.add_argument("--reuse", action="store_true", help="measure settings already run in --out again")
     parser.add_argument("--measured", nargs=3, metavar=("SETTING", "FOLDER", "CPU_S"),
                         help="a setting already run in FOLDER, with the CPU seconds its bench printed")
@@ -94,7 +97,8 @@ def main():
         futures = []
         for name in names:
             folder, cpu = measured.get(name, (args.out / name, None))
-            futures.append(pool.submit(run, args.lane_run, folder, name, *SETTINGS[name], cpu, args.startup_ui))
+            futures.append(pool.submit(run, args.lane_run, folder, name, *SETTINGS[name], cpu, args.startup_ui,
+                                       args.first_edge_ps * 1e-12))
         rows = [future.result() for future in futures]
 
     reference = rows[0] if rows[0]["name"] == "reference" else None

@@ -505,16 +505,20 @@ and its 48 pulse generators take the main streams directly, because a tap_select
 from vdrv. The ``driver_bias`` bench takes the lane's settings (at typical its figures moved by
 at most 0.2 mV of ripple and 0.05 uA of segment current, ``signoff sim`` before and after).
 
-The lane now starts from the running point that its own characterisation reached: the
-characterisation's last 4 UI give vdrv and the error amplifier's two integrator nodes, and the
-lane finds the stopped operating point of its own deck once and starts its transient from it by
-Newton iteration with those three nodes held. vdrv is then within 1 % of its running value after
-about 6 UI instead of 35. The start-up stays at 64 UI all the same, because the output common mode
-with the clocks held sits 0.25 V under its running level and the channel, open to the common mode
-at its far end, takes two round trips to recover. A run with 16 UI of start-up read 80.64 mVppd
-and 9.643 pJ/bit against 90.31 mVppd and 9.327 pJ/bit (``signoff sim`` at typical of the lane
-with the clocks held as below). The lane's clocks are now held as in the UI before their first
-edge (ph2 and ph3 high), where all four held low had left the common mode at 0.39 V.
+The lane starts from the running point that its own characterisation reached. The
+characterisation's last 4 UI give vdrv, the error amplifier's two integrator nodes and the
+pads' common mode. The lane finds the stopped operating point of its own deck once, pins the
+transmitter there with the three bias states at their running values and the pads at the
+running common mode, and lets Newton iteration place the channel, which carries no common-mode
+current at DC, around the moved pads. Its clocks are held for only 100 ps, as in the UI before
+their first edge (ph2 and ph3 high). vdrv is within 1 % of its running value after 4 UI, and
+the compared bits start after 40 UI, because the edges' tails reach that far back over the
+constant bits ahead of the stream. Against the start from the clocks stopped with 64 UI of
+start-up it read 90.13 against 90.18 mVppd, 0.875 and 0.875 UI, no errors, latency 21 UI both,
+and 9.354 against 9.334 pJ/bit (``signoff sim`` of the lane at typical, uncommitted start on the
+148-device retimer against 3ff8cae), which is the step study's agreement. The lane's transient is
+193 UI instead of 223. The ``driver_bias`` bench still starts from the clocks stopped and
+holds the settling row.
 
 The channel keeps its RLGC ladder with 7 ps sections instead of 4 ps, which cut its equations
 from 13,223 to 8,867 with its pulse response still within 0.76 % of the peak of the inverse FFT

@@ -850,7 +850,49 @@ with ``.ic`` on vdrv and the amplifier's two integrator nodes: it converged in 1
 the transient starts with vdrv at the value held. The lane bench therefore finds the stopped
 operating point of its own deck once with the transient op, and starts the transient from it
 with the characterisation's running values held. The stopped operating point replaces the
-transient op that the lane's transient used to run, so it costs no more.
+transient op that the lane's transient used to run, so it costs no more. With the lean retimer
+this Newton iteration failed as well, and the start now pins most of the transmitter (next
+notes).
+
+Newton from the stopped point failed after the retimer redraw
+-------------------------------------------------------------
+
+With the 148-device retimer the lane's Newton iteration from a ``.nodeset`` of its stopped
+operating point no longer converged at typical (``signoff sim`` of the lane at 3ff8cae). ngspice
+then fell back on the transient op, which drops the held ``.ic`` lines, and the lane started from
+the clocks stopped (``running_start = 0``, vdrv 0.8566 V against 0.8531 V held). With the pads'
+common mode moved as well, the transient op itself failed, and so did Newton with gmin stepping,
+and Newton with a tenfold iteration limit had not converged after 13 CPU minutes. Floating
+dynamic nodes make the lane's DC problem nearly singular with the clocks held.
+
+Pinning every node of the stopped point with ``.ic`` made Newton converge at once, but the first
+time step failed: the printed point carries seven digits, so the forcing conductances drove
+megaamperes through the channel's inductors between pinned nodes, and the MIM capacitors' inner
+nodes of the pads and of vdrv's reservoir held their stopped values against the moved or held
+terminal. The lane now pins the transmitter and the pads only, and leaves the channel, the ESD
+cells and the driver bias (apart from its three held states) to Newton, which converges in a
+few iterations from the moved point.
+
+A start-up held for 2 UI kicked vdrv and the common mode
+--------------------------------------------------------
+
+Started from the running point with 24 UI of start-up, the lane read 93.47 mVppd, 0.8594 UI and
+9.393 pJ/bit against 90.18 mVppd, 0.875 UI and 9.334 pJ/bit from the clocks stopped with 64 UI
+(``signoff sim`` of the lane at typical, both on the 148-device retimer). In the 2 UI before the
+first clock edge the driver bias lifted vdrv by 20 mV and the pads, held, sent a common-mode dip
+of 0.15 V down the channel, which came back at the near end after 32 UI. The model's own eye
+also moved by 5 mV between 24 and 32 UI of start-up, because the edges' tails reach back over
+the constant bits ahead of the stream. The PRBS lane now holds its clocks for 100 ps only and
+compares its bits after 40 UI, which reads 90.13 mVppd, 0.875 UI and 9.354 pJ/bit.
+
+Held clocks in the characterisation did not shorten its wait
+------------------------------------------------------------
+
+The characterisation waits 64 UI for vdrv before it takes its edges. Holding its clocks as the
+lane does (ph2 and ph3 high) made the dip of vdrv after the first edge deeper at slow, 72 mV
+against 61 mV, and vdrv was still 10 mV from its end value at 64 UI (``signoff sim`` of the model
+bench at slow). The driver bias's loop, not the stopped state, sets the wait, so the
+characterisation keeps its clocks and its 64 UI.
 
 A step limit that did not bind
 ------------------------------

@@ -219,6 +219,14 @@ def running_point(t, wave):
     return {node: round(float(np.mean(wave[vector][end])), 6) for node, vector in RUNNING_NODES.items()}
 
 
+def near_common_mode(t, wave):
+    """Common mode of the two pads, the mean of the last SETTLE_UI of the run."""
+    end = t > stop_time() - SETTLE_UI * UI
+    if not end.any():
+        raise MeasurementError("the run does not cover its last UI")
+    return round(float(np.mean(wave["v(near_p)"][end] + wave["v(near_n)"][end]) / 2), 6)
+
+
 def git_commit():
     try:
         result = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -278,6 +286,7 @@ def characterise(run_dir, env):
         "pu_code_characterised": PU_CODE,
         "vdrv_drift_v": round(drift, 6),
         "running_point_v": running_point(wave["time"], wave),
+        "near_common_mode_v": near_common_mode(wave["time"], wave),
     }
     data["calibration"] = calibration_sweep(run_dir, env)
     return data, cpu

@@ -27,8 +27,9 @@ SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # below anything the measurement sees.
 MAX_STEP = "20p"
 # The transient op's step. With the clocks held the precharged nodes only drift, so the point is
-# not unique. 10 ns steps took two thirds of the time of 1 ns steps on the lane deck and moved no
-# node by more than 18 mV, while 30 ns of 1 ns steps took as long and left MUX gates 0.43 V away.
+# not unique. ngspice takes at most a 50th of the op's run as its step, so this runs 50 steps of
+# 4 ns. They took two thirds of the time of 200 steps of 1 ns on the lane deck and moved no node
+# by more than 18 mV, while 30 ns of 1 ns steps took as long and left MUX gates 0.43 V away.
 OPTRAN_STEP = "10n"
 SETTINGS = ("set wr_singlescale", "set wr_vecnames", "option klu", "option reltol=3e-3",
             "option rshunt=1e12")
@@ -54,11 +55,11 @@ def environment(*extra):
     return env
 
 
-def word_pwl(bits, vdd):
+def word_pwl(bits, vdd, start=START):
     """PWL points of one word-bit line: a new value at each clk8 launch, held for 8 UI."""
     points = [(0.0, vdd * bits[0])]
     for word, value in enumerate(bits):
-        t = START + word * 8 * UI + LAUNCH
+        t = start + word * 8 * UI + LAUNCH
         previous = points[-1][1]
         level = vdd * value
         if level != previous:
@@ -137,7 +138,7 @@ def start_lines(nodeset, initial):
     guesses = [f"v({name})={value:.7g}" for name, value in nodeset.items() if name not in initial]
     held = [f"v({name})={value:.7g}" for name, value in initial.items()]
     return ([".nodeset " + " ".join(guesses[i:i + 6]) for i in range(0, len(guesses), 6)]
-            + [".ic " + " ".join(held)])
+            + [".ic " + " ".join(held[i:i + 6]) for i in range(0, len(held), 6)])
 
 
 def write_spiceinit(run_dir):

@@ -125,3 +125,34 @@ def test_running_start_names_the_lane_nodes():
                                         "xlane.xtx.xbias.amp": 0.761}
     with pytest.raises(lane.BenchError):
         lane.running_start({"running_point_v": {"vdrv": 0.85}})
+
+
+def stopped_point():
+    return {"near_p": 0.63, "near_n": 0.79, "rx_p": 0.65, "rx_n": 0.78, "xlane.xch.xp.n1": 0.64,
+            "xlane.xtx.xpad_p.xc1.1": 0.63, "xlane.xtx.vdrv": 0.856, "xlane.xtx.xbias.xcres.1": 0.856,
+            "xlane.xtx.xseg0.xpulse1.lift_b_n": 0.856}
+
+
+def test_start_moves_the_channel_to_the_running_common_mode_and_pins_the_transmitter():
+    guesses, pinned = lane.start_point(stopped_point(), {"xlane.xtx.vdrv": 0.853}, 0.96)
+    assert set(guesses) == {"rx_p", "rx_n", "xlane.xch.xp.n1", "xlane.xtx.xpad_p.xc1.1",
+                            "xlane.xtx.xbias.xcres.1"}
+    assert set(pinned) == {"near_p", "near_n", "xlane.xtx.vdrv", "xlane.xtx.xseg0.xpulse1.lift_b_n"}
+    assert (pinned["near_p"] + pinned["near_n"]) / 2 == pytest.approx(0.96)
+    assert pinned["near_n"] - pinned["near_p"] == pytest.approx(0.16)
+    assert guesses["xlane.xch.xp.n1"] == pytest.approx(0.89)
+    assert guesses["xlane.xtx.xbias.xcres.1"] == 0.856
+    assert pinned["xlane.xtx.vdrv"] == 0.853
+
+
+def test_start_needs_the_channel_and_the_pads():
+    point = stopped_point()
+    del point["xlane.xch.xp.n1"]
+    with pytest.raises(lane.BenchError):
+        lane.start_point(point, {}, 0.96)
+    point = stopped_point()
+    del point["near_n"]
+    with pytest.raises(lane.BenchError):
+        lane.start_point(point, {}, 0.96)
+    with pytest.raises(lane.BenchError):
+        lane.running_common_mode({"running_point_v": {}})

@@ -90,3 +90,11 @@ def test_pre_stream_rises_and_falls_once():
     assert list(np.flatnonzero(np.diff(stream))) == [characterise.RISE_BIT - 1,
                                                     characterise.RISE_BIT + characterise.HOLD_UI - 1]
     assert (characterise.RISE_BIT + characterise.WINDOW_LAG_UI) % 4 == 0
+
+
+def test_near_common_mode_is_the_pads_mean_over_the_last_ui():
+    t = np.linspace(0, characterise.stop_time(), 4001)
+    end = t > characterise.stop_time() - characterise.SETTLE_UI * characterise.UI
+    near_p = np.where(end, 0.90, 0.50)
+    wave = {"v(near_p)": near_p, "v(near_n)": near_p + 0.1}
+    assert characterise.near_common_mode(t, wave) == pytest.approx(0.95)

@@ -194,6 +194,8 @@ def test_garbled_or_empty_operating_point_fails(tmp_path, text):
 def test_start_holds_the_running_nodes_and_guesses_the_rest():
     lines = ngspice.start_lines({"a": 1.0, "vdrv": 0.9, "b[0]": 0.25}, {"vdrv": 0.85})
     assert lines == [".nodeset v(a)=1 v(b[0])=0.25", ".ic v(vdrv)=0.85"]
+    many = ngspice.start_lines({}, {f"n{i}": 0.5 for i in range(8)})
+    assert many == [".ic " + " ".join(f"v(n{i})=0.5" for i in range(6)), ".ic v(n6)=0.5 v(n7)=0.5"]
 
 
 def test_transient_from_nodeset_tries_newton_first():
