@@ -20,7 +20,7 @@ REGISTER_OHMS = "1k"        # source resistance of a register output
 PROBE_AMPS = 100e-6        # into out_n, moves it by about 4 mV
 # A 5 ns step limit let the transient stop with a time step too small during a decision at
 # typical, and with vdrv held at its running value a 1 ns limit still stopped at fast, so the
-# step is held to 0.5 ns. One mismatch sample at typical still stops (doc/failures.rst).
+# step is held to 0.5 ns.
 TRAN_STEP = 0.5e-9
 
 # The DC sweep steps a state and, within it, a probe point. In the calibration deck a code's
@@ -410,6 +410,11 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None):
               # a clock edge. A 1e12 ohm shunt gets through, and it is set after the DC sweep,
               # which it would send into gmin stepping.
               "option rshunt=1e12",
+              # q, qb and the flop's nodes hold 2 to 4 fF, too little charge for the truncation
+              # check at the default chgtol of 1e-14 C, so each latch flip passed inside one step
+              # at the limit. A failed jump left Newton at NaN, and every shorter retry started
+              # from it. At 1e-16 C each flip takes 5 to 9 steps.
+              "option chgtol=1e-16",
               f"tran 20p {t_stop:.5e} 0 {TRAN_STEP:g}",
               f"wrdata {WAVE} v(q) v(inp) v(inn) v(cal_clk)"]
     lines += ['echo "sweep done"',
