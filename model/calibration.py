@@ -410,11 +410,12 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None):
               # a clock edge. A 1e12 ohm shunt gets through, and it is set after the DC sweep,
               # which it would send into gmin stepping.
               "option rshunt=1e12",
-              # q, qb and the flop's nodes hold 2 to 4 fF, too little charge for the truncation
-              # check at the default chgtol of 1e-14 C, so each latch flip passed inside one step
-              # at the limit. A failed jump left Newton at NaN, and every shorter retry started
-              # from it. At 1e-16 C each flip takes 5 to 9 steps.
-              "option chgtol=1e-16",
+              # q swings rail to rail in about 0.25 ns at a decision, and at the default trtol and
+              # chgtol the steps stayed at 0.1 to 0.5 ns into the flip. Newton then had to find the
+              # flipped state in one step, now and then overshot to where the device models give
+              # NaN, and ngspice began every shorter retry from there. With these two the steps
+              # come down to about 20 ps before q moves.
+              "option trtol=1 chgtol=1e-16",
               f"tran 20p {t_stop:.5e} 0 {TRAN_STEP:g}",
               f"wrdata {WAVE} v(q) v(inp) v(inn) v(cal_clk)"]
     lines += ['echo "sweep done"',

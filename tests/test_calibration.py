@@ -340,6 +340,14 @@ def test_deck_uses_the_interface_port_orders():
     assert "output_stage" not in calibration.deck("header.spice", "cells.spice", VDD, False)
 
 
+def test_transient_options_follow_the_dc_sweep():
+    lines = calibration.deck("header.spice", "cells.spice", VDD, False).splitlines()
+    dc = next(index for index, line in enumerate(lines) if line.startswith("dc "))
+    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    for option in ("option method=gear", "option rshunt=1e12", "option trtol=1 chgtol=1e-16"):
+        assert dc < lines.index(option) < tran
+
+
 def test_each_copy_opens_one_window_a_segment_on_its_level_side():
     text = calibration.deck("header.spice", "cells.spice", VDD, True)
     for level in (0, 3, 12):
