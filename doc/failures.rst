@@ -913,9 +913,33 @@ calibration transient ended at 1.847 us with "Timestep too small", trouble with 
 deck still held the tap_selects and so drew its mismatch differently and gave a different vdrv.
 With the transient's 0.5 ns step limit at 0.3 ns or 0.25 ns the same deck ran to its end (hand
 runs of the sample's own deck). The whole ``zout`` bench with a 0.25 ns limit (``signoff sim`` at
-the three corners with ten samples) then passed sample 6 and stopped in sample 5 in the same way,
-so the limit stays at 0.5 ns and the mismatch rows stand in ``signoff/pending`` until the
-calibration transient is made robust.
+the three corners with ten samples) then passed sample 6 and stopped in sample 5 in the same way.
+
+The stop came 4.2 ns after the clock edge of the high check of code 17, as q fell, and every
+stop we made by hand fell on a decision that flips q. At ngspice's default trtol (7) and chgtol
+(1e-14 C) the step stayed near its limit until the flip had begun. In a run of the same deck at a
+0.48 ns limit that got through, q went from 1.21 V to 0.08 V between two accepted points 0.42 ns
+apart. Newton then had to find the flipped comparator, SR latch and synchroniser in one step. It
+often failed and got through at an eighth of the step (up to four steps of exactly an eighth of
+the limit a run, at limits from 0.1 to 0.7 ns). Now and then its iterate ran off to where
+the device models return NaN (ngspice reports the NaN with ``ngdebug`` set), and ngspice starts
+each shorter retry from the last iterate, so every retry failed down to the smallest step. The
+node named in the stop is only the first one the convergence check meets, which is why it changed
+from run to run (``xrep.select_b``, ``code[0]``, ``code[1]``, ``select``). Which flip failed was a
+matter of chance. 300 Newton iterations a point stopped at the same point, while a 0.48 ns limit,
+Sparse in place of KLU or 1 fF more on select_b moved the stop or removed it. chgtol at 1e-16 C
+alone got sample 6 through but stopped sample 5 at a 0.45 ns limit.
+
+The calibration transient now runs with trtol at 1 and chgtol at 1e-16 C. The step then follows the
+comparator's regeneration down to about 20 ps before q moves, and the decks of samples 5 and 6 ran
+to their end at eight limits from 0.25 to 0.7 ns with no step cut to an eighth. ``signoff sim`` of
+``zout`` at commit 65cbd2b finished at the three corners and in all ten samples, with pu_code 0 and
+the impedances of the CI run of 22c3585 wherever that run finished (47.21 to 47.47 ohm and 51.13 to
+51.27 ohm over the samples, sample 6 at 47.41 and 51.23 ohm). One decision changed. The high check
+of code 11 in sample 7, with a DC margin of +2.17 mV, now passes. The old deck fails it at a 0.5 ns
+limit and passes it at 0.1 ns, so the old result came from the long steps. The transient takes
+about 2.5 times the time points (24,137 against 9,571 at typical), and the bench spends 106 to 149
+CPU s a run outside its running deck instead of 49 to 63 s.
 
 The lean retimer's first cuts
 -----------------------------
