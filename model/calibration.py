@@ -20,7 +20,7 @@ REGISTER_OHMS = "1k"        # source resistance of a register output
 PROBE_AMPS = 100e-6        # into out_n, moves it by about 4 mV
 # A 5 ns step limit let the transient stop with a time step too small during a decision at
 # typical, and with vdrv held at its running value a 1 ns limit still stopped at fast, so the
-# step is held to 0.5 ns. One mismatch sample at typical still stops (doc/failures.rst).
+# step is held to 0.5 ns.
 TRAN_STEP = 0.5e-9
 
 # The DC sweep steps a state and, within it, a probe point. In the calibration deck a code's
@@ -410,6 +410,12 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None):
               # a clock edge. A 1e12 ohm shunt gets through, and it is set after the DC sweep,
               # which it would send into gmin stepping.
               "option rshunt=1e12",
+              # q swings rail to rail in about 0.25 ns at a decision, and at the default trtol and
+              # chgtol the steps stayed at 0.1 to 0.5 ns into the flip. Newton then had to find the
+              # flipped state in one step, now and then overshot to where the device models give
+              # NaN, and ngspice began every shorter retry from there. With these two the steps
+              # come down to about 20 ps before q moves.
+              "option trtol=1 chgtol=1e-16",
               f"tran 20p {t_stop:.5e} 0 {TRAN_STEP:g}",
               f"wrdata {WAVE} v(q) v(inp) v(inn) v(cal_clk)"]
     lines += ['echo "sweep done"',
