@@ -214,10 +214,11 @@ was reviewed in the same way, with the specification, the plan and the first lan
        the step near the 10 ps limit.
      - serious
      - A 20 ps step limit with reltol 3e-3, chosen against a 5 ps, reltol 1e-4 reference run of
-       the lane, a transient operating point in 10 ns steps, a leaner tap_select decode, a
-       coarser channel ladder with the same pulse response, an impedance running deck without
-       tap_selects, and the lane starting from its characterisation's running point. The lane's
-       64 UI of start-up stayed, because of the output common mode (``doc/failures.rst``).
+       the lane, a transient operating point in 4 ns steps, a leaner tap_select decode, a
+       retimer of 148 devices instead of 252, a coarser channel ladder with the same pulse
+       response, an impedance running deck without tap_selects, and the lane starting from its
+       characterisation's running point with the pads at the running common mode, which cut its
+       start-up from 64 to 40 UI (``doc/failures.rst``).
      - ``benches/step_study.py`` (datasheet, Simulation cost), the CPU time and CPU s a UI that
        every bench prints, and the wall and CPU time that ``.ci/run`` prints.
    * - T7
