@@ -536,27 +536,31 @@ better comparison.
      - Time points a UI, before / after
      - Newton iterations a UI, before / after
      - CPU s a UI, before / after
-   * - lane (227 / 223)
-     - 49.7 / 29.6
-     - 180.1 / 114.5
-     - 13.18 / 6.91
+   * - lane (227 / 193)
+     - 49.7 / 30.0
+     - 180.1 / 113.7
+     - 13.18 / 6.83
    * - characterisation (98)
      - 46.6 / 27.2
-     - 166.9 / 104.0
-     - 11.17 / 5.33
+     - 166.9 / 102.5
+     - 11.17 / 5.77
    * - zout running deck (54.5 at typical)
      - 28.95 / 19.43
      - 111.7 / 78.9
-     - 6.68 / 2.17
+     - 6.68 / 2.15
    * - de-emphasis, four decks (70 each)
-     - 47.1 / 27.6
-     - 169.2 / 107.3
-     - 11.67 / 5.66
+     - 47.1 / 27.4
+     - 169.2 / 104.9
+     - 11.67 / 6.28
 
 The "before" column comes from ``signoff sim`` runs at typical of commit 1eba9bd (lane,
-``zout`` without samples, ``deemph``). The zout and de-emphasis "after" figures come from
-``signoff sim`` runs at typical of the changes above, and the lane and characterisation figures
-from the CI run named in the README.
+``zout`` without samples, ``deemph``), and the "after" column from the CI run of 280209c named
+in the README. In that run a lane bench took 2,049 to 2,380 CPU s: the characterisation 545 to
+588, its calibration sweep and the logic's code search about 130, the stopped operating point 176
+to 196 and the lane's
+transient 1,209 to 1,465. The calibration transient's tighter step control (``doc/failures.rst``)
+costs about 80 CPU s more in each of its runs, which the characterisation and the impedance
+bench both make.
 
 Plots
 -----
@@ -573,7 +577,7 @@ Each plot in ``doc/`` is generated and committed with the make target that draws
      - SDD21 of the channel model
      - ``make channel`` (``channel/gen_channel.py``)
    * - ``eye_typical.png``, ``eye_slow.png``, ``eye_fast.png``
-     - far-end eye of the transistor lane, schematic, 127 bits after start-up
+     - far-end eye of the transistor lane, extracted stage, 127 bits after start-up (CI run of 280209c)
      - ``make eyes RUNS=...`` (``benches/plot_eye.py`` on the ``lane.txt`` of each corner's run)
    * - ``training_trace.png``
      - the segment search around the model at typical

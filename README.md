@@ -36,48 +36,48 @@ paragraph below the table names the run.
 | figure | typical | slow | fast | limit | run | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared | 0 | 0 | 0 | 0 | `lane` | extracted stage |
-| far-end eye height (mVppd) | 90.40 | 74.66 | 100.73 | 50 | `lane` | extracted stage |
+| far-end eye height (mVppd) | 90.13 | 76.90 | 100.12 | 50 | `lane` | extracted stage |
 | far-end eye width (UI) | 0.875 | 0.859 | 0.875 | 0.55 | `lane` | extracted stage |
-| energy per bit (pJ) | 9.34 | 7.90 | 10.96 | 18 at typical (stretch 10) | `lane` | extracted stage |
-| model eye height on the same bits (mVppd), error against transistors | 89.65, 0.8 % | 77.79, 4.2 % | 99.80, 0.9 % | 20 % | `lane` | model |
+| energy per bit (pJ) | 9.35 | 7.92 | 11.00 | 18 at typical (stretch 10) | `lane` | extracted stage |
+| model eye height on the same bits (mVppd), error against transistors | 89.77, 0.4 % | 76.97, 0.1 % | 99.70, 0.4 % | 20 % | `lane` | model |
 | codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0; 1, 3 | | `lane`, `model` | Icarus around the model |
 | timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.508 | 0.484 | 0.523 | 0.15 | `model` | model, estimate |
 | single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.38 to 51.04 | 52.28 to 56.37 | 42.71 to 46.11 | 40 to 60 | `zout` | extracted stage |
-| the same, mismatch samples (ohm) | 47.21 to 51.27 in 9 of 10 | | | 40 to 60 | `zout`, samples | extracted stage |
+| the same, mismatch samples (ohm) | 47.21 to 51.27 in 10 of 10 | | | 40 to 60 | `zout`, samples | extracted stage |
 | de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.49, 3.42, 5.91, 9.42 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | extracted stage |
 | segment current (mA) | 0.810 | 0.674 | 0.955 | 0.65 at slow | `driver_bias` | extracted stage |
 | output capacitance of the drawn stage alone (fF) | 617.97 | 627.85 | 612.41 | 800 | `stage` | extracted layout |
 | logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
 | routing violations; setup and hold slack at slow and fast (ns) | 0; −0.514, 0.092 (slow), 0.117, 0.096 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
-| CPU time of the lane bench (min) | 38.3 | 35.8 | 40.6 | 35 | `lane` | |
+| CPU time of the lane bench (min) | 36.8 | 34.2 | 39.7 | 35 | `lane` | |
 
-Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit 22c3585
-beside a copy of shared with an empty HOME, which took 73 minutes of wall time on eight cores,
-over the 60-minute budget. Its CPU time was printed as 0.0 minutes, because `.ci/run` called
-`times` in a subshell, which is mended since and not rerun. Its verdict was `SIGNOFF FAIL
-tamseg`, for one reason outside the pending list: mismatch sample 6 of the `zout` bench stopped
-in its calibration transient with a time step too small, so the two mismatch rows had no value.
-A 0.25 ns step limit moved the stop to sample 5 (`signoff sim` of the `zout` bench at the three
-corners with ten samples), so the limit stays at 0.5 ns and the two rows stand in
-`signoff/pending` (`doc/failures.rst`). No whole CI run of the commits after 22c3585 has been
-made. Two hand runs of that sample's deck, the `zout` check and other hand runs of the
-retimer bench went on beside the last part of the CI run. `signoff run
-signoff/output_stage.toml` passed whole in it (SIGNOFF PASS, DRC zero, LVS matched, layout fault
-caught), and pytest passed (323 tests).
+Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit 280209c
+beside a copy of shared with an empty HOME, with nothing else running on the machine. It took
+67 minutes of wall time on eight cores and 337 CPU minutes in all, both over the simulation
+budget (60 minutes, aim 30, and about 240 CPU minutes). Its verdicts were `SIGNOFF OPEN tamseg`,
+with every failing item on the pending list, and `SIGNOFF PASS output_stage` (DRC zero, LVS
+matched, layout fault caught), and pytest passed (327 tests). Its spec phase took 44 minutes,
+set by the three lane benches, and its faults phase 22 minutes, most of it the model bench's
+three corners under the planted pulse-generator slip.
 
-The lane benches took 38.3, 35.8 and 40.6 CPU minutes at typical, slow and fast, over the
-35-minute budget of the simulation cost, with up to eleven runs on the eight cores. The datasheet's
-section on simulation cost gives where the time goes and the reference run behind the step limit.
+The lane benches took 36.8, 34.2 and 39.7 CPU minutes at typical, slow and fast, so typical and
+fast are over the 35-minute budget; this and the two CI totals stand in `signoff/pending`. The
+lane now starts from its characterisation's running point with 40 UI of start-up instead of 64,
+and at typical it reads the same eye, errors, latency and energy within the step study's
+agreement as the start from the clocks stopped. At slow its eye rose by 2.2 mVppd and the model
+error fell from 4.2 % to 0.1 %, because 64 UI from the clocks stopped had left vdrv short of its
+running value there. The datasheet's section on simulation cost gives where the time goes and the
+reference run behind the step limit.
 
 Every row of the specification that is not met or not built yet is listed in `signoff/pending`,
 which CI prints. The open items are the flow's setup slack at slow (−0.514 ns, because the logic's
 own clock tree delays its tap words, review case S1), the pulse width at slow with rppd at its
 best case (1.130 UI against 1.1 UI, a crossed case of the project's own), the replica's high
-check, the impedance bench's mismatch sample whose calibration transient stops, and the planted
-pulse-generator fault, which stops its bench at slow. The plots in `doc/`
-are the channel loss (`channel_loss.png`), the lane's eyes on the schematic stage from the CI run
-of f0ab234 (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
+check, the planted pulse-generator fault, which stops its bench at slow, and the simulation
+budget (lane benches, CI wall and CPU time). The plots in `doc/`
+are the channel loss (`channel_loss.png`), the lane's eyes on the extracted stage from the CI run
+of 280209c (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
 (`training_trace.png`), the model's bathtub at typical (`bathtub.png`) and the drawn output stage
 (`output_stage_layout.png`), each with its generator named in the datasheet.
 
