@@ -38,6 +38,7 @@ LATENCY_MAX_UI = 24        # far-end latency 21 UI at typical and fast, 22 at sl
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
 TRANSMITTER = "xlane.xtx."
 CHANNEL = "xlane.xch."
+CHANNEL_NETLIST = ROOT / "channel" / "channel.spice"
 FOLLOW_PADS = (CHANNEL, TRANSMITTER + "xpad_p.", TRANSMITTER + "xpad_n.", "xlane.xpad_rxp.", "xlane.xpad_rxn.")
 FIGURE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
 LANE_VECTORS = FIGURE_VECTORS + (f"v({TRANSMITTER}vdrv)",)
@@ -137,7 +138,7 @@ def lane_instance():
 
 def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern, start=START):
     lines = [f"* tamseg lane, {pattern}, corner {env['SIGNOFF_CORNER']}",
-             *includes(env, ROOT / "channel" / "channel.spice"),
+             *includes(env, CHANNEL_NETLIST),
              ""]
     lines += sources(stream, vdd, t_stop, pu_code, pre, post, start)
     lines += ["", lane_instance(), "rrx rx_p rx_n 100", ""]
@@ -162,10 +163,91 @@ def write_deck(run_dir, lines, t_stop, start=None):
     return deck
 
 
+def leg_resistance(netlist=CHANNEL_NETLIST, leg="channel_leg"):
+    """DC resistance of one channel leg: inductors shorted, capacitors open."""
+    resistors, parent, found = [], {}, False
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == leg
+            found = found or inside
+            if inside:
+                ports = words[2:4]
+            continue
+        if keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "l":
+            parent[root(words[1])] = root(words[2])
+        elif inside and keyword[0] == "r":
+            try:
+                resistors.append((words[1], words[2], float(words[3])))
+            except (IndexError, ValueError) as error:
+                raise BenchError(f"cannot read the resistor in {netlist}: {line}") from error
+    if not found:
+        raise BenchError(f"{netlist} holds no {leg}")
+
+    # nodal equations of the resistors between the merged nodes, 1 A from the input to the output
+    index = {}
+    rows, cols, values = [], [], []
+    for a, b, ohms in resistors:
+        a, b = root(a), root(b)
+        if a == b:
+            continue
+        for node in (a, b):
+            index.setdefault(node, len(index))
+        i, j, g = index[a], index[b], 1 / ohms
+        rows += [i, j, i, j]
+        cols += [i, j, j, i]
+        values += [g, g, -g, -g]
+    source, sink = root(ports[0]), root(ports[1])
+    if source not in index or sink not in index:
+        raise BenchError(f"{leg} in {netlist} has no resistive path from {ports[0]} to {ports[1]}")
+    from scipy.sparse import coo_matrix
+    from scipy.sparse.linalg import spsolve
+    matrix = coo_matrix((values, (rows, cols)), shape=(len(index), len(index))).tolil()
+    # the output is ground; nodes that hang on capacitors alone keep a tiny conductance to it
+    keep = index[sink]
+    matrix[keep, :] = 0
+    matrix[keep, keep] = 1
+    matrix.setdiag(matrix.diagonal() + 1e-12)
+    current = np.zeros(len(index))
+    current[index[source]] = 1.0
+    voltage = spsolve(matrix.tocsr(), current)
+    return float(voltage[index[source]] - voltage[keep])
+
+
 def stopped_point(run_dir, lines):
-    """Every node voltage of the lane deck with its clocks stopped, found by the transient op."""
+    """Every node voltage of the lane deck with its clocks stopped, found by the transient op.
+
+    The channel is replaced by its DC resistance, because the transient op takes about ten times
+    the iterations with the ladder's inductors and capacitors in the deck. Newton iteration then
+    places the ladder's nodes around the pads, since the ladder is linear.
+    """
+    ohms = leg_resistance()
+    equivalent = run_dir / "channel_dc.spice"
+    equivalent.write_text("* DC equivalent of the channel, one resistance a leg\n"
+                          ".subckt channel in_p in_n out_p out_n gnd\n"
+                          f"rp in_p out_p {ohms:.6g}\n"
+                          f"rn in_n out_n {ohms:.6g}\n"
+                          ".ends channel\n")
+    include = f".include {CHANNEL_NETLIST}"
+    if include not in lines:
+        raise BenchError(f"the lane deck does not include {CHANNEL_NETLIST}")
+    lines = [f".include {equivalent}" if line == include else line for line in lines]
     deck = run_dir / "lane_op.sp"
-    deck.write_text("\n".join(list(lines) + operating_point("lane_op.txt")) + "\n")
+    deck.write_text("\n".join(lines + operating_point("lane_op.txt")) + "\n")
     cpu = run_ngspice(run_dir, deck)
     return read_operating_point(run_dir / "lane_op.txt"), cpu
 
@@ -203,8 +285,6 @@ def start_point(stopped, held, common_mode):
         raise BenchError(f"the stopped point has no pad voltage {error}") from error
     moved = {name: value + shift for name, value in stopped.items()
              if name.startswith(FOLLOW_PADS) or name in ("rx_p", "rx_n")}
-    if not any(name.startswith(CHANNEL) for name in moved):
-        raise BenchError(f"the stopped point holds no node of the channel {CHANNEL}")
     bias = {name: value for name, value in stopped.items()
             if name.startswith(TRANSMITTER + "xbias.") and name not in held}
     pinned = {name: value for name, value in stopped.items() if name not in moved and name not in bias}

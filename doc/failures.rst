@@ -873,6 +873,21 @@ terminal. The lane now pins the transmitter and the pads only, and leaves the ch
 cells and the driver bias (apart from its three held states) to Newton, which converges in a
 few iterations from the moved point.
 
+The stopped operating point spent its time on the channel
+--------------------------------------------------------
+
+The lane's stopped operating point took 176 to 196 CPU s a corner in the CI run of 280209c,
+while the characterisation's own transient op, on the same transmitter without the channel,
+took about 300 Newton iterations and 18 s. The op of the lane deck took 3,102 iterations with
+360 rejected steps (``rusage`` of a hand run of its deck at typical), its 50 steps of 4 ns
+fighting the channel's LC ladder. An op of 100 ns took as long, because ngspice takes at most a
+50th of the op's run as its step, so it ran 50 steps of 2 ns. The stopped point now replaces the channel by its
+DC resistance, 12.013 ohm a leg, which gives the transmitter the same DC load, and the lane's
+Newton iteration places the linear ladder itself. At typical the stopped point then took 25 CPU s
+and the lane read 90.13 mVppd, 0.875 UI, no errors, latency 21 UI and 9.355 pJ/bit, against
+90.13, 0.875, 0, 21 and 9.354 in the CI run (``signoff sim`` of the lane at typical of 11a2aee
+with this change), and the bench took 1,891 CPU s with fewer runs beside it.
+
 A start-up held for 2 UI kicked vdrv and the common mode
 --------------------------------------------------------
 

@@ -145,14 +145,34 @@ def test_start_moves_the_channel_to_the_running_common_mode_and_pins_the_transmi
     assert pinned["xlane.xtx.vdrv"] == 0.853
 
 
-def test_start_needs_the_channel_and_the_pads():
-    point = stopped_point()
-    del point["xlane.xch.xp.n1"]
-    with pytest.raises(lane.BenchError):
-        lane.start_point(point, {}, 0.96)
+def test_start_needs_the_pads():
     point = stopped_point()
     del point["near_n"]
     with pytest.raises(lane.BenchError):
         lane.start_point(point, {}, 0.96)
     with pytest.raises(lane.BenchError):
         lane.running_common_mode({"running_point_v": {}})
+
+
+def test_leg_resistance_shorts_inductors_and_opens_capacitors(tmp_path):
+    netlist = tmp_path / "channel.spice"
+    netlist.write_text("\n".join([
+        "* two sections",
+        ".subckt channel_leg in out gnd",
+        "L1 in n1 1n",
+        "C1 n1 gnd 1p",
+        "RD1 n1 d1 1000",
+        "CD1 d1 gnd 1f",
+        "R2 n1 n2_0 2",
+        "RS2_0 n2_0 n2 7",
+        "LS2_0 n2_0 n2 1n",
+        "L3 n2 out 1n",
+        "R4 n1 out 6",
+        ".ends channel_leg"]) + "\n")
+    assert lane.leg_resistance(netlist) == pytest.approx(1.5)
+    with pytest.raises(lane.BenchError):
+        lane.leg_resistance(netlist, "other_leg")
+
+
+def test_leg_resistance_of_the_channel():
+    assert lane.leg_resistance() == pytest.approx(12.013, abs=1e-3)
