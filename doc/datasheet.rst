@@ -507,7 +507,8 @@ at most 0.2 mV of ripple and 0.05 uA of segment current, ``signoff sim`` before 
 
 The lane starts from the running point that its own characterisation reached. The
 characterisation's last 4 UI give vdrv, the error amplifier's two integrator nodes and the
-pads' common mode. The lane finds the stopped operating point of its own deck once, pins the
+pads' common mode. The lane finds the stopped operating point of its own deck once, with the
+channel replaced by its DC resistance (12.013 ohm a leg), pins the
 transmitter there with the three bias states at their running values and the pads at the
 running common mode, and lets Newton iteration place the channel, which carries no common-mode
 current at DC, around the moved pads. Its clocks are held for only 100 ps, as in the UI before

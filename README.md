@@ -67,8 +67,11 @@ lane now starts from its characterisation's running point with 40 UI of start-up
 and at typical it reads the same eye, errors, latency and energy within the step study's
 agreement as the start from the clocks stopped. At slow its eye rose by 2.2 mVppd and the model
 error fell from 4.2 % to 0.1 %, because 64 UI from the clocks stopped had left vdrv short of its
-running value there. The datasheet's section on simulation cost gives where the time goes and the
-reference run behind the step limit.
+running value there. After that run the lane's stopped operating point takes the channel's DC
+resistance in place of its ladder, which cut it from 196 to 25 CPU s at typical with the same
+figures (`signoff sim` of the lane at typical); no whole CI run has been made since 280209c. The
+datasheet's section on simulation cost gives where the time goes and the reference run behind
+the step limit.
 
 Every row of the specification that is not met or not built yet is listed in `signoff/pending`,
 which CI prints. The open items are the flow's setup slack at slow (−0.514 ns, because the logic's
