@@ -37,9 +37,8 @@ COMPARED_BITS = 127
 LATENCY_MAX_UI = 24        # far-end latency 21 UI at typical and fast, 22 at slow
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
 TRANSMITTER = "xlane.xtx."
-CHANNEL = "xlane.xch."
 CHANNEL_NETLIST = ROOT / "channel" / "channel.spice"
-FOLLOW_PADS = (CHANNEL, TRANSMITTER + "xpad_p.", TRANSMITTER + "xpad_n.", "xlane.xpad_rxp.", "xlane.xpad_rxn.")
+FOLLOW_PADS = (TRANSMITTER + "xpad_p.", TRANSMITTER + "xpad_n.", "xlane.xpad_rxp.", "xlane.xpad_rxn.")
 FIGURE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
 LANE_VECTORS = FIGURE_VECTORS + (f"v({TRANSMITTER}vdrv)",)
 
@@ -163,69 +162,10 @@ def write_deck(run_dir, lines, t_stop, start=None):
     return deck
 
 
-def leg_resistance(netlist=CHANNEL_NETLIST, leg="channel_leg"):
-    """DC resistance of one channel leg: inductors shorted, capacitors open."""
-    resistors, parent, found = [], {}, False
-
-    def root(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    inside = False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == leg
-            found = found or inside
-            if inside:
-                ports = words[2:4]
-            continue
-        if keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] == "l":
-            parent[root(words[1])] = root(words[2])
-        elif inside and keyword[0] == "r":
-            try:
-                resistors.append((words[1], words[2], float(words[3])))
-            except (IndexError, ValueError) as error:
-                raise BenchError(f"cannot read the resistor in {netlist}: {line}") from error
-    if not found:
-        raise BenchError(f"{netlist} holds no {leg}")
-
-    # nodal equations of the resistors between the merged nodes, 1 A from the input to the output
-    index = {}
-    rows, cols, values = [], [], []
-    for a, b, ohms in resistors:
-        a, b = root(a), root(b)
-        if a == b:
-            continue
-        for node in (a, b):
-            index.setdefault(node, len(index))
-        i, j, g = index[a], index[b], 1 / ohms
-        rows += [i, j, i, j]
-        cols += [i, j, j, i]
-        values += [g, g, -g, -g]
-    source, sink = root(ports[0]), root(ports[1])
-    if source not in index or sink not in index:
-        raise BenchError(f"{leg} in {netlist} has no resistive path from {ports[0]} to {ports[1]}")
-    from scipy.sparse import coo_matrix
-    from scipy.sparse.linalg import spsolve
-    matrix = coo_matrix((values, (rows, cols)), shape=(len(index), len(index))).tolil()
-    # the output is ground; nodes that hang on capacitors alone keep a tiny conductance to it
-    keep = index[sink]
-    matrix[keep, :] = 0
-    matrix[keep, keep] = 1
-    matrix.setdiag(matrix.diagonal() + 1e-12)
-    current = np.zeros(len(index))
-    current[index[source]] = 1.0
-    voltage = spsolve(matrix.tocsr(), current)
-    return float(voltage[index[source]] - voltage[keep])
+def leg_resistance():
+    """DC resistance of one channel leg, from the per-unit-length values that generate it."""
+    from channel.gen_channel import SEGMENTS
+    return sum(segment.dc_resistance * segment.length for segment in SEGMENTS)
 
 
 def stopped_point(run_dir, lines):
@@ -275,9 +215,10 @@ def start_point(stopped, held, common_mode):
     The transmitter is pinned where its stopped operating point left it, apart from the driver
     bias, whose slow states are held at the characterisation's values and whose other nodes (the
     capacitors' inner nodes among them) are left to follow. The pads are pinned at the running
-    common mode with their stopped difference, and the channel, far-end pads and ESD cells follow
-    them; their legs carry no common-mode current at DC, so the channel's DC solution moves with
-    the pads as a whole. Without this the common mode takes two flights of 21 UI to come up.
+    common mode with their stopped difference, and the far-end pads and ESD cells follow them.
+    The channel's legs carry no common-mode current at DC, so Newton iteration places the linear
+    ladder around the moved pads. Without this the common mode takes two flights of 21 UI to come
+    up.
     """
     try:
         shift = common_mode - (stopped["near_p"] + stopped["near_n"]) / 2

@@ -211,20 +211,22 @@ def vdrv_drift(t, vdrv):
     return float(np.mean(vdrv[end]) - np.mean(vdrv[start]))
 
 
-def running_point(t, wave):
-    """The driver bias's slow states, each the mean of its last SETTLE_UI of the run."""
+def end_mean(t, values):
+    """Mean of a waveform over the last SETTLE_UI of the run."""
     end = t > stop_time() - SETTLE_UI * UI
     if not end.any():
         raise MeasurementError("the run does not cover its last UI")
-    return {node: round(float(np.mean(wave[vector][end])), 6) for node, vector in RUNNING_NODES.items()}
+    return round(float(np.mean(values[end])), 6)
+
+
+def running_point(t, wave):
+    """The driver bias's slow states, each the mean of its last SETTLE_UI of the run."""
+    return {node: end_mean(t, wave[vector]) for node, vector in RUNNING_NODES.items()}
 
 
 def near_common_mode(t, wave):
     """Common mode of the two pads, the mean of the last SETTLE_UI of the run."""
-    end = t > stop_time() - SETTLE_UI * UI
-    if not end.any():
-        raise MeasurementError("the run does not cover its last UI")
-    return round(float(np.mean(wave["v(near_p)"][end] + wave["v(near_n)"][end]) / 2), 6)
+    return end_mean(t, (wave["v(near_p)"] + wave["v(near_n)"]) / 2)
 
 
 def git_commit():

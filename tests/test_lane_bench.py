@@ -128,19 +128,18 @@ def test_running_start_names_the_lane_nodes():
 
 
 def stopped_point():
-    return {"near_p": 0.63, "near_n": 0.79, "rx_p": 0.65, "rx_n": 0.78, "xlane.xch.xp.n1": 0.64,
+    return {"near_p": 0.63, "near_n": 0.79, "rx_p": 0.65, "rx_n": 0.78,
             "xlane.xtx.xpad_p.xc1.1": 0.63, "xlane.xtx.vdrv": 0.856, "xlane.xtx.xbias.xcres.1": 0.856,
             "xlane.xtx.xseg0.xpulse1.lift_b_n": 0.856}
 
 
 def test_start_moves_the_channel_to_the_running_common_mode_and_pins_the_transmitter():
     guesses, pinned = lane.start_point(stopped_point(), {"xlane.xtx.vdrv": 0.853}, 0.96)
-    assert set(guesses) == {"rx_p", "rx_n", "xlane.xch.xp.n1", "xlane.xtx.xpad_p.xc1.1",
-                            "xlane.xtx.xbias.xcres.1"}
+    assert set(guesses) == {"rx_p", "rx_n", "xlane.xtx.xpad_p.xc1.1", "xlane.xtx.xbias.xcres.1"}
     assert set(pinned) == {"near_p", "near_n", "xlane.xtx.vdrv", "xlane.xtx.xseg0.xpulse1.lift_b_n"}
     assert (pinned["near_p"] + pinned["near_n"]) / 2 == pytest.approx(0.96)
     assert pinned["near_n"] - pinned["near_p"] == pytest.approx(0.16)
-    assert guesses["xlane.xch.xp.n1"] == pytest.approx(0.89)
+    assert guesses["rx_p"] == pytest.approx(0.90)
     assert guesses["xlane.xtx.xbias.xcres.1"] == 0.856
     assert pinned["xlane.xtx.vdrv"] == 0.853
 
@@ -152,26 +151,6 @@ def test_start_needs_the_pads():
         lane.start_point(point, {}, 0.96)
     with pytest.raises(lane.BenchError):
         lane.running_common_mode({"running_point_v": {}})
-
-
-def test_leg_resistance_shorts_inductors_and_opens_capacitors(tmp_path):
-    netlist = tmp_path / "channel.spice"
-    netlist.write_text("\n".join([
-        "* two sections",
-        ".subckt channel_leg in out gnd",
-        "L1 in n1 1n",
-        "C1 n1 gnd 1p",
-        "RD1 n1 d1 1000",
-        "CD1 d1 gnd 1f",
-        "R2 n1 n2_0 2",
-        "RS2_0 n2_0 n2 7",
-        "LS2_0 n2_0 n2 1n",
-        "L3 n2 out 1n",
-        "R4 n1 out 6",
-        ".ends channel_leg"]) + "\n")
-    assert lane.leg_resistance(netlist) == pytest.approx(1.5)
-    with pytest.raises(lane.BenchError):
-        lane.leg_resistance(netlist, "other_leg")
 
 
 def test_leg_resistance_of_the_channel():
