@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -68,13 +70,18 @@ def find_codes(run_dir, characterisation):
 
 
 def write_table(path, sweep, table):
+    """One row a code. A decision the transient made is marked t; the others take the sign of
+    their DC margin, which lies more than the calibration's band from zero."""
     header = ("code low_pass high_pass low_margin_mv high_margin_mv z_min z_max z_low z_high "
               "v_low v_high v_sd vdrv")
     lines = [header]
+    simulated = sweep.simulated if sweep.simulated is not None else np.ones(sweep.decisions.shape, dtype=bool)
     for code in range(CODES):
         row = table.row(code)
+        low = f"{sweep.decisions[code, 0]}{'t' if simulated[code, 0] else ' '}"
+        high = f"{sweep.decisions[code, 1]}{'t' if simulated[code, 1] else ' '}"
         lines.append(
-            f"{code:4d} {sweep.decisions[code, 0]:8d} {sweep.decisions[code, 1]:9d} "
+            f"{code:4d} {low:>8} {high:>9} "
             f"{sweep.margins[code, 0] * 1e3:13.2f} {sweep.margins[code, 1] * 1e3:14.2f} "
             f"{row['z_min']:5.1f} {row['z_max']:5.1f} {row['z_low']:5.1f} {row['z_high']:6.1f} "
             f"{row['v_low']:5.3f} {row['v_high']:6.3f} {row['v_sd']:4.3f} {sweep.vdrv[code]:5.3f}")
@@ -107,6 +114,7 @@ def main():
     print(f"pu_code = {codes['pu_code']}")
     print(f"cal_fail = {int(codes['cal_fail'])}")
     print(f"settle_mv = {sweep.settle_error * 1e3:.3f}")
+    print(f"calibration_transient_checks = {int(sweep.simulated.sum())}")
     print(f"vdrv_running_v = {running.vdrv:.4f}")
     print(f"vdrv_run_ui = {running.uis}")
     print(f"vdrv_settle_ui = {running.settle_ui}")

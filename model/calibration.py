@@ -41,6 +41,16 @@ VDRV_WIRE = "300f"
 READ_DELAY = PERIOD / 4
 MARGIN_LEAD = 1e-9
 
+# The transient decides only the checks that the DC margin leaves in doubt: both checks of
+# code 0, where the logic's loop starts, and every check whose DC margin lies within BAND_V of
+# zero, where the strongarm's threshold and its kick can turn a decision (the turnovers of the
+# full sweeps lay 0.8 to 5.5 mV above the DC margin). Every other check takes the sign of its
+# margin. That holds only while the strongarm's threshold lies well inside the band, so a
+# decided check GUARD_V or more from zero that goes against its margin stops the sweep. All 64
+# checks took 75 CPU s at typical; the band holds about 18.
+BAND_V = 16e-3
+GUARD_V = 10e-3
+
 # The input difference in the transient must match the DC margin this closely, or the
 # replica has not settled within the half period between a code change and the decision.
 # Code 15 to 16 settles slowest, about 1.3 mV short at typical, far from its decision.
@@ -73,6 +83,7 @@ PULSE_WIRE = "10f"
 SELECT_LOAD = "320f"
 
 LOG = "calibration.log"
+DC_LOG = "calibration_dc.log"
 TABLE = "calibration_dc.txt"
 WAVE = "calibration.txt"
 IMPEDANCE_LOG = "impedance.log"
@@ -97,14 +108,19 @@ class Sweep:
     vdrv: np.ndarray | None     # (CODES,) as the impedance deck held it
     probe_dv: np.ndarray | None  # (CODES, LEVELS, 2) rise of out_p, out_n for PROBE_AMPS into out_n
     draws: dict | None = None    # shared devices' threshold shift, the same in every deck
+    simulated: np.ndarray | None = None   # (CODES, 2) True where the transient decided the check
 
     def calibration(self):
         """The calibration part of the characterisation JSON."""
-        return {"codes": list(range(CODES)),
+        part = {"codes": list(range(CODES)),
                 "low_pass": [int(value) for value in self.decisions[:, 0]],
                 "high_pass": [int(value) for value in self.decisions[:, 1]],
                 "low_margin_v": [float(value) for value in self.margins[:, 0]],
                 "high_margin_v": [float(value) for value in self.margins[:, 1]]}
+        if self.simulated is not None:
+            part["low_simulated"] = [int(value) for value in self.simulated[:, 0]]
+            part["high_simulated"] = [int(value) for value in self.simulated[:, 1]]
+        return part
 
 
 @dataclass
@@ -152,12 +168,19 @@ def sweep(run_dir, env, impedance=False, running=None):
     elif impedance:
         probes = draw_probes(netlist, {**DRIVER_BIAS, **SHARED})
     write_spiceinit(run_dir)
-    (run_dir / "calibration.sp").write_text(deck(header, netlist, vdd, False, probes, vdrv))
+    # the DC sweep first, whose margins choose the checks of the transient
+    (run_dir / "calibration_dc.sp").write_text(deck(header, netlist, vdd, False, probes, vdrv))
+    run_ngspice(run_dir, "calibration_dc.sp", DC_LOG)
+    finished(run_dir / DC_LOG)
+    checks = transient_checks(margins_from(read_table(run_dir / TABLE, False)))
+    (run_dir / "calibration.sp").write_text(deck(header, netlist, vdd, False, probes, vdrv, checks))
     run_ngspice(run_dir, "calibration.sp", LOG)
     result = read_sweep(run_dir, vdd)
     draws = {}
     if probes:
-        draws = read_draws((run_dir / LOG).read_text(errors="replace"), probes)
+        draws = read_draws((run_dir / DC_LOG).read_text(errors="replace"), probes)
+        same_draws(draws, read_draws((run_dir / LOG).read_text(errors="replace"), probes),
+                   "the calibration's DC deck", "its transient deck")
     if running is not None:
         shared = {name: running.draws.get(name) for name in draws}
         same_draws(shared, draws, "the running deck", "the calibration deck")
@@ -295,6 +318,21 @@ def read_draws(text, probes):
 
 # Deck
 
+def transient_checks(margins):
+    """(code, select) of each check that the transient decides, in the order it decides them."""
+    checks = [(0, 0), (0, 1)]
+    for code in range(1, CODES):
+        for select in (0, 1):
+            if abs(margins[code, select]) < BAND_V:
+                checks.append((code, select))
+    return checks
+
+
+def all_checks():
+    """Both checks of every code, code by code."""
+    return [(index // 2, index % 2) for index in range(2 * CODES)]
+
+
 def check_time(index):
     """Rising clock edge at which check index (2 code + select) is decided."""
     return (index + 1) * PERIOD
@@ -327,16 +365,19 @@ def level_columns():
     return [f"v({node})" for level in range(LEVELS) for node in level_nodes(level)]
 
 
-def deck(header, netlist, vdd, impedance, probes=(), vdrv=None):
-    """Calibration or impedance deck. vdrv=None leaves vdrv on the driver bias, with the
-    clocks stopped, and a value holds it there by a source."""
-    checks = 2 * CODES
-    codes = [index // 2 for index in range(checks)]
-    selects = [index % 2 for index in range(checks)]
-    t_stop = check_time(checks - 1) + PERIOD / 2
+def deck(header, netlist, vdd, impedance, probes=(), vdrv=None, checks=None):
+    """Impedance deck, the calibration's DC sweep, or with checks, the calibration's transient
+    of those checks. vdrv=None leaves vdrv on the driver bias, with the clocks stopped, and a
+    value holds it there by a source. The three place the same instances in the same order."""
+    transient = not impedance and checks is not None
+    checks = checks or all_checks()
+    codes = [code for code, _ in checks]
+    selects = [select for _, select in checks]
+    t_stop = check_time(len(checks) - 1) + PERIOD / 2
     per_code, points = grid(impedance)
 
-    title = "output impedance at every pull-up code" if impedance else "calibration sweep"
+    title = ("output impedance at every pull-up code" if impedance
+             else f"calibration transient of {len(checks)} checks" if transient else "calibration sweep")
     lines = [f"* tamseg {title}",
              f".include {header}",
              f".include {netlist}",
@@ -385,30 +426,32 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None):
     saved = ["v(state)", "v(point)", "v(inp)", "v(inn)", "v(vdrv)"]
     if impedance:
         saved += level_columns()
-    else:
-        saved += ["v(q)", "v(cal_clk)"]
+    elif transient:
+        saved = ["v(q)", "v(inp)", "v(inn)", "v(cal_clk)"]
     lines += ["",
               ".save " + " ".join(saved),
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=9",
-              "option klu",
+              "option klu"]
+    if not transient:
+        lines += [
               # No rshunt here, unlike the lane: at the slow corner it made every level step of
               # the sweep fall back to gmin stepping, about ten times the time.
               # Each point starts from the last one, so only the first needs a full operating point.
               (f"dc vpoint 0 {points - 1} 1 vstate 0 {CODES * per_code - 1} 1" if impedance
                else f"dc vstate 0 {CODES * per_code - 1} 1"),
               *(f"print {probe}" for probe in probes),
-              f"wrdata {IMPEDANCE_TABLE if impedance else TABLE} " + " ".join(saved if impedance else saved[:5])]
-    if not impedance:
+              f"wrdata {IMPEDANCE_TABLE if impedance else TABLE} " + " ".join(saved)]
+    else:
         lines += [
               # Trapezoidal steps stopped this transient with a time step too small near a
               # decision at typical, so it integrates by Gear's method.
               "option method=gear",
               # With vdrv held at its running value the slow corner also stopped, 6 ns after
-              # a clock edge. A 1e12 ohm shunt gets through, and it is set after the DC sweep,
-              # which it would send into gmin stepping.
+              # a clock edge. A 1e12 ohm shunt gets through; the DC sweep runs without it,
+              # since it sends the sweep into gmin stepping.
               "option rshunt=1e12",
               # q swings rail to rail in about 0.25 ns at a decision, and at the default trtol and
               # chgtol the steps stayed at 0.1 to 0.5 ns into the flip. Newton then had to find the
@@ -417,6 +460,7 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None):
               # come down to about 20 ps before q moves.
               "option trtol=1 chgtol=1e-16",
               f"tran 20p {t_stop:.5e} 0 {TRAN_STEP:g}",
+              *(f"print {probe}" for probe in probes),
               f"wrdata {WAVE} v(q) v(inp) v(inn) v(cal_clk)"]
     lines += ['echo "sweep done"',
               ".endc",
@@ -664,22 +708,43 @@ def outputs_from(table):
     return levels, vdrv, probe_dv
 
 
-def read_decisions(t, q, inp, inn, vdd):
-    """The strongarm's decision at each check and the input difference just before it."""
-    checks = 2 * CODES
-    times = np.array([check_time(index) for index in range(checks)])
+def read_decisions(t, q, inp, inn, vdd, checks):
+    """The strongarm's decision at each of the transient's checks and the input difference
+    just before it, one value a check."""
+    times = np.array([check_time(index) for index in range(len(checks))])
     if t[0] > 0 or t[-1] < times[-1] + READ_DELAY:
         raise CalibrationError(f"the transient ends at {t[-1]:.3e} s, before the last decision")
     sampled = np.interp(times + READ_DELAY, t, q)
     undecided = np.flatnonzero((sampled > 0.1 * vdd) & (sampled < 0.9 * vdd))
     if undecided.size:
         index = undecided[0]
-        raise CalibrationError(f"q is {sampled[index]:.3f} V at check {index} (code {index // 2}, "
-                               f"select {index % 2}), not at a rail")
-    decisions = (sampled > vdd / 2).astype(int).reshape(CODES, 2)
+        code, select = checks[index]
+        raise CalibrationError(f"q is {sampled[index]:.3f} V at check {index} (code {code}, "
+                               f"select {select}), not at a rail")
+    decisions = (sampled > vdd / 2).astype(int)
     before = times - MARGIN_LEAD
-    difference = (np.interp(before, t, inp) - np.interp(before, t, inn)).reshape(CODES, 2)
+    difference = np.interp(before, t, inp) - np.interp(before, t, inn)
     return decisions, difference
+
+
+def merge_decisions(margins, checks, decided):
+    """Decisions of every check: the transient's where it ran, the margin's sign elsewhere.
+
+    A decided check GUARD_V or more from zero that goes against its margin shows a threshold
+    outside the band, which the margin's sign cannot stand in for.
+    """
+    decisions = (margins > 0).astype(int)
+    simulated = np.zeros(margins.shape, dtype=bool)
+    for (code, select), decision in zip(checks, decided):
+        margin = margins[code, select]
+        if abs(margin) >= GUARD_V and decision != int(margin > 0):
+            raise CalibrationError(
+                f"the strongarm decided {decision} at code {code} select {select} against a DC margin "
+                f"of {margin * 1e3:.1f} mV, so the checks outside the {BAND_V * 1e3:.0f} mV band "
+                f"cannot take their margin's sign")
+        decisions[code, select] = decision
+        simulated[code, select] = True
+    return decisions, simulated
 
 
 def finished(log):
@@ -694,20 +759,23 @@ def finished(log):
 def read_sweep(run_dir, vdd):
     """Margins and decisions of the calibration deck's run."""
     run_dir = Path(run_dir)
+    finished(run_dir / DC_LOG)
     finished(run_dir / LOG)
     margins = margins_from(read_table(run_dir / TABLE, False))
+    checks = transient_checks(margins)
 
     try:
         wave = read_wrdata(run_dir / WAVE, ["v(q)", "v(inp)", "v(inn)"])
     except MeasurementError as error:
         raise CalibrationError(str(error)) from error
-    decisions, difference = read_decisions(wave["time"], wave["v(q)"], wave["v(inp)"],
-                                           wave["v(inn)"], vdd)
-    settle = np.abs(difference - margins)
+    decided, difference = read_decisions(wave["time"], wave["v(q)"], wave["v(inp)"],
+                                         wave["v(inn)"], vdd, checks)
+    settle = np.abs(difference - np.array([margins[code, select] for code, select in checks]))
     settle_error = float(settle.max())
     if settle_error > SETTLE_TOLERANCE:
-        code, select = np.unravel_index(np.argmax(settle), settle.shape)
+        code, select = checks[int(np.argmax(settle))]
         raise CalibrationError(
             f"the comparator inputs differ from their DC margin by {settle_error * 1e3:.1f} mV "
             f"at code {code} select {select}, so they had not settled before the decision")
-    return Sweep(vdd, margins, decisions, settle_error, None, None, None)
+    decisions, simulated = merge_decisions(margins, checks, decided)
+    return Sweep(vdd, margins, decisions, settle_error, None, None, None, simulated=simulated)

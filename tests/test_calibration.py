@@ -245,17 +245,25 @@ def write_wave(path, t, q, inp, inn):
     path.write_text("\n".join(lines) + "\n")
 
 
-def sweep_folder(tmp_path, finished=True, input_shift=0.0):
+def sweep_folder(tmp_path, finished=True, input_shift=0.0, flip=None):
+    """A calibration run folder whose transient decides the band's checks as their margins say,
+    or with flip=(code, select), that check the other way."""
+    (tmp_path / calibration.DC_LOG).write_text("sweep done\n")
     (tmp_path / calibration.LOG).write_text("sweep done\n" if finished else "no. of data rows\n")
     (tmp_path / calibration.TABLE).write_text((CASES / "calibration_dc_good.txt").read_text())
     table = calibration.read_table(CASES / "calibration_dc_good.txt", False)
     margins = calibration.margins_from(table)
-    t, q, inp, inn = decision_waveform((margins.ravel() > 0).astype(int))
-    times = np.array([calibration.check_time(index) for index in range(2 * CODES)])
+    checks = calibration.transient_checks(margins)
+    values = np.array([margins[code, select] for code, select in checks])
+    pattern = (values > 0).astype(int)
+    if flip is not None:
+        pattern[checks.index(flip)] ^= 1
+    t, q, inp, inn = decision_waveform(pattern)
+    times = np.array([calibration.check_time(index) for index in range(len(checks))])
     # check j holds its inputs from half a period before its clock edge to half a period after
     index = np.clip(np.searchsorted(times, t + calibration.PERIOD / 2, side="right") - 1, 0, None)
     inn = np.full_like(t, 0.5)
-    inp = inn + margins.ravel()[index] + input_shift
+    inp = inn + values[index] + input_shift
     write_wave(tmp_path / calibration.WAVE, t, q, inp, inn)
     return margins
 
@@ -266,6 +274,8 @@ def test_whole_sweep_reads_back(tmp_path):
     assert result.margins == pytest.approx(margins)
     assert result.decisions.tolist() == (margins > 0).astype(int).tolist()
     assert result.settle_error < 1e-4
+    checks = calibration.transient_checks(margins)
+    assert np.argwhere(result.simulated).tolist() == sorted([list(check) for check in checks])
 
 
 def test_unfinished_run_fails(tmp_path):
@@ -280,9 +290,33 @@ def test_unsettled_inputs_fail(tmp_path):
         calibration.read_sweep(tmp_path, VDD)
 
 
+def test_transient_decides_code_0_and_the_band():
+    margins = np.column_stack([np.linspace(0.30, 0.24, CODES), np.linspace(0.025, -0.027, CODES)])
+    checks = calibration.transient_checks(margins)
+    assert checks[:2] == [(0, 0), (0, 1)]
+    band = [(code, 1) for code in range(1, CODES) if abs(margins[code, 1]) < calibration.BAND_V]
+    assert checks[2:] == band
+    assert all(select == 1 for _, select in checks[2:])
+
+
+def test_decision_near_zero_stands_against_its_margin(tmp_path):
+    margins = sweep_folder(tmp_path)
+    checks = calibration.transient_checks(margins)
+    near = min(checks[2:], key=lambda check: abs(margins[check]))
+    sweep_folder(tmp_path, flip=near)
+    result = calibration.read_sweep(tmp_path, VDD)
+    assert result.decisions[near] != int(margins[near] > 0)
+
+
+def test_decision_far_from_zero_against_its_margin_fails(tmp_path):
+    sweep_folder(tmp_path, flip=(0, 0))
+    with pytest.raises(CalibrationError, match="cannot take their margin's sign"):
+        calibration.read_sweep(tmp_path, VDD)
+
+
 def decision_waveform(pattern, q_level=None):
     """q settles to the pattern's value 2 ns after each check's clock edge."""
-    checks = 2 * CODES
+    checks = len(pattern)
     t = np.linspace(0, calibration.check_time(checks - 1) + calibration.PERIOD / 2, 40001)
     q = np.zeros_like(t)
     for index, value in enumerate(pattern):
@@ -298,23 +332,24 @@ def test_decisions_follow_q_at_each_check():
     low = [int(code >= 5) for code in range(CODES)]
     high = [int(code <= 9) for code in range(CODES)]
     pattern = [value for pair in zip(low, high) for value in pair]
-    decisions, difference = calibration.read_decisions(*decision_waveform(pattern), VDD)
-    assert decisions[:, 0].tolist() == low
-    assert decisions[:, 1].tolist() == high
-    assert difference == pytest.approx(np.full((CODES, 2), 0.05))
+    checks = calibration.all_checks()
+    decisions, difference = calibration.read_decisions(*decision_waveform(pattern), VDD, checks)
+    assert decisions.reshape(CODES, 2)[:, 0].tolist() == low
+    assert decisions.reshape(CODES, 2)[:, 1].tolist() == high
+    assert difference == pytest.approx(np.full(2 * CODES, 0.05))
 
 
 def test_q_between_rails_fails():
     pattern = [1] * (2 * CODES)
-    with pytest.raises(CalibrationError, match="check 9"):
-        calibration.read_decisions(*decision_waveform(pattern, q_level=0.6), VDD)
+    with pytest.raises(CalibrationError, match="check 9 \\(code 4, select 1\\)"):
+        calibration.read_decisions(*decision_waveform(pattern, q_level=0.6), VDD, calibration.all_checks())
 
 
 def test_short_transient_fails():
     t, q, inp, inn = decision_waveform([0] * (2 * CODES))
     keep = t < calibration.check_time(40)
     with pytest.raises(CalibrationError, match="before the last decision"):
-        calibration.read_decisions(t[keep], q[keep], inp[keep], inn[keep], VDD)
+        calibration.read_decisions(t[keep], q[keep], inp[keep], inn[keep], VDD, calibration.all_checks())
 
 
 def test_calibration_part_has_the_characterisation_keys():
@@ -327,6 +362,12 @@ def test_calibration_part_has_the_characterisation_keys():
     assert part["high_pass"] == decisions[:, 1].tolist()
     assert part["low_margin_v"][0] == pytest.approx(-0.01)
     assert part["high_margin_v"][0] == pytest.approx(0.02)
+    assert "low_simulated" not in part
+    simulated = np.zeros((CODES, 2), dtype=bool)
+    simulated[3, 1] = True
+    part = calibration.Sweep(VDD, margins, decisions, 0.0, None, None, None, simulated=simulated).calibration()
+    assert part["high_simulated"][3] == 1 and sum(part["high_simulated"]) == 1
+    assert sum(part["low_simulated"]) == 0
 
 
 def test_deck_uses_the_interface_port_orders():
@@ -340,12 +381,18 @@ def test_deck_uses_the_interface_port_orders():
     assert "output_stage" not in calibration.deck("header.spice", "cells.spice", VDD, False)
 
 
-def test_transient_options_follow_the_dc_sweep():
-    lines = calibration.deck("header.spice", "cells.spice", VDD, False).splitlines()
-    dc = next(index for index, line in enumerate(lines) if line.startswith("dc "))
-    tran = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+def test_dc_and_transient_decks_run_apart_with_the_same_instances():
+    dc = calibration.deck("header.spice", "cells.spice", VDD, False)
+    checks = [(0, 0), (0, 1), (7, 1), (8, 1)]
+    tran = calibration.deck("header.spice", "cells.spice", VDD, False, checks=checks)
+    assert "\ntran " not in dc and "option rshunt" not in dc
+    assert "\ndc " not in tran
+    lines = tran.splitlines()
     for option in ("option method=gear", "option rshunt=1e12", "option trtol=1 chgtol=1e-16"):
-        assert dc < lines.index(option) < tran
+        assert lines.index(option) < next(index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert instances(dc) == instances(tran)
+    stop = float(next(line for line in lines if line.startswith("tran ")).split()[2])
+    assert stop == pytest.approx(calibration.check_time(len(checks) - 1) + calibration.PERIOD / 2)
 
 
 def test_each_copy_opens_one_window_a_segment_on_its_level_side():
