@@ -27,7 +27,8 @@ from model.prbs import prbs7  # noqa: E402
 # down the channel, which came back after 32 UI. The compared bits start after 40 UI, because
 # the edges' tails reach that far back: the model's eye moves by 5 mV between 24 and 32 UI and
 # its width until 40 UI, with constant bits ahead of the stream. The wiring check reads only a
-# sign and starts from the clocks stopped.
+# sign and starts from the clocks stopped, pinned at the operating point that the channel's DC
+# resistance gives.
 PRBS_START = 100e-12
 STARTUP_UI = 40
 SINGLE_STARTUP_UI = 16
@@ -333,10 +334,10 @@ def main():
 
     # codes: the logic around the model of this corner, or every segment on main for the wiring check
     if args.pattern == "prbs":
-        from model.characterise import characterise, stop_time
+        from model.characterise import characterise
 
         data, characterise_cpu = characterise(run_dir, dict(os.environ))
-        characterise_uis = stop_time() / UI
+        characterise_uis = data["run_ui"]
         if "calibration" not in data:
             raise BenchError("the characterisation has no calibration sweep")
         characterisation_path = run_dir / f"characterisation_{env['SIGNOFF_CORNER']}.json"
@@ -354,10 +355,18 @@ def main():
 
     write_spiceinit(run_dir)
     lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge)
-    initial, op_cpu = None, 0.0
+    nodeset, op_cpu = stopped_point(run_dir, lines)
     if args.pattern == "prbs":
-        nodeset, op_cpu = stopped_point(run_dir, lines)
         initial = start_point(nodeset, held, running_common_mode(data))
+    else:
+        # The single 1 starts from the stopped point itself: the transmitter and the pads are
+        # pinned where it left them, and Newton iteration places the channel's ladder around
+        # them. From the guesses alone Newton failed and the transient op took 70 CPU s.
+        try:
+            stopped_mode = (nodeset["near_p"] + nodeset["near_n"]) / 2
+        except KeyError as error:
+            raise BenchError(f"the stopped point has no pad voltage {error}") from error
+        initial = start_point(nodeset, {}, stopped_mode)
     deck = write_deck(run_dir, lines, t_stop, initial)
     lane_cpu = run_ngspice(run_dir, deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -371,6 +380,7 @@ def main():
         print(f"sign = {sign}")
         print(f"stage_wiring_ff = {wiring * 1e15:.1f}")
         print(f"peak_mv = {peak * 1e3:.1f}")
+        print(f"operating_point_cpu_s = {op_cpu:.0f}")
         print_cost("lane", lane_cpu, lane_uis, cost)
         print(f"cpu_s = {cpu:.0f}")
         return
