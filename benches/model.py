@@ -123,7 +123,7 @@ def main():
         print(f"cost_{name}_mv = {getattr(costs, name + '_mv'):.2f}")
     for name in ("isi_noise", "jitter", "mismatch"):
         print(f"cost_{name}_ui = {getattr(costs, name + '_ui'):.4f}")
-    uis = characterise.stop_time() / characterise.UI
+    uis = data["run_ui"]
     cost = transient_cost(run_dir / "characterise.log", uis)
     print(f"spice_cpu_s = {spice_cpu:.0f}")
     print(f"characterise_cpu_s_per_ui = {spice_cpu / uis:.2f}")

@@ -22,9 +22,13 @@ PHASES = 64                 # samples per UI of the edge traces
 
 # The test segment takes the pre stream, which is low for RISE_BIT bits, high for HOLD_UI bits
 # and low again. RISE_BIT + WINDOW_LAG_UI is a multiple of 4, so generator 0 opens the step.
-# The step waits the lane's 64 UI of start-up for vdrv, because an edge taken while vdrv moves
-# carries the drift of the other segments' level (30 mV of vdrv after 40 UI at slow).
+# The step waits for vdrv to settle from the clocks' start, because an edge taken while vdrv
+# moves carries the drift of the other segments' level. At slow vdrv's UI means were still 1.0 mV
+# from their value at 64 UI after 60 UI, and it drifted 8.8 mV more over the edges; at typical
+# they were within 1.4 mV after 48 UI and at fast within 1.3 mV after 32 UI (characterisation of
+# the CI run of 280209c). So slow waits RISE_BIT, and typical and fast send their step sooner.
 RISE_BIT = 60
+RISE_BITS = {"typical": 48, "fast": 36}
 HOLD_UI = 16
 TAIL_UI = 16
 SETTLE_UI = 4
@@ -53,21 +57,26 @@ def environment():
     return ngspice.environment("SIGNOFF_PROCESS", "SIGNOFF_TEMP")
 
 
-def rise_time():
-    return START + (RISE_BIT + WINDOW_LAG_UI) * UI
+def rise_bit(corner):
+    """Bit of the pre stream that carries the step at this corner."""
+    return RISE_BITS.get(corner, RISE_BIT)
 
 
-def fall_time():
-    return rise_time() + HOLD_UI * UI
+def rise_time(rise=RISE_BIT):
+    return START + (rise + WINDOW_LAG_UI) * UI
 
 
-def stop_time():
-    return fall_time() + TAIL_UI * UI
+def fall_time(rise=RISE_BIT):
+    return rise_time(rise) + HOLD_UI * UI
 
 
-def pre_stream(n_bits):
+def stop_time(rise=RISE_BIT):
+    return fall_time(rise) + TAIL_UI * UI
+
+
+def pre_stream(n_bits, rise=RISE_BIT):
     stream = np.zeros(n_bits, dtype=np.int8)
-    stream[RISE_BIT:RISE_BIT + HOLD_UI] = 1
+    stream[rise:rise + HOLD_UI] = 1
     return stream
 
 
@@ -79,7 +88,7 @@ def segment_codes():
     return taps, signs
 
 
-def bench_lines(vdd):
+def bench_lines(vdd, rise=RISE_BIT):
     lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}", ""]
 
     # clocks through the kit's buffers
@@ -96,9 +105,9 @@ def bench_lines(vdd):
 
     # word bits
     lines.append("* word bits, pre carries the step and main and post stay low")
-    n_words = int(np.ceil(stop_time() / (8 * UI))) + 1
+    n_words = int(np.ceil(stop_time(rise) / (8 * UI))) + 1
     pre = np.zeros(8 * n_words, dtype=np.int8)
-    stream = pre_stream(8 * n_words)
+    stream = pre_stream(8 * n_words, rise)
     pre[:stream.size] = stream
     words = {"pre": pre.reshape(n_words, 8)}
     for name in ("pre", "main", "post"):
@@ -140,17 +149,18 @@ def transmitter_line():
 
 
 def write_deck(run_dir, env, vdd):
+    rise = rise_bit(env["SIGNOFF_CORNER"])
     lines = [f"* tamseg characterisation, one segment's edges, corner {env['SIGNOFF_CORNER']}",
              *includes(env),
              ""]
-    lines += bench_lines(vdd)
+    lines += bench_lines(vdd, rise)
     lines += ["", transmitter_line(), "",
               "* near-end load",
               f"rterm_p near_p near_mid {TERMINATION}",
               f"rterm_n near_n near_mid {TERMINATION}",
               f"cterm near_mid 0 {COMMON_MODE_CAP}",
               ""]
-    lines += transient(stop_time(), "edges.txt", EDGE_VECTORS)
+    lines += transient(stop_time(rise), "edges.txt", EDGE_VECTORS)
 
     deck = run_dir / "characterise.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -201,11 +211,11 @@ def extract_edges(t, near, ui=UI, t_rise=None, t_fall=None, hold_ui=HOLD_UI, tai
     return dt, rise, fall, (rise_step - fall_step) / 2
 
 
-def vdrv_drift(t, vdrv):
+def vdrv_drift(t, vdrv, rise=RISE_BIT):
     """Change of vdrv, averaged over 4 UI, from just before the rising edge to the end of the run."""
     window = SETTLE_UI * UI
-    start = (t > rise_time() - window) & (t <= rise_time())
-    end = t > stop_time() - window
+    start = (t > rise_time(rise) - window) & (t <= rise_time(rise))
+    end = t > stop_time(rise) - window
     if not start.any() or not end.any():
         raise MeasurementError("the run does not cover the vdrv windows")
     return float(np.mean(vdrv[end]) - np.mean(vdrv[start]))
@@ -213,7 +223,7 @@ def vdrv_drift(t, vdrv):
 
 def end_mean(t, values):
     """Mean of a waveform over the last SETTLE_UI of the run."""
-    end = t > stop_time() - SETTLE_UI * UI
+    end = t > t[-1] - SETTLE_UI * UI
     if not end.any():
         raise MeasurementError("the run does not cover its last UI")
     return round(float(np.mean(values[end])), 6)
@@ -268,9 +278,11 @@ def characterise(run_dir, env):
     deck = write_deck(run_dir, env, vdd)
     cpu = run_ngspice(run_dir, deck)
 
+    step_bit = rise_bit(env["SIGNOFF_CORNER"])
     wave = read_wrdata(run_dir / "edges.txt", list(EDGE_VECTORS))
-    dt, rise, fall, segment_v = extract_edges(wave["time"], wave["v(near_p)"] - wave["v(near_n)"])
-    drift = vdrv_drift(wave["time"], wave["v(xtx.vdrv)"])
+    dt, rise, fall, segment_v = extract_edges(wave["time"], wave["v(near_p)"] - wave["v(near_n)"],
+                                              t_rise=rise_time(step_bit), t_fall=fall_time(step_bit))
+    drift = vdrv_drift(wave["time"], wave["v(xtx.vdrv)"], step_bit)
 
     data = {
         "format": characterisation.FORMAT,
@@ -286,6 +298,8 @@ def characterise(run_dir, env):
                   "fall_v": [round(float(v), 7) for v in fall]},
         "levels": {"segment_v": round(segment_v, 7)},
         "pu_code_characterised": PU_CODE,
+        "run_ui": round(stop_time(step_bit) / UI, 6),
+        "step_bit": step_bit,
         "vdrv_drift_v": round(drift, 6),
         "running_point_v": running_point(wave["time"], wave),
         "near_common_mode_v": near_common_mode(wave["time"], wave),
