@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """De-emphasis testbench: the transmitter into 100 ohm at the near end, 1 to 4 segments on post."""
 
-import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,22 +9,29 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.lane import sources  # noqa: E402
+from benches.lane import segment_codes, sources  # noqa: E402
 from model.deemph import deemphasis  # noqa: E402
 from model.measure import read_wrdata  # noqa: E402
-from model.ngspice import (START, UI, bus, environment, includes, run_bench, run_ngspice,  # noqa: E402
+from model.ngspice import (EDGE, START, UI, bus, environment, includes, run_bench, run_ngspice,  # noqa: E402
                            transient, transient_cost, write_spiceinit)
 
 POSTS = (1, 2, 3, 4)
 RUN_BITS = 6
 RUNS = 4
 LATENCY_UI = 8              # more than the pipeline's 4 UI and gate delays
-PARALLEL = 2
 NEAR_VECTORS = ("v(near_p)", "v(near_n)")
 
-# A shorter start-up than the lane's: vdrv stopped and running differ by 3 mV at typical
-# (driver_bias bench), and a slow drift scales both levels of a ratio alike.
-STARTUP_UI = 24
+# The lane's start-up from the clocks stopped: vdrv is within 1 % of its running value after
+# about 35 UI at typical. After 24 UI the transition level still read 245.1 mV against 248.3 to
+# 248.6 mV in the blocks after it, and the ratio 0.045 dB lower (signoff sim at typical).
+STARTUP_UI = 40
+
+# One run takes the four allocations one after another, each for a block of BLOCK_UI: the
+# registers change at the block's start, and the runs are read after LATENCY_UI, when the
+# stream has passed the pipeline under the new allocation. The near end settles within a few
+# UI, so a block needs no start-up of its own, and the run pays for one start-up and one
+# operating point instead of four.
+BLOCK_UI = LATENCY_UI + (RUNS + 2) * RUN_BITS
 
 # The calibration finds code 0 at the typical corner (zout bench), and the ratio of two
 # levels hardly moves with the pull-up.
@@ -65,15 +70,47 @@ def transmitter():
     return "xtx " + " ".join(ports)
 
 
-def write_deck(folder, env, vdd, post, t_stop, stream):
-    lines = [f"* tamseg near-end de-emphasis, post {post}, corner {env['SIGNOFF_CORNER']}",
+def block_start(block):
+    """Time at which the registers take the allocation of block."""
+    return START + (STARTUP_UI + block * BLOCK_UI) * UI
+
+
+def register_lines(vdd):
+    """Tap and sign bits of every segment, stepping from one allocation to the next at each
+    block's start, as the logic's registers would."""
+    allocations = [segment_codes(0, post) for post in POSTS]
+    lines = []
+
+    def pwl(values):
+        points = [(0.0, values[0])]
+        for block in range(1, len(values)):
+            if values[block] != values[block - 1]:
+                t = block_start(block)
+                points += [(t, values[block - 1]), (t + EDGE, values[block])]
+        return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+
+    for segment in range(12):
+        taps = [taps[segment] for taps, _ in allocations]
+        signs = [signs[segment] for _, signs in allocations]
+        lines.append(f"vtap{2 * segment + 1} tap_src[{2 * segment + 1}] 0 pwl({pwl([vdd * (tap >> 1) for tap in taps])})")
+        lines.append(f"vtap{2 * segment} tap_src[{2 * segment}] 0 pwl({pwl([vdd * (tap & 1) for tap in taps])})")
+        lines.append(f"vsign{segment} sign_src[{segment}] 0 pwl({pwl([vdd * sign for sign in signs])})")
+    return lines
+
+
+def write_deck(run_dir, env, vdd, t_stop, stream):
+    lines = [f"* tamseg near-end de-emphasis, 1 to 4 segments on post in turn, corner {env['SIGNOFF_CORNER']}",
              *includes(env),
              ""]
-    lines += sources(stream, vdd, t_stop, PU_CODE, 0, post)
+    # the lane's sources with the static register bits of the first allocation replaced by
+    # the stepping ones
+    lines += [line for line in sources(stream, vdd, t_stop, PU_CODE, 0, POSTS[0])
+              if not line.startswith(("vtap", "vsign"))]
+    lines += register_lines(vdd)
     lines += ["", *drivers(), "", transmitter(), "rrx near_p near_n 100", ""]
     lines += transient(t_stop, "near.txt", NEAR_VECTORS)
 
-    deck = folder / "lane.sp"
+    deck = run_dir / "deemph.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -82,38 +119,32 @@ def main():
     env = environment()
     run_dir = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
-    first_ui = STARTUP_UI + LATENCY_UI
-    n_bits = first_ui + (RUNS + 2) * RUN_BITS
+    n_bits = STARTUP_UI + len(POSTS) * BLOCK_UI
     t_stop = START + n_bits * UI
     stream = runs_stream(n_bits)
 
-    decks = {}
-    for post in POSTS:
-        folder = run_dir / f"post{post}"
-        folder.mkdir(exist_ok=True)
-        write_spiceinit(folder)
-        decks[post] = write_deck(folder, env, vdd, post, t_stop, stream)
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        for result in [pool.submit(run_ngspice, deck.parent, deck) for deck in decks.values()]:
-            result.result()
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    write_spiceinit(run_dir)
+    deck = write_deck(run_dir, env, vdd, t_stop, stream)
+    cpu = run_ngspice(run_dir, deck)
 
     print(f"read: first bit of each run (transition) and its last bit (steady), half a UI after "
           f"the zero crossing and half a UI before the next, {RUNS} runs of {RUN_BITS} bits "
-          f"from UI {first_ui}")
-    for post, deck in decks.items():
-        wave = read_wrdata(deck.parent / "near.txt", list(NEAR_VECTORS))
-        near = wave["v(near_p)"] - wave["v(near_n)"]
-        result = deemphasis(wave["time"], near, START + first_ui * UI, UI, RUN_BITS, RUNS)
+          f"from {LATENCY_UI} UI into each block of {BLOCK_UI} UI, after {STARTUP_UI} UI of start-up")
+    wave = read_wrdata(run_dir / "near.txt", list(NEAR_VECTORS))
+    near = wave["v(near_p)"] - wave["v(near_n)"]
+    for block, post in enumerate(POSTS):
+        t_from = block_start(block) + LATENCY_UI * UI
+        inside = wave["time"] <= block_start(block + 1)
+        result = deemphasis(wave["time"][inside], near[inside], t_from, UI, RUN_BITS, RUNS)
         print(f"post{post}_db = {result.db:.3f}")
         print(f"post{post}_transition_mv = {result.transition_v * 1e3:.1f}")
         print(f"post{post}_steady_mv = {result.steady_v * 1e3:.1f}")
     uis = t_stop / UI
-    costs = [transient_cost(deck.parent / "lane.log", uis) for deck in decks.values()]
+    cost = transient_cost(run_dir / "deemph.log", uis)
     print(f"cpu_s = {cpu:.0f}")
-    print(f"cpu_s_per_ui = {cpu / (len(decks) * uis):.2f}")
+    print(f"cpu_s_per_ui = {cpu / uis:.2f}")
     for name in ("points_per_ui", "iterations_per_ui"):
-        print(f"{name} = {np.mean([cost[name] for cost in costs]):.1f}")
+        print(f"{name} = {cost[name]:.1f}")
 
 
 if __name__ == "__main__":

@@ -22,6 +22,9 @@ SETTINGS = {
     "step20": ("20p", ""),
     "step20_reltol3m": ("20p", "reltol=3e-3"),
     "step40_reltol3m": ("40p", "reltol=3e-3"),
+    "step30_reltol3m": ("30p", "reltol=3e-3"),
+    "step20_reltol5m": ("20p", "reltol=5e-3"),
+    "step20_reltol10m": ("20p", "reltol=1e-2"),
 }
 
 # agreement with the reference that a setting must keep

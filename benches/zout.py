@@ -121,7 +121,9 @@ def main():
     print(f"vdrv_window_unsettled_ui = {max(0, running.settle_ui - (running.uis - calibration.RUN_WINDOW_UIS))}")
     print(f"rppd_sheet_ohm = {running.sheet_ohm:.1f}")
     print(f"running_cpu_s = {running_cpu:.0f}")
-    cost = transient_cost(run_dir / calibration.RUNNING_LOG, calibration.RUN_START / UI + running.uis)
+    running_uis = calibration.RUN_START / UI + running.uis
+    print(f"running_cpu_s_per_ui = {running_cpu / running_uis:.2f}")
+    cost = transient_cost(run_dir / calibration.RUNNING_LOG, running_uis)
     for name, value in cost.items():
         print(f"running_{name} = {value:.2f}")
     print(f"cpu_s = {cpu:.0f}")

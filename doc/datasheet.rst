@@ -496,6 +496,35 @@ latency, and the energy within 1 %.
      - 29.2
      - 112.8
      - yes
+   * - 30 ps, reltol 3e-3
+     - 90.59
+     - 0.8594
+     - 0, 21
+     - 9.332
+     - 26.2
+     - 104.9
+     - yes
+   * - 20 ps, reltol 5e-3
+     - 90.77
+     - 0.8750
+     - 0, 21
+     - 9.332
+     - 27.3
+     - 106.3
+     - yes
+   * - 20 ps, reltol 1e-2
+     - 90.83
+     - 0.8750
+     - 0, 21
+     - 9.335
+     - 26.8
+     - 102.2
+     - yes
+
+The last three rows were run later on the same reference deck (``benches/step_study.py --only
+reference step30_reltol3m step20_reltol5m step20_reltol10m --reuse``). They agree too, but save
+6 to 9 % of the iterations, because the clock edges' breakpoints now set most steps
+(``doc/failures.rst``), so the chosen setting stays.
 
 With a 10 ps limit the median step of the lane was the limit itself, but doubling the limit
 removed only a sixth of the time points, because the error control then held the step. The
@@ -520,6 +549,16 @@ and 9.354 against 9.334 pJ/bit (``signoff sim`` of the lane at typical, uncommit
 148-device retimer against 3ff8cae), which is the step study's agreement. The lane's transient is
 193 UI instead of 223. The ``driver_bias`` bench still starts from the clocks stopped and
 holds the settling row.
+
+The characterisation sends its step after vdrv has settled from the clocks' start: 60 UI at slow,
+where vdrv still drifts 8.8 mV over the edges, and 48 and 36 UI at typical and fast, where its UI
+means were within 1.4 and 1.3 mV of their later value (a run of 86 and 74 UI instead of 98). The
+calibration's transient decides both checks of code 0 and the checks within 16 mV of zero, about
+20 of the 64, and the rest take their DC margin's sign, guarded at 10 mV (``doc/failures.rst``).
+The de-emphasis bench runs its four allocations one after another in one run, each read 8 UI
+after its registers change, after one start-up of 40 UI, instead of four runs of 24 UI of
+start-up each. The wiring check starts pinned at its stopped operating point, found on the
+channel's DC resistance as the lane's is.
 
 The channel keeps its RLGC ladder with 7 ps sections instead of 4 ps, which cut its equations
 from 13,223 to 8,867 with its pulse response still within 0.76 % of the peak of the inverse FFT

@@ -1014,3 +1014,37 @@ errors), which a 2.4/1.2 um second clk8 inverter and a 0.15 um NMOS mended. With
 1.641, 1.322 UI at typical, slow and fast, ``signoff sim`` of commit e30e38f) and the launch window
 of ``benches/retimer_window.sp`` is 50 ps wider on the late side at every corner. The lane has not
 been run with it.
+
+The calibration transient's cost
+--------------------------------
+
+With trtol at 1 the calibration transient of all 64 checks took 24,137 time points and 92,256
+Newton iterations at typical, 75 CPU s alone and about 115 in a CI run, in each of the 22 runs
+that make it (three lanes, three model benches and their fault, thirteen impedance runs). Three
+settings were run on the decks of the CI run of 280209c. The default trtol with chgtol at 1e-16 C
+alone took 43 % fewer iterations and finished all 16 decks (three lanes, three corners and ten
+samples of ``zout``), but it failed the high check of code 11 in sample 7 at +2.17 mV again, the
+decision that the long steps had turned before. A 1 ns limit at the default trtol ran on five of
+the decks before the trial was stopped, which judges nothing. trtol at 1 with a 2 ns or
+5 ns limit had not finished after four minutes, against 75 s at 0.5 ns. So the step control stays, and the transient decides fewer
+checks: both checks of code 0, where the logic's loop starts, and every check within 16 mV of zero,
+where the strongarm's threshold and its kick can turn a decision. The other checks take their
+DC margin's sign, and a decided check 10 mV or more from zero that goes against its margin stops
+the sweep, because the threshold would then lie outside the band. On the 17 decks of that CI run
+(three lanes, three corners and ten samples of ``zout``) the band's 20 or 21 checks gave every
+decision of the 64-check runs, and ``signoff sim`` of ``zout`` at typical gave the same table,
+code and impedances (47.38 and 51.04 ohm) in 159 CPU s instead of 251.
+
+Looser tolerances and smoother clocks bought little
+---------------------------------------------------
+
+Three more settings of the lane deck of the step study agree with its 5 ps reference: a 30 ps
+limit at reltol 3e-3, and a 20 ps limit at reltol 5e-3 and 1e-2 (datasheet, Simulation cost).
+They took 102 to 106 Newton iterations a UI against 113 for the chosen setting, 6 to 9 % fewer,
+because the sources' breakpoints, not the error control, now set most steps: every clock edge is
+a breakpoint, after which ngspice starts again from a short step. The 20 ps limit and reltol 3e-3
+stay, since the study compares the lane alone and the characterisation's edges, which the model
+reads, would take the looser setting too. Clocks drawn as a smooth function of time with no
+breakpoints (a hyperbolic tangent of a sine, through the same kit buffers) took 640 time points
+and 2,601 iterations over the first 30 UI of the characterisation deck against 809 and 2,991,
+13 % fewer iterations, which would not pay for changing every bench's clocks.
