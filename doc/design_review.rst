@@ -218,7 +218,11 @@ was reviewed in the same way, with the specification, the plan and the first lan
        retimer of 148 devices instead of 252, a coarser channel ladder with the same pulse
        response, an impedance running deck without tap_selects, and the lane starting from its
        characterisation's running point with the pads at the running common mode, which cut its
-       start-up from 64 to 40 UI (``doc/failures.rst``).
+       start-up from 64 to 40 UI (``doc/failures.rst``). Then the stopped operating points of the
+       lane and the wiring check on the channel's DC resistance, a calibration transient of the
+       checks near zero alone, the de-emphasis bench's four allocations in one run, and the
+       characterisation's step sent after 48 and 36 UI at typical and fast, where vdrv has
+       settled.
      - ``benches/step_study.py`` (datasheet, Simulation cost), the CPU time and CPU s a UI that
        every bench prints, and the wall and CPU time that ``.ci/run`` prints.
    * - T7
