@@ -36,40 +36,40 @@ paragraph below the table names the run.
 | figure | typical | slow | fast | limit | run | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared | 0 | 0 | 0 | 0 | `lane` | extracted stage |
-| far-end eye height (mVppd) | 90.13 | 76.90 | 100.12 | 50 | `lane` | extracted stage |
+| far-end eye height (mVppd) | 90.13 | 76.90 | 100.16 | 50 | `lane` | extracted stage |
 | far-end eye width (UI) | 0.875 | 0.859 | 0.875 | 0.55 | `lane` | extracted stage |
 | energy per bit (pJ) | 9.35 | 7.92 | 11.00 | 18 at typical (stretch 10) | `lane` | extracted stage |
-| model eye height on the same bits (mVppd), error against transistors | 89.77, 0.4 % | 76.97, 0.1 % | 99.70, 0.4 % | 20 % | `lane` | model |
+| model eye height on the same bits (mVppd), error against transistors | 89.68, 0.5 % | 76.97, 0.1 % | 99.64, 0.5 % | 20 % | `lane` | model |
 | codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0; 1, 3 | | `lane`, `model` | Icarus around the model |
-| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.508 | 0.484 | 0.523 | 0.15 | `model` | model, estimate |
+| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.508 | 0.484 | 0.516 | 0.15 | `model` | model, estimate |
 | single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.38 to 51.04 | 52.28 to 56.37 | 42.71 to 46.11 | 40 to 60 | `zout` | extracted stage |
 | the same, mismatch samples (ohm) | 47.21 to 51.27 in 10 of 10 | | | 40 to 60 | `zout`, samples | extracted stage |
-| de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.49, 3.42, 5.91, 9.42 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | extracted stage |
+| de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.53, 3.47, 5.96, 9.46 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | extracted stage |
 | segment current (mA) | 0.810 | 0.674 | 0.955 | 0.65 at slow | `driver_bias` | extracted stage |
 | output capacitance of the drawn stage alone (fF) | 617.97 | 627.85 | 612.41 | 800 | `stage` | extracted layout |
 | logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
 | routing violations; setup and hold slack at slow and fast (ns) | 0; −0.514, 0.092 (slow), 0.117, 0.096 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
-| CPU time of the lane bench (min) | 36.8 | 34.2 | 39.7 | 35 | `lane` | |
+| CPU time of the lane bench (min) | 31.7 | 30.6 | 32.9 | 35 | `lane` | |
 
-Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit 280209c
+Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit d65cad8
 beside a copy of shared with an empty HOME, with nothing else running on the machine. It took
-67 minutes of wall time on eight cores and 337 CPU minutes in all, both over the simulation
-budget (60 minutes, aim 30, and about 240 CPU minutes). Its verdicts were `SIGNOFF OPEN tamseg`,
-with every failing item on the pending list, and `SIGNOFF PASS output_stage` (DRC zero, LVS
-matched, layout fault caught), and pytest passed (327 tests). Its spec phase took 44 minutes,
-set by the three lane benches, and its faults phase 22 minutes, most of it the model bench's
-three corners under the planted pulse-generator slip.
+55 minutes of wall time on eight cores, within the simulation budget's 60 (aim 30), and 280 CPU
+minutes in all, over its 240. Its verdicts were `SIGNOFF OPEN tamseg`, with every failing item
+on the pending list, and `SIGNOFF PASS output_stage` (DRC zero, LVS matched, layout fault
+caught), and pytest passed (335 tests). Its spec phase took 37 minutes, set by the three lane
+benches, and its faults phase 17 minutes, most of it the model bench's corners under the planted
+pulse-generator slip.
 
-The lane benches took 36.8, 34.2 and 39.7 CPU minutes at typical, slow and fast, so typical and
-fast are over the 35-minute budget; this and the two CI totals stand in `signoff/pending`. The
-lane now starts from its characterisation's running point with 40 UI of start-up instead of 64,
-and at typical it reads the same eye, errors, latency and energy within the step study's
-agreement as the start from the clocks stopped. At slow its eye rose by 2.2 mVppd and the model
-error fell from 4.2 % to 0.1 %, because 64 UI from the clocks stopped had left vdrv short of its
-running value there. After that run the lane's stopped operating point takes the channel's DC
-resistance in place of its ladder, which cut it from 196 to 25 CPU s at typical with the same
-figures (`signoff sim` of the lane at typical); no whole CI run has been made since 280209c. The
+The lane benches took 31.7, 30.6 and 32.9 CPU minutes at typical, slow and fast, within the
+35-minute budget. Against the CI run of 280209c (67 minutes of wall time and 337 CPU minutes)
+the lane's stopped operating point now takes the channel's DC resistance, the calibration's
+transient decides only the checks that its DC margins leave in doubt, the characterisation
+sends its step sooner at typical and fast, where vdrv has settled, the de-emphasis bench runs
+its four allocations in one run, and the wiring check starts from its stopped point. The lane's
+figures are those of that run within 0.04 mVppd, the model's within 0.09 mVppd and one
+statistical-eye step of 1/128 UI at fast, and de-emphasis rose by 0.04 to 0.05 dB, because each
+allocation is now read after vdrv has settled. The CPU total stays in `signoff/pending`. The
 datasheet's section on simulation cost gives where the time goes and the reference run behind
 the step limit.
 
@@ -78,9 +78,9 @@ which CI prints. The open items are the flow's setup slack at slow (−0.514 ns,
 own clock tree delays its tap words, review case S1), the pulse width at slow with rppd at its
 best case (1.130 UI against 1.1 UI, a crossed case of the project's own), the replica's high
 check, the planted pulse-generator fault, which stops its bench at slow, and the simulation
-budget (lane benches, CI wall and CPU time). The plots in `doc/`
+budget's CPU total. The plots in `doc/`
 are the channel loss (`channel_loss.png`), the lane's eyes on the extracted stage from the CI run
-of 280209c (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
+of d65cad8 (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
 (`training_trace.png`), the model's bathtub at typical (`bathtub.png`) and the drawn output stage
 (`output_stage_layout.png`), each with its generator named in the datasheet.
 
