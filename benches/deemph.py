@@ -102,11 +102,7 @@ def write_deck(run_dir, env, vdd, t_stop, stream):
     lines = [f"* tamseg near-end de-emphasis, 1 to 4 segments on post in turn, corner {env['SIGNOFF_CORNER']}",
              *includes(env),
              ""]
-    # the lane's sources with the static register bits of the first allocation replaced by
-    # the stepping ones
-    lines += [line for line in sources(stream, vdd, t_stop, PU_CODE, 0, POSTS[0])
-              if not line.startswith(("vtap", "vsign"))]
-    lines += register_lines(vdd)
+    lines += sources(stream, vdd, t_stop, PU_CODE, 0, POSTS[0], registers=register_lines(vdd))
     lines += ["", *drivers(), "", transmitter(), "rrx near_p near_n 100", ""]
     lines += transient(t_stop, "near.txt", NEAR_VECTORS)
 

@@ -91,8 +91,9 @@ def tap_words(stream, n_words):
     return words
 
 
-def sources(stream, vdd, t_stop, pu_code, pre, post, start=START):
-    """Bench sources: clocks, word bits, static register bits and the two supplies."""
+def sources(stream, vdd, t_stop, pu_code, pre, post, start=START, registers=None):
+    """Bench sources: clocks, word bits, register bits and the two supplies. The tap and sign
+    bits hold the allocation pre, post unless registers gives their source lines."""
     lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
 
     # Clocks, held until start as in the UI before it: ph2 and ph3 high, so that generator 3 of
@@ -118,11 +119,14 @@ def sources(stream, vdd, t_stop, pu_code, pre, post, start=START):
             lines.append(f"v{name}{i} {name}_src[{i}] 0 pwl({word_pwl(words[:, i], vdd, start)})")
 
     # static register bits
-    seg_taps, seg_signs = segment_codes(pre, post)
-    for segment, (tap, sign) in enumerate(zip(seg_taps, seg_signs)):
-        lines.append(f"vtap{2 * segment + 1} tap_src[{2 * segment + 1}] 0 {vdd * (tap >> 1)}")
-        lines.append(f"vtap{2 * segment} tap_src[{2 * segment}] 0 {vdd * (tap & 1)}")
-        lines.append(f"vsign{segment} sign_src[{segment}] 0 {vdd * sign}")
+    if registers is None:
+        registers = []
+        seg_taps, seg_signs = segment_codes(pre, post)
+        for segment, (tap, sign) in enumerate(zip(seg_taps, seg_signs)):
+            registers.append(f"vtap{2 * segment + 1} tap_src[{2 * segment + 1}] 0 {vdd * (tap >> 1)}")
+            registers.append(f"vtap{2 * segment} tap_src[{2 * segment}] 0 {vdd * (tap & 1)}")
+            registers.append(f"vsign{segment} sign_src[{segment}] 0 {vdd * sign}")
+    lines += registers
     for bit in range(5):
         lines.append(f"vcode{bit} code_src[{bit}] 0 {vdd * ((pu_code >> bit) & 1)}")
     lines.append("vselect select_src 0 0")
@@ -210,7 +214,7 @@ def running_common_mode(data):
         raise BenchError(f"the characterisation has no near-end common mode: {error}") from error
 
 
-def start_point(stopped, held, common_mode):
+def start_point(stopped, held, common_mode=None):
     """Newton's guesses and the pinned node voltages that start the lane from its running point.
 
     The transmitter is pinned where its stopped operating point left it, apart from the driver
@@ -219,12 +223,13 @@ def start_point(stopped, held, common_mode):
     common mode with their stopped difference, and the far-end pads and ESD cells follow them.
     The channel's legs carry no common-mode current at DC, so Newton iteration places the linear
     ladder around the moved pads. Without this the common mode takes two flights of 21 UI to come
-    up.
+    up. With no common mode given the pads stay where the stopped point left them.
     """
     try:
-        shift = common_mode - (stopped["near_p"] + stopped["near_n"]) / 2
+        stopped_mode = (stopped["near_p"] + stopped["near_n"]) / 2
     except KeyError as error:
         raise BenchError(f"the stopped point has no pad voltage {error}") from error
+    shift = 0.0 if common_mode is None else common_mode - stopped_mode
     moved = {name: value + shift for name, value in stopped.items()
              if name.startswith(FOLLOW_PADS) or name in ("rx_p", "rx_n")}
     bias = {name: value for name, value in stopped.items()
@@ -362,11 +367,7 @@ def main():
         # The single 1 starts from the stopped point itself: the transmitter and the pads are
         # pinned where it left them, and Newton iteration places the channel's ladder around
         # them. From the guesses alone Newton failed and the transient op took 70 CPU s.
-        try:
-            stopped_mode = (nodeset["near_p"] + nodeset["near_n"]) / 2
-        except KeyError as error:
-            raise BenchError(f"the stopped point has no pad voltage {error}") from error
-        initial = start_point(nodeset, {}, stopped_mode)
+        initial = start_point(nodeset, {})
     deck = write_deck(run_dir, lines, t_stop, initial)
     lane_cpu = run_ngspice(run_dir, deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime

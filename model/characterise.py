@@ -148,8 +148,8 @@ def transmitter_line():
     return "xtx " + " ".join(ports)
 
 
-def write_deck(run_dir, env, vdd):
-    rise = rise_bit(env["SIGNOFF_CORNER"])
+def write_deck(run_dir, env, vdd, rise=None):
+    rise = rise_bit(env["SIGNOFF_CORNER"]) if rise is None else rise
     lines = [f"* tamseg characterisation, one segment's edges, corner {env['SIGNOFF_CORNER']}",
              *includes(env),
              ""]
@@ -275,10 +275,10 @@ def characterise(run_dir, env):
     vdd = float(env["SIGNOFF_VDD"])
     commit = git_commit()
     write_spiceinit(run_dir)
-    deck = write_deck(run_dir, env, vdd)
+    step_bit = rise_bit(env["SIGNOFF_CORNER"])
+    deck = write_deck(run_dir, env, vdd, step_bit)
     cpu = run_ngspice(run_dir, deck)
 
-    step_bit = rise_bit(env["SIGNOFF_CORNER"])
     wave = read_wrdata(run_dir / "edges.txt", list(EDGE_VECTORS))
     dt, rise, fall, segment_v = extract_edges(wave["time"], wave["v(near_p)"] - wave["v(near_n)"],
                                               t_rise=rise_time(step_bit), t_fall=fall_time(step_bit))

@@ -155,3 +155,21 @@ def test_start_needs_the_pads():
 
 def test_leg_resistance_of_the_channel():
     assert lane.leg_resistance() == pytest.approx(12.013, abs=1e-3)
+
+
+def test_start_without_a_common_mode_keeps_the_stopped_pads():
+    point = stopped_point()
+    guesses, pinned = lane.start_point(point, {})
+    assert pinned["near_p"] == pytest.approx(point["near_p"])
+    assert pinned["near_n"] == pytest.approx(point["near_n"])
+    assert all(guesses[name] == pytest.approx(point[name]) for name in guesses)
+
+
+def test_register_lines_stand_in_for_the_static_allocation():
+    stream = lane.main_stream("prbs", 16)
+    static = lane.sources(stream, 1.2, 20e-9, 0, 1, 3)
+    given = lane.sources(stream, 1.2, 20e-9, 0, 1, 3, registers=["vtap0 tap_src[0] 0 pwl(0 0 1n 1.2)"])
+    assert [line for line in given if line.startswith(("vtap", "vsign"))] == ["vtap0 tap_src[0] 0 pwl(0 0 1n 1.2)"]
+    assert sum(line.startswith(("vtap", "vsign")) for line in static) == 36
+    assert [line for line in static if not line.startswith(("vtap", "vsign"))] == \
+        [line for line in given if not line.startswith(("vtap", "vsign"))]
