@@ -254,9 +254,10 @@ transient, so the bit error rate is given only as the model's estimate (the timi
 
 Block figures (typical, slow, fast), schematic blocks, the driver bias with the extracted
 output stage. The driver_bias, pulse and clock_buffer figures are from the CI run of d65cad8.
-The near-end swing (``driver``) and the pad capacitance (``pad``) come from ``signoff sim`` runs
-of those benches in an earlier session on the same cells. They have no row, so CI does not run
-them, and they were not rerun on d65cad8.
+The near-end swing (``driver``, with the output stage extracted) and the pad capacitance
+(``pad``, schematic) come from ``signoff sim signoff/tamseg.toml driver`` and ``pad`` at the
+three corners on commit f884572, whose cells are those of d65cad8. They have no row, so CI does
+not run them.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +284,8 @@ them, and they were not rerun on d65cad8.
      - ``driver_bias``
    * - near-end swing, all segments on main (mVppd)
      - 494
-     - 441
-     - 550
+     - 442
+     - 551
      - ``driver``
    * - pulse width at half height (UI)
      - 1.065

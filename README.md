@@ -77,8 +77,9 @@ Every row of the specification that is not met or not built yet is listed in `si
 which CI prints. The open items are the flow's setup slack at slow (−0.514 ns, because the logic's
 own clock tree delays its tap words, review case S1), the pulse width at slow with rppd at its
 best case (1.130 UI against 1.1 UI, a crossed case of the project's own), the replica's high
-check, the planted pulse-generator fault, which stops its bench at slow, and the simulation
-budget's CPU total. The plots in `doc/`
+check, the planted pulse-generator fault, which stops its bench at slow, the simulation
+budget's CPU total, and the cases of the later design review that this tree has no fix for yet
+(segment current as the switching mean, pull-up and impedance cross-checks, eye-monitor training). The plots in `doc/`
 are the channel loss (`channel_loss.png`), the lane's eyes on the extracted stage from the CI run
 of d65cad8 (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
 (`training_trace.png`), the model's bathtub at typical (`bathtub.png`) and the drawn output stage
