@@ -1048,3 +1048,22 @@ reads, would take the looser setting too. Clocks drawn as a smooth function of t
 breakpoints (a hyperbolic tangent of a sine, through the same kit buffers) took 640 time points
 and 2,601 iterations over the first 30 UI of the characterisation deck against 809 and 2,991,
 13 % fewer iterations, which would not pay for changing every bench's clocks.
+
+The wiring check's start from guesses alone fell back to the transient op
+-------------------------------------------------------------------------
+
+The wiring check (the lane deck with a single 1) took its stopped operating point on the
+channel's DC resistance and gave every node of it to Newton iteration as a guess only. With the
+clocks held the precharged nodes have no unique point, so Newton failed, and the transient op
+ran from the clocks stopped for 70 CPU s (414 CPU s for the bench, ``signoff sim`` of polarity at
+typical). Pinned at that point as the lane is, with the pads kept where it left them, the bench
+took 330 CPU s and read the same sign.
+
+One start-up for four allocations read the first one low
+---------------------------------------------------------
+
+With the four de-emphasis allocations in one run after 24 UI of start-up, the first block's
+transition level read 245.1 mV against 248.3 to 248.6 mV in the later blocks, and posts 2 to 4
+read 0.045 dB higher than the first block's run alone had read, because vdrv was still settling
+(``signoff sim`` of deemph at typical). With 40 UI of start-up, the lane's, the first block reads
+247.8 mV and every block sits on a settled vdrv (1.525, 3.470, 5.959 and 9.462 dB).
