@@ -1063,7 +1063,8 @@ One start-up for four allocations read the first one low
 ---------------------------------------------------------
 
 With the four de-emphasis allocations in one run after 24 UI of start-up, the first block's
-transition level read 245.1 mV against 248.3 to 248.6 mV in the later blocks, and posts 2 to 4
-read 0.045 dB higher than the first block's run alone had read, because vdrv was still settling
-(``signoff sim`` of deemph at typical). With 40 UI of start-up, the lane's, the first block reads
+transition level read 245.1 mV against 248.3 to 248.6 mV in the later blocks. Post 1 matched
+its own run of the four-run bench (1.488 dB) while posts 2 to 4 read about 0.045 dB above theirs,
+so the blocks did not sit on the same vdrv (``signoff sim`` of deemph at typical, against the CI
+run of 280209c). With 40 UI of start-up, the lane's, the first block reads
 247.8 mV and every block sits on a settled vdrv (1.525, 3.470, 5.959 and 9.462 dB).
