@@ -12,13 +12,27 @@ module tamseg_taps (
     logic [7:0] ahead;
 
     always_ff @(posedge clk8 or negedge reset_n) begin
+        if (!reset_n)
+            ahead <= 8'd0;
+        else
+            ahead <= byte_in;
+    end
+
+    // The words leave on the falling edge of clk8, half a cycle before the rising edge that opens
+    // the retimers' first latch, because the block's own clock tree makes a rising-edge launch
+    // too late at slow. The kit has no falling-edge flip-flop, so these are rising-edge ones on
+    // an inverted clk8. They take the same bytes as a rising-edge stage would half a cycle later,
+    // so every word reaches the same retimer window as before.
+    logic clk8_inverted;
+
+    assign clk8_inverted = ~clk8;
+
+    always_ff @(posedge clk8_inverted or negedge reset_n) begin
         if (!reset_n) begin
-            ahead     <= 8'd0;
             pre_word  <= 8'd0;
             main_word <= 8'd0;
             post_word <= 8'd0;
         end else begin
-            ahead     <= byte_in;
             main_word <= ahead;
             pre_word  <= {byte_in[0], ahead[7:1]};
             post_word <= {ahead[6:0], main_word[7]};

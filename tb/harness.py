@@ -80,7 +80,8 @@ class Harness:
     """One cocotb run of tamseg_ctrl: clock, reset, register port, comparator and far end.
 
     Everything happens on the falling edge of clk8: the outputs registered on the rising edge are
-    read, and the inputs for the next rising edge are set.
+    read, and the inputs for the next rising edge are set. The tap words change on the falling edge
+    themselves, so they are read at the rising edge before it, as the retimers take them.
     """
 
     def __init__(self, dut, comparator=None, far_end=None, window_bits=WINDOW_BITS, batch_bytes=4):
@@ -109,6 +110,7 @@ class Harness:
         self.main_bytes = []
         self.pre_bytes = []
         self.post_bytes = []
+        self.tap_words = (0, 0, 0)
         self.record_words = False
         self.user_words = None
         self.sent_user_words = []
@@ -134,6 +136,7 @@ class Harness:
         for _ in range(reset_cycles):
             await FallingEdge(dut.clk8)
         dut.rst_n.value = 1
+        cocotb.start_soon(self._take_tap_words())
         cocotb.start_soon(self._loop())
         cocotb.start_soon(self._watch_allocation())
         cocotb.start_soon(self._watch_comparator_clock())
@@ -144,6 +147,14 @@ class Harness:
 
     # per-cycle work
 
+    async def _take_tap_words(self):
+        dut = self.dut
+        edge = RisingEdge(dut.clk8)
+        while True:
+            await edge
+            self.tap_words = (dut.pre_word.value.to_unsigned(), dut.main_word.value.to_unsigned(),
+                              dut.post_word.value.to_unsigned())
+
     async def _loop(self):
         dut = self.dut
         edge = FallingEdge(dut.clk8)
@@ -152,11 +163,11 @@ class Harness:
             self.cycle += 1
             if self.far_end is None and not self.record_words and self.user_words is None:
                 continue
-            main = dut.main_word.value.to_unsigned()
+            pre, main, post = self.tap_words
             if self.record_words:
                 self.main_bytes.append(main)
-                self.pre_bytes.append(dut.pre_word.value.to_unsigned())
-                self.post_bytes.append(dut.post_word.value.to_unsigned())
+                self.pre_bytes.append(pre)
+                self.post_bytes.append(post)
             if self.user_words is not None and int(dut.word_load.value):
                 word = next(self.user_words)
                 dut.user_word.value = word
