@@ -1,13 +1,36 @@
 # tamseg_ctrl constraints
 
-# Tap word window at the retimers, in ns after the rising clk8 edge at this block's clk8 port
-# latest: benches/retimer_window.sp at slow keeps every stream bit 1 UI clear of its window up to
-# a launch of 0.70 ns and not at 0.75 ns, less 100 ps
-set tap_latest_ns 0.60
-# earliest: the same bench at slow loses the previous word at a launch of -1.40 ns (-1.30 ns at the
-# retimer pins), plus 100 ps. The first latch closing on the previous word at the falling edge
-# sets it, and it is checked as a hold at the launching edge with a negative bound.
-set tap_earliest_ns -1.15
+# Tap word bounds in ns from the rising clk8 edge at this block's clk8 port, by corner
+# benches/retimer_window.sp gives them, with the words launched on the falling edge.
+#   corner   latest  earliest
+set tap_bounds {
+    typical  0.89    -1.48
+    slow     0.78    -1.42
+    fast     0.97    -1.52
+}
+
+# The flow script names the corner when it times one Liberty. The stock flow repairs slow and
+# fast from this one file, so it gets the tighter bound of the three on either side.
+set tap_latest_ns {}
+set tap_earliest_ns {}
+foreach {corner latest earliest} $tap_bounds {
+    if {[info exists ::env(TAMSEG_TIMING_CORNER)]} {
+        if {$corner eq $::env(TAMSEG_TIMING_CORNER)} {
+            set tap_latest_ns $latest
+            set tap_earliest_ns $earliest
+        }
+    } else {
+        if {$tap_latest_ns eq {} || $latest < $tap_latest_ns} {
+            set tap_latest_ns $latest
+        }
+        if {$tap_earliest_ns eq {} || $earliest > $tap_earliest_ns} {
+            set tap_earliest_ns $earliest
+        }
+    }
+}
+if {$tap_latest_ns eq {}} {
+    error "no tap word bounds for corner $::env(TAMSEG_TIMING_CORNER)"
+}
 
 # other ports, as fractions of the clock period
 set input_max_fraction 0.4
@@ -39,11 +62,14 @@ set other_outputs [get_ports {word_load seg_tap[*] seg_sign[*] pu_code[*] cal_se
                               reg_read_data[*] cal_done cal_fail train_done train_fail}]
 
 # tap words
-# The latest arrival is checked against the falling edge, where the first latch closes, and the
-# earliest as a hold at the launching edge with the negative bound above. Both count from clk8 at
-# this block's port, so the logic's own clock tree adds to the arrival.
-set_output_delay -clock clk8 -clock_fall -max [expr {$period_ns / 2 - $tap_latest_ns}] $tap_words
-set_output_delay -clock clk8 -min [expr {-$tap_earliest_ns}] -add_delay $tap_words
+# A word leaves on the falling edge and must stand by the next rising edge plus the latest bound,
+# so that every stream bit is 1 UI clear of its window. The earliest bound is a hold against the
+# falling edge, where the retimer's first latch closes on the previous word. We need the word to
+# arrive half a period plus the earliest bound after that edge, so one that arrives at the edge
+# itself fails. Both count from clk8 at this block's port, so the logic's own clock tree adds to
+# the arrival.
+set_output_delay -clock clk8 -max [expr {-$tap_latest_ns}] $tap_words
+set_output_delay -clock clk8 -clock_fall -min [expr {-($period_ns / 2 + $tap_earliest_ns)}] -add_delay $tap_words
 
 # other outputs
 set_output_delay -clock clk8 -max [expr {$output_max_fraction * $period_ns}] $other_outputs

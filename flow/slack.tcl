@@ -16,7 +16,10 @@ report_parasitic_annotation > $reports
 check_setup -verbose >> $reports
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -fields {slew cap fanout} >> $reports
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -fields {slew cap fanout} >> $reports
-report_checks -to [get_ports {pre_word[*] main_word[*] post_word[*]}] -path_delay min_max -format full_clock_expanded >> $reports
+
+# tap words alone, with enough digits for the flow script's bound test
+report_checks -to [get_ports {pre_word[*] main_word[*] post_word[*]}] -path_delay min_max \
+    -format full_clock_expanded -digits 5 > $::env(FLOW_TAP_REPORT)
 
 # figures
 foreach {name side} {setup max hold min} {
