@@ -1068,3 +1068,16 @@ its own run of the four-run bench (1.488 dB) while posts 2 to 4 read about 0.045
 so the blocks did not sit on the same vdrv (``signoff sim`` of deemph at typical, against the CI
 run of 280209c). With 40 UI of start-up, the lane's, the first block reads
 247.8 mV and every block sits on a settled vdrv (1.525, 3.470, 5.959 and 9.462 dB).
+
+The tap words launched on the rising edge of clk8 reached the retimers late at slow
+-----------------------------------------------------------------------------------
+
+tamseg_ctrl launched its pre, main and post words from rising-edge flip-flops. Routed, they
+reached the ports about 1.1 ns after the rising clk8 edge at slow, 0.6 ns of it the block's own
+clock tree, while the retimer keeps every stream bit 1 UI clear of its window only up to a launch
+of about 0.7 ns there. The flow's setup slack at slow was −0.514 ns (CI run of d65cad8). The words
+now leave on the falling edge, from rising-edge flip-flops on an inverted clk8, and reach the same
+retimer window. The SDC bounds them per corner against the rising edge (latest) and the falling
+edge (earliest). In a ``signoff sim`` run of the flow bench (commit d978d2e) the tap words have
+1.103 ns of setup slack and 0.859 ns of hold slack at slow, and the block's worst setup slack at
+slow is 0.090 ns, on an input path into the segment search.

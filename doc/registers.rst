@@ -22,6 +22,49 @@ The segment codes are a thermometer of the two tap counts: segments 0 to pre −
 main (code 0, sign 0). Segment s uses ``seg_tap[2s+1:2s]`` and ``seg_sign[s]``. All tap, sign
 and code outputs come straight from flip-flops, so they are static between changes.
 
+Tap word timing
+---------------
+
+The tap words leave on the falling edge of clk8. The kit has no falling-edge flip-flop, so the
+last stage of ``tamseg_taps`` is rising-edge flip-flops on an inverted clk8, and the stock flow
+gives each of them its own inverter at a leaf of the clk8 tree. This stage takes the same bytes
+that a rising-edge stage would take half a cycle later. The retimers' first latch is transparent
+while clk8 is high and closes as it falls, so a word launched at the falling edge before rising
+edge k is taken in the same window as a word launched at edge k used to be. We launch there
+because the block's own clock tree, about 0.6 ns at slow, made a rising-edge launch later than
+the retimer allows.
+
+The SDC holds the routed words between two bounds for each corner, both counted from the rising
+clk8 edge at the block's port. The latest arrival keeps every stream bit 1 UI clear of its window
+and is checked as setup against the rising edge. The earliest keeps the previous word in the
+first latch and is checked as hold against the falling edge, so a word that arrives at the
+falling edge itself fails. The bounds come from the retimer window bench with a falling-edge
+launch and sit in one table at the top of the SDC. The flow script times the routed block with
+each corner's Liberty and bounds, and prints the tap words' own slack with its capture edge.
+As its own test it moves every bound 0.2 ns later in a copy of the SDC and fails unless the tap
+words' setup and hold slack move by 0.2 ns within 1 ps.
+
+The routed words in a ``signoff sim`` run of the flow bench (commit d978d2e), with the 5 % derate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns), captured on the rise
+     - Hold slack (ns), captured on the fall
+   * - slow
+     - 1.103
+     - 0.859
+   * - typical
+     - 1.675
+     - 0.543
+   * - fast
+     - 2.027
+     - 0.369
+
+With the bounds 0.2 ns later the setup slack at slow moved by +0.2000 ns and the hold slack by
+−0.2000 ns.
+
 Ports
 -----
 
@@ -49,7 +92,7 @@ Ports
      - high in the cycle before user_word is sampled
    * - pre_word[7:0], main_word[7:0], post_word[7:0]
      - out
-     - tap words for the retimers, bit 0 sent first, new on every rising clk8 edge
+     - tap words for the retimers, bit 0 sent first, new on every falling clk8 edge
    * - seg_tap[23:0], seg_sign[11:0]
      - out
      - tap code and sign of each segment

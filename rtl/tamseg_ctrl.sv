@@ -3,7 +3,7 @@
 // allocation with the far end's reports, then sends data. Until the search ends the lane carries
 // the logic's own PRBS7, which the far end counts errors on; afterwards user_select picks the
 // user's words or the PRBS7. Words are serialised to bytes at clk8 and split into pre, main and
-// post tap words for the retimers.
+// post tap words, which leave for the retimers on the falling edge of clk8.
 module tamseg_ctrl (
     input  logic        clk8,
     input  logic        rst_n,

@@ -18,11 +18,11 @@ module tamseg_taps (
             ahead <= byte_in;
     end
 
-    // The words leave on the falling edge of clk8, half a cycle before the rising edge that opens
-    // the retimers' first latch, because the block's own clock tree makes a rising-edge launch
-    // too late at slow. The kit has no falling-edge flip-flop, so these are rising-edge ones on
-    // an inverted clk8. They take the same bytes as a rising-edge stage would half a cycle later,
-    // so every word reaches the same retimer window as before.
+    // The words leave on the falling edge of clk8, because the clock tree makes a rising-edge
+    // launch too late for the retimers at slow. The kit has no falling-edge flip-flop, so these
+    // are rising-edge ones on an inverted clk8. They take the bytes a rising-edge stage would take
+    // half a cycle later, and the retimers' first latch opens on the next rising edge, so each
+    // word lands in the same window.
     logic clk8_inverted;
 
     assign clk8_inverted = ~clk8;
