@@ -35,6 +35,7 @@ SINGLE_STARTUP_UI = 16
 START_TOLERANCE = 1e-3      # vdrv at the first time point against the running point held
 SETTLE_BAND = 0.01
 COMPARED_BITS = 127
+NO_RESPONSE = 0.05
 LATENCY_MAX_UI = 24        # far-end latency 21 UI at typical and fast, 22 at slow
 CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
 TRANSMITTER = "xlane.xtx."
@@ -254,7 +255,8 @@ def settle_ui(t, vdrv, startup_ui, start=START):
 
 
 def polarity(t, near, stream):
-    """Sign of the near-end response to the single 1, relative to the idle level."""
+    """Sign of the near-end response to the single 1, relative to the idle level, and 0 where
+    the response is under NO_RESPONSE."""
     one = int(np.flatnonzero(stream[1:])[0])
     t_one = START + one * UI
     before = (t > START + 8 * UI) & (t < t_one)
@@ -264,8 +266,8 @@ def polarity(t, near, stream):
     idle = np.median(near[before])
     excursion = near[window] - idle
     peak = excursion[np.argmax(np.abs(excursion))]
-    if abs(peak) < 0.05:
-        raise MeasurementError(f"no response to the single 1 ({peak * 1e3:.1f} mV)")
+    if abs(peak) < NO_RESPONSE:
+        return 0, peak
     return int(np.sign(peak)), peak
 
 
@@ -378,6 +380,9 @@ def main():
 
     if args.pattern == "single":
         sign, peak = polarity(wave["time"], wave["v(near_p)"] - wave["v(near_n)"], stream)
+        if sign == 0:
+            print(f"note: the near end moves less than {NO_RESPONSE * 1e3:.0f} mV for the single 1, "
+                  f"so it has no sign")
         print(f"sign = {sign}")
         print(f"stage_wiring_ff = {wiring * 1e15:.1f}")
         print(f"peak_mv = {peak * 1e3:.1f}")
@@ -397,9 +402,6 @@ def main():
 
     eye, near_eye, energy = lane_figures(wave, stream, vdd, STARTUP_UI, first_edge)
     predicted = model_eye(characterisation_path, stream[1:], pre, post)
-    if eye.eye_height <= 0:
-        raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
-    model_error = 100 * abs(predicted.eye_height - eye.eye_height) / eye.eye_height
 
     print(f"errors = {eye.errors}")
     print(f"bits = {eye.bits}")
@@ -411,7 +413,12 @@ def main():
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
     print(f"model_eye_height_mv = {predicted.eye_height * 1e3:.2f}")
     print(f"model_eye_width_ui = {predicted.eye_width_ui:.4f}")
-    print(f"model_error_pct = {model_error:.2f}")
+    # The model's error is a fraction of the transistor eye, which a closed eye cannot give.
+    # The figure is then left out, so its row fails as unmeasured.
+    if eye.eye_height > 0:
+        print(f"model_error_pct = {100 * abs(predicted.eye_height - eye.eye_height) / eye.eye_height:.2f}")
+    else:
+        print("note: the transistor eye is closed, so the model's error against it is not printed")
     print(f"stage_wiring_ff = {wiring * 1e15:.1f}")
     print(f"pu_code = {pu_code}")
     print(f"pre = {pre}")

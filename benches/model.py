@@ -79,6 +79,19 @@ def main():
     data, spice_cpu = characterise.characterise(run_dir, env)
     path = run_dir / f"characterisation_{corner}.json"
     path.write_text(json.dumps(data, indent=1) + "\n")
+    characterise.print_edge_figures(data["edge_figures"])
+    print(f"vdrv_drift_mv = {data['vdrv_drift_v'] * 1e3:.2f}")
+    print(f"segment_near_mv = {data['levels']['segment_v'] * 1e3:.2f}")
+
+    # A segment that does not step the way it was sent leaves every cursor with the wrong sign,
+    # so the statistical eye is closed at every phase. The model is not built from it, because
+    # its characterisation file holds a rising edge that settles positive.
+    if not characterise.steps_are_signed(data["edge_figures"]):
+        print(f"stat_eye_height_mv = {0:.2f}")
+        print(f"timing_margin_ui = {0:.4f}")
+        print(f"timing_margin_mismatch_ui = {0:.4f}")
+        print_cost(run_dir, data, spice_cpu)
+        return
     link = Link(characterisation.read(path))
 
     codes = find_codes(run_dir, path)
@@ -106,8 +119,6 @@ def main():
     print(f"pre = {pre}")
     print(f"post = {post}")
     print(f"allocation_from_logic = {0 if codes is None else 1}")
-    print(f"vdrv_drift_mv = {data['vdrv_drift_v'] * 1e3:.2f}")
-    print(f"segment_near_mv = {data['levels']['segment_v'] * 1e3:.2f}")
     print(f"segment_far_mv = {link.step_settled * 1e3:.2f}")
     print(f"flight_ui = {link.flight_ui:.2f}")
     print(f"main_cursor_mv = {costs.main_mv:.2f}")
@@ -123,6 +134,10 @@ def main():
         print(f"cost_{name}_mv = {getattr(costs, name + '_mv'):.2f}")
     for name in ("isi_noise", "jitter", "mismatch"):
         print(f"cost_{name}_ui = {getattr(costs, name + '_ui'):.4f}")
+    print_cost(run_dir, data, spice_cpu)
+
+
+def print_cost(run_dir, data, spice_cpu):
     uis = data["run_ui"]
     cost = transient_cost(run_dir / "characterise.log", uis)
     print(f"spice_cpu_s = {spice_cpu:.0f}")

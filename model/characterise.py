@@ -32,6 +32,7 @@ RISE_BITS = {"typical": 48, "fast": 36}
 HOLD_UI = 16
 TAIL_UI = 16
 SETTLE_UI = 4
+STEP_MISMATCH = 0.2         # rise against fall, as a fraction of the segment's step
 
 # Eleven segments hold the main stream, which is all zeros: five inverted, six not.
 TEST_SEGMENT = 0
@@ -181,6 +182,8 @@ def extract_edges(t, near, ui=UI, t_rise=None, t_fall=None, hold_ui=HOLD_UI, tai
     if t[0] > t_rise - settle or t[-1] < t_fall + tail_ui * ui - dt:
         raise MeasurementError(
             f"the run covers {t[0]:.4g} to {t[-1]:.4g} s, which misses an edge or its settling")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(near))):
+        raise MeasurementError("the near-end waveform holds a value that is not finite")
 
     def trace(start, length_ui):
         count = int(length_ui * PHASES)
@@ -191,24 +194,66 @@ def extract_edges(t, near, ui=UI, t_rise=None, t_fall=None, hold_ui=HOLD_UI, tai
 
     rise = trace(t_rise, hold_ui)
     fall = trace(t_fall, tail_ui)
-    count = SETTLE_UI * PHASES
-    rise_step = float(np.mean(rise[-count:]))
-    fall_step = float(np.mean(fall[-count:]))
-    if rise_step <= 0 or fall_step >= 0:
-        raise MeasurementError(
-            f"the segment's steps have the wrong sign (rise {rise_step * 1e3:.1f} mV, "
-            f"fall {fall_step * 1e3:.1f} mV)")
-    if abs(rise_step + fall_step) > 0.2 * (rise_step - fall_step) / 2:
-        raise MeasurementError(
-            f"rise and fall differ by more than 20 % ({rise_step * 1e3:.1f}, {fall_step * 1e3:.1f} mV)")
+    return dt, rise, fall, (settled_step(rise) - settled_step(fall)) / 2
 
-    # The response must start inside the window it was sent in.
-    half = 0.5 * rise_step
-    crossing = int(np.argmax(rise > half))
-    if rise[crossing] <= half or not 0 < crossing * dt < 1.5 * ui:
-        raise MeasurementError(
-            f"the rising step crosses half height {crossing * dt / ui:.2f} UI after its window opens")
-    return dt, rise, fall, (rise_step - fall_step) / 2
+
+def settled_step(trace):
+    """Mean of an edge trace over its last SETTLE_UI."""
+    return float(np.mean(trace[-SETTLE_UI * PHASES:]))
+
+
+def half_height_crossing(trace, dt, ui=UI):
+    """UI from the window's opening until an edge first passes half its settled step.
+
+    The crossing is interpolated between samples.
+    """
+    step = settled_step(trace)
+    beyond = np.flatnonzero(trace * np.sign(step) > abs(step) / 2)
+    index = int(beyond[0])
+    if index == 0:
+        return 0.0
+    before, after = trace[index - 1], trace[index]
+    fraction = (step / 2 - before) / (after - before)
+    return (index - 1 + fraction) * dt / ui
+
+
+def edge_figures(dt, rise, fall, ui=UI):
+    """The segment's steps, their imbalance and the half-height crossing of each edge.
+
+    These describe the circuit, so the bench prints them whatever they are. The crossings are
+    None where an edge does not step the way it was sent.
+    """
+    rise_step = settled_step(rise)
+    fall_step = settled_step(fall)
+    segment = (rise_step - fall_step) / 2
+    return {
+        "rise_step_v": rise_step,
+        "fall_step_v": fall_step,
+        "step_mismatch": (rise_step + fall_step) / segment if segment > 0 else None,
+        "rise_crossing_ui": half_height_crossing(rise, dt, ui) if rise_step > 0 else None,
+        "fall_crossing_ui": half_height_crossing(fall, dt, ui) if fall_step < 0 else None,
+    }
+
+
+def steps_are_signed(figures):
+    """True where the segment rises when sent a 1 and falls when sent a 0."""
+    return figures["rise_step_v"] > 0 and figures["fall_step_v"] < 0
+
+
+def print_edge_figures(figures):
+    print(f"rise_step_mv = {figures['rise_step_v'] * 1e3:.2f}")
+    print(f"fall_step_mv = {figures['fall_step_v'] * 1e3:.2f}")
+    if figures["step_mismatch"] is not None:
+        print(f"step_mismatch_pct = {figures['step_mismatch'] * 100:.2f}")
+    for name in ("rise_crossing_ui", "fall_crossing_ui"):
+        if figures[name] is not None:
+            print(f"{name} = {figures[name]:.3f}")
+    if figures["step_mismatch"] is not None and abs(figures["step_mismatch"]) > STEP_MISMATCH:
+        print(f"note: the rising and falling steps differ by more than {STEP_MISMATCH:.0%} of the "
+              f"segment's step, and the model takes their mean")
+    if not steps_are_signed(figures):
+        print("note: the segment does not step up for a 1 and down for a 0, so it opens no eye "
+              "and has no half-height crossings")
 
 
 def vdrv_drift(t, vdrv, rise=RISE_BIT):
@@ -283,6 +328,7 @@ def characterise(run_dir, env):
     dt, rise, fall, segment_v = extract_edges(wave["time"], wave["v(near_p)"] - wave["v(near_n)"],
                                               t_rise=rise_time(step_bit), t_fall=fall_time(step_bit))
     drift = vdrv_drift(wave["time"], wave["v(xtx.vdrv)"], step_bit)
+    figures = edge_figures(dt, rise, fall)
 
     data = {
         "format": characterisation.FORMAT,
@@ -297,6 +343,7 @@ def characterise(run_dir, env):
         "edges": {"dt_s": dt, "rise_v": [round(float(v), 7) for v in rise],
                   "fall_v": [round(float(v), 7) for v in fall]},
         "levels": {"segment_v": round(segment_v, 7)},
+        "edge_figures": figures,
         "pu_code_characterised": PU_CODE,
         "run_ui": round(stop_time(step_bit) / UI, 6),
         "step_bit": step_bit,
@@ -318,8 +365,10 @@ def main(argv=None):
     out = arguments.out or run_dir / f"characterisation_{env['SIGNOFF_CORNER']}.json"
     data, cpu = characterise(run_dir, env)
     out.write_text(json.dumps(data, indent=1) + "\n")
-    characterisation.read(out)
+    if steps_are_signed(data["edge_figures"]):
+        characterisation.read(out)
 
+    print_edge_figures(data["edge_figures"])
     print(f"segment_mv = {data['levels']['segment_v'] * 1e3:.2f}")
     print(f"calibration_codes = {len(data['calibration']['codes']) if 'calibration' in data else 0}")
     print(f"vdrv_drift_mv = {data['vdrv_drift_v'] * 1e3:.2f}")

@@ -50,10 +50,12 @@ def test_polarity_follows_the_sign_of_the_response(sign):
     assert peak == pytest.approx(sign * 0.3, rel=0.02)
 
 
-def test_polarity_without_a_response_fails():
-    t, near, stream = single_one_waveform(1, size=0.01)
-    with pytest.raises(MeasurementError):
-        lane.polarity(t, near, stream)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_polarity_without_a_response_is_zero(sign):
+    t, near, stream = single_one_waveform(sign, size=0.01)
+    found, peak = lane.polarity(t, near, stream)
+    assert found == 0
+    assert peak == pytest.approx(sign * 0.01, rel=0.02)
 
 
 def test_polarity_on_a_short_record_fails():

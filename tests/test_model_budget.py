@@ -99,3 +99,31 @@ def test_garbled_codes_fail(tmp_path, text):
 def test_missing_codes_fail(tmp_path):
     with pytest.raises(model_bench.ModelBenchError, match="cannot read"):
         model_bench.read_codes(tmp_path / "codes.json")
+
+
+# A late or slow segment, as the characterisation now passes it on
+
+def delayed_edge(lag_ui, tau=40e-12):
+    time = np.arange(18 * 64) * model_fixtures.DT
+    start = model_fixtures.DELAY + lag_ui * model_fixtures.UI
+    return model_fixtures.SEGMENT_V * (1 - np.exp(-np.maximum(time - start, 0) / tau))
+
+
+def test_a_late_step_moves_the_flight_and_keeps_the_eye(tmp_path, link):
+    data = model_fixtures.characterisation()
+    data["edges"] = {"dt_s": model_fixtures.DT, "rise_v": list(delayed_edge(2)), "fall_v": list(-delayed_edge(2))}
+    late = Link.from_characterisation(model_fixtures.write(tmp_path / "late.json", data))
+    assert late.flight_ui - link.flight_ui == pytest.approx(2.0, abs=1 / 64)
+    on_time = budget.budget(link, 0, 4, 0.003)
+    delayed = budget.budget(late, 0, 4, 0.003)
+    assert delayed.timing_margin_ui == pytest.approx(on_time.timing_margin_ui, abs=1 / 64)
+    assert delayed.height_mv == pytest.approx(on_time.height_mv, abs=0.1)
+
+
+def test_a_step_that_runs_into_the_next_ui_closes_the_eye(tmp_path, link):
+    # a time constant of one UI leaves half of each bit in the next
+    slow = Link.from_characterisation(model_fixtures.write(
+        tmp_path / "slow.json", model_fixtures.characterisation(rise_tau=400e-12, fall_tau=400e-12)))
+    costs = budget.budget(slow, 0, 4, 0.003)
+    assert costs.timing_margin_ui == 0 and costs.height_mv == 0
+    assert budget.budget(link, 0, 4, 0.003).timing_margin_ui > 0.5

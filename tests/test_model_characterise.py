@@ -30,20 +30,61 @@ def test_known_step_is_measured():
     assert np.argmax(rise > 0.02) * dt == pytest.approx(80e-12 + 30e-12 * np.log(2), abs=dt)
 
 
-def test_uneven_edges_are_kept_apart():
-    _, rise, fall, _ = characterise.extract_edges(*near_end(rise_tau=20e-12, fall_tau=60e-12))
-    assert np.argmax(rise > 0.02) < np.argmax(fall < -0.02)
+def crossing(lag, tau):
+    """Half height of 1 - exp(-(t - lag) / tau), in UI."""
+    return (lag + tau * np.log(2)) / UI
 
 
-def test_inverted_step_fails():
+def figures(**shape):
+    dt, rise, fall, _ = characterise.extract_edges(*near_end(**shape))
+    return characterise.edge_figures(dt, rise, fall)
+
+
+def test_known_step_gives_its_figures():
+    found = figures()
+    assert found["rise_step_v"] == pytest.approx(0.04, rel=1e-3)
+    assert found["fall_step_v"] == pytest.approx(-0.04, rel=1e-3)
+    assert found["step_mismatch"] == pytest.approx(0.0, abs=1e-3)
+    assert found["rise_crossing_ui"] == pytest.approx(crossing(80e-12, 30e-12), abs=0.005)
+    assert found["fall_crossing_ui"] == pytest.approx(crossing(80e-12, 30e-12), abs=0.005)
+    assert characterise.steps_are_signed(found)
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(20e-12, 60e-12), (60e-12, 20e-12)])
+def test_uneven_edges_keep_their_own_crossings(rise_tau, fall_tau):
+    found = figures(rise_tau=rise_tau, fall_tau=fall_tau)
+    assert found["rise_crossing_ui"] == pytest.approx(crossing(80e-12, rise_tau), abs=0.005)
+    assert found["fall_crossing_ui"] == pytest.approx(crossing(80e-12, fall_tau), abs=0.005)
+
+
+def test_late_step_is_a_figure():
+    # the step leaves its window 2 UI late, as the pulse generator's slow pulse end makes it
+    found = figures(lag=2 * UI)
+    assert found["rise_crossing_ui"] == pytest.approx(crossing(2 * UI, 30e-12), abs=0.005)
+    assert found["rise_step_v"] == pytest.approx(0.04, rel=1e-3)
+
+
+def test_inverted_step_is_a_figure():
     t, v = near_end()
-    with pytest.raises(MeasurementError, match="wrong sign"):
-        characterise.extract_edges(t, -v)
+    dt, rise, fall, segment = characterise.extract_edges(t, -v)
+    found = characterise.edge_figures(dt, rise, fall)
+    assert found["rise_step_v"] == pytest.approx(-0.04, rel=1e-3)
+    assert found["fall_step_v"] == pytest.approx(0.04, rel=1e-3)
+    assert segment == pytest.approx(-0.04, rel=1e-3)
+    assert not characterise.steps_are_signed(found)
+    assert found["rise_crossing_ui"] is None and found["fall_crossing_ui"] is None
 
 
-def test_step_outside_its_window_fails():
-    with pytest.raises(MeasurementError, match="after its window opens"):
-        characterise.extract_edges(*near_end(lag=2 * UI))
+@pytest.mark.parametrize("shift, mismatch", [(0.01, 0.01 / 0.035), (-0.01, -0.01 / 0.045)])
+def test_unequal_steps_give_their_mismatch(shift, mismatch):
+    # a level shift after the falling edge has begun shortens or lengthens the fall only
+    t, v = near_end()
+    v = v + shift * (t > characterise.fall_time() + 5 * UI)
+    dt, rise, fall, _ = characterise.extract_edges(t, v)
+    found = characterise.edge_figures(dt, rise, fall)
+    assert found["rise_step_v"] == pytest.approx(0.04, rel=1e-3)
+    assert found["fall_step_v"] == pytest.approx(-0.04 + shift, rel=1e-3)
+    assert found["step_mismatch"] == pytest.approx(mismatch, rel=1e-3)
 
 
 def test_short_run_fails():
@@ -53,10 +94,17 @@ def test_short_run_fails():
         characterise.extract_edges(t[keep], v[keep])
 
 
-def test_unequal_steps_fail():
+def test_run_that_starts_after_the_rise_fails():
     t, v = near_end()
-    v = v + 0.03 * (t > characterise.fall_time() + 5 * UI)
-    with pytest.raises(MeasurementError, match="differ"):
+    keep = t > characterise.rise_time() - UI
+    with pytest.raises(MeasurementError, match="misses"):
+        characterise.extract_edges(t[keep], v[keep])
+
+
+def test_nan_in_the_run_fails():
+    t, v = near_end()
+    v[len(v) // 2] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
         characterise.extract_edges(t, v)
 
 
