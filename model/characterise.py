@@ -214,7 +214,7 @@ def half_height_crossing(trace, dt, ui=UI):
         return 0.0
     before, after = trace[index - 1], trace[index]
     fraction = (step / 2 - before) / (after - before)
-    return (index - 1 + fraction) * dt / ui
+    return float((index - 1 + fraction) * dt / ui)
 
 
 def edge_figures(dt, rise, fall, ui=UI):
