@@ -1068,3 +1068,37 @@ its own run of the four-run bench (1.488 dB) while posts 2 to 4 read about 0.045
 so the blocks did not sit on the same vdrv (``signoff sim`` of deemph at typical, against the CI
 run of 280209c). With 40 UI of start-up, the lane's, the first block reads
 247.8 mV and every block sits on a settled vdrv (1.525, 3.470, 5.959 and 9.462 dB).
+
+The pulse generator slip stopped the model bench at slow
+---------------------------------------------------------
+
+The characterisation stopped the model bench when the segment's rising step crossed half height
+1.5 UI or more after its window opened, when its rising and falling steps differed by more than
+20 %, and when either step went the wrong way. Those are figures of the circuit, and a bench
+that stops on them catches nothing. With the pulse generator slip the step crossed half height
+2.14 UI after its window opened at slow, the bench stopped there, and the fault was not counted
+although typical gave 0 UI (CI run of d65cad8).
+
+The bench now prints the steps, their mismatch and each edge's half-height crossing
+(``rise_step_mv``, ``fall_step_mv``, ``step_mismatch_pct``, ``rise_crossing_ui``,
+``fall_crossing_ui``) and goes on to the model's eyes. A segment that does not step up for a 1
+and down for a 0 gives a closed statistical eye and 0 UI of margin. The bench still stops on a
+run that misses the edges or holds a value that is not finite. The lane likewise prints a closed
+transistor eye and leaves out the model's error against it, and the wiring check prints a sign
+of 0 when the near end moves less than 50 mV.
+
+The clean design prints the same model figures as before at typical, and with the slip every
+corner runs to its end (``signoff sim`` of ``model`` on 5eabaae and on a patched copy of it).
+The eye height is the model's peak-distortion height:
+
+===============  ==================  ===============  ==================  =======
+``model`` run    rise crossing (UI)  eye height (mV)  timing margin (UI)  CPU (s)
+===============  ==================  ===============  ==================  =======
+clean, typical   0.977               68.36            0.5078              238
+slip, typical    1.107               −13.78           0                   238
+slip, slow       2.134               −153.64          0                   253
+slip, fast       0.822               37.65            0.375               224
+===============  ==================  ===============  ==================  =======
+
+At fast the pulse ends soon enough for the eye to stay open, so the fault is caught at typical
+and slow.
