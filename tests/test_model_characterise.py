@@ -167,3 +167,22 @@ def test_deck_runs_to_the_corner_s_stop(tmp_path):
         tran = next(line for line in lines if line.startswith("tran "))
         stop = characterise.stop_time(characterise.rise_bit(corner))
         assert float(tran.split()[2]) == pytest.approx(stop, rel=1e-4)
+
+
+def test_inverted_step_prints_no_crossing(capsys):
+    t, v = near_end()
+    dt, rise, fall, _ = characterise.extract_edges(t, -v)
+    characterise.print_edge_figures(characterise.edge_figures(dt, rise, fall))
+    printed = capsys.readouterr().out
+    assert "rise_step_mv = -40.0" in printed and "fall_step_mv = 40.0" in printed
+    assert "crossing" not in printed.replace("half-height crossings", "")
+    assert "opens no eye" in printed
+
+
+def test_late_step_prints_its_crossing(capsys):
+    dt, rise, fall, _ = characterise.extract_edges(*near_end(lag=2 * UI))
+    characterise.print_edge_figures(characterise.edge_figures(dt, rise, fall))
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["rise_crossing_ui"]) == pytest.approx(crossing(2 * UI, 30e-12), abs=0.005)
+    assert "note" not in printed
