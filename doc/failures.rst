@@ -1081,3 +1081,37 @@ retimer window. The SDC bounds them per corner against the rising edge (latest) 
 edge (earliest). In a ``signoff sim`` run of the flow bench (commit d978d2e) the tap words have
 1.103 ns of setup slack and 0.859 ns of hold slack at slow, and the block's worst setup slack at
 slow is 0.090 ns, on an input path into the segment search.
+
+The pulse generator slip stopped the model bench at slow
+---------------------------------------------------------
+
+The characterisation stopped the model bench when the segment's rising step crossed half height
+1.5 UI or more after its window opened, when its rising and falling steps differed by more than
+20 %, and when either step went the wrong way. Those are figures of the circuit, and a bench
+that stops on them catches nothing. With the pulse generator slip the step crossed half height
+2.14 UI after its window opened at slow, the bench stopped there, and the fault was not counted
+although typical gave 0 UI (CI run of d65cad8).
+
+The bench now prints the steps, their mismatch and each edge's half-height crossing
+(``rise_step_mv``, ``fall_step_mv``, ``step_mismatch_pct``, ``rise_crossing_ui``,
+``fall_crossing_ui``) and goes on to the model's eyes. A segment that does not step up for a 1
+and down for a 0 gives a closed statistical eye and 0 UI of margin. The bench still stops on a
+run that misses the edges or holds a value that is not finite. The lane likewise prints a closed
+transistor eye and leaves out the model's error against it, and the wiring check prints a sign
+of 0 when the near end moves less than 50 mV.
+
+The clean design prints the same model figures as before at typical, and with the slip every
+corner runs to its end (``signoff sim`` of ``model`` on 5eabaae and on a patched copy of it).
+The eye height is the model's peak-distortion height:
+
+===============  ==================  ===============  ==================  =======
+``model`` run    rise crossing (UI)  eye height (mV)  timing margin (UI)  CPU (s)
+===============  ==================  ===============  ==================  =======
+clean, typical   0.977               68.36            0.5078              238
+slip, typical    1.107               −13.78           0                   238
+slip, slow       2.134               −153.64          0                   253
+slip, fast       0.822               37.65            0.375               224
+===============  ==================  ===============  ==================  =======
+
+At fast the pulse ends soon enough for the eye to stay open, so the fault is caught at typical
+and slow.
