@@ -1068,3 +1068,22 @@ its own run of the four-run bench (1.488 dB) while posts 2 to 4 read about 0.045
 so the blocks did not sit on the same vdrv (``signoff sim`` of deemph at typical, against the CI
 run of 280209c). With 40 UI of start-up, the lane's, the first block reads
 247.8 mV and every block sits on a settled vdrv (1.525, 3.470, 5.959 and 9.462 dB).
+
+A cold lift from resistor ratios also raised the crossed case
+-------------------------------------------------------------
+
+The switching stage's mean segment current read 0.621 mA at slow and -40 C while its static copy
+read 0.694 mA (``signoff sim`` of driver_bias before the change), because the pulsed devices lose
+current at every handover and lose most where they run closest to threshold. A target that
+follows the ratio of rhigh to rppd (tc1 of -2300 and 170 ppm/K) rises in the cold, but the
+crossed case of the headroom and pulse-width rows moves only rppd to its best case and leaves
+rhigh and rsil at their worst, so that ratio is highest there and vdrv and the pulse width rise
+with it. A replica gate held 0.13 of a PMOS diode's V_SG under vdrv lifted the cold case too, but
+that drop was only 3 mV larger at slow and -40 C than at typical (55 mV), so it worked as a
+fixed offset and took four devices (DC operating points of the driver bias alone, by hand, with
+470 ohm on vdrv). The replica's gate now sits on a tap at 0.929 of vdrv, which does the same
+with two resistors and lifts the MUX devices most where their current rises fastest with the
+gate. The hot slow corner, whose devices have the lowest gm/I, gains least, so typical had to
+rise a little to keep it over 0.65 mA. The mean now reads 0.667 mA at slow and -40 C, 0.659 mA
+at slow and 0.803 mA at typical, and the crossed pulse is 1.129 UI wide against 1.130 before
+(``signoff sim`` of driver_bias and pulse).
