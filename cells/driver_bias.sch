@@ -155,13 +155,15 @@ N 700 510 700 560 {}
 N 700 560 700 630 {}
 N 700 380 700 450 {}
 N 700 380 820 380 {}
-C {sg13g2_pr/rppd.sym} -900 -400 0 0 {name=RBIAS w=1e-6 l=124.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -880 100 0 1 {name=MBIAS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -550 -400 0 0 {name=RTOP w=1e-6 l=45.885e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -550 -100 0 0 {name=RBOT w=1e-6 l=107.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=RREF4 w=2e-6 l=16.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 560 0 1 {name=MREP l=0.4u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} -900 -400 0 0 {name=RBIAS w=1e-6 l=124.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -880 100 0 1 {name=MBIAS l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 100 0 0 {name=MTAIL l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -150 0 0 {name=MINP l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -150 0 1 {name=MINN l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 100 0 0 {name=MTAIL l=1u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -400 0 1 {name=MLOADD l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -400 0 0 {name=MLOAD l=0.25u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 450 -200 0 0 {name=RZ w=2e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -174,8 +176,6 @@ C {sg13g2_pr/rppd.sym} 1150 -400 0 0 {name=RLIFT w=1e-6 l=45e-6 model=rppd body=
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -400 0 0 {name=MPASS l=0.13u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=MBLEED l=0.4u w=3.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1800 40 0 0 {name=CRES model=cap_cmim w=35e-6 l=35e-6 m=15 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=RREF4 w=2e-6 l=16.74e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 560 0 1 {name=MREP l=0.4u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 700 480 0 0 {name=RGATE_TOP w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 660 0 0 {name=RGATE_BOTTOM w=1e-6 l=186e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -900 -430 3 0 {name=l1 lab=vdd}
