@@ -55,8 +55,8 @@ T {sinks the precharge return of 12 windows} 1520 195 0 0 0.18 0.18 {}
 T {27 pF: 0.45 pC a UI for 12 MUX gates,} 1780 120 0 0 0.18 0.18 {}
 T {so the ripple stays near 17 mV} 1780 140 0 0 0.18 0.18 {}
 T {4 R_ref, 2.21 kohm:} 320 375 0 0 0.18 0.18 {}
-T {0.80 mA a segment} 320 395 0 0 0.18 0.18 {}
-T {at typical} 320 415 0 0 0.18 0.18 {}
+T {sets the typical} 320 395 0 0 0.18 0.18 {}
+T {segment current} 320 415 0 0 0.18 0.18 {}
 T {one 1.75 um finger of the} 420 630 0 0 0.18 0.18 {}
 T {7 um, 4-finger MUX device} 420 650 0 0 0.18 0.18 {}
 T {3.7 kohm over 48.4 kohm:} 840 420 0 0 0.18 0.18 {}
