@@ -90,6 +90,11 @@ training-trace: venv
 bathtub: venv
 	$(PY) benches/plot_bathtub.py tests/cases/characterisation_typical.json --pre 1 --post 3 --out doc/bathtub.png
 
+# retimer word launch window at the three corners, two runs at a time, into doc/retimer_window.csv
+.PHONY: retimer-window
+retimer-window: venv cells
+	$(PY) benches/retimer_window.py --jobs 2
+
 # eyes from the lane runs of a signoff run (RUNS is its build/signoff/tamseg/spec/lane folder)
 RUNS ?= build/signoff/tamseg/spec/lane
 eyes: venv

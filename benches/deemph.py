@@ -13,7 +13,7 @@ from benches.lane import segment_codes, sources  # noqa: E402
 from model.deemph import deemphasis  # noqa: E402
 from model.measure import read_wrdata  # noqa: E402
 from model.ngspice import (EDGE, START, UI, bus, environment, includes, run_bench, run_ngspice,  # noqa: E402
-                           transient, transient_cost, write_spiceinit)
+                           transient, transient_cost, word_launch, write_spiceinit)
 
 POSTS = (1, 2, 3, 4)
 RUN_BITS = 6
@@ -102,7 +102,8 @@ def write_deck(run_dir, env, vdd, t_stop, stream):
     lines = [f"* tamseg near-end de-emphasis, 1 to 4 segments on post in turn, corner {env['SIGNOFF_CORNER']}",
              *includes(env),
              ""]
-    lines += sources(stream, vdd, t_stop, PU_CODE, 0, POSTS[0], registers=register_lines(vdd))
+    lines += sources(stream, vdd, t_stop, PU_CODE, 0, POSTS[0], word_launch(env["SIGNOFF_CORNER"]),
+                     registers=register_lines(vdd))
     lines += ["", *drivers(), "", transmitter(), "rrx near_p near_n 100", ""]
     lines += transient(t_stop, "near.txt", NEAR_VECTORS)
 

@@ -18,7 +18,8 @@ from model.measure import MeasurementError, energy_per_bit, measure_eye, read_wr
 from model.characterise import RUNNING_NODES  # noqa: E402
 from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, environment,  # noqa: E402
                            includes, operating_point, read_operating_point, run_bench, run_ngspice,
-                           start_lines, transient, transient_cost, word_pwl, write_spiceinit)
+                           start_lines, transient, transient_cost, word_launch, word_pwl,
+                           write_spiceinit)
 from model.prbs import prbs7  # noqa: E402
 
 # The PRBS run starts from the running point of the bench's own characterisation, the driver
@@ -91,9 +92,10 @@ def tap_words(stream, n_words):
     return words
 
 
-def sources(stream, vdd, t_stop, pu_code, pre, post, start=START, registers=None):
-    """Bench sources: clocks, word bits, register bits and the two supplies. The tap and sign
-    bits hold the allocation pre, post unless registers gives their source lines."""
+def sources(stream, vdd, t_stop, pu_code, pre, post, launch, start=START, registers=None):
+    """Bench sources: clocks, word bits, register bits and the two supplies. The words leave at
+    launch from each clk8 edge, and the tap and sign bits hold the allocation pre, post unless
+    registers gives their source lines."""
     lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}"]
 
     # Clocks, held until start as in the UI before it: ph2 and ph3 high, so that generator 3 of
@@ -116,7 +118,7 @@ def sources(stream, vdd, t_stop, pu_code, pre, post, start=START, registers=None
     n_words = int(np.ceil(t_stop / (8 * UI))) + 1
     for name, words in tap_words(stream, n_words).items():
         for i in range(8):
-            lines.append(f"v{name}{i} {name}_src[{i}] 0 pwl({word_pwl(words[:, i], vdd, start)})")
+            lines.append(f"v{name}{i} {name}_src[{i}] 0 pwl({word_pwl(words[:, i], vdd, launch, start)})")
 
     # static register bits
     if registers is None:
@@ -144,7 +146,7 @@ def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern, start=START):
     lines = [f"* tamseg lane, {pattern}, corner {env['SIGNOFF_CORNER']}",
              *includes(env, CHANNEL_NETLIST),
              ""]
-    lines += sources(stream, vdd, t_stop, pu_code, pre, post, start)
+    lines += sources(stream, vdd, t_stop, pu_code, pre, post, word_launch(env["SIGNOFF_CORNER"]), start)
     lines += ["", lane_instance(), "rrx rx_p rx_n 100", ""]
     return lines
 

@@ -30,22 +30,40 @@ cclock1 ph1 0 625f
 cclock2 ph2 0 625f
 cclock3 ph3 0 625f
 
-* words: word w is launched 0.5 ns after clk8 rises at 0.4 ns + w * 3.2 ns
+* words: the ramp of word w starts at launch from the clk8 source midpoint at 0.4 ns + w * 3.2 ns.
+* benches/retimer.py sets launch to each bound of the corner's window.
 * words 0, 1 and 18 are zero, 2 to 9 walk a one from bit 0 to bit 7, 10 to 17 walk a zero
-vword0 word0 0 pwl(0 0 7.27n 0 7.33n {vdd} 10.47n {vdd} 10.53n 0 36.07n 0 36.13n {vdd} 58.47n {vdd} 58.53n 0)
-vword1 word1 0 pwl(0 0 10.47n 0 10.53n {vdd} 13.67n {vdd} 13.73n 0 32.87n 0 32.93n {vdd} 36.07n {vdd} 36.13n 0
-+ 39.27n 0 39.33n {vdd} 58.47n {vdd} 58.53n 0)
-vword2 word2 0 pwl(0 0 13.67n 0 13.73n {vdd} 16.87n {vdd} 16.93n 0 32.87n 0 32.93n {vdd} 39.27n {vdd} 39.33n 0
-+ 42.47n 0 42.53n {vdd} 58.47n {vdd} 58.53n 0)
-vword3 word3 0 pwl(0 0 16.87n 0 16.93n {vdd} 20.07n {vdd} 20.13n 0 32.87n 0 32.93n {vdd} 42.47n {vdd} 42.53n 0
-+ 45.67n 0 45.73n {vdd} 58.47n {vdd} 58.53n 0)
-vword4 word4 0 pwl(0 0 20.07n 0 20.13n {vdd} 23.27n {vdd} 23.33n 0 32.87n 0 32.93n {vdd} 45.67n {vdd} 45.73n 0
-+ 48.87n 0 48.93n {vdd} 58.47n {vdd} 58.53n 0)
-vword5 word5 0 pwl(0 0 23.27n 0 23.33n {vdd} 26.47n {vdd} 26.53n 0 32.87n 0 32.93n {vdd} 48.87n {vdd} 48.93n 0
-+ 52.07n 0 52.13n {vdd} 58.47n {vdd} 58.53n 0)
-vword6 word6 0 pwl(0 0 26.47n 0 26.53n {vdd} 29.67n {vdd} 29.73n 0 32.87n 0 32.93n {vdd} 52.07n {vdd} 52.13n 0
-+ 55.27n 0 55.33n {vdd} 58.47n {vdd} 58.53n 0)
-vword7 word7 0 pwl(0 0 29.67n 0 29.73n {vdd} 55.27n {vdd} 55.33n 0)
+.param launch=0
+.func word_at(w) {0.4n + w * 3.2n + launch}
+vword0 word0 0 pwl(0 0 {word_at(2)} 0 {word_at(2) + 60p} {vdd}
++ {word_at(3)} {vdd} {word_at(3) + 60p} 0 {word_at(11)} 0 {word_at(11) + 60p} {vdd}
++ {word_at(18)} {vdd} {word_at(18) + 60p} 0)
+vword1 word1 0 pwl(0 0 {word_at(3)} 0 {word_at(3) + 60p} {vdd}
++ {word_at(4)} {vdd} {word_at(4) + 60p} 0 {word_at(10)} 0 {word_at(10) + 60p} {vdd}
++ {word_at(11)} {vdd} {word_at(11) + 60p} 0 {word_at(12)} 0 {word_at(12) + 60p} {vdd}
++ {word_at(18)} {vdd} {word_at(18) + 60p} 0)
+vword2 word2 0 pwl(0 0 {word_at(4)} 0 {word_at(4) + 60p} {vdd}
++ {word_at(5)} {vdd} {word_at(5) + 60p} 0 {word_at(10)} 0 {word_at(10) + 60p} {vdd}
++ {word_at(12)} {vdd} {word_at(12) + 60p} 0 {word_at(13)} 0 {word_at(13) + 60p} {vdd}
++ {word_at(18)} {vdd} {word_at(18) + 60p} 0)
+vword3 word3 0 pwl(0 0 {word_at(5)} 0 {word_at(5) + 60p} {vdd}
++ {word_at(6)} {vdd} {word_at(6) + 60p} 0 {word_at(10)} 0 {word_at(10) + 60p} {vdd}
++ {word_at(13)} {vdd} {word_at(13) + 60p} 0 {word_at(14)} 0 {word_at(14) + 60p} {vdd}
++ {word_at(18)} {vdd} {word_at(18) + 60p} 0)
+vword4 word4 0 pwl(0 0 {word_at(6)} 0 {word_at(6) + 60p} {vdd}
++ {word_at(7)} {vdd} {word_at(7) + 60p} 0 {word_at(10)} 0 {word_at(10) + 60p} {vdd}
++ {word_at(14)} {vdd} {word_at(14) + 60p} 0 {word_at(15)} 0 {word_at(15) + 60p} {vdd}
++ {word_at(18)} {vdd} {word_at(18) + 60p} 0)
+vword5 word5 0 pwl(0 0 {word_at(7)} 0 {word_at(7) + 60p} {vdd}
++ {word_at(8)} {vdd} {word_at(8) + 60p} 0 {word_at(10)} 0 {word_at(10) + 60p} {vdd}
++ {word_at(15)} {vdd} {word_at(15) + 60p} 0 {word_at(16)} 0 {word_at(16) + 60p} {vdd}
++ {word_at(18)} {vdd} {word_at(18) + 60p} 0)
+vword6 word6 0 pwl(0 0 {word_at(8)} 0 {word_at(8) + 60p} {vdd}
++ {word_at(9)} {vdd} {word_at(9) + 60p} 0 {word_at(10)} 0 {word_at(10) + 60p} {vdd}
++ {word_at(16)} {vdd} {word_at(16) + 60p} 0 {word_at(17)} 0 {word_at(17) + 60p} {vdd}
++ {word_at(18)} {vdd} {word_at(18) + 60p} 0)
+vword7 word7 0 pwl(0 0 {word_at(9)} 0 {word_at(9) + 60p} {vdd}
++ {word_at(17)} {vdd} {word_at(17) + 60p} 0)
 xlogic0 d0 word0 bench 0 sg13g2_buf_2
 xlogic1 d1 word1 bench 0 sg13g2_buf_2
 xlogic2 d2 word2 bench 0 sg13g2_buf_2
@@ -80,6 +98,8 @@ cwireb3 qb3 0 100f
 
 .control
 set num_threads=1
+* The storage nodes have no keeper, so with the clocks held the DC problem is singular in the cold.
+option rshunt=1e12
 run
 let ui = 400p
 let half = v(vdd)[0] / 2

@@ -1,4 +1,4 @@
-retimer window: the retimer check with the words launched at a chosen time after clk8
+retimer window: the retimer check with the words launched at a chosen offset from the rising clk8 edge
 
 * supplies: kit buffers stand for the PLL drivers and the logic, on the bench supply
 vdd vdd 0 {vdd}
@@ -30,13 +30,13 @@ cclock1 ph1 0 625f
 cclock2 ph2 0 625f
 cclock3 ph3 0 625f
 
-* words: word w leaves at launch after the clk8 source midpoint at 0.4 ns + w * 3.2 ns, where
-* the lane's word sources start their ramp (launch = 0.47 ns matches the retimer bench).
+* words: the ramp of word w starts at launch from the clk8 source midpoint at 0.4 ns + w * 3.2 ns,
+* as the lane's word sources do. A negative launch comes after the falling edge before it.
 * The window closes where window_errors leaves 0 or a margin falls under 1 UI (the design
 * review, case R2). The centre check alone still passes when a late word moves a stream bit
-* well inside its pulse window.
+* well inside its pulse window. benches/retimer_window.py sweeps launch.
 * words 0, 1 and 18 are zero, 2 to 9 walk a one from bit 0 to bit 7, 10 to 17 walk a zero
-.param launch=0.6n
+.param launch=-1.2n
 .func word_at(w) {0.4n + w * 3.2n + launch}
 vword0 word0 0 pwl(0 0 {word_at(2)} 0 {word_at(2) + 60p} {vdd}
 + {word_at(3)} {vdd} {word_at(3) + 60p} 0 {word_at(11)} 0 {word_at(11) + 60p} {vdd}
@@ -97,10 +97,12 @@ cwireb1 qb1 0 100f
 cwireb2 qb2 0 100f
 cwireb3 qb3 0 100f
 
-.tran 2p 65n
+.tran 2p 65n 0 10p
 
 .control
 set num_threads=1
+* The storage nodes have no keeper, so with the clocks held the DC problem is singular in the cold.
+option rshunt=1e12
 run
 let ui = 400p
 let half = v(vdd)[0] / 2

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model import characterisation, ngspice  # noqa: E402
 from model.measure import MeasurementError, read_wrdata  # noqa: E402
 from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, includes,  # noqa: E402
-                           run_bench, run_ngspice, transient, word_pwl, write_spiceinit)
+                           run_bench, run_ngspice, transient, word_launch, word_pwl, write_spiceinit)
 
 WINDOW_LAG_UI = 4           # stream bit k leaves in the pulse window k + 4 after its clk8 edge
 PHASES = 64                 # samples per UI of the edge traces
@@ -88,7 +88,7 @@ def segment_codes():
     return taps, signs
 
 
-def bench_lines(vdd, rise=RISE_BIT):
+def bench_lines(vdd, launch, rise=RISE_BIT):
     lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}", ""]
 
     # clocks through the kit's buffers
@@ -114,7 +114,7 @@ def bench_lines(vdd, rise=RISE_BIT):
         for i in range(8):
             word = f"{name}_word[{i}]"
             if name == "pre":
-                lines.append(f"v{name}{i} {name}_src{i} 0 pwl({word_pwl(words['pre'][:, i], vdd)})")
+                lines.append(f"v{name}{i} {name}_src{i} 0 pwl({word_pwl(words['pre'][:, i], vdd, launch)})")
             else:
                 lines.append(f"v{name}{i} {name}_src{i} 0 0")
             lines.append(f"xbuf_{name}{i} {word} {name}_src{i} vdd_bench 0 sg13g2_buf_2")
@@ -153,7 +153,7 @@ def write_deck(run_dir, env, vdd, rise=None):
     lines = [f"* tamseg characterisation, one segment's edges, corner {env['SIGNOFF_CORNER']}",
              *includes(env),
              ""]
-    lines += bench_lines(vdd, rise)
+    lines += bench_lines(vdd, word_launch(env["SIGNOFF_CORNER"]), rise)
     lines += ["", transmitter_line(), "",
               "* near-end load",
               f"rterm_p near_p near_mid {TERMINATION}",

@@ -6,6 +6,7 @@ import resource
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from model.measure import MeasurementError
 
@@ -15,7 +16,29 @@ ROOT = Path(__file__).resolve().parents[1]
 UI = 400e-12
 EDGE = 60e-12
 START = 2 * UI              # first clk8 and ph0 edge at the bench sources
-LAUNCH = 0.6e-9             # word bits leave the bench at the SDC's latest tap word arrival
+
+
+class WordWindow(NamedTuple):
+    latest: float
+    earliest: float
+    pin_delay: float
+    binds: str
+
+    @property
+    def earliest_at_pins(self):
+        return self.earliest + self.pin_delay
+
+
+# Tap word launch window, in seconds from the rising edge of the clk8 source: the latest and
+# earliest passing ramp start of the word sources, and their delay through the kit buffer to the
+# retimer's pins (doc/retimer_window.csv, made by make retimer-window). The logic launches on the
+# falling edge of clk8, so the earliest bound is negative, and every transmitter bench launches
+# its words at the side that binds at its corner.
+WORD_WINDOWS = {
+    "typical": WordWindow(latest=0.89e-9, earliest=-1.48e-9, pin_delay=0.091e-9, binds="latest"),
+    "slow": WordWindow(latest=0.78e-9, earliest=-1.42e-9, pin_delay=0.109e-9, binds="latest"),
+    "fast": WordWindow(latest=0.97e-9, earliest=-1.52e-9, pin_delay=0.077e-9, binds="earliest"),
+}
 
 ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -55,11 +78,31 @@ def environment(*extra):
     return env
 
 
-def word_pwl(bits, vdd, start=START):
-    """PWL points of one word-bit line: a new value at each clk8 launch, held for 8 UI."""
+def word_window(corner):
+    """The window of a corner, or of the corner a crossed case (slow_temp_-40) is named after."""
+    base = corner if corner in WORD_WINDOWS else corner.split("_", 1)[0]
+    if base not in WORD_WINDOWS:
+        raise BenchError(f"no word launch window for the corner {corner}")
+    return WORD_WINDOWS[base]
+
+
+def word_launch(corner):
+    """The launch of the transmitter benches' words at this corner: the bound that binds there."""
+    window = word_window(corner)
+    return getattr(window, window.binds)
+
+
+def word_pwl(bits, vdd, launch, start=START):
+    """PWL points of one word-bit line: a new value at each launch, held for 8 UI.
+
+    Word w is launched at launch from the clk8 edge at start + 8 w UI. Word 0 holds from t = 0,
+    also where a negative launch would put its edge earlier.
+    """
+    if start + 8 * UI + launch <= EDGE:
+        raise BenchError(f"a launch of {launch * 1e9:.3f} ns puts word 1 before the run starts")
     points = [(0.0, vdd * bits[0])]
     for word, value in enumerate(bits):
-        t = start + word * 8 * UI + LAUNCH
+        t = start + word * 8 * UI + launch
         previous = points[-1][1]
         level = vdd * value
         if level != previous:

@@ -167,8 +167,8 @@ def test_start_without_a_common_mode_keeps_the_stopped_pads():
 
 def test_register_lines_stand_in_for_the_static_allocation():
     stream = lane.main_stream("prbs", 16)
-    static = lane.sources(stream, 1.2, 20e-9, 0, 1, 3)
-    given = lane.sources(stream, 1.2, 20e-9, 0, 1, 3, registers=["vtap0 tap_src[0] 0 pwl(0 0 1n 1.2)"])
+    static = lane.sources(stream, 1.2, 20e-9, 0, 1, 3, 0.6e-9)
+    given = lane.sources(stream, 1.2, 20e-9, 0, 1, 3, 0.6e-9, registers=["vtap0 tap_src[0] 0 pwl(0 0 1n 1.2)"])
     assert [line for line in given if line.startswith(("vtap", "vsign"))] == ["vtap0 tap_src[0] 0 pwl(0 0 1n 1.2)"]
     assert sum(line.startswith(("vtap", "vsign")) for line in static) == 36
     assert [line for line in static if not line.startswith(("vtap", "vsign"))] == \

@@ -12,15 +12,57 @@ from model.measure import MeasurementError
 
 # Deck pieces
 
-def test_word_line_changes_only_at_launches():
+@pytest.mark.parametrize("launch", [0.6e-9, -1.5e-9])
+def test_word_line_changes_only_at_launches(launch):
     vdd = 1.2
-    text = ngspice.word_pwl(np.array([0, 1, 1, 0]), vdd)
+    text = ngspice.word_pwl(np.array([0, 1, 1, 0]), vdd, launch)
     values = [float(v) for v in text.split()]
     times, levels = values[0::2], values[1::2]
-    first = ngspice.START + 1 * 8 * ngspice.UI + ngspice.LAUNCH
-    last = ngspice.START + 3 * 8 * ngspice.UI + ngspice.LAUNCH
+    first = ngspice.START + 1 * 8 * ngspice.UI + launch
+    last = ngspice.START + 3 * 8 * ngspice.UI + launch
     assert times == pytest.approx([0, first, first + ngspice.EDGE, last, last + ngspice.EDGE], abs=1e-15)
     assert levels == pytest.approx([0, 0, vdd, vdd, 0])
+
+
+def test_word_zero_holds_from_the_start_before_an_early_launch():
+    vdd = 1.2
+    start = 100e-12
+    text = ngspice.word_pwl(np.array([1, 0, 0]), vdd, -1.5e-9, start)
+    values = [float(v) for v in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[0] == 0 and levels[0] == vdd
+    assert times == sorted(times)
+    assert times[1] == pytest.approx(start + 8 * ngspice.UI - 1.5e-9, abs=1e-15)
+
+
+def test_word_line_refuses_a_launch_before_the_run():
+    with pytest.raises(ngspice.BenchError, match="before the run starts"):
+        ngspice.word_pwl(np.array([0, 1]), 1.2, -4e-9)
+
+
+def test_benches_launch_at_the_bound_that_binds():
+    windows = ngspice.WORD_WINDOWS
+    assert ngspice.word_launch("typical") == windows["typical"].latest
+    assert ngspice.word_launch("slow") == windows["slow"].latest
+    assert ngspice.word_launch("fast") == windows["fast"].earliest
+    assert ngspice.word_launch("slow_temp_-40") == windows["slow"].latest
+    with pytest.raises(ngspice.BenchError, match="no word launch window"):
+        ngspice.word_launch("nominal")
+
+
+def test_word_windows_are_the_recorded_sweep():
+    path = ngspice.ROOT / "doc" / "retimer_window.csv"
+    rows = [line.split(",") for line in path.read_text().splitlines() if not line.startswith("#")]
+    header, rows = rows[0], rows[1:]
+    recorded = {row[0]: dict(zip(header[1:], map(float, row[1:]))) for row in rows}
+    assert set(recorded) == set(ngspice.WORD_WINDOWS)
+    for corner, window in ngspice.WORD_WINDOWS.items():
+        figures = recorded[corner]
+        assert window.latest == pytest.approx(figures["latest_ns"] * 1e-9, abs=0.5e-12)
+        assert window.earliest == pytest.approx(figures["earliest_ns"] * 1e-9, abs=0.5e-12)
+        assert window.pin_delay == pytest.approx(figures["pin_delay_ns"] * 1e-9, abs=0.5e-12)
+        assert window.earliest_at_pins == pytest.approx(figures["earliest_at_pins_ns"] * 1e-9, abs=1e-12)
+        assert window.earliest < 0 < window.latest
 
 
 def test_bus_runs_from_its_high_bit():
