@@ -44,7 +44,8 @@ def corners():
 
 def header(corner):
     """The kit's models at one corner, as signoff puts them ahead of its decks."""
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    models = kit / "libs.tech" / "ngspice" / "models"
     process = corner["process"]
     res, cap, hbt = (corner.get(name, "typ") for name in ("res", "cap", "hbt"))
     cells = ROOT / "build" / "cells"
@@ -56,7 +57,7 @@ def header(corner):
              f".lib {models / 'cornerDIO.lib'} dio_{process}",
              f".include {models / 'sg13g2_bondpad.lib'}",
              f".include {models / 'sg13g2_esd.lib'}",
-             f".include {Path(os.environ['PDK_ROOT']) / 'ihp-sg13g2' / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}",
+             f".include {kit / 'libs.ref' / 'sg13g2_stdcell' / 'spice' / 'sg13g2_stdcell.spice'}",
              *(f".include {cells / f'{cell}.spice'}" for cell in CELLS),
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
@@ -148,8 +149,8 @@ def row(name, latest, earliest):
     delay = arrival - at_earliest["launch_ns"]
     return {"corner": name, "latest_ns": latest_ps / 1000, "earliest_ns": earliest_ps / 1000,
             "pin_delay_ns": delay, "earliest_at_pins_ns": earliest_ps / 1000 + delay,
-            "setup_at_latest_ui": at_latest["setup_margin_ui"],
-            "hold_at_earliest_ui": at_earliest["hold_margin_ui"]}
+            "margin_at_latest_ui": min(at_latest["setup_margin_ui"], at_latest["hold_margin_ui"]),
+            "margin_at_earliest_ui": min(at_earliest["setup_margin_ui"], at_earliest["hold_margin_ui"])}
 
 
 def write_table(rows, path):
@@ -169,15 +170,26 @@ def main(argv=None):
     parser.add_argument("--corners", default="typical,slow,fast")
     parser.add_argument("--table", type=Path, default=TABLE)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--temp", type=float, help="a crossed case: this temperature at every corner")
+    parser.add_argument("--vdd", type=float, help="a crossed case: this supply at every corner")
     arguments = parser.parse_args(argv)
     table = corners()
     names = arguments.corners.split(",")
     unknown = [name for name in names if name not in table]
     if unknown:
         raise BenchError(f"no corner named {' '.join(unknown)}")
+    cases = {}
+    for name in names:
+        corner = dict(table[name])
+        for key in ("temp", "vdd"):
+            value = getattr(arguments, key)
+            if value is not None:
+                corner[key] = value
+                name += f"_{key}_{value:g}"
+        cases[name] = corner
 
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        pending = {name: window(name, table[name], pool) for name in names}
+        pending = {name: window(name, corner, pool) for name, corner in cases.items()}
         rows = [row(name, latest.result(), earliest.result()) for name, (latest, earliest) in pending.items()]
 
     for line in write_table(rows, arguments.table):
