@@ -44,17 +44,18 @@ Results
    * - retimer
      - ``retimer``
      - slow and cold
-     - 0 window errors in 144, setup margin 1.25 UI, hold margin 1.58 UI (1.20 and 1.62 UI at
-       the slow corner)
-     - 0 errors
+     - 0 window errors in 144 at both of the slow corner's launch bounds (0.78 and −1.42 ns),
+       setup margin 1.025 UI, hold margin 1.612 UI (1.022 and 1.641 UI at the slow corner)
+     - 0 errors, 1 UI
      - pass
    * - retimer
      - ``retimer``
      - fast, hot, low supply
-     - 0 window errors in 144, setup margin 1.48 UI, hold margin 1.39 UI (1.59 and 1.31 UI at
+     - at the fast corner's launch bounds, 19 window errors and −0.039 UI of setup at −1.52 ns,
+       and 0.894 UI of setup at 0.97 ns, hold margin 1.407 UI (0 errors, 1.016 and 1.323 UI at
        the fast corner)
-     - 0 errors
-     - pass
+     - 0 errors, 1 UI
+     - fail
    * - tap_select
      - ``tap_select``
      - slow and cold
@@ -195,6 +196,17 @@ The runs were made as follows.
      - ``--corner slow --at rsh_rppd=234.0``
    * - ff, rppd at worst case
      - ``--corner fast --at rsh_rppd=286.0``
+
+The ``retimer`` bench launches its words at the two bounds of the word window (latest and
+earliest) that model/ngspice.py holds for its corner, and a crossed case takes the bounds of the
+corner it is named after. The lean retimer's storage nodes have no keeper, so both retimer decks
+set ``option rshunt=1e12``, without which the slow-and-cold run finds no operating point. With ff
+transistors at 105 C and 1.14 V the window itself is narrower than at the fast corner at both ends.
+``benches/retimer_window.py --corners fast --temp 105 --vdd 1.14`` (at commit 34d2f05) gives a
+latest launch of 0.92 ns and an earliest of −1.49 ns (−1.406 ns at the retimer's pins), against
+0.97 and −1.52 ns at the fast corner, so words launched at the fast corner's bounds fail there. The
+design failures give the case under "The fast corner's word bounds miss with ff transistors, hot and
+at low supply".
 
 The clock buffer, retimer, tap_select, strongarm and pad_esd contain no resistor, so the crossing
 of resistors against transistors is the plain corner for them and was not run. The pulse

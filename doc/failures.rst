@@ -1068,3 +1068,20 @@ its own run of the four-run bench (1.488 dB) while posts 2 to 4 read about 0.045
 so the blocks did not sit on the same vdrv (``signoff sim`` of deemph at typical, against the CI
 run of 280209c). With 40 UI of start-up, the lane's, the first block reads
 247.8 mV and every block sits on a settled vdrv (1.525, 3.470, 5.959 and 9.462 dB).
+
+The fast corner's word bounds miss with ff transistors, hot and at low supply
+-----------------------------------------------------------------------------
+
+With the tap words launched from the falling edge of clk8, the ``retimer`` bench runs the walking
+one and zero at the latest and the earliest launch of its corner's window (``make retimer-window``,
+0.97 and −1.52 ns at fast). At ff, 1.14 V and 105 C (``signoff sim`` of ``retimer`` at fast with
+``--at temp=105 --at vdd=1.14``, commit 113a189) the earliest launch gave 19 window errors and
+−0.039 UI of setup, and the latest launch gave 0.894 UI of setup. The slower transistors move the
+window in by 30 ps at the earliest end and 50 ps at the latest (−1.49 and 0.92 ns there), while the
+bounds come from the fast corner alone. At the earliest end clk8's falling edge reaches the retimer
+0.170 ns after its source edge against 0.139 ns at fast (the sweep's runs at −1.49 and −1.52 ns), so
+the first latch closes on the previous word 30 ps later and the new word gets in while it is still
+open. The logic's arrival at that case has not been timed, so it is open whether the routed words
+reach those launches there. The fix is to take the fast bounds as the inner ones of the two windows,
+or to time the flow at that case as well, and neither is in this tree. The slow-and-cold case holds
+at the slow corner's bounds (setup 1.025 UI, hold 1.612 UI).
