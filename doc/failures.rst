@@ -1085,3 +1085,19 @@ open. The logic's arrival at that case has not been timed, so it is open whether
 reach those launches there. The fix is to take the fast bounds as the inner ones of the two windows,
 or to time the flow at that case as well, and neither is in this tree. The slow-and-cold case holds
 at the slow corner's bounds (setup 1.025 UI, hold 1.612 UI).
+
+The lane at slow loses far-end eye at the retimer's latest launch
+-----------------------------------------------------------------
+
+With the words launched at the slow corner's latest bound (0.78 ns, where the retimer keeps every
+stream bit 1.022 UI clear of its window) the slow lane had 0 errors, but its far-end eye fell to
+63.74 mVppd and 0.734 UI against the model's 76.79 mVppd, so the model row failed at 20.49 %
+(``signoff sim`` of ``lane`` at slow, commit c75831a). The same lane with only the slow launch
+changed by hand gave 76.90 mVppd, 0.859 UI and 0.09 % at 0.60 ns, and 73.50 mVppd, 0.844 UI and 4.6
+% at 0.70 ns. The near-end eye stayed at 164.3 mVppd in all three, and the model, which takes a
+single edge from the characterisation, hardly moved (76.79 to 76.97 mVppd). So a launch that meets
+the retimer's 1 UI margins still costs the transistor lane far-end eye at slow, and the retimer
+bench alone cannot set the latest bound there. At typical the lane at 0.89 ns gave 87.84 mVppd and
+1.71 % (90.13 mVppd and 0.5 % at 0.60 ns in the CI run of d65cad8). The cause in the segment has not
+been found, and the bounds are unchanged. The fix is a latest bound that the lane itself holds at
+slow, at or below 0.70 ns, which the SDC must then meet.
