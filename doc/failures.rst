@@ -1134,3 +1134,36 @@ gate. The hot slow corner, whose devices have the lowest gm/I, gains least, so t
 rise a little to keep it over 0.65 mA. The mean now reads 0.667 mA at slow and -40 C, 0.659 mA
 at slow and 0.803 mA at typical, and the crossed pulse is 1.129 UI wide against 1.130 before
 (``signoff sim`` of driver_bias and pulse).
+
+The fast corner's word bounds miss with ff transistors, hot and at low supply
+-----------------------------------------------------------------------------
+
+With the tap words launched from the falling edge of clk8, the ``retimer`` bench runs the walking
+one and zero at the latest and the earliest launch of its corner's window (``make retimer-window``,
+0.97 and −1.52 ns at fast). At ff, 1.14 V and 105 C (``signoff sim`` of ``retimer`` at fast with
+``--at temp=105 --at vdd=1.14``, commit 113a189) the earliest launch gave 19 window errors and
+−0.039 UI of setup, and the latest launch gave 0.894 UI of setup. The slower transistors move the
+window in by 30 ps at the earliest end and 50 ps at the latest (−1.49 and 0.92 ns there), while the
+bounds come from the fast corner alone. At the earliest end clk8's falling edge reaches the retimer
+0.170 ns after its source edge against 0.139 ns at fast (the sweep's runs at −1.49 and −1.52 ns), so
+the first latch closes on the previous word 30 ps later and the new word gets in while it is still
+open. The logic's arrival at that case has not been timed, so it is open whether the routed words
+reach those launches there. The fix is to take the fast bounds as the inner ones of the two windows,
+or to time the flow at that case as well, and neither is in this tree. The slow-and-cold case holds
+at the slow corner's bounds (setup 1.025 UI, hold 1.612 UI).
+
+The lane at slow loses far-end eye at the retimer's latest launch
+-----------------------------------------------------------------
+
+With the words launched at the slow corner's latest bound (0.78 ns, where the retimer keeps every
+stream bit 1.022 UI clear of its window) the slow lane had 0 errors, but its far-end eye fell to
+63.74 mVppd and 0.734 UI against the model's 76.79 mVppd, so the model row failed at 20.49 %
+(``signoff sim`` of ``lane`` at slow, commit c75831a). The same lane with only the slow launch
+changed by hand gave 76.90 mVppd, 0.859 UI and 0.09 % at 0.60 ns, and 73.50 mVppd, 0.844 UI and 4.6
+% at 0.70 ns. The near-end eye stayed at 164.3 mVppd in all three, and the model, which takes a
+single edge from the characterisation, hardly moved (76.79 to 76.97 mVppd). So a launch that meets
+the retimer's 1 UI margins still costs the transistor lane far-end eye at slow, and the retimer
+bench alone cannot set the latest bound there. At typical the lane at 0.89 ns gave 87.84 mVppd and
+1.71 % (90.13 mVppd and 0.5 % at 0.60 ns in the CI run of d65cad8). The cause in the segment has not
+been found, and the bounds are unchanged. The fix is a latest bound that the lane itself holds at
+slow, at or below 0.70 ns, which the SDC must then meet.
