@@ -21,8 +21,9 @@ Operation
 ---------
 
 The unit interval is 400 ps. Phase ph k is high from UI k to k+2 of every four, and clk8 is high
-for the first four UI of every eight. A word launched on a rising clk8 edge is caught by the
-retimer's first latch (transparent while clk8 is high) and its bits 4 to 7 by a second latch
+for the first four UI of every eight. tamseg_ctrl launches its tap words on the falling clk8
+edge, and a word launched there is caught by the retimer's first latch, which is transparent
+while clk8 is high from the next rising edge on and closes at the falling edge after it, and its bits 4 to 7 by a second latch
 (transparent while clk8 is low). Stream latch k is transparent while ph k+2 is high, and takes bit
 k from the first latch and then bit k+4 from the second, chosen by a select that is clk8 delayed
 by k+1 UI. Bit k therefore leaves in pulse window k+4 and bit k+4 in window k+8, with the stream
@@ -44,9 +45,13 @@ Driver bias
 A MUX device gated to the supply carries a current that spreads about 2.4 to 1 between the fast
 and the slow corner. The pulse generators therefore pull the MUX gates up to vdrv, which
 driver_bias regulates so that a 1:4 replica of a MUX device, with its drain held at the nominal
-low output level by 4 R_ref from vdd, carries I_seg / 4 = (vdd − V_ref) / (4 R_ref). R_ref is an
-rppd and V_ref an rppd divider of vdd (0.70 vdd), so I_seg follows vdd over rppd and the swing
-across R_TX follows the supply. An amplifier drives the gate of a 160 um PMOS pass device through
+low output level by 4 R_ref from vdd, carries (vdd − V_ref) / (4 R_ref), with 4 R_ref = 2.21 kohm. R_ref is an
+rppd and V_ref an rppd divider of vdd (0.70 vdd), so the current follows vdd over rppd and the
+swing across R_TX follows the supply. The replica's gate sits on an rppd tap at 0.929 of vdrv,
+while the MUX devices are gated at the full vdrv. The pulsed devices lose current at every
+handover, and lose most where they run closest to threshold (slow and cold), so the tap makes
+the loop lift vdrv most there, and the switching stage's mean segment current stays above
+0.65 mA at every corner and at the slow corner at −40 C. An amplifier drives the gate of a 160 um PMOS pass device through
 a mirror buffer, so the loop is fast enough to settle within the lane's 64 UI of start-up. A
 bleeder of two MUX fingers gives vdrv an operating point below vdd with the clocks stopped, and a
 27 pF cap_cmim reservoir holds the UI-rate ripple. Every UI exactly one pulse node of each
@@ -101,7 +106,7 @@ The transmitter top is ``tamseg_tx`` in ``netlist/lane.spice``.
      - Description
    * - pre_word[7:0], main_word[7:0], post_word[7:0]
      - in
-     - tap words, bit 0 sent first, launched on the rising edge of clk8
+     - tap words, bit 0 sent first, launched on the falling edge of clk8
    * - clk8_in
      - in
      - 312.5 MHz word clock
@@ -373,38 +378,79 @@ Logic implementation
 with Yosys, floorplan, placement, clock tree, routing), then times the final database with
 OpenROAD once for each corner's Liberty, with a 5 % derate on early and late paths and OpenRCX
 parasitics. The flow's own ``make lvs`` fails as installed and is not run. ``flow/constraint.sdc``
-holds clk8 at 3.2 ns, and bounds the tap words by the retimer's window: the latest arrival is
-counted against the falling edge of clk8 (the first latch closes on it) and the earliest against
-the rising edge.
+holds clk8 at 3.2 ns, and bounds the tap words at each corner by the launch bounds that the
+transmitter benches use (table below). The words leave a register stage on the falling edge of
+clk8, made of rising-edge flip-flops on an inverted clk8 because the kit has no falling-edge
+flip-flop. The latest arrival is a maximum output delay against the rising edge, and the
+earliest a minimum output delay with ``-clock_fall`` against the falling edge, with the sign that
+fails a word arriving at the falling edge itself. The flow script times each corner with its own
+bounds (``TAMSEG_TIMING_CORNER``), and the stock flow repairs against the tightest of the three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Retimer window, latest / earliest (ns)
+     - Bound, latest / earliest at the pins (ns)
+   * - typical
+     - 0.89 / −1.48
+     - 0.89 / −1.389
+   * - slow
+     - 0.78 / −1.42
+     - 0.60 / −1.311
+   * - fast
+     - 0.97 / −1.52
+     - 0.92 / −1.406
+
+The window comes from ``make retimer-window`` (``doc/retimer_window.csv``): the latest and
+earliest launch of the word sources, as offsets from the rising edge of the clk8 source, at which
+every stream bit stays 1 UI clear of its pulse window with no window error. The earliest bound is
+counted at the retimer's pins, so the bench's kit buffer lies inside the window at both ends. At
+slow the lane loses far-end eye above a 0.60 ns launch (63.74 mVppd at 0.78 ns against 76.90 at
+0.60 ns, ``signoff sim`` of the lane), so the bound is held there. At fast the window of ff
+transistors at 1.14 V and 105 C is narrower (0.92 / −1.49 ns) and is taken. The lane,
+characterisation and de-emphasis benches launch at the latest bound at typical and slow and at
+the earliest at fast, and the retimer bench checks both bounds at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Slow
+     - Typical
+     - Fast
      - Limit
    * - routing violations
      - 0
+     -
+     -
      - 0
-   * - setup slack, slow (ns)
-     - −0.514
+   * - worst setup slack of the block (ns)
+     - 0.090
+     -
+     - 1.181
      - 0
-   * - hold slack, slow (ns)
-     - 0.092
+   * - worst hold slack of the block (ns)
+     - 0.071
+     -
+     - 0.109
      - 0
-   * - setup slack, fast (ns)
-     - 0.117
-     - 0
-   * - hold slack, fast (ns)
-     - 0.096
-     - 0
+   * - tap words' setup slack, captured on the rise of clk8 (ns)
+     - 0.923
+     - 1.675
+     - 1.977
+     -
+   * - tap words' hold slack, captured on the fall of clk8 (ns)
+     - 0.750
+     - 0.452
+     - 0.255
+     -
 
-These come from a ``signoff sim`` run of the flow bench with the SDC's tap-word bounds taken
-from the retimer window bench (latest 0.60 ns, earliest −1.15 ns after clk8). With the earlier
-estimate of 1.3 ns latest (commit 5eed09a) every slack was positive (setup 0.085 ns at slow).
-The routed logic's own clock tree delays its words by about 0.6 ns at slow, so the setup slack
-at slow is negative and stands in ``signoff/pending``. The block has 252 registers and about
-1,500 cells, at 49 % utilisation.
+These come from FLOWRUN. The flow script also times the block once more with a copy of the SDC
+whose bounds are moved 0.2 ns later, and fails unless the tap words' setup slack moves by
++0.2 ns and their hold slack by −0.2 ns (it read +0.2000 and −0.2000 ns). The worst setup slack
+at slow is on an input path into the segment search, not on a tap word. After synthesis the
+block has 1,537 cells, 253 of them flip-flops, and once routed it fills 49 % of its core.
 
 Simulation cost
 ---------------

@@ -116,13 +116,10 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - serious
      - Constrain the tap outputs in the SDC from the retimer's need, and launch the lane bench's
        words at that latest arrival.
-     - ``flow/constraint.sdc`` bounds the tap words from hand runs of
-       ``benches/retimer_window.sp`` with the launch swept in 50 ps steps: every stream bit stays
-       1 UI clear of its window up to a launch of 0.70, 0.80 and 0.90 ns at slow, typical and fast,
-       and the previous word holds from −1.35, −1.45 and −1.50 ns. The SDC allows 0.60 ns at the
-       latest and −1.15 ns at the earliest, and the lane launches its words at 0.60 ns. The
-       routed logic misses the latest bound at slow (row ``flow_setup_slow``, open in
-       ``signoff/pending``), because its own clock tree delays its words.
+     - ``flow/constraint.sdc`` bounds the tap words at each corner from the retimer's launch
+       window, which ``make retimer-window`` measures (``doc/retimer_window.csv``), and every
+       transmitter bench launches its words at its corner's binding bound. The rising-edge launch
+       first chosen missed the latest bound at slow, which cases T1, E1 and E2 below fixed.
    * - S2
      - The eye rows could pass on a schematic output stage while its layout is never checked.
      - serious
@@ -208,6 +205,131 @@ was reviewed in the same way, with the specification, the plan and the first lan
        device, replica in driver_bias at 1:4.
      - ``pulse`` and ``segment_pulses`` benches at the three corners (rows ``pulse_width``,
        ``pulse_off_current``, ``pulse_idle``) and the lane's energy row.
+
+Drawn lane
+----------
+
+Once the output stage was drawn and extracted and the logic routed, the lane was reviewed again
+by reading the cells, netlists, benches and documents, by recomputing the link model's figures
+from the characterisations and the channel's own AC response with separate code, and by working
+cases through the changes that followed. Cases E1 to E5 were found in those changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The routed tamseg_ctrl delivers its tap words about 1.1 ns after the rising clk8 edge at
+       slow, 0.6 ns of it its own clock tree, while the retimer keeps every stream bit 1 UI clear
+       only up to a launch of about 0.7 ns there, and the benches launched at 0.5 and 0.6 ns.
+     - serious
+     - The tap words leave a register stage on the falling edge of clk8 (rising-edge flip-flops
+       on an inverted clk8, as the kit has no falling-edge flip-flop).
+     - Rows ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast``,
+       the retimer rows at both bounds at every corner, and the lane at every corner launched at
+       its corner's binding bound. In a
+       ``signoff sim`` run of the flow bench the tap words have 1.103, 1.675 and 2.027 ns of
+       setup slack and 0.859, 0.543 and 0.369 ns of hold slack at slow, typical and fast, and the
+       block's worst setup slack at slow is 0.090 ns.
+   * - E1
+     - With the earliest bound left against the rising edge, or given ``-clock_fall`` with the old
+       sign, a word arriving at the falling edge itself still passes, while the retimer loses the
+       previous word just after that edge. The block's worst hold slack comes from internal
+       paths, so the rows cannot see it.
+     - serious
+     - Per-corner bounds in ``flow/constraint.sdc``: the latest as a maximum output delay against
+       the rising edge, the earliest as a minimum output delay with ``-clock_fall`` and the sign
+       that fails an arrival at the falling edge. The flow prints the tap words' own setup and
+       hold slack with their capture edges at slow, typical and fast.
+     - ``flow/run_flow.py`` times the routed block again with a copy of the SDC whose bounds are
+       moved by 0.2 ns and fails unless the tap words' slack moves by 0.2 ns. Moved
+       0.2 ns later, the bounds moved the tap words' setup slack by +0.2000 ns and their hold
+       slack by −0.2000 ns (``signoff sim`` of the flow bench).
+   * - E2
+     - No bench launched where the logic now launches, about 0.35 to 0.7 ns before the rising
+       edge at slow and about 1.2 ns before it at fast.
+     - serious
+     - The retimer's window is measured at each corner with a falling-edge launch
+       (``make retimer-window``), and every bench launches at its corner's bound as an offset from
+       the rising edge of the clk8 source: the latest at typical and slow, the earliest at fast.
+     - The ``retimer`` bench at both bounds at every corner (rows ``retimer_windows``,
+       ``retimer_setup`` and ``retimer_hold``), and the ``lane``, ``model`` and ``deemph``
+       benches, which launch at the binding bound. The
+       retimer's window is 0.89 / −1.48 ns at typical, 0.78 / −1.42 ns at slow and
+       0.97 / −1.52 ns at fast (latest and earliest launch of the word sources). The bounds are
+       narrowed at slow to 0.60 ns, where the lane keeps its far-end eye, and at fast to the
+       window of ff transistors at 1.14 V and 105 C (0.92 / −1.49 ns), as the design failures
+       record.
+   * - T2
+     - The segment-current row judged a static copy gated at vdrv at DC. The switching stage's
+       mean was 0.660 mA at slow and 0.630 mA at ss, 1.14 V, −40 C, under the 0.65 mA budget.
+     - serious
+     - The rows hold the switching stage's mean (``driver_bias.i_seg_mean_ma``) at every corner
+       and at the slow corner at −40 C.
+     - Rows ``segment_current_typical``, ``segment_current`` and ``segment_current_cold``, met by
+       the circuit (E4). The
+       mean reads 0.803, 0.659 and 0.948 mA at typical, slow and fast and 0.667 mA at slow and
+       −40 C (``signoff sim`` of the driver_bias bench).
+   * - E4
+     - The driver bias regulates a static copy, while the pulsed devices carry 15 uA more to
+       64 uA less than it.
+     - serious
+     - The replica's gate sits on an rppd tap at 0.929 of vdrv, so the loop lifts vdrv until the
+       replica carries its target, and the MUX devices, gated at the full vdrv, carry more. The
+       lift is largest where they run closest to threshold (slow and cold). The
+       1:4 replica's 4 R_ref is 2.21 kohm.
+     - T2's rows at every corner and the slow corner at −40 C.
+   * - T6
+     - The planted pulse-generator slip gives 0 UI of margin at typical, but the model bench
+       stopped at slow on its check of a late rising step, and a bench that stops counts as no
+       catch.
+     - moderate
+     - A bench measures a bad circuit and prints its figure, and stops only on input it cannot
+       read. The model bench prints where the rising step crosses half height as a figure and
+       goes on to the eyes and budgets.
+     - The fault ``tests/faults/pulse_end_width_slip.patch`` on row ``timing_margin``, counted in
+       CI. With the
+       slip the model bench runs to its end at every corner and gives 0 UI at typical and slow
+       and 0.375 UI at fast (``signoff sim`` of the model bench on a patched copy).
+   * - T3
+     - The pull-up calibration never acts on transistors: pu_code is 0 at every corner, crossed
+       case and mismatch sample.
+     - serious
+     - Open. A transistor calibration transient in a condition that needs the pull-up, and the
+       low check's smallest margin at code 0 stated in the datasheet.
+     - Not built yet. It stands in ``signoff/pending`` (``pullup_transient``).
+   * - T4
+     - The output impedance is a quasi-static figure, with vdrv held and the MUX gates tied.
+     - moderate
+     - Open. The datasheet states the method, and a transient with the clocks running and a
+       small current step at the pad checks it at slow and fast within 2 ohm.
+     - Not built yet. It stands in ``signoff/pending`` (``zout_transient``).
+   * - T5
+     - Training ends at pre 1, post 3 at every corner, while pre 0, post 4 gives about 15 mV more
+       worst-case far-end height.
+     - moderate
+     - Open. An eye monitor in the far end's report and a climb over the neighbours once the sign
+       loop settles (E5).
+     - Not built yet. It stands in ``signoff/pending`` (``training_climb``).
+   * - E5
+     - An eye monitor over the visited allocations cannot find the better one, because the sign
+       loop never visits pre 0, post 4 on the 14 dB channel.
+     - serious
+     - Open. A climb on the monitor over the in-bounds neighbours, one window each, ties to more
+       tap segments and then more post.
+     - Not built yet. It stands in ``signoff/pending`` (``training_climb``).
+   * - T8
+     - On channels of other loss the training ends at a worse allocation, and on a lossier one
+       it declares success with a closed model eye.
+     - serious
+     - Open. The climb of E5, with the fewest errors where every monitor is 0 and success only
+       above a monitor threshold.
+     - Not built yet. It stands in ``signoff/pending`` (``training_climb``).
    * - E3
      - The first simulation budget was out of reach. At 9 CPU s a UI the slow lane bench was a
        sequential 62 CPU minutes and the rest of CI about 340, while the step control alone held
@@ -233,3 +355,49 @@ was reviewed in the same way, with the specification, the plan and the first lan
        core, with the drawn stage's configuration and pytest beside it, and no run is repeated
        inside a bench (the impedance bench's repeat of an unsettled running deck is gone).
      - The wall and CPU time that ``.ci/run`` prints, recorded in the README.
+
+Cheaper lane
+------------
+
+After CI was brought within an hour, its changes were read again and each question settled by
+one block bench at the case in doubt, and the model was run on channels of other length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The impedance bench's running run and the characterisation's step follow the corner's
+       name. At ff, 1.14 V, 105 C vdrv needs 46 UI to settle, so the impedance bench stops there,
+       at the case of the lowest impedance on record (42.47 ohm).
+     - serious
+     - Open. Run lengths follow vdrv's own settling, and the characterisation checks that vdrv's
+       UI means have settled before its step.
+     - Not built yet. It stands in ``signoff/pending`` (``settling_runs``).
+   * - F2
+     - A lane that misses its running start prints a note and is judged from the stopped point,
+       and the start check compares vdrv alone.
+     - moderate
+     - Open. A missed running start fails the bench, the check compares the loop's states as
+       well, and a row holds vdrv's settling inside the start-up.
+     - Not built yet. It stands in ``signoff/pending`` (``lane_start``).
+   * - F3
+     - The lean retimer's bench finds no operating point at ss, 1.14 V, −40 C.
+     - moderate
+     - The retimer benches carry ``option rshunt=1e12``, as the transmitter decks do. With it the
+       slow corner at −40 C gives 0 window errors, 1.117 UI of setup and 1.612 UI of hold at
+       the slow bounds (``signoff sim`` of the retimer bench).
+     - The lean retimer's crossed cases, slow and cold and fast and hot at low supply, run at
+       their corner's launch bounds and recorded in ``doc/crossed_corners.rst``.
+   * - F4
+     - The model's channel gives NaN for every length under about 0.78 of its own, because the
+       ladder's ABCD overflows above its 45 GHz cut-off inside the model's band.
+     - serious
+     - Open. A transfer that stays finite over the whole band for every length the training
+       cases use, tested at 8 and 11 dB against scikit-rf's S21 of the line.
+     - Not built yet. It stands in ``signoff/pending`` (``channel_short``).

@@ -1148,9 +1148,10 @@ bounds come from the fast corner alone. At the earliest end clk8's falling edge 
 0.170 ns after its source edge against 0.139 ns at fast (the sweep's runs at −1.49 and −1.52 ns), so
 the first latch closes on the previous word 30 ps later and the new word gets in while it is still
 open. The logic's arrival at that case has not been timed, so it is open whether the routed words
-reach those launches there. The fix is to take the fast bounds as the inner ones of the two windows,
-or to time the flow at that case as well, and neither is in this tree. The slow-and-cold case holds
-at the slow corner's bounds (setup 1.025 UI, hold 1.612 UI).
+reach those launches there. The fast bounds are now the inner ones of the two windows (0.92 and
+−1.49 ns, −1.406 ns at the pins), so the benches at fast launch at −1.49 ns and the SDC holds the
+routed words to them at the fast corner. The slow-and-cold case holds at the slow corner's bounds
+(setup 1.025 UI, hold 1.612 UI).
 
 The lane at slow loses far-end eye at the retimer's latest launch
 -----------------------------------------------------------------
@@ -1165,5 +1166,6 @@ single edge from the characterisation, hardly moved (76.79 to 76.97 mVppd). So a
 the retimer's 1 UI margins still costs the transistor lane far-end eye at slow, and the retimer
 bench alone cannot set the latest bound there. At typical the lane at 0.89 ns gave 87.84 mVppd and
 1.71 % (90.13 mVppd and 0.5 % at 0.60 ns in the CI run of d65cad8). The cause in the segment has not
-been found, and the bounds are unchanged. The fix is a latest bound that the lane itself holds at
-slow, at or below 0.70 ns, which the SDC must then meet.
+been found. The slow corner's latest bound is now 0.60 ns, where the lane keeps the eye and the
+model agreement of every earlier run, and the SDC holds the routed words to it. The routed logic's
+words arrive about 0.3 ns before the rising edge at slow, so the tighter bound costs it nothing.

@@ -1,12 +1,15 @@
 # tamseg_ctrl constraints
 
 # Tap word bounds in ns from the rising clk8 edge at this block's clk8 port, by corner
-# benches/retimer_window.sp gives them, with the words launched on the falling edge.
+# The words are launched on the falling edge. These are the bounds the transmitter benches launch
+# at (word_window in model/ngspice.py): the retimer's window from make retimer-window, the latest
+# at the word sources and the earliest at the retimer's pins, narrowed at slow by the lane's
+# far-end eye and at fast by ff transistors at 1.14 V and 105 C.
 #   corner   latest  earliest
 set tap_bounds {
-    typical  0.89    -1.48
-    slow     0.78    -1.42
-    fast     0.97    -1.52
+    typical  0.89    -1.389
+    slow     0.60    -1.311
+    fast     0.92    -1.406
 }
 
 # The flow script names the corner when it times one Liberty. The stock flow repairs slow and

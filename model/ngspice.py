@@ -78,12 +78,24 @@ def environment(*extra):
     return env
 
 
+# Launch bounds of the benches and of the SDC: the retimer's window, narrowed where another run
+# needs less. At slow the lane loses far-end eye above a 0.60 ns launch although the retimer keeps
+# its 1 UI margins up to 0.78 ns (design failures, "The lane at slow loses far-end eye at the
+# retimer's latest launch"). At fast the window of ff transistors at 1.14 V and 105 C lies inside
+# the fast corner's, so its bounds and pin delay are taken (design failures, "The fast corner's
+# word bounds miss with ff transistors, hot and at low supply").
+NARROWED = {
+    "slow": {"latest": 0.60e-9},
+    "fast": {"latest": 0.92e-9, "earliest": -1.49e-9, "pin_delay": 0.084e-9},
+}
+
+
 def word_window(corner):
-    """The window of a corner, or of the corner a crossed case (slow_temp_-40) is named after."""
+    """The launch bounds of a corner, or of the corner a crossed case (slow_temp_-40) is named after."""
     base = corner if corner in WORD_WINDOWS else corner.split("_", 1)[0]
     if base not in WORD_WINDOWS:
         raise BenchError(f"no word launch window for the corner {corner}")
-    return WORD_WINDOWS[base]
+    return WORD_WINDOWS[base]._replace(**NARROWED.get(base, {}))
 
 
 def word_launch(corner):

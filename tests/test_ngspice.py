@@ -41,11 +41,11 @@ def test_word_line_refuses_a_launch_before_the_run():
 
 
 def test_benches_launch_at_the_bound_that_binds():
-    windows = ngspice.WORD_WINDOWS
-    assert ngspice.word_launch("typical") == windows["typical"].latest
-    assert ngspice.word_launch("slow") == windows["slow"].latest
-    assert ngspice.word_launch("fast") == windows["fast"].earliest
-    assert ngspice.word_launch("slow_temp_-40") == windows["slow"].latest
+    window = ngspice.word_window
+    assert ngspice.word_launch("typical") == window("typical").latest
+    assert ngspice.word_launch("slow") == window("slow").latest
+    assert ngspice.word_launch("fast") == window("fast").earliest
+    assert ngspice.word_launch("slow_temp_-40") == window("slow").latest
     with pytest.raises(ngspice.BenchError, match="no word launch window"):
         ngspice.word_launch("nominal")
 
@@ -244,3 +244,24 @@ def test_transient_from_nodeset_tries_newton_first():
     control = ngspice.transient(1e-9, "out.txt", ("v(a)",), from_nodeset=True)
     assert "optran 1 0 0 10n 200n 0" in control
     assert "optran 0 0 0 10n 200n 0" in ngspice.transient(1e-9, "out.txt", ("v(a)",))
+
+
+def test_sdc_holds_the_logic_to_the_benches_bounds():
+    text = (ngspice.ROOT / "flow" / "constraint.sdc").read_text()
+    table = text[text.index("set tap_bounds {") + len("set tap_bounds {"):]
+    table = table[:table.index("}")].split()
+    bounds = {table[i]: (float(table[i + 1]), float(table[i + 2])) for i in range(0, len(table), 3)}
+    assert set(bounds) == set(ngspice.WORD_WINDOWS)
+    for corner, (latest, earliest) in bounds.items():
+        window = ngspice.word_window(corner)
+        assert latest * 1e-9 == pytest.approx(window.latest, abs=0.5e-12)
+        assert earliest * 1e-9 == pytest.approx(window.earliest_at_pins, abs=0.5e-12)
+
+
+def test_narrowed_bounds_lie_inside_the_retimer_window():
+    for corner, window in ngspice.WORD_WINDOWS.items():
+        bounds = ngspice.word_window(corner)
+        assert bounds.latest <= window.latest
+        assert bounds.earliest_at_pins >= window.earliest_at_pins
+    assert ngspice.word_window("slow").latest == pytest.approx(0.60e-9)
+    assert ngspice.word_launch("fast") == pytest.approx(-1.49e-9)
