@@ -401,3 +401,15 @@ one block bench at the case in doubt, and the model was run on channels of other
      - Open. A transfer that stays finite over the whole band for every length the training
        cases use, tested at 8 and 11 dB against scikit-rf's S21 of the line.
      - Not built yet. It stands in ``signoff/pending`` (``channel_short``).
+
+Lesser findings
+---------------
+
+The drawn lane's review also noted four lesser points. The quarter-rate phases are ideal in every
+bench, so no figure shows the eye's sensitivity to quadrature or duty-cycle error, and none is
+planned. The energy figure leaves out the logic and its word drivers, the lane runs the
+comparator clock during data while the logic stops it after calibration, and the
+characterisation fixtures were made from the schematic stage. The last three stand in
+``signoff/pending`` (``energy_scope`` and ``fixtures_extracted``). The cheaper lane's review found
+that the impedance bench takes its running vdrv partway up its recovery and that the slow
+characterisation's drift of vdrv has no bound, both in ``settling_runs``.
