@@ -142,7 +142,7 @@ The corners are those of the specification (typical tt, 1.2 V, 25 C; slow ss, 1.
 rppd and cap_cmim at worst case; fast ff, 1.26 V, −40 C at best case). "Extracted stage" means
 the transmitter with its output stage extracted from the drawing (merged fingers) and every
 other block on its schematic. Every figure of this table comes from the CI run of commit
-d65cad8 named in the README, on a clean clone beside a copy of shared with an empty HOME.
+f906aef named in the README, on a clean clone beside a copy of shared with an empty HOME.
 The channel is the project's own model, and no compliance with a standard is claimed. A
 transient run of 127 bits proves no low error rate, and ngspice's devices are silent in
 transient, so the bit error rate is given only as the model's estimate (the timing margin at
@@ -166,9 +166,9 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - ``lane``
      - extracted stage
    * - far-end eye height (mVppd)
-     - 90.13
-     - 76.90
-     - 100.16
+     - 89.48
+     - 77.23
+     - 103.12
      - 50
      - ``lane``
      - extracted stage
@@ -180,16 +180,16 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - ``lane``
      - extracted stage
    * - energy per bit (pJ)
-     - 9.35
-     - 7.92
-     - 11.00
+     - 9.56
+     - 7.93
+     - 11.17
      - 18 at typical (stretch 10)
      - ``lane``
      - extracted stage
    * - model eye height on the same bits (mVppd), error against transistors
-     - 89.68, 0.5 %
-     - 76.97, 0.1 %
-     - 99.64, 0.5 %
+     - 91.10, 1.8 %
+     - 77.46, 0.3 %
+     - 102.50, 0.6 %
      - 20 %
      - ``lane``
      - model
@@ -203,19 +203,19 @@ transient, so the bit error rate is given only as the model's estimate (the timi
    * - timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise
      - 0.508
      - 0.484
-     - 0.516
+     - 0.523
      - 0.15
      - ``model``
      - model, estimate
    * - single-ended impedance over the swing after calibration, vdrv running (ohm)
-     - 47.38 to 51.04
-     - 52.28 to 56.37
-     - 42.71 to 46.11
+     - 47.29 to 51.04
+     - 52.24 to 56.37
+     - 42.61 to 46.11
      - 40 to 60
      - ``zout``
      - extracted stage
    * - the same, mismatch samples (ohm)
-     - 47.21 to 51.27 in 10 of 10
+     - 47.10 to 51.27 in 10 of 10
      -
      -
      - 40 to 60
@@ -228,11 +228,11 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - 1.6, 3.5, 6.0, 9.5 ± 1
      - ``deemph``
      - extracted stage
-   * - segment current (mA)
-     - 0.810
-     - 0.674
-     - 0.955
-     - 0.65 at slow
+   * - segment current, switching mean (mA)
+     - 0.803
+     - 0.659 (0.667 at −40 C)
+     - 0.948
+     - 0.65 at every corner
      - ``driver_bias``
      - extracted stage
    * - output capacitance of the drawn stage alone (fF)
@@ -258,11 +258,11 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - channel model
 
 Block figures (typical, slow, fast), schematic blocks, the driver bias with the extracted
-output stage. The driver_bias, pulse and clock_buffer figures are from the CI run of d65cad8.
-The near-end swing (``driver``, with the output stage extracted) and the pad capacitance
-(``pad``, schematic) come from ``signoff sim signoff/tamseg.toml driver`` and ``pad`` at the
-three corners on commit f884572, whose cells are those of d65cad8. They have no row, so CI does
-not run them.
+output stage. The driver_bias, pulse and clock_buffer figures are from the CI run of f906aef.
+The near-end swing (``driver``, with the output stage extracted) comes from ``signoff sim
+signoff/tamseg.toml driver`` at the three corners on commit f906aef, and the pad capacitance
+(``pad``, schematic) from ``signoff sim`` of ``pad`` on commit f884572, whose pad_esd cell is
+unchanged since. They have no row, so CI does not run them.
 
 .. list-table::
    :header-rows: 1
@@ -273,39 +273,39 @@ not run them.
      - Fast
      - Bench
    * - vdd less vdrv, running (mV)
-     - 346
-     - 221
-     - 463
+     - 341
+     - 219
+     - 456
      - ``driver_bias``
    * - vdrv settling from the clocks' start (UI)
-     - 35
-     - 58
-     - 20
+     - 34
+     - 57
+     - 18
      - ``driver_bias``
    * - vdrv ripple, UI 64 to 80 (mV)
-     - 8.5
-     - 14.7
-     - 8.4
+     - 8.7
+     - 13.8
+     - 8.7
      - ``driver_bias``
    * - near-end swing, all segments on main (mVppd)
-     - 494
-     - 442
-     - 551
+     - 503
+     - 443
+     - 565
      - ``driver``
    * - pulse width at half height (UI)
-     - 1.065
+     - 1.067
      - 1.097
-     - 1.035
+     - 1.037
      - ``pulse``
    * - MUX current while precharged, of its on current
      - 0.57 %
      - 0.27 %
-     - 1.70 %
+     - 1.66 %
      - ``pulse``
    * - pulse generators' share of the energy (pJ/bit)
-     - 1.60
+     - 1.61
      - 1.51
-     - 1.72
+     - 1.73
      - ``pulse``
    * - clock buffer 20-80 % rise into 640 fF (ps)
      - 40.8
@@ -319,10 +319,12 @@ not run them.
      - ``pad``
 
 The model's budgets at the allocation the logic finds (``model`` bench, typical, slow, fast, CI
-run of d65cad8): ISI costs 32.7, 28.4 and 37.7 mV of eye height, 2 mV rms noise 28.1 mV at
-1e-12, random jitter 4.0, 2.5 and 4.0 mV, and the 3 sigma offset of one phase's MUX devices 5.1,
-5.4 and 6.8 mV. In time, ISI and noise cost 0.38, 0.41 and 0.35 UI and jitter 0.12, 0.11 and
-0.13 UI.
+run of f906aef): ISI costs 32.9, 28.6 and 38.6 mV of eye height, 2 mV rms noise 28.1 mV at
+1e-12, random jitter 5.5, 2.5 and 5.5 mV, and the 3 sigma offset of one phase's MUX devices 4.8,
+5.4 and 5.5 mV. In time, ISI and noise cost 0.38, 0.41 and 0.35 UI and jitter 0.12, 0.11 and
+0.13 UI. The bench also prints the segment's steps and each edge's half-height crossing (0.99,
+1.30 and 0.76 UI after its window opens), so a slow or inverted segment shows as a figure and the
+model's eye closes, rather than the bench stopping.
 The characterisation fixtures in ``tests/cases/characterisation_*.json``, which the logic's
 cases use, are generated by ``model/characterise.py`` through the ``model`` bench, and each
 records the commit of the cells it was made from.
@@ -446,7 +448,7 @@ the earliest at fast, and the retimer bench checks both bounds at every corner.
      - 0.255
      -
 
-These come from FLOWRUN. The flow script also times the block once more with a copy of the SDC
+These come from the CI run of f906aef named in the README. The flow script also times the block once more with a copy of the SDC
 whose bounds are moved 0.2 ns later, and fails unless the tap words' setup slack moves by
 +0.2 ns and their hold slack by −0.2 ns (it read +0.2000 and −0.2000 ns). The worst setup slack
 at slow is on an input path into the segment search, not on a tap word. After synthesis the
@@ -662,7 +664,7 @@ Each plot in ``doc/`` is generated and committed with the make target that draws
      - SDD21 of the channel model
      - ``make channel`` (``channel/gen_channel.py``)
    * - ``eye_typical.png``, ``eye_slow.png``, ``eye_fast.png``
-     - far-end eye of the transistor lane, extracted stage, 127 bits after start-up (CI run of d65cad8)
+     - far-end eye of the transistor lane, extracted stage, 127 bits after start-up (CI run of f906aef)
      - ``make eyes RUNS=...`` (``benches/plot_eye.py`` on the ``lane.txt`` of each corner's run)
    * - ``training_trace.png``
      - the segment search around the model at typical
@@ -697,7 +699,7 @@ driver, and its pull-up current sources beside the loads. The following changed.
   hold the segment current across corners instead: the first lane pulled the MUX gates to the
   supply, and its segment current spread from 0.40 to 0.96 mA between the slow and the fast
   corner, which left the slow far-end eye with under 1 mV of margin. The regulated vdrv brings
-  that spread to 0.65 to 0.96 mA, at the cost of a bias cell, MUX devices about three times wider
+  that spread to 0.66 to 0.95 mA of switching mean, at the cost of a bias cell, MUX devices about three times wider
   (so that vdrv keeps 120 mV of headroom at the worst crossed case) and pulse generators retimed
   for the larger gate (1.6 pJ/bit against 1.2 planned). The change and its review are in
   ``doc/design_review.rst`` (cases D1 to D5).

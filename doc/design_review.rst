@@ -37,8 +37,9 @@ yet, the column says so and the item stands in ``signoff/pending``.
      - First latch transparent while clk8 is high, second latch (bits 4 to 7) while clk8 is low,
        stream latch k while ph k+2 is high. Bit k leaves in window k+4 and bit k+4 in window k+8,
        with 1 UI of setup and hold.
-     - ``benches/retimer.sp`` (walking one and walking zero), rows ``retimer_windows``,
-       ``retimer_setup`` and ``retimer_hold`` (1 UI each side of the window) at every corner. The
+     - The ``retimer`` bench (``benches/retimer.py`` running ``benches/retimer.sp``, walking one
+       and walking zero at both launch bounds), rows ``retimer_windows``, ``retimer_setup`` and
+       ``retimer_hold`` (1 UI each side of the window) at every corner. The
        whole segment path is checked by the lane's error count at every corner.
    * - R3
      - A failed calibration left code 31, where the high side is 20 to 31 ohm, and a small
@@ -232,10 +233,10 @@ cases through the changes that followed. Cases E1 to E5 were found in those chan
        on an inverted clk8, as the kit has no falling-edge flip-flop).
      - Rows ``flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast``,
        the retimer rows at both bounds at every corner, and the lane at every corner launched at
-       its corner's binding bound. In a
-       ``signoff sim`` run of the flow bench the tap words have 1.103, 1.675 and 2.027 ns of
-       setup slack and 0.859, 0.543 and 0.369 ns of hold slack at slow, typical and fast, and the
-       block's worst setup slack at slow is 0.090 ns.
+       its corner's binding bound. In the CI run
+       of f906aef the tap words have 0.923, 1.675 and 1.977 ns of setup slack and 0.750, 0.452
+       and 0.255 ns of hold slack at slow, typical and fast, the block's worst setup slack at
+       slow is 0.090 ns, and the lane has no errors at any corner.
    * - E1
      - With the earliest bound left against the rising edge, or given ``-clock_fall`` with the old
        sign, a word arriving at the falling edge itself still passes, while the retimer loses the
@@ -249,7 +250,7 @@ cases through the changes that followed. Cases E1 to E5 were found in those chan
      - ``flow/run_flow.py`` times the routed block again with a copy of the SDC whose bounds are
        moved by 0.2 ns and fails unless the tap words' slack moves by 0.2 ns. Moved
        0.2 ns later, the bounds moved the tap words' setup slack by +0.2000 ns and their hold
-       slack by −0.2000 ns (``signoff sim`` of the flow bench).
+       slack by −0.2000 ns (CI run of f906aef).
    * - E2
      - No bench launched where the logic now launches, about 0.35 to 0.7 ns before the rising
        edge at slow and about 1.2 ns before it at fast.
@@ -274,7 +275,7 @@ cases through the changes that followed. Cases E1 to E5 were found in those chan
      - Rows ``segment_current_typical``, ``segment_current`` and ``segment_current_cold``, met by
        the circuit (E4). The
        mean reads 0.803, 0.659 and 0.948 mA at typical, slow and fast and 0.667 mA at slow and
-       −40 C (``signoff sim`` of the driver_bias bench).
+       −40 C (CI run of f906aef).
    * - E4
      - The driver bias regulates a static copy, while the pulsed devices carry 15 uA more to
        64 uA less than it.
@@ -295,7 +296,7 @@ cases through the changes that followed. Cases E1 to E5 were found in those chan
      - The fault ``tests/faults/pulse_end_width_slip.patch`` on row ``timing_margin``, counted in
        CI. With the
        slip the model bench runs to its end at every corner and gives 0 UI at typical and slow
-       and 0.375 UI at fast (``signoff sim`` of the model bench on a patched copy).
+       and 0.4375 UI at fast, so CI counts the fault as caught (CI run of f906aef).
    * - T3
      - The pull-up calibration never acts on transistors: pu_code is 0 at every corner, crossed
        case and mismatch sample.

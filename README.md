@@ -36,54 +36,54 @@ paragraph below the table names the run.
 | figure | typical | slow | fast | limit | run | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared | 0 | 0 | 0 | 0 | `lane` | extracted stage |
-| far-end eye height (mVppd) | 90.13 | 76.90 | 100.16 | 50 | `lane` | extracted stage |
+| far-end eye height (mVppd) | 89.48 | 77.23 | 103.12 | 50 | `lane` | extracted stage |
 | far-end eye width (UI) | 0.875 | 0.859 | 0.875 | 0.55 | `lane` | extracted stage |
-| energy per bit (pJ) | 9.35 | 7.92 | 11.00 | 18 at typical (stretch 10) | `lane` | extracted stage |
-| model eye height on the same bits (mVppd), error against transistors | 89.68, 0.5 % | 76.97, 0.1 % | 99.64, 0.5 % | 20 % | `lane` | model |
+| energy per bit (pJ) | 9.56 | 7.93 | 11.17 | 18 at typical (stretch 10) | `lane` | extracted stage |
+| model eye height on the same bits (mVppd), error against transistors | 91.10, 1.8 % | 77.46, 0.3 % | 102.50, 0.6 % | 20 % | `lane` | model |
 | codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0; 1, 3 | | `lane`, `model` | Icarus around the model |
-| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.508 | 0.484 | 0.516 | 0.15 | `model` | model, estimate |
-| single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.38 to 51.04 | 52.28 to 56.37 | 42.71 to 46.11 | 40 to 60 | `zout` | extracted stage |
-| the same, mismatch samples (ohm) | 47.21 to 51.27 in 10 of 10 | | | 40 to 60 | `zout`, samples | extracted stage |
+| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.508 | 0.484 | 0.523 | 0.15 | `model` | model, estimate |
+| single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.29 to 51.04 | 52.24 to 56.37 | 42.61 to 46.11 | 40 to 60 | `zout` | extracted stage |
+| the same, mismatch samples (ohm) | 47.10 to 51.27 in 10 of 10 | | | 40 to 60 | `zout`, samples | extracted stage |
 | de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.53, 3.47, 5.96, 9.46 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | extracted stage |
-| segment current (mA) | 0.810 | 0.674 | 0.955 | 0.65 at slow | `driver_bias` | extracted stage |
+| segment current, switching mean (mA) | 0.803 | 0.659 (0.667 at −40 C) | 0.948 | 0.65 at every corner | `driver_bias` | extracted stage |
+| word launch of the benches (ns from the rising clk8 edge) | 0.89 | 0.60 | −1.49 | inside the retimer's window | `retimer`, `lane` | schematic |
 | output capacitance of the drawn stage alone (fF) | 617.97 | 627.85 | 612.41 | 800 | `stage` | extracted layout |
 | logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
-| routing violations; setup and hold slack at slow and fast (ns) | 0; −0.514, 0.092 (slow), 0.117, 0.096 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
+| routing violations; setup and hold slack at slow and fast (ns) | 0; 0.090, 0.071 (slow), 1.181, 0.109 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
-| CPU time of the lane bench (min) | 31.7 | 30.6 | 32.9 | 35 | `lane` | |
+| CPU time of the lane bench (min) | 17.5 | 16.8 | 18.1 | 35 | `lane` | |
 
-Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit d65cad8
+Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit f906aef
 beside a copy of shared with an empty HOME, with nothing else running on the machine. It took
-55 minutes of wall time on eight cores, within the simulation budget's 60 (aim 30), and 280 CPU
-minutes in all, over its 240. Its verdicts were `SIGNOFF OPEN tamseg`, with every failing item
-on the pending list, and `SIGNOFF PASS output_stage` (DRC zero, LVS matched, layout fault
-caught), and pytest passed (335 tests). Its spec phase took 37 minutes, set by the three lane
-benches, and its faults phase 17 minutes, most of it the model bench's corners under the planted
-pulse-generator slip.
+28 minutes of wall time on eight cores, within the 60-minute budget, and 153 CPU minutes in
+all. Its verdicts were `SIGNOFF OPEN tamseg` (spec 42 of 43, with the one failing row on the
+pending list, and every planted fault caught) and `SIGNOFF PASS output_stage` (DRC zero, LVS
+matched, layout fault caught), and pytest passed (380 tests). Its spec phase took 19 minutes and
+its faults phase 9. The machines that run CI here differ about twofold in speed (the CI of
+d65cad8 took 55 minutes and 280 CPU minutes on a slower one), so CPU figures are compared as
+ratios within one run.
 
-The lane benches took 31.7, 30.6 and 32.9 CPU minutes at typical, slow and fast, within the
-35-minute budget. Against the CI run of 280209c (67 minutes of wall time and 337 CPU minutes)
-the lane's stopped operating point now takes the channel's DC resistance, the calibration's
-transient decides only the checks that its DC margins leave in doubt, the characterisation
-sends its step sooner at typical and fast, where vdrv has settled, the de-emphasis bench runs
-its four allocations in one run, and the wiring check starts from its stopped point. The lane's
-figures are those of that run within 0.04 mVppd, the model's within 0.09 mVppd and one
-statistical-eye step of 1/128 UI at fast, and de-emphasis rose by 0.04 to 0.05 dB, because each
-allocation is now read after vdrv has settled. The CPU total stays in `signoff/pending`. The
-datasheet's section on simulation cost gives where the time goes and the reference run behind
-the step limit.
+tamseg_ctrl launches its tap words on the falling edge of clk8, so its own clock tree no longer
+makes them late at slow, and the SDC bounds them at each corner by the same launch window that
+the transmitter benches use. The retimer bench checks both ends of that window at every corner,
+and the lane, model and de-emphasis benches launch at the end that binds: the latest at typical
+and slow and the earliest at fast. The driver bias now holds the switching stage's mean segment
+current rather than its static copy above 0.65 mA, including the slow corner at −40 C, and the
+model bench prints a bad segment's figures instead of stopping, so the planted pulse-generator
+slip is caught (0 UI of timing margin at typical and slow). The datasheet gives the launch
+window, the flow's slack of the tap words and each change's failure notes.
 
 Every row of the specification that is not met or not built yet is listed in `signoff/pending`,
-which CI prints. The open items are the flow's setup slack at slow (−0.514 ns, because the logic's
-own clock tree delays its tap words, review case S1), the pulse width at slow with rppd at its
-best case (1.130 UI against 1.1 UI, a crossed case of the project's own), the replica's high
-check, the planted pulse-generator fault, which stops its bench at slow, the simulation
-budget's CPU total, and the cases of the later design review that this tree has no fix for yet
-(segment current as the switching mean, pull-up and impedance cross-checks, eye-monitor training). The plots in `doc/`
-are the channel loss (`channel_loss.png`), the lane's eyes on the extracted stage from the CI run
-of d65cad8 (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
-(`training_trace.png`), the model's bathtub at typical (`bathtub.png`) and the drawn output stage
-(`output_stage_layout.png`), each with its generator named in the datasheet.
+which CI prints. The one failing row is the pulse width at slow with rppd at its best case
+(1.129 UI against 1.1 UI, a crossed case of the project's own, with six recorded attempts). The
+other items are the replica's high check, the CPU total, and the parts still to build: the eye
+monitor and climb for training, the model's channel at shorter lengths, the pull-up and
+impedance cross-checks, run lengths that follow vdrv's settling, the lane's start check, the
+fixtures from the extracted stage, the energy figure's scope and the lane's eye plot. The plots
+in `doc/` are the channel loss (`channel_loss.png`), the lane's eyes on the extracted stage from
+the CI run of f906aef (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at
+typical (`training_trace.png`), the model's bathtub at typical (`bathtub.png`) and the drawn
+output stage (`output_stage_layout.png`), each with its generator named in the datasheet.
 
 ## Running it
 
