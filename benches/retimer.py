@@ -18,12 +18,27 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 FIGURES = ("window_errors", "windows", "setup_margin_ui", "hold_margin_ui")
 
 
-def deck_text(env, launch):
-    title, _, body = DECK.read_text().partition("\n")
+def launched_deck(deck, head, launch):
+    """A retimer deck's text with head after its title and its launch parameter set to launch."""
+    title, _, body = deck.read_text().partition("\n")
     if len(LAUNCH_LINE.findall(body)) != 1:
-        raise BenchError(f"{DECK} must hold exactly one '.param launch=' line")
-    body = LAUNCH_LINE.sub(f".param launch={launch * 1e12:.1f}p", body)
-    return "\n".join([title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", body])
+        raise BenchError(f"{deck} must hold exactly one '.param launch=' line")
+    body = LAUNCH_LINE.sub(f".param launch={launch}", body)
+    return "\n".join([title, *head, body])
+
+
+def read_figures(log_path, names):
+    """The "name = value" figures of a retimer run's log, with every one of names present."""
+    figures = {name: float(value) for name, value in FIGURE.findall(log_path.read_text(errors="replace"))}
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"{log_path} prints no {' '.join(missing)}")
+    return figures
+
+
+def deck_text(env, launch):
+    head = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    return launched_deck(DECK, head, f"{launch * 1e12:.1f}p")
 
 
 def run(folder, env, launch):
@@ -33,12 +48,8 @@ def run(folder, env, launch):
     deck = folder / "retimer.sp"
     deck.write_text(deck_text(env, launch))
     run_ngspice(folder, deck)
-    log = (folder / "retimer.log").read_text(errors="replace")
-    figures = {name: float(value) for name, value in FIGURE.findall(log)}
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise BenchError(f"{folder / 'retimer.log'} prints no {' '.join(missing)}")
-    cpu, per_ui = deck_cost(log, deck.read_text())
+    figures = read_figures(folder / "retimer.log", FIGURES)
+    cpu, per_ui = deck_cost((folder / "retimer.log").read_text(errors="replace"), deck.read_text())
     if per_ui is None:
         raise BenchError(f"{deck} holds no single fixed-length transient")
     return figures, cpu, per_ui

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 import tomllib
@@ -13,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.retimer import launched_deck, read_figures  # noqa: E402
 from model.ngspice import BenchError, run_bench, run_ngspice, write_spiceinit  # noqa: E402
 
 DECK = ROOT / "benches" / "retimer_window.sp"
@@ -28,8 +28,6 @@ LATEST_START_PS = 500
 EARLIEST_START_PS = -1000
 REACH_PS = 1200
 
-LAUNCH_LINE = re.compile(r"^\.param launch=\S+$", re.MULTILINE)
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 FIGURES = ("window_errors", "setup_margin_ui", "hold_margin_ui", "launch_ns", "word_arrival_rise_ns",
            "word_arrival_fall_ns")
 
@@ -68,12 +66,7 @@ def header(corner):
 
 
 def deck_text(corner, launch_ps):
-    text = DECK.read_text()
-    title, _, body = text.partition("\n")
-    if len(LAUNCH_LINE.findall(body)) != 1:
-        raise BenchError(f"{DECK} must hold exactly one '.param launch=' line")
-    body = LAUNCH_LINE.sub(f".param launch={launch_ps}p", body)
-    return "\n".join([title, *header(corner), body])
+    return launched_deck(DECK, header(corner), f"{launch_ps}p")
 
 
 def run(name, corner, launch_ps):
@@ -82,11 +75,7 @@ def run(name, corner, launch_ps):
     write_spiceinit(folder)
     (folder / "window.sp").write_text(deck_text(corner, launch_ps))
     run_ngspice(folder, folder / "window.sp")
-    log = (folder / "window.log").read_text(errors="replace")
-    figures = {key: float(value) for key, value in FIGURE.findall(log)}
-    missing = [key for key in FIGURES if key not in figures]
-    if missing:
-        raise BenchError(f"{folder / 'window.log'} prints no {' '.join(missing)}")
+    figures = read_figures(folder / "window.log", FIGURES)
     figures["passes"] = (figures["window_errors"] == 0 and figures["setup_margin_ui"] >= 1
                          and figures["hold_margin_ui"] >= 1)
     print(f"{name} {launch_ps:+d} ps: errors {figures['window_errors']:.0f}, "
