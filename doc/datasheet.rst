@@ -404,12 +404,13 @@ bounds (``TAMSEG_TIMING_CORNER``), and the stock flow repairs against the tighte
      - 0.97 / −1.52
      - 0.92 / −1.406
 
-The window comes from ``make retimer-window`` (``doc/retimer_window.csv``): the latest and
-earliest launch of the word sources, as offsets from the rising edge of the clk8 source, at which
-every stream bit stays 1 UI clear of its pulse window with no window error. The earliest bound is
+The window comes from ``make retimer-window`` (``doc/retimer_window.csv``, schematic retimer
+and clock buffers): the latest and earliest launch of the word sources, as offsets from the
+rising edge of the clk8 source, at which every stream bit stays 1 UI clear of its pulse window
+with no window error. The earliest bound is
 counted at the retimer's pins, so the bench's kit buffer lies inside the window at both ends. At
 slow the lane loses far-end eye above a 0.60 ns launch (63.74 mVppd at 0.78 ns against 76.90 at
-0.60 ns, ``signoff sim`` of the lane), so the bound is held there. At fast the window of ff
+0.60 ns, ``signoff sim`` of the lane, extracted stage), so the bound is held there. At fast the window of ff
 transistors at 1.14 V and 105 C is narrower (0.92 / −1.49 ns) and is taken. The lane,
 characterisation and de-emphasis benches launch at the latest bound at typical and slow and at
 the earliest at fast, and the retimer bench checks both bounds at every corner.
