@@ -61,7 +61,10 @@ pending list, and every planted fault caught) and `SIGNOFF PASS output_stage` (D
 matched, layout fault caught), and pytest passed (380 tests). Its spec phase took 19 minutes and
 its faults phase 9. The machines that run CI here differ about twofold in speed (the CI of
 d65cad8 took 55 minutes and 280 CPU minutes on a slower one), so CPU figures are compared as
-ratios within one run.
+ratios within one run. A second `.ci/run` in the same way on commit 2f95170, after the retimer
+bench's deck writer was shared with its window sweep and the documents were updated, gave every
+row's figure exactly as before, in 28 minutes of wall time and 151.5 CPU minutes, with the same
+verdicts.
 
 tamseg_ctrl launches its tap words on the falling edge of clk8, so its own clock tree no longer
 makes them late at slow, and the SDC bounds them at each corner by the same launch window that
