@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 1500 50 0 1 {name=l96 lab=inn}
 C {devices/lab_pin.sym} 1500 110 0 1 {name=l97 lab=high_tap}
 C {devices/lab_pin.sym} 1500 80 0 1 {name=l98 lab=vss}
 T {Series resistors bring the replica nodes up to the divider impedance that faces them in the same check. The strongarm kicks both inputs on the clock edge, and with 3.55 kohm on inp against 1.16 kohm on inn the high check moved by 18 mV, with 5.76 against 5.41 kohm (transmission gates included) by 2 mV} 750 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 800 360 0 0 {name=RSH w=1e-6 l=10.35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 360 0 0 {name=RSH w=1e-6 l=10.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l99 lab=high}
 C {devices/lab_pin.sym} 800 390 0 1 {name=l100 lab=high_tap}
 T {2.75 kohm: the high node is about 0.8 kohm near the turnover (RLH beside RRX and the low node), so inn matches the 3.55 kohm of ref_high} 700 420 0 0 0.18 0.18 {}
