@@ -145,7 +145,7 @@ T {Series resistors bring the replica nodes up to the divider impedance that fac
 C {sg13g2_pr/rppd.sym} 800 360 0 0 {name=RSH w=1e-6 l=10.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l99 lab=high}
 C {devices/lab_pin.sym} 800 390 0 1 {name=l100 lab=high_tap}
-T {2.75 kohm: the high node is about 0.8 kohm near the turnover (RLH beside RRX and the low node), so inn matches the 3.55 kohm of ref_high} 700 420 0 0 0.18 0.18 {}
+T {2.76 kohm: the high node is about 0.8 kohm near the turnover (RLH beside RRX and the low node), so inn matches the 3.55 kohm of ref_high} 700 420 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1200 360 0 0 {name=RSL w=1e-6 l=33.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l101 lab=low}
 C {devices/lab_pin.sym} 1200 390 0 1 {name=l102 lab=low_tap}

@@ -1169,3 +1169,51 @@ bench alone cannot set the latest bound there. At typical the lane at 0.89 ns ga
 been found. The slow corner's latest bound is now 0.60 ns, where the lane keeps the eye and the
 model agreement of every earlier run, and the SDC holds the routed words to it. The routed logic's
 words arrive about 0.3 ns before the rising edge at slow, so the tighter bound costs it nothing.
+
+The high check turned over up to 6.3 mV above its margin in a mismatch sample
+-----------------------------------------------------------------------------
+
+With vdrv at its running value the ``zout`` bench put the high check's turnover (between the
+largest failing and the smallest passing DC margin of its code table) at 0.53 to 2.29 mV at
+typical, and at 3.92 to 6.00 mV and 4.55 to 6.30 mV in mismatch samples 1 and 4, against the
+5.2 mV (two code steps) that design review case R3 allows for the comparator (``signoff sim`` of
+``zout`` at typical with its ten samples, commit da9c895).
+
+We found the cause in hand runs of the bench's own calibration deck, with the code held near the
+turnover and a series source on inp that stepped the high check's margin by 0.5 mV a check. With
+ideal sources the strongarm of the typical run turned over at 0 to 0.5 mV, and the same with
+3.5 kohm on both inputs, but at 2.0 to 2.5 mV with 5.76 kohm on inp and 5.41 kohm on inn. Those
+are the replica's own source impedances in the high check at code 14 (an ac run of the replica,
+transmission gates included), and on the replica itself the strongarm also turned over at 2.0 to
+2.5 mV. The series resistor of the high node had been sized for a node of 1.16 kohm, but RLH
+beside RRX and the low side makes about 0.8 kohm, so the clock kick still pulled inp further down
+than inn. In sample 4 the strongarm's own offset was 2 to 3 mV and the imbalance added the rest
+(5.0 to 5.5 mV on the replica).
+
+RSH is now 10.4 um (2.76 kohm), which brings inn to within 10 ohm of inp at code 14 (it is 0.2 kohm
+higher at code 0 and 0.2 kohm lower at code 31, where the check is far from zero). A first value of
+10.35 um gave the same turnovers within one code (-4.45 to 4.54 mV over the samples), but with it
+the impedance deck at slow and -40 C stopped on a point that gmin stepping had left 30 mV off at
+code 12 (output resistance -662 ohm). In hand runs that deck went wrong at code 8 with 10.3 um and
+found every point with 9.015 and 10.4 um, so its DC sweep is fragile there whatever the resistor.
+The turnovers are now as follows (``signoff sim`` of ``zout``, commit c903dbd). The hand runs at
+0.25 mV steps were made with 10.35 um.
+
+===========================  ======================  ============================
+Run                          Code table (mV)         Hand run, 10.35 um (mV)
+===========================  ======================  ============================
+typical                      -1.18 to 0.53           -0.25 to 0
+slow                         -0.18 to 1.35           0 to 0.25
+fast                         -2.37 to -0.47          -1.00 to -0.75
+ten samples at typical       -4.45 to 2.74           -3.75 to 3.00
+===========================  ======================  ============================
+
+Three of the crossed cases of the ``zout`` bench turn over at -0.93 to 0.54 mV (slow, -40 C), -0.55
+to 0.93 mV (ss with rppd at its best case) and -1.64 to 0.38 mV (ff with rppd at its worst case), at
+pu_code 0 as before (commit c903dbd). The fourth, ff at 1.14 V and 105 C, stopped before its
+calibration with 10.35 um (commit 7f4ce37), because vdrv has not settled in the 37 UI that the bench
+gives the fast corner, which stands in the pending list (``settling_runs``).
+
+The low check is left as it was. Its inputs see 13.3 to 13.8 kohm on inp against 17.0 kohm on
+inn at typical, but it keeps more than 150 mV of margin at code 0 at every corner. The
+``strongarm`` bench does not hold the replica, so its figures are unchanged.
