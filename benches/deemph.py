@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT))
 from benches.lane import segment_codes, sources  # noqa: E402
 from model.deemph import deemphasis  # noqa: E402
 from model.measure import read_wrdata  # noqa: E402
-from model.ngspice import (EDGE, START, UI, bus, environment, includes, run_bench, run_ngspice,  # noqa: E402
-                           transient, transient_cost, word_launch, write_spiceinit)
+from model.ngspice import (START, UI, bus, environment, includes, run_bench, run_ngspice,  # noqa: E402
+                           step_pwl, transient, transient_cost, word_launch, write_spiceinit)
 
 POSTS = (1, 2, 3, 4)
 RUN_BITS = 6
@@ -79,15 +79,11 @@ def register_lines(vdd):
     """Tap and sign bits of every segment, stepping from one allocation to the next at each
     block's start, as the logic's registers would."""
     allocations = [segment_codes(0, post) for post in POSTS]
+    times = [block_start(block) for block in range(1, len(allocations))]
     lines = []
 
     def pwl(values):
-        points = [(0.0, values[0])]
-        for block in range(1, len(values)):
-            if values[block] != values[block - 1]:
-                t = block_start(block)
-                points += [(t, values[block - 1]), (t + EDGE, values[block])]
-        return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+        return step_pwl(values, times)
 
     for segment in range(12):
         taps = [taps[segment] for taps, _ in allocations]

@@ -1,14 +1,13 @@
 """Pull-up calibration sweep of the replica and strongarm on transistors, and vdrv at its running point."""
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from model.measure import MeasurementError, read_wrdata
+from model.ngspice import run_ngspice, step_pwl, write_spiceinit
 
 CODES = 32
 LEVELS = 13                 # 0 to 12 segments pulling out_n low
@@ -170,11 +169,11 @@ def sweep(run_dir, env, impedance=False, running=None):
     write_spiceinit(run_dir)
     # the DC sweep first, whose margins choose the checks of the transient
     (run_dir / "calibration_dc.sp").write_text(deck(header, netlist, vdd, False, probes, vdrv))
-    run_ngspice(run_dir, "calibration_dc.sp", DC_LOG)
+    run_ngspice(run_dir, run_dir / "calibration_dc.sp")
     finished(run_dir / DC_LOG)
     checks = transient_checks(margins_from(read_table(run_dir / TABLE, False)))
     (run_dir / "calibration.sp").write_text(deck(header, netlist, vdd, False, probes, vdrv, checks))
-    run_ngspice(run_dir, "calibration.sp", LOG)
+    run_ngspice(run_dir, run_dir / "calibration.sp")
     result = read_sweep(run_dir, vdd)
     draws = {}
     if probes:
@@ -191,7 +190,7 @@ def sweep(run_dir, env, impedance=False, running=None):
     # deck, so the stage is swept in a deck of its own. The decks place the same blocks
     # first, so a mismatch sample draws them alike, and the draws are compared to prove it.
     (run_dir / "impedance.sp").write_text(deck(header, netlist, vdd, True, probes, vdrv))
-    run_ngspice(run_dir, "impedance.sp", IMPEDANCE_LOG)
+    run_ngspice(run_dir, run_dir / "impedance.sp")
     finished(run_dir / IMPEDANCE_LOG)
     second = read_draws((run_dir / IMPEDANCE_LOG).read_text(errors="replace"), probes)
     same_draws(draws, second, "the calibration deck", "the impedance deck")
@@ -210,7 +209,7 @@ def running_point(run_dir, env):
 
     def run(uis):
         (run_dir / "running.sp").write_text(running_deck(header, netlist, vdd, probes, uis))
-        run_ngspice(run_dir, "running.sp", RUNNING_LOG)
+        run_ngspice(run_dir, run_dir / "running.sp")
         return read_running(run_dir, probes, uis)
 
     point = run(SHORT_RUNS.get(env.get("SIGNOFF_CORNER"), RUN_UIS))
@@ -338,14 +337,10 @@ def check_time(index):
     return (index + 1) * PERIOD
 
 
-def step_pwl(values, vdd):
+def register_pwl(values, vdd):
     """PWL of a register bit that takes values[j] half a period before check j."""
-    points = [(0.0, vdd * values[0])]
-    for index in range(1, len(values)):
-        if values[index] != values[index - 1]:
-            t = check_time(index) - PERIOD / 2
-            points += [(t, vdd * values[index - 1]), (t + EDGE, vdd * values[index])]
-    return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+    times = [check_time(index) - PERIOD / 2 for index in range(1, len(values))]
+    return step_pwl([vdd * value for value in values], times, digits=5)
 
 
 def bus(name, high):
@@ -401,11 +396,11 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None, checks=None):
         values = [(code >> bit) & 1 for code in codes]
         lines += [f"bcode_dc{bit} code_dc[{bit}] 0 v = {vdd} * (floor((v(code_value) + 0.25) / {2 ** bit})"
                   f" - 2 * floor((v(code_value) + 0.25) / {2 ** (bit + 1)}))",
-                  f"vcode{bit} code_src[{bit}] code_dc[{bit}] pwl({step_pwl(values, vdd)})",
+                  f"vcode{bit} code_src[{bit}] code_dc[{bit}] pwl({register_pwl(values, vdd)})",
                   f"rcode{bit} code[{bit}] code_src[{bit}] {REGISTER_OHMS}"]
     select = "0" if impedance else f"{vdd} * (v(sub_value) > 0.5)"
     lines += [f"bselect_dc select_dc 0 v = {select}",
-              f"vselect select_src select_dc pwl({step_pwl(selects, vdd)})",
+              f"vselect select_src select_dc pwl({register_pwl(selects, vdd)})",
               f"rselect select select_src {REGISTER_OHMS}",
               "",
               "* pull-up bias, replica and comparator",
@@ -604,42 +599,6 @@ def output_stage_lines(vdd):
                   f"rrx{level} {out_p} {out_n} 100",
                   f"bprobe{level} 0 {out_n} i = {PROBE_AMPS:g} * (v(point) > 0.5)"]
     return lines
-
-
-# Running
-
-def write_spiceinit(run_dir):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CalibrationError("PDK_ROOT is not set")
-    osdi = sorted((Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise CalibrationError(f"no OSDI models under {pdk_root}")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + [f"osdi {path}" for path in osdi]
-    (Path(run_dir) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-FAILURES = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                      r"no simulations run|unknown subckt|too (few|many) parameters|"
-                      r"unable to open|is not a valid .* line|no such command|undefined parameter",
-                      re.IGNORECASE | re.MULTILINE)
-
-
-def run_ngspice(run_dir, deck_name, log_name):
-    log = Path(run_dir) / log_name
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck_name], cwd=run_dir, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
-        except OSError as error:
-            raise CalibrationError(f"cannot start ngspice: {error}") from error
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise CalibrationError(f"ngspice exited with {result.returncode}, see {log}")
-    found = FAILURES.search(text)
-    if found:
-        line = text[found.start():].split("\n", 1)[0].strip()
-        raise CalibrationError(f"ngspice reported '{line}', see {log}")
 
 
 # Reading

@@ -56,7 +56,11 @@ MAX_STEP = "20p"
 OPTRAN_STEP = "10n"
 SETTINGS = ("set wr_singlescale", "set wr_vecnames", "option klu", "option reltol=3e-3",
             "option rshunt=1e12")
-FAILURE_MARKERS = ("\nError", "Timestep too small", "simulation(s) aborted", "no simulations run")
+# Singular-matrix warnings while the operating point is found are harmless, so only these fail a run
+FAILURES = re.compile(r"^[ \t]*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                      r"no simulations run|unknown subckt|too (few|many) parameters|"
+                      r"unable to open|is not a valid .* line|no such command|undefined parameter",
+                      re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -104,6 +108,21 @@ def word_launch(corner):
     return getattr(window, window.binds)
 
 
+def step_pwl(levels, times, digits=4):
+    """PWL points of a line that holds levels[0] from t = 0 and takes levels[j] from times[j - 1],
+    each step lasting EDGE. The times are printed with digits decimals."""
+    if len(times) != len(levels) - 1:
+        raise BenchError(f"{len(levels)} levels need {len(levels) - 1} step times, not {len(times)}")
+    points = [(0.0, levels[0])]
+    for previous, level, t in zip(levels, levels[1:], times):
+        if level == previous:
+            continue
+        if t <= points[-1][0]:
+            raise BenchError(f"a step at {t * 1e9:.3f} ns starts before the one ahead of it has ended")
+        points += [(t, previous), (t + EDGE, level)]
+    return " ".join(f"{t:.{digits}e} {v:.4g}" for t, v in points)
+
+
 def word_pwl(bits, vdd, launch, start=START):
     """PWL points of one word-bit line: a new value at each launch, held for 8 UI.
 
@@ -112,15 +131,8 @@ def word_pwl(bits, vdd, launch, start=START):
     """
     if start + 8 * UI + launch <= EDGE:
         raise BenchError(f"a launch of {launch * 1e9:.3f} ns puts word 1 before the run starts")
-    points = [(0.0, vdd * bits[0])]
-    for word, value in enumerate(bits):
-        t = start + word * 8 * UI + launch
-        previous = points[-1][1]
-        level = vdd * value
-        if level != previous:
-            points.append((t, previous))
-            points.append((t + EDGE, level))
-    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
+    times = [start + word * 8 * UI + launch for word in range(1, len(bits))]
+    return step_pwl([vdd * value for value in bits], times)
 
 
 def bus(name, high):
@@ -197,6 +209,8 @@ def start_lines(nodeset, initial):
 
 
 def write_spiceinit(run_dir):
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set")
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     for name in OSDI:
@@ -212,16 +226,19 @@ def run_ngspice(run_dir, deck):
     log = Path(run_dir) / f"{Path(deck).stem}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=run_dir, stdout=handle,
-                                stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+        try:
+            result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=run_dir, stdout=handle,
+                                    stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+        except OSError as error:
+            raise BenchError(f"cannot start ngspice: {error}") from error
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
-    # singular-matrix warnings while the operating point is found are harmless
-    for marker in FAILURE_MARKERS:
-        if marker in text:
-            raise BenchError(f"ngspice reported '{marker.strip()}', see {log}")
+    found = FAILURES.search(text)
+    if found:
+        line = text[found.start():].split("\n", 1)[0].strip()
+        raise BenchError(f"ngspice reported '{line}', see {log}")
     return cpu
 
 

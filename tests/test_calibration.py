@@ -411,7 +411,7 @@ def test_each_copy_opens_one_window_a_segment_on_its_level_side():
 
 def test_code_bits_step_half_a_period_before_their_check():
     values = [(index // 2 >> 1) & 1 for index in range(2 * CODES)]
-    numbers = [float(field) for field in calibration.step_pwl(values, VDD).split()]
+    numbers = [float(field) for field in calibration.register_pwl(values, VDD).split()]
     times, levels = numbers[0::2], numbers[1::2]
     # code 2 is the first with bit 1 set, and it is decided at check 4
     first = calibration.check_time(4) - calibration.PERIOD / 2
@@ -449,11 +449,11 @@ def fake_running(monkeypatch, tmp_path, settle_ui):
     probes = calibration.draw_probes(netlist, {**calibration.SHARED, **calibration.DRIVER_BIAS})
     lengths = []
 
-    def run_ngspice(run_dir, deck_name, log_name):
-        stop = float(re.search(r"(?m)^tran 1p (\S+)", (run_dir / deck_name).read_text()).group(1))
+    def run_ngspice(run_dir, deck):
+        stop = float(re.search(r"(?m)^tran 1p (\S+)", Path(deck).read_text()).group(1))
         lengths.append(round((stop - calibration.RUN_START) / calibration.UI))
         log = [f"{probe} = 0" for probe in probes] + ["rppd_sheet = 260", "sweep done"]
-        (run_dir / log_name).write_text("\n".join(log) + "\n")
+        (run_dir / f"{Path(deck).stem}.log").write_text("\n".join(log) + "\n")
         t, v = running_wave(settle_ui)
         kept = t <= stop + calibration.UI / 2
         lines = [" time v(vdrv)"] + [f" {a:.9e} {b:.9e}" for a, b in zip(t[kept], v[kept])]

@@ -40,6 +40,29 @@ def test_word_line_refuses_a_launch_before_the_run():
         ngspice.word_pwl(np.array([0, 1]), 1.2, -4e-9)
 
 
+def test_step_line_steps_only_where_the_level_changes():
+    text = ngspice.step_pwl([0.0, 0.0, 1.2, 0.6], [1e-9, 2e-9, 5e-9])
+    values = [float(v) for v in text.split()]
+    times, levels = values[0::2], values[1::2]
+    edge = ngspice.EDGE
+    assert times == pytest.approx([0, 2e-9, 2e-9 + edge, 5e-9, 5e-9 + edge], abs=1e-15)
+    assert levels == pytest.approx([0, 0, 1.2, 1.2, 0.6])
+
+
+def test_step_line_prints_its_times_to_the_digits_asked():
+    assert ngspice.step_pwl([0, 1], [3.27686e-6]).split()[2] == "3.2769e-06"
+    assert ngspice.step_pwl([0, 1], [3.27686e-6], digits=5).split()[2] == "3.27686e-06"
+
+
+def test_step_line_refuses_steps_out_of_order_or_miscounted():
+    with pytest.raises(ngspice.BenchError, match="before the one ahead"):
+        ngspice.step_pwl([0, 1, 0], [2e-9, 2e-9 + ngspice.EDGE / 2])
+    with pytest.raises(ngspice.BenchError, match="before the one ahead"):
+        ngspice.step_pwl([0, 1], [0.0])
+    with pytest.raises(ngspice.BenchError, match="step times"):
+        ngspice.step_pwl([0, 1, 0], [1e-9])
+
+
 def test_benches_launch_at_the_bound_that_binds():
     window = ngspice.word_window
     assert ngspice.word_launch("typical") == window("typical").latest
@@ -150,6 +173,12 @@ def test_spiceinit_loads_every_osdi_model(tmp_path, monkeypatch):
     assert lines[3:] == [f"osdi {folder / name}" for name in ngspice.OSDI]
 
 
+def test_spiceinit_without_a_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ngspice.BenchError, match="PDK_ROOT"):
+        ngspice.write_spiceinit(tmp_path)
+
+
 def test_spiceinit_without_a_model_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     osdi_folder(tmp_path)
@@ -177,13 +206,28 @@ def test_clean_run_leaves_its_log_beside_the_deck(tmp_path, monkeypatch):
     assert (tmp_path / "bench.log").read_text() == "done\n"
 
 
+def test_singular_matrix_warnings_pass(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch, "Warning: singular matrix:  check node xtx.n1")
+    assert ngspice.run_ngspice(tmp_path, deck) >= 0
+
+
+def test_run_without_ngspice_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* bench\n.end\n")
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(ngspice.BenchError, match="cannot start ngspice"):
+        ngspice.run_ngspice(tmp_path, deck)
+
+
 def test_run_with_a_nonzero_exit_fails(tmp_path, monkeypatch):
     deck = fake_ngspice(tmp_path, monkeypatch, "done", status=1)
     with pytest.raises(ngspice.BenchError, match="exited with 1"):
         ngspice.run_ngspice(tmp_path, deck)
 
 
-@pytest.mark.parametrize("output", ["Timestep too small", "note\nError: no such node"])
+@pytest.mark.parametrize("output", ["Timestep too small", "note\nError: no such node",
+                                    "  error: unknown subckt: xrep", "too few parameters for subcircuit",
+                                    "doAnalyses: TRAN:  Timestep too small; simulation(s) aborted"])
 def test_run_that_reports_a_failure_fails(tmp_path, monkeypatch, output):
     deck = fake_ngspice(tmp_path, monkeypatch, output)
     with pytest.raises(ngspice.BenchError, match="ngspice reported"):
