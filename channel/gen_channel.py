@@ -240,11 +240,19 @@ def ladder(segments=SEGMENTS):
     return arms
 
 
-def ladder_abcd(arms, frequency):
+def scaled_ladder_abcd(arms, frequency):
+    """ABCD of the ladder as (a, b, c, d, log_scale), the true matrix being the four times
+    exp(log_scale).
+
+    Above a section's cut-off every section multiplies the matrix by more than 2, so a long ladder
+    overflows a float there. The cascade is brought back to a largest entry of 1 after every arm
+    and the factor kept as a logarithm.
+    """
     frequency = np.asarray(frequency, dtype=float)
     one = np.ones(len(frequency), dtype=complex)
     zero = np.zeros(len(frequency), dtype=complex)
     a, b, c, d = one, zero, zero, one
+    log_scale = np.zeros(len(frequency))
     for arm in arms:
         if isinstance(arm, SeriesArm):
             z = arm.impedance(frequency)
@@ -254,14 +262,25 @@ def ladder_abcd(arms, frequency):
             y = arm.admittance(frequency)
             a = a + b * y
             c = c + d * y
-    return a, b, c, d
+        largest = np.maximum.reduce([np.abs(a), np.abs(b), np.abs(c), np.abs(d)])
+        a, b, c, d = a / largest, b / largest, c / largest, d / largest
+        log_scale += np.log(largest)
+    return a, b, c, d, log_scale
+
+
+def ladder_abcd(arms, frequency):
+    """ABCD of the ladder. It overflows above the sections' cut-off, where scaled_ladder_abcd does not."""
+    a, b, c, d, log_scale = scaled_ladder_abcd(arms, frequency)
+    with np.errstate(over="ignore"):
+        factor = np.exp(log_scale)
+    return a * factor, b * factor, c * factor, d * factor
 
 
 def ladder_s21(arms, frequency):
     """S21 of one leg between 50 ohm ports, which is also the SDD21 of the pair."""
-    a, b, c, d = ladder_abcd(arms, frequency)
+    a, b, c, d, log_scale = scaled_ladder_abcd(arms, frequency)
     z0 = TERMINATION
-    return 2 / (a + b / z0 + c * z0 + d)
+    return 2 * np.exp(-log_scale) / (a + b / z0 + c * z0 + d)
 
 
 def line_s21(segments, frequency):

@@ -399,9 +399,12 @@ one block bench at the case in doubt, and the model was run on channels of other
      - The model's channel gives NaN for every length under about 0.78 of its own, because the
        ladder's ABCD overflows above its 45 GHz cut-off inside the model's band.
      - serious
-     - Open. A transfer that stays finite over the whole band for every length the training
-       cases use, tested at 8 and 11 dB against scikit-rf's S21 of the line.
-     - Not built yet. It stands in ``signoff/pending`` (``channel_short``).
+     - The ladder's cascade is brought back to a largest entry of 1 after every arm, with the
+       factor kept as a logarithm and put back last, so the transfer falls to zero above the
+       cut-off instead of overflowing. No length is cut out of the band.
+     - ``tests/test_model.py``: at 8 and 11 dB the model's matched transfer stays finite up to
+       250 GHz and its 1 UI pulse is the pulse of scikit-rf's S21 of the line within 2 % of the
+       peak; the link is finite at length scales of 0.57, 0.7 and 0.79; a cascade of two arms by hand.
 
 Lesser findings
 ---------------

@@ -1169,3 +1169,15 @@ bench alone cannot set the latest bound there. At typical the lane at 0.89 ns ga
 been found. The slow corner's latest bound is now 0.60 ns, where the lane keeps the eye and the
 model agreement of every earlier run, and the SDC holds the routed words to it. The routed logic's
 words arrive about 0.3 ns before the rising edge at slow, so the tighter bound costs it nothing.
+
+Model channel overflows on shorter lengths
+------------------------------------------
+
+When the channel's sections were lengthened from 4 to 7 ps, the ladder's cut-off fell from 80 to
+45 GHz, inside the link model's FFT band. A channel shorter than about 0.78 of the 14 dB one still
+passes more than the model's cut-off level at 20 GHz, so the model computes its transfer over the
+whole band, and there each section multiplies the ladder's ABCD by more than 2 until the products
+overflow. Link.from_characterisation at a length scale of 0.7 or 0.5714 (8 dB) gave a NaN pulse.
+The cascade is now scaled back to a largest entry of 1 after every arm and its factor kept as a
+logarithm, so the transfer underflows to zero past the cut-off. At 8 and 11 dB the model's pulse
+is the pulse of scikit-rf's S21 of the line within 2 % of its peak (``tests/test_model.py``).

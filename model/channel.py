@@ -4,7 +4,6 @@ import dataclasses
 from functools import lru_cache
 
 import numpy as np
-import skrf
 
 from channel import gen_channel
 
@@ -38,20 +37,17 @@ def scaled_segments(length_scale):
                  for segment in gen_channel.SEGMENTS)
 
 
-def channel_network(frequency, length_scale=1.0) -> skrf.Network:
-    """One leg of the ladder that the transistor lane simulates, as a scikit-rf network."""
+def _frequencies(frequency):
     frequency = np.asarray(frequency, dtype=float)
     if frequency.ndim != 1 or frequency.size == 0 or np.any(frequency < 0):
         raise ChannelError("frequencies must be a non-empty list of values of zero or more")
-    a, b, c, d = gen_channel.ladder_abcd(gen_channel.ladder(scaled_segments(length_scale)), frequency)
-    abcd = np.stack([np.stack([a, b], axis=-1), np.stack([c, d], axis=-1)], axis=-2)
-    grid = skrf.Frequency.from_f(frequency, unit="Hz")
-    return skrf.Network(frequency=grid, a=abcd, z0=gen_channel.TERMINATION)
+    return frequency
 
 
 def sdd21(frequency, length_scale=1.0):
     """S21 of one leg between 50 ohm ports, which is the SDD21 of the uncoupled pair."""
-    return channel_network(frequency, length_scale).s[:, 1, 0]
+    frequency = _frequencies(frequency)
+    return gen_channel.ladder_s21(gen_channel.ladder(scaled_segments(length_scale)), frequency)
 
 
 def near_to_far(frequency, length_scale=1.0, source_resistance=SOURCE_RESISTANCE,
@@ -62,16 +58,14 @@ def near_to_far(frequency, length_scale=1.0, source_resistance=SOURCE_RESISTANCE
     near end is I / (Y_s + 1/50). Into the channel with the far pad and receiver, the far end is
     I / (Y_s (A + B Y_l) + C + D Y_l), with ABCD the channel and Y_l the far-end load.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    network = channel_network(frequency, length_scale)
+    frequency = _frequencies(frequency)
+    a, b, c, d, log_scale = gen_channel.scaled_ladder_abcd(
+        gen_channel.ladder(scaled_segments(length_scale)), frequency)
     omega = 2 * np.pi * frequency
     source = 1 / source_resistance + 1j * omega * source_capacitance
     load = 1 / RECEIVER_LEG + 1j * omega * far_capacitance
-    a = network.a[:, 0, 0]
-    b = network.a[:, 0, 1]
-    c = network.a[:, 1, 0]
-    d = network.a[:, 1, 1]
-    return (source + 1 / CHARACTERISATION_LEG) / (source * (a + b * load) + c + d * load)
+    # the ladder's matrix comes scaled, and its factor is put back last
+    return np.exp(-log_scale) * (source + 1 / CHARACTERISATION_LEG) / (source * (a + b * load) + c + d * load)
 
 
 @lru_cache(maxsize=8)

@@ -73,6 +73,57 @@ def test_sdd21_at_nyquist():
     assert 20 * np.log10(abs(channel.sdd21([1.25e9])[0])) == pytest.approx(-14.0, abs=0.2)
 
 
+# Shorter channels, whose ladders run past their cut-off inside the model's band
+
+def test_scaled_cascade_by_hand():
+    frequency = np.array([1e9, 3e9])
+    series = gen_channel.SeriesArm(1e-9, 2.0, np.zeros(len(gen_channel.SKIN_POLES)))
+    shunt = gen_channel.ShuntArm(1e-12, np.zeros(len(gen_channel.DIELECTRIC_POLES)))
+    a, b, c, d, log_scale = gen_channel.scaled_ladder_abcd([series, shunt], frequency)
+    z = series.impedance(frequency)
+    y = shunt.admittance(frequency)
+    scale = np.exp(log_scale)
+    np.testing.assert_allclose(a * scale, 1 + z * y, rtol=1e-12)
+    np.testing.assert_allclose(b * scale, z, rtol=1e-12)
+    np.testing.assert_allclose(c * scale, y, rtol=1e-12)
+    np.testing.assert_allclose(d * scale, np.ones(2), rtol=1e-12)
+
+
+@pytest.mark.parametrize("loss_db", [8.0, 11.0])
+def test_shorter_channel_transfer_is_the_line_s21(loss_db):
+    scale = loss_db / 14.0
+    assert 20 * np.log10(abs(channel.sdd21([1.25e9], scale)[0])) == pytest.approx(-loss_db, abs=0.2)
+
+    # the whole band of a 2 ps record, far past the sections' 45 GHz cut-off
+    points, step = 2**15, 2e-12
+    frequency = np.fft.rfftfreq(points, step)
+    transfer = channel.near_to_far(frequency, scale, source_resistance=50.0, source_capacitance=0.0,
+                                   far_capacitance=0.0)
+    assert np.all(np.isfinite(transfer))
+    line = np.empty_like(transfer)
+    line[1:] = gen_channel.line_s21(channel.scaled_segments(scale), frequency[1:])
+    line[0] = transfer[0]
+    nyquist = np.argmin(np.abs(frequency - 1.25e9))
+    assert abs(transfer[nyquist]) == pytest.approx(abs(line[nyquist]), rel=0.02)
+
+    # 1 UI pulse through both
+    time = np.arange(points) * step
+    spectrum = np.fft.rfft(((time >= 1e-9) & (time < 1.4e-9)).astype(float))
+    model_pulse = np.fft.irfft(spectrum * transfer, points)
+    line_pulse = np.fft.irfft(spectrum * line, points)
+    assert model_pulse.max() == pytest.approx(line_pulse.max(), rel=0.02)
+    assert abs(np.argmax(model_pulse) - np.argmax(line_pulse)) * step < 10e-12
+    assert np.sum((model_pulse - line_pulse) ** 2) < 1e-3 * np.sum(line_pulse ** 2)
+
+
+@pytest.mark.parametrize("scale", [8.0 / 14.0, 0.7, 11.0 / 14.0])
+def test_shorter_channel_link_is_finite(scale, link, tmp_path):
+    path = model_fixtures.write(tmp_path / "c.json", model_fixtures.characterisation())
+    shorter = Link.from_characterisation(path, length_scale=scale)
+    assert np.all(np.isfinite(shorter.pulse))
+    assert link.pulse.max() < shorter.pulse.max() < model_fixtures.SEGMENT_V * 12
+
+
 # Allocation and superposition
 
 def test_post_cursor_by_hand(link):
