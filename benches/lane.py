@@ -33,7 +33,11 @@ from model.prbs import prbs7  # noqa: E402
 PRBS_START = 100e-12
 STARTUP_UI = 40
 SINGLE_STARTUP_UI = 16
-START_TOLERANCE = 1e-3      # vdrv at the first time point against the running point held
+# Each held state of the driver bias at the first time point against the running point. A start
+# that misses it has fallen back on the clocks stopped, from which vdrv needs about 60 UI at slow,
+# more than the start-up, so the bench fails it. vdrv alone is not enough, because at fast the
+# stopped and running vdrv differ by only 1.7 mV while the amplifier's states differ by 26 to 29 mV.
+START_TOLERANCE = 1e-3
 SETTLE_BAND = 0.01
 COMPARED_BITS = 127
 NO_RESPONSE = 0.05
@@ -43,7 +47,7 @@ TRANSMITTER = "xlane.xtx."
 CHANNEL_NETLIST = ROOT / "channel" / "channel.spice"
 FOLLOW_PADS = (TRANSMITTER + "xpad_p.", TRANSMITTER + "xpad_n.", "xlane.xpad_rxp.", "xlane.xpad_rxn.")
 FIGURE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
-LANE_VECTORS = FIGURE_VECTORS + (f"v({TRANSMITTER}vdrv)",)
+LANE_VECTORS = FIGURE_VECTORS + tuple(f"v({TRANSMITTER}{node})" for node in RUNNING_NODES)
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
 
@@ -243,6 +247,35 @@ def start_point(stopped, held, common_mode=None):
     return {**moved, **bias}, pinned
 
 
+def start_offsets(wave, held):
+    """Each held state at the run's first time point less the value held, by lane node."""
+    offsets = {}
+    for node, value in held.items():
+        vector = f"v({node})"
+        if vector not in wave:
+            raise MeasurementError(f"the lane run did not write {vector}")
+        offsets[node] = float(wave[vector][0] - value)
+    if not offsets:
+        raise MeasurementError("the lane holds no state to start from")
+    return offsets
+
+
+def print_start(offsets, tolerance=START_TOLERANCE):
+    """The start check's figures. A start outside the tolerance on any state is a missed start."""
+    worst = max(offsets, key=lambda node: abs(offsets[node]))
+    missed = abs(offsets[worst]) > tolerance
+    if missed:
+        print(f"note: the lane did not start from its running point: {worst.removeprefix(TRANSMITTER)} "
+              f"was {offsets[worst] * 1e3:+.2f} mV from the value held, so the run started from the "
+              f"stopped operating point and its figures are not those of a running start")
+    print(f"start_missed = {int(missed)}")
+    print(f"start_offset_mv = {abs(offsets[worst]) * 1e3:.3f}")
+    for node, offset in offsets.items():
+        name = node.removeprefix(TRANSMITTER).replace(".", "_")
+        print(f"start_offset_{name}_mv = {offset * 1e3:.3f}")
+    return missed
+
+
 def settle_ui(t, vdrv, startup_ui, start=START):
     """UI from the first clock edge until every UI mean of vdrv stays within SETTLE_BAND of
     its mean over the compared bits, and the largest deviation of a UI mean from it."""
@@ -393,13 +426,10 @@ def main():
         print(f"cpu_s = {cpu:.0f}")
         return
 
-    # A Newton failure falls back on the transient op, which drops the held states. The run
-    # then starts from the clocks stopped, which its 64 UI of start-up also cover.
+    # A Newton failure falls back on the transient op, which drops the held states. The start
+    # check then fails the bench, and the figures are still printed.
     vdrv = wave[f"v({TRANSMITTER}vdrv)"]
-    from_running = abs(vdrv[0] - held[TRANSMITTER + "vdrv"]) <= START_TOLERANCE
-    if not from_running:
-        print(f"note: the lane started with vdrv at {vdrv[0]:.4f} V, not at the running point "
-              f"{held[TRANSMITTER + 'vdrv']:.4f} V, so from the stopped operating point")
+    offsets = start_offsets(wave, held)
     settled, excursion = settle_ui(wave["time"], vdrv, STARTUP_UI, first_edge)
 
     eye, near_eye, energy = lane_figures(wave, stream, vdd, STARTUP_UI, first_edge)
@@ -427,9 +457,10 @@ def main():
     print(f"post = {post}")
     print(f"cal_fail = {int(bool(codes['cal_fail']))}")
     print(f"train_fail = {int(bool(codes['train_fail']))}")
-    print(f"running_start = {int(from_running)}")
+    print_start(offsets)
     print(f"vdrv_start_v = {vdrv[0]:.4f}")
     print(f"vdrv_settle_ui = {settled}")
+    print(f"characterise_step_bit = {data['step_bit']}")
     print(f"vdrv_excursion_mv = {excursion * 1e3:.2f}")
     print_cost("characterise", characterise_cpu, characterise_uis,
                transient_cost(run_dir / "characterise.log", characterise_uis))

@@ -119,6 +119,7 @@ def main():
     print(f"vdrv_run_ui = {running.uis}")
     print(f"vdrv_settle_ui = {running.settle_ui}")
     print(f"vdrv_window_unsettled_ui = {max(0, running.settle_ui - (running.uis - calibration.RUN_WINDOW_UIS))}")
+    print(f"vdrv_window_spread_mv = {running.spread * 1e3:.3f}")
     print(f"rppd_sheet_ohm = {running.sheet_ohm:.1f}")
     print(f"running_cpu_s = {running_cpu:.0f}")
     running_uis = calibration.RUN_START / UI + running.uis

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model.measure import MeasurementError, read_wrdata
+from model import settling
 from model.ngspice import run_ngspice, step_pwl, write_spiceinit
 
 CODES = 32
@@ -56,15 +57,16 @@ GUARD_V = 10e-3
 SETTLE_TOLERANCE = 5e-3
 
 # Running point: the lane's clocks start one nanosecond in, and vdrv is the mean of the last 16
-# UI. The lane sends data after 64 UI of start-up, so the run lasts 80 UI, and the phases and
-# streams are those of the driver bias testbench.
+# UI. The run pauses every RUN_STEP_UIS from RUN_FIRST_UIS on and ends at the first pause where
+# vdrv has settled (model/settling.py), so it lasts as long as vdrv's own recovery needs. vdrv
+# settles from the clocks' start in 19 to 58 UI at the three corners and 46 UI at ff, 1.14 V,
+# 105 C (driver bias bench), and the slow corner's recovery carries a long tail after that.
+# The phases and streams are those of the driver bias testbench.
 RUN_START = 1e-9
-RUN_UIS = 80
-# 64 UI already cost 345 CPU s at typical and 399 s at fast, where vdrv settles in 35 and 19 UI,
-# so those corners stop 1 to 2 UI after the settling and the mean. The run is never repeated:
-# one that settles inside its last 16 UI prints how far into them it settled.
-SHORT_RUNS = {"typical": 52, "fast": 37}
-RUN_WINDOW_UIS = 16
+RUN_FIRST_UIS = 32
+RUN_STEP_UIS = 4
+RUN_LIMIT_UIS = 200
+RUN_WINDOW_UIS = settling.WINDOW_UIS
 SETTLE_BAND = 0.01
 # A 40 ps step limit gives the running mean of a 10 ps limit within 1 uV at typical, and
 # takes 27 % less time. Larger limits gain little more, because the error control holds the
@@ -129,6 +131,7 @@ class RunningPoint:
     vdrv: float                 # mean over the last RUN_WINDOW_UIS
     uis: int                    # UI of running clocks
     settle_ui: int              # last UI whose mean lies outside SETTLE_BAND of vdrv
+    spread: float               # of the 4-UI means over the last RUN_WINDOW_UIS
     sheet_ohm: float            # rppd sheet resistance of the run
     draws: dict
 
@@ -201,21 +204,19 @@ def sweep(run_dir, env, impedance=False, running=None):
 
 
 def running_point(run_dir, env):
-    """Run the driver bias with the lane's 48 pulse generators on vdrv and its clocks running."""
+    """Run the driver bias with the lane's 48 pulse generators on vdrv and its clocks running,
+    until vdrv has settled."""
     run_dir = Path(run_dir)
     header, netlist, vdd = inputs(env)
     probes = draw_probes(netlist, {**SHARED, **DRIVER_BIAS})
     write_spiceinit(run_dir)
-
-    def run(uis):
-        (run_dir / "running.sp").write_text(running_deck(header, netlist, vdd, probes, uis))
-        run_ngspice(run_dir, run_dir / "running.sp")
-        return read_running(run_dir, probes, uis)
-
-    point = run(SHORT_RUNS.get(env.get("SIGNOFF_CORNER"), RUN_UIS))
-    if point.settle_ui > point.uis:
-        raise CalibrationError(f"vdrv did not settle within {SETTLE_BAND:.0%} of its mean in "
-                               f"{point.uis} UI, see {run_dir / RUNNING_WAVE}")
+    (run_dir / "running.sp").write_text(running_deck(header, netlist, vdd, probes))
+    run_ngspice(run_dir, run_dir / "running.sp")
+    point = read_running(run_dir, probes)
+    if point.spread > settling.BAND_V:
+        raise CalibrationError(f"vdrv had not settled after {point.uis} UI: its 4-UI means spread "
+                               f"{point.spread * 1e3:.2f} mV over the last {RUN_WINDOW_UIS} UI, "
+                               f"see {run_dir / RUNNING_WAVE}")
     return point
 
 
@@ -242,17 +243,35 @@ def draw_probes(netlist, blocks):
     return probes
 
 
-def read_running(run_dir, probes, uis=RUN_UIS):
+def read_running(run_dir, probes):
     """The running point from the log and waveform of the running deck."""
     run_dir = Path(run_dir)
     finished(run_dir / RUNNING_LOG)
     text = (run_dir / RUNNING_LOG).read_text(errors="replace")
+    uis = read_run_uis(text)
     try:
         wave = read_wrdata(run_dir / RUNNING_WAVE, ["v(vdrv)"])
     except MeasurementError as error:
         raise CalibrationError(str(error)) from error
     vdrv, settle_ui = running_mean(wave["time"], wave["v(vdrv)"], uis)
-    return RunningPoint(vdrv, uis, settle_ui, read_sheet(text), read_draws(text, probes))
+    try:
+        spread = settling.spread(wave["time"], wave["v(vdrv)"], RUN_START + uis * UI)
+    except MeasurementError as error:
+        raise CalibrationError(str(error)) from error
+    return RunningPoint(vdrv, uis, settle_ui, spread, read_sheet(text), read_draws(text, probes))
+
+
+def read_run_uis(text):
+    found = re.findall(r"(?m)^run_uis = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise CalibrationError(f"the run printed its length {len(found)} times, not once")
+    try:
+        uis = int(float(found[0]))
+    except ValueError as error:
+        raise CalibrationError(f"run length {found[0]!r} is not a number") from error
+    if uis != float(found[0]) or not RUN_FIRST_UIS <= uis <= RUN_LIMIT_UIS:
+        raise CalibrationError(f"a run of {found[0]} UI is not one of the running deck's pauses")
+    return uis
 
 
 def read_sheet(text):
@@ -268,7 +287,7 @@ def read_sheet(text):
     return sheet
 
 
-def running_mean(t, v, uis=RUN_UIS):
+def running_mean(t, v, uis):
     """Mean of vdrv over the last RUN_WINDOW_UIS of a run of uis UI, and the UI after which
     every UI mean stays within SETTLE_BAND of it (0 to uis, or uis + 1 if it never does)."""
     t = np.asarray(t, dtype=float)
@@ -277,25 +296,19 @@ def running_mean(t, v, uis=RUN_UIS):
         raise CalibrationError("the running waveform has no usable samples")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise CalibrationError("the running waveform holds a value that is not finite")
-    if not RUN_WINDOW_UIS <= uis <= RUN_UIS:
+    if not RUN_WINDOW_UIS <= uis <= RUN_LIMIT_UIS:
         raise CalibrationError(f"a run of {uis} UI does not hold the {RUN_WINDOW_UIS}-UI mean")
     end = RUN_START + uis * UI
     if t[0] > RUN_START or t[-1] < end * (1 - 1e-9):
         raise CalibrationError(f"the running waveform covers {t[0]:.3e} to {t[-1]:.3e} s, "
                                f"not {RUN_START:.3e} to {end:.3e} s")
 
-    def mean(start, stop):
-        inside = (t > start) & (t < stop)
-        times = np.concatenate([[start], t[inside], [stop]])
-        values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
-        return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
-
     window = RUN_START + (uis - RUN_WINDOW_UIS) * UI
-    running = mean(window, end)
+    running = settling.mean(t, v, window, end)
     settle = 0
     for ui in range(uis):
         start = RUN_START + ui * UI
-        if abs(mean(start, start + UI) - running) > SETTLE_BAND * running:
+        if abs(settling.mean(t, v, start, start + UI) - running) > SETTLE_BAND * running:
             settle = ui + 1
     if settle == uis:
         settle += 1
@@ -474,11 +487,10 @@ def driver_bias_lines(vdrv):
             f"vrunning vdrv 0 {vdrv:.6f}"]
 
 
-def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
+def running_deck(header, netlist, vdd, probes=()):
     """Pull-up bias, replica and comparator as in the calibration deck, then the driver bias
     and the lane's 48 pulse generators and output stage on vdrv, with the clocks held until
     RUN_START."""
-    t_stop = RUN_START + uis * UI
     lines = ["* tamseg vdrv with the clocks running",
              f".include {header}",
              f".include {netlist}",
@@ -556,7 +568,7 @@ def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
               # point is singular there, as in the driver bias testbench.
               "option rshunt=1e12",
               "option reltol=3e-3",
-              f"tran 1p {t_stop:.5e} 0 {RUN_MAX_STEP:g}",
+              *settling_run_lines(),
               "rusage all",
               *(f"print {probe}" for probe in probes),
               "let sheet_ohm = v(sheet)[0]",
@@ -566,6 +578,31 @@ def running_deck(header, netlist, vdd, probes=(), uis=RUN_UIS):
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def settling_run_lines():
+    """The running transient, paused every RUN_STEP_UIS from RUN_FIRST_UIS on and ended at the
+    first pause where vdrv has settled, or at RUN_LIMIT_UIS. It prints its length in UI."""
+    first = RUN_START + RUN_FIRST_UIS * UI
+    limit = RUN_START + RUN_LIMIT_UIS * UI
+    return ["let run_uis = " + str(RUN_FIRST_UIS),
+            f"let run_end = {first:.6e}",
+            "let run_settled = 0",
+            f"stop when time > {first:.6e}",
+            f"tran 1p {limit:.6e} 0 {RUN_MAX_STEP:g}",
+            "dowhile run_settled = 0",
+            *("  " + line for line in settling.control_lines("v(vdrv)", "run_end")),
+            f"  if vdrv_spread <= {settling.BAND_V:g} | run_uis >= {RUN_LIMIT_UIS}",
+            "    let run_settled = 1",
+            "  else",
+            f"    let run_uis = run_uis + {RUN_STEP_UIS}",
+            f"    let run_end = run_end + {RUN_STEP_UIS * UI:.6e}",
+            "    delete all",
+            "    stop when time > $&run_end",
+            "    resume",
+            "  end",
+            "end",
+            'echo "run_uis = $&run_uis"']
 
 
 def output_stage_lines(vdd):

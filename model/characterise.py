@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,23 +13,26 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import characterisation, ngspice  # noqa: E402
+from model import characterisation, ngspice, settling  # noqa: E402
 from model.measure import MeasurementError, read_wrdata  # noqa: E402
-from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, includes,  # noqa: E402
-                           run_bench, run_ngspice, transient, word_launch, word_pwl, write_spiceinit)
+from model.ngspice import (EDGE, MAX_STEP, OPTRAN_STEP, SETTINGS, START, UI, BenchError,  # noqa: E402
+                           bus, drawn_wiring, includes, run_bench, run_ngspice, word_launch, word_pwl,
+                           write_spiceinit)
 
 WINDOW_LAG_UI = 4           # stream bit k leaves in the pulse window k + 4 after its clk8 edge
 PHASES = 64                 # samples per UI of the edge traces
 
-# The test segment takes the pre stream, which is low for RISE_BIT bits, high for HOLD_UI bits
-# and low again. RISE_BIT + WINDOW_LAG_UI is a multiple of 4, so generator 0 opens the step.
-# The step waits for vdrv to settle from the clocks' start, because an edge taken while vdrv
-# moves carries the drift of the other segments' level. At slow vdrv's UI means were still 1.0 mV
-# from their value at 64 UI after 60 UI, and it drifted 8.8 mV more over the edges; at typical
-# they were within 1.4 mV after 48 UI and at fast within 1.3 mV after 32 UI (characterisation of
-# the CI run of 280209c). So slow waits RISE_BIT, and typical and fast send their step sooner.
-RISE_BIT = 60
-RISE_BITS = {"typical": 48, "fast": 36}
+# The test segment takes the pre stream, which is low until the step bit, high for HOLD_UI bits
+# and low again. The step waits for vdrv to settle from the clocks' start, because an edge taken
+# while vdrv moves carries the drift of the other segments' level. The run pauses before each
+# candidate step goes out and checks vdrv's 4-UI means over the 16 UI before it
+# (model/settling.py). The first candidate where they have settled is sent, by altering the pre
+# word lines, which hold zero until then. Candidates are whole words, so the step's first bit is a
+# word's bit 0, and RISE_BIT + WINDOW_LAG_UI stays a multiple of 4, so generator 0 opens the
+# step. The last candidate goes out whatever vdrv does, and the drift then shows it.
+FIRST_RISE_BIT = 24
+RISE_BIT = 120
+CHECK_LEAD = 100e-12        # pause this long before the step's word leaves its source
 HOLD_UI = 16
 TAIL_UI = 16
 SETTLE_UI = 4
@@ -58,9 +62,14 @@ def environment():
     return ngspice.environment("SIGNOFF_PROCESS", "SIGNOFF_TEMP")
 
 
-def rise_bit(corner):
-    """Bit of the pre stream that carries the step at this corner."""
-    return RISE_BITS.get(corner, RISE_BIT)
+def rise_bits():
+    """Candidate bits for the step, earliest first."""
+    return list(range(FIRST_RISE_BIT, RISE_BIT + 1, 8))
+
+
+def check_time(rise, launch):
+    """Time of the pause that decides whether the step goes out at bit rise."""
+    return START + rise * UI + launch - CHECK_LEAD
 
 
 def rise_time(rise=RISE_BIT):
@@ -89,7 +98,13 @@ def segment_codes():
     return taps, signs
 
 
-def bench_lines(vdd, launch, rise=RISE_BIT):
+def pre_words(rise):
+    """The pre stream of a step at bit rise as words of 8 bits, through the end of its run."""
+    n_words = int(np.ceil(stop_time(rise) / (8 * UI))) + 1
+    return pre_stream(8 * n_words, rise).reshape(n_words, 8)
+
+
+def bench_lines(vdd, launch):
     lines = [f"vddip vdd_ip 0 {vdd}", f"vbench vdd_bench 0 {vdd}", ""]
 
     # clocks through the kit's buffers
@@ -105,17 +120,12 @@ def bench_lines(vdd, launch, rise=RISE_BIT):
     lines.append("")
 
     # word bits
-    lines.append("* word bits, pre carries the step and main and post stay low")
-    n_words = int(np.ceil(stop_time(rise) / (8 * UI))) + 1
-    pre = np.zeros(8 * n_words, dtype=np.int8)
-    stream = pre_stream(8 * n_words, rise)
-    pre[:stream.size] = stream
-    words = {"pre": pre.reshape(n_words, 8)}
+    lines.append("* word bits, all low until the run sends the step on pre")
     for name in ("pre", "main", "post"):
         for i in range(8):
             word = f"{name}_word[{i}]"
             if name == "pre":
-                lines.append(f"v{name}{i} {name}_src{i} 0 pwl({word_pwl(words['pre'][:, i], vdd, launch)})")
+                lines.append(f"v{name}{i} {name}_src{i} 0 pwl({word_pwl([0, 0], vdd, launch)})")
             else:
                 lines.append(f"v{name}{i} {name}_src{i} 0 0")
             lines.append(f"xbuf_{name}{i} {word} {name}_src{i} vdd_bench 0 sg13g2_buf_2")
@@ -149,23 +159,86 @@ def transmitter_line():
     return "xtx " + " ".join(ports)
 
 
-def write_deck(run_dir, env, vdd, rise=None):
-    rise = rise_bit(env["SIGNOFF_CORNER"]) if rise is None else rise
+def step_transient(vdd, launch, output, vectors):
+    """Control lines of the run: paused before each candidate step until vdrv has settled, then
+    the step sent on the pre word lines and the run ended after its tails. They print the bit
+    that carried the step and the spread of vdrv's means before it."""
+    candidates = rise_bits()
+    first, last = candidates[0], candidates[-1]
+    vectors = " ".join(vectors)
+    lines = [f".save {vectors}",
+             ".control",
+             *SETTINGS,
+             "option numdgt=7",
+             # Newton, gmin and source stepping all fail on the whole transmitter, as in
+             # the other transmitter decks, so go straight to the transient op.
+             f"optran 0 0 0 {OPTRAN_STEP} 200n 0",
+             f"let step_bit = {first}",
+             f"let step_check = {check_time(first, launch):.6e}",
+             "let step_sent = 0",
+             f"stop when time > {check_time(first, launch):.6e}",
+             f"tran 1p {stop_time(last):.6e} 0 {MAX_STEP}",
+             "dowhile step_sent = 0",
+             *("  " + line for line in settling.control_lines("v(xtx.vdrv)", "step_check")),
+             f"  if vdrv_spread <= {settling.BAND_V:g} | step_bit >= {last}",
+             "    let step_sent = 1",
+             "  else",
+             "    let step_bit = step_bit + 8",
+             f"    let step_check = step_check + {8 * UI:.6e}",
+             "    delete all",
+             "    stop when time > $&step_check",
+             "    resume",
+             "  end",
+             "end",
+             'echo "step_bit = $&step_bit"',
+             'echo "step_spread = $&vdrv_spread"',
+             "delete all"]
+    # send the step, then stop after its tails
+    for rise in candidates:
+        words = pre_words(rise)
+        lines.append(f"if step_bit = {rise}")
+        lines += [f"  alter @vpre{i}[pwl] = [ {word_pwl(words[:, i], vdd, launch)} ]" for i in range(8)]
+        if rise < last:
+            lines.append(f"  stop when time > {stop_time(rise):.6e}")
+        lines += ["  resume", "end"]
+    return lines + ["rusage all",
+                    f"wrdata {output} {vectors}",
+                    ".endc",
+                    ".end"]
+
+
+def write_deck(run_dir, env, vdd):
+    launch = word_launch(env["SIGNOFF_CORNER"])
     lines = [f"* tamseg characterisation, one segment's edges, corner {env['SIGNOFF_CORNER']}",
              *includes(env),
              ""]
-    lines += bench_lines(vdd, word_launch(env["SIGNOFF_CORNER"]), rise)
+    lines += bench_lines(vdd, launch)
     lines += ["", transmitter_line(), "",
               "* near-end load",
               f"rterm_p near_p near_mid {TERMINATION}",
               f"rterm_n near_n near_mid {TERMINATION}",
               f"cterm near_mid 0 {COMMON_MODE_CAP}",
               ""]
-    lines += transient(stop_time(rise), "edges.txt", EDGE_VECTORS)
+    lines += step_transient(vdd, launch, "edges.txt", EDGE_VECTORS)
 
     deck = run_dir / "characterise.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def read_step(log):
+    """The bit that carried the step, as the run printed it."""
+    text = Path(log).read_text(errors="replace")
+    found = re.findall(r"(?m)^step_bit = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"the characterisation printed its step bit {len(found)} times, not once, see {log}")
+    try:
+        rise = float(found[0])
+    except ValueError as error:
+        raise BenchError(f"step bit {found[0]!r} is not a number, see {log}") from error
+    if rise not in rise_bits():
+        raise BenchError(f"step bit {found[0]} is not one of the run's candidates, see {log}")
+    return int(rise)
 
 
 def extract_edges(t, near, ui=UI, t_rise=None, t_fall=None, hold_ui=HOLD_UI, tail_ui=TAIL_UI):
@@ -320,11 +393,16 @@ def characterise(run_dir, env):
     vdd = float(env["SIGNOFF_VDD"])
     commit = git_commit()
     write_spiceinit(run_dir)
-    step_bit = rise_bit(env["SIGNOFF_CORNER"])
-    deck = write_deck(run_dir, env, vdd, step_bit)
+    deck = write_deck(run_dir, env, vdd)
     cpu = run_ngspice(run_dir, deck)
+    step_bit = read_step(run_dir / "characterise.log")
 
     wave = read_wrdata(run_dir / "edges.txt", list(EDGE_VECTORS))
+    spread = settling.spread(wave["time"], wave["v(xtx.vdrv)"],
+                             check_time(step_bit, word_launch(env["SIGNOFF_CORNER"])))
+    if spread > settling.BAND_V:
+        print(f"note: vdrv's 4-UI means still spread {spread * 1e3:.2f} mV when the step went out "
+              f"at bit {step_bit}, the last the run waits for")
     dt, rise, fall, segment_v = extract_edges(wave["time"], wave["v(near_p)"] - wave["v(near_n)"],
                                               t_rise=rise_time(step_bit), t_fall=fall_time(step_bit))
     drift = vdrv_drift(wave["time"], wave["v(xtx.vdrv)"], step_bit)
@@ -347,6 +425,7 @@ def characterise(run_dir, env):
         "pu_code_characterised": PU_CODE,
         "run_ui": round(stop_time(step_bit) / UI, 6),
         "step_bit": step_bit,
+        "vdrv_spread_before_step_v": round(spread, 6),
         "vdrv_drift_v": round(drift, 6),
         "running_point_v": running_point(wave["time"], wave),
         "near_common_mode_v": near_common_mode(wave["time"], wave),
@@ -372,6 +451,8 @@ def main(argv=None):
     print(f"segment_mv = {data['levels']['segment_v'] * 1e3:.2f}")
     print(f"calibration_codes = {len(data['calibration']['codes']) if 'calibration' in data else 0}")
     print(f"vdrv_drift_mv = {data['vdrv_drift_v'] * 1e3:.2f}")
+    print(f"step_bit = {data['step_bit']}")
+    print(f"vdrv_spread_before_step_mv = {data['vdrv_spread_before_step_v'] * 1e3:.3f}")
     print(f"characterise_cpu_s = {cpu:.0f}")
 
 

@@ -153,37 +153,40 @@ def test_running_deck_loads_vdrv_with_every_generator_and_the_stage():
     assert not any("segment" in line.split()[-1:] for line in running.splitlines() if line.startswith("x"))
 
 
+RUN_UIS = 80
+
+
 def running_wave(settle_ui, level=0.853, start=0.95, ripple=5e-3):
     """vdrv steps from start to level at the end of UI settle_ui - 1, with a UI-rate sawtooth."""
     ui = calibration.UI
-    t = np.linspace(0, calibration.RUN_START + calibration.RUN_UIS * ui, 20001)
+    t = np.linspace(0, calibration.RUN_START + RUN_UIS * ui, 20001)
     v = np.full_like(t, level) + ripple * (((t - calibration.RUN_START) / ui) % 1 - 0.5)
     v[t < calibration.RUN_START + settle_ui * ui] = start
     return t, v
 
 
 def test_running_mean_and_settling():
-    vdrv, settle = calibration.running_mean(*running_wave(34))
+    vdrv, settle = calibration.running_mean(*running_wave(34), RUN_UIS)
     assert vdrv == pytest.approx(0.853, abs=2e-5)
     assert settle == 34
-    vdrv, settle = calibration.running_mean(*running_wave(0))
+    vdrv, settle = calibration.running_mean(*running_wave(0), RUN_UIS)
     assert settle == 0
 
 
 def test_running_mean_names_a_run_that_never_settles():
     t, v = running_wave(0)
-    _, settle = calibration.running_mean(t, v + 0.2 * t / t[-1])
-    assert settle == calibration.RUN_UIS + 1
+    _, settle = calibration.running_mean(t, v + 0.2 * t / t[-1], RUN_UIS)
+    assert settle == RUN_UIS + 1
 
 
 def test_running_mean_needs_the_whole_run():
     t, v = running_wave(10)
     short = t < t[-1] - calibration.UI
     with pytest.raises(CalibrationError, match="covers"):
-        calibration.running_mean(t[short], v[short])
+        calibration.running_mean(t[short], v[short], RUN_UIS)
     v[100] = np.nan
     with pytest.raises(CalibrationError, match="not finite"):
-        calibration.running_mean(t, v)
+        calibration.running_mean(t, v, RUN_UIS)
 
 
 PROBES = ["@n.xdriver_bias.xmrep.nsg13_lv_nmos[delvto]", "@n.xrep.xmmr.nsg13_lv_nmos[delvto]"]
@@ -192,7 +195,7 @@ PROBES = ["@n.xdriver_bias.xmrep.nsg13_lv_nmos[delvto]", "@n.xrep.xmmr.nsg13_lv_
 def running_folder(path, log=None, wave=True):
     if log is None:
         log = "\n".join([f"{PROBES[0]} = 1.5e-03", f"{PROBES[1]} = -2.0e-03", "rppd_sheet = 2.340000e+02",
-                         "sweep done"])
+                         f"run_uis = {RUN_UIS}", "sweep done"])
     (path / calibration.RUNNING_LOG).write_text(log + "\n")
     if wave:
         t, v = running_wave(20)
@@ -205,6 +208,8 @@ def test_running_point_reads_back(tmp_path):
     point = calibration.read_running(tmp_path, PROBES)
     assert point.vdrv == pytest.approx(0.853, abs=2e-5)
     assert point.settle_ui == 20
+    assert point.uis == RUN_UIS
+    assert point.spread == pytest.approx(0.0, abs=1e-5)
     assert point.sheet_ohm == pytest.approx(234.0)
     assert point.draws == {PROBES[0]: pytest.approx(1.5e-3), PROBES[1]: pytest.approx(-2e-3)}
 
@@ -218,8 +223,14 @@ def test_running_point_reads_back(tmp_path):
     (f"{PROBES[0]} = 1e-3\nrppd_sheet = 260\nsweep done", True, "did not print"),
 ])
 def test_bad_running_output_fails(tmp_path, log, wave, message):
-    running_folder(tmp_path, log, wave)
+    running_folder(tmp_path, f"run_uis = {RUN_UIS}\n" + log, wave)
     with pytest.raises(CalibrationError, match=message):
+        calibration.read_running(tmp_path, PROBES)
+
+
+def test_running_output_without_its_length_fails(tmp_path):
+    running_folder(tmp_path, f"{PROBES[0]} = 1e-3\n{PROBES[1]} = 0\nrppd_sheet = 260\nsweep done")
+    with pytest.raises(CalibrationError, match="length 0 times"):
         calibration.read_running(tmp_path, PROBES)
 
 
@@ -440,22 +451,21 @@ def test_running_mean_of_a_short_run():
         calibration.running_mean(t, v, calibration.RUN_WINDOW_UIS - 1)
 
 
-def fake_running(monkeypatch, tmp_path, settle_ui):
-    """running_point with ngspice replaced by a waveform that settles at settle_ui."""
+def fake_running(monkeypatch, tmp_path, wave, uis):
+    """running_point with ngspice replaced by a run that paused at uis UI on the waveform wave."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     probes = calibration.draw_probes(netlist, {**calibration.SHARED, **calibration.DRIVER_BIAS})
-    lengths = []
+    decks = []
 
     def run_ngspice(run_dir, deck):
-        stop = float(re.search(r"(?m)^tran 1p (\S+)", Path(deck).read_text()).group(1))
-        lengths.append(round((stop - calibration.RUN_START) / calibration.UI))
-        log = [f"{probe} = 0" for probe in probes] + ["rppd_sheet = 260", "sweep done"]
+        decks.append(Path(deck).read_text())
+        log = [f"{probe} = 0" for probe in probes] + ["rppd_sheet = 260", f"run_uis = {uis}", "sweep done"]
         (run_dir / f"{Path(deck).stem}.log").write_text("\n".join(log) + "\n")
-        t, v = running_wave(settle_ui)
-        kept = t <= stop + calibration.UI / 2
+        t, v = wave
+        kept = t <= calibration.RUN_START + uis * calibration.UI + calibration.UI / 8
         lines = [" time v(vdrv)"] + [f" {a:.9e} {b:.9e}" for a, b in zip(t[kept], v[kept])]
         (run_dir / calibration.RUNNING_WAVE).write_text("\n".join(lines) + "\n")
 
@@ -465,25 +475,24 @@ def fake_running(monkeypatch, tmp_path, settle_ui):
            "SIGNOFF_CORNER": "typical"}
     run_dir = tmp_path / "run"
     run_dir.mkdir()
-    return env, run_dir, lengths
+    return env, run_dir, decks
 
 
-def test_short_run_at_typical(monkeypatch, tmp_path):
-    env, run_dir, lengths = fake_running(monkeypatch, tmp_path, 30)
+def test_running_point_takes_the_run_where_it_paused(monkeypatch, tmp_path):
+    env, run_dir, decks = fake_running(monkeypatch, tmp_path, running_wave(30), 52)
     point = calibration.running_point(run_dir, env)
-    assert lengths == [calibration.SHORT_RUNS["typical"]]
-    assert (point.uis, point.settle_ui) == (calibration.SHORT_RUNS["typical"], 30)
+    assert len(decks) == 1
+    assert (point.uis, point.settle_ui) == (52, 30)
+    assert point.vdrv == pytest.approx(0.853, abs=2e-5)
+    assert point.spread < calibration.settling.BAND_V
 
 
-def test_short_run_that_settles_late_fails_and_is_not_repeated(monkeypatch, tmp_path):
-    env, run_dir, lengths = fake_running(monkeypatch, tmp_path, 40)
-    with pytest.raises(calibration.CalibrationError, match="did not settle"):
+def test_running_point_that_has_not_settled_at_the_limit_fails(monkeypatch, tmp_path):
+    ui = calibration.UI
+    t = np.linspace(0, calibration.RUN_START + calibration.RUN_LIMIT_UIS * ui, 40001)
+    rising = 0.85 + 0.5e-3 * (t - calibration.RUN_START) / ui
+    env, run_dir, decks = fake_running(monkeypatch, tmp_path, (t, rising), calibration.RUN_LIMIT_UIS)
+    # 0.5 mV a UI spreads 6 mV over the window's four parts
+    with pytest.raises(calibration.CalibrationError, match="spread 6.00 mV"):
         calibration.running_point(run_dir, env)
-    assert lengths == [calibration.SHORT_RUNS["typical"]]
-
-
-def test_other_corners_run_the_whole_run(monkeypatch, tmp_path):
-    env, run_dir, lengths = fake_running(monkeypatch, tmp_path, 49)
-    env["SIGNOFF_CORNER"] = "slow"
-    assert calibration.running_point(run_dir, env).uis == calibration.RUN_UIS
-    assert lengths == [calibration.RUN_UIS]
+    assert len(decks) == 1

@@ -129,6 +129,62 @@ def test_running_start_names_the_lane_nodes():
         lane.running_start({"running_point_v": {"vdrv": 0.85}})
 
 
+HELD = {"xlane.xtx.vdrv": 0.7943, "xlane.xtx.xbias.zero": 0.7031, "xlane.xtx.xbias.amp": 0.7125}
+
+
+def first_points(**offsets):
+    """A lane run's held states, each starting offsets[name] from its held value."""
+    wave = {}
+    for node, value in HELD.items():
+        start = value + offsets.get(node.split(".")[-1], 0.0)
+        wave[f"v({node})"] = np.array([start, value, value])
+    return wave
+
+
+def figures(printed):
+    return dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+
+
+def test_start_at_the_running_point_passes(capsys):
+    offsets = lane.start_offsets(first_points(vdrv=0.2e-3, amp=-0.4e-3), HELD)
+    assert not lane.print_start(offsets)
+    printed = capsys.readouterr().out
+    assert figures(printed)["start_missed"] == "0"
+    assert float(figures(printed)["start_offset_mv"]) == pytest.approx(0.4, abs=1e-3)
+    assert "note" not in printed
+
+
+@pytest.mark.parametrize("offsets", [
+    {"vdrv": 1.7e-3, "zero": -26e-3, "amp": 29e-3},   # the fast corner's stopped point, vdrv within 2 mV
+    {"vdrv": 0.5e-3, "amp": -27e-3},                  # only the amplifier away
+    {"vdrv": 10.2e-3},                                 # the vdrv of ss, rppd at best case, stopped
+    {"vdrv": -10.2e-3},
+])
+def test_start_away_from_the_running_point_fails(capsys, offsets):
+    found = lane.start_offsets(first_points(**offsets), HELD)
+    assert lane.print_start(found)
+    printed = capsys.readouterr().out
+    assert figures(printed)["start_missed"] == "1"
+    worst = max(abs(value) for value in offsets.values())
+    assert float(figures(printed)["start_offset_mv"]) == pytest.approx(worst * 1e3, abs=1e-3)
+    assert "did not start from its running point" in printed
+
+
+def test_start_check_needs_every_held_state():
+    wave = first_points()
+    del wave["v(xlane.xtx.xbias.amp)"]
+    with pytest.raises(MeasurementError, match="xbias.amp"):
+        lane.start_offsets(wave, HELD)
+    with pytest.raises(MeasurementError, match="no state"):
+        lane.start_offsets(wave, {})
+
+
+def test_lane_writes_every_held_state():
+    data = {"running_point_v": {"vdrv": 0.85, "xbias.zero": 0.76, "xbias.amp": 0.761}}
+    for node in lane.running_start(data):
+        assert f"v({node})" in lane.LANE_VECTORS
+
+
 def stopped_point():
     return {"near_p": 0.63, "near_n": 0.79, "rx_p": 0.65, "rx_n": 0.78,
             "xlane.xtx.xpad_p.xc1.1": 0.63, "xlane.xtx.vdrv": 0.856, "xlane.xtx.xbias.xcres.1": 0.856,

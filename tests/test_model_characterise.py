@@ -148,25 +148,26 @@ def test_near_common_mode_is_the_pads_mean_over_the_last_ui():
     assert characterise.near_common_mode(t, wave) == pytest.approx(0.95)
 
 
-def test_typical_and_fast_send_their_step_sooner_than_slow():
-    assert characterise.rise_bit("slow") == characterise.RISE_BIT
-    assert characterise.rise_bit("typical") < characterise.RISE_BIT
-    assert characterise.rise_bit("fast") < characterise.rise_bit("typical")
-    for corner in ("slow", "typical", "fast", "slow_rsh_rppd_234.0"):
-        rise = characterise.rise_bit(corner)
+def test_run_holds_every_candidate_step_and_its_tails():
+    for rise in characterise.rise_bits():
         # generator 0 opens the step, and the run holds both edges and their tails
         assert (rise + characterise.WINDOW_LAG_UI) % 4 == 0
         assert characterise.stop_time(rise) == pytest.approx(
             characterise.rise_time(rise) + (characterise.HOLD_UI + characterise.TAIL_UI) * UI)
 
 
-def test_deck_runs_to_the_corner_s_stop(tmp_path):
-    for corner in ("typical", "slow"):
+def test_deck_follows_vdrv_and_not_the_corner_s_name(tmp_path):
+    controls = {}
+    for corner in ("typical", "slow", "slow_temp_-40.0"):
         env = {"SIGNOFF_CORNER": corner, "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
         lines = characterise.write_deck(tmp_path, env, 1.2).read_text().splitlines()
         tran = next(line for line in lines if line.startswith("tran "))
-        stop = characterise.stop_time(characterise.rise_bit(corner))
-        assert float(tran.split()[2]) == pytest.approx(stop, rel=1e-4)
+        assert float(tran.split()[2]) == pytest.approx(characterise.stop_time(characterise.RISE_BIT), rel=1e-4)
+        # the pre word lines hold zero until the run sends the step
+        assert all(line.split(" 0 pwl(")[1] == "0.0000e+00 0)" for line in lines if line.startswith("vpre"))
+        controls[corner] = lines[lines.index(".control"):]
+    assert controls["slow"] == controls["slow_temp_-40.0"]
+    assert len(controls["slow"]) == len(controls["typical"])
 
 
 def test_inverted_step_prints_no_crossing(capsys):
