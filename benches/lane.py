@@ -461,6 +461,7 @@ def main():
     print(f"vdrv_start_v = {vdrv[0]:.4f}")
     print(f"vdrv_settle_ui = {settled}")
     print(f"characterise_step_bit = {data['step_bit']}")
+    print(f"characterise_vdrv_drift_mv = {data['vdrv_drift_v'] * 1e3:.2f}")
     print(f"vdrv_excursion_mv = {excursion * 1e3:.2f}")
     print_cost("characterise", characterise_cpu, characterise_uis,
                transient_cost(run_dir / "characterise.log", characterise_uis))

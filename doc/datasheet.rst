@@ -52,7 +52,10 @@ while the MUX devices are gated at the full vdrv. The pulsed devices lose curren
 handover, and lose most where they run closest to threshold (slow and cold), so the tap makes
 the loop lift vdrv most there, and the switching stage's mean segment current stays above
 0.65 mA at every corner and at the slow corner at −40 C. An amplifier drives the gate of a 160 um PMOS pass device through
-a mirror buffer, so the loop is fast enough to settle within the lane's 64 UI of start-up. A
+a mirror buffer, so the loop settles within 64 UI once the clocks start from a stop
+(``driver_bias`` bench, row ``vdrv_settling``). The lane starts from the running point that its
+own characterisation reached, so it needs only 40 UI of start-up, and its row
+``lane_vdrv_settling`` holds vdrv's settling within them. A
 bleeder of two MUX fingers gives vdrv an operating point below vdd with the clocks stopped, and a
 27 pF cap_cmim reservoir holds the UI-rate ripple. Every UI exactly one pulse node of each
 segment rises, so vdrv supplies the same charge whatever the data.

@@ -178,10 +178,12 @@ was reviewed in the same way, with the specification, the plan and the first lan
      - A slow loop dominated by its amplifier settles in about 180 UI, so the lane would need
        hours of start-up.
      - serious
-     - A fast loop with a buffered pass gate, settling within the lane's 64 UI of start-up.
+     - A fast loop with a buffered pass gate, settling within 64 UI once the clocks start from a
+       stop.
      - ``driver_bias`` bench with the 48-generator load, row ``vdrv_settling`` at every corner.
-       The lane starts from the running point of its own characterisation and still starts up
-       for 64 UI, which the output common mode through the channel needs.
+       The lane starts from the running point of its own characterisation and has 40 UI of
+       start-up. Its row ``lane_vdrv_settling`` holds vdrv's settling within them at every
+       corner, and a start that misses the running point fails ``lane_running_start`` (case F2).
    * - D3
      - I_seg follows vdd over rppd (−15 % to +18 %), so a nominal 0.65 mA left the slow eye at 60
        to 72 mVppd, and the highest demand is at ss, 1.14 V, 105 C with rppd at best case.
