@@ -39,9 +39,16 @@ $(CELL_BUILD)/%.spice: $(CELL_SOURCE)/%.sch
 channel: venv
 	$(PY) -m channel.gen_channel --write channel/channel.spice --plot doc/channel_loss.png
 
-# the lane at the typical corner
+# The lane at the typical corner, and the far-end eye of that run. The eye is drawn even when a
+# row misses, as long as the run left its waveform, and make then fails with signoff's status.
+LANE_OUT ?= build/signoff/lane
 lane: all
-	signoff sim signoff/tamseg.toml lane --corner typical
+	@status=0; signoff sim signoff/tamseg.toml lane --corner typical --out $(LANE_OUT) || status=$$?; \
+	if test -f $(LANE_OUT)/spec/lane/typical/lane.txt; then \
+	    $(PY) benches/plot_eye.py $(LANE_OUT)/spec/lane/typical/lane.txt $(LANE_OUT)/eye_typical.png \
+	        --title "far-end eye, typical" || status=1; \
+	else echo "no lane waveform in $(LANE_OUT)/spec/lane/typical, so no eye"; status=1; fi; \
+	exit $$status
 
 pytest: all
 	$(PY) -m pytest -q tests tb

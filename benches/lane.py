@@ -38,7 +38,6 @@ SETTLE_BAND = 0.01
 COMPARED_BITS = 127
 NO_RESPONSE = 0.05
 LATENCY_MAX_UI = 24        # far-end latency 21 UI at typical and fast, 22 at slow
-CAL_PERIOD = 128 * UI       # strongarm clock, 19.5 MHz
 TRANSMITTER = "xlane.xtx."
 CHANNEL_NETLIST = ROOT / "channel" / "channel.spice"
 FOLLOW_PADS = (TRANSMITTER + "xpad_p.", TRANSMITTER + "xpad_n.", "xlane.xpad_rxp.", "xlane.xpad_rxn.")
@@ -112,8 +111,8 @@ def sources(stream, vdd, t_stop, pu_code, pre, post, launch, start=START, regist
                      f"{2 * UI - EDGE:.4e} {4 * UI:.4e})")
     lines.append(f"vclk8 clk8_src 0 pulse(0 {vdd} {start - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
                  f"{4 * UI - EDGE:.4e} {8 * UI:.4e})")
-    lines.append(f"vcalclk cal_clk_src 0 pulse(0 {vdd} {start + 16 * UI:.4e} {EDGE:.3e} {EDGE:.3e} "
-                 f"{CAL_PERIOD / 2 - EDGE:.4e} {CAL_PERIOD:.4e})")
+    # The logic holds the comparator clock low once calibration has ended, so it stays low here
+    lines.append("vcalclk cal_clk_src 0 0")
 
     # word bits
     n_words = int(np.ceil(t_stop / (8 * UI))) + 1

@@ -46,6 +46,7 @@ def main():
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.png)
+    print(f"far-end eye: {args.png}")
 
 
 if __name__ == "__main__":

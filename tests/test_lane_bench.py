@@ -175,3 +175,9 @@ def test_register_lines_stand_in_for_the_static_allocation():
     assert sum(line.startswith(("vtap", "vsign")) for line in static) == 36
     assert [line for line in static if not line.startswith(("vtap", "vsign"))] == \
         [line for line in given if not line.startswith(("vtap", "vsign"))]
+
+
+def test_comparator_clock_is_held_low_during_data():
+    stream = lane.main_stream("prbs", 16)
+    lines = [line for line in lane.sources(stream, 1.2, 20e-9, 0, 1, 3, 0.6e-9) if " cal_clk_src " in line]
+    assert lines == ["vcalclk cal_clk_src 0 0"]
