@@ -1181,3 +1181,36 @@ overflow. Link.from_characterisation at a length scale of 0.7 or 0.5714 (8 dB) g
 The cascade is now scaled back to a largest entry of 1 after every arm and its factor kept as a
 logarithm, so the transfer underflows to zero past the cut-off. At 8 and 11 dB the model's pulse
 is the pulse of scikit-rf's S21 of the line within 2 % of its peak (``tests/test_model.py``).
+
+Run lengths chosen by the corner's name stopped the impedance bench at ff, hot and low supply
+---------------------------------------------------------------------------------------------
+
+The impedance bench's running run lasted 37 UI at any corner named fast, and the
+characterisation sent its step at bit 36 there, because vdrv settles in 19 UI at the fast
+corner. With ff transistors at 1.14 V and 105 C vdrv needs 46 UI, so the bench stopped with "vdrv
+did not settle within 1 % of its mean in 37 UI" and printed no impedance (``signoff sim`` of
+``zout`` there at da9c895, 49 CPU s). At slow the 80-UI run passed the 1 % band but took its mean
+at 0.9214 V while vdrv still rose by about 0.3 mV a UI, against 0.9255 V at the end of the lane's
+longer characterisation.
+
+Both runs now pause every few UI and go on until the four 4-UI means of vdrv over the last 16 UI
+lie within 1 mV of each other (``model/settling.py``). The characterisation pauses before each
+word that could carry its step, and sends the step by altering the pre word sources. At commit
+3a8e63b the impedance bench ran 76 UI at ff, 1.14 V, 105 C (42.68 to 46.70 ohm, vdrv 0.8696 V,
+103 CPU s) and 108 UI at slow (52.17 to 56.37 ohm, vdrv 0.9255 V, 119 CPU s against 95 s). The
+characterisation's step went out at bit 56 at fast and at bit 64 at typical, against 36 and 48
+before, because vdrv's tail still moved by more than 1 mV over 16 UI at the old bits. That costs
+about 65 CPU s at fast and 50 s at typical for each characterisation.
+
+A lane that missed its running start went on from the stopped point
+-------------------------------------------------------------------
+
+The lane compared vdrv alone at its first time point with the running point it held, and on a
+miss printed a note and went on from the stopped operating point, from which vdrv needs about 60
+UI at slow against the lane's 40 UI of start-up. At fast the stopped and running vdrv differ by
+only 1.7 mV while the amplifier's states differ by 26 to 29 mV, so the check could pass a
+fallback. The lane now writes vdrv, ``xbias.zero`` and ``xbias.amp``, compares all three with
+the held values within 1 mV and prints ``start_missed``, which the row ``lane_running_start``
+holds at 0, with every other figure still printed. The row ``lane_vdrv_settling`` holds vdrv's
+settling within the 40 UI of start-up. At typical all three states started 0.000 mV from the held
+values and vdrv settled after 4 UI (``signoff sim`` of ``lane`` at typical, commit 3a8e63b).
