@@ -39,6 +39,15 @@ SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)\s*$", re.MULTIL
 CHECKS = {"max": "setup", "min": "hold"}
 CAPTURE_EDGE = {"setup": "rise", "hold": "fall"}
 
+# power of the routed block in data mode
+POWER_CORNER = "typical"
+BIT_RATE = 2.5e9
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+POWER_ROW = re.compile(r"^(\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$", re.MULTILINE)
+DATA_REGISTERS = re.compile(r"^data_registers (\S+) = (\d+)$", re.MULTILINE)
+LIBERTY_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
+GROUP_HEADER = re.compile(r"(\w+)\s*\(([^()]*)\)\s*$")
+
 
 def fail(message):
     print(f"run_flow: {message}", file=sys.stderr)
@@ -148,6 +157,115 @@ def slack(corner, build, results, env, sdc=SDC, name=None):
     return figures, taps
 
 
+def power_groups(text):
+    """Total power in W of each group of a report_power, which must add up to its total."""
+    rows = {}
+    for name, *values in POWER_ROW.findall(text):
+        if name in rows:
+            raise ValueError(f"{name} twice in the power report")
+        try:
+            rows[name] = [float(value) for value in values]
+        except ValueError as error:
+            raise ValueError(f"unreadable power row {name}: {error}") from error
+    missing = [name for name in POWER_GROUPS + ("Total",) if name not in rows]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} in the power report")
+    for name, (internal, switching, leakage, total) in rows.items():
+        if abs(internal + switching + leakage - total) > 1e-3 * abs(total) + 1e-12:
+            raise ValueError(f"the {name} row's parts do not add up to its total")
+    total = rows["Total"][3]
+    if abs(sum(rows[name][3] for name in POWER_GROUPS) - total) > 1e-3 * abs(total) + 1e-12:
+        raise ValueError("the groups do not add up to the total")
+    if not total > 0:
+        raise ValueError(f"total power {total} W")
+    return {name: rows[name][3] for name in POWER_GROUPS + ("Total",)}
+
+
+def liberty_groups(text):
+    """(keyword, argument, start, end, parent) of every group of a Liberty text, end past its brace."""
+    groups, stack = [], []
+    last = 0
+    for token in LIBERTY_TOKEN.finditer(text):
+        if token.group() == "{":
+            header = GROUP_HEADER.search(text, last, token.start())
+            if header is None:
+                raise ValueError(f"a group without its header at character {token.start()}")
+            groups.append([header.group(1), header.group(2).strip().strip('"'), header.start(), None,
+                           stack[-1] if stack else None])
+            stack.append(len(groups) - 1)
+            last = token.end()
+        elif token.group() == "}":
+            if not stack:
+                raise ValueError(f"an unmatched brace at character {token.start()}")
+            groups[stack.pop()][3] = token.end()
+            last = token.end()
+    if stack:
+        raise ValueError("the Liberty text ends inside a group")
+    return [tuple(group) for group in groups]
+
+
+def without_default_power(text):
+    """The Liberty text less every internal_power group without a when condition on a pin that has
+    state-dependent groups for the same related pin, and the number of groups taken out."""
+    groups = liberty_groups(text)
+    children = {}
+    for index, group in enumerate(groups):
+        children.setdefault(group[4], []).append(index)
+
+    def attributes(index):
+        start, end = groups[index][2], groups[index][3]
+        inner = text[text.index("{", start) + 1:end - 1]
+        for child in reversed(children.get(index, [])):
+            offset = text.index("{", start) + 1
+            inner = inner[:groups[child][2] - offset] + inner[groups[child][3] - offset:]
+        return inner
+
+    removed = []
+    for index, (keyword, _, _, _, _) in enumerate(groups):
+        if keyword != "pin":
+            continue
+        powers = {}
+        for child in children.get(index, []):
+            if groups[child][0] != "internal_power":
+                continue
+            own = attributes(child)
+            related = re.search(r'\brelated_pin\s*:\s*"?([^";]+)', own)
+            key = related.group(1).strip() if related else None
+            powers.setdefault(key, []).append((child, re.search(r"\bwhen\s*:", own) is not None))
+        for entries in powers.values():
+            if any(when for _, when in entries):
+                removed += [child for child, when in entries if not when]
+    kept, last = [], 0
+    for child in sorted(removed, key=lambda index: groups[index][2]):
+        kept.append(text[last:groups[child][2]])
+        last = groups[child][3]
+    kept.append(text[last:])
+    return "".join(kept), len(removed)
+
+
+def power(build, results, env, liberty, name):
+    """Power of each group of the routed block at POWER_CORNER with one Liberty, in W."""
+    log = build / f"power_{name}.log"
+    report = build / f"power_{name}.rpt"
+    env = dict(env,
+               TAMSEG_TIMING_CORNER=POWER_CORNER,
+               FLOW_LIBERTY=str(liberty),
+               FLOW_DATABASE=str(results / "6_final.odb"),
+               FLOW_SDC=str(SDC.resolve()),
+               FLOW_SPEF=str(build / f"6_final_{POWER_CORNER}.spef"),
+               FLOW_POWER_REPORT=str(report))
+    text = run(["openroad", "-no_init", "-no_splash", "-exit", "flow/power.tcl"], log, env)
+    counts = DATA_REGISTERS.findall(text)
+    if not counts or any(int(count) == 0 for _, count in counts):
+        fail(f"the data path's registers were not all found, see {log}")
+    if not report.is_file():
+        fail(f"{report} is missing")
+    try:
+        return power_groups(report.read_text(errors="replace"))
+    except ValueError as error:
+        fail(f"{report}: {error}")
+
+
 def main():
     if not Path("rtl/tamseg_ctrl.sv").is_file():
         fail("run from the project root")
@@ -206,6 +324,29 @@ def main():
     moved = {check: shifted[check][0] - taps[SHIFT_CORNER][check][0] for check in CHECKS.values()}
     figures["tap_setup_moved_ns"] = f"{moved['setup']:.4f}"
     figures["tap_hold_moved_ns"] = f"{moved['hold']:.4f}"
+
+    # Power in data mode at typical. OpenSTA adds a pin's default internal power, the group without
+    # a when condition, to its state-dependent groups, although Liberty takes the default only in
+    # a state that no condition covers. Every flip-flop's clock pin has both, so the block is also
+    # reported with a copy of the Liberty that holds the state-dependent groups alone.
+    liberty = Path(env["FLOW_HOME"], "platforms", PLATFORM, "lib", LIBERTY[POWER_CORNER])
+    try:
+        stated, removed = without_default_power(liberty.read_text())
+    except (OSError, ValueError) as error:
+        fail(f"{liberty}: {error}")
+    stated_liberty = build / f"{POWER_CORNER}_state_dependent.lib"
+    stated_liberty.write_text(stated)
+    reported = power(build, results, env, liberty, POWER_CORNER)
+    state_dependent = power(build, results, env, stated_liberty, f"{POWER_CORNER}_state_dependent")
+    for group in ("Total", "Clock", "Sequential", "Combinational"):
+        figures[f"power_{group.lower()}_{POWER_CORNER}_mw"] = f"{reported[group] * 1e3:.3f}"
+    figures[f"power_{POWER_CORNER}_pj_per_bit"] = f"{reported['Total'] / BIT_RATE * 1e12:.3f}"
+    figures[f"power_state_dependent_{POWER_CORNER}_mw"] = f"{state_dependent['Total'] * 1e3:.3f}"
+    figures[f"power_state_dependent_{POWER_CORNER}_pj_per_bit"] = \
+        f"{state_dependent['Total'] / BIT_RATE * 1e12:.3f}"
+    notes.append(f"note: power at {POWER_CORNER} with clk8 at 312.5 MHz, static inputs and the data path's "
+                 f"registers switching as flow/power.tcl sets them; {removed} default internal power "
+                 f"groups left out of the state-dependent Liberty")
 
     for name, value in figures.items():
         print(f"{name} = {value}")
