@@ -411,9 +411,10 @@ Lesser findings
 
 The drawn lane's review also noted four lesser points. The quarter-rate phases are ideal in every
 bench, so no figure shows the eye's sensitivity to quadrature or duty-cycle error, and none is
-planned. The energy figure leaves out the logic and its word drivers, the lane runs the
-comparator clock during data while the logic stops it after calibration, and the
-characterisation fixtures were made from the schematic stage. The last three stand in
-``signoff/pending`` (``energy_scope`` and ``fixtures_extracted``). The cheaper lane's review found
+planned. The energy figure leaves out the logic and its word drivers, which the datasheet
+(Energy) now states beside the routed logic's power at typical, 2.36 pJ/bit in data mode. The
+lane ran the comparator clock during data while the logic stops it after calibration, and now
+holds it low (9.556 against 9.56 pJ/bit at typical). The characterisation fixtures were made
+from the schematic stage, which stands in ``signoff/pending`` (``fixtures_extracted``). The cheaper lane's review found
 that the impedance bench takes its running vdrv partway up its recovery and that the slow
 characterisation's drift of vdrv has no bound, both in ``settling_runs``.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""tamseg_ctrl through the stock OpenROAD flow, with its routing violations, its slack and its tap words' slack."""
+"""tamseg_ctrl through the stock OpenROAD flow: routing violations, slack, the tap words' slack and power."""
 
 import json
 import os
