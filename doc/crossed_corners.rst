@@ -156,29 +156,31 @@ Results
    * - output_stage
      - ``zout``
      - slow and cold
-     - 51.64 to 55.46 ohm at pu_code 0, vdrv running at 0.8475 V (52.22 to 56.29 ohm and
-       0.9194 V at the slow corner)
+     - no impedance: the impedance deck's DC sweep lands on a wrong point at code 8, level 0
+       (out_p 0.831 V against 0.79 V at codes 7 and 9, probe step −36 mV), with vdrv held at
+       0.8618 V after 72 UI. The same deck with vdrv at 0.8625 V gives no such point
      - 40 to 60 ohm
-     - pass
+     - stops
    * - output_stage
      - ``zout``
      - fast, hot, low supply
-     - 42.47 to 46.64 ohm at pu_code 0, vdrv running at 0.8770 V (42.67 to 46.05 ohm and
-       0.7943 V at the fast corner)
+     - 42.68 to 46.70 ohm at pu_code 0, vdrv running at 0.8696 V after 76 UI, and 42.40 to
+       46.91 ohm over ten mismatch samples (42.59 to 46.11 ohm and 0.8031 V after 44 UI at the
+       fast corner)
      - 40 to 60 ohm
      - pass
    * - output_stage
      - ``zout``
      - ss, rppd at best case
-     - 43.11 to 46.65 ohm at pu_code 0, vdrv running at 0.9876 V (52.22 to 56.29 ohm and
-       0.9194 V at the slow corner)
+     - 43.09 to 46.71 ohm at pu_code 0, vdrv running at 0.9921 V after 108 UI (52.17 to 56.37
+       ohm and 0.9255 V after 108 UI at the slow corner)
      - 40 to 60 ohm
      - pass
    * - output_stage
      - ``zout``
      - ff, rppd at worst case
-     - 51.34 to 55.46 ohm at pu_code 0, vdrv running at 0.7428 V (42.67 to 46.05 ohm and
-       0.7943 V at the fast corner)
+     - 51.18 to 55.53 ohm at pu_code 0, vdrv running at 0.7550 V after 60 UI (42.59 to 46.11
+       ohm and 0.8031 V at the fast corner)
      - 40 to 60 ohm
      - pass
 
@@ -225,12 +227,23 @@ against 39 ps at the slow corner, ``pulse``), while the static copy still carrie
 
 The ``zout`` figures are the lowest and highest single-ended impedance over the swing at the
 code that the logic finds, with vdrv held at the running value that the same run measures first.
-The logic stops at pu_code 0 in every crossing, as at the corners. The crossings stay within
-0.2 ohm of the spread of the three corners (42.67 to 56.29 ohm), and the lowest figure, 42.47 ohm,
-is ff transistors at 105 C and 1.14 V. signoff writes an ``at`` parameter into the header that a
-command bench includes as well, and the bench prints the sheet resistance of its running deck
-(``rppd_sheet_ohm``), 234 and 286 ohm in the two resistor crossings. These runs used the bench's
-cell list with clock_buffer, tap_select and pulse_generator added, which its running deck needs.
+That run goes on until vdrv's 4-UI means over its last 16 UI lie within 1 mV (design review,
+case F1), so its length in UI is given with vdrv. The logic stops at pu_code 0 in every crossing,
+as at the corners. The crossings stay inside the spread of the fast and slow corners (42.59 to
+56.37 ohm) within 0.2 ohm, and the lowest figure, 42.40 ohm, is a mismatch sample with ff
+transistors at 105 C and 1.14 V, which with its nominal run is now a row of the project's own
+(``zout_low_fast_hot`` and the rows beside it). signoff writes an ``at`` parameter into the
+header that a command bench includes as well, and the bench prints the sheet resistance of its
+running deck (``rppd_sheet_ohm``), 234 and 286 ohm in the two resistor crossings. These figures
+are from ``signoff sim`` of ``zout`` at commit 3a8e63b with the extracted output stage, and each
+run took 91 to 129 CPU s.
+
+At ss and −40 C the bench now stops in its impedance sweep. The running run ended at 72 UI with
+vdrv at 0.8618 V, and at that value the DC sweep of the impedance deck finds a point at code 8
+whose low output sits 39 mV above its neighbours and falls when the probe current goes in. A
+hand run of the same deck with vdrv at 0.8625 V, about the mean that the former 80-UI run would
+have taken, swept every code cleanly. The sweep's operating point is therefore fragile there,
+whatever the run length, and the case is listed as open in the design failures.
 
 The pulse generator misses its width row with ss transistors and rppd at its best case. vdrv is
 then 74 mV higher than at the slow corner, the output device turns on earlier and off later, and

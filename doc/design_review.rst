@@ -379,16 +379,27 @@ one block bench at the case in doubt, and the model was run on channels of other
        name. At ff, 1.14 V, 105 C vdrv needs 46 UI to settle, so the impedance bench stops there,
        at the case of the lowest impedance on record (42.47 ohm).
      - serious
-     - Open. Run lengths follow vdrv's own settling, and the characterisation checks that vdrv's
-       UI means have settled before its step.
-     - Not built yet. It stands in ``signoff/pending`` (``settling_runs``).
+     - Both runs pause every few UI and go on until vdrv's 4-UI means over the last 16 UI lie
+       within 1 mV (``model/settling.py``). The characterisation sends its step, by altering
+       the pre word sources, at the first word where they do, and its drift of vdrv has a row.
+     - Rows ``zout_low_fast_hot``, ``zout_high_fast_hot`` and their ten-sample rows: 42.68 to
+       46.70 ohm, and 42.40 to 46.91 ohm over the samples, each run 72 to 76 UI long
+       (``signoff sim`` of ``zout`` at fast with 1.14 V and 105 C, commit 3a8e63b, extracted
+       stage). Row ``vdrv_drift`` on the model bench (0.05, 0.32 and 0.41 mV at fast, typical and
+       slow). ``tests/test_settling.py`` runs both pausing transients in ngspice on a known vdrv.
+       The crossed cases are recorded again in ``doc/crossed_corners.rst``.
    * - F2
      - A lane that misses its running start prints a note and is judged from the stopped point,
        and the start check compares vdrv alone.
      - moderate
-     - Open. A missed running start fails the bench, the check compares the loop's states as
-       well, and a row holds vdrv's settling inside the start-up.
-     - Not built yet. It stands in ``signoff/pending`` (``lane_start``).
+     - The lane compares vdrv, ``xbias.zero`` and ``xbias.amp`` at its first time point with the
+       values held, within 1 mV, and a miss fails row ``lane_running_start`` while every figure
+       is still printed. Row ``lane_vdrv_settling`` holds vdrv's settling within the 40 UI of
+       start-up. The texts that gave the lane 64 UI of start-up are corrected.
+     - Both rows at every corner. ``tests/test_lane_bench.py`` checks that a start away from the
+       running point fails, with the fast corner's stopped states, the amplifier alone and vdrv
+       either way. At typical the three states started 0.000 mV from the held values and vdrv
+       settled after 4 UI (``signoff sim`` of ``lane``, commit 3a8e63b).
    * - F3
      - The lean retimer's bench finds no operating point at ss, 1.14 V, −40 C.
      - moderate
@@ -418,5 +429,9 @@ planned. The energy figure leaves out the logic and its word drivers, which the 
 lane ran the comparator clock during data while the logic stops it after calibration, and now
 holds it low (9.556 against 9.56 pJ/bit at typical). The characterisation fixtures were made
 from the schematic stage, which stands in ``signoff/pending`` (``fixtures_extracted``). The cheaper lane's review found
-that the impedance bench takes its running vdrv partway up its recovery and that the slow
-characterisation's drift of vdrv has no bound, both in ``settling_runs``.
+that the impedance bench took its running vdrv partway up its recovery (0.9192 V at slow against
+0.9255 V in the lane) and that the slow characterisation's drift of vdrv had no bound. With the
+run lengths of case F1 the slow impedance bench runs 108 UI and takes 0.9255 V, against 0.9214 V
+after the former 80 UI, and its impedance moves from 52.24 to 52.17 ohm at the low end
+(``signoff sim`` of ``zout`` at slow, commits da9c895 and 3a8e63b). The slow characterisation sends its step at bit 104 and vdrv drifts 0.41 mV
+after it, under the row ``vdrv_drift``.

@@ -1214,3 +1214,16 @@ the held values within 1 mV and prints ``start_missed``, which the row ``lane_ru
 holds at 0, with every other figure still printed. The row ``lane_vdrv_settling`` holds vdrv's
 settling within the 40 UI of start-up. At typical all three states started 0.000 mV from the held
 values and vdrv settled after 4 UI (``signoff sim`` of ``lane`` at typical, commit 3a8e63b).
+
+The impedance sweep at ss and −40 C found a wrong point at one code
+-------------------------------------------------------------------
+
+Recorded again with the run lengths that follow vdrv, the ``zout`` bench at the slow corner and
+−40 C stopped with "code 8 level 0: output resistance −1.02e+03 ohm is not positive"
+(``signoff sim`` of ``zout`` with ``--at temp=-40`` at commit 3a8e63b, 266 CPU s for two runs).
+Its running run ended at 72 UI with vdrv at 0.8618 V, and with vdrv held there the impedance
+deck's DC sweep put out_p of level 0 at 0.831 V at code 8 against 0.793 and 0.796 V at codes 7
+and 9, and the probe current lowered it by 36 mV. The same deck run by hand with vdrv at 0.8625 V
+gave a positive probe step at every code and level. The DC sweep, which reaches each code by
+gmin stepping at −40 C, can therefore land on another solution at one code for a change of vdrv
+under 1 mV. The cause in the deck has not been found, and the crossed case gives no impedance.
