@@ -1224,6 +1224,6 @@ Recorded again with the run lengths that follow vdrv, the ``zout`` bench at the 
 Its running run ended at 72 UI with vdrv at 0.8618 V, and with vdrv held there the impedance
 deck's DC sweep put out_p of level 0 at 0.831 V at code 8 against 0.793 and 0.796 V at codes 7
 and 9, and the probe current lowered it by 36 mV. The same deck run by hand with vdrv at 0.8625 V
-gave a positive probe step at every code and level. The DC sweep, which reaches each code by
+gave a positive probe step at every code and level. The DC sweep, whose log shows dynamic
 gmin stepping at −40 C, can therefore land on another solution at one code for a change of vdrv
 under 1 mV. The cause in the deck has not been found, and the crossed case gives no impedance.
