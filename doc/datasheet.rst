@@ -660,9 +660,13 @@ and 9.354 against 9.334 pJ/bit (``signoff sim`` of the lane at typical, uncommit
 193 UI instead of 223. The ``driver_bias`` bench still starts from the clocks stopped and
 holds the settling row.
 
-The characterisation sends its step after vdrv has settled from the clocks' start: 60 UI at slow,
-where vdrv still drifts 8.8 mV over the edges, and 48 and 36 UI at typical and fast, where its UI
-means were within 1.4 and 1.3 mV of their later value (a run of 86 and 74 UI instead of 98). The
+The characterisation sends its step once vdrv has settled from the clocks' start, that is once
+its 4-UI means over the last 16 UI lie within 1 mV (design review, case F1). It pauses before
+each word that could carry the step and sends it at the first that passes: bit 104 at slow, 64 at
+typical and 56 at fast, runs of 142, 102 and 94 UI, after which vdrv drifts 0.41, 0.32 and
+0.05 mV (``signoff sim`` of ``model`` at slow and fast and of ``lane`` at typical, commit
+3a8e63b). The impedance bench's running run pauses every 4 UI from 32 UI on in the same way and
+ran 108, 44 and 76 UI at slow, fast and ff, 1.14 V, 105 C. The
 calibration's transient decides both checks of code 0 and the checks within 16 mV of zero, about
 20 of the 64, and the rest take their DC margin's sign, guarded at 10 mV (``doc/failures.rst``).
 The de-emphasis bench runs its four allocations one after another in one run, each read 8 UI
