@@ -398,8 +398,9 @@ one block bench at the case in doubt, and the model was run on channels of other
        start-up. The texts that gave the lane 64 UI of start-up are corrected.
      - Both rows at every corner. ``tests/test_lane_bench.py`` checks that a start away from the
        running point fails, with the fast corner's stopped states, the amplifier alone and vdrv
-       either way. At typical the three states started 0.000 mV from the held values and vdrv
-       settled after 4 UI (``signoff sim`` of ``lane``, commit 3a8e63b).
+       either way. At typical and slow the three states started 0.000 mV from the held values
+       and vdrv settled after 4 and 6 UI (``signoff sim`` of ``lane``, commits 3a8e63b and
+       d4018d3).
    * - F3
      - The lean retimer's bench finds no operating point at ss, 1.14 V, −40 C.
      - moderate

@@ -1212,8 +1212,9 @@ only 1.7 mV while the amplifier's states differ by 26 to 29 mV, so the check cou
 fallback. The lane now writes vdrv, ``xbias.zero`` and ``xbias.amp``, compares all three with
 the held values within 1 mV and prints ``start_missed``, which the row ``lane_running_start``
 holds at 0, with every other figure still printed. The row ``lane_vdrv_settling`` holds vdrv's
-settling within the 40 UI of start-up. At typical all three states started 0.000 mV from the held
-values and vdrv settled after 4 UI (``signoff sim`` of ``lane`` at typical, commit 3a8e63b).
+settling within the 40 UI of start-up. At typical and slow all three states started 0.000 mV from
+the held values and vdrv settled after 4 and 6 UI (``signoff sim`` of ``lane``, commits 3a8e63b
+and d4018d3, 1,050 and 1,216 CPU s).
 
 The impedance sweep at ss and −40 C found a wrong point at one code
 -------------------------------------------------------------------
