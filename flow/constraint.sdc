@@ -60,7 +60,7 @@ set_load $port_load_pf [all_outputs]
 set tap_words [get_ports {pre_word[*] main_word[*] post_word[*]}]
 set asynchronous_inputs [get_ports {rst_n cal_result report_strobe}]
 set synchronous_inputs [get_ports {user_word[*] user_select reg_write reg_address[*] reg_write_data[*]
-                                   report_post_sign report_pre_sign report_errors[*]}]
+                                   report_post_sign report_pre_sign report_errors[*] report_monitor[*]}]
 set other_outputs [get_ports {word_load seg_tap[*] seg_sign[*] pu_code[*] cal_select cal_clk
                               reg_read_data[*] cal_done cal_fail train_done train_fail}]
 

@@ -1,4 +1,4 @@
-"""Far-end receiver for the logic's testbench: slicer, error signs and error counts per window."""
+"""Far-end receiver for the logic's testbench: slicer, error signs, error counts and eye monitor per window."""
 
 import math
 from typing import NamedTuple
@@ -12,10 +12,28 @@ class FarEndError(Exception):
     pass
 
 
+MONITOR_MAX_MV = 255
+
+
 class Report(NamedTuple):
     post_sign: int
     pre_sign: int
     errors: int
+    monitor: int
+
+
+def eye_monitor(received, sent):
+    """Smallest correctly signed sample in whole mV, 0 when any sample is wrongly signed.
+
+    Saturates at MONITOR_MAX_MV, as its 8-bit field does.
+    """
+    margins = np.asarray(received, dtype=float) * np.asarray(sent)
+    if margins.size == 0 or not np.all(np.isfinite(margins)):
+        raise FarEndError("the eye monitor needs finite samples")
+    smallest = float(margins.min())
+    if smallest <= 0:
+        return 0
+    return min(MONITOR_MAX_MV, int(np.floor(smallest * 1e3)))
 
 
 def sign(value):
@@ -135,4 +153,4 @@ class FarEnd:
         self.previous_decision = int(decisions[-2])
         return Report(post_sign=sign(np.dot(error_signs, previous)),
                       pre_sign=sign(np.dot(error_signs, following)),
-                      errors=errors)
+                      errors=errors, monitor=eye_monitor(received[:-1], sent))

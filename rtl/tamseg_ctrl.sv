@@ -31,6 +31,7 @@ module tamseg_ctrl (
     input  logic        report_post_sign,
     input  logic        report_pre_sign,
     input  logic [7:0]  report_errors,
+    input  logic [7:0]  report_monitor,
 
     // register port
     input  logic        reg_write,
@@ -58,6 +59,7 @@ module tamseg_ctrl (
     logic [15:0] report_lag;
     logic [1:0]  start_pre;
     logic [2:0]  start_post;
+    logic [7:0]  monitor_threshold;
 
     logic        cal_start, search_start;
     logic        cal_expired, search_expired;
@@ -65,11 +67,12 @@ module tamseg_ctrl (
     logic [1:0]  state;
 
     logic        cal_period_tick, cal_finished, cal_timed_out;
-    logic        search_finished, train_timed_out;
+    logic        search_finished, train_timed_out, climbing;
     logic [1:0]  pre_count;
     logic [2:0]  post_count;
     logic [15:0] accepted_count;
     logic [7:0]  best_errors;
+    logic [7:0]  best_monitor;
 
     logic [15:0] prbs_word;
     logic [15:0] source_word;
@@ -99,9 +102,10 @@ module tamseg_ctrl (
     tamseg_registers registers (
         .clk8, .reset_n,
         .write(reg_write), .address(reg_address), .write_data(reg_write_data), .read_data(reg_read_data),
-        .cal_done, .cal_fail, .train_done, .train_fail, .cal_timed_out, .train_timed_out,
-        .state, .pu_code, .pre_count, .post_count, .accepted_count, .best_errors,
-        .restart, .cal_clock_off, .cal_timeout, .train_timeout, .report_lag, .start_pre, .start_post);
+        .cal_done, .cal_fail, .train_done, .train_fail, .cal_timed_out, .train_timed_out, .climbing,
+        .state, .pu_code, .pre_count, .post_count, .accepted_count, .best_errors, .best_monitor,
+        .restart, .cal_clock_off, .cal_timeout, .train_timeout, .report_lag, .start_pre, .start_post,
+        .monitor_threshold);
 
     // sequencer
     tamseg_sequencer sequencer (
@@ -121,11 +125,11 @@ module tamseg_ctrl (
     tamseg_search search (
         .clk8, .reset_n,
         .clear(cal_start), .start(search_start), .expired(search_expired),
-        .start_pre, .start_post, .report_lag,
-        .report_valid, .report_post_sign, .report_pre_sign, .report_errors,
+        .start_pre, .start_post, .report_lag, .threshold(monitor_threshold),
+        .report_valid, .report_post_sign, .report_pre_sign, .report_errors, .report_monitor,
         .pre_count, .post_count,
         .finished(search_finished), .done(train_done), .fail(train_fail),
-        .timed_out(train_timed_out), .accepted_count, .best_errors);
+        .timed_out(train_timed_out), .climbing, .accepted_count, .best_errors, .best_monitor);
 
     tamseg_segments segments (.clk8, .reset_n, .pre_count, .post_count, .seg_tap, .seg_sign);
 

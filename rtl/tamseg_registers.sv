@@ -14,12 +14,14 @@ module tamseg_registers (
     input  logic        train_fail,
     input  logic        cal_timed_out,
     input  logic        train_timed_out,
+    input  logic        climbing,
     input  logic [1:0]  state,
     input  logic [4:0]  pu_code,
     input  logic [1:0]  pre_count,
     input  logic [2:0]  post_count,
     input  logic [15:0] accepted_count,
     input  logic [7:0]  best_errors,
+    input  logic [7:0]  best_monitor,
 
     // settings
     output logic        restart,
@@ -28,7 +30,8 @@ module tamseg_registers (
     output logic [15:0] train_timeout,
     output logic [15:0] report_lag,
     output logic [1:0]  start_pre,
-    output logic [2:0]  start_post
+    output logic [2:0]  start_post,
+    output logic [7:0]  monitor_threshold
 );
 
     localparam logic [3:0] ADDRESS_CONTROL       = 4'h0;
@@ -40,11 +43,16 @@ module tamseg_registers (
     localparam logic [3:0] ADDRESS_START         = 4'h6;
     localparam logic [3:0] ADDRESS_REPORTS       = 4'h7;
     localparam logic [3:0] ADDRESS_BEST_ERRORS   = 4'h8;
+    localparam logic [3:0] ADDRESS_THRESHOLD     = 4'h9;
+    localparam logic [3:0] ADDRESS_BEST_MONITOR  = 4'ha;
 
     // reset values
     localparam logic [15:0] CAL_TIMEOUT_RESET   = 16'd96;
     localparam logic [15:0] TRAIN_TIMEOUT_RESET = 16'd16;
     localparam logic [15:0] REPORT_LAG_RESET    = 16'd64;
+
+    // THRESHOLD_PLACEHOLDER
+    localparam logic [7:0]  THRESHOLD_RESET     = 8'd32;
 
     // writes
     always_ff @(posedge clk8 or negedge reset_n) begin
@@ -56,6 +64,7 @@ module tamseg_registers (
             report_lag    <= REPORT_LAG_RESET;
             start_pre     <= 2'd0;
             start_post    <= 3'd0;
+            monitor_threshold <= THRESHOLD_RESET;
         end else begin
             restart <= write && address == ADDRESS_CONTROL && write_data[0];
             if (write) begin
@@ -68,6 +77,7 @@ module tamseg_registers (
                         start_pre  <= write_data[1:0];
                         start_post <= write_data[6:4];
                     end
+                    ADDRESS_THRESHOLD:     monitor_threshold <= write_data[7:0];
                     default: ;
                 endcase
             end
@@ -81,7 +91,7 @@ module tamseg_registers (
         end else begin
             case (address)
                 ADDRESS_CONTROL:       read_data <= {14'd0, cal_clock_off, 1'b0};
-                ADDRESS_STATUS:        read_data <= {6'd0, state, 2'd0, train_timed_out, cal_timed_out,
+                ADDRESS_STATUS:        read_data <= {6'd0, state, 1'b0, climbing, train_timed_out, cal_timed_out,
                                                      train_fail, train_done, cal_fail, cal_done};
                 ADDRESS_CODES:         read_data <= {1'b0, post_count, 2'd0, pre_count, 3'd0, pu_code};
                 ADDRESS_CAL_TIMEOUT:   read_data <= cal_timeout;
@@ -90,6 +100,8 @@ module tamseg_registers (
                 ADDRESS_START:         read_data <= {9'd0, start_post, 2'd0, start_pre};
                 ADDRESS_REPORTS:       read_data <= accepted_count;
                 ADDRESS_BEST_ERRORS:   read_data <= {8'd0, best_errors};
+                ADDRESS_THRESHOLD:     read_data <= {8'd0, monitor_threshold};
+                ADDRESS_BEST_MONITOR:  read_data <= {8'd0, best_monitor};
                 default:               read_data <= 16'd0;
             endcase
         end

@@ -23,17 +23,21 @@ def check_codes(h, what):
            f"{[(r.window, sorted(r.allocations), r.allocation_at_accept) for r in h.stale_accepted()[:3]]}")
 
 
-def follow_search(h, start=(0, 0)):
-    """Replay the accepted reports through the reference and compare every move and the end."""
+def follow_search(h, start=(0, 0), reports=None):
+    """Replay the accepted reports through the reference and compare every move and the end.
+
+    reports are those of one search, by default every report accepted since the bench started.
+    """
     reference = SearchReference(*start)
-    accepted = h.accepted()
+    accepted = h.accepted() if reports is None else reports
     for index, report in enumerate(accepted):
         expect(report.allocation_at_accept == (reference.pre, reference.post),
                f"report {index} (window {report.window}) met allocation {report.allocation_at_accept}, "
                f"the rule gives {(reference.pre, reference.post)}")
-        reference.accept(report.post_sign, report.pre_sign, min(int(report.errors), 255))
+        reference.accept(report.post_sign, report.pre_sign, min(int(report.errors), 255),
+                         min(int(report.monitor), 255))
         if reference.done:
-            expect(index == len(accepted) - 1, f"the search went on after it converged at report {index}")
+            expect(index == len(accepted) - 1, f"the search went on after it ended at report {index}")
             expect(h.allocation == (reference.pre, reference.post),
-                   f"converged on {h.allocation}, the rule keeps {(reference.pre, reference.post)}")
+                   f"ended on {h.allocation}, the rule keeps {(reference.pre, reference.post)}")
     return reference

@@ -19,6 +19,8 @@ REPORT_LAG = 0x5
 START = 0x6
 REPORTS = 0x7
 BEST_ERRORS = 0x8
+THRESHOLD = 0x9
+BEST_MONITOR = 0xA
 
 RESTART = 0x1
 CAL_CLOCK_OFF = 0x2
@@ -71,6 +73,7 @@ class Received:
     post_sign: int
     pre_sign: int
     errors: int
+    monitor: int
     allocations: set
     accepted: bool = False
     allocation_at_accept: tuple = None
@@ -115,6 +118,7 @@ class Harness:
         self.user_words = None
         self.sent_user_words = []
         self.register_busy = False
+        self.restarting = False
 
     # set-up
 
@@ -128,6 +132,7 @@ class Harness:
         dut.report_post_sign.value = 0
         dut.report_pre_sign.value = 0
         dut.report_errors.value = 0
+        dut.report_monitor.value = 0
         dut.reg_write.value = 0
         dut.reg_address.value = REPORTS
         dut.reg_write_data.value = 0
@@ -233,9 +238,12 @@ class Harness:
                 break
             window = len(self.received) + len(self.queue)
             allocations = set(self.windows.get(window, Window(window)).allocations)
-            self.queue.append(Received(window, report.post_sign, report.pre_sign, report.errors, allocations))
+            self.queue.append(Received(window, report.post_sign, report.pre_sign, report.errors,
+                                       report.monitor, allocations))
 
     def _acceptance(self, count):
+        if self.restarting:
+            return
         if count != self.accepted_count % 65536:
             if not self.received:
                 raise BenchFailure(f"the logic accepted a report before any was sent (cycle {self.cycle})")
@@ -262,6 +270,7 @@ class Harness:
             dut.report_post_sign.value = int(report.post_sign < 0)
             dut.report_pre_sign.value = int(report.pre_sign < 0)
             dut.report_errors.value = min(int(report.errors), 255)
+            dut.report_monitor.value = min(int(report.monitor), 255)
             self.strobe_cycles = STROBE_HIGH_CYCLES + 1
             # allocations change only when a report is accepted, so this one meets the allocation in force now
             report.allocation_at_accept = self.allocation
@@ -296,7 +305,15 @@ class Harness:
         return value
 
     async def restart(self):
+        """Start the sequence again; the search clears its count of accepted reports."""
+        self.restarting = True
         await self.write(CONTROL, RESTART)
+        await self.cycles(4)
+        count = self.dut.reg_read_data.value.to_unsigned()
+        if count != 0:
+            raise BenchFailure(f"{count} reports accepted just after a restart (cycle {self.cycle})")
+        self.accepted_count = 0
+        self.restarting = False
 
     # waiting
 
@@ -329,5 +346,6 @@ class Harness:
     def trace(self):
         return [{"window": report.window, "pre": report.allocation_at_accept[0],
                  "post": report.allocation_at_accept[1], "errors": int(report.errors),
-                 "post_sign": int(report.post_sign), "pre_sign": int(report.pre_sign)}
+                 "monitor": int(report.monitor), "post_sign": int(report.post_sign),
+                 "pre_sign": int(report.pre_sign)}
                 for report in self.accepted()]

@@ -93,7 +93,10 @@ def run_reset_test():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cases", nargs="*", help="run only these cases")
+    parser.add_argument("--jobs", type=int, default=PARALLEL_RUNS, help="simulator runs side by side")
     args = parser.parse_args()
+    if args.jobs < 1:
+        raise BenchError(f"--jobs must be at least 1, not {args.jobs}")
 
     # the cases read the committed characterisations, whatever the shell says
     os.environ.pop("TAMSEG_CHARACTERISATIONS", None)
@@ -108,7 +111,7 @@ def main():
         raise BenchError("no such case: " + " ".join(unknown))
     selected = args.cases or names
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         outcomes = dict(zip(selected, pool.map(run_case, selected)))
     unknown_outputs = run_reset_test()
 

@@ -1,6 +1,7 @@
 """Self-checking cases of tamseg_ctrl, closed around the link model or a scripted stand-in."""
 
 import itertools
+import json
 import os
 import random
 from pathlib import Path
@@ -12,7 +13,8 @@ from benches.lane import tap_words
 from model.prbs import prbs7
 from tb import harness as bench
 from tb.checks import CAL_CYCLES, REPORT_DELAY_UI, SEED, check_codes, expect, follow_search
-from tb.harness import BenchFailure, Harness
+from tb.harness import BenchFailure, Harness, within_bounds
+from tb.reference import THRESHOLD_MV
 from tb.stubs import ScriptedFarEnd, TableComparator, expected_calibration, random_rule, target_rule
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,9 +22,12 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(os.environ.get("TAMSEG_CHARACTERISATIONS", ROOT / "tests" / "cases"))
 LONG_REPORT_DELAY_UI = 120
 
-# a channel this much longer than the 14 dB one is closed at every allocation
+# Channels are the 14 dB one scaled in length, and their loss at 1.25 GHz scales with it. A
+# channel three times as long is closed at every allocation.
+NOMINAL_LOSS_DB = 14.0
 CLOSED_LENGTH_SCALE = 3.0
-
+CLOSED_LOSS_DB = CLOSED_LENGTH_SCALE * NOMINAL_LOSS_DB
+HEIGHT_TOLERANCE_V = 0.002
 
 
 def characterisation(corner):
@@ -37,12 +42,12 @@ def model_comparator(corner, offset_v=0.0):
     return Comparator.from_characterisation(characterisation(corner), offset_v=offset_v)
 
 
-def model_far_end(corner, length_scale=1.0, report_delay_ui=REPORT_DELAY_UI):
+def model_far_end(corner, length_scale=1.0, report_delay_ui=REPORT_DELAY_UI, seed=SEED):
     from model.far_end import FarEnd
     from model.link import Link
     link = Link.from_characterisation(characterisation(corner), length_scale=length_scale)
     return FarEnd(link, window_bits=bench.WINDOW_BITS, report_delay_ui=report_delay_ui,
-                  noise_v=0.002, seed=SEED)
+                  noise_v=0.002, seed=seed)
 
 
 def passing_comparator(code=0):
@@ -123,12 +128,12 @@ async def register_port(dut):
     h = Harness(dut)
     await h.start()
     resets = {bench.CONTROL: 0, bench.CAL_TIMEOUT: 96, bench.TRAIN_TIMEOUT: 16, bench.REPORT_LAG: 64,
-              bench.START: 0}
+              bench.START: 0, bench.THRESHOLD: THRESHOLD_MV, bench.BEST_MONITOR: 0}
     for address, value in resets.items():
         got = await h.read(address)
         expect(got == value, f"register {address} resets to {got}, not {value}")
     settings = {bench.CAL_TIMEOUT: 0x1234, bench.TRAIN_TIMEOUT: 0xbeef, bench.REPORT_LAG: 0x00c3,
-                bench.START: 0x0031, bench.CONTROL: bench.CAL_CLOCK_OFF}
+                bench.START: 0x0031, bench.CONTROL: bench.CAL_CLOCK_OFF, bench.THRESHOLD: 0x00a5}
     for address, value in settings.items():
         await h.write(address, value)
     for address, value in settings.items():
@@ -241,13 +246,15 @@ async def calibration_clock_stopped(dut):
 
 # segment search
 
-async def train(h, timeout_units=None, report_lag=None, start=None):
+async def train(h, timeout_units=None, report_lag=None, start=None, threshold=None):
     """Set the search up while the first calibration runs; returns the status at the end."""
     await h.start()
     if timeout_units is not None:
         await h.write(bench.TRAIN_TIMEOUT, timeout_units)
     if report_lag is not None:
         await h.write(bench.REPORT_LAG, report_lag)
+    if threshold is not None:
+        await h.write(bench.THRESHOLD, threshold)
     if start is not None:
         await h.write(bench.START, start[0] | start[1] << 4)
         await h.restart()
@@ -255,21 +262,65 @@ async def train(h, timeout_units=None, report_lag=None, start=None):
     return await finish_training(h, limit)
 
 
-async def train_14db(dut, corner):
-    h = Harness(dut, comparator=model_comparator(corner), far_end=model_far_end(corner))
+def judge_against_model(h, status, reference, what):
+    """The allocation kept against an exhaustive search on the same link: at the best or within
+    2 mV of its worst-case height, and no success with a closed eye at 1e-12."""
+    from model import allocations
+
+    link = h.far_end.link
+    survey = allocations.survey(link, statistical=False)
+    best = allocations.best(survey)
+    expect(within_bounds(h.allocation), f"{what}: kept {h.allocation}, outside the bounds")
+    kept = allocations.find(survey, *h.allocation)
+    eye = allocations.judge(link, *h.allocation)
+    timed_out = not reference.done
+    print("training_run " + json.dumps({
+        "case": what, "kept": list(h.allocation), "best": [best.pre, best.post],
+        "kept_height_mv": round(kept.height_v * 1e3, 1), "best_height_mv": round(best.height_v * 1e3, 1),
+        "kept_open": bool(eye.open), "train_fail": status["train_fail"], "timed_out": timed_out,
+        "windows": len(h.accepted())}), flush=True)
+    expect(status["train_fail"] or eye.open,
+           f"{what}: success at {h.allocation}, whose model eye at 1e-12 is closed")
+    expect(kept.height_v >= best.height_v - HEIGHT_TOLERANCE_V,
+           f"{what}: kept {h.allocation} at {kept.height_v * 1e3:.1f} mV, the best is "
+           f"{(best.pre, best.post)} at {best.height_v * 1e3:.1f} mV; trace "
+           f"{[(r.allocation_at_accept, r.errors, r.monitor) for r in h.accepted()]}")
+    return kept, best, eye
+
+
+async def train_channel(dut, corner, loss_db, seed=SEED):
+    """Training around the model of one corner on a channel of this loss at 1.25 GHz."""
+    what = f"{loss_db:g} dB channel, {corner}, seed {seed}"
+    far_end = model_far_end(corner, length_scale=loss_db / NOMINAL_LOSS_DB, seed=seed)
+    h = Harness(dut, comparator=model_comparator(corner), far_end=far_end)
     status = await train(h)
-    check_codes(h, f"14 dB channel, {corner}")
+    check_codes(h, what)
     reference = follow_search(h)
+    expect(status["train_done"], f"{what}: no train_done")
+    return h, status, judge_against_model(h, status, reference, what)
+
+
+async def train_14db(dut, corner, seed=SEED):
+    """The 14 dB channel from post 0 must end at post 3 or 4 with success."""
+    h, status, _ = await train_channel(dut, corner, NOMINAL_LOSS_DB, seed)
     pre, post = h.allocation
-    expect(reference.done, "the search did not converge")
     expect(not status["train_fail"], f"train_fail at {h.allocation}")
-    expect(post in (3, 4), f"trained to pre {pre} post {post}, not post 3 or 4; "
-           f"trace {[(r.window, r.allocation_at_accept, r.post_sign, r.pre_sign, r.errors) for r in h.accepted()]}")
+    expect(post in (3, 4), f"trained to pre {pre} post {post}, not post 3 or 4")
+
+
+async def train_closed(dut, corner, seed=SEED):
+    """A channel that no allocation opens: train_fail, bounds held, the least bad allocation kept."""
+    from model import allocations
+
+    h, status, (kept, best, eye) = await train_channel(dut, corner, CLOSED_LOSS_DB, seed)
+    expect(not allocations.judge(h.far_end.link, best.pre, best.post).open,
+           f"the closed channel's best allocation {(best.pre, best.post)} is open")
+    expect(status["train_fail"], f"no train_fail on the closed channel, kept {h.allocation}")
+    expect(len(h.accepted()) >= 10, f"only {len(h.accepted())} reports accepted")
 
 
 @cocotb.test()
 async def training_14db(dut):
-    """The 14 dB channel from post 0 must train to post 3 or 4 with no errors left."""
     await train_14db(dut, "typical")
 
 
@@ -284,18 +335,78 @@ async def training_14db_fast(dut):
 
 
 @cocotb.test()
+async def training_14db_seed2(dut):
+    await train_14db(dut, "typical", seed=2)
+
+
+@cocotb.test()
+async def training_14db_slow_seed2(dut):
+    await train_14db(dut, "slow", seed=2)
+
+
+@cocotb.test()
+async def training_14db_fast_seed2(dut):
+    await train_14db(dut, "fast", seed=2)
+
+
+@cocotb.test()
+async def training_17db(dut):
+    await train_channel(dut, "typical", 17)
+
+
+@cocotb.test()
+async def training_17db_slow(dut):
+    await train_channel(dut, "slow", 17)
+
+
+@cocotb.test()
+async def training_17db_fast(dut):
+    await train_channel(dut, "fast", 17)
+
+
+@cocotb.test()
+async def training_17db_seed2(dut):
+    await train_channel(dut, "typical", 17, seed=2)
+
+
+@cocotb.test()
+async def training_17db_slow_seed2(dut):
+    await train_channel(dut, "slow", 17, seed=2)
+
+
+@cocotb.test()
+async def training_17db_fast_seed2(dut):
+    await train_channel(dut, "fast", 17, seed=2)
+
+
+@cocotb.test()
 async def training_closed_channel(dut):
-    """A channel that no allocation opens: time-out, train_fail, bounds held, fewest errors kept."""
-    h = Harness(dut, comparator=model_comparator("typical"),
-                far_end=model_far_end("typical", length_scale=CLOSED_LENGTH_SCALE))
-    status = await train(h, timeout_units=4)
-    check_codes(h, "closed channel")
-    reference = follow_search(h)
-    pre, post, fail = reference.time_out()
-    expect(not reference.done, "the search converged on a closed channel")
-    expect(status["train_fail"] and fail, f"train_fail {status['train_fail']}, the rule gives {fail}")
-    expect(h.allocation == (pre, post), f"kept {h.allocation}, the rule keeps {(pre, post)}")
-    expect(len(h.accepted()) >= 10, f"only {len(h.accepted())} reports accepted before the time-out")
+    await train_closed(dut, "typical")
+
+
+@cocotb.test()
+async def training_closed_channel_slow(dut):
+    await train_closed(dut, "slow")
+
+
+@cocotb.test()
+async def training_closed_channel_fast(dut):
+    await train_closed(dut, "fast")
+
+
+@cocotb.test()
+async def training_closed_channel_seed2(dut):
+    await train_closed(dut, "typical", seed=2)
+
+
+@cocotb.test()
+async def training_closed_channel_slow_seed2(dut):
+    await train_closed(dut, "slow", seed=2)
+
+
+@cocotb.test()
+async def training_closed_channel_fast_seed2(dut):
+    await train_closed(dut, "fast", seed=2)
 
 
 @cocotb.test()
@@ -306,16 +417,21 @@ async def training_report_lag(dut):
     h = Harness(dut, comparator=model_comparator("typical"), far_end=far_end)
     status = await train(h, report_lag=lag_cycles)
     check_codes(h, "report lag")
-    follow_search(h)
-    expect(status["train_done"] and not status["train_fail"], f"training with report lag: {status}")
+    reference = follow_search(h)
+    expect(reference.done and status["train_done"] and not status["train_fail"],
+           f"training with report lag: {status}")
+    expect(reference.climb_start is not None and len(h.accepted()) > reference.climb_start,
+           "the climb accepted no report")
     discarded = [r for r in h.received if not r.accepted and len(r.allocations) > 1]
     expect(discarded, "no window straddled an allocation change, so the case tested nothing")
 
 
 @cocotb.test()
 async def search_limit_settled(dut):
-    """Post sign pushing past post 4 and pre sign past pre 0: both settled, success at (0, 4)."""
-    far_end = ScriptedFarEnd(target_rule(0, 6, clean=lambda pre, post: post >= 3),
+    """Post sign pushing past post 4 and pre sign past pre 0: both settled, so the climb starts
+    at (0, 4), finds no better neighbour and ends there with success."""
+    far_end = ScriptedFarEnd(target_rule(0, 6, clean=lambda pre, post: post >= 3,
+                                         monitor=lambda pre, post: 20 + 10 * post - 10 * pre),
                              window_bits=bench.WINDOW_BITS, flight_ui=20, report_delay_ui=16)
     h = Harness(dut, comparator=passing_comparator(), far_end=far_end)
     status = await train(h)
@@ -323,40 +439,101 @@ async def search_limit_settled(dut):
     reference = follow_search(h)
     expect(reference.done and status["train_done"] and not status["train_fail"],
            f"the search did not finish at its limit: {status}")
+    expect(reference.climb_start == 8, f"the climb began after {reference.climb_start} reports, not 8")
     expect(h.allocation == (0, 4), f"finished at {h.allocation}, not (0, 4)")
     expect(not await h.read(bench.STATUS) & 0x20, "finished by the time-out")
 
 
-@cocotb.test()
-async def search_timeout_keeps_latest_clean(dut):
-    """Errors wherever the search dithers: at the time-out the latest error-free allocation is kept,
-    and train_fail stays low because no errors remain with it."""
-    far_end = ScriptedFarEnd(target_rule(0, 3, clean=lambda pre, post: post == 1),
+async def time_out_in_climb(dut, monitor_peak):
+    """A climb made slow by a long report lag and cut by the time-out: the best allocation seen is
+    kept, with train_fail unless its monitor reaches the threshold."""
+    def monitor(pre, post):
+        return max(0, monitor_peak - 6 * abs(post - 3) - 6 * pre)
+
+    far_end = ScriptedFarEnd(target_rule(0, 3, clean=lambda pre, post: post >= 1, monitor=monitor),
                              window_bits=bench.WINDOW_BITS, flight_ui=20, report_delay_ui=16)
     h = Harness(dut, comparator=passing_comparator(), far_end=far_end)
-    status = await train(h, timeout_units=2)
-    check_codes(h, "time-out with a clean allocation")
+    await h.start()
+    await h.write(bench.REPORT_LAG, 600)
+
+    # Once the climb's first probe is in, the time-out is cut to one unit, so it expires within
+    # 1024 cycles while the next probe waits out its 600-cycle lag.
+    while not int(dut.search.climbing.value):
+        await h.cycles(1)
+    count = len(h.accepted())
+    while len(h.accepted()) == count:
+        await h.cycles(1)
+    await h.write(bench.TRAIN_TIMEOUT, 1)
+    status = await finish_training(h, 2048)
+    check_codes(h, "time-out in the climb")
     reference = follow_search(h)
     pre, post, fail = reference.time_out()
-    expect((pre, post, fail) == (0, 1, False), f"the rule keeps {(pre, post)}, fail {fail}")
-    expect(h.allocation == (0, 1) and not status["train_fail"],
-           f"kept {h.allocation} with train_fail {status['train_fail']}")
+    expect(not reference.done and reference.climbing, "the time-out did not fall in the climb")
+    expect((pre, post) == (0, 3), f"the rule keeps {(pre, post)}, not (0, 3)")
+    expect(h.allocation == (pre, post) and status["train_fail"] == fail,
+           f"kept {h.allocation} with train_fail {status['train_fail']}, the rule gives {(pre, post)}, {fail}")
     expect(await h.read(bench.STATUS) & 0x20, "the time-out bit of STATUS is not set")
+    expect(await h.read(bench.BEST_MONITOR) == monitor_peak, "BEST_MONITOR is not the kept window's monitor")
+    return fail
+
+
+@cocotb.test()
+async def search_timeout_keeps_best(dut):
+    """Time-out in the climb with the best window seen above the threshold: no train_fail."""
+    fail = await time_out_in_climb(dut, THRESHOLD_MV + 8)
+    expect(not fail, "the rule gives train_fail")
+
+
+@cocotb.test()
+async def search_timeout_below_threshold(dut):
+    """Time-out in the climb with the best window seen under the threshold: train_fail."""
+    fail = await time_out_in_climb(dut, THRESHOLD_MV - 1)
+    expect(fail, "the rule gives no train_fail")
+
+
+@cocotb.test()
+async def search_threshold_register(dut):
+    """A threshold written above every monitor turns the same clean climb into train_fail."""
+    far_end = ScriptedFarEnd(target_rule(0, 2), window_bits=bench.WINDOW_BITS, flight_ui=20,
+                             report_delay_ui=16)
+    h = Harness(dut, comparator=passing_comparator(), far_end=far_end)
+    status = await train(h, threshold=61)
+    check_codes(h, "threshold 61 mV")
+    reference = follow_search(h)
+    expect(reference.done and h.allocation == (0, 2), f"ended at {h.allocation}, not (0, 2)")
+    expect(status["train_fail"], "no train_fail with a monitor of 60 mV against 61 mV")
 
 
 @cocotb.test()
 async def search_random_signs(dut):
-    """Random signs and errors over thousands of short windows: bounds at every change, every move
-    as the rule gives it, and the fewest-errors allocation kept at the time-out."""
+    """Random signs, errors and monitors over thousands of short windows and many searches:
+    bounds at every change, every move as the rule gives it, and the allocation kept."""
     window_bits = 96
     far_end = ScriptedFarEnd(random_rule(SEED), window_bits=window_bits)
     h = Harness(dut, comparator=passing_comparator(), far_end=far_end, window_bits=window_bits,
                 batch_bytes=1)
-    status = await train(h, timeout_units=32, report_lag=window_bits // 8 + 12)
-    check_codes(h, "random signs")
-    reference = follow_search(h)
-    pre, post, fail = reference.time_out()
-    expect(len(h.received) >= 2000, f"only {len(h.received)} windows")
+    await h.start()
+    await h.write(bench.TRAIN_TIMEOUT, 2)
+    await h.write(bench.REPORT_LAG, window_bits // 8 + 12)
+    searches = timed_out = failed = 0
+    while len(h.accepted()) < 2000:
+        first = len(h.accepted())
+        await finish_training(h, 2 * 1024 + 2 * CAL_CYCLES)
+        check_codes(h, f"random signs, search {searches}")
+        reference = follow_search(h, reports=h.accepted()[first:])
+        status = h.status()
+        if reference.done:
+            expect(status["train_fail"] == reference.fail,
+                   f"search {searches}: train_fail {status['train_fail']}, the rule gives {reference.fail}")
+        else:
+            pre, post, fail = reference.time_out()
+            expect(h.allocation == (pre, post) and status["train_fail"] == fail,
+                   f"search {searches}: kept {h.allocation}, train_fail {status['train_fail']}; "
+                   f"the rule gives {(pre, post)}, {fail}")
+            timed_out += 1
+        failed += status["train_fail"]
+        searches += 1
+        await h.restart()
     expect(len(h.allocation_trace) >= 500, f"only {len(h.allocation_trace)} allocation changes")
-    expect(status["train_fail"] and fail, f"train_fail {status['train_fail']}, the rule gives {fail}")
-    expect(h.allocation == (pre, post), f"kept {h.allocation}, the rule keeps {(pre, post)}")
+    expect(timed_out and searches - timed_out, f"{timed_out} of {searches} searches timed out")
+    expect(failed and searches - failed, f"{failed} of {searches} searches failed")

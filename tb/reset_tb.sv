@@ -15,6 +15,7 @@ module tamseg_reset_tb;
     logic        report_post_sign = 1'b0;
     logic        report_pre_sign = 1'b0;
     logic [7:0]  report_errors = 8'h0;
+    logic [7:0]  report_monitor = 8'h0;
     logic        reg_write = 1'b0;
     logic [3:0]  reg_address = 4'h0;
     logic [15:0] reg_write_data = 16'h0;

@@ -3,7 +3,7 @@
 import random
 from collections import namedtuple
 
-Report = namedtuple("Report", "post_sign pre_sign errors")
+Report = namedtuple("Report", "post_sign pre_sign errors monitor")
 
 
 class TableComparator:
@@ -34,7 +34,7 @@ def expected_calibration(comparator, top_code=31):
 class ScriptedFarEnd:
     """A far end with free-running windows whose reports come from a rule of the window's allocation.
 
-    rule(pre, post, window) gives (post_sign, pre_sign, errors). A window sent with more than one
+    rule(pre, post, window) gives (post_sign, pre_sign, errors, monitor). A window sent with more than one
     allocation is judged by the allocation of its first bit, as a stale report would be.
     """
 
@@ -63,23 +63,33 @@ class ScriptedFarEnd:
         return Report(*self.rule(pre, post, window))
 
 
-def target_rule(target_pre, target_post, clean=None, errors=40):
+def target_rule(target_pre, target_post, clean=None, errors=40, monitor=None):
     """Signs that point at a target allocation. By default only the target and its neighbours
-    are error-free; clean(pre, post) can say otherwise."""
+    are error-free; clean(pre, post) can say otherwise. A clean window's monitor is
+    monitor(pre, post), by default 60 mV at the target and 10 mV less for each step away."""
     if clean is None:
         def clean(pre, post):
             return abs(post - target_post) + abs(pre - target_pre) <= 1
+    if monitor is None:
+        def monitor(pre, post):
+            return max(0, 60 - 10 * (abs(post - target_post) + abs(pre - target_pre)))
 
     def rule(pre, post, window):
         post_sign = 1 if post < target_post else -1
         pre_sign = 1 if pre < target_pre else -1
-        return post_sign, pre_sign, 0 if clean(pre, post) else errors
+        if clean(pre, post):
+            return post_sign, pre_sign, 0, monitor(pre, post)
+        return post_sign, pre_sign, errors, 0
     return rule
 
 
-def random_rule(seed, error_range=(1, 60)):
+def random_rule(seed, error_range=(1, 60), monitor_range=(0, 80)):
+    """Random signs; half the windows clean with a random monitor, the rest with random errors."""
     generator = random.Random(seed)
 
     def rule(pre, post, window):
-        return (generator.choice((1, -1)), generator.choice((1, -1)), generator.randint(*error_range))
+        signs = generator.choice((1, -1)), generator.choice((1, -1))
+        if generator.random() < 0.5:
+            return (*signs, 0, generator.randint(*monitor_range))
+        return (*signs, generator.randint(*error_range), 0)
     return rule
