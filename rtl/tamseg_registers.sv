@@ -51,8 +51,12 @@ module tamseg_registers (
     localparam logic [15:0] TRAIN_TIMEOUT_RESET = 16'd16;
     localparam logic [15:0] REPORT_LAG_RESET    = 16'd64;
 
-    // THRESHOLD_PLACEHOLDER
-    localparam logic [7:0]  THRESHOLD_RESET     = 8'd32;
+    // The climb can end on an allocation whose model eye at 1e-12 is closed only where that
+    // allocation's noise-free monitor is at most 21 mV (python -m model.allocations with
+    // --threshold-survey over the three characterisations and channels of 0.5 to 1.8 times the
+    // 14 dB length; the highest is at fast, 21.4 dB, pre 0, post 4), and with 2 mV rms of noise
+    // no window in 3,000 read more than 2 mV above that, so 25 mV keeps every success open.
+    localparam logic [7:0]  THRESHOLD_RESET     = 8'd25;
 
     // writes
     always_ff @(posedge clk8 or negedge reset_n) begin

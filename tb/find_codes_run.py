@@ -64,9 +64,13 @@ async def find_codes(dut):
     if not calibrate_only:
         await h.until("train_done", TRAIN_CYCLES)
     await h.cycles(4)
+    trace = []
     if not calibrate_only:
         check_codes(h, "find_codes")
-        follow_search(h)
+        reference = follow_search(h)
+        climb_start = reference.climb_start if reference.climb_start is not None else len(h.accepted())
+        trace = [dict(entry, phase="sign" if index < climb_start else "climb")
+                 for index, entry in enumerate(h.trace())]
 
     status = h.status()
     if h.allocation is None:
@@ -79,5 +83,5 @@ async def find_codes(dut):
              "seg_tap": bits(dut.seg_tap.value.to_unsigned(), 24),
              "seg_sign": bits(dut.seg_sign.value.to_unsigned(), 12),
              "windows": len(h.received),
-             "trace": h.trace()}
+             "trace": trace}
     out.write_text(json.dumps(codes, indent=1) + "\n")

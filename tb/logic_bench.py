@@ -2,6 +2,7 @@
 
 import argparse
 import ast
+import json
 import os
 import re
 import resource
@@ -17,6 +18,11 @@ CASE_FILE = ROOT / "tb" / "logic_cases.py"
 RESET_BENCH = ROOT / "tb" / "reset_tb.sv"
 FIXTURES = [ROOT / "tests" / "cases" / f"characterisation_{corner}.json" for corner in ("typical", "slow", "fast")]
 PARALLEL_RUNS = 2
+HEIGHT_TOLERANCE_MV = 2.0
+
+# Cases that fail today and stay in, each with its figures. They are printed and counted apart
+# from failed_cases.
+LISTED_MISSES = {}
 
 
 class BenchError(Exception):
@@ -57,6 +63,34 @@ def run_case(name):
     if passed is None:
         return False, "did not run: skipped"
     return passed, message
+
+
+def training_runs(text):
+    """The training_run records that the training cases print, in order."""
+    runs = []
+    for line in text.splitlines():
+        if not line.startswith("training_run "):
+            continue
+        try:
+            run = json.loads(line[len("training_run "):])
+            figures = (run["case"], list(run["kept"]), list(run["best"]), float(run["kept_height_mv"]),
+                       float(run["best_height_mv"]), bool(run["kept_open"]), bool(run["train_fail"]))
+        except (ValueError, KeyError, TypeError) as error:
+            raise BenchError(f"unreadable training record: {line!r} ({error})") from error
+        if len(figures[1]) != 2 or len(figures[2]) != 2:
+            raise BenchError(f"a training record without two tap counts: {line!r}")
+        runs.append(run)
+    return runs
+
+
+def training_summary(runs):
+    """Runs, those that kept the model's best allocation, those within the height tolerance of it,
+    and those that succeeded with a closed model eye."""
+    return {"training_runs": len(runs),
+            "training_at_best": sum(run["kept"] == run["best"] for run in runs),
+            "training_within_2mv": sum(run["kept_height_mv"] >= run["best_height_mv"] - HEIGHT_TOLERANCE_MV
+                                       for run in runs),
+            "training_closed_success": sum(not run["kept_open"] and not run["train_fail"] for run in runs)}
 
 
 def parse_reset_output(text):
@@ -106,6 +140,9 @@ def main():
         raise BenchError("missing characterisations: " + " ".join(missing))
 
     names = case_names()
+    stale = sorted(set(LISTED_MISSES) - set(names))
+    if stale:
+        raise BenchError("listed misses that are no case: " + " ".join(stale))
     unknown = sorted(set(args.cases) - set(names))
     if unknown:
         raise BenchError("no such case: " + " ".join(unknown))
@@ -117,13 +154,28 @@ def main():
 
     for name in selected:
         passed, message = outcomes[name]
-        print(f"case {name}: {'pass' if passed else 'FAIL ' + message}", file=sys.stderr)
+        if name not in LISTED_MISSES:
+            print(f"case {name}: {'pass' if passed else 'FAIL ' + message}", file=sys.stderr)
+    for name in selected:
+        passed, message = outcomes[name]
+        if name in LISTED_MISSES:
+            verdict = "passes now, so it can leave the list" if passed else "FAIL " + message
+            print(f"listed miss {name}: {verdict}", file=sys.stderr)
     not_run = [name for name, (passed, message) in outcomes.items() if message.startswith("did not run")]
-    failed = sum(1 for passed, _ in outcomes.values() if not passed)
+    failed = sum(1 for name, (passed, _) in outcomes.items() if not passed and name not in LISTED_MISSES)
+    listed_failed = sum(1 for name, (passed, _) in outcomes.items() if not passed and name in LISTED_MISSES)
+    runs = []
+    for name in selected:
+        log = BUILD / "cases" / name / "sim.log"
+        if log.is_file():
+            runs += training_runs(log.read_text(errors="replace"))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
 
     print(f"cases = {len(selected)}")
     print(f"failed_cases = {failed}")
+    print(f"listed_failed = {listed_failed}")
+    for key, value in training_summary(runs).items():
+        print(f"{key} = {value}")
     print(f"unknown_outputs = {unknown_outputs}")
     print(f"cpu_s = {cpu:.0f}")
     if not_run:

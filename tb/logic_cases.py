@@ -513,12 +513,12 @@ async def search_random_signs(dut):
     h = Harness(dut, comparator=passing_comparator(), far_end=far_end, window_bits=window_bits,
                 batch_bytes=1)
     await h.start()
-    await h.write(bench.TRAIN_TIMEOUT, 2)
+    await h.write(bench.TRAIN_TIMEOUT, 1)
     await h.write(bench.REPORT_LAG, window_bits // 8 + 12)
     searches = timed_out = failed = 0
     while len(h.accepted()) < 2000:
         first = len(h.accepted())
-        await finish_training(h, 2 * 1024 + 2 * CAL_CYCLES)
+        await finish_training(h, 1024 + 2 * CAL_CYCLES)
         check_codes(h, f"random signs, search {searches}")
         reference = follow_search(h, reports=h.accepted()[first:])
         status = h.status()

@@ -1,4 +1,4 @@
-"""Training trace at one corner: tap counts and errors of the windows the search used."""
+"""Training trace at one corner: tap counts, errors and eye monitor of the windows the search used."""
 
 import argparse
 import json
@@ -13,7 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from tb.find_codes import FindCodesError, build_folder, find_codes  # noqa: E402
 from tb.simulate import SimulationError  # noqa: E402
 
-FIELDS = ("window", "pre", "post", "errors")
+FIELDS = ("window", "pre", "post", "errors", "monitor")
+PHASES = ("sign", "climb")
 
 
 class TraceError(Exception):
@@ -25,21 +26,26 @@ def read_trace(codes):
     trace = codes.get("trace") if isinstance(codes, dict) else None
     if not isinstance(trace, list) or not trace:
         raise TraceError("the codes hold no trace")
-    columns = {name: [] for name in FIELDS}
+    columns = {name: [] for name in FIELDS + ("phase",)}
     for index, entry in enumerate(trace):
         for name in FIELDS:
             value = entry.get(name) if isinstance(entry, dict) else None
             if isinstance(value, bool) or not isinstance(value, int):
                 raise TraceError(f"trace entry {index} has no whole number '{name}'")
             columns[name].append(value)
+        if entry.get("phase") not in PHASES:
+            raise TraceError(f"trace entry {index} has no phase of {PHASES}")
+        columns["phase"].append(entry["phase"])
     if any(b <= a for a, b in zip(columns["window"], columns["window"][1:])):
         raise TraceError("trace windows do not increase")
+    if "climb" in columns["phase"] and "sign" in columns["phase"][columns["phase"].index("climb"):]:
+        raise TraceError("a sign-loop window follows the climb")
     return columns
 
 
 def plot(codes, out, title):
     columns = read_trace(codes)
-    figure, (counts, errors) = plt.subplots(2, 1, sharex=True, figsize=(6.0, 3.6), dpi=90)
+    figure, (counts, errors) = plt.subplots(2, 1, sharex=True, figsize=(7.2, 3.8), dpi=90)
     counts.step(columns["window"], columns["post"], where="post", marker="o", markersize=3, label="post")
     counts.step(columns["window"], columns["pre"], where="post", marker="s", markersize=3, label="pre")
     if isinstance(codes.get("pre"), int) and isinstance(codes.get("post"), int):
@@ -47,13 +53,29 @@ def plot(codes, out, title):
         counts.plot([end], [codes["post"]], "*", color="tab:blue", markersize=9, label="post kept")
         counts.plot([end], [codes["pre"]], "*", color="tab:orange", markersize=9, label="pre kept")
     counts.set_ylabel("segments")
-    counts.set_ylim(-0.3, 4.3)
-    counts.legend(loc="upper left", fontsize=7, ncol=2)
+    counts.set_ylim(-0.3, 4.6)
+    counts.legend(loc="center left", bbox_to_anchor=(1.10, 0.5), fontsize=7)
     counts.set_title(title, fontsize=9)
-    errors.plot(columns["window"], columns["errors"], marker="o", markersize=3, color="tab:red")
+    errors.plot(columns["window"], columns["errors"], marker="o", markersize=3, color="tab:red", label="errors")
     errors.set_ylabel("errors")
     errors.set_xlabel("far-end window (256 bits)")
     errors.xaxis.get_major_locator().set_params(integer=True)
+    monitor = errors.twinx()
+    monitor.plot(columns["window"], columns["monitor"], marker="^", markersize=3, color="tab:green",
+                 label="eye monitor")
+    monitor.set_ylabel("eye monitor (mV)")
+    monitor.set_ylim(bottom=0)
+    errors.set_ylim(-0.5, max(1, max(columns["errors"])) * 1.15)
+    errors.legend(handles=errors.get_lines() + monitor.get_lines(), loc="center left",
+                  bbox_to_anchor=(1.10, 0.5), fontsize=7)
+
+    # the climb's windows on a shaded ground
+    if "climb" in columns["phase"]:
+        first = columns["window"][columns["phase"].index("climb")]
+        for axis in (counts, errors):
+            axis.axvspan(first - 0.5, columns["window"][-1] + 1.5, color="0.9", zorder=0)
+        counts.text(first, 4.55, "climb", fontsize=7, va="top")
+        counts.text(columns["window"][0], 4.55, "sign loop", fontsize=7, va="top")
     for axis in (counts, errors):
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -7,7 +7,7 @@ SETTLED_WINDOWS = 4
 SIGN_WINDOWS_MAX = 32
 MOVES_MAX = 6
 TIE_MV = 4
-THRESHOLD_MV = 32
+THRESHOLD_MV = 25
 
 # neighbours in the order the logic probes them, as (pre step, post step)
 NEIGHBOURS = [(-1, -1), (-1, 0), (-1, 1), (0, -1), (0, 1), (1, -1), (1, 0), (1, 1)]

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model.comparator import Comparator, ComparatorError
-from model.far_end import FarEnd, FarEndError, Report
+from model.far_end import FarEnd, FarEndError, Report, eye_monitor
 from model.link import Link
 from model.prbs import prbs7
 from tests import model_fixtures
@@ -190,3 +190,29 @@ def test_garbled_calibration_fails(tmp_path, key, value):
 def test_comparator_bad_request_fails(comparator_path, code, select):
     with pytest.raises(ComparatorError):
         Comparator.from_characterisation(comparator_path).decide(code, select)
+
+
+# Eye monitor
+
+def test_monitor_is_the_smallest_correct_sample_in_mv():
+    assert eye_monitor([0.0123, -0.0201, 0.0051], [1, -1, 1]) == 5
+    assert eye_monitor([0.0123, -0.0201, 0.0451], [1, -1, 1]) == 12
+    assert eye_monitor([-0.0123, 0.0201], [-1, 1]) == 12
+
+
+def test_monitor_is_zero_with_any_wrong_sample_and_saturates():
+    assert eye_monitor([0.0123, 0.0201, 0.0451], [1, -1, 1]) == 0
+    assert eye_monitor([0.31, -0.4], [1, -1]) == 255
+
+
+@pytest.mark.parametrize("received, sent", [([], []), ([np.nan, 0.01], [1, 1])])
+def test_monitor_of_no_or_bad_samples_fails(received, sent):
+    with pytest.raises(FarEndError):
+        eye_monitor(received, sent)
+
+
+def test_reports_carry_the_monitor(link):
+    clean = reports(FarEnd(link, window_bits=WINDOW, noise_v=0.0), prbs(6 * WINDOW), 0, 4)
+    assert all(report.errors == 0 and report.monitor > 0 for report in clean)
+    inverted = reports(FarEnd(link, window_bits=WINDOW, noise_v=0.0), prbs(6 * WINDOW), 0, 8)
+    assert all(report.monitor == 0 for report in inverted)
