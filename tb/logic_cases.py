@@ -350,6 +350,66 @@ async def training_14db_fast_seed2(dut):
 
 
 @cocotb.test()
+async def training_8db(dut):
+    await train_channel(dut, "typical", 8)
+
+
+@cocotb.test()
+async def training_8db_slow(dut):
+    await train_channel(dut, "slow", 8)
+
+
+@cocotb.test()
+async def training_8db_fast(dut):
+    await train_channel(dut, "fast", 8)
+
+
+@cocotb.test()
+async def training_8db_seed2(dut):
+    await train_channel(dut, "typical", 8, seed=2)
+
+
+@cocotb.test()
+async def training_8db_slow_seed2(dut):
+    await train_channel(dut, "slow", 8, seed=2)
+
+
+@cocotb.test()
+async def training_8db_fast_seed2(dut):
+    await train_channel(dut, "fast", 8, seed=2)
+
+
+@cocotb.test()
+async def training_11db(dut):
+    await train_channel(dut, "typical", 11)
+
+
+@cocotb.test()
+async def training_11db_slow(dut):
+    await train_channel(dut, "slow", 11)
+
+
+@cocotb.test()
+async def training_11db_fast(dut):
+    await train_channel(dut, "fast", 11)
+
+
+@cocotb.test()
+async def training_11db_seed2(dut):
+    await train_channel(dut, "typical", 11, seed=2)
+
+
+@cocotb.test()
+async def training_11db_slow_seed2(dut):
+    await train_channel(dut, "slow", 11, seed=2)
+
+
+@cocotb.test()
+async def training_11db_fast_seed2(dut):
+    await train_channel(dut, "fast", 11, seed=2)
+
+
+@cocotb.test()
 async def training_17db(dut):
     await train_channel(dut, "typical", 17)
 

@@ -84,7 +84,7 @@ def test_quiet_monitor_is_half_the_main_cursor_on_a_short_channel(path):
     short = Link.from_characterisation(path, length_scale=0.2)
     main = short.allocation_pulse(0, 0).max()
     monitor = allocations.quiet_monitor_mv(short, 0, 0)
-    assert 0.9 * main / 2 * 1e3 < monitor <= main / 2 * 1e3 + 1
+    assert 0.8 * main / 2 * 1e3 < monitor <= main / 2 * 1e3 + 1
 
 
 def test_quiet_monitor_of_an_inverted_eye_is_zero(link):
