@@ -79,19 +79,42 @@ output stage is measured at 13 levels. The characterisation that the model and t
 sweeps the replica with the driver bias at its own clocks-stopped operating point, about 4 to
 12 mV above the running vdrv. Both give pu_code 0 at every corner.
 
-The segment search is a sign-sign loop on the far end's reports. For each window the far end
-reports the sign of the correlation between its slicer error and the previous decision (residual
-post-cursor), the same for the next decision (residual pre-cursor), and its error count. The logic
+The segment search starts with a sign-sign loop and finishes with a climb on the far end's eye
+monitor. For each window the far end reports the sign of the correlation between its slicer error
+and the previous decision (residual post-cursor), the same for the next decision (residual
+pre-cursor), its error count and its eye monitor. The monitor is the smallest correctly signed
+sample at the decision phase in mV, 0 for a window with any error, saturating at 255. The loop
 adds the post sign to the post count and the pre sign to the pre count, within pre 0 to 2, post 0
-to 4 and pre + post at most 4. A sign that pushes against a limit counts as settled. After each
-change the logic discards reports for ``REPORT_LAG`` cycles, so that every report it uses covers
-a window sent wholly with the new allocation. The search stops when both signs have alternated or
-settled for four windows with no errors, and keeps the allocation with the most tap segments of
-those four. The ports and registers of tamseg_ctrl are in ``doc/registers.rst``.
+to 4 and pre + post at most 4, and a sign that pushes against a limit counts as settled. After
+each change the logic discards reports for ``REPORT_LAG`` cycles, so that every report it uses
+covers a window sent wholly with the allocation in force.
 
-For example, on the 14 dB channel at typical the search starts at pre 0, post 0 and ends at pre 1,
-post 3 after 21 windows (``doc/training_trace.png``, drawn by ``tb/plot_trace.py`` from
-``tb.find_codes`` on the typical characterisation).
+Once both signs have settled for four windows in a row (or after 32 windows), the logic sends one
+window at each in-bounds allocation within one step of pre and one of post, diagonals included,
+moves to the best and repeats until none is better. Fewer errors win first, then a monitor more
+than 4 mV higher. Within 4 mV the tie goes to more tap segments and then to more post, because a
+PRBS7 window has no run longer than seven bits and so hardly sees the long post-cursor tail that
+post segments remove. On the 14 dB channel at typical, for example, pre 0, post 3 reads about
+1 mV above pre 0, post 4 without noise, while its worst-case height is 18.5 mV lower. The ports
+and registers of tamseg_ctrl are in ``doc/registers.rst``.
+
+Training succeeds only if the window of the allocation kept was clean with a monitor of at least
+``THRESHOLD``, 25 mV at reset. Otherwise train_fail is set and the allocation reached is kept. A
+time-out keeps the best window seen and sets train_fail unless that window passes the threshold.
+The threshold comes from the model, so that a success always has an open model eye at 1e-12 with
+2 mV rms noise and 0.02 UI rms jitter. Over the three characterisations and channels of 0.5 to 1.8
+times the 14 dB length (``python -m model.allocations`` with ``--threshold-survey``, in steps of
+0.05 and of 0.01 near the largest figure), an allocation where the climb can stop has a closed
+eye only where its noise-free monitor is at most 21 mV (fast, 21.4 dB, pre 0, post 4). With 2 mV
+rms noise no window in 3,000 read more than 2 mV above its noise-free monitor.
+
+For example, on the 14 dB channel at typical the search starts at pre 0, post 0 and the sign loop
+dithers between pre 0, post 2 and pre 1, post 3. The climb starts at pre 0, post 2 (monitor
+37 mV), moves to pre 0, post 3 (51 mV) and then to pre 0, post 4 (48 mV, a tie won by more
+segments), where it ends after 18 windows (``doc/training_trace.png``, drawn by
+``tb/plot_trace.py`` from ``tb.find_codes`` on the typical characterisation).
+
+TRAINING_TABLE
 
 Ports of the transmitter
 ------------------------

@@ -73,15 +73,18 @@ yet, the column says so and the item stands in ``signoff/pending``.
        timed out.
      - moderate
      - post count += post sign, pre count += pre sign.
-     - The cocotb case ``training_14db`` at typical, slow and fast, from post 0 on the 14 dB
-       model channel, which must end at post 3 or 4, and the planted fault
-       ``tests/faults/logic_post_sign_reversed.patch``, which the logic cases catch.
+     - The cocotb cases ``training_14db`` at typical, slow and fast with two noise seeds, from
+       post 0 on the 14 dB model channel, which must end at post 3 or 4, and the planted fault
+       ``tests/faults/logic_post_sign_reversed.patch``, which the logic cases catch because they
+       replay every sign-loop move against the rule.
    * - R7
      - The search bounds allowed allocations whose taps sum to zero.
      - moderate
-     - pre + post at most 4, so main keeps 8 segments. "Best" is the fewest errors reported.
+     - pre + post at most 4, so main keeps 8 segments. "Best" is the fewest errors reported,
+       and since the climb (E5) the highest monitor among clean windows.
      - The cocotb case ``search_random_signs``, which asserts the bounds at every change over at
-       least 2,000 windows and on the allocation kept.
+       least 2,000 windows of random signs, errors and monitors, restarting the search each time
+       it ends, and on every allocation kept.
    * - R8
      - A 160-UI lane run could not compare 127 bits after the channel's flight time, and an eye
        centred near phase 0 read too narrow when its span did not wrap.
@@ -135,8 +138,10 @@ yet, the column says so and the item stands in ``signoff/pending``.
    * - S3
      - The segment search cannot finish when a tap count rests at its limit.
      - moderate
-     - A sign that pushes against a limit counts as settled. train_fail only when errors remain.
-     - The cocotb cases ``search_limit_settled`` and ``search_timeout_keeps_latest_clean``.
+     - A sign that pushes against a limit counts as settled. Since the climb (E5), train_fail
+       unless the allocation kept has a clean window with a monitor of at least the threshold.
+     - The cocotb cases ``search_limit_settled``, ``search_timeout_keeps_best``,
+       ``search_timeout_below_threshold`` and ``search_threshold_register``.
    * - S4
      - Far-end reports lag allocation changes, so the signs never alternate on a real link.
      - moderate
@@ -314,23 +319,34 @@ cases through the changes that followed. Cases E1 to E5 were found in those chan
      - Training ends at pre 1, post 3 at every corner, while pre 0, post 4 gives about 15 mV more
        worst-case far-end height.
      - moderate
-     - Open. An eye monitor in the far end's report and a climb over the neighbours once the sign
-       loop settles (E5).
-     - Not built yet. It stands in ``signoff/pending`` (``training_climb``).
+     - The far end reports an eye monitor, and the logic climbs on it once the sign loop
+       settles (E5). It now ends at pre 0, post 4 at every corner.
+     - The cocotb cases ``training_14db`` at typical, slow and fast, seeds 1 and 2, which must
+       end at the model's best allocation (``model/allocations.py``) or within 2 mV of its
+       worst-case height.
    * - E5
      - An eye monitor over the visited allocations cannot find the better one, because the sign
        loop never visits pre 0, post 4 on the 14 dB channel.
      - serious
-     - Open. A climb on the monitor over the in-bounds neighbours, one window each, ties to more
-       tap segments and then more post.
-     - Not built yet. It stands in ``signoff/pending`` (``training_climb``).
+     - A climb on the monitor over the in-bounds neighbours, one window each, ties to more tap
+       segments and then more post. Monitors within 4 mV count as a tie, because a PRBS7 window
+       hardly sees the long post-cursor tail (pre 0, post 3 reads 1 mV above pre 0, post 4 on
+       the 14 dB channel at typical).
+     - T5's cases, the climb's cases on every channel (T8), ``search_random_signs`` over many
+       searches (bounds at every change, every move replayed against the rule) and the
+       reference's tests in ``tb/test_logic_tools.py``.
    * - T8
      - On channels of other loss the training ends at a worse allocation, and on a lossier one
        it declares success with a closed model eye.
      - serious
-     - Open. The climb of E5, with the fewest errors where every monitor is 0 and success only
-       above a monitor threshold.
-     - Not built yet. It stands in ``signoff/pending`` (``training_climb``).
+     - The climb of E5, on the fewest errors where every monitor is 0. Success needs a monitor
+       of at least the THRESHOLD register, 25 mV at reset, derived from the model so that a
+       success always has an open eye at 1e-12.
+     - The cocotb cases ``training_8db``, ``training_11db``, ``training_14db``, ``training_17db``
+       and ``training_closed_channel`` (42 dB, opened by no allocation), each at typical, slow
+       and fast with seeds 1 and 2, checked against an exhaustive model search: the end at the
+       best allocation or within 2 mV of its height, no success with a closed model eye, and
+       on the closed channel train_fail with the bounds held and the least bad allocation.
    * - E3
      - The first simulation budget was out of reach. At 9 CPU s a UI the slow lane bench was a
        sequential 62 CPU minutes and the rest of CI about 340, while the step control alone held

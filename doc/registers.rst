@@ -117,6 +117,10 @@ Ports
    * - report_errors[7:0]
      - in
      - errors in the report's window, saturated at 255 by the far end
+   * - report_monitor[7:0]
+     - in
+     - eye monitor of the report's window in mV: the smallest correctly signed sample at the
+       decision phase, 0 for a window with any error, saturated at 255 by the far end
    * - reg_write, reg_address[3:0], reg_write_data[15:0]
      - in
      - register port, written on the rising clk8 edge while reg_write is high
@@ -128,7 +132,8 @@ Ports
      - calibration has ended, and it ended without a code that passes both checks
    * - train_done, train_fail
      - out
-     - segment search has ended, and errors remain with the allocation kept
+     - segment search has ended, and the allocation kept has no clean window whose monitor reaches
+       THRESHOLD
 
 The report payload is read from its pins, not synchronised, so the far end must set it at least
 one clk8 cycle before the strobe rises and hold it until the strobe falls. The strobe must stay
@@ -161,8 +166,8 @@ lost.
      - ro
      - 0x0000
      - bit 0 cal_done, bit 1 cal_fail, bit 2 train_done, bit 3 train_fail, bit 4 calibration
-       timed out, bit 5 search timed out, bits 9:8 sequencer state (0 start, 1 calibration,
-       2 training, 3 data)
+       timed out, bit 5 search timed out, bit 6 climb under way, bits 9:8 sequencer state
+       (0 start, 1 calibration, 2 training, 3 data)
    * - 0x2
      - CODES
      - ro
@@ -198,7 +203,17 @@ lost.
      - BEST_ERRORS
      - ro
      - 0x00ff
-     - bits 7:0 error count of the allocation the search would keep at a time-out
+     - bits 7:0 error count of the window the search would keep at a time-out
+   * - 0x9
+     - THRESHOLD
+     - rw
+     - 25
+     - bits 7:0 eye monitor in mV that the allocation kept must reach for success
+   * - 0xA
+     - BEST_MONITOR
+     - ro
+     - 0x0000
+     - bits 7:0 eye monitor of the window the search would keep at a time-out
 
 A time-out of 0 acts as 1. Settings written during a phase apply to that phase at once, so the
 time-outs and the report lag can be set while the first calibration runs.
@@ -229,29 +244,43 @@ Segment search
 
 The far end reports, for each window of bits, the sign of the correlation between its slicer
 error and the previous decision (residual post-cursor), the same for the next decision
-(residual pre-cursor), and its error count. Each report that is accepted moves the counts by
-its signs: post count += post sign, then pre count += pre sign, within pre 0 to 2, post 0 to 4
-and pre + post at most 4. A move that would leave these bounds is not made, and that sign counts
-as settled. The allocation changes only when a report is accepted.
+(residual pre-cursor), its error count and its eye monitor. The search has two parts, a sign-sign
+loop that brings the counts near their best and a climb on the monitor that finishes the job.
 
-The far end's windows run free of the logic, and a report arrives a flight time, a window and a
-report delay after its window's first bit left. After every change, and at the start of the
-search, reports are discarded for REPORT_LAG cycles. REPORT_LAG must therefore be at least
-(flight + window + report delay) / 8 cycles, plus about 12 cycles for the strobe handshake and
-the synchroniser. With a 256-bit window and the reset value of 64 cycles, flight and report
-delay may add up to about 160 UI.
+Each report the sign loop accepts moves the counts by its signs: post count += post sign, then
+pre count += pre sign, within pre 0 to 2, post 0 to 4 and pre + post at most 4. A move that would
+leave these bounds is not made, and that sign counts as settled. A sign is also settled when it
+differs from the sign of the previous accepted report. Once both signs have been settled in four
+accepted windows in a row, errors or not, or after 32 accepted windows, the allocation of the
+last window becomes the centre of the climb and that window's report its score.
 
-A sign is settled in a window when it differs from the sign of the previous accepted report or
-when it pushes against a bound. The search ends with train_done when both signs have been
-settled in four accepted windows in a row, all with no errors. A settled search dithers between
-neighbouring allocations, so it keeps the allocation of those four windows with the most tap
-segments (pre + post), then the most post segments, then the earliest. On the 14 dB channel, for
-example, the search dithers between pre 0, post 2 and pre 1, post 3 and keeps pre 1, post 3,
-because the under-equalised end has a far smaller eye.
+The climb sends one window at each in-bounds neighbour of the centre, one step of pre and one of
+post with diagonals included, in the order pre − 1, pre, pre + 1, each with post − 1, post,
+post + 1. It then moves to the best of the centre and those neighbours and probes again around
+the new centre, until no neighbour is better or after six moves. A window is better than another
+when it has fewer errors. Between clean windows it is better when its monitor is more than 4 mV
+higher, and within 4 mV the tie goes to more tap segments, then to more post. The band is there
+because the monitor of one window moves by about 1.3 mV rms with the far end's 2 mV rms noise,
+and because a PRBS7 window has no run longer than seven bits, so it hardly sees the long
+post-cursor tail that more post segments remove. On the 14 dB channel at typical, for example,
+pre 0, post 3 reads about 1 mV above pre 0, post 4 without noise, while its worst-case height
+is 18.5 mV lower.
+Where every window has errors the climb goes by the error count alone.
 
-If the time-out expires first, the search keeps the latest allocation that had an error-free
-window. If there was none, it keeps the first allocation with the fewest errors. train_done is
-set, STATUS bit 5 records the time-out, and train_fail is set only if the allocation kept had
-errors. A channel that no allocation opens therefore ends with train_fail and the least bad
-allocation, while a search that dithers between a clean and an unclean allocation ends without
-train_fail.
+The climb ends with train_done at its centre. train_fail is set unless the centre's window was
+clean with a monitor of at least THRESHOLD. The reset value of 25 mV is chosen so that a success
+always comes with an open model eye at 1e-12 (the datasheet, Calibration and training).
+
+The allocation changes only between windows. The far end's windows run free of the logic, and a
+report arrives a flight time, a window and a report delay after its window's first bit left.
+After every change, and at the start of the search, reports are discarded for REPORT_LAG cycles.
+REPORT_LAG must therefore be at least (flight + window + report delay) / 8 cycles, plus about 12
+cycles for the strobe handshake and the synchroniser. With a 256-bit window and the reset value
+of 64 cycles, flight and report delay may add up to about 160 UI. The monitor also needs the
+previous allocation's post-cursor tail to have died out before the window starts, and on the
+14 dB channel the reset value leaves about 200 UI for it. A probe therefore costs about
+100 cycles, and a whole search around the model takes 11 to 24 accepted windows.
+
+If the time-out expires first, in either part, the search keeps the best window it has seen by
+the same order and sets train_done, STATUS bit 5 and, unless that window passes the threshold,
+train_fail. BEST_ERRORS and BEST_MONITOR show that window as the search goes on.

@@ -84,9 +84,10 @@ class SearchReference:
     allocation kept.
     """
 
-    def __init__(self, pre=0, post=0, threshold_mv=THRESHOLD_MV):
+    def __init__(self, pre=0, post=0, threshold_mv=THRESHOLD_MV, tie_mv=TIE_MV):
         self.pre, self.post = clamp_start(pre, post)
         self.threshold_mv = threshold_mv
+        self.tie_mv = tie_mv
         self.previous = None
         self.settled = 0
         self.accepted = 0
@@ -105,11 +106,11 @@ class SearchReference:
             raise ValueError("a report after the search ended")
         score = Score(int(monitor), int(errors), self.pre, self.post)
         self.accepted += 1
-        if self.best is None or better(score, self.best):
+        if self.best is None or better(score, self.best, self.tie_mv):
             self.best = score
 
         if self.climbing:
-            if better(score, self.round_best):
+            if better(score, self.round_best, self.tie_mv):
                 self.round_best = score
             self._next_probe()
             return

@@ -319,3 +319,27 @@ def test_training_needs_the_whole_characterisation(tmp_path):
         finder.find_codes(CASES / "logic_calibration_only.json", tmp_path / "codes.json")
     with pytest.raises(finder.FindCodesError):
         finder.find_codes(CASES / "logic_absent.json", tmp_path / "codes.json", calibrate_only=True)
+
+
+# replay of the rule around the model
+
+@pytest.fixture(scope="module")
+def synthetic_link(tmp_path_factory):
+    from model.link import Link
+    from tests import model_fixtures
+    path = model_fixtures.write(tmp_path_factory.mktemp("replay") / "c.json", model_fixtures.characterisation())
+    return Link.from_characterisation(path)
+
+
+def test_replay_ends_at_the_model_best_and_repeats_with_its_seed(synthetic_link):
+    from model import allocations
+    from tb.replay import replay
+    best = allocations.best(allocations.survey(synthetic_link, statistical=False))
+    first, again = replay(synthetic_link, seed=3), replay(synthetic_link, seed=3)
+    assert first.done and (first.pre, first.post) == (best.pre, best.post)
+    assert (again.pre, again.post, again.accepted) == (first.pre, first.post, first.accepted)
+
+
+def test_replay_with_a_threshold_above_every_monitor_fails(synthetic_link):
+    from tb.replay import replay
+    assert replay(synthetic_link, seed=3, threshold_mv=255).fail
