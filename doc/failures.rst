@@ -1185,12 +1185,14 @@ is the pulse of scikit-rf's S21 of the line within 2 % of its peak (``tests/test
 The eye monitor ranks pre 0, post 3 above pre 0, post 4
 -------------------------------------------------------
 
-The first climb took a neighbour as better when its monitor was more than 2 mV higher. In a
-replay of that rule around the model's far end (eight noise seeds at each corner on the 14 dB
-channel, Python, not the logic) the climb ended at pre 0, post 3 in 2 of 8 runs at typical, 2 at
-slow and 3 at fast, 18 to 19 mV of worst-case height below pre 0, post 4. Without noise a PRBS7
-window reads 51, 44 and 55 mV at pre 0, post 3 against 50, 44 and 54 mV at pre 0, post 4 (typical,
-slow, fast), because it has no run longer than seven bits and hardly sees the long post-cursor
-tail that the fourth post segment removes, while one window's monitor moves by about 1.3 mV rms
-with 2 mV rms of noise. Monitors within 4 mV are now a tie, which goes to more tap segments, and
-the 30 training runs of the logic bench end at the model's best allocation.
+The first climb took a neighbour as better when its monitor was more than 2 mV higher. A replay of
+that rule around the model's far end (``python -m tb.replay`` with ``--losses 14 --tie-mv 2``, 20
+noise seeds at each corner, the rule in Python rather than the logic) ended at pre 0, post 3 in 5
+of 20 runs at typical, 3 at slow and 10 at fast, 17.9 to 19.2 mV of worst-case height below pre 0,
+post 4. Without noise a PRBS7 window reads 51, 44 and 57 mV at pre 0, post 3 against 50, 44 and
+56 mV at pre 0, post 4 (typical, slow, fast), because it has no run longer than seven bits and
+hardly sees the long post-cursor tail that the fourth post segment removes, while one window's
+monitor moves by about 1.3 mV rms with 2 mV rms of noise. Monitors within 4 mV are now a tie,
+which goes to more tap segments. The same replay with 4 mV ends at the best allocation in 59 of
+those 60 runs (fast, seed 16, ends at pre 0, post 3), and the 30 training runs of the logic bench
+end at the best allocation.
