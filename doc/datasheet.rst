@@ -114,7 +114,60 @@ dithers between pre 0, post 2 and pre 1, post 3. The climb starts at pre 0, post
 segments), where it ends after 18 windows (``doc/training_trace.png``, drawn by
 ``tb/plot_trace.py`` from ``tb.find_codes`` on the typical characterisation).
 
-TRAINING_TABLE
+The logic bench (``.venv/bin/python -m tb.logic_bench --jobs 1`` on commit cbba7de, tamseg_ctrl
+in Icarus around the model's far end with 2 mV rms noise) trains at each corner's characterisation
+with noise seeds 1 and 2 on channels of five losses, the 14 dB one scaled in length. Each run is
+checked against an exhaustive model search of the 12 allowed allocations (``model/allocations.py``).
+Every one of the 30 runs ended at the model's best allocation, so also within 2 mV of its
+worst-case height, and none succeeded with a closed model eye at 1e-12. The bench took 203 CPU
+seconds and 3.6 minutes on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel at 1.25 GHz
+     - Model's best allocation
+     - Its worst-case height, typical, slow, fast (mV)
+     - Runs
+     - At the best
+     - train_fail
+   * - 8 dB
+     - pre 0, post 2
+     - 192.0, 167.0, 213.6
+     - 6
+     - 6
+     - 0
+   * - 11 dB
+     - pre 0, post 3
+     - 124.2, 108.1, 138.3
+     - 6
+     - 6
+     - 0
+   * - 14 dB
+     - pre 0, post 4
+     - 83.3, 72.4, 92.4
+     - 6
+     - 6
+     - 0
+   * - 17 dB
+     - pre 0, post 4
+     - 55.4, 47.0, 62.5
+     - 6
+     - 6
+     - 0
+   * - 42 dB, no allocation opens
+     - pre 0, post 4
+     - −81.9, −72.0, −90.7
+     - 6
+     - 6
+     - 6
+
+A replay of the same rule in Python around the same far end, without the logic, over 20 seeds at
+each corner and channel (``python -m tb.replay`` on the three characterisations, commit 312ed49)
+ended at the best allocation in 298 of 300 runs. The two others were the 14 dB channel at fast,
+seed 16, which ended at pre 0, post 3 (19.2 mV lower), and the 42 dB channel at typical, seed 11,
+which kept pre 1, post 3 (5.7 mV lower) with train_fail. No replay succeeded with a closed model
+eye, and none failed on the 8 to 17 dB channels.
 
 Ports of the transmitter
 ------------------------

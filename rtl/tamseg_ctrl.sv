@@ -51,6 +51,8 @@ module tamseg_ctrl (
     logic        report_strobe_sync;
     logic        report_strobe_seen;
     logic        report_valid;
+    logic        post_sign_held, pre_sign_held;
+    logic [7:0]  errors_held, monitor_held;
 
     logic        restart;
     logic        cal_clock_off;
@@ -87,8 +89,7 @@ module tamseg_ctrl (
     tamseg_sync report_strobe_synchroniser (
         .clk8, .reset_n, .async_in(report_strobe), .sync_out(report_strobe_sync));
 
-    // The payload is held by the far end while its strobe is high, so it is read straight
-    // from the pins once the synchronised strobe has risen.
+    // rising edge of the strobe
     always_ff @(posedge clk8 or negedge reset_n) begin
         if (!reset_n)
             report_strobe_seen <= 1'b0;
@@ -97,6 +98,22 @@ module tamseg_ctrl (
     end
 
     assign report_valid = report_strobe_sync && !report_strobe_seen;
+
+    // The payload is steady a cycle before the strobe rises, so a copy taken every cycle is
+    // steady by the time the synchronised strobe arrives, and the search starts from flip-flops.
+    always_ff @(posedge clk8 or negedge reset_n) begin
+        if (!reset_n) begin
+            post_sign_held <= 1'b0;
+            pre_sign_held  <= 1'b0;
+            errors_held    <= 8'd0;
+            monitor_held   <= 8'd0;
+        end else begin
+            post_sign_held <= report_post_sign;
+            pre_sign_held  <= report_pre_sign;
+            errors_held    <= report_errors;
+            monitor_held   <= report_monitor;
+        end
+    end
 
     // registers
     tamseg_registers registers (
@@ -126,7 +143,8 @@ module tamseg_ctrl (
         .clk8, .reset_n,
         .clear(cal_start), .start(search_start), .expired(search_expired),
         .start_pre, .start_post, .report_lag, .threshold(monitor_threshold),
-        .report_valid, .report_post_sign, .report_pre_sign, .report_errors, .report_monitor,
+        .report_valid, .report_post_sign(post_sign_held), .report_pre_sign(pre_sign_held),
+        .report_errors(errors_held), .report_monitor(monitor_held),
         .pre_count, .post_count,
         .finished(search_finished), .done(train_done), .fail(train_fail),
         .timed_out(train_timed_out), .climbing, .accepted_count, .best_errors, .best_monitor);

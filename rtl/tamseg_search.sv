@@ -4,7 +4,8 @@
 // in a row, we climb on the eye monitor: one window at each in-bounds neighbour of the centre, a
 // move to the best of them, and again until none is better. After every change reports are
 // discarded for report_lag cycles, so each one used covers a window sent wholly with the
-// allocation in force. Success needs a clean window whose monitor reaches the threshold.
+// allocation in force. Success needs a clean window whose monitor reaches the threshold. A report
+// is taken in two cycles, its comparisons first and the moves they decide in the next.
 module tamseg_search (
     input  logic        clk8,
     input  logic        reset_n,
@@ -103,6 +104,13 @@ module tamseg_search (
     logic [2:0]  load_post;
     logic [15:0] lag_count;
     logic        accept;
+    logic        pending;
+    score_t      taken;
+    logic        taken_post_sign, taken_pre_sign;
+    logic [1:0]  taken_next_pre;
+    logic [2:0]  taken_next_post;
+    logic        taken_settled, taken_changed;
+    logic        taken_beats_best, taken_beats_round;
     logic        have_previous;
     logic        previous_post_sign;
     logic        previous_pre_sign;
@@ -138,7 +146,7 @@ module tamseg_search (
         load_post = (start_post > SUM_MAX - {1'b0, load_pre}) ? SUM_MAX - {1'b0, load_pre} : start_post;
     end
 
-    assign accept = busy && report_valid && lag_count == 16'd0 && (!climbing || probing);
+    assign accept = busy && report_valid && lag_count == 16'd0 && (!climbing || probing) && !pending;
     assign report = {report_monitor, report_errors, pre_count, post_count};
     assign best_errors  = best_valid ? best.errors : 8'hff;
     assign best_monitor = best_valid ? best.monitor : 8'd0;
@@ -158,10 +166,11 @@ module tamseg_search (
         post_settled   = post_at_limit || (have_previous && report_post_sign != previous_post_sign);
         pre_settled    = pre_at_limit || (have_previous && report_pre_sign != previous_pre_sign);
         settled_window = post_settled && pre_settled;
-        hand_over      = (settled_window && settled_count == SETTLED_WINDOWS - 3'd1)
-                         || accepted_count == SIGN_WINDOWS_MAX - 16'd1;
         changed        = next_post != post_count || next_pre != pre_count;
     end
+
+    assign hand_over = (taken_settled && settled_count == SETTLED_WINDOWS - 3'd1)
+                       || accepted_count == SIGN_WINDOWS_MAX - 16'd1;
 
     assign centre_pre  = centre.pre;
     assign centre_post = centre.post;
@@ -203,6 +212,16 @@ module tamseg_search (
             probe_index        <= 4'd0;
             moves              <= 3'd0;
             accepted_count     <= 16'd0;
+            pending            <= 1'b0;
+            taken              <= '0;
+            taken_post_sign    <= 1'b0;
+            taken_pre_sign     <= 1'b0;
+            taken_next_pre     <= 2'd0;
+            taken_next_post    <= 3'd0;
+            taken_settled      <= 1'b0;
+            taken_changed      <= 1'b0;
+            taken_beats_best   <= 1'b0;
+            taken_beats_round  <= 1'b0;
         end else begin
             finished <= 1'b0;
 
@@ -210,6 +229,7 @@ module tamseg_search (
                 lag_count <= lag_count - 16'd1;
 
             if (clear) begin
+                pending        <= 1'b0;
                 pre_count      <= load_pre;
                 post_count     <= load_post;
                 busy           <= 1'b0;
@@ -223,11 +243,13 @@ module tamseg_search (
             end else if (start) begin
                 // reports in flight were sent before the search began
                 busy          <= 1'b1;
+                pending       <= 1'b0;
                 lag_count     <= report_lag;
                 have_previous <= 1'b0;
                 settled_count <= 3'd0;
             end else if (busy && expired) begin
                 busy      <= 1'b0;
+                pending   <= 1'b0;
                 climbing  <= 1'b0;
                 probing   <= 1'b0;
                 finished  <= 1'b1;
@@ -239,31 +261,44 @@ module tamseg_search (
                     post_count <= best.post;
                 end
             end else if (accept) begin
+                // comparisons of the report against the state, which holds until it is used
+                pending           <= 1'b1;
+                taken             <= report;
+                taken_post_sign   <= report_post_sign;
+                taken_pre_sign    <= report_pre_sign;
+                taken_next_pre    <= next_pre;
+                taken_next_post   <= next_post;
+                taken_settled     <= settled_window;
+                taken_changed     <= changed;
+                taken_beats_best  <= !best_valid || better(report, best);
+                taken_beats_round <= better(report, round_best);
+            end else if (pending) begin
+                pending        <= 1'b0;
                 accepted_count <= accepted_count + 16'd1;
-                if (!best_valid || better(report, best)) begin
+                if (taken_beats_best) begin
                     best_valid <= 1'b1;
-                    best       <= report;
+                    best       <= taken;
                 end
 
                 if (climbing) begin
                     probing     <= 1'b0;
                     probe_index <= probe_index + 4'd1;
-                    if (better(report, round_best))
-                        round_best <= report;
+                    if (taken_beats_round)
+                        round_best <= taken;
                 end else if (hand_over) begin
                     climbing    <= 1'b1;
-                    centre      <= report;
-                    round_best  <= report;
+                    centre      <= taken;
+                    round_best  <= taken;
                     probe_index <= 4'd0;
                     moves       <= 3'd0;
                 end else begin
                     have_previous      <= 1'b1;
-                    previous_post_sign <= report_post_sign;
-                    previous_pre_sign  <= report_pre_sign;
-                    settled_count      <= settled_window ? settled_count + 3'd1 : 3'd0;
-                    pre_count          <= next_pre;
-                    post_count         <= next_post;
-                    if (changed)
+                    previous_post_sign <= taken_post_sign;
+                    previous_pre_sign  <= taken_pre_sign;
+                    settled_count      <= taken_settled ? settled_count + 3'd1 : 3'd0;
+                    pre_count          <= taken_next_pre;
+                    post_count         <= taken_next_post;
+                    if (taken_changed)
                         lag_count <= report_lag;
                 end
             end else if (busy && climbing && !probing) begin
