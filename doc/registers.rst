@@ -135,8 +135,8 @@ Ports
      - segment search has ended, and the allocation kept has no clean window whose monitor reaches
        THRESHOLD
 
-The report payload is read from its pins, not synchronised, so the far end must set it at least
-one clk8 cycle before the strobe rises and hold it until the strobe falls. The strobe must stay
+The report payload is copied into flip-flops every cycle without synchronisers, so the far end
+must set it at least one clk8 cycle before the strobe rises and hold it until the strobe falls. The strobe must stay
 high for at least three clk8 cycles and low for at least three.
 
 Registers
