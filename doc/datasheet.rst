@@ -114,12 +114,12 @@ dithers between pre 0, post 2 and pre 1, post 3. The climb starts at pre 0, post
 segments), where it ends after 18 windows (``doc/training_trace.png``, drawn by
 ``tb/plot_trace.py`` from ``tb.find_codes`` on the typical characterisation).
 
-The logic bench (``.venv/bin/python -m tb.logic_bench --jobs 1`` on commit cbba7de, tamseg_ctrl
+The logic bench (``.venv/bin/python -m tb.logic_bench --jobs 1`` on commit 7a6ee5e, tamseg_ctrl
 in Icarus around the model's far end with 2 mV rms noise) trains at each corner's characterisation
 with noise seeds 1 and 2 on channels of five losses, the 14 dB one scaled in length. Each run is
 checked against an exhaustive model search of the 12 allowed allocations (``model/allocations.py``).
 Every one of the 30 runs ended at the model's best allocation, so also within 2 mV of its
-worst-case height, and none succeeded with a closed model eye at 1e-12. The bench took 203 CPU
+worst-case height, and none succeeded with a closed model eye at 1e-12. The bench took 195 CPU
 seconds and 3.6 minutes on one core.
 
 .. list-table::
