@@ -95,6 +95,21 @@ bathtub: venv
 retimer-window: venv cells
 	$(PY) benches/retimer_window.py --jobs 2
 
+# The pull-up loop with tamseg_ctrl in it at typical, vdrv held 130 mV above its running value,
+# into doc/pullup_transient.csv and doc/pullup_transient_checks.csv
+.PHONY: pullup-transient zout-transient
+PULLUP_RUNS := build/signoff/pullup_transient
+pullup-transient: all
+	signoff sim signoff/tamseg.toml pullup_transient --corner typical --out $(PULLUP_RUNS)
+	$(PY) benches/pullup_transient.py --collect $(PULLUP_RUNS)/spec/pullup_transient/typical
+
+# impedance with the clocks running against the quasi-static figure at slow and fast, into
+# doc/zout_transient.csv
+ZOUT_TRANSIENT_RUNS := build/signoff/zout_transient
+zout-transient: all
+	signoff sim signoff/tamseg.toml zout_transient --corner slow,fast -j 2 --out $(ZOUT_TRANSIENT_RUNS)
+	$(PY) benches/zout_transient.py --collect $(ZOUT_TRANSIENT_RUNS)/spec/zout_transient
+
 # eyes from the lane runs of a signoff run (RUNS is its build/signoff/tamseg/spec/lane folder)
 RUNS ?= build/signoff/tamseg/spec/lane
 eyes: venv
