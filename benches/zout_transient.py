@@ -14,7 +14,7 @@ from benches.pullup_transient import commit, read_figures  # noqa: E402
 from benches.zout import find_codes, write_characterisation  # noqa: E402
 from model import calibration  # noqa: E402
 from model.calibration import (EDGE, LEVELS, PHASE_WIRE, PHASES, PULSE_WIRE, REGISTER_OHMS,  # noqa: E402
-                               RETIMER_CLOCK_PINS, RUN_MAX_STEP, RUN_START, SEGMENTS, SELECT_LOAD,
+                               RETIMER_CLOCK_PINS, RUN_START, SEGMENTS, SELECT_LOAD,
                                STREAM_WIRE, UI, VDRV_WIRE, CalibrationError, bus)
 from model.measure import MeasurementError, read_wrdata  # noqa: E402
 from model.ngspice import BenchError, environment, run_bench, run_ngspice, write_spiceinit  # noqa: E402
@@ -26,6 +26,11 @@ LEVEL = 12                  # every segment pulling out_n low: out_n at its lowe
 STEP_AMPS = 0.5e-3          # into out_n, about 20 mV against a 0.47 V swing
 STEP_EDGE = 50e-12
 TOLERANCE_OHM = 2.0
+# Every UI each output spikes by 0.1 to 0.2 V at the handover. With the running deck's 40 ps limit
+# the step control fell into a pattern that moved a 4-UI mean of out_n by up to 7 mV at fast and
+# read the low side 2.2 ohm under the quasi-static figure. A 10 ps limit holds the means steady
+# to 0.1 mV and gave 0.07 ohm, at 2.5 times the time.
+STEP_LIMIT = 10e-12
 TABLE = ROOT / "doc" / "zout_transient.csv"
 CORNERS = ("slow", "fast")
 FIGURES = ("pu_code", "level", "step_ma", "low_side_ohm", "low_side_quasi_ohm", "low_side_difference_ohm",
@@ -129,7 +134,7 @@ def deck(header, netlist, vdd, code, level=LEVEL, amps=STEP_AMPS):
               "option klu",
               "option rshunt=1e12",
               "option reltol=3e-3",
-              f"tran 1p {t_stop:.5e} 0 {RUN_MAX_STEP:g}",
+              f"tran 1p {t_stop:.5e} 0 {STEP_LIMIT:g}",
               "rusage all",
               f"wrdata {WAVE} v(vdrv) v(out_p) v(out_n)",
               'echo "sweep done"',
