@@ -239,6 +239,51 @@ shorten it also cut the overlap at the locked corners and with it the segment's 
 so the design is unchanged and the case is listed as open. The design failures give the
 attempts under "The pulse is too wide at the slow corner with rppd at its best case".
 
+Calibration margin at code 0
+----------------------------
+
+The ``zout`` runs also give the pull-up calibration's low-check margin at code 0, the replica's
+low side less ref_low in the DC sweep at the running vdrv. A negative margin would make the loop
+step the pull-up up. The table holds the three corners and the ten mismatch samples beside the
+crossed cases, all from ``signoff sim signoff/tamseg.toml zout`` on commit da9c895 with the
+extracted output stage, the crossed cases with the options of the table above and
+``--samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or case
+     - Smallest low-check margin at code 0 (mV)
+     - Run
+   * - typical
+     - 230.2
+     - ``--corner typical``
+   * - typical, ten mismatch samples (seeds 1 to 10)
+     - 208.1 (seed 3)
+     - ``--corner typical``, samples
+   * - slow
+     - 153.7
+     - ``--corner slow``
+   * - fast
+     - 300.7
+     - ``--corner fast``
+   * - slow and cold
+     - 173.7
+     - ``--corner slow --at temp=-40``
+   * - fast, hot, low supply
+     - FASTHOT
+     - ``--corner fast --at temp=105 --at vdd=1.14``
+   * - ss, rppd at best case
+     - 111.8
+     - ``--corner slow --at rsh_rppd=234.0``
+   * - ff, rppd at worst case
+     - 336.8
+     - ``--corner fast --at rsh_rppd=286.0``
+
+The smallest margin is with ss transistors and rppd at its best case, where vdrv runs highest
+(0.9867 V). It is still more than the whole code range moves the low side (about 60 mV from
+code 0 to 31), so the specification's range needs no pull-up.
+
 Setting the resistor corner apart from the process
 --------------------------------------------------
 

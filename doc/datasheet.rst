@@ -79,6 +79,80 @@ output stage is measured at 13 levels. The characterisation that the model and t
 sweeps the replica with the driver bias at its own clocks-stopped operating point, about 4 to
 12 mV above the running vdrv. Both give pu_code 0 at every corner.
 
+With I_seg regulated, the specification's range needs no pull-up. The low check's margin at code 0
+is the replica's low side less ref_low, from the ``zout`` bench's DC sweep at the running vdrv,
+and each code step adds about 2 mV to it. Its smallest value over the corners, the crossed cases
+of ``doc/crossed_corners.rst`` and the ten mismatch samples is 111.8 mV, with ss transistors and
+rppd at its best case, where vdrv runs highest. The high check passes at code 0 by 20.5 to 33.0 mV
+in the same runs, so the loop stops there in every one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or case
+     - Smallest low-check margin at code 0 (mV)
+     - Run
+   * - typical
+     - 230.2
+     - ``zout``, typical
+   * - typical, ten mismatch samples (seeds 1 to 10)
+     - 208.1 (seed 3; largest 246.1, seed 4)
+     - ``zout``, typical, samples
+   * - slow
+     - 153.7
+     - ``zout``, slow
+   * - fast
+     - 300.7
+     - ``zout``, fast
+   * - slow at −40 C
+     - 173.7
+     - ``zout``, ``--corner slow --at temp=-40``
+   * - ff at 1.14 V and 105 C
+     - FASTHOT
+     - ``zout``, ``--corner fast --at temp=105 --at vdd=1.14``
+   * - ss, rppd at its best case
+     - 111.8
+     - ``zout``, ``--corner slow --at rsh_rppd=234.0``
+   * - ff, rppd at its worst case
+     - 336.8
+     - ``zout``, ``--corner fast --at rsh_rppd=286.0``
+
+Every run in this table is ``signoff sim signoff/tamseg.toml zout`` on commit da9c895 with the
+extracted output stage and the other blocks on their schematics.
+
+``make pullup-transient`` shows the loop acting on transistors in a condition that needs the
+pull-up. The condition is the typical corner with vdrv held 130 mV above its running value, at
+0.9856 V, which is about what the driver bias holds with ss transistors and rppd at its best case
+(0.9867 V). It lies outside the specification's range: supply, temperature and process are
+inside it, but no corner or crossed case puts typical MUX devices at that gate voltage. The low
+check then fails at code 0 by 15.8 mV. tamseg_ctrl itself runs inside the ngspice transient
+through XSPICE d_cosim on Icarus, drives pu_code, cal_select and cal_clk into pullup_bias, the
+replica and the strongarm on transistors, and reads the strongarm through its synchroniser. The
+bench reads every check back from the same transient and confirms that the sequence follows the
+rule, and that the rule gives the same code on the DC sweep's decisions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - checks until cal_done (low, high at each code)
+     - 18
+   * - low check, code 0 to 7
+     - fails, −15.8 to −0.8 mV
+   * - high check, code 0 to 8
+     - passes, 79.2 to 62.4 mV
+   * - stop
+     - code 8, both checks pass (low by 1.4 mV), cal_fail 0
+   * - impedance over the swing at code 8 (zout method)
+     - 43.73 to 49.84 ohm
+   * - the same at code 0
+     - 43.67 to 51.04 ohm
+
+The figures are from ``make pullup-transient`` on commit d195c1b with the extracted output stage
+(``doc/pullup_transient.csv`` and ``doc/pullup_transient_checks.csv``). At code 8 the highest
+figure is 1.2 ohm lower than at code 0, and the lowest moves by 0.06 ohm.
+
 The segment search is a sign-sign loop on the far end's reports. For each window the far end
 reports the sign of the correlation between its slicer error and the previous decision (residual
 post-cursor), the same for the next decision (residual pre-cursor), and its error count. The logic
