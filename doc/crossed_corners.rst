@@ -271,7 +271,8 @@ extracted output stage, the crossed cases with the options of the table above an
      - 173.7
      - ``--corner slow --at temp=-40``
    * - fast, hot, low supply
-     - FASTHOT
+     - not measured: the bench stops before its sweep, because vdrv has not settled
+       within its 37-UI running run
      - ``--corner fast --at temp=105 --at vdd=1.14``
    * - ss, rppd at best case
      - 111.8

@@ -79,12 +79,58 @@ output stage is measured at 13 levels. The characterisation that the model and t
 sweeps the replica with the driver bias at its own clocks-stopped operating point, about 4 to
 12 mV above the running vdrv. Both give pu_code 0 at every corner.
 
+The impedance figures are quasi-static. The ``zout`` bench holds vdrv with a source at the
+running mean, wires the MUX gates of the open windows to vdrv and every other gate to vss, and
+takes each output's resistance from the DC rise of both outputs for a 100 uA step into out_n,
+with the receiver's share taken out. With the clocks running, the on gates fall short of vdrv at
+each handover and the precharged gates conduct a little, so ``make zout-transient`` checks the
+figure at slow and fast. It runs the driver bias, the 48 pulse generators and the output stage
+with the clocks running and every segment pulling out_n (level 12, where out_n is lowest and out_p
+highest), and steps 0.5 mA into out_n from 136 to 154 UI after the clocks start. Each output's
+rise is its mean over the 16 UI of the step less the mean of the 16-UI windows before and after
+it, and the quasi-static figure comes from the same run at the same level and code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output at level 12
+     - Clocks running (ohm)
+     - Quasi-static (ohm)
+     - Difference (ohm)
+   * - slow
+     - out_n, 0.806 V
+     - 51.94
+     - 52.24
+     - −0.31
+   * - slow
+     - out_p, 1.019 V
+     - 56.34
+     - 56.37
+     - −0.02
+   * - fast
+     - out_n, 0.862 V
+     - 42.54
+     - 42.61
+     - −0.07
+   * - fast
+     - out_p, 1.134 V
+     - 46.10
+     - 46.11
+     - −0.01
+
+Both corners stay within 2 ohm of the quasi-static figure (``make zout-transient`` on commit
+31da4c9, extracted output stage, ``doc/zout_transient.csv``). The low level sits 3 mV (slow) and
+10 mV (fast) higher with the clocks running, because the pulsed devices carry a little less on
+average than the static ones. Each output spikes by up to 0.2 V at every handover, and the
+windows average the spikes out.
+
 With I_seg regulated, the specification's range needs no pull-up. The low check's margin at code 0
 is the replica's low side less ref_low, from the ``zout`` bench's DC sweep at the running vdrv,
-and each code step adds about 2 mV to it. Its smallest value over the corners, the crossed cases
-of ``doc/crossed_corners.rst`` and the ten mismatch samples is 111.8 mV, with ss transistors and
-rppd at its best case, where vdrv runs highest. The high check passes at code 0 by 20.5 to 33.0 mV
-in the same runs, so the loop stops there in every one of them.
+and each code step adds about 2 mV to it. Its smallest value over the corners, the crossed
+cases of ``doc/crossed_corners.rst`` that ran and the ten mismatch samples is 111.8 mV, with ss
+transistors and rppd at its best case, where vdrv runs highest. The high check passes at code 0
+by 20.5 to 33.0 mV in the same runs, so the loop stops there in every one of them.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +154,8 @@ in the same runs, so the loop stops there in every one of them.
      - 173.7
      - ``zout``, ``--corner slow --at temp=-40``
    * - ff at 1.14 V and 105 C
-     - FASTHOT
+     - not measured: the bench stops before its sweep, because vdrv has not settled
+       within its 37-UI running run
      - ``zout``, ``--corner fast --at temp=105 --at vdd=1.14``
    * - ss, rppd at its best case
      - 111.8

@@ -1181,3 +1181,18 @@ overflow. Link.from_characterisation at a length scale of 0.7 or 0.5714 (8 dB) g
 The cascade is now scaled back to a largest entry of 1 after every arm and its factor kept as a
 logarithm, so the transfer underflows to zero past the cut-off. At 8 and 11 dB the model's pulse
 is the pulse of scikit-rf's S21 of the line within 2 % of its peak (``tests/test_model.py``).
+
+The impedance transient read low while vdrv settled and with a coarse step at fast
+---------------------------------------------------------------------------------
+
+The first run of ``benches/zout_transient.py`` at slow (``signoff sim`` of ``zout_transient``, the
+tree of commit d195c1b before it was committed), with its windows from 64 UI after the clocks
+start, read the low side at 47.24 ohm against 52.24 ohm quasi-static. vdrv was still
+settling there, and out_n follows vdrv almost one for one, so out_n moved 2.4 mV every 4 UI across
+the windows and the mean of the windows on either side of the step missed the step's baseline.
+With the windows from 120 UI it read 52.19 ohm. At fast the same deck with the running deck's
+40 ps step limit read 40.45 against 42.61 ohm (``make zout-transient`` on commit b427628). Both outputs spike by 0.1 to 0.2 V at every
+handover, and the step control fell into a pattern that moved 4-UI means of out_n by up to 7 mV.
+The same deck at a 10 ps limit, run by hand, gave 42.54 ohm with steady means. The bench now starts its windows at 120 UI and
+runs at a 10 ps limit.
+
