@@ -178,10 +178,12 @@ was reviewed in the same way, with the specification, the plan and the first lan
      - A slow loop dominated by its amplifier settles in about 180 UI, so the lane would need
        hours of start-up.
      - serious
-     - A fast loop with a buffered pass gate, settling within the lane's 64 UI of start-up.
+     - A fast loop with a buffered pass gate, settling within 64 UI once the clocks start from a
+       stop.
      - ``driver_bias`` bench with the 48-generator load, row ``vdrv_settling`` at every corner.
-       The lane starts from the running point of its own characterisation and still starts up
-       for 64 UI, which the output common mode through the channel needs.
+       The lane starts from the running point of its own characterisation and has 40 UI of
+       start-up. Its row ``lane_vdrv_settling`` holds vdrv's settling within them at every
+       corner, and a start that misses the running point fails ``lane_running_start`` (case F2).
    * - D3
      - I_seg follows vdd over rppd (−15 % to +18 %), so a nominal 0.65 mA left the slow eye at 60
        to 72 mVppd, and the highest demand is at ss, 1.14 V, 105 C with rppd at best case.
@@ -420,9 +422,10 @@ Lesser findings
 
 The drawn lane's review also noted four lesser points. The quarter-rate phases are ideal in every
 bench, so no figure shows the eye's sensitivity to quadrature or duty-cycle error, and none is
-planned. The energy figure leaves out the logic and its word drivers, the lane runs the
-comparator clock during data while the logic stops it after calibration, and the
-characterisation fixtures were made from the schematic stage. The last three stand in
-``signoff/pending`` (``energy_scope`` and ``fixtures_extracted``). The cheaper lane's review found
+planned. The energy figure leaves out the logic and its word drivers, which the datasheet
+(Energy) now states beside the routed logic's power at typical, 2.36 pJ/bit in data mode. The
+lane ran the comparator clock during data while the logic stops it after calibration, and now
+holds it low (9.556 against 9.56 pJ/bit at typical). The characterisation fixtures were made
+from the schematic stage, which stands in ``signoff/pending`` (``fixtures_extracted``). The cheaper lane's review found
 that the impedance bench takes its running vdrv partway up its recovery and that the slow
 characterisation's drift of vdrv has no bound, both in ``settling_runs``.
