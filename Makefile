@@ -39,9 +39,16 @@ $(CELL_BUILD)/%.spice: $(CELL_SOURCE)/%.sch
 channel: venv
 	$(PY) -m channel.gen_channel --write channel/channel.spice --plot doc/channel_loss.png
 
-# the lane at the typical corner
+# The lane at the typical corner, and the far-end eye of that run. The eye is drawn even when a
+# row misses, as long as the run left its waveform, and make then fails with signoff's status.
+LANE_OUT ?= build/signoff/lane
 lane: all
-	signoff sim signoff/tamseg.toml lane --corner typical
+	@status=0; signoff sim signoff/tamseg.toml lane --corner typical --out $(LANE_OUT) || status=$$?; \
+	if test -f $(LANE_OUT)/spec/lane/typical/lane.txt; then \
+	    $(PY) benches/plot_eye.py $(LANE_OUT)/spec/lane/typical/lane.txt $(LANE_OUT)/eye_typical.png \
+	        --title "far-end eye, typical" || status=1; \
+	else echo "no lane waveform in $(LANE_OUT)/spec/lane/typical, so no eye"; status=1; fi; \
+	exit $$status
 
 pytest: all
 	$(PY) -m pytest -q tests tb
@@ -94,6 +101,21 @@ bathtub: venv
 .PHONY: retimer-window
 retimer-window: venv cells
 	$(PY) benches/retimer_window.py --jobs 2
+
+# The pull-up loop with tamseg_ctrl in it at typical, vdrv held 130 mV above its running value,
+# into doc/pullup_transient.csv and doc/pullup_transient_checks.csv
+.PHONY: pullup-transient zout-transient
+PULLUP_RUNS := build/signoff/pullup_transient
+pullup-transient: all
+	signoff sim signoff/tamseg.toml pullup_transient --corner typical --out $(PULLUP_RUNS)
+	$(PY) benches/pullup_transient.py --collect $(PULLUP_RUNS)/spec/pullup_transient/typical
+
+# impedance with the clocks running against the quasi-static figure at slow and fast, into
+# doc/zout_transient.csv
+ZOUT_TRANSIENT_RUNS := build/signoff/zout_transient
+zout-transient: all
+	signoff sim signoff/tamseg.toml zout_transient --corner slow,fast -j 2 --out $(ZOUT_TRANSIENT_RUNS)
+	$(PY) benches/zout_transient.py --collect $(ZOUT_TRANSIENT_RUNS)/spec/zout_transient
 
 # eyes from the lane runs of a signoff run (RUNS is its build/signoff/tamseg/spec/lane folder)
 RUNS ?= build/signoff/tamseg/spec/lane

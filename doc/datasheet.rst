@@ -52,7 +52,10 @@ while the MUX devices are gated at the full vdrv. The pulsed devices lose curren
 handover, and lose most where they run closest to threshold (slow and cold), so the tap makes
 the loop lift vdrv most there, and the switching stage's mean segment current stays above
 0.65 mA at every corner and at the slow corner at −40 C. An amplifier drives the gate of a 160 um PMOS pass device through
-a mirror buffer, so the loop is fast enough to settle within the lane's 64 UI of start-up. A
+a mirror buffer, so the loop settles within 64 UI once the clocks start from a stop
+(``driver_bias`` bench, row ``vdrv_settling``). The lane starts from the running point that its
+own characterisation reached, so it needs only 40 UI of start-up, and its row
+``lane_vdrv_settling`` holds vdrv's settling within them. A
 bleeder of two MUX fingers gives vdrv an operating point below vdd with the clocks stopped, and a
 27 pF cap_cmim reservoir holds the UI-rate ripple. Every UI exactly one pulse node of each
 segment rises, so vdrv supplies the same charge whatever the data.
@@ -78,6 +81,127 @@ vdrv at the mean of its last 16 UI while the replica is swept, the logic picks t
 output stage is measured at 13 levels. The characterisation that the model and the lane train on
 sweeps the replica with the driver bias at its own clocks-stopped operating point, about 4 to
 12 mV above the running vdrv. Both give pu_code 0 at every corner.
+
+The impedance figures are quasi-static. The ``zout`` bench holds vdrv with a source at the
+running mean, wires the MUX gates of the open windows to vdrv and every other gate to vss, and
+takes each output's resistance from the DC rise of both outputs for a 100 uA step into out_n,
+with the receiver's share taken out. With the clocks running, the on gates fall short of vdrv at
+each handover and the precharged gates conduct a little, so ``make zout-transient`` checks the
+figure at slow and fast. It runs the driver bias, the 48 pulse generators and the output stage
+with the clocks running and every segment pulling out_n (level 12, where out_n is lowest and out_p
+highest), and steps 0.5 mA into out_n from 136 to 154 UI after the clocks start. Each output's
+rise is its mean over the 16 UI of the step less the mean of the 16-UI windows before and after
+it, and the quasi-static figure comes from the same run at the same level and code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output at level 12
+     - Clocks running (ohm)
+     - Quasi-static (ohm)
+     - Difference (ohm)
+   * - slow
+     - out_n, 0.806 V
+     - 51.94
+     - 52.24
+     - −0.31
+   * - slow
+     - out_p, 1.019 V
+     - 56.34
+     - 56.37
+     - −0.02
+   * - fast
+     - out_n, 0.862 V
+     - 42.54
+     - 42.61
+     - −0.07
+   * - fast
+     - out_p, 1.134 V
+     - 46.10
+     - 46.11
+     - −0.01
+
+Both corners stay within 2 ohm of the quasi-static figure (``make zout-transient`` on commit
+31da4c9, extracted output stage, ``doc/zout_transient.csv``). The low level sits 3 mV (slow) and
+10 mV (fast) higher with the clocks running, because the pulsed devices carry a little less on
+average than the static ones. Each output spikes by up to 0.2 V at every handover, and the
+windows average the spikes out.
+
+With I_seg regulated, the specification's range needs no pull-up. The low check's margin at code 0
+is the replica's low side less ref_low, from the ``zout`` bench's DC sweep at the running vdrv,
+and each code step adds about 2 mV to it. Its smallest value over the corners, the crossed
+cases of ``doc/crossed_corners.rst`` that ran and the ten mismatch samples is 111.8 mV, with ss
+transistors and rppd at its best case, where vdrv runs highest. The high check passes at code 0
+by 20.5 to 33.0 mV in the same runs, so the loop stops there in every one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or case
+     - Smallest low-check margin at code 0 (mV)
+     - Run
+   * - typical
+     - 230.2
+     - ``zout``, typical
+   * - typical, ten mismatch samples (seeds 1 to 10)
+     - 208.1 (seed 3; largest 246.1, seed 4)
+     - ``zout``, typical, samples
+   * - slow
+     - 153.7
+     - ``zout``, slow
+   * - fast
+     - 300.7
+     - ``zout``, fast
+   * - slow at −40 C
+     - 173.7
+     - ``zout``, ``--corner slow --at temp=-40``
+   * - ff at 1.14 V and 105 C
+     - not measured: the bench stops before its sweep, because vdrv has not settled
+       within its 37-UI running run
+     - ``zout``, ``--corner fast --at temp=105 --at vdd=1.14``
+   * - ss, rppd at its best case
+     - 111.8
+     - ``zout``, ``--corner slow --at rsh_rppd=234.0``
+   * - ff, rppd at its worst case
+     - 336.8
+     - ``zout``, ``--corner fast --at rsh_rppd=286.0``
+
+Every run in this table is ``signoff sim signoff/tamseg.toml zout`` on commit da9c895 with the
+extracted output stage and the other blocks on their schematics.
+
+``make pullup-transient`` shows the loop acting on transistors in a condition that needs the
+pull-up. The condition is the typical corner with vdrv held 130 mV above its running value, at
+0.9856 V, which is about what the driver bias holds with ss transistors and rppd at its best case
+(0.9867 V). It lies outside the specification's range: supply, temperature and process are
+inside it, but no corner or crossed case puts typical MUX devices at that gate voltage. The low
+check then fails at code 0 by 15.8 mV. tamseg_ctrl itself runs inside the ngspice transient
+through XSPICE d_cosim on Icarus, drives pu_code, cal_select and cal_clk into pullup_bias, the
+replica and the strongarm on transistors, and reads the strongarm through its synchroniser. The
+bench reads every check back from the same transient and confirms that the sequence follows the
+rule, and that the rule gives the same code on the DC sweep's decisions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - checks until cal_done (low, high at each code)
+     - 18
+   * - low check, code 0 to 7
+     - fails, −15.8 to −0.8 mV
+   * - high check, code 0 to 8
+     - passes, 79.2 to 62.4 mV
+   * - stop
+     - code 8, both checks pass (low by 1.4 mV), cal_fail 0
+   * - impedance over the swing at code 8 (zout method)
+     - 43.73 to 49.84 ohm
+   * - the same at code 0
+     - 43.67 to 51.04 ohm
+
+The figures are from ``make pullup-transient`` on commit d195c1b with the extracted output stage
+(``doc/pullup_transient.csv`` and ``doc/pullup_transient_checks.csv``). At code 8 the highest
+figure is 1.2 ohm lower than at code 0, and the lowest moves by 0.06 ohm.
 
 The segment search starts with a sign-sign loop and finishes with a climb on the far end's eye
 monitor. For each window the far end reports the sign of the correlation between its slicer error
@@ -404,6 +528,65 @@ model's eye closes, rather than the bench stopping.
 The characterisation fixtures in ``tests/cases/characterisation_*.json``, which the logic's
 cases use, are generated by ``model/characterise.py`` through the ``model`` bench, and each
 records the commit of the cells it was made from.
+
+Energy
+------
+
+The lane's energy per bit is vdd times the charge drawn from the transmitter's supply (the
+``vddip`` source on the vdd of tamseg_tx) over the 127 compared bits, which start after the
+40 UI of start-up and the near end's latency. That supply feeds the clock buffers of the four
+phases and of clk8, the three retimers, the driver bias, the twelve segments' tap selects and
+pulse generators, the output stage with the current it sends through the channel into the far
+end's 100 ohm, the pull-up bias, the replica and its strongarm, and the near-end pads. The lane
+holds the strongarm's clock low during data, as tamseg_ctrl does once calibration has ended. With
+it held the lane read 9.556 pJ/bit at typical (``signoff sim`` of the lane on 6dd1886, extracted
+stage) against 9.56 with the clock running in the CI run of f906aef, so the strongarm's clock
+costs under 0.01 pJ/bit.
+
+The figure leaves out everything on the bench supply (``vbench``) and the ideal sources. These
+are the kit buffers that stand for the phase source and for tamseg_ctrl's outputs, and so
+charge the input gates of the clock buffers and retimers, the far-end pads, and the static
+register bits. It also leaves out tamseg_ctrl itself and the making of the four 625 MHz phases,
+which lie outside the slice.
+
+``flow/run_flow.py`` reports the routed tamseg_ctrl's power with OpenROAD's ``report_power`` at
+the typical Liberty and OpenRCX parasitics (``flow/power.tcl``). It assumes the block in data
+mode: clk8 at 312.5 MHz through the routed clock tree, the logic sending its own PRBS7, every
+input static and the reset released. The serialiser's bytes and the tap words then take 0.5
+transitions per clk8 cycle, the PRBS state and the serialiser's high byte 0.25, its phase bit
+1, and the other 211 of the 253 flip-flops hold. Note that OpenSTA adds a pin's default internal
+power (its group without a ``when`` condition) to its state-dependent groups, while Liberty uses
+the default only in a state that no condition covers. Every flip-flop's clock pin has both, so
+each idle flip-flop is counted at about twice its clock energy. The script therefore also
+reports the block with a copy of the Liberty that holds the state-dependent groups alone (91
+default groups left out), and we take that figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power at typical, data mode (mW)
+     - report_power
+     - State-dependent groups alone
+   * - clock tree
+     - 3.477
+     - 3.477
+   * - flip-flops
+     - 4.688
+     - 2.171
+   * - other logic
+     - 0.254
+     - 0.247
+   * - total
+     - 8.419
+     - 5.895
+   * - per bit at 2.5 Gb/s (pJ)
+     - 3.368
+     - 2.358
+
+These come from ``python3 flow/run_flow.py`` on db9535f (the second column's groups from its
+``build/flow/power_typical_state_dependent.rpt``). The logic adds about 2.4 pJ/bit to the
+transmitter's 9.56, and nearly all of it is clock: the clock tree and the clock pins of
+flip-flops that hold their value through data.
 
 Output stage layout
 -------------------

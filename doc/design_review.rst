@@ -183,10 +183,12 @@ was reviewed in the same way, with the specification, the plan and the first lan
      - A slow loop dominated by its amplifier settles in about 180 UI, so the lane would need
        hours of start-up.
      - serious
-     - A fast loop with a buffered pass gate, settling within the lane's 64 UI of start-up.
+     - A fast loop with a buffered pass gate, settling within 64 UI once the clocks start from a
+       stop.
      - ``driver_bias`` bench with the 48-generator load, row ``vdrv_settling`` at every corner.
-       The lane starts from the running point of its own characterisation and still starts up
-       for 64 UI, which the output common mode through the channel needs.
+       The lane starts from the running point of its own characterisation and has 40 UI of
+       start-up. Its row ``lane_vdrv_settling`` holds vdrv's settling within them at every
+       corner, and a start that misses the running point fails ``lane_running_start`` (case F2).
    * - D3
      - I_seg follows vdd over rppd (−15 % to +18 %), so a nominal 0.65 mA left the slow eye at 60
        to 72 mVppd, and the highest demand is at ss, 1.14 V, 105 C with rppd at best case.
@@ -306,15 +308,24 @@ cases through the changes that followed. Cases E1 to E5 were found in those chan
      - The pull-up calibration never acts on transistors: pu_code is 0 at every corner, crossed
        case and mismatch sample.
      - serious
-     - Open. A transistor calibration transient in a condition that needs the pull-up, and the
-       low check's smallest margin at code 0 stated in the datasheet.
-     - Not built yet. It stands in ``signoff/pending`` (``pullup_transient``).
+     - The datasheet states the low check's margin at code 0 over the corners, crossed cases and
+       ten mismatch samples, smallest 111.8 mV with ss transistors and rppd at best case, so the
+       specification's range needs no pull-up. In a condition outside that range (typical, vdrv
+       held 130 mV above its running value) the low check fails at code 0 by 15.8 mV, and
+       tamseg_ctrl in the transient steps the code up and stops at code 8, the first that passes
+       both checks, where the zout method gives 43.73 to 49.84 ohm.
+     - ``make pullup-transient`` (tamseg_ctrl through d_cosim on Icarus, commit d195c1b,
+       ``doc/pullup_transient_checks.csv``) and the ``zout`` runs of commit da9c895 (datasheet,
+       Calibration and training).
+       The crossed case ff, 1.14 V, 105 C has no margin yet, because the zout bench stops there
+       before its sweep (``settling_runs``).
    * - T4
      - The output impedance is a quasi-static figure, with vdrv held and the MUX gates tied.
      - moderate
-     - Open. The datasheet states the method, and a transient with the clocks running and a
-       small current step at the pad checks it at slow and fast within 2 ohm.
-     - Not built yet. It stands in ``signoff/pending`` (``zout_transient``).
+     - The datasheet states that the figure is quasi-static and how it is taken. A transient
+       with the clocks running and a 0.5 mA step into out_n at level 12 reads both outputs within
+       0.31 ohm of the quasi-static figure at the same level and code, at slow and at fast.
+     - ``make zout-transient`` on commit 31da4c9 (``doc/zout_transient.csv``).
    * - T5
      - Training ends at pre 1, post 3 at every corner, while pre 0, post 4 gives about 15 mV more
        worst-case far-end height.
@@ -427,9 +438,10 @@ Lesser findings
 
 The drawn lane's review also noted four lesser points. The quarter-rate phases are ideal in every
 bench, so no figure shows the eye's sensitivity to quadrature or duty-cycle error, and none is
-planned. The energy figure leaves out the logic and its word drivers, the lane runs the
-comparator clock during data while the logic stops it after calibration, and the
-characterisation fixtures were made from the schematic stage. The last three stand in
-``signoff/pending`` (``energy_scope`` and ``fixtures_extracted``). The cheaper lane's review found
+planned. The energy figure leaves out the logic and its word drivers, which the datasheet
+(Energy) now states beside the routed logic's power at typical, 2.36 pJ/bit in data mode. The
+lane ran the comparator clock during data while the logic stops it after calibration, and now
+holds it low (9.556 against 9.56 pJ/bit at typical). The characterisation fixtures were made
+from the schematic stage, which stands in ``signoff/pending`` (``fixtures_extracted``). The cheaper lane's review found
 that the impedance bench takes its running vdrv partway up its recovery and that the slow
 characterisation's drift of vdrv has no bound, both in ``settling_runs``.
