@@ -17,6 +17,7 @@ module tamseg_pullup_cosim (
         .seg_tap(), .seg_sign(),
         .pu_code, .cal_select, .cal_clk, .cal_result(in[0]),
         .report_strobe(1'b0), .report_post_sign(1'b0), .report_pre_sign(1'b0), .report_errors(8'd0),
+        .report_monitor(8'd0),
         .reg_write(1'b0), .reg_address(4'd0), .reg_write_data(16'd0), .reg_read_data(),
         .cal_done, .cal_fail, .train_done(), .train_fail());
 

@@ -203,19 +203,95 @@ The figures are from ``make pullup-transient`` on commit d195c1b with the extrac
 (``doc/pullup_transient.csv`` and ``doc/pullup_transient_checks.csv``). At code 8 the highest
 figure is 1.2 ohm lower than at code 0, and the lowest moves by 0.06 ohm.
 
-The segment search is a sign-sign loop on the far end's reports. For each window the far end
-reports the sign of the correlation between its slicer error and the previous decision (residual
-post-cursor), the same for the next decision (residual pre-cursor), and its error count. The logic
+The segment search starts with a sign-sign loop and finishes with a climb on the far end's eye
+monitor. For each window the far end reports the sign of the correlation between its slicer error
+and the previous decision (residual post-cursor), the same for the next decision (residual
+pre-cursor), its error count and its eye monitor. The monitor is the smallest correctly signed
+sample at the decision phase in mV, 0 for a window with any error, saturating at 255. The loop
 adds the post sign to the post count and the pre sign to the pre count, within pre 0 to 2, post 0
-to 4 and pre + post at most 4. A sign that pushes against a limit counts as settled. After each
-change the logic discards reports for ``REPORT_LAG`` cycles, so that every report it uses covers
-a window sent wholly with the new allocation. The search stops when both signs have alternated or
-settled for four windows with no errors, and keeps the allocation with the most tap segments of
-those four. The ports and registers of tamseg_ctrl are in ``doc/registers.rst``.
+to 4 and pre + post at most 4, and a sign that pushes against a limit counts as settled. After
+each change the logic discards reports for ``REPORT_LAG`` cycles, so that every report it uses
+covers a window sent wholly with the allocation in force.
 
-For example, on the 14 dB channel at typical the search starts at pre 0, post 0 and ends at pre 1,
-post 3 after 21 windows (``doc/training_trace.png``, drawn by ``tb/plot_trace.py`` from
-``tb.find_codes`` on the typical characterisation).
+Once both signs have settled for four windows in a row (or after 32 windows), the logic sends one
+window at each in-bounds allocation within one step of pre and one of post, diagonals included,
+moves to the best and repeats until none is better. Fewer errors win first, then a monitor more
+than 4 mV higher. Within 4 mV the tie goes to more tap segments and then to more post, because a
+PRBS7 window has no run longer than seven bits and so hardly sees the long post-cursor tail that
+post segments remove. On the 14 dB channel at typical, for example, pre 0, post 3 reads about
+1 mV above pre 0, post 4 without noise, while its worst-case height is 18.5 mV lower. The ports
+and registers of tamseg_ctrl are in ``doc/registers.rst``.
+
+Training succeeds only if the window of the allocation kept was clean with a monitor of at least
+``THRESHOLD``, 25 mV at reset. Otherwise train_fail is set and the allocation reached is kept. A
+time-out keeps the best window seen and sets train_fail unless that window passes the threshold.
+The threshold comes from the model, so that a success always has an open model eye at 1e-12 with
+2 mV rms noise and 0.02 UI rms jitter. Over the three characterisations and channels of 0.5 to 1.8
+times the 14 dB length (``python -m model.allocations`` with ``--threshold-survey``, in steps of
+0.05 and of 0.01 near the largest figure), an allocation where the climb can stop has a closed
+eye only where its noise-free monitor is at most 21 mV (fast, 21.4 dB, pre 0, post 4). With 2 mV
+rms noise no window in 3,000 read more than 2 mV above its noise-free monitor.
+
+For example, on the 14 dB channel at typical the search starts at pre 0, post 0 and the sign loop
+dithers between pre 0, post 2 and pre 1, post 3. The climb starts at pre 0, post 2 (monitor
+37 mV), moves to pre 0, post 3 (51 mV) and then to pre 0, post 4 (48 mV, a tie won by more
+segments), where it ends after 18 windows (``doc/training_trace.png``, drawn by
+``tb/plot_trace.py`` from ``tb.find_codes`` on the typical characterisation).
+
+The logic bench (``.venv/bin/python -m tb.logic_bench --jobs 1`` on commit 7a6ee5e, tamseg_ctrl
+in Icarus around the model's far end with 2 mV rms noise) trains at each corner's characterisation
+with noise seeds 1 and 2 on channels of five losses, the 14 dB one scaled in length. Each run is
+checked against an exhaustive model search of the 12 allowed allocations (``model/allocations.py``).
+Every one of the 30 runs ended at the model's best allocation, so also within 2 mV of its
+worst-case height, and none succeeded with a closed model eye at 1e-12. The bench took 195 CPU
+seconds and 3.6 minutes on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel at 1.25 GHz
+     - Model's best allocation
+     - Its worst-case height, typical, slow, fast (mV)
+     - Runs
+     - At the best
+     - train_fail
+   * - 8 dB
+     - pre 0, post 2
+     - 192.0, 167.0, 213.6
+     - 6
+     - 6
+     - 0
+   * - 11 dB
+     - pre 0, post 3
+     - 124.2, 108.1, 138.3
+     - 6
+     - 6
+     - 0
+   * - 14 dB
+     - pre 0, post 4
+     - 83.3, 72.4, 92.4
+     - 6
+     - 6
+     - 0
+   * - 17 dB
+     - pre 0, post 4
+     - 55.4, 47.0, 62.5
+     - 6
+     - 6
+     - 0
+   * - 42 dB, no allocation opens
+     - pre 0, post 4
+     - −81.9, −72.0, −90.7
+     - 6
+     - 6
+     - 6
+
+A replay of the same rule in Python around the same far end, without the logic, over 20 seeds at
+each corner and channel (``python -m tb.replay`` on the three characterisations, commit 312ed49)
+ended at the best allocation in 298 of 300 runs. The two others were the 14 dB channel at fast,
+seed 16, which ended at pre 0, post 3 (19.2 mV lower), and the 42 dB channel at typical, seed 11,
+which kept pre 1, post 3 (5.7 mV lower) with train_fail. No replay succeeded with a closed model
+eye, and none failed on the 8 to 17 dB channels.
 
 Ports of the transmitter
 ------------------------
