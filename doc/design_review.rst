@@ -417,6 +417,7 @@ planned. The energy figure leaves out the logic and its word drivers, which the 
 (Energy) now states beside the routed logic's power at typical, 2.36 pJ/bit in data mode. The
 lane ran the comparator clock during data while the logic stops it after calibration, and now
 holds it low (9.556 against 9.56 pJ/bit at typical). The characterisation fixtures were made
-from the schematic stage, which stands in ``signoff/pending`` (``fixtures_extracted``). The cheaper lane's review found
-that the impedance bench takes its running vdrv partway up its recovery and that the slow
+from the schematic stage, and are now made by the model bench from the extracted stage with the
+current word launch (three corners on 416cbdc), on which the logic's 19 cases pass. The cheaper
+lane's review found that the impedance bench takes its running vdrv partway up its recovery and that the slow
 characterisation's drift of vdrv has no bound, both in ``settling_runs``.
