@@ -1214,3 +1214,32 @@ the held values within 1 mV and prints ``start_missed``, which the row ``lane_ru
 holds at 0, with every other figure still printed. The row ``lane_vdrv_settling`` holds vdrv's
 settling within the 40 UI of start-up. At typical all three states started 0.000 mV from the held
 values and vdrv settled after 4 UI (``signoff sim`` of ``lane`` at typical, commit 3a8e63b).
+
+The impedance transient read low while vdrv settled and with a coarse step at fast
+---------------------------------------------------------------------------------
+
+The first run of ``benches/zout_transient.py`` at slow (``signoff sim`` of ``zout_transient``, the
+tree of commit d195c1b before it was committed), with its windows from 64 UI after the clocks
+start, read the low side at 47.24 ohm against 52.24 ohm quasi-static. vdrv was still settling
+there, and out_n follows vdrv almost one for one, so out_n moved 2.4 mV every 4 UI across the
+windows and the mean of the windows on either side of the step missed the step's baseline. With the
+windows from 120 UI it read 52.19 ohm. At fast the same deck with the running deck's 40 ps step
+limit read 40.45 against 42.61 ohm (``make zout-transient`` on commit b427628). Both outputs spike
+by 0.1 to 0.2 V at every handover, and the step control fell into a pattern that moved 4-UI means
+of out_n by up to 7 mV. The same deck at a 10 ps limit, run by hand, gave 42.54 ohm with steady
+means. The bench now starts its windows at 120 UI and runs at a 10 ps limit.
+
+The eye monitor ranks pre 0, post 3 above pre 0, post 4
+-------------------------------------------------------
+
+The first climb took a neighbour as better when its monitor was more than 2 mV higher. A replay of
+that rule around the model's far end (``python -m tb.replay`` with ``--losses 14 --tie-mv 2``, 20
+noise seeds at each corner, the rule in Python rather than the logic) ended at pre 0, post 3 in 5
+of 20 runs at typical, 3 at slow and 10 at fast, 17.9 to 19.2 mV of worst-case height below pre 0,
+post 4. Without noise a PRBS7 window reads 51, 44 and 57 mV at pre 0, post 3 against 50, 44 and
+56 mV at pre 0, post 4 (typical, slow, fast), because it has no run longer than seven bits and
+hardly sees the long post-cursor tail that the fourth post segment removes, while one window's
+monitor moves by about 1.3 mV rms with 2 mV rms of noise. Monitors within 4 mV are now a tie,
+which goes to more tap segments. The same replay with 4 mV ends at the best allocation in 59 of
+those 60 runs (fast, seed 16, ends at pre 0, post 3), and the 30 training runs of the logic bench
+end at the best allocation.

@@ -31,6 +31,7 @@ module tamseg_ctrl (
     input  logic        report_post_sign,
     input  logic        report_pre_sign,
     input  logic [7:0]  report_errors,
+    input  logic [7:0]  report_monitor,
 
     // register port
     input  logic        reg_write,
@@ -50,6 +51,8 @@ module tamseg_ctrl (
     logic        report_strobe_sync;
     logic        report_strobe_seen;
     logic        report_valid;
+    logic        post_sign_held, pre_sign_held;
+    logic [7:0]  errors_held, monitor_held;
 
     logic        restart;
     logic        cal_clock_off;
@@ -58,6 +61,7 @@ module tamseg_ctrl (
     logic [15:0] report_lag;
     logic [1:0]  start_pre;
     logic [2:0]  start_post;
+    logic [7:0]  monitor_threshold;
 
     logic        cal_start, search_start;
     logic        cal_expired, search_expired;
@@ -65,11 +69,12 @@ module tamseg_ctrl (
     logic [1:0]  state;
 
     logic        cal_period_tick, cal_finished, cal_timed_out;
-    logic        search_finished, train_timed_out;
+    logic        search_finished, train_timed_out, climbing;
     logic [1:0]  pre_count;
     logic [2:0]  post_count;
     logic [15:0] accepted_count;
     logic [7:0]  best_errors;
+    logic [7:0]  best_monitor;
 
     logic [15:0] prbs_word;
     logic [15:0] source_word;
@@ -84,8 +89,7 @@ module tamseg_ctrl (
     tamseg_sync report_strobe_synchroniser (
         .clk8, .reset_n, .async_in(report_strobe), .sync_out(report_strobe_sync));
 
-    // The payload is held by the far end while its strobe is high, so it is read straight
-    // from the pins once the synchronised strobe has risen.
+    // rising edge of the strobe
     always_ff @(posedge clk8 or negedge reset_n) begin
         if (!reset_n)
             report_strobe_seen <= 1'b0;
@@ -95,13 +99,30 @@ module tamseg_ctrl (
 
     assign report_valid = report_strobe_sync && !report_strobe_seen;
 
+    // The payload is steady a cycle before the strobe rises, so a copy taken every cycle is
+    // steady by the time the synchronised strobe arrives, and the search starts from flip-flops.
+    always_ff @(posedge clk8 or negedge reset_n) begin
+        if (!reset_n) begin
+            post_sign_held <= 1'b0;
+            pre_sign_held  <= 1'b0;
+            errors_held    <= 8'd0;
+            monitor_held   <= 8'd0;
+        end else begin
+            post_sign_held <= report_post_sign;
+            pre_sign_held  <= report_pre_sign;
+            errors_held    <= report_errors;
+            monitor_held   <= report_monitor;
+        end
+    end
+
     // registers
     tamseg_registers registers (
         .clk8, .reset_n,
         .write(reg_write), .address(reg_address), .write_data(reg_write_data), .read_data(reg_read_data),
-        .cal_done, .cal_fail, .train_done, .train_fail, .cal_timed_out, .train_timed_out,
-        .state, .pu_code, .pre_count, .post_count, .accepted_count, .best_errors,
-        .restart, .cal_clock_off, .cal_timeout, .train_timeout, .report_lag, .start_pre, .start_post);
+        .cal_done, .cal_fail, .train_done, .train_fail, .cal_timed_out, .train_timed_out, .climbing,
+        .state, .pu_code, .pre_count, .post_count, .accepted_count, .best_errors, .best_monitor,
+        .restart, .cal_clock_off, .cal_timeout, .train_timeout, .report_lag, .start_pre, .start_post,
+        .monitor_threshold);
 
     // sequencer
     tamseg_sequencer sequencer (
@@ -121,11 +142,12 @@ module tamseg_ctrl (
     tamseg_search search (
         .clk8, .reset_n,
         .clear(cal_start), .start(search_start), .expired(search_expired),
-        .start_pre, .start_post, .report_lag,
-        .report_valid, .report_post_sign, .report_pre_sign, .report_errors,
+        .start_pre, .start_post, .report_lag, .threshold(monitor_threshold),
+        .report_valid, .report_post_sign(post_sign_held), .report_pre_sign(pre_sign_held),
+        .report_errors(errors_held), .report_monitor(monitor_held),
         .pre_count, .post_count,
         .finished(search_finished), .done(train_done), .fail(train_fail),
-        .timed_out(train_timed_out), .accepted_count, .best_errors);
+        .timed_out(train_timed_out), .climbing, .accepted_count, .best_errors, .best_monitor);
 
     tamseg_segments segments (.clk8, .reset_n, .pre_count, .post_count, .seg_tap, .seg_sign);
 
