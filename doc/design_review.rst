@@ -454,10 +454,12 @@ planned. The energy figure leaves out the logic and its word drivers, which the 
 (Energy) now states beside the routed logic's power at typical, 2.36 pJ/bit in data mode. The
 lane ran the comparator clock during data while the logic stops it after calibration, and now
 holds it low (9.556 against 9.56 pJ/bit at typical). The characterisation fixtures were made
-from the schematic stage, which stands in ``signoff/pending`` (``fixtures_extracted``). The cheaper lane's review found
-that the impedance bench took its running vdrv partway up its recovery (0.9192 V at slow against
-0.9255 V in the lane) and that the slow characterisation's drift of vdrv had no bound. With the
-run lengths of case F1 the slow impedance bench runs 108 UI and takes 0.9255 V, against 0.9214 V
-after the former 80 UI, and its impedance moves from 52.24 to 52.17 ohm at the low end
-(``signoff sim`` of ``zout`` at slow, commits da9c895 and 3a8e63b). The slow characterisation sends its step at bit 104 and vdrv drifts 0.41 mV
-after it, under the row ``vdrv_drift``.
+from the schematic stage, and are now made by the model bench from the extracted stage with the
+current word launch (three corners on 416cbdc), on which the logic's 19 cases pass. The cheaper
+lane's review found that the impedance bench took its running vdrv partway up its recovery
+(0.9192 V at slow against 0.9255 V in the lane) and that the slow characterisation's drift of
+vdrv had no bound. With the run lengths of case F1 the slow impedance bench runs 108 UI and takes
+0.9255 V, against 0.9214 V after the former 80 UI, and its impedance moves from 52.24 to 52.17 ohm
+at the low end (``signoff sim`` of ``zout`` at slow, commits da9c895 and 3a8e63b). The slow
+characterisation sends its step at bit 104 and vdrv drifts 0.41 mV after it, under the row
+``vdrv_drift``.
