@@ -425,7 +425,10 @@ one block bench at the case in doubt, and the model was run on channels of other
        running point fails, with the fast corner's stopped states, the amplifier alone and vdrv
        either way. At typical and slow the three states started 0.000 mV from the held values
        and vdrv settled after 4 and 6 UI (``signoff sim`` of ``lane``, commits 3a8e63b and
-       d4018d3).
+       d4018d3). At ss, 1.14 V, 105 C with rppd at its best case, where the review saw the
+       fallback, the lane started from its running point (vdrv 0.9948 V, 0.000 mV off), vdrv
+       settled after 4 UI, and it read 0 errors and 87.20 mVppd (``signoff sim`` of ``lane`` with
+       ``--corner slow --at rsh_rppd=234.0``, commit 5e3fa56).
    * - F3
      - The lean retimer's bench finds no operating point at ss, 1.14 V, −40 C.
      - moderate

@@ -1214,7 +1214,12 @@ the held values within 1 mV and prints ``start_missed``, which the row ``lane_ru
 holds at 0, with every other figure still printed. The row ``lane_vdrv_settling`` holds vdrv's
 settling within the 40 UI of start-up. At typical and slow all three states started 0.000 mV from
 the held values and vdrv settled after 4 and 6 UI (``signoff sim`` of ``lane``, commits 3a8e63b
-and d4018d3, 1,050 and 1,216 CPU s).
+and d4018d3, 1,050 and 1,216 CPU s). At ss, 1.14 V, 105 C with rppd at its best case, where the
+fallback had been seen with vdrv at 1.004 V against 0.9938 V, the lane now started from its
+running point (vdrv 0.9948 V, every state 0.000 mV off) and read 0 errors, 87.20 mVppd and
+0.875 UI with vdrv settled after 4 UI (commit 5e3fa56, 1,192 CPU s). Its characterisation sent
+the step at bit 112 and drifted 0.97 mV after it. Why Newton converged there this time was not
+looked into, so a fallback can still happen, and the row then fails.
 
 The impedance transient read low while vdrv settled and with a coarse step at fast
 ---------------------------------------------------------------------------------
