@@ -1212,8 +1212,9 @@ only 1.7 mV while the amplifier's states differ by 26 to 29 mV, so the check cou
 fallback. The lane now writes vdrv, ``xbias.zero`` and ``xbias.amp``, compares all three with
 the held values within 1 mV and prints ``start_missed``, which the row ``lane_running_start``
 holds at 0, with every other figure still printed. The row ``lane_vdrv_settling`` holds vdrv's
-settling within the 40 UI of start-up. At typical all three states started 0.000 mV from the held
-values and vdrv settled after 4 UI (``signoff sim`` of ``lane`` at typical, commit 3a8e63b).
+settling within the 40 UI of start-up. At typical and slow all three states started 0.000 mV from
+the held values and vdrv settled after 4 and 6 UI (``signoff sim`` of ``lane``, commits 3a8e63b
+and d4018d3, 1,050 and 1,216 CPU s).
 
 The impedance transient read low while vdrv settled and with a coarse step at fast
 ---------------------------------------------------------------------------------
@@ -1243,3 +1244,16 @@ monitor moves by about 1.3 mV rms with 2 mV rms of noise. Monitors within 4 mV a
 which goes to more tap segments. The same replay with 4 mV ends at the best allocation in 59 of
 those 60 runs (fast, seed 16, ends at pre 0, post 3), and the 30 training runs of the logic bench
 end at the best allocation.
+
+The impedance sweep at ss and −40 C found a wrong point at one code
+-------------------------------------------------------------------
+
+Recorded again with the run lengths that follow vdrv, the ``zout`` bench at the slow corner and
+−40 C stopped with "code 8 level 0: output resistance −1.02e+03 ohm is not positive"
+(``signoff sim`` of ``zout`` with ``--at temp=-40`` at commit 3a8e63b, 266 CPU s for two runs).
+Its running run ended at 72 UI with vdrv at 0.8618 V, and with vdrv held there the impedance
+deck's DC sweep put out_p of level 0 at 0.831 V at code 8 against 0.793 and 0.796 V at codes 7
+and 9, and the probe current lowered it by 36 mV. The same deck run by hand with vdrv at 0.8625 V
+gave a positive probe step at every code and level. The DC sweep, whose log shows dynamic
+gmin stepping at −40 C, can therefore land on another solution at one code for a change of vdrv
+under 1 mV. The cause in the deck has not been found, and the crossed case gives no impedance.
