@@ -8,8 +8,9 @@ UI = 400e-12
 
 # vdrv has settled when the means of the four 4-UI parts of the last 16 UI lie within BAND_V of
 # each other. The 1 % band of the driver bias bench let a run stop on the slow corner's long
-# recovery, which still rises by about 0.3 mV a UI near 60 UI and ends some 6 mV higher. A tail
-# that falls by a quarter every 4 UI and spreads 1 mV over the window has about 0.7 mV left.
+# recovery, which still rises by about 0.3 mV a UI at 80 UI and ends 4 mV above that run's mean.
+# A tail that falls by a quarter every 4 UI, as the slow one does, and spreads 1 mV over the
+# window leaves about 1 mV between the window's mean and the value vdrv tends to.
 WINDOW_UIS = 16
 PARTS = 4
 BAND_V = 1e-3
