@@ -52,7 +52,10 @@ while the MUX devices are gated at the full vdrv. The pulsed devices lose curren
 handover, and lose most where they run closest to threshold (slow and cold), so the tap makes
 the loop lift vdrv most there, and the switching stage's mean segment current stays above
 0.65 mA at every corner and at the slow corner at −40 C. An amplifier drives the gate of a 160 um PMOS pass device through
-a mirror buffer, so the loop is fast enough to settle within the lane's 64 UI of start-up. A
+a mirror buffer, so the loop settles within 64 UI once the clocks start from a stop
+(``driver_bias`` bench, row ``vdrv_settling``). The lane starts from the running point that its
+own characterisation reached, so it needs only 40 UI of start-up, and its row
+``lane_vdrv_settling`` holds vdrv's settling within them. A
 bleeder of two MUX fingers gives vdrv an operating point below vdd with the clocks stopped, and a
 27 pF cap_cmim reservoir holds the UI-rate ripple. Every UI exactly one pulse node of each
 segment rises, so vdrv supplies the same charge whatever the data.
@@ -97,19 +100,216 @@ output stage is measured at 13 levels. The characterisation that the model and t
 sweeps the replica with the driver bias at its own clocks-stopped operating point, about 4 to
 12 mV above the running vdrv. Both give pu_code 0 at every corner.
 
-The segment search is a sign-sign loop on the far end's reports. For each window the far end
-reports the sign of the correlation between its slicer error and the previous decision (residual
-post-cursor), the same for the next decision (residual pre-cursor), and its error count. The logic
-adds the post sign to the post count and the pre sign to the pre count, within pre 0 to 2, post 0
-to 4 and pre + post at most 4. A sign that pushes against a limit counts as settled. After each
-change the logic discards reports for ``REPORT_LAG`` cycles, so that every report it uses covers
-a window sent wholly with the new allocation. The search stops when both signs have alternated or
-settled for four windows with no errors, and keeps the allocation with the most tap segments of
-those four. The ports and registers of tamseg_ctrl are in ``doc/registers.rst``.
+The impedance figures are quasi-static. The ``zout`` bench holds vdrv with a source at the
+running mean, wires the MUX gates of the open windows to vdrv and every other gate to vss, and
+takes each output's resistance from the DC rise of both outputs for a 100 uA step into out_n,
+with the receiver's share taken out. With the clocks running, the on gates fall short of vdrv at
+each handover and the precharged gates conduct a little, so ``make zout-transient`` checks the
+figure at slow and fast. It runs the driver bias, the 48 pulse generators and the output stage
+with the clocks running and every segment pulling out_n (level 12, where out_n is lowest and out_p
+highest), and steps 0.5 mA into out_n from 136 to 154 UI after the clocks start. Each output's
+rise is its mean over the 16 UI of the step less the mean of the 16-UI windows before and after
+it, and the quasi-static figure comes from the same run at the same level and code.
 
-For example, on the 14 dB channel at typical the search starts at pre 0, post 0 and ends at pre 1,
-post 3 after 21 windows (``doc/training_trace.png``, drawn by ``tb/plot_trace.py`` from
-``tb.find_codes`` on the typical characterisation).
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output at level 12
+     - Clocks running (ohm)
+     - Quasi-static (ohm)
+     - Difference (ohm)
+   * - slow
+     - out_n, 0.806 V
+     - 51.94
+     - 52.24
+     - −0.31
+   * - slow
+     - out_p, 1.019 V
+     - 56.34
+     - 56.37
+     - −0.02
+   * - fast
+     - out_n, 0.862 V
+     - 42.54
+     - 42.61
+     - −0.07
+   * - fast
+     - out_p, 1.134 V
+     - 46.10
+     - 46.11
+     - −0.01
+
+Both corners stay within 2 ohm of the quasi-static figure (``make zout-transient`` on commit
+31da4c9, extracted output stage, ``doc/zout_transient.csv``). The low level sits 3 mV (slow) and
+10 mV (fast) higher with the clocks running, because the pulsed devices carry a little less on
+average than the static ones. Each output spikes by up to 0.2 V at every handover, and the
+windows average the spikes out.
+
+With I_seg regulated, the specification's range needs no pull-up. The low check's margin at code 0
+is the replica's low side less ref_low, from the ``zout`` bench's DC sweep at the running vdrv,
+and each code step adds about 2 mV to it. Its smallest value over the corners, the crossed
+cases of ``doc/crossed_corners.rst`` that ran and the ten mismatch samples is 111.8 mV, with ss
+transistors and rppd at its best case, where vdrv runs highest. The high check passes at code 0
+by 20.5 to 33.0 mV in the same runs, so the loop stops there in every one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or case
+     - Smallest low-check margin at code 0 (mV)
+     - Run
+   * - typical
+     - 230.2
+     - ``zout``, typical
+   * - typical, ten mismatch samples (seeds 1 to 10)
+     - 208.1 (seed 3; largest 246.1, seed 4)
+     - ``zout``, typical, samples
+   * - slow
+     - 153.7
+     - ``zout``, slow
+   * - fast
+     - 300.7
+     - ``zout``, fast
+   * - slow at −40 C
+     - 173.7
+     - ``zout``, ``--corner slow --at temp=-40``
+   * - ff at 1.14 V and 105 C
+     - not measured: the bench stops before its sweep, because vdrv has not settled
+       within its 37-UI running run
+     - ``zout``, ``--corner fast --at temp=105 --at vdd=1.14``
+   * - ss, rppd at its best case
+     - 111.8
+     - ``zout``, ``--corner slow --at rsh_rppd=234.0``
+   * - ff, rppd at its worst case
+     - 336.8
+     - ``zout``, ``--corner fast --at rsh_rppd=286.0``
+
+Every run in this table is ``signoff sim signoff/tamseg.toml zout`` on commit da9c895 with the
+extracted output stage and the other blocks on their schematics.
+
+``make pullup-transient`` shows the loop acting on transistors in a condition that needs the
+pull-up. The condition is the typical corner with vdrv held 130 mV above its running value, at
+0.9856 V, which is about what the driver bias holds with ss transistors and rppd at its best case
+(0.9867 V). It lies outside the specification's range: supply, temperature and process are
+inside it, but no corner or crossed case puts typical MUX devices at that gate voltage. The low
+check then fails at code 0 by 15.8 mV. tamseg_ctrl itself runs inside the ngspice transient
+through XSPICE d_cosim on Icarus, drives pu_code, cal_select and cal_clk into pullup_bias, the
+replica and the strongarm on transistors, and reads the strongarm through its synchroniser. The
+bench reads every check back from the same transient and confirms that the sequence follows the
+rule, and that the rule gives the same code on the DC sweep's decisions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - checks until cal_done (low, high at each code)
+     - 18
+   * - low check, code 0 to 7
+     - fails, −15.8 to −0.8 mV
+   * - high check, code 0 to 8
+     - passes, 79.2 to 62.4 mV
+   * - stop
+     - code 8, both checks pass (low by 1.4 mV), cal_fail 0
+   * - impedance over the swing at code 8 (zout method)
+     - 43.73 to 49.84 ohm
+   * - the same at code 0
+     - 43.67 to 51.04 ohm
+
+The figures are from ``make pullup-transient`` on commit d195c1b with the extracted output stage
+(``doc/pullup_transient.csv`` and ``doc/pullup_transient_checks.csv``). At code 8 the highest
+figure is 1.2 ohm lower than at code 0, and the lowest moves by 0.06 ohm.
+
+The segment search starts with a sign-sign loop and finishes with a climb on the far end's eye
+monitor. For each window the far end reports the sign of the correlation between its slicer error
+and the previous decision (residual post-cursor), the same for the next decision (residual
+pre-cursor), its error count and its eye monitor. The monitor is the smallest correctly signed
+sample at the decision phase in mV, 0 for a window with any error, saturating at 255. The loop
+adds the post sign to the post count and the pre sign to the pre count, within pre 0 to 2, post 0
+to 4 and pre + post at most 4, and a sign that pushes against a limit counts as settled. After
+each change the logic discards reports for ``REPORT_LAG`` cycles, so that every report it uses
+covers a window sent wholly with the allocation in force.
+
+Once both signs have settled for four windows in a row (or after 32 windows), the logic sends one
+window at each in-bounds allocation within one step of pre and one of post, diagonals included,
+moves to the best and repeats until none is better. Fewer errors win first, then a monitor more
+than 4 mV higher. Within 4 mV the tie goes to more tap segments and then to more post, because a
+PRBS7 window has no run longer than seven bits and so hardly sees the long post-cursor tail that
+post segments remove. On the 14 dB channel at typical, for example, pre 0, post 3 reads about
+1 mV above pre 0, post 4 without noise, while its worst-case height is 18.5 mV lower. The ports
+and registers of tamseg_ctrl are in ``doc/registers.rst``.
+
+Training succeeds only if the window of the allocation kept was clean with a monitor of at least
+``THRESHOLD``, 25 mV at reset. Otherwise train_fail is set and the allocation reached is kept. A
+time-out keeps the best window seen and sets train_fail unless that window passes the threshold.
+The threshold comes from the model, so that a success always has an open model eye at 1e-12 with
+2 mV rms noise and 0.02 UI rms jitter. Over the three characterisations and channels of 0.5 to 1.8
+times the 14 dB length (``python -m model.allocations`` with ``--threshold-survey``, in steps of
+0.05 and of 0.01 near the largest figure), an allocation where the climb can stop has a closed
+eye only where its noise-free monitor is at most 21 mV (fast, 21.4 dB, pre 0, post 4). With 2 mV
+rms noise no window in 3,000 read more than 2 mV above its noise-free monitor.
+
+For example, on the 14 dB channel at typical the search starts at pre 0, post 0 and the sign loop
+dithers between pre 0, post 2 and pre 1, post 3. The climb starts at pre 0, post 2 (monitor
+37 mV), moves to pre 0, post 3 (51 mV) and then to pre 0, post 4 (48 mV, a tie won by more
+segments), where it ends after 18 windows (``doc/training_trace.png``, drawn by
+``tb/plot_trace.py`` from ``tb.find_codes`` on the typical characterisation).
+
+The logic bench (``.venv/bin/python -m tb.logic_bench --jobs 1`` on commit 7a6ee5e, tamseg_ctrl
+in Icarus around the model's far end with 2 mV rms noise) trains at each corner's characterisation
+with noise seeds 1 and 2 on channels of five losses, the 14 dB one scaled in length. Each run is
+checked against an exhaustive model search of the 12 allowed allocations (``model/allocations.py``).
+Every one of the 30 runs ended at the model's best allocation, so also within 2 mV of its
+worst-case height, and none succeeded with a closed model eye at 1e-12. The bench took 195 CPU
+seconds and 3.6 minutes on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Channel at 1.25 GHz
+     - Model's best allocation
+     - Its worst-case height, typical, slow, fast (mV)
+     - Runs
+     - At the best
+     - train_fail
+   * - 8 dB
+     - pre 0, post 2
+     - 192.0, 167.0, 213.6
+     - 6
+     - 6
+     - 0
+   * - 11 dB
+     - pre 0, post 3
+     - 124.2, 108.1, 138.3
+     - 6
+     - 6
+     - 0
+   * - 14 dB
+     - pre 0, post 4
+     - 83.3, 72.4, 92.4
+     - 6
+     - 6
+     - 0
+   * - 17 dB
+     - pre 0, post 4
+     - 55.4, 47.0, 62.5
+     - 6
+     - 6
+     - 0
+   * - 42 dB, no allocation opens
+     - pre 0, post 4
+     - −81.9, −72.0, −90.7
+     - 6
+     - 6
+     - 6
+
+A replay of the same rule in Python around the same far end, without the logic, over 20 seeds at
+each corner and channel (``python -m tb.replay`` on the three characterisations, commit 312ed49)
+ended at the best allocation in 298 of 300 runs. The two others were the 14 dB channel at fast,
+seed 16, which ended at pre 0, post 3 (19.2 mV lower), and the 42 dB channel at typical, seed 11,
+which kept pre 1, post 3 (5.7 mV lower) with train_fail. No replay succeeded with a closed model
+eye, and none failed on the 8 to 17 dB channels.
 
 Ports of the transmitter
 ------------------------
@@ -346,6 +546,65 @@ model's eye closes, rather than the bench stopping.
 The characterisation fixtures in ``tests/cases/characterisation_*.json``, which the logic's
 cases use, are generated by ``model/characterise.py`` through the ``model`` bench, and each
 records the commit of the cells it was made from.
+
+Energy
+------
+
+The lane's energy per bit is vdd times the charge drawn from the transmitter's supply (the
+``vddip`` source on the vdd of tamseg_tx) over the 127 compared bits, which start after the
+40 UI of start-up and the near end's latency. That supply feeds the clock buffers of the four
+phases and of clk8, the three retimers, the driver bias, the twelve segments' tap selects and
+pulse generators, the output stage with the current it sends through the channel into the far
+end's 100 ohm, the pull-up bias, the replica and its strongarm, and the near-end pads. The lane
+holds the strongarm's clock low during data, as tamseg_ctrl does once calibration has ended. With
+it held the lane read 9.556 pJ/bit at typical (``signoff sim`` of the lane on 6dd1886, extracted
+stage) against 9.56 with the clock running in the CI run of f906aef, so the strongarm's clock
+costs under 0.01 pJ/bit.
+
+The figure leaves out everything on the bench supply (``vbench``) and the ideal sources. These
+are the kit buffers that stand for the phase source and for tamseg_ctrl's outputs, and so
+charge the input gates of the clock buffers and retimers, the far-end pads, and the static
+register bits. It also leaves out tamseg_ctrl itself and the making of the four 625 MHz phases,
+which lie outside the slice.
+
+``flow/run_flow.py`` reports the routed tamseg_ctrl's power with OpenROAD's ``report_power`` at
+the typical Liberty and OpenRCX parasitics (``flow/power.tcl``). It assumes the block in data
+mode: clk8 at 312.5 MHz through the routed clock tree, the logic sending its own PRBS7, every
+input static and the reset released. The serialiser's bytes and the tap words then take 0.5
+transitions per clk8 cycle, the PRBS state and the serialiser's high byte 0.25, its phase bit
+1, and the other 211 of the 253 flip-flops hold. Note that OpenSTA adds a pin's default internal
+power (its group without a ``when`` condition) to its state-dependent groups, while Liberty uses
+the default only in a state that no condition covers. Every flip-flop's clock pin has both, so
+each idle flip-flop is counted at about twice its clock energy. The script therefore also
+reports the block with a copy of the Liberty that holds the state-dependent groups alone (91
+default groups left out), and we take that figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power at typical, data mode (mW)
+     - report_power
+     - State-dependent groups alone
+   * - clock tree
+     - 3.477
+     - 3.477
+   * - flip-flops
+     - 4.688
+     - 2.171
+   * - other logic
+     - 0.254
+     - 0.247
+   * - total
+     - 8.419
+     - 5.895
+   * - per bit at 2.5 Gb/s (pJ)
+     - 3.368
+     - 2.358
+
+These come from ``python3 flow/run_flow.py`` on db9535f (the second column's groups from its
+``build/flow/power_typical_state_dependent.rpt``). The logic adds about 2.4 pJ/bit to the
+transmitter's 9.56, and nearly all of it is clock: the clock tree and the clock pins of
+flip-flops that hold their value through data.
 
 Output stage layout
 -------------------
@@ -616,9 +875,13 @@ and 9.354 against 9.334 pJ/bit (``signoff sim`` of the lane at typical, uncommit
 193 UI instead of 223. The ``driver_bias`` bench still starts from the clocks stopped and
 holds the settling row.
 
-The characterisation sends its step after vdrv has settled from the clocks' start: 60 UI at slow,
-where vdrv still drifts 8.8 mV over the edges, and 48 and 36 UI at typical and fast, where its UI
-means were within 1.4 and 1.3 mV of their later value (a run of 86 and 74 UI instead of 98). The
+The characterisation sends its step once vdrv has settled from the clocks' start, that is once
+its 4-UI means over the last 16 UI lie within 1 mV (design review, case F1). It pauses before
+each word that could carry the step and sends it at the first that passes: bit 104 at slow, 64 at
+typical and 56 at fast, runs of 142, 102 and 94 UI, after which vdrv drifts 0.41, 0.32 and
+0.05 mV (``signoff sim`` of ``model`` at slow and fast and of ``lane`` at typical, commit
+3a8e63b). The impedance bench's running run pauses every 4 UI from 32 UI on in the same way and
+ran 108, 44 and 76 UI at slow, fast and ff, 1.14 V, 105 C. The
 calibration's transient decides both checks of code 0 and the checks within 16 mV of zero, about
 20 of the 64, and the rest take their DC margin's sign, guarded at 10 mV (``doc/failures.rst``).
 The de-emphasis bench runs its four allocations one after another in one run, each read 8 UI

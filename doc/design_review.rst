@@ -76,15 +76,18 @@ yet, the column says so and the item stands in ``signoff/pending``.
        timed out.
      - moderate
      - post count += post sign, pre count += pre sign.
-     - The cocotb case ``training_14db`` at typical, slow and fast, from post 0 on the 14 dB
-       model channel, which must end at post 3 or 4, and the planted fault
-       ``tests/faults/logic_post_sign_reversed.patch``, which the logic cases catch.
+     - The cocotb cases ``training_14db`` at typical, slow and fast with two noise seeds, from
+       post 0 on the 14 dB model channel, which must end at post 3 or 4, and the planted fault
+       ``tests/faults/logic_post_sign_reversed.patch``, which the logic cases catch because they
+       replay every sign-loop move against the rule.
    * - R7
      - The search bounds allowed allocations whose taps sum to zero.
      - moderate
-     - pre + post at most 4, so main keeps 8 segments. "Best" is the fewest errors reported.
+     - pre + post at most 4, so main keeps 8 segments. "Best" is the fewest errors reported,
+       and since the climb (E5) the highest monitor among clean windows.
      - The cocotb case ``search_random_signs``, which asserts the bounds at every change over at
-       least 2,000 windows and on the allocation kept.
+       least 2,000 windows of random signs, errors and monitors, restarting the search each time
+       it ends, and on every allocation kept.
    * - R8
      - A 160-UI lane run could not compare 127 bits after the channel's flight time, and an eye
        centred near phase 0 read too narrow when its span did not wrap.
@@ -138,8 +141,10 @@ yet, the column says so and the item stands in ``signoff/pending``.
    * - S3
      - The segment search cannot finish when a tap count rests at its limit.
      - moderate
-     - A sign that pushes against a limit counts as settled. train_fail only when errors remain.
-     - The cocotb cases ``search_limit_settled`` and ``search_timeout_keeps_latest_clean``.
+     - A sign that pushes against a limit counts as settled. Since the climb (E5), train_fail
+       unless the allocation kept has a clean window with a monitor of at least the threshold.
+     - The cocotb cases ``search_limit_settled``, ``search_timeout_keeps_best``,
+       ``search_timeout_below_threshold`` and ``search_threshold_register``.
    * - S4
      - Far-end reports lag allocation changes, so the signs never alternate on a real link.
      - moderate
@@ -181,10 +186,12 @@ was reviewed in the same way, with the specification, the plan and the first lan
      - A slow loop dominated by its amplifier settles in about 180 UI, so the lane would need
        hours of start-up.
      - serious
-     - A fast loop with a buffered pass gate, settling within the lane's 64 UI of start-up.
+     - A fast loop with a buffered pass gate, settling within 64 UI once the clocks start from a
+       stop.
      - ``driver_bias`` bench with the 48-generator load, row ``vdrv_settling`` at every corner.
-       The lane starts from the running point of its own characterisation and still starts up
-       for 64 UI, which the output common mode through the channel needs.
+       The lane starts from the running point of its own characterisation and has 40 UI of
+       start-up. Its row ``lane_vdrv_settling`` holds vdrv's settling within them at every
+       corner, and a start that misses the running point fails ``lane_running_start`` (case F2).
    * - D3
      - I_seg follows vdd over rppd (−15 % to +18 %), so a nominal 0.65 mA left the slow eye at 60
        to 72 mVppd, and the highest demand is at ss, 1.14 V, 105 C with rppd at best case.
@@ -304,36 +311,56 @@ cases through the changes that followed. Cases E1 to E5 were found in those chan
      - The pull-up calibration never acts on transistors: pu_code is 0 at every corner, crossed
        case and mismatch sample.
      - serious
-     - Open. A transistor calibration transient in a condition that needs the pull-up, and the
-       low check's smallest margin at code 0 stated in the datasheet.
-     - Not built yet. It stands in ``signoff/pending`` (``pullup_transient``).
+     - The datasheet states the low check's margin at code 0 over the corners, crossed cases and
+       ten mismatch samples, smallest 111.8 mV with ss transistors and rppd at best case, so the
+       specification's range needs no pull-up. In a condition outside that range (typical, vdrv
+       held 130 mV above its running value) the low check fails at code 0 by 15.8 mV, and
+       tamseg_ctrl in the transient steps the code up and stops at code 8, the first that passes
+       both checks, where the zout method gives 43.73 to 49.84 ohm.
+     - ``make pullup-transient`` (tamseg_ctrl through d_cosim on Icarus, commit d195c1b,
+       ``doc/pullup_transient_checks.csv``) and the ``zout`` runs of commit da9c895 (datasheet,
+       Calibration and training).
+       The crossed case ff, 1.14 V, 105 C has no margin yet, because the zout bench stops there
+       before its sweep (``settling_runs``).
    * - T4
      - The output impedance is a quasi-static figure, with vdrv held and the MUX gates tied.
      - moderate
-     - Open. The datasheet states the method, and a transient with the clocks running and a
-       small current step at the pad checks it at slow and fast within 2 ohm.
-     - Not built yet. It stands in ``signoff/pending`` (``zout_transient``).
+     - The datasheet states that the figure is quasi-static and how it is taken. A transient
+       with the clocks running and a 0.5 mA step into out_n at level 12 reads both outputs within
+       0.31 ohm of the quasi-static figure at the same level and code, at slow and at fast.
+     - ``make zout-transient`` on commit 31da4c9 (``doc/zout_transient.csv``).
    * - T5
      - Training ends at pre 1, post 3 at every corner, while pre 0, post 4 gives about 15 mV more
        worst-case far-end height.
      - moderate
-     - Open. An eye monitor in the far end's report and a climb over the neighbours once the sign
-       loop settles (E5).
-     - Not built yet. It stands in ``signoff/pending`` (``training_climb``).
+     - The far end reports an eye monitor, and the logic climbs on it once the sign loop
+       settles (E5). It now ends at pre 0, post 4 at every corner.
+     - The cocotb cases ``training_14db`` at typical, slow and fast, seeds 1 and 2, which must
+       end at the model's best allocation (``model/allocations.py``) or within 2 mV of its
+       worst-case height.
    * - E5
      - An eye monitor over the visited allocations cannot find the better one, because the sign
        loop never visits pre 0, post 4 on the 14 dB channel.
      - serious
-     - Open. A climb on the monitor over the in-bounds neighbours, one window each, ties to more
-       tap segments and then more post.
-     - Not built yet. It stands in ``signoff/pending`` (``training_climb``).
+     - A climb on the monitor over the in-bounds neighbours, one window each, ties to more tap
+       segments and then more post. Monitors within 4 mV count as a tie, because a PRBS7 window
+       hardly sees the long post-cursor tail (pre 0, post 3 reads 1 mV above pre 0, post 4 on
+       the 14 dB channel at typical).
+     - T5's cases, the climb's cases on every channel (T8), ``search_random_signs`` over many
+       searches (bounds at every change, every move replayed against the rule) and the
+       reference's tests in ``tb/test_logic_tools.py``.
    * - T8
      - On channels of other loss the training ends at a worse allocation, and on a lossier one
        it declares success with a closed model eye.
      - serious
-     - Open. The climb of E5, with the fewest errors where every monitor is 0 and success only
-       above a monitor threshold.
-     - Not built yet. It stands in ``signoff/pending`` (``training_climb``).
+     - The climb of E5, on the fewest errors where every monitor is 0. Success needs a monitor
+       of at least the THRESHOLD register, 25 mV at reset, derived from the model so that a
+       success always has an open eye at 1e-12.
+     - The cocotb cases ``training_8db``, ``training_11db``, ``training_14db``, ``training_17db``
+       and ``training_closed_channel`` (42 dB, opened by no allocation), each at typical, slow
+       and fast with seeds 1 and 2, checked against an exhaustive model search: the end at the
+       best allocation or within 2 mV of its height, no success with a closed model eye, and
+       on the closed channel train_fail with the bounds held and the least bad allocation.
    * - E3
      - The first simulation budget was out of reach. At 9 CPU s a UI the slow lane bench was a
        sequential 62 CPU minutes and the rest of CI about 340, while the step control alone held
@@ -380,16 +407,31 @@ one block bench at the case in doubt, and the model was run on channels of other
        name. At ff, 1.14 V, 105 C vdrv needs 46 UI to settle, so the impedance bench stops there,
        at the case of the lowest impedance on record (42.47 ohm).
      - serious
-     - Open. Run lengths follow vdrv's own settling, and the characterisation checks that vdrv's
-       UI means have settled before its step.
-     - Not built yet. It stands in ``signoff/pending`` (``settling_runs``).
+     - Both runs pause every few UI and go on until vdrv's 4-UI means over the last 16 UI lie
+       within 1 mV (``model/settling.py``). The characterisation sends its step, by altering
+       the pre word sources, at the first word where they do, and its drift of vdrv has a row.
+     - Rows ``zout_low_fast_hot``, ``zout_high_fast_hot`` and their ten-sample rows: 42.68 to
+       46.70 ohm, and 42.40 to 46.91 ohm over the samples, each run 72 to 76 UI long
+       (``signoff sim`` of ``zout`` at fast with 1.14 V and 105 C, commit 3a8e63b, extracted
+       stage). Row ``vdrv_drift`` on the model bench (0.05, 0.32 and 0.41 mV at fast, typical and
+       slow). ``tests/test_settling.py`` runs both pausing transients in ngspice on a known vdrv.
+       The crossed cases are recorded again in ``doc/crossed_corners.rst``.
    * - F2
      - A lane that misses its running start prints a note and is judged from the stopped point,
        and the start check compares vdrv alone.
      - moderate
-     - Open. A missed running start fails the bench, the check compares the loop's states as
-       well, and a row holds vdrv's settling inside the start-up.
-     - Not built yet. It stands in ``signoff/pending`` (``lane_start``).
+     - The lane compares vdrv, ``xbias.zero`` and ``xbias.amp`` at its first time point with the
+       values held, within 1 mV, and a miss fails row ``lane_running_start`` while every figure
+       is still printed. Row ``lane_vdrv_settling`` holds vdrv's settling within the 40 UI of
+       start-up. The texts that gave the lane 64 UI of start-up are corrected.
+     - Both rows at every corner. ``tests/test_lane_bench.py`` checks that a start away from the
+       running point fails, with the fast corner's stopped states, the amplifier alone and vdrv
+       either way. At typical and slow the three states started 0.000 mV from the held values
+       and vdrv settled after 4 and 6 UI (``signoff sim`` of ``lane``, commits 3a8e63b and
+       d4018d3). At ss, 1.14 V, 105 C with rppd at its best case, where the review saw the
+       fallback, the lane started from its running point (vdrv 0.9948 V, 0.000 mV off), vdrv
+       settled after 4 UI, and it read 0 errors and 87.20 mVppd (``signoff sim`` of ``lane`` with
+       ``--corner slow --at rsh_rppd=234.0``, commit 5e3fa56).
    * - F3
      - The lean retimer's bench finds no operating point at ss, 1.14 V, −40 C.
      - moderate
@@ -402,18 +444,28 @@ one block bench at the case in doubt, and the model was run on channels of other
      - The model's channel gives NaN for every length under about 0.78 of its own, because the
        ladder's ABCD overflows above its 45 GHz cut-off inside the model's band.
      - serious
-     - Open. A transfer that stays finite over the whole band for every length the training
-       cases use, tested at 8 and 11 dB against scikit-rf's S21 of the line.
-     - Not built yet. It stands in ``signoff/pending`` (``channel_short``).
+     - The ladder's cascade is brought back to a largest entry of 1 after every arm, with the
+       factor kept as a logarithm and put back last, so the transfer falls to zero above the
+       cut-off instead of overflowing. No length is cut out of the band.
+     - ``tests/test_model.py``: at 8 and 11 dB the model's matched transfer stays finite up to
+       250 GHz and its 1 UI pulse is the pulse of scikit-rf's S21 of the line within 2 % of the
+       peak; the link is finite at length scales of 0.57, 0.7 and 0.79; a cascade of two arms by hand.
 
 Lesser findings
 ---------------
 
 The drawn lane's review also noted four lesser points. The quarter-rate phases are ideal in every
 bench, so no figure shows the eye's sensitivity to quadrature or duty-cycle error, and none is
-planned. The energy figure leaves out the logic and its word drivers, the lane runs the
-comparator clock during data while the logic stops it after calibration, and the
-characterisation fixtures were made from the schematic stage. The last three stand in
-``signoff/pending`` (``energy_scope`` and ``fixtures_extracted``). The cheaper lane's review found
-that the impedance bench takes its running vdrv partway up its recovery and that the slow
-characterisation's drift of vdrv has no bound, both in ``settling_runs``.
+planned. The energy figure leaves out the logic and its word drivers, which the datasheet
+(Energy) now states beside the routed logic's power at typical, 2.36 pJ/bit in data mode. The
+lane ran the comparator clock during data while the logic stops it after calibration, and now
+holds it low (9.556 against 9.56 pJ/bit at typical). The characterisation fixtures were made
+from the schematic stage, and are now made by the model bench from the extracted stage with the
+current word launch (three corners on 416cbdc), on which the logic's 19 cases pass. The cheaper
+lane's review found that the impedance bench took its running vdrv partway up its recovery
+(0.9192 V at slow against 0.9255 V in the lane) and that the slow characterisation's drift of
+vdrv had no bound. With the run lengths of case F1 the slow impedance bench runs 108 UI and takes
+0.9255 V, against 0.9214 V after the former 80 UI, and its impedance moves from 52.24 to 52.17 ohm
+at the low end (``signoff sim`` of ``zout`` at slow, commits da9c895 and 3a8e63b). The slow
+characterisation sends its step at bit 104 and vdrv drifts 0.41 mV after it, under the row
+``vdrv_drift``.

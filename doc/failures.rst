@@ -1170,6 +1170,99 @@ been found. The slow corner's latest bound is now 0.60 ns, where the lane keeps 
 model agreement of every earlier run, and the SDC holds the routed words to it. The routed logic's
 words arrive about 0.3 ns before the rising edge at slow, so the tighter bound costs it nothing.
 
+Model channel overflows on shorter lengths
+------------------------------------------
+
+When the channel's sections were lengthened from 4 to 7 ps, the ladder's cut-off fell from 80 to
+45 GHz, inside the link model's FFT band. A channel shorter than about 0.78 of the 14 dB one still
+passes more than the model's cut-off level at 20 GHz, so the model computes its transfer over the
+whole band, and there each section multiplies the ladder's ABCD by more than 2 until the products
+overflow. Link.from_characterisation at a length scale of 0.7 or 0.5714 (8 dB) gave a NaN pulse.
+The cascade is now scaled back to a largest entry of 1 after every arm and its factor kept as a
+logarithm, so the transfer underflows to zero past the cut-off. At 8 and 11 dB the model's pulse
+is the pulse of scikit-rf's S21 of the line within 2 % of its peak (``tests/test_model.py``).
+
+Run lengths chosen by the corner's name stopped the impedance bench at ff, hot and low supply
+---------------------------------------------------------------------------------------------
+
+The impedance bench's running run lasted 37 UI at any corner named fast, and the
+characterisation sent its step at bit 36 there, because vdrv settles in 19 UI at the fast
+corner. With ff transistors at 1.14 V and 105 C vdrv needs 46 UI, so the bench stopped with "vdrv
+did not settle within 1 % of its mean in 37 UI" and printed no impedance (``signoff sim`` of
+``zout`` there at da9c895, 49 CPU s). At slow the 80-UI run passed the 1 % band but took its mean
+at 0.9214 V while vdrv still rose by about 0.3 mV a UI, against 0.9255 V at the end of the lane's
+longer characterisation.
+
+Both runs now pause every few UI and go on until the four 4-UI means of vdrv over the last 16 UI
+lie within 1 mV of each other (``model/settling.py``). The characterisation pauses before each
+word that could carry its step, and sends the step by altering the pre word sources. At commit
+3a8e63b the impedance bench ran 76 UI at ff, 1.14 V, 105 C (42.68 to 46.70 ohm, vdrv 0.8696 V,
+103 CPU s) and 108 UI at slow (52.17 to 56.37 ohm, vdrv 0.9255 V, 119 CPU s against 95 s). The
+characterisation's step went out at bit 56 at fast and at bit 64 at typical, against 36 and 48
+before, because vdrv's tail still moved by more than 1 mV over 16 UI at the old bits. That costs
+about 65 CPU s at fast and 50 s at typical for each characterisation.
+
+A lane that missed its running start went on from the stopped point
+-------------------------------------------------------------------
+
+The lane compared vdrv alone at its first time point with the running point it held, and on a
+miss printed a note and went on from the stopped operating point, from which vdrv needs about 60
+UI at slow against the lane's 40 UI of start-up. At fast the stopped and running vdrv differ by
+only 1.7 mV while the amplifier's states differ by 26 to 29 mV, so the check could pass a
+fallback. The lane now writes vdrv, ``xbias.zero`` and ``xbias.amp``, compares all three with
+the held values within 1 mV and prints ``start_missed``, which the row ``lane_running_start``
+holds at 0, with every other figure still printed. The row ``lane_vdrv_settling`` holds vdrv's
+settling within the 40 UI of start-up. At typical and slow all three states started 0.000 mV from
+the held values and vdrv settled after 4 and 6 UI (``signoff sim`` of ``lane``, commits 3a8e63b
+and d4018d3, 1,050 and 1,216 CPU s). At ss, 1.14 V, 105 C with rppd at its best case, where the
+fallback had been seen with vdrv at 1.004 V against 0.9938 V, the lane now started from its
+running point (vdrv 0.9948 V, every state 0.000 mV off) and read 0 errors, 87.20 mVppd and
+0.875 UI with vdrv settled after 4 UI (commit 5e3fa56, 1,192 CPU s). Its characterisation sent
+the step at bit 112 and drifted 0.97 mV after it. Why Newton converged there this time was not
+looked into, so a fallback can still happen, and the row then fails.
+
+The impedance transient read low while vdrv settled and with a coarse step at fast
+---------------------------------------------------------------------------------
+
+The first run of ``benches/zout_transient.py`` at slow (``signoff sim`` of ``zout_transient``, the
+tree of commit d195c1b before it was committed), with its windows from 64 UI after the clocks
+start, read the low side at 47.24 ohm against 52.24 ohm quasi-static. vdrv was still settling
+there, and out_n follows vdrv almost one for one, so out_n moved 2.4 mV every 4 UI across the
+windows and the mean of the windows on either side of the step missed the step's baseline. With the
+windows from 120 UI it read 52.19 ohm. At fast the same deck with the running deck's 40 ps step
+limit read 40.45 against 42.61 ohm (``make zout-transient`` on commit b427628). Both outputs spike
+by 0.1 to 0.2 V at every handover, and the step control fell into a pattern that moved 4-UI means
+of out_n by up to 7 mV. The same deck at a 10 ps limit, run by hand, gave 42.54 ohm with steady
+means. The bench now starts its windows at 120 UI and runs at a 10 ps limit.
+
+The eye monitor ranks pre 0, post 3 above pre 0, post 4
+-------------------------------------------------------
+
+The first climb took a neighbour as better when its monitor was more than 2 mV higher. A replay of
+that rule around the model's far end (``python -m tb.replay`` with ``--losses 14 --tie-mv 2``, 20
+noise seeds at each corner, the rule in Python rather than the logic) ended at pre 0, post 3 in 5
+of 20 runs at typical, 3 at slow and 10 at fast, 17.9 to 19.2 mV of worst-case height below pre 0,
+post 4. Without noise a PRBS7 window reads 51, 44 and 57 mV at pre 0, post 3 against 50, 44 and
+56 mV at pre 0, post 4 (typical, slow, fast), because it has no run longer than seven bits and
+hardly sees the long post-cursor tail that the fourth post segment removes, while one window's
+monitor moves by about 1.3 mV rms with 2 mV rms of noise. Monitors within 4 mV are now a tie,
+which goes to more tap segments. The same replay with 4 mV ends at the best allocation in 59 of
+those 60 runs (fast, seed 16, ends at pre 0, post 3), and the 30 training runs of the logic bench
+end at the best allocation.
+
+The impedance sweep at ss and −40 C found a wrong point at one code
+-------------------------------------------------------------------
+
+Recorded again with the run lengths that follow vdrv, the ``zout`` bench at the slow corner and
+−40 C stopped with "code 8 level 0: output resistance −1.02e+03 ohm is not positive"
+(``signoff sim`` of ``zout`` with ``--at temp=-40`` at commit 3a8e63b, 266 CPU s for two runs).
+Its running run ended at 72 UI with vdrv at 0.8618 V, and with vdrv held there the impedance
+deck's DC sweep put out_p of level 0 at 0.831 V at code 8 against 0.793 and 0.796 V at codes 7
+and 9, and the probe current lowered it by 36 mV. The same deck run by hand with vdrv at 0.8625 V
+gave a positive probe step at every code and level. The DC sweep, whose log shows dynamic
+gmin stepping at −40 C, can therefore land on another solution at one code for a change of vdrv
+under 1 mV. The cause in the deck has not been found, and the crossed case gives no impedance.
+
 The high check turned over up to 6.3 mV above its margin in a mismatch sample
 -----------------------------------------------------------------------------
 
