@@ -74,23 +74,24 @@ passes both and steps up while only the low check fails. If the high check fails
 code is reached or the time-out expires, cal_fail is set and the code returns to 0, which leaves
 the impedance to the loads.
 
-The strongarm's clock edge kicks both of its inputs (80 to 190 mV through 5 kohm over the
-corners, ``strongarm`` bench), so a check turns over at its DC margin only where both inputs see
-the same source impedance. In the high check a series
-resistor on the replica's high node brings inn to the 5.8 kohm of ref_high (transmission gates
-included) near the codes where the check turns over. The turnover then lies within the 5.2 mV
-that design review case R3 allows for the comparator (two code steps). The table gives it as the
-largest failing and the smallest passing margin of the ``zout`` bench's code table (schematic,
-commit c903dbd). The low check keeps more than 150 mV of margin at code 0, so its inputs are
-matched less closely (13.3 to 13.8 kohm against 17.0 kohm at typical).
+The strongarm's clock edge kicks both of its inputs (80 to 190 mV through 5 kohm over the corners,
+``strongarm`` bench), so a check turns over at its DC margin only where both inputs see the same
+source impedance. In the high check a series resistor on the replica's high node brings inn to the
+5.8 kohm of ref_high (transmission gates included) near the codes where the check turns over. The
+turnover then lies within the 5.2 mV that design review case R3 allows for the comparator (two code
+steps). The table gives it as the largest failing and the smallest passing margin of the ``zout``
+bench's code table (schematic, commit 91f2a3f). The low check keeps more than 140 mV of margin at
+code 0 at the three corners, so its inputs are matched less closely (13.3 to 13.8 kohm against 17.0
+kohm at typical).
 
 =========================  ==========================================
 Run                        High check turnover above its margin (mV)
 =========================  ==========================================
-typical                    -1.18 to 0.53
-slow                       -0.18 to 1.35
-fast                       -2.37 to -0.47
-ten samples at typical     -4.45 to 2.74
+typical                    -1.85 to -0.12
+slow                       -0.54 to 1.05
+fast                       -1.63 to 0.28
+ten samples at typical     -4.42 to 3.57
+ff, 1.14 V, 105 C          -0.32 to 1.52
 =========================  ==========================================
 
 The impedance is measured at the running point. The ``zout`` bench first runs the driver bias

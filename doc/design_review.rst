@@ -52,7 +52,7 @@ yet, the column says so and the item stands in ``signoff/pending``.
        that the code returns to 0 as well as the flag (``logic`` bench, row ``logic_cases``). The
        ten mismatch samples of the zout bench (rows ``zout_low_mismatch`` and
        ``zout_high_mismatch``), each characterising its own replica and comparator. The high
-       check turns over between -4.45 and 2.74 mV above its DC margin at the three corners and in
+       check turns over between -4.42 and 3.57 mV above its DC margin at the three corners and in
        those ten samples, read from the bench's code table (datasheet, Calibration and
        training), once the replica's high node matches ref_high's source impedance.
    * - R4

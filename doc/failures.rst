@@ -1288,25 +1288,27 @@ higher at code 0 and 0.2 kohm lower at code 31, where the check is far from zero
 10.35 um gave the same turnovers within one code (-4.45 to 4.54 mV over the samples), but with it
 the impedance deck at slow and -40 C stopped on a point that gmin stepping had left 30 mV off at
 code 12 (output resistance -662 ohm). In hand runs that deck went wrong at code 8 with 10.3 um and
-found every point with 9.015 and 10.4 um, so its DC sweep is fragile there whatever the resistor.
-The turnovers are now as follows (``signoff sim`` of ``zout``, commit c903dbd). The hand runs at
-0.25 mV steps were made with 10.35 um.
+found every point with 9.015 and 10.4 um, so its DC sweep is fragile there whatever the resistor
+(``zout_cold_sweep`` in the pending list). The turnovers are now as follows (``signoff sim`` of
+``zout`` after a merge of main with running runs that follow vdrv's settling, commit 91f2a3f). The
+hand runs at 0.25 mV steps were made with 10.35 um before that merge.
 
 ===========================  ======================  ============================
 Run                          Code table (mV)         Hand run, 10.35 um (mV)
 ===========================  ======================  ============================
-typical                      -1.18 to 0.53           -0.25 to 0
-slow                         -0.18 to 1.35           0 to 0.25
-fast                         -2.37 to -0.47          -1.00 to -0.75
-ten samples at typical       -4.45 to 2.74           -3.75 to 3.00
+typical                      -1.85 to -0.12          -0.25 to 0
+slow                         -0.54 to 1.05           0 to 0.25
+fast                         -1.63 to 0.28           -1.00 to -0.75
+ten samples at typical       -4.42 to 3.57           -3.75 to 3.00
+ff, 1.14 V, 105 C            -0.32 to 1.52
 ===========================  ======================  ============================
 
-Three of the crossed cases of the ``zout`` bench turn over at -0.93 to 0.54 mV (slow, -40 C), -0.55
-to 0.93 mV (ss with rppd at its best case) and -1.64 to 0.38 mV (ff with rppd at its worst case), at
-pu_code 0 as before (commit c903dbd). The fourth, ff at 1.14 V and 105 C, stopped before its
-calibration with 10.35 um (commit 7f4ce37), because vdrv has not settled in the 37 UI that the bench
-gives the fast corner, which stands in the pending list (``settling_runs``).
+Before that merge (commit c903dbd) the other crossed cases of the ``zout`` bench turned over at
+-0.93 to 0.54 mV (slow, -40 C), -0.55 to 0.93 mV (ss with rppd at its best case) and -1.64 to
+0.38 mV (ff with rppd at its worst case), at pu_code 0 as before, while ff at 1.14 V and 105 C
+stopped before its calibration because vdrv had not settled in the bench's 37 UI at the fast
+corner.
 
 The low check is left as it was. Its inputs see 13.3 to 13.8 kohm on inp against 17.0 kohm on
-inn at typical, but it keeps more than 150 mV of margin at code 0 at every corner. The
+inn at typical, but it keeps more than 140 mV of margin at code 0 at every corner. The
 ``strongarm`` bench does not hold the replica, so its figures are unchanged.
