@@ -18,7 +18,7 @@ from model import calibration  # noqa: E402
 from model.calibration import CODES, CalibrationError  # noqa: E402
 from model.characterisation import FORMAT  # noqa: E402
 from model.ngspice import transient_cost  # noqa: E402
-from model.zout import ImpedanceError, ImpedanceTable  # noqa: E402
+from model.zout import RECEIVER_OHMS, ImpedanceError, ImpedanceTable  # noqa: E402
 
 TABLE = "zout_codes.txt"
 
@@ -69,6 +69,31 @@ def find_codes(run_dir, characterisation):
     return read_codes(out)
 
 
+def impedance_table(vdd, levels, probe_dv, current=calibration.PROBE_AMPS, receiver=RECEIVER_OHMS):
+    """The impedance table and, where a probe gives no positive impedance, the reason.
+
+    A bad output still gives its figures then, from the same ratios without their checks, so
+    that its row fails on the figure. Levels or probes that are not finite stop the bench.
+    """
+    try:
+        return ImpedanceTable.from_probes(vdd, levels, probe_dv, current, receiver), None
+    except ImpedanceError as error:
+        levels = np.asarray(levels, dtype=float)
+        probe_dv = np.asarray(probe_dv, dtype=float)
+        readable = (levels.ndim == 3 and levels.shape[2] == 2 and probe_dv.shape == levels.shape
+                    and np.all(np.isfinite(levels)) and np.all(np.isfinite(probe_dv)) and current > 0)
+        if not readable:
+            raise
+        rise_p, rise_n = probe_dv[..., 0], probe_dv[..., 1]
+        through = (rise_n - rise_p) / receiver
+        with np.errstate(divide="ignore", invalid="ignore"):
+            z_n = rise_n / (current - through)
+            z_p = rise_p / through
+        z_n[~np.isfinite(z_n)] = np.inf
+        z_p[~np.isfinite(z_p)] = np.inf
+        return ImpedanceTable(vdd, z_p, z_n, levels[..., 0], levels[..., 1]), str(error)
+
+
 def write_table(path, sweep, table):
     """One row a code. A decision the transient made is marked t; the others take the sign of
     their DC margin, which lies more than the calibration's band from zero."""
@@ -97,8 +122,9 @@ def main():
     running = calibration.running_point(run_dir, env)
     running_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     sweep = calibration.sweep(run_dir, env, impedance=True, running=running)
-    table = ImpedanceTable.from_probes(sweep.vdd, sweep.levels, sweep.probe_dv,
-                                       current=calibration.PROBE_AMPS)
+    table, fault = impedance_table(sweep.vdd, sweep.levels, sweep.probe_dv)
+    if fault:
+        print(f"zout bench: {fault}", file=sys.stderr)
     lines = write_table(run_dir / TABLE, sweep, table)
 
     characterisation = run_dir / "calibration.json"

@@ -356,6 +356,17 @@ def register_pwl(values, vdd):
     return step_pwl([vdd * value for value in values], times, digits=5)
 
 
+def register_wave(values, vdd, held):
+    """A register's steps for the transient, or 0 in the impedance deck.
+
+    The impedance deck has no transient, so it carries no source that depends on time. Where
+    its DC sweep falls back to gmin stepping, ngspice 45 loads PWL and pulse sources at the time
+    it keeps from the last point, the probe value taken as seconds, even with a dc value given.
+    At ss and -40 C that put every register at its last step (code 31, select 1) into code 8.
+    """
+    return "0" if held else f"pwl({register_pwl(values, vdd)})"
+
+
 def bus(name, high):
     return " ".join(f"{name}[{i}]" for i in range(high, -1, -1))
 
@@ -403,17 +414,18 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None, checks=None):
              f"bsub sub_value 0 v = v(state) - {per_code} * v(code_value)",
              "",
              "* pull-up code and check select from the logic's registers",
-             "* Each PWL steps the transient and sits on a bench source that steps the DC sweep.",
-             "* Both are 0 at the start of either analysis."]
+             *(["* The sweep's decoders alone set them, through sources held at 0."] if impedance else
+               ["* Each PWL steps the transient and sits on a bench source that steps the DC sweep.",
+                "* Both are 0 at the start of either analysis."])]
     for bit in range(5):
         values = [(code >> bit) & 1 for code in codes]
         lines += [f"bcode_dc{bit} code_dc[{bit}] 0 v = {vdd} * (floor((v(code_value) + 0.25) / {2 ** bit})"
                   f" - 2 * floor((v(code_value) + 0.25) / {2 ** (bit + 1)}))",
-                  f"vcode{bit} code_src[{bit}] code_dc[{bit}] pwl({register_pwl(values, vdd)})",
+                  f"vcode{bit} code_src[{bit}] code_dc[{bit}] {register_wave(values, vdd, impedance)}",
                   f"rcode{bit} code[{bit}] code_src[{bit}] {REGISTER_OHMS}"]
     select = "0" if impedance else f"{vdd} * (v(sub_value) > 0.5)"
     lines += [f"bselect_dc select_dc 0 v = {select}",
-              f"vselect select_src select_dc pwl({register_pwl(selects, vdd)})",
+              f"vselect select_src select_dc {register_wave(selects, vdd, impedance)}",
               f"rselect select select_src {REGISTER_OHMS}",
               "",
               "* pull-up bias, replica and comparator",
@@ -421,9 +433,11 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None, checks=None):
               f"xrep {bus('pu_g', 4)} select vdrv inp inn vdd 0 replica",
               "xcmp inp inn cal_clk q vdd 0 strongarm",
               "",
-              "* comparator clock through a kit buffer, first edge at one period",
-              f"vcal_clk cal_clk_src 0 pulse(0 {vdd} {PERIOD - EDGE / 2:.5e} {EDGE:.3e} {EDGE:.3e} "
-              f"{PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})",
+              *(["* comparator clock through a kit buffer, held low",
+                 "vcal_clk cal_clk_src 0 0"] if impedance else
+                ["* comparator clock through a kit buffer, first edge at one period",
+                 f"vcal_clk cal_clk_src 0 pulse(0 {vdd} {PERIOD - EDGE / 2:.5e} {EDGE:.3e} {EDGE:.3e} "
+                 f"{PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})"]),
               "xbuf_cal_clk cal_clk cal_clk_src vdd_bench 0 sg13g2_buf_4",
               "",
               "* first flop of the logic's synchroniser",
