@@ -156,11 +156,10 @@ Results
    * - output_stage
      - ``zout``
      - slow and cold
-     - no impedance: the impedance deck's DC sweep lands on a wrong point at code 8, level 0
-       (out_p 0.831 V against 0.79 V at codes 7 and 9, probe step −36 mV), with vdrv held at
-       0.8618 V after 72 UI. The same deck with vdrv at 0.8625 V gives no such point
+     - 51.49 to 55.53 ohm at pu_code 0, vdrv running at 0.8618 V after 72 UI (52.17 to 56.37
+       ohm and 0.9255 V after 108 UI at the slow corner)
      - 40 to 60 ohm
-     - stops
+     - pass
    * - output_stage
      - ``zout``
      - fast, hot, low supply
@@ -236,14 +235,14 @@ transistors at 105 C and 1.14 V, which with its nominal run is now a row of the 
 header that a command bench includes as well, and the bench prints the sheet resistance of its
 running deck (``rppd_sheet_ohm``), 234 and 286 ohm in the two resistor crossings. These figures
 are from ``signoff sim`` of ``zout`` at commit 3a8e63b with the extracted output stage, and each
-run took 91 to 129 CPU s.
+run took 91 to 129 CPU s. The slow-and-cold figures are from commit 1d216de (135 CPU s).
 
-At ss and −40 C the bench now stops in its impedance sweep. The running run ended at 72 UI with
-vdrv at 0.8618 V, and at that value the DC sweep of the impedance deck finds a point at code 8
-whose low output sits 39 mV above its neighbours and falls when the probe current goes in. A
-hand run of the same deck with vdrv at 0.8625 V, about the mean that the former 80-UI run would
-have taken, swept every code cleanly. The sweep's operating point is therefore fragile there,
-whatever the run length, and the case is listed as open in the design failures.
+At ss and −40 C the impedance sweep needs gmin stepping at three of its points. At commit 3a8e63b
+ngspice then loaded the deck's register and clock sources at a time other than zero, which put
+code 31 and the high check on the stage and replica at code 8, and the bench stopped there. The
+impedance deck now holds those sources at plain DC values, so the fallback can no longer move
+them, and the slow-and-cold sweep steps smoothly from code to code (the design failures give the
+case under "The impedance sweep at ss and −40 C found a wrong point at one code").
 
 The pulse generator misses its width row with ss transistors and rppd at its best case. vdrv is
 then 74 mV higher than at the slow corner, the output device turns on earlier and off later, and

@@ -1261,4 +1261,29 @@ deck's DC sweep put out_p of level 0 at 0.831 V at code 8 against 0.793 and 0.79
 and 9, and the probe current lowered it by 36 mV. The same deck run by hand with vdrv at 0.8625 V
 gave a positive probe step at every code and level. The DC sweep, whose log shows dynamic
 gmin stepping at −40 C, can therefore land on another solution at one code for a change of vdrv
-under 1 mV. The cause in the deck has not been found, and the crossed case gives no impedance.
+under 1 mV.
+
+The wrong point came from the deck, not from a second state of the circuit. At code 8, probe
+point 0, every output level of the run's table sat at its code-31 value and the replica's inputs
+at the high check's pair. A hand run of the bench's own deck (its header, netlist and vdrv) that
+also wrote out the bench nodes read code[3] at 2.28 V, the other code bits and select at 1.14 V,
+and the comparator clock's source at 0.57 V. From code 7 to code 8 all five code bits change, so
+Newton did not converge within the sweep's iteration limit and ngspice 45 went on with gmin
+stepping. There it loaded the deck's PWL and pulse sources at a time of 1 s, the value of the
+probe sweep that the DC sweep keeps as its time, rather than at zero. The PWLs of the
+calibration's transient were then past their last step, all high, and 1 s is a whole number of
+comparator clock periods, which puts that source halfway up its edge. A dc value given ahead of
+the PWL did not change it, and plain DC sources stayed right. With vdrv at 0.8625 V Newton had
+converged at code 8, so the fallback did not occur.
+
+The impedance deck has no transient, so its register sources and the comparator clock are now
+plain sources at 0, and the sweep's decoders alone set the code. The bench also prints the
+figures of a probe that gives no positive impedance, with the reason on its error output, rather
+than stopping. At ss and −40 C the sweep still falls back to gmin stepping at three points, and
+it now reads 51.49 to 55.53 ohm at pu_code 0 with vdrv at 0.8618 V after 72 UI. Every probe
+rise lies between 1.14 and 4.06 mV, and out_p of level 0 climbs 1.54 to 1.72 mV a code
+(``signoff sim`` of ``zout`` with ``--at temp=-40`` at commit 1d216de, schematic with the
+extracted output stage, 135 CPU s). At typical the impedance table is the same, byte for byte,
+as before the change (47.24 to 51.04 ohm). The calibration's own DC sweep still carries the
+transient's PWL sources. It needed no gmin stepping in these runs, and it would meet the same
+fault if it did.
