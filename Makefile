@@ -95,7 +95,7 @@ training-trace: venv
 	$(PY) -m tb.plot_trace --characterisation tests/cases/characterisation_typical.json --out doc/training_trace.png
 
 bathtub: venv
-	$(PY) benches/plot_bathtub.py tests/cases/characterisation_typical.json --pre 1 --post 3 --out doc/bathtub.png
+	$(PY) benches/plot_bathtub.py tests/cases/characterisation_typical.json --pre 0 --post 4 --out doc/bathtub.png
 
 # retimer word launch window at the three corners, two runs at a time, into doc/retimer_window.csv
 .PHONY: retimer-window

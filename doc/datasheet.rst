@@ -234,17 +234,18 @@ rms noise no window in 3,000 read more than 2 mV above its noise-free monitor.
 
 For example, on the 14 dB channel at typical the search starts at pre 0, post 0 and the sign loop
 dithers between pre 0, post 2 and pre 1, post 3. The climb starts at pre 0, post 2 (monitor
-37 mV), moves to pre 0, post 3 (51 mV) and then to pre 0, post 4 (48 mV, a tie won by more
+37 mV), moves to pre 0, post 3 (51 mV) and then to pre 0, post 4 (49 mV, a tie won by more
 segments), where it ends after 18 windows (``doc/training_trace.png``, drawn by
 ``tb/plot_trace.py`` from ``tb.find_codes`` on the typical characterisation).
 
-The logic bench (``.venv/bin/python -m tb.logic_bench --jobs 1`` on commit 7a6ee5e, tamseg_ctrl
+The logic bench (``.venv/bin/python -m tb.logic_bench`` on commit 30578cc, tamseg_ctrl
 in Icarus around the model's far end with 2 mV rms noise) trains at each corner's characterisation
 with noise seeds 1 and 2 on channels of five losses, the 14 dB one scaled in length. Each run is
 checked against an exhaustive model search of the 12 allowed allocations (``model/allocations.py``).
 Every one of the 30 runs ended at the model's best allocation, so also within 2 mV of its
-worst-case height, and none succeeded with a closed model eye at 1e-12. The bench took 195 CPU
-seconds and 3.6 minutes on one core.
+worst-case height, and none succeeded with a closed model eye at 1e-12. The bench took 224 CPU
+seconds on one core. The heights in the table are from ``python -m model.allocations`` on the
+characterisations of commit 8e53449, which the bench reads.
 
 .. list-table::
    :header-rows: 1
@@ -257,41 +258,42 @@ seconds and 3.6 minutes on one core.
      - train_fail
    * - 8 dB
      - pre 0, post 2
-     - 192.0, 167.0, 213.6
+     - 193.8, 167.9, 217.4
      - 6
      - 6
      - 0
    * - 11 dB
      - pre 0, post 3
-     - 124.2, 108.1, 138.3
+     - 126.2, 109.2, 141.2
      - 6
      - 6
      - 0
    * - 14 dB
      - pre 0, post 4
-     - 83.3, 72.4, 92.4
+     - 84.6, 72.8, 94.6
      - 6
      - 6
      - 0
    * - 17 dB
      - pre 0, post 4
-     - 55.4, 47.0, 62.5
+     - 55.3, 47.4, 63.3
      - 6
      - 6
      - 0
    * - 42 dB, no allocation opens
      - pre 0, post 4
-     - −81.9, −72.0, −90.7
+     - −83.2, −73.0, −93.0
      - 6
      - 6
      - 6
 
 A replay of the same rule in Python around the same far end, without the logic, over 20 seeds at
-each corner and channel (``python -m tb.replay`` on the three characterisations, commit 312ed49)
-ended at the best allocation in 298 of 300 runs. The two others were the 14 dB channel at fast,
-seed 16, which ended at pre 0, post 3 (19.2 mV lower), and the 42 dB channel at typical, seed 11,
-which kept pre 1, post 3 (5.7 mV lower) with train_fail. No replay succeeded with a closed model
-eye, and none failed on the 8 to 17 dB channels.
+each corner and channel (``python -m tb.replay --losses 8 11 14 17 42 --seeds 20`` on the three
+characterisations of commit 8e53449) ended at the best allocation in 298 of 300 runs. The two
+others were both on the 42 dB channel with seed 11, at typical and at slow, which kept pre 1,
+post 3 (5.8 and 5.0 mV lower) with train_fail. No replay succeeded with a closed model eye, and
+none failed on the 8 to 17 dB channels. On the characterisations before that commit the replay had
+also missed once on the 14 dB channel at fast (seed 16, pre 0, post 3, 19.2 mV lower).
 
 Ports of the transmitter
 ------------------------
@@ -934,7 +936,7 @@ Each plot in ``doc/`` is generated and committed with the make target that draws
      - the segment search around the model at typical
      - ``make training-trace`` (``tb/plot_trace.py``)
    * - ``bathtub.png``
-     - the model's bathtub at typical, pre 1 and post 3
+     - the model's bathtub at typical, pre 0 and post 4, the allocation that tamseg_ctrl finds there
      - ``make bathtub`` (``benches/plot_bathtub.py``)
    * - ``output_stage_layout.png``
      - the drawn output stage
