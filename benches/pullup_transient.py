@@ -64,7 +64,7 @@ class Outcome:
 
 
 def compile_logic(run_dir):
-    """The real RTL with its wrapper, as a vvp image for Icarus inside ngspice."""
+    """The logic's RTL in its wrapper, as a vvp image for Icarus inside ngspice."""
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(Path(run_dir) / IMAGE),
                "-s", "tamseg_pullup_cosim", str(WRAPPER), *map(str, sources)]

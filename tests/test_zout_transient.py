@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from benches.zout_transient import (AFTER, BEFORE, END, STEP_AMPS, STEP_OFF, STEP_ON, deck,
+from benches.zout_transient import (AFTER, BEFORE, END, STEP_AMPS, STEP_OFF, STEP_ON, collect, deck,
                                     step_impedance, window_mean)
 from model.calibration import RUN_START, UI
 from model.measure import MeasurementError
@@ -79,3 +79,23 @@ def test_deck_holds_the_level_and_code():
         deck("header.spice", "cells.spice", 1.2, 0, level=13)
     with pytest.raises(BenchError):
         deck("header.spice", "cells.spice", 1.2, 32)
+
+
+def test_collect_needs_every_corner(tmp_path):
+    figures = {"pu_code": 0, "level": 12, "step_ma": 0.5, "low_side_ohm": 51.9, "low_side_quasi_ohm": 52.2,
+               "low_side_difference_ohm": -0.3, "high_side_ohm": 56.3, "high_side_quasi_ohm": 56.4,
+               "high_side_difference_ohm": -0.1, "low_level_v": 0.81, "low_level_quasi_v": 0.80,
+               "high_level_v": 1.02, "high_level_quasi_v": 1.02, "vdrv_transient_v": 0.93,
+               "vdrv_running_v": 0.93}
+    for corner, difference in (("slow", -0.3), ("fast", -2.5)):
+        (tmp_path / corner).mkdir()
+        text = "".join(f"{name} = {value}\n" for name, value in {**figures,
+                                                               "low_side_difference_ohm": difference}.items())
+        (tmp_path / corner / "command.log").write_text(text)
+    lines, worst = collect(tmp_path, tmp_path / "table.csv")
+    assert worst == pytest.approx(2.5)
+    assert lines[2].startswith("slow,0,12,low,") and lines[2].endswith(",yes")
+    assert lines[4].startswith("fast,0,12,low,") and lines[4].endswith(",no")
+    (tmp_path / "fast" / "command.log").unlink()
+    with pytest.raises(BenchError, match="cannot read"):
+        collect(tmp_path, tmp_path / "table.csv")
