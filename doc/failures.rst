@@ -1212,8 +1212,14 @@ only 1.7 mV while the amplifier's states differ by 26 to 29 mV, so the check cou
 fallback. The lane now writes vdrv, ``xbias.zero`` and ``xbias.amp``, compares all three with
 the held values within 1 mV and prints ``start_missed``, which the row ``lane_running_start``
 holds at 0, with every other figure still printed. The row ``lane_vdrv_settling`` holds vdrv's
-settling within the 40 UI of start-up. At typical all three states started 0.000 mV from the held
-values and vdrv settled after 4 UI (``signoff sim`` of ``lane`` at typical, commit 3a8e63b).
+settling within the 40 UI of start-up. At typical and slow all three states started 0.000 mV from
+the held values and vdrv settled after 4 and 6 UI (``signoff sim`` of ``lane``, commits 3a8e63b
+and d4018d3, 1,050 and 1,216 CPU s). At ss, 1.14 V, 105 C with rppd at its best case, where the
+fallback had been seen with vdrv at 1.004 V against 0.9938 V, the lane now started from its
+running point (vdrv 0.9948 V, every state 0.000 mV off) and read 0 errors, 87.20 mVppd and
+0.875 UI with vdrv settled after 4 UI (commit 5e3fa56, 1,192 CPU s). Its characterisation sent
+the step at bit 112 and drifted 0.97 mV after it. Why Newton converged there this time was not
+looked into, so a fallback can still happen, and the row then fails.
 
 The impedance transient read low while vdrv settled and with a coarse step at fast
 ---------------------------------------------------------------------------------
@@ -1229,3 +1235,30 @@ by 0.1 to 0.2 V at every handover, and the step control fell into a pattern that
 of out_n by up to 7 mV. The same deck at a 10 ps limit, run by hand, gave 42.54 ohm with steady
 means. The bench now starts its windows at 120 UI and runs at a 10 ps limit.
 
+The eye monitor ranks pre 0, post 3 above pre 0, post 4
+-------------------------------------------------------
+
+The first climb took a neighbour as better when its monitor was more than 2 mV higher. A replay of
+that rule around the model's far end (``python -m tb.replay`` with ``--losses 14 --tie-mv 2``, 20
+noise seeds at each corner, the rule in Python rather than the logic) ended at pre 0, post 3 in 5
+of 20 runs at typical, 3 at slow and 10 at fast, 17.9 to 19.2 mV of worst-case height below pre 0,
+post 4. Without noise a PRBS7 window reads 51, 44 and 57 mV at pre 0, post 3 against 50, 44 and
+56 mV at pre 0, post 4 (typical, slow, fast), because it has no run longer than seven bits and
+hardly sees the long post-cursor tail that the fourth post segment removes, while one window's
+monitor moves by about 1.3 mV rms with 2 mV rms of noise. Monitors within 4 mV are now a tie,
+which goes to more tap segments. The same replay with 4 mV ends at the best allocation in 59 of
+those 60 runs (fast, seed 16, ends at pre 0, post 3), and the 30 training runs of the logic bench
+end at the best allocation.
+
+The impedance sweep at ss and −40 C found a wrong point at one code
+-------------------------------------------------------------------
+
+Recorded again with the run lengths that follow vdrv, the ``zout`` bench at the slow corner and
+−40 C stopped with "code 8 level 0: output resistance −1.02e+03 ohm is not positive"
+(``signoff sim`` of ``zout`` with ``--at temp=-40`` at commit 3a8e63b, 266 CPU s for two runs).
+Its running run ended at 72 UI with vdrv at 0.8618 V, and with vdrv held there the impedance
+deck's DC sweep put out_p of level 0 at 0.831 V at code 8 against 0.793 and 0.796 V at codes 7
+and 9, and the probe current lowered it by 36 mV. The same deck run by hand with vdrv at 0.8625 V
+gave a positive probe step at every code and level. The DC sweep, whose log shows dynamic
+gmin stepping at −40 C, can therefore land on another solution at one code for a change of vdrv
+under 1 mV. The cause in the deck has not been found, and the crossed case gives no impedance.
