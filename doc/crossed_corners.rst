@@ -257,45 +257,56 @@ Calibration margin at code 0
 
 The ``zout`` runs also give the pull-up calibration's low-check margin at code 0, the replica's
 low side less ref_low in the DC sweep at the running vdrv. A negative margin would make the loop
-step the pull-up up. The table holds the three corners and the ten mismatch samples beside the
-crossed cases, all from ``signoff sim signoff/tamseg.toml zout`` on commit da9c895 with the
-extracted output stage, the crossed cases with the options of the table above and
-``--samples 0``.
+step the pull-up up. The table holds the three corners and the mismatch samples beside the
+crossed cases.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner or case
      - Smallest low-check margin at code 0 (mV)
-     - Run
+     - Options of ``signoff sim``
    * - typical
-     - 230.2
-     - ``--corner typical``
+     - 224.7
+     - ``--corner typical --at temp=25``
    * - typical, ten mismatch samples (seeds 1 to 10)
-     - 208.1 (seed 3)
-     - ``--corner typical``, samples
+     - 202.1 (seed 3; largest 241.5, seed 4)
+     - the same
+   * - typical at 1.14 V, ten mismatch samples
+     - 170.2 (seed 3; 192.3 without mismatch)
+     - the same
    * - slow
-     - 153.7
-     - ``--corner slow``
+     - 146.8
+     - ``--corner slow --at temp=105 --samples 0``
    * - fast
-     - 300.7
-     - ``--corner fast``
+     - 297.8
+     - ``--corner fast --at temp=-40 --samples 0``
+   * - ff at 1.14 V and −40 C
+     - 229.7
+     - the same
    * - slow and cold
-     - 173.7
-     - ``--corner slow --at temp=-40``
+     - 174.6 (DC sweep of a run that stopped afterwards)
+     - ``--corner slow --at temp=-40 --samples 0``
    * - fast, hot, low supply
-     - not measured: the bench stops before its sweep, because vdrv has not settled
-       within its 37-UI running run
-     - ``--corner fast --at temp=105 --at vdd=1.14``
+     - 180.9
+     - ``--corner fast --at temp=105 --at vdd=1.14 --samples 0``
    * - ss, rppd at best case
-     - 111.8
-     - ``--corner slow --at rsh_rppd=234.0``
+     - 103.5
+     - ``--corner slow --at rsh_rppd=234.0 --samples 0``
    * - ff, rppd at worst case
-     - 336.8
-     - ``--corner fast --at rsh_rppd=286.0``
+     - 329.9 (229.7 at 1.14 V and 105 C)
+     - ``--corner fast --at rsh_rppd=286.0 --samples 0``
+
+Every figure is from ``signoff sim signoff/tamseg.toml zout`` on the tree of commit 2d1ee21,
+with the extracted output stage and the other blocks on their schematics. The rows that hold ff
+at 1.14 V and 105 C take their vdd and temperature with them, so a call that sets only one of the
+two adds a run at 1.14 V, which gave the extra cases at 1.14 V in the table. The run at slow and
+cold stopped in its impedance deck, where the DC sweep jumped at code 8 and gave a negative
+resistance (design failures, "The impedance deck's DC sweep jumps at code 8 at slow and cold"),
+so its margin comes from its calibration sweep, which had finished.
 
 The smallest margin is with ss transistors and rppd at its best case, where vdrv runs highest
-(0.9867 V). It is still more than the whole code range moves the low side (about 60 mV from
+(0.9921 V). It is still more than the whole code range moves the low side (about 60 mV from
 code 0 to 31), so the specification's range needs no pull-up.
 
 Setting the resistor corner apart from the process

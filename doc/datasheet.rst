@@ -104,8 +104,8 @@ it, and the quasi-static figure comes from the same run at the same level and co
    * - slow
      - out_n, 0.806 V
      - 51.94
-     - 52.24
-     - −0.31
+     - 52.17
+     - −0.23
    * - slow
      - out_p, 1.019 V
      - 56.34
@@ -114,8 +114,8 @@ it, and the quasi-static figure comes from the same run at the same level and co
    * - fast
      - out_n, 0.862 V
      - 42.54
-     - 42.61
-     - −0.07
+     - 42.59
+     - −0.04
    * - fast
      - out_p, 1.134 V
      - 46.10
@@ -123,59 +123,69 @@ it, and the quasi-static figure comes from the same run at the same level and co
      - −0.01
 
 Both corners stay within 2 ohm of the quasi-static figure (``make zout-transient`` on commit
-31da4c9, extracted output stage, ``doc/zout_transient.csv``). The low level sits 3 mV (slow) and
-10 mV (fast) higher with the clocks running, because the pulsed devices carry a little less on
+db36d6d, extracted output stage, ``doc/zout_transient.csv``). The low level sits 7 mV (slow) and
+12 mV (fast) higher with the clocks running, because the pulsed devices carry a little less on
 average than the static ones. Each output spikes by up to 0.2 V at every handover, and the
 windows average the spikes out.
 
 With I_seg regulated, the specification's range needs no pull-up. The low check's margin at code 0
 is the replica's low side less ref_low, from the ``zout`` bench's DC sweep at the running vdrv,
-and each code step adds about 2 mV to it. Its smallest value over the corners, the crossed
-cases of ``doc/crossed_corners.rst`` that ran and the ten mismatch samples is 111.8 mV, with ss
-transistors and rppd at its best case, where vdrv runs highest. The high check passes at code 0
-by 20.5 to 33.0 mV in the same runs, so the loop stops there in every one of them.
+and each code step adds about 2 mV to it. Its smallest value over the corners, the crossed cases
+of ``doc/crossed_corners.rst`` and the mismatch samples is 103.5 mV, with ss transistors and rppd
+at its best case, where vdrv runs highest (0.9921 V). The high check passes at code 0 by 22.0 to
+34.3 mV in the same runs, so the loop stops there in every one of them.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner or case
      - Smallest low-check margin at code 0 (mV)
-     - Run
+     - Options of ``signoff sim``
    * - typical
-     - 230.2
-     - ``zout``, typical
+     - 224.7
+     - ``--corner typical --at temp=25``
    * - typical, ten mismatch samples (seeds 1 to 10)
-     - 208.1 (seed 3; largest 246.1, seed 4)
-     - ``zout``, typical, samples
+     - 202.1 (seed 3; largest 241.5, seed 4)
+     - the same
+   * - typical at 1.14 V, ten mismatch samples
+     - 170.2 (seed 3; 192.3 without mismatch)
+     - the same
    * - slow
-     - 153.7
-     - ``zout``, slow
+     - 146.8
+     - ``--corner slow --at temp=105 --samples 0``
    * - fast
-     - 300.7
-     - ``zout``, fast
-   * - slow at −40 C
-     - 173.7
-     - ``zout``, ``--corner slow --at temp=-40``
-   * - ff at 1.14 V and 105 C
-     - not measured: the bench stops before its sweep, because vdrv has not settled
-       within its 37-UI running run
-     - ``zout``, ``--corner fast --at temp=105 --at vdd=1.14``
-   * - ss, rppd at its best case
-     - 111.8
-     - ``zout``, ``--corner slow --at rsh_rppd=234.0``
-   * - ff, rppd at its worst case
-     - 336.8
-     - ``zout``, ``--corner fast --at rsh_rppd=286.0``
+     - 297.8
+     - ``--corner fast --at temp=-40 --samples 0``
+   * - ff at 1.14 V and −40 C
+     - 229.7
+     - the same
+   * - slow and cold
+     - 174.6 (DC sweep of a run that stopped afterwards)
+     - ``--corner slow --at temp=-40 --samples 0``
+   * - fast, hot, low supply
+     - 180.9
+     - ``--corner fast --at temp=105 --at vdd=1.14 --samples 0``
+   * - ss, rppd at best case
+     - 103.5
+     - ``--corner slow --at rsh_rppd=234.0 --samples 0``
+   * - ff, rppd at worst case
+     - 329.9 (229.7 at 1.14 V and 105 C)
+     - ``--corner fast --at rsh_rppd=286.0 --samples 0``
 
-Every run in this table is ``signoff sim signoff/tamseg.toml zout`` on commit da9c895 with the
-extracted output stage and the other blocks on their schematics.
+Every figure is from ``signoff sim signoff/tamseg.toml zout`` on the tree of commit 2d1ee21,
+with the extracted output stage and the other blocks on their schematics. The rows that hold ff
+at 1.14 V and 105 C take their vdd and temperature with them, so a call that sets only one of the
+two adds a run at 1.14 V, which gave the extra cases at 1.14 V in the table. The run at slow and
+cold stopped in its impedance deck, where the DC sweep jumped at code 8 and gave a negative
+resistance (design failures, "The impedance deck's DC sweep jumps at code 8 at slow and cold"),
+so its margin comes from its calibration sweep, which had finished.
 
 ``make pullup-transient`` shows the loop acting on transistors in a condition that needs the
 pull-up. The condition is the typical corner with vdrv held 130 mV above its running value, at
-0.9856 V, which is about what the driver bias holds with ss transistors and rppd at its best case
-(0.9867 V). It lies outside the specification's range: supply, temperature and process are
+0.9886 V, which is about what the driver bias holds with ss transistors and rppd at its best case
+(0.9921 V). It lies outside the specification's range: supply, temperature and process are
 inside it, but no corner or crossed case puts typical MUX devices at that gate voltage. The low
-check then fails at code 0 by 15.8 mV. tamseg_ctrl itself runs inside the ngspice transient
+check then fails at code 0 by 21.4 mV. tamseg_ctrl itself runs inside the ngspice transient
 through XSPICE d_cosim on Icarus, drives pu_code, cal_select and cal_clk into pullup_bias, the
 replica and the strongarm on transistors, and reads the strongarm through its synchroniser. The
 bench reads every check back from the same transient and confirms that the sequence follows the
@@ -187,21 +197,22 @@ rule, and that the rule gives the same code on the DC sweep's decisions.
    * - Figure
      - Value
    * - checks until cal_done (low, high at each code)
-     - 18
-   * - low check, code 0 to 7
-     - fails, −15.8 to −0.8 mV
-   * - high check, code 0 to 8
-     - passes, 79.2 to 62.4 mV
+     - 22
+   * - low check, code 0 to 9
+     - fails, −21.4 to −2.1 mV
+   * - high check, code 0 to 10
+     - passes, 80.4 to 59.5 mV
    * - stop
-     - code 8, both checks pass (low by 1.4 mV), cal_fail 0
-   * - impedance over the swing at code 8 (zout method)
-     - 43.73 to 49.84 ohm
+     - code 10, both checks pass (low by 0.05 mV), cal_fail 0
+   * - impedance over the swing at code 10 (zout method)
+     - 43.61 to 49.57 ohm
    * - the same at code 0
-     - 43.67 to 51.04 ohm
+     - 43.53 to 51.04 ohm
 
-The figures are from ``make pullup-transient`` on commit d195c1b with the extracted output stage
-(``doc/pullup_transient.csv`` and ``doc/pullup_transient_checks.csv``). At code 8 the highest
-figure is 1.2 ohm lower than at code 0, and the lowest moves by 0.06 ohm.
+The figures are from ``make pullup-transient`` on commit db36d6d with the extracted output stage
+(``doc/pullup_transient.csv`` and ``doc/pullup_transient_checks.csv``). The low check at code 10
+passes by only 0.05 mV, so with comparator offset the loop could stop a code either side. At code
+10 the highest figure is 1.5 ohm lower than at code 0, and the lowest moves by 0.08 ohm.
 
 The segment search starts with a sign-sign loop and finishes with a climb on the far end's eye
 monitor. For each window the far end reports the sign of the correlation between its slicer error

@@ -309,23 +309,21 @@ cases through the changes that followed. Cases E1 to E5 were found in those chan
        case and mismatch sample.
      - serious
      - The datasheet states the low check's margin at code 0 over the corners, crossed cases and
-       ten mismatch samples, smallest 111.8 mV with ss transistors and rppd at best case, so the
+       mismatch samples, smallest 103.5 mV with ss transistors and rppd at best case, so the
        specification's range needs no pull-up. In a condition outside that range (typical, vdrv
-       held 130 mV above its running value) the low check fails at code 0 by 15.8 mV, and
-       tamseg_ctrl in the transient steps the code up and stops at code 8, the first that passes
-       both checks, where the zout method gives 43.73 to 49.84 ohm.
-     - ``make pullup-transient`` (tamseg_ctrl through d_cosim on Icarus, commit d195c1b,
-       ``doc/pullup_transient_checks.csv``) and the ``zout`` runs of commit da9c895 (datasheet,
-       Calibration and training).
-       The crossed case ff, 1.14 V, 105 C has no margin yet, because the zout bench stops there
-       before its sweep (``settling_runs``).
+       held 130 mV above its running value) the low check fails at code 0 by 21.4 mV, and
+       tamseg_ctrl in the transient steps the code up and stops at code 10, the first that passes
+       both checks, where the zout method gives 43.61 to 49.57 ohm.
+     - ``make pullup-transient`` (tamseg_ctrl through d_cosim on Icarus, commit db36d6d,
+       ``doc/pullup_transient_checks.csv``) and the ``zout`` runs on the tree of commit 2d1ee21
+       (datasheet, Calibration and training).
    * - T4
      - The output impedance is a quasi-static figure, with vdrv held and the MUX gates tied.
      - moderate
      - The datasheet states that the figure is quasi-static and how it is taken. A transient
        with the clocks running and a 0.5 mA step into out_n at level 12 reads both outputs within
-       0.31 ohm of the quasi-static figure at the same level and code, at slow and at fast.
-     - ``make zout-transient`` on commit 31da4c9 (``doc/zout_transient.csv``).
+       0.23 ohm of the quasi-static figure at the same level and code, at slow and at fast.
+     - ``make zout-transient`` on commit db36d6d (``doc/zout_transient.csv``).
    * - T5
      - Training ends at pre 1, post 3 at every corner, while pre 0, post 4 gives about 15 mV more
        worst-case far-end height.

@@ -1262,3 +1262,18 @@ and 9, and the probe current lowered it by 36 mV. The same deck run by hand with
 gave a positive probe step at every code and level. The DC sweep, whose log shows dynamic
 gmin stepping at −40 C, can therefore land on another solution at one code for a change of vdrv
 under 1 mV. The cause in the deck has not been found, and the crossed case gives no impedance.
+
+The impedance deck's DC sweep jumps at code 8 at slow and cold
+--------------------------------------------------------------
+
+At slow and −40 C the ``zout`` bench stopped with "code 8 level 0: output resistance −1.02e+03
+ohm is not positive" (``signoff sim`` of ``zout`` with ``--corner slow --at temp=-40``, tree of
+commit 2d1ee21). Its impedance deck sweeps the codes in order, each from the last point. At code
+8, where four code bits flip at once, the point without the probe current landed about 38 mV above
+its neighbours on both outputs of every level (0.831 and 1.057 V at level 0, against 0.793 and
+1.023 V at code 7), and the point with the probe came back to the neighbours' solution, so the
+probe's rise came out negative. Codes 7 and 9 read normally. The same case passed at commit
+da9c895 (51.49 to 55.53 ohm), when the running run held vdrv at 0.8622 V rather than the settled
+0.8618 V, which points to the sweep's numerics rather than to the circuit. It is not
+fixed. The bench stops on it because the impedance cannot be read, and the calibration sweep before
+it had finished (low-check margin 174.6 mV at code 0).
