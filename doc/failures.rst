@@ -1267,9 +1267,9 @@ The wrong point came from the deck, not from a second state of the circuit. At c
 point 0, every output level of the run's table sat at its code-31 value and the replica's inputs
 at the high check's pair. A hand run of the bench's own deck (its header, netlist and vdrv) that
 also wrote out the bench nodes read code[3] at 2.28 V, the other code bits and select at 1.14 V,
-and the comparator clock's source at 0.57 V. From code 7 to code 8 all five code bits change, so
-Newton did not converge within the sweep's iteration limit and ngspice 45 went on with gmin
-stepping. There it loaded the deck's PWL and pulse sources at a time of 1 s, the value of the
+and the comparator clock's source at 0.57 V. From code 7 to code 8 four of the five code bits
+change, so Newton did not converge within the sweep's iteration limit and ngspice 45 went on with
+gmin stepping. There it loaded the deck's PWL and pulse sources at a time of 1 s, the value of the
 probe sweep that the DC sweep keeps as its time, rather than at zero. The PWLs of the
 calibration's transient were then past their last step, all high, and 1 s is a whole number of
 comparator clock periods, which puts that source halfway up its edge. A dc value given ahead of
@@ -1287,3 +1287,21 @@ extracted output stage, 135 CPU s). At typical the impedance table is the same, 
 as before the change (47.24 to 51.04 ohm). The calibration's own DC sweep still carries the
 transient's PWL sources. It needed no gmin stepping in these runs, and it would meet the same
 fault if it did.
+
+The impedance deck's DC sweep jumps at code 8 at slow and cold
+--------------------------------------------------------------
+
+At slow and −40 C the ``zout`` bench stopped with "code 8 level 0: output resistance −1.02e+03
+ohm is not positive" (``signoff sim`` of ``zout`` with ``--corner slow --at temp=-40``, tree of
+commit 2d1ee21). Its impedance deck sweeps the codes in order, each from the last point. At code
+8, where four code bits flip at once, the point without the probe current landed about 38 mV above
+its neighbours on both outputs of every level (0.831 and 1.057 V at level 0, against 0.793 and
+1.023 V at code 7), and the point with the probe came back to the neighbours' solution, so the
+probe's rise came out negative. Codes 7 and 9 read normally. The same case passed at commit
+da9c895 (51.49 to 55.53 ohm), when the running run held vdrv at 0.8622 V rather than the settled
+0.8618 V, which points to the sweep's numerics rather than to the circuit. It is not
+fixed. The bench stops on it because the impedance cannot be read, and the calibration sweep before
+it had finished (low-check margin 174.6 mV at code 0).
+
+This is the fault of the note before, whose cause and fix are given there. At commit
+1d216de the same case reads 51.49 to 55.53 ohm with vdrv at 0.8618 V.
