@@ -160,7 +160,7 @@ at its best case, where vdrv runs highest (0.9921 V). The high check passes at c
      - 229.7
      - the same
    * - slow and cold
-     - 174.6 (DC sweep of a run that stopped afterwards)
+     - 174.6
      - ``--corner slow --at temp=-40 --samples 0``
    * - fast, hot, low supply
      - 180.9
@@ -175,10 +175,11 @@ at its best case, where vdrv runs highest (0.9921 V). The high check passes at c
 Every figure is from ``signoff sim signoff/tamseg.toml zout`` on the tree of commit 2d1ee21,
 with the extracted output stage and the other blocks on their schematics. The rows that hold ff
 at 1.14 V and 105 C take their vdd and temperature with them, so a call that sets only one of the
-two adds a run at 1.14 V, which gave the extra cases at 1.14 V in the table. The run at slow and
-cold stopped in its impedance deck, where the DC sweep jumped at code 8 and gave a negative
-resistance (design failures, "The impedance deck's DC sweep jumps at code 8 at slow and cold"),
-so its margin comes from its calibration sweep, which had finished.
+two adds a run at 1.14 V, which gave the extra cases at 1.14 V in the table. On that tree the run
+at slow and cold stopped in its impedance deck after its calibration sweep had finished, because
+the DC sweep jumped at code 8 (design failures, "The impedance sweep at ss and −40 C found a
+wrong point at one code"). With the deck's sources fixed it completes, with the same 174.6 mV
+margin, and reads 51.49 to 55.53 ohm at code 0 (commit 1d216de).
 
 ``make pullup-transient`` shows the loop acting on transistors in a condition that needs the
 pull-up. The condition is the typical corner with vdrv held 130 mV above its running value, at

@@ -1284,9 +1284,11 @@ it now reads 51.49 to 55.53 ohm at pu_code 0 with vdrv at 0.8618 V after 72 UI. 
 rise lies between 1.14 and 4.06 mV, and out_p of level 0 climbs 1.54 to 1.72 mV a code
 (``signoff sim`` of ``zout`` with ``--at temp=-40`` at commit 1d216de, schematic with the
 extracted output stage, 135 CPU s). At typical the impedance table is the same, byte for byte,
-as before the change (47.24 to 51.04 ohm). The calibration's own DC sweep still carries the
-transient's PWL sources. It needed no gmin stepping in these runs, and it would meet the same
-fault if it did.
+as before the change (47.24 to 51.04 ohm). The calibration's own DC sweep carried the
+transient's PWL sources too, though it needed no gmin stepping in these runs. It now holds the
+same plain sources, and at typical its table, the impedance table and the codes are the same,
+byte for byte, as before (``signoff sim`` of ``zout`` at typical and at typical, 1.14 V, 105 C,
+on 06e13a8 and with the change).
 
 The impedance deck's DC sweep jumps at code 8 at slow and cold
 --------------------------------------------------------------

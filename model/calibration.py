@@ -357,11 +357,12 @@ def register_pwl(values, vdd):
 
 
 def register_wave(values, vdd, held):
-    """A register's steps for the transient, or 0 in the impedance deck.
+    """A register's steps for the transient, or 0 in the DC sweeps.
 
-    The impedance deck has no transient, so it carries no source that depends on time. Where
-    its DC sweep falls back to gmin stepping, ngspice 45 loads PWL and pulse sources at the time
-    it keeps from the last point, the probe value taken as seconds, even with a dc value given.
+    The impedance deck and the calibration's DC sweep run no transient, so they carry no source
+    that depends on time. Where a DC sweep falls back to gmin stepping, ngspice 45 loads PWL and
+    pulse sources at the time it keeps from the last point, the probe value taken as seconds, even
+    with a dc value given.
     At ss and -40 C that put every register at its last step (code 31, select 1) into code 8.
     """
     return "0" if held else f"pwl({register_pwl(values, vdd)})"
@@ -414,18 +415,17 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None, checks=None):
              f"bsub sub_value 0 v = v(state) - {per_code} * v(code_value)",
              "",
              "* pull-up code and check select from the logic's registers",
-             *(["* The sweep's decoders alone set them, through sources held at 0."] if impedance else
-               ["* Each PWL steps the transient and sits on a bench source that steps the DC sweep.",
-                "* Both are 0 at the start of either analysis."])]
+             *(["* The sweep's decoders alone set them, through sources held at 0."] if not transient else
+               ["* Each PWL steps the transient and sits on a bench source held at 0."])]
     for bit in range(5):
         values = [(code >> bit) & 1 for code in codes]
         lines += [f"bcode_dc{bit} code_dc[{bit}] 0 v = {vdd} * (floor((v(code_value) + 0.25) / {2 ** bit})"
                   f" - 2 * floor((v(code_value) + 0.25) / {2 ** (bit + 1)}))",
-                  f"vcode{bit} code_src[{bit}] code_dc[{bit}] {register_wave(values, vdd, impedance)}",
+                  f"vcode{bit} code_src[{bit}] code_dc[{bit}] {register_wave(values, vdd, not transient)}",
                   f"rcode{bit} code[{bit}] code_src[{bit}] {REGISTER_OHMS}"]
     select = "0" if impedance else f"{vdd} * (v(sub_value) > 0.5)"
     lines += [f"bselect_dc select_dc 0 v = {select}",
-              f"vselect select_src select_dc {register_wave(selects, vdd, impedance)}",
+              f"vselect select_src select_dc {register_wave(selects, vdd, not transient)}",
               f"rselect select select_src {REGISTER_OHMS}",
               "",
               "* pull-up bias, replica and comparator",
@@ -434,7 +434,7 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None, checks=None):
               "xcmp inp inn cal_clk q vdd 0 strongarm",
               "",
               *(["* comparator clock through a kit buffer, held low",
-                 "vcal_clk cal_clk_src 0 0"] if impedance else
+                 "vcal_clk cal_clk_src 0 0"] if not transient else
                 ["* comparator clock through a kit buffer, first edge at one period",
                  f"vcal_clk cal_clk_src 0 pulse(0 {vdd} {PERIOD - EDGE / 2:.5e} {EDGE:.3e} {EDGE:.3e} "
                  f"{PERIOD / 2 - EDGE:.5e} {PERIOD:.5e})"]),

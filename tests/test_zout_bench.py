@@ -76,9 +76,10 @@ def source_lines(text, names):
     return [line for line in text.splitlines() if line.split()[:1] and line.split()[0] in names]
 
 
-def test_impedance_deck_depends_on_no_time():
+@pytest.mark.parametrize("impedance", [True, False])
+def test_dc_sweeps_depend_on_no_time(impedance):
     names = [f"vcode{bit}" for bit in range(5)] + ["vselect", "vcal_clk"]
-    text = calibration.deck("header.spice", "cells.spice", VDD, True, vdrv=0.86)
+    text = calibration.deck("header.spice", "cells.spice", VDD, impedance, vdrv=0.86)
     assert "pwl(" not in text.lower() and "pulse(" not in text.lower()
     assert all(line.split()[3:] == ["0"] for line in source_lines(text, names))
     assert len(source_lines(text, names)) == len(names)
