@@ -81,6 +81,7 @@ def main():
     path.write_text(json.dumps(data, indent=1) + "\n")
     characterise.print_edge_figures(data["edge_figures"])
     print(f"vdrv_drift_mv = {data['vdrv_drift_v'] * 1e3:.2f}")
+    print(f"characterise_step_bit = {data['step_bit']}")
     print(f"segment_near_mv = {data['levels']['segment_v'] * 1e3:.2f}")
 
     # A segment that does not step the way it was sent leaves every cursor with the wrong sign,
