@@ -1261,7 +1261,52 @@ deck's DC sweep put out_p of level 0 at 0.831 V at code 8 against 0.793 and 0.79
 and 9, and the probe current lowered it by 36 mV. The same deck run by hand with vdrv at 0.8625 V
 gave a positive probe step at every code and level. The DC sweep, whose log shows dynamic
 gmin stepping at −40 C, can therefore land on another solution at one code for a change of vdrv
-under 1 mV. The cause in the deck has not been found, and the crossed case gives no impedance.
+under 1 mV.
+
+The wrong point came from the deck, not from a second state of the circuit. At code 8, probe
+point 0, every output level of the run's table sat at its code-31 value and the replica's inputs
+at the high check's pair. A hand run of the bench's own deck (its header, netlist and vdrv) that
+also wrote out the bench nodes read code[3] at 2.28 V, the other code bits and select at 1.14 V,
+and the comparator clock's source at 0.57 V. From code 7 to code 8 four of the five code bits
+change, so Newton did not converge within the sweep's iteration limit and ngspice 45 went on with
+gmin stepping. There it loaded the deck's PWL and pulse sources at a time of 1 s, the value of the
+probe sweep that the DC sweep keeps as its time, rather than at zero. The PWLs of the
+calibration's transient were then past their last step, all high, and 1 s is a whole number of
+comparator clock periods, which puts that source halfway up its edge. A dc value given ahead of
+the PWL did not change it, and plain DC sources stayed right. With vdrv at 0.8625 V Newton had
+converged at code 8, so the fallback did not occur.
+
+The impedance deck has no transient, so its register sources and the comparator clock are now
+plain sources at 0, and the sweep's decoders alone set the code. The bench also prints the
+figures of a probe that gives no positive impedance, with the reason on its error output, rather
+than stopping. At ss and −40 C the sweep still falls back to gmin stepping at three points, and
+it now reads 51.49 to 55.53 ohm at pu_code 0 with vdrv at 0.8618 V after 72 UI. Every probe
+rise lies between 1.14 and 4.06 mV, and out_p of level 0 climbs 1.54 to 1.72 mV a code
+(``signoff sim`` of ``zout`` with ``--at temp=-40`` at commit 1d216de, schematic with the
+extracted output stage, 135 CPU s). At typical the impedance table is the same, byte for byte,
+as before the change (47.24 to 51.04 ohm). The calibration's own DC sweep carried the
+transient's PWL sources too, though it needed no gmin stepping in these runs. It now holds the
+same plain sources, and at typical its table, the impedance table and the codes are the same,
+byte for byte, as before (``signoff sim`` of ``zout`` at typical and at typical, 1.14 V, 105 C,
+on 06e13a8 and with the change).
+
+The impedance deck's DC sweep jumps at code 8 at slow and cold
+--------------------------------------------------------------
+
+At slow and −40 C the ``zout`` bench stopped with "code 8 level 0: output resistance −1.02e+03
+ohm is not positive" (``signoff sim`` of ``zout`` with ``--corner slow --at temp=-40``, tree of
+commit 2d1ee21). Its impedance deck sweeps the codes in order, each from the last point. At code
+8, where four code bits flip at once, the point without the probe current landed about 38 mV above
+its neighbours on both outputs of every level (0.831 and 1.057 V at level 0, against 0.793 and
+1.023 V at code 7), and the point with the probe came back to the neighbours' solution, so the
+probe's rise came out negative. Codes 7 and 9 read normally. The same case passed at commit
+da9c895 (51.49 to 55.53 ohm), when the running run held vdrv at 0.8622 V rather than the settled
+0.8618 V, which points to the sweep's numerics rather than to the circuit. It is not
+fixed. The bench stops on it because the impedance cannot be read, and the calibration sweep before
+it had finished (low-check margin 174.6 mV at code 0).
+
+This is the fault of the note before, whose cause and fix are given there. At commit
+1d216de the same case reads 51.49 to 55.53 ohm with vdrv at 0.8618 V.
 
 The high check turned over up to 6.3 mV above its margin in a mismatch sample
 -----------------------------------------------------------------------------
@@ -1286,12 +1331,12 @@ than inn. In sample 4 the strongarm's own offset was 2 to 3 mV and the imbalance
 RSH is now 10.4 um (2.76 kohm), which brings inn to within 10 ohm of inp at code 14 (it is 0.2 kohm
 higher at code 0 and 0.2 kohm lower at code 31, where the check is far from zero). A first value of
 10.35 um gave the same turnovers within one code (-4.45 to 4.54 mV over the samples), but with it
-the impedance deck at slow and -40 C stopped on a point that gmin stepping had left 30 mV off at
-code 12 (output resistance -662 ohm). In hand runs that deck went wrong at code 8 with 10.3 um and
-found every point with 9.015 and 10.4 um, so its DC sweep is fragile there whatever the resistor
-(``zout_cold_sweep`` in the pending list). The turnovers are now as follows (``signoff sim`` of
-``zout`` after a merge of main with running runs that follow vdrv's settling, commit 91f2a3f). The
-hand runs at 0.25 mV steps were made with 10.35 um before that merge.
+the impedance deck at slow and -40 C stopped on a wrong point at code 12 (output resistance -662
+ohm), and in hand runs that deck went wrong at code 8 with 10.3 um. That was the deck's own DC
+sweep, whose cause and fix are given under "The impedance sweep at ss and -40 C found a wrong point
+at one code", not the replica. The turnovers are now as follows (``signoff sim`` of ``zout`` after a
+merge of main with running runs that follow vdrv's settling, commit 91f2a3f). The hand runs at 0.25
+mV steps were made with 10.35 um before that merge.
 
 ===========================  ======================  ============================
 Run                          Code table (mV)         Hand run, 10.35 um (mV)
