@@ -1307,3 +1307,53 @@ it had finished (low-check margin 174.6 mV at code 0).
 
 This is the fault of the note before, whose cause and fix are given there. At commit
 1d216de the same case reads 51.49 to 55.53 ohm with vdrv at 0.8618 V.
+
+The high check turned over up to 6.3 mV above its margin in a mismatch sample
+-----------------------------------------------------------------------------
+
+With vdrv at its running value the ``zout`` bench put the high check's turnover (between the
+largest failing and the smallest passing DC margin of its code table) at 0.53 to 2.29 mV at
+typical, and at 3.92 to 6.00 mV and 4.55 to 6.30 mV in mismatch samples 1 and 4, against the
+5.2 mV (two code steps) that design review case R3 allows for the comparator (``signoff sim`` of
+``zout`` at typical with its ten samples, commit da9c895).
+
+We found the cause in hand runs of the bench's own calibration deck, with the code held near the
+turnover and a series source on inp that stepped the high check's margin by 0.5 mV a check. With
+ideal sources the strongarm of the typical run turned over at 0 to 0.5 mV, and the same with
+3.5 kohm on both inputs, but at 2.0 to 2.5 mV with 5.76 kohm on inp and 5.41 kohm on inn. Those
+are the replica's own source impedances in the high check at code 14 (an ac run of the replica,
+transmission gates included), and on the replica itself the strongarm also turned over at 2.0 to
+2.5 mV. The series resistor of the high node had been sized for a node of 1.16 kohm, but RLH
+beside RRX and the low side makes about 0.8 kohm, so the clock kick still pulled inp further down
+than inn. In sample 4 the strongarm's own offset was 2 to 3 mV and the imbalance added the rest
+(5.0 to 5.5 mV on the replica).
+
+RSH is now 10.4 um (2.76 kohm), which brings inn to within 10 ohm of inp at code 14 (it is 0.2 kohm
+higher at code 0 and 0.2 kohm lower at code 31, where the check is far from zero). A first value of
+10.35 um gave the same turnovers within one code (-4.45 to 4.54 mV over the samples), but with it
+the impedance deck at slow and -40 C stopped on a wrong point at code 12 (output resistance -662
+ohm), and in hand runs that deck went wrong at code 8 with 10.3 um. That was the deck's own DC
+sweep, whose cause and fix are given under "The impedance sweep at ss and -40 C found a wrong point
+at one code", not the replica. The turnovers are now as follows (``signoff sim`` of ``zout`` after a
+merge of main with running runs that follow vdrv's settling, commit 91f2a3f). The hand runs at 0.25
+mV steps were made with 10.35 um before that merge.
+
+===========================  ======================  ============================
+Run                          Code table (mV)         Hand run, 10.35 um (mV)
+===========================  ======================  ============================
+typical                      -1.85 to -0.12          -0.25 to 0
+slow                         -0.54 to 1.05           0 to 0.25
+fast                         -1.63 to 0.28           -1.00 to -0.75
+ten samples at typical       -4.42 to 3.57           -3.75 to 3.00
+ff, 1.14 V, 105 C            -0.32 to 1.52
+===========================  ======================  ============================
+
+Before that merge (commit c903dbd) the other crossed cases of the ``zout`` bench turned over at
+-0.93 to 0.54 mV (slow, -40 C), -0.55 to 0.93 mV (ss with rppd at its best case) and -1.64 to
+0.38 mV (ff with rppd at its worst case), at pu_code 0 as before, while ff at 1.14 V and 105 C
+stopped before its calibration because vdrv had not settled in the bench's 37 UI at the fast
+corner.
+
+The low check is left as it was. Its inputs see 13.3 to 13.8 kohm on inp against 17.0 kohm on
+inn at typical, but it keeps more than 140 mV of margin at code 0 at every corner. The
+``strongarm`` bench does not hold the replica, so its figures are unchanged.
