@@ -267,7 +267,8 @@ For example, on the 14 dB channel at typical the search starts at pre 0, post 0 
 dithers between pre 0, post 2 and pre 1, post 3. The climb starts at pre 0, post 2 (monitor
 37 mV), moves to pre 0, post 3 (51 mV) and then to pre 0, post 4 (49 mV, a tie won by more
 segments), where it ends after 18 windows (``doc/training_trace.png``, drawn by
-``tb/plot_trace.py`` from ``tb.find_codes`` on the typical characterisation).
+``tb/plot_trace.py`` from the codes that ``tb.find_codes`` wrote in the lane bench's typical run
+of the CI run of e7c3330; ``make training-trace`` draws the same from the typical fixture).
 
 The logic bench (``.venv/bin/python -m tb.logic_bench`` on commit 30578cc, tamseg_ctrl
 in Icarus around the model's far end with 2 mV rms noise) trains at each corner's characterisation
@@ -275,7 +276,7 @@ with noise seeds 1 and 2 on channels of five losses, the 14 dB one scaled in len
 checked against an exhaustive model search of the 12 allowed allocations (``model/allocations.py``).
 Every one of the 30 runs ended at the model's best allocation, so also within 2 mV of its
 worst-case height, and none succeeded with a closed model eye at 1e-12. The bench took 224 CPU
-seconds on one core. The heights in the table are from ``python -m model.allocations`` on the
+seconds on one core, and in the CI run of e7c3330 it gave the same 30 of 30 in 169 CPU seconds. The heights in the table are from ``python -m model.allocations`` on the
 characterisations of commit 8e53449, which the bench reads.
 
 .. list-table::
@@ -375,7 +376,7 @@ The corners are those of the specification (typical tt, 1.2 V, 25 C; slow ss, 1.
 rppd and cap_cmim at worst case; fast ff, 1.26 V, −40 C at best case). "Extracted stage" means
 the transmitter with its output stage extracted from the drawing (merged fingers) and every
 other block on its schematic. Every figure of this table comes from the CI run of commit
-f906aef named in the README, on a clean clone beside a copy of shared with an empty HOME.
+e7c3330 named in the README, on a clean clone beside a copy of shared with an empty HOME.
 The channel is the project's own model, and no compliance with a standard is claimed. A
 transient run of 127 bits proves no low error rate, and ngspice's devices are silent in
 transient, so the bit error rate is given only as the model's estimate (the timing margin at
@@ -399,56 +400,56 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - ``lane``
      - extracted stage
    * - far-end eye height (mVppd)
-     - 89.48
-     - 77.23
-     - 103.12
+     - 100.31
+     - 85.21
+     - 114.07
      - 50
      - ``lane``
      - extracted stage
    * - far-end eye width (UI)
-     - 0.875
+     - 0.891
      - 0.859
-     - 0.875
+     - 0.891
      - 0.55
      - ``lane``
      - extracted stage
    * - energy per bit (pJ)
-     - 9.56
-     - 7.93
-     - 11.17
+     - 9.556
+     - 7.922
+     - 11.160
      - 18 at typical (stretch 10)
      - ``lane``
      - extracted stage
    * - model eye height on the same bits (mVppd), error against transistors
-     - 91.10, 1.8 %
-     - 77.46, 0.3 %
-     - 102.50, 0.6 %
+     - 104.14, 3.8 %
+     - 89.01, 4.5 %
+     - 116.40, 2.0 %
      - 20 %
      - ``lane``
      - model
    * - codes found by tamseg_ctrl (pu_code; pre, post)
-     - 0; 1, 3
-     - 0; 1, 3
-     - 0; 1, 3
+     - 0; 0, 4
+     - 0; 0, 4
+     - 0; 0, 4
      -
      - ``lane``, ``model``
      - Icarus around the model
    * - timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise
-     - 0.508
-     - 0.484
-     - 0.523
+     - 0.555
+     - 0.539
+     - 0.570
      - 0.15
      - ``model``
      - model, estimate
    * - single-ended impedance over the swing after calibration, vdrv running (ohm)
-     - 47.29 to 51.04
-     - 52.24 to 56.37
-     - 42.61 to 46.11
+     - 47.24 to 51.04
+     - 52.17 to 56.37
+     - 42.58 to 46.11
      - 40 to 60
      - ``zout``
      - extracted stage
    * - the same, mismatch samples (ohm)
-     - 47.10 to 51.27 in 10 of 10
+     - 47.05 to 51.27 in 10 of 10
      -
      -
      - 40 to 60
@@ -476,7 +477,7 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - ``stage``
      - extracted layout
    * - logic cases around the model, failed, unknown outputs after reset
-     - 19, 0, 0
+     - 47, 0, 0
      -
      -
      - 0 failed, 0 unknown
@@ -491,7 +492,8 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - channel model
 
 Block figures (typical, slow, fast), schematic blocks, the driver bias with the extracted
-output stage. The driver_bias, pulse and clock_buffer figures are from the CI run of f906aef.
+output stage. The driver_bias, pulse and clock_buffer figures are from the CI run of e7c3330,
+and they are the same as in the CI run of f906aef.
 The near-end swing (``driver``, with the output stage extracted) comes from ``signoff sim
 signoff/tamseg.toml driver`` at the three corners on commit f906aef, and the pad capacitance
 (``pad``, schematic) from ``signoff sim`` of ``pad`` on commit f884572, whose pad_esd cell is
@@ -551,11 +553,11 @@ unchanged since. They have no row, so CI does not run them.
      - 183
      - ``pad``
 
-The model's budgets at the allocation the logic finds (``model`` bench, typical, slow, fast, CI
-run of f906aef): ISI costs 32.9, 28.6 and 38.6 mV of eye height, 2 mV rms noise 28.1 mV at
-1e-12, random jitter 5.5, 2.5 and 5.5 mV, and the 3 sigma offset of one phase's MUX devices 4.8,
-5.4 and 5.5 mV. In time, ISI and noise cost 0.38, 0.41 and 0.35 UI and jitter 0.12, 0.11 and
-0.13 UI. The bench also prints the segment's steps and each edge's half-height crossing (0.99,
+The model's budgets at the allocation the logic finds, pre 0 and post 4 (``model`` bench,
+typical, slow, fast, CI run of e7c3330): ISI costs 20.6, 18.5 and 24.5 mV of eye height, 2 mV
+rms noise 28.1 mV at 1e-12, random jitter 1.0, 0.5 and 1.0 mV, and the 3 sigma offset of one
+phase's MUX devices 6.3, 5.5 and 7.5 mV. In time, ISI and noise cost 0.31, 0.34 and 0.30 UI and
+jitter 0.13, 0.12 and 0.13 UI. The bench also prints the segment's steps and each edge's half-height crossing (0.99,
 1.30 and 0.76 UI after its window opens), so a slow or inverted segment shows as a figure and the
 model's eye closes, rather than the bench stopping.
 The characterisation fixtures in ``tests/cases/characterisation_*.json``, which the logic's
@@ -573,8 +575,9 @@ pulse generators, the output stage with the current it sends through the channel
 end's 100 ohm, the pull-up bias, the replica and its strongarm, and the near-end pads. The lane
 holds the strongarm's clock low during data, as tamseg_ctrl does once calibration has ended. With
 it held the lane read 9.556 pJ/bit at typical (``signoff sim`` of the lane on 6dd1886, extracted
-stage) against 9.56 with the clock running in the CI run of f906aef, so the strongarm's clock
-costs under 0.01 pJ/bit.
+stage, pre 1 and post 3) against 9.56 with the clock running in the CI run of f906aef, so the
+strongarm's clock costs under 0.01 pJ/bit. At pre 0 and post 4 the CI run of e7c3330 read 9.556
+pJ/bit as well.
 
 The figure leaves out everything on the bench supply (``vbench``) and the ideal sources. These
 are the kit buffers that stand for the phase source and for tamseg_ctrl's outputs, and so
@@ -587,7 +590,7 @@ the typical Liberty and OpenRCX parasitics (``flow/power.tcl``). It assumes the 
 mode: clk8 at 312.5 MHz through the routed clock tree, the logic sending its own PRBS7, every
 input static and the reset released. The serialiser's bytes and the tap words then take 0.5
 transitions per clk8 cycle, the PRBS state and the serialiser's high byte 0.25, its phase bit
-1, and the other 211 of the 253 flip-flops hold. Note that OpenSTA adds a pin's default internal
+1, and the other 324 of the 366 flip-flops hold. Note that OpenSTA adds a pin's default internal
 power (its group without a ``when`` condition) to its state-dependent groups, while Liberty uses
 the default only in a state that no condition covers. Every flip-flop's clock pin has both, so
 each idle flip-flop is counted at about twice its clock energy. The script therefore also
@@ -601,24 +604,24 @@ default groups left out), and we take that figure.
      - report_power
      - State-dependent groups alone
    * - clock tree
-     - 3.477
-     - 3.477
+     - 6.235
+     - 6.235
    * - flip-flops
-     - 4.688
-     - 2.171
+     - 6.593
+     - 2.955
    * - other logic
-     - 0.254
-     - 0.247
+     - 0.253
+     - 0.251
    * - total
-     - 8.419
-     - 5.895
+     - 13.081
+     - 9.442
    * - per bit at 2.5 Gb/s (pJ)
-     - 3.368
-     - 2.358
+     - 5.232
+     - 3.777
 
-These come from ``python3 flow/run_flow.py`` on db9535f (the second column's groups from its
-``build/flow/power_typical_state_dependent.rpt``). The logic adds about 2.4 pJ/bit to the
-transmitter's 9.56, and nearly all of it is clock: the clock tree and the clock pins of
+These come from the ``flow`` bench of the CI run of e7c3330 (the second column's groups from its
+``build/flow/power_typical_state_dependent.rpt``). The logic adds about 3.8 pJ/bit to the
+transmitter's 9.556, and nearly all of it is clock: the clock tree and the clock pins of
 flip-flops that hold their value through data.
 
 Output stage layout
@@ -721,31 +724,31 @@ the earliest at fast, and the retimer bench checks both bounds at every corner.
      -
      - 0
    * - worst setup slack of the block (ns)
-     - 0.090
+     - 0.136
      -
-     - 1.181
+     - 1.209
      - 0
    * - worst hold slack of the block (ns)
-     - 0.071
+     - 0.098
      -
-     - 0.109
+     - 0.105
      - 0
    * - tap words' setup slack, captured on the rise of clk8 (ns)
-     - 0.923
-     - 1.675
-     - 1.977
+     - 0.896
+     - 1.653
+     - 1.958
      -
    * - tap words' hold slack, captured on the fall of clk8 (ns)
-     - 0.750
-     - 0.452
-     - 0.255
+     - 0.778
+     - 0.473
+     - 0.271
      -
 
-These come from the CI run of f906aef named in the README. The flow script also times the block once more with a copy of the SDC
+These come from the CI run of e7c3330 named in the README. The flow script also times the block once more with a copy of the SDC
 whose bounds are moved 0.2 ns later, and fails unless the tap words' setup slack moves by
 +0.2 ns and their hold slack by −0.2 ns (it read +0.2000 and −0.2000 ns). The worst setup slack
-at slow is on an input path into the segment search, not on a tap word. After synthesis the
-block has 1,537 cells, 253 of them flip-flops, and once routed it fills 49 % of its core.
+at slow, 0.136 ns, is not on a tap word, whose own setup slack there is 0.896 ns. After synthesis the
+block has 2,378 cells, 366 of them flip-flops, and once routed it fills 48 % of its core.
 
 Simulation cost
 ---------------
@@ -961,11 +964,11 @@ Each plot in ``doc/`` is generated and committed with the make target that draws
      - SDD21 of the channel model
      - ``make channel`` (``channel/gen_channel.py``)
    * - ``eye_typical.png``, ``eye_slow.png``, ``eye_fast.png``
-     - far-end eye of the transistor lane, extracted stage, 127 bits after start-up (CI run of f906aef)
+     - far-end eye of the transistor lane, extracted stage, 127 bits after start-up (CI run of e7c3330)
      - ``make eyes RUNS=...`` (``benches/plot_eye.py`` on the ``lane.txt`` of each corner's run)
    * - ``training_trace.png``
-     - the segment search around the model at typical
-     - ``make training-trace`` (``tb/plot_trace.py``)
+     - the segment search around the model at typical (CI run of e7c3330, lane bench at typical)
+     - ``tb/plot_trace.py --codes`` on that run's ``codes.json``, or ``make training-trace`` from the fixture
    * - ``bathtub.png``
      - the model's bathtub at typical, pre 0 and post 4, the allocation that tamseg_ctrl finds there
      - ``make bathtub`` (``benches/plot_bathtub.py``)

@@ -332,7 +332,9 @@ cases through the changes that followed. Cases E1 to E5 were found in those chan
        worst-case far-end height.
      - moderate
      - The far end reports an eye monitor, and the logic climbs on it once the sign loop
-       settles (E5). It now ends at pre 0, post 4 at every corner.
+       settles (E5). It now ends at pre 0, post 4 at every corner, and the lane runs that
+       allocation (CI run of e7c3330: 0 errors, far-end eye 100.31, 85.21 and 114.07 mVppd at
+       typical, slow and fast).
      - The cocotb cases ``training_14db`` at typical, slow and fast, seeds 1 and 2, which must
        end at the model's best allocation (``model/allocations.py``) or within 2 mV of its
        worst-case height.

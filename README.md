@@ -23,7 +23,8 @@ Optoelectronics, 2024.
 The MUX gates rise to a regulated rail vdrv (driver_bias), so the segment current holds across
 corners. After reset tamseg_ctrl calibrates the pull-up current against the replica and the
 strongarm, then finds the segment allocation with a sign-sign search on the far end's error
-reports. The datasheet is `doc/datasheet.rst`.
+reports, followed by a climb on the far end's eye monitor over the neighbouring allocations. The
+datasheet is `doc/datasheet.rst`.
 
 ## Results
 
@@ -36,57 +37,67 @@ paragraph below the table names the run.
 | figure | typical | slow | fast | limit | run | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared | 0 | 0 | 0 | 0 | `lane` | extracted stage |
-| far-end eye height (mVppd) | 89.48 | 77.23 | 103.12 | 50 | `lane` | extracted stage |
-| far-end eye width (UI) | 0.875 | 0.859 | 0.875 | 0.55 | `lane` | extracted stage |
-| energy per bit (pJ) | 9.56 | 7.93 | 11.17 | 18 at typical (stretch 10) | `lane` | extracted stage |
-| model eye height on the same bits (mVppd), error against transistors | 91.10, 1.8 % | 77.46, 0.3 % | 102.50, 0.6 % | 20 % | `lane` | model |
-| codes found by tamseg_ctrl (pu_code; pre, post) | 0; 1, 3 | 0; 1, 3 | 0; 1, 3 | | `lane`, `model` | Icarus around the model |
-| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.508 | 0.484 | 0.523 | 0.15 | `model` | model, estimate |
-| single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.29 to 51.04 | 52.24 to 56.37 | 42.61 to 46.11 | 40 to 60 | `zout` | extracted stage |
-| the same, mismatch samples (ohm) | 47.10 to 51.27 in 10 of 10 | | | 40 to 60 | `zout`, samples | extracted stage |
+| far-end eye height (mVppd) | 100.31 | 85.21 | 114.07 | 50 | `lane` | extracted stage |
+| far-end eye width (UI) | 0.891 | 0.859 | 0.891 | 0.55 | `lane` | extracted stage |
+| energy per bit (pJ) | 9.556 | 7.922 | 11.160 | 18 at typical (stretch 10) | `lane` | extracted stage |
+| model eye height on the same bits (mVppd), error against transistors | 104.14, 3.8 % | 89.01, 4.5 % | 116.40, 2.0 % | 20 % | `lane` | model |
+| codes found by tamseg_ctrl (pu_code; pre, post) | 0; 0, 4 | 0; 0, 4 | 0; 0, 4 | | `lane`, `model` | Icarus around the model |
+| timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.555 | 0.539 | 0.570 | 0.15 | `model` | model, estimate |
+| single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.24 to 51.04 | 52.17 to 56.37 | 42.58 to 46.11 | 40 to 60 | `zout` | extracted stage |
+| the same, mismatch samples (ohm) | 47.05 to 51.27 in 10 of 10 | | 42.40 to 46.91 in 10 of 10 at 1.14 V, 105 C | 40 to 60 | `zout`, samples | extracted stage |
 | de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.53, 3.47, 5.96, 9.46 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | extracted stage |
 | segment current, switching mean (mA) | 0.803 | 0.659 (0.667 at −40 C) | 0.948 | 0.65 at every corner | `driver_bias` | extracted stage |
+| lane's vdrv settling from its running start (UI) | 4 | 6 | 4 | 40 | `lane` | extracted stage |
 | word launch of the benches (ns from the rising clk8 edge) | 0.89 | 0.60 | −1.49 | inside the retimer's window | `retimer`, `lane` | schematic |
 | output capacitance of the drawn stage alone (fF) | 617.97 | 627.85 | 612.41 | 800 | `stage` | extracted layout |
-| logic cases around the model, failed, unknown outputs after reset | 19, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
-| routing violations; setup and hold slack at slow and fast (ns) | 0; 0.090, 0.071 (slow), 1.181, 0.109 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
+| logic cases around the model, failed, unknown outputs after reset | 47, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
+| training runs at the model's best allocation (5 channels, 3 corners, 2 seeds) | 30 of 30 | | | within 2 mV of the best | `logic` | Icarus around the model |
+| routing violations; setup and hold slack at slow and fast (ns) | 0; 0.136, 0.098 (slow), 1.209, 0.105 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
+| routed logic's power at typical in data mode (mW) | 9.44 (3.78 pJ/bit) | | | | `flow` | OpenROAD, not in the energy row |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
-| CPU time of the lane bench (min) | 17.5 | 16.8 | 18.1 | 35 | `lane` | |
+| CPU time of the lane bench (min) | 17.3 | 18.0 | 18.9 | 35 | `lane` | |
 
-Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit f906aef
+Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit e7c3330
 beside a copy of shared with an empty HOME, with nothing else running on the machine. It took
-28 minutes of wall time on eight cores, within the 60-minute budget, and 153 CPU minutes in
-all. Its verdicts were `SIGNOFF OPEN tamseg` (spec 42 of 43, with the one failing row on the
+33 minutes of wall time on eight cores, within the 60-minute budget, and 190 CPU minutes in
+all. Its verdicts were `SIGNOFF OPEN tamseg` (spec 49 of 50, with the one failing row on the
 pending list, and every planted fault caught) and `SIGNOFF PASS output_stage` (DRC zero, LVS
-matched, layout fault caught), and pytest passed (380 tests). Its spec phase took 19 minutes and
-its faults phase 9. The machines that run CI here differ about twofold in speed (the CI of
+matched, layout fault caught), and pytest passed (493 tests). Its spec phase took 22 minutes and
+its faults phase 11. The machines that run CI here differ about twofold in speed (the CI of
 d65cad8 took 55 minutes and 280 CPU minutes on a slower one), so CPU figures are compared as
-ratios within one run. A second `.ci/run` in the same way on commit 2f95170, after the retimer
-bench's deck writer was shared with its window sweep and the documents were updated, gave every
-row's figure exactly as before, in 28 minutes of wall time and 151.5 CPU minutes, with the same
-verdicts.
+ratios within one run. The commits after e7c3330 change only documents, plots and the pending
+list's text.
 
-tamseg_ctrl launches its tap words on the falling edge of clk8, so its own clock tree no longer
-makes them late at slow, and the SDC bounds them at each corner by the same launch window that
-the transmitter benches use. The retimer bench checks both ends of that window at every corner,
-and the lane, model and de-emphasis benches launch at the end that binds: the latest at typical
-and slow and the earliest at fast. The driver bias now holds the switching stage's mean segment
-current rather than its static copy above 0.65 mA, including the slow corner at −40 C, and the
-model bench prints a bad segment's figures instead of stopping, so the planted pulse-generator
-slip is caught (0 UI of timing margin at typical and slow). The datasheet gives the launch
-window, the flow's slack of the tap words and each change's failure notes.
+Training now ends at pre 0, post 4 on the 14 dB channel at every corner, where the sign-sign
+search alone kept pre 1, post 3. Once the sign loop settles, tamseg_ctrl sends one window at each
+neighbouring allocation and moves to the one with the best eye monitor, and it declares success
+only above a monitor threshold that keeps the model's eye open at 1e-12. The logic's cases train
+on channels of 8, 11, 14, 17 and 42 dB (the last opened by no allocation) and check the end
+against an exhaustive model search. The model's channel now stays finite for shorter lengths.
+At the new allocation the far-end eye of the transistor lane is 8 to 11 mVppd larger than at
+pre 1, post 3 in the CI run of f906aef.
 
-Every row of the specification that is not met or not built yet is listed in `signoff/pending`,
-which CI prints. The one failing row is the pulse width at slow with rppd at its best case
-(1.129 UI against 1.1 UI, a crossed case of the project's own, with six recorded attempts). The
-other items are the replica's high check, the CPU total, and the parts still to build: the eye
-monitor and climb for training, the model's channel at shorter lengths, the pull-up and
-impedance cross-checks, run lengths that follow vdrv's settling, the lane's start check, the
-fixtures from the extracted stage, the energy figure's scope and the lane's eye plot. The plots
-in `doc/` are the channel loss (`channel_loss.png`), the lane's eyes on the extracted stage from
-the CI run of f906aef (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at
-typical (`training_trace.png`), the model's bathtub at typical (`bathtub.png`) and the drawn
-output stage (`output_stage_layout.png`), each with its generator named in the datasheet.
+Run lengths that wait for vdrv now follow its own settling, so the impedance bench also runs at
+ff, 1.14 V, 105 C, the case of the lowest impedance, and holds it in rows of the project's own.
+A lane that misses its running start now fails its row. The datasheet states the pull-up
+calibration's low-check margin at code 0 (at least 103.5 mV over the corners, crossed cases and
+samples on commit 2d1ee21, so the specification's range needs no pull-up), shows the loop on
+transistors stepping to code 10 with tamseg_ctrl in the transient (`make pullup-transient` on
+commit db36d6d, in a condition outside the specification's range), and checks the quasi-static
+impedance against a transient with the clocks running at slow and fast (within 0.23 ohm,
+`make zout-transient` on commit db36d6d). The replica's high node now matches ref_high's
+source impedance, so the high check turns over within 4.5 mV of its margin. `make lane` draws the
+far-end eye of its run.
+
+Every row of the specification that is not met is listed in `signoff/pending`, which CI prints.
+The one failing row is the pulse width at slow with rppd at its best case (1.129 UI against
+1.1 UI, a crossed case of the project's own, with six recorded attempts). The other item is the
+CPU total against the plan's 240 minutes, which this machine cannot measure. The plots in `doc/`
+are the channel loss (`channel_loss.png`), the lane's eyes on the extracted stage from the CI
+run of e7c3330 (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
+from the same run (`training_trace.png`), the model's bathtub at typical at pre 0, post 4
+(`bathtub.png`) and the drawn output stage (`output_stage_layout.png`), each with its generator
+named in the datasheet.
 
 ## Running it
 
