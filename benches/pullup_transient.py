@@ -88,13 +88,7 @@ def deck(header, netlist, vdd, vdrv, t_stop):
     code, the check select and the comparator clock, and reading the comparator."""
     bits = " ".join(OUTPUTS)
     analog = " ".join(f"{name}_a" for name in OUTPUTS)
-    lines = ["* tamseg pull-up calibration with tamseg_ctrl in the loop",
-             f".include {header}",
-             f".include {netlist}",
-             "",
-             "* supplies",
-             f"vddip vdd 0 {vdd}",
-             f"vbench vdd_bench 0 {vdd}",
+    lines = [*calibration.deck_head("pull-up calibration with tamseg_ctrl in the loop", header, netlist, vdd),
              "",
              "* vdrv held at its running value",
              f"vrunning vdrv 0 {vdrv:.6f}",
@@ -132,11 +126,7 @@ def deck(header, netlist, vdd, vdrv, t_stop):
               "vsync_clk q_clk 0 0",
               "",
               f".save v(q) v(inp) v(inn) v(cal_clk) {' '.join(f'v({name})' for name in analog.split())}",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=9",
-              "option klu",
+              *calibration.control_head(),
               # the settings of the calibration's own transient, for the same reasons
               "option method=gear",
               "option rshunt=1e12",

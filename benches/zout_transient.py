@@ -13,9 +13,8 @@ sys.path.insert(0, str(ROOT))
 from benches.pullup_transient import commit, read_figures  # noqa: E402
 from benches.zout import find_codes, write_characterisation  # noqa: E402
 from model import calibration  # noqa: E402
-from model.calibration import (EDGE, LEVELS, PHASE_WIRE, PHASES, PULSE_WIRE, REGISTER_OHMS,  # noqa: E402
-                               RETIMER_CLOCK_PINS, RUN_START, SEGMENTS, SELECT_LOAD,
-                               STREAM_WIRE, UI, VDRV_WIRE, CalibrationError, bus)
+from model.calibration import (LEVELS, RUN_START, SEGMENTS, SELECT_LOAD, STREAM_WIRE, UI,  # noqa: E402
+                               CalibrationError)
 from model.measure import MeasurementError, read_wrdata  # noqa: E402
 from model.ngspice import BenchError, environment, run_bench, run_ngspice, write_spiceinit  # noqa: E402
 from model.zout import ImpedanceError, ImpedanceTable, far_side_impedance, side_impedance  # noqa: E402
@@ -65,36 +64,11 @@ def deck(header, netlist, vdd, code, level=LEVEL, amps=STEP_AMPS):
         raise BenchError(f"{code} is not a pull-up code")
     on, off = RUN_START + STEP_ON * UI, RUN_START + STEP_OFF * UI
     t_stop = RUN_START + END * UI
-    lines = ["* tamseg output impedance with the clocks running",
-             f".include {header}",
-             f".include {netlist}",
+    lines = [*calibration.deck_head("output impedance with the clocks running", header, netlist, vdd),
              "",
-             "* supplies",
-             f"vddip vdd 0 {vdd}",
-             f"vbench vdd_bench 0 {vdd}",
+             *calibration.held_calibration_lines(code),
              "",
-             f"* pull-up bias at code {code}, replica and comparator, clock stopped"]
-    for bit in range(5):
-        lines.append(f"rcode{bit} code[{bit}] {'vdd' if (code >> bit) & 1 else '0'} {REGISTER_OHMS}")
-    lines += [f"rselect select 0 {REGISTER_OHMS}",
-              f"xpub {bus('code', 4)} {bus('pu_g', 4)} vdd 0 pullup_bias",
-              f"xrep {bus('pu_g', 4)} select vdrv inp inn vdd 0 replica",
-              "xcmp inp inn cal_clk q vdd 0 strongarm",
-              "vcal_clk cal_clk 0 0",
-              "",
-              "* driver bias",
-              "xdriver_bias vdrv vdd 0 driver_bias",
-              f"cw_vdrv vdrv 0 {VDRV_WIRE}",
-              "",
-              "* phases held mid UI 0, which opens generator 0 of every segment, then started"]
-    for phase, (held, edge) in enumerate(PHASES):
-        start, end = (vdd, 0) if held else (0, vdd)
-        lines += [f"vph{phase} ph_src{phase} 0 pulse({start} {end} {edge:.4e} {EDGE:.3e} {EDGE:.3e} "
-                  f"{2 * UI - EDGE:.4e} {4 * UI:.4e})",
-                  f"xsrc_ph{phase} ph_in{phase} ph_src{phase} vdd_bench 0 sg13g2_buf_4",
-                  f"xclk{phase} ph_in{phase} ph{phase} vdd 0 clock_buffer",
-                  f"cw_ph{phase} ph{phase} 0 {PHASE_WIRE}",
-                  f"cret_ph{phase} ph{phase} 0 {RETIMER_CLOCK_PINS}"]
+             *calibration.running_clock_lines(vdd)]
 
     # Segments below the level take a stream held high and its complement held low, the others
     # the reverse. Every line feeds one input of each segment, as a main stream line does.
@@ -112,26 +86,12 @@ def deck(header, netlist, vdd, code, level=LEVEL, amps=STEP_AMPS):
             index = 4 * segment + k
             lines.append(f"xgen{index} {true}{k} {complement}{k} ph{k} ph{(k + 1) % 4} dn{index} dp{index} "
                          f"vdrv vdd 0 pulse_generator")
-    lines += ["", "* pulse nodes to the MUX gates"]
-    for index in range(4 * SEGMENTS):
-        lines += [f"cw_dn{index} dn{index} 0 {PULSE_WIRE}", f"cw_dp{index} dp{index} 0 {PULSE_WIRE}"]
-    down_n = " ".join(f"dn{index}" for index in range(4 * SEGMENTS - 1, -1, -1))
-    down_p = " ".join(f"dp{index}" for index in range(4 * SEGMENTS - 1, -1, -1))
-    lines += ["",
-              "* output stage, pads, receiver and the current step",
-              f"xstage {down_n} {down_p} {bus('pu_g', 4)} out_p out_n vdd 0 output_stage",
-              "xpad_p out_p vdd 0 pad_esd",
-              "xpad_n out_n vdd 0 pad_esd",
-              "rrx out_p out_n 100",
+    lines += [*calibration.stage_lines("output stage, pads, receiver and the current step"),
               f"istep 0 out_n pwl(0 0 {on:.5e} 0 {on + STEP_EDGE:.5e} {amps:g} "
               f"{off:.5e} {amps:g} {off + STEP_EDGE:.5e} 0)",
               "",
               ".save v(vdrv) v(out_p) v(out_n)",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=9",
-              "option klu",
+              *calibration.control_head(),
               "option rshunt=1e12",
               "option reltol=3e-3",
               f"tran 1p {t_stop:.5e} 0 {STEP_LIMIT:g}",

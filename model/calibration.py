@@ -398,13 +398,7 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None, checks=None):
 
     title = ("output impedance at every pull-up code" if impedance
              else f"calibration transient of {len(checks)} checks" if transient else "calibration sweep")
-    lines = [f"* tamseg {title}",
-             f".include {header}",
-             f".include {netlist}",
-             "",
-             "* supplies",
-             f"vddip vdd 0 {vdd}",
-             f"vbench vdd_bench 0 {vdd}",
+    lines = [*deck_head(title, header, netlist, vdd),
              "",
              *driver_bias_lines(vdrv),
              "",
@@ -452,11 +446,7 @@ def deck(header, netlist, vdd, impedance, probes=(), vdrv=None, checks=None):
         saved = ["v(q)", "v(inp)", "v(inn)", "v(cal_clk)"]
     lines += ["",
               ".save " + " ".join(saved),
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=9",
-              "option klu"]
+              *control_head()]
     if not transient:
         lines += [
               # No rshunt here, unlike the lane: at the slow corner it made every level step of
@@ -501,34 +491,42 @@ def driver_bias_lines(vdrv):
             f"vrunning vdrv 0 {vdrv:.6f}"]
 
 
-def running_deck(header, netlist, vdd, probes=()):
-    """Pull-up bias, replica and comparator as in the calibration deck, then the driver bias
-    and the lane's 48 pulse generators and output stage on vdrv, with the clocks held until
-    RUN_START."""
-    lines = ["* tamseg vdrv with the clocks running",
-             f".include {header}",
-             f".include {netlist}",
+def deck_head(title, header, netlist, vdd):
+    return [f"* tamseg {title}",
+            f".include {header}",
+            f".include {netlist}",
+            "",
+            "* supplies",
+            f"vddip vdd 0 {vdd}",
+            f"vbench vdd_bench 0 {vdd}"]
+
+
+def control_head():
+    return [".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=9",
+            "option klu"]
+
+
+def held_calibration_lines(code=0):
+    """Pull-up bias at a fixed code, replica and comparator, with the comparator clock stopped."""
+    lines = [f"* pull-up bias at code {code}, replica and comparator, clock stopped"]
+    lines += [f"rcode{bit} code[{bit}] {'vdd' if (code >> bit) & 1 else '0'} {REGISTER_OHMS}" for bit in range(5)]
+    return lines + [f"rselect select 0 {REGISTER_OHMS}",
+                    f"xpub {bus('code', 4)} {bus('pu_g', 4)} vdd 0 pullup_bias",
+                    f"xrep {bus('pu_g', 4)} select vdrv inp inn vdd 0 replica",
+                    "xcmp inp inn cal_clk q vdd 0 strongarm",
+                    "vcal_clk cal_clk 0 0"]
+
+
+def running_clock_lines(vdd):
+    """The driver bias on vdrv and the four phases, held mid UI 0 until their first edges."""
+    lines = ["* driver bias",
+             "xdriver_bias vdrv vdd 0 driver_bias",
+             f"cw_vdrv vdrv 0 {VDRV_WIRE}",
              "",
-             "* supplies",
-             f"vddip vdd 0 {vdd}",
-             f"vbench vdd_bench 0 {vdd}",
-             "",
-             "* rppd sheet resistance of the run",
-             "vsheet sheet 0 {rsh_rppd}",
-             "",
-             "* pull-up bias at code 0, replica and comparator, clock stopped"]
-    lines += [f"rcode{bit} code[{bit}] 0 {REGISTER_OHMS}" for bit in range(5)]
-    lines += [f"rselect select 0 {REGISTER_OHMS}",
-              f"xpub {bus('code', 4)} {bus('pu_g', 4)} vdd 0 pullup_bias",
-              f"xrep {bus('pu_g', 4)} select vdrv inp inn vdd 0 replica",
-              "xcmp inp inn cal_clk q vdd 0 strongarm",
-              "vcal_clk cal_clk 0 0",
-              "",
-              "* driver bias",
-              "xdriver_bias vdrv vdd 0 driver_bias",
-              f"cw_vdrv vdrv 0 {VDRV_WIRE}",
-              "",
-              "* phases held mid UI 0, which opens generator 0 of every segment, then started"]
+             "* phases held mid UI 0, which opens generator 0 of every segment, then started"]
     for phase, (held, edge) in enumerate(PHASES):
         start, end = (vdd, 0) if held else (0, vdd)
         lines += [f"vph{phase} ph_src{phase} 0 pulse({start} {end} {edge:.4e} {EDGE:.3e} {EDGE:.3e} "
@@ -537,6 +535,36 @@ def running_deck(header, netlist, vdd, probes=()):
                   f"xclk{phase} ph_in{phase} ph{phase} vdd 0 clock_buffer",
                   f"cw_ph{phase} ph{phase} 0 {PHASE_WIRE}",
                   f"cret_ph{phase} ph{phase} 0 {RETIMER_CLOCK_PINS}"]
+    return lines
+
+
+def stage_lines(comment="output stage, pads and receiver"):
+    """Pulse node wires, then the output stage on them with its pads and the 100 ohm receiver."""
+    lines = ["", "* pulse nodes to the MUX gates"]
+    for index in range(4 * SEGMENTS):
+        lines += [f"cw_dn{index} dn{index} 0 {PULSE_WIRE}", f"cw_dp{index} dp{index} 0 {PULSE_WIRE}"]
+    down_n = " ".join(f"dn{index}" for index in range(4 * SEGMENTS - 1, -1, -1))
+    down_p = " ".join(f"dp{index}" for index in range(4 * SEGMENTS - 1, -1, -1))
+    return lines + ["",
+                    f"* {comment}",
+                    f"xstage {down_n} {down_p} {bus('pu_g', 4)} out_p out_n vdd 0 output_stage",
+                    "xpad_p out_p vdd 0 pad_esd",
+                    "xpad_n out_n vdd 0 pad_esd",
+                    "rrx out_p out_n 100"]
+
+
+def running_deck(header, netlist, vdd, probes=()):
+    """Pull-up bias, replica and comparator as in the calibration deck, then the driver bias
+    and the lane's 48 pulse generators and output stage on vdrv, with the clocks held until
+    RUN_START."""
+    lines = [*deck_head("vdrv with the clocks running", header, netlist, vdd),
+             "",
+             "* rppd sheet resistance of the run",
+             "vsheet sheet 0 {rsh_rppd}",
+             "",
+             *held_calibration_lines(),
+             "",
+             *running_clock_lines(vdd)]
     lines += ["",
               "* main streams, each with its own period, from buffers as strong as the retimer's"]
     for stream, (edge, top, period) in enumerate(STREAMS):
@@ -560,24 +588,10 @@ def running_deck(header, netlist, vdd, probes=()):
             index = 4 * segment + k
             lines.append(f"xgen{index} main{k} main_b{k} ph{k} ph{(k + 1) % 4} dn{index} dp{index} "
                          f"vdrv vdd 0 pulse_generator")
-    lines += ["", "* pulse nodes to the MUX gates"]
-    for index in range(4 * SEGMENTS):
-        lines += [f"cw_dn{index} dn{index} 0 {PULSE_WIRE}", f"cw_dp{index} dp{index} 0 {PULSE_WIRE}"]
-    down_n = " ".join(f"dn{index}" for index in range(4 * SEGMENTS - 1, -1, -1))
-    down_p = " ".join(f"dp{index}" for index in range(4 * SEGMENTS - 1, -1, -1))
-    lines += ["",
-              "* output stage, pads and receiver",
-              f"xstage {down_n} {down_p} {bus('pu_g', 4)} out_p out_n vdd 0 output_stage",
-              "xpad_p out_p vdd 0 pad_esd",
-              "xpad_n out_n vdd 0 pad_esd",
-              "rrx out_p out_n 100",
+    lines += [*stage_lines(),
               "",
               ".save v(vdrv) v(sheet)",
-              ".control",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=9",
-              "option klu",
+              *control_head(),
               # The dynamic nodes leak little at -40 C, and without a shunt KLU's operating
               # point is singular there, as in the driver bias testbench.
               "option rshunt=1e12",
