@@ -65,8 +65,10 @@ pending list, and every planted fault caught) and `SIGNOFF PASS output_stage` (D
 matched, layout fault caught), and pytest passed (493 tests). Its spec phase took 22 minutes and
 its faults phase 11. The machines that run CI here differ about twofold in speed (the CI of
 d65cad8 took 55 minutes and 280 CPU minutes on a slower one), so CPU figures are compared as
-ratios within one run. The commits after e7c3330 change only documents, plots and the pending
-list's text.
+ratios within one run. After e7c3330 the calibration, running and transient decks were made to
+share their common lines (the generated decks are byte-identical), and a second `.ci/run` on a
+clean clone of 67ca7ec, in the same conditions, gave every row's figure identical to the table,
+the same verdicts and 493 passed tests, in 29 min 34 s of wall time and 164.0 CPU minutes.
 
 Training now ends at pre 0, post 4 on the 14 dB channel at every corner, where the sign-sign
 search alone kept pre 1, post 3. Once the sign loop settles, tamseg_ctrl sends one window at each
