@@ -30,6 +30,12 @@ from model.prbs import prbs7  # noqa: E402
 # its width until 40 UI, with constant bits ahead of the stream. The wiring check reads only a
 # sign and starts from the clocks stopped, pinned at the operating point that the channel's DC
 # resistance gives.
+#
+# The model takes the bits before the stream to repeat its first bit, so the stream starts in
+# the PRBS's run of seven ones, which the retimers' held state also sends, and the pads start at
+# the difference that the model gives a long run of ones. From the stopped difference instead
+# (309 mV at ss, 1.14 V, -40 C against 118 mV) the channel's slow tail lifted the early
+# compared zeros and the transistor eye read 15 % under the model's.
 PRBS_START = 100e-12
 STARTUP_UI = 40
 SINGLE_STARTUP_UI = 16
@@ -43,6 +49,7 @@ COMPARED_BITS = 127
 NO_RESPONSE = 0.05
 LATENCY_MAX_UI = 24        # far-end latency 21 UI at typical and fast, 22 at slow
 TRANSMITTER = "xlane.xtx."
+RECEIVER = 100.0
 CHANNEL_NETLIST = ROOT / "channel" / "channel.spice"
 FOLLOW_PADS = (TRANSMITTER + "xpad_p.", TRANSMITTER + "xpad_n.", "xlane.xpad_rxp.", "xlane.xpad_rxn.")
 FIGURE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
@@ -72,12 +79,27 @@ def segment_codes(pre, post):
 def main_stream(pattern, n_bits):
     if pattern == "prbs":
         period = prbs7(127)
-        return np.array([period[i % 127] for i in range(-1, n_bits + 1)], dtype=np.int8)
+        first = longest_run(period)
+        return np.array([period[(first + i) % 127] for i in range(n_bits + 2)], dtype=np.int8)
     if pattern == "single":
         bits = np.zeros(n_bits + 2, dtype=np.int8)
         bits[1 + SINGLE_STARTUP_UI + 8] = 1
         return bits
     raise BenchError(f"unknown pattern {pattern}")
+
+
+def longest_run(period):
+    """Index of the first bit of the longest run of ones in a periodic sequence."""
+    bits = np.asarray(period)
+    if bits.ndim != 1 or not bits.any() or bits.all():
+        raise BenchError("a run of ones needs a sequence with ones and zeros")
+    rotated = np.roll(bits, -int(np.flatnonzero(bits == 0)[0]))
+    best, start, length = 0, 0, 0
+    for index, bit in enumerate(rotated):
+        length = length + 1 if bit else 0
+        if length > best:
+            best, start = length, index - length + 1
+    return (start + int(np.flatnonzero(bits == 0)[0])) % bits.size
 
 
 def tap_words(stream, n_words):
@@ -151,7 +173,7 @@ def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern, start=START):
              *includes(env, CHANNEL_NETLIST),
              ""]
     lines += sources(stream, vdd, t_stop, pu_code, pre, post, word_launch(env["SIGNOFF_CORNER"]), start)
-    lines += ["", lane_instance(), "rrx rx_p rx_n 100", ""]
+    lines += ["", lane_instance(), f"rrx rx_p rx_n {RECEIVER:g}", ""]
     return lines
 
 
@@ -220,30 +242,52 @@ def running_common_mode(data):
         raise BenchError(f"the characterisation has no near-end common mode: {error}") from error
 
 
-def start_point(stopped, held, common_mode=None):
+def start_point(stopped, held, common_mode=None, difference=None):
     """Newton's guesses and the pinned node voltages that start the lane from its running point.
 
     The transmitter is pinned where its stopped operating point left it, apart from the driver
     bias, whose slow states are held at the characterisation's values and whose other nodes (the
-    capacitors' inner nodes among them) are left to follow. The pads are pinned at the running
-    common mode with their stopped difference, and the far-end pads and ESD cells follow them.
-    The channel's legs carry no common-mode current at DC, so Newton iteration places the linear
-    ladder around the moved pads. Without this the common mode takes two flights of 21 UI to come
-    up. With no common mode given the pads stay where the stopped point left them.
+    capacitors' inner nodes among them) are left to follow with the stopped point as their guess.
+    The pads are pinned at the running common mode and at difference, or at their stopped values
+    where either is not given. The channel's legs carry no common-mode current at DC, so Newton
+    iteration places the linear ladder, the pads' capacitors and the far end around the moved
+    pads, from no guess of their own. Guesses there stopped Newton at ff, 1.14 V, 105 C, and the
+    transient op that ngspice then runs drops the held states.
     """
     try:
         stopped_mode = (stopped["near_p"] + stopped["near_n"]) / 2
+        stopped_difference = stopped["near_p"] - stopped["near_n"]
     except KeyError as error:
         raise BenchError(f"the stopped point has no pad voltage {error}") from error
-    shift = 0.0 if common_mode is None else common_mode - stopped_mode
-    moved = {name: value + shift for name, value in stopped.items()
-             if name.startswith(FOLLOW_PADS) or name in ("rx_p", "rx_n")}
+    mode = stopped_mode if common_mode is None else common_mode
+    half = (stopped_difference if difference is None else difference) / 2
+    following = {name for name in stopped
+                 if name.startswith(FOLLOW_PADS) or name in ("rx_p", "rx_n")}
     bias = {name: value for name, value in stopped.items()
             if name.startswith(TRANSMITTER + "xbias.") and name not in held}
-    pinned = {name: value for name, value in stopped.items() if name not in moved and name not in bias}
-    pinned.update({pad: stopped[pad] + shift for pad in ("near_p", "near_n")})
+    pinned = {name: value for name, value in stopped.items() if name not in following and name not in bias}
+    pinned.update({"near_p": mode + half, "near_n": mode - half})
     pinned.update(held)
-    return {**moved, **bias}, pinned
+    return bias, pinned
+
+
+def running_difference(characterisation_path, bits, pre, post):
+    """Near-end difference that the model gives a long run of the first bit, at the channel's DC.
+
+    The model's far-end level is divided by the DC division of the channel's legs and the
+    receiver.
+    """
+    from model.link import Link, LinkError, check_allocation
+
+    try:
+        link = Link.from_characterisation(characterisation_path)
+        pre, post, main = check_allocation(pre, post)
+    except LinkError as error:
+        raise BenchError(f"model: {error}") from error
+    if bits[0] not in (0, 1):
+        raise BenchError(f"the first bit is {bits[0]}, not 0 or 1")
+    far = (main - pre - post) * link.step_settled / 2 * (1 if bits[0] else -1)
+    return far * (RECEIVER + 2 * leg_resistance()) / RECEIVER
 
 
 def start_offsets(wave, held):
@@ -396,14 +440,15 @@ def main():
 
     write_spiceinit(run_dir)
     lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge)
-    nodeset, op_cpu = stopped_point(run_dir, lines)
+    stopped, op_cpu = stopped_point(run_dir, lines)
     if args.pattern == "prbs":
-        initial = start_point(nodeset, held, running_common_mode(data))
+        difference = running_difference(characterisation_path, stream[1:], pre, post)
+        initial = start_point(stopped, held, running_common_mode(data), difference)
     else:
         # The single 1 starts from the stopped point itself: the transmitter and the pads are
         # pinned where it left them, and Newton iteration places the channel's ladder around
         # them. From the guesses alone Newton failed and the transient op took 70 CPU s.
-        initial = start_point(nodeset, {})
+        initial = start_point(stopped, {})
     deck = write_deck(run_dir, lines, t_stop, initial)
     lane_cpu = run_ngspice(run_dir, deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -458,6 +503,8 @@ def main():
     print(f"train_fail = {int(bool(codes['train_fail']))}")
     print_start(offsets)
     print(f"vdrv_start_v = {vdrv[0]:.4f}")
+    print(f"stopped_difference_mv = {(stopped['near_p'] - stopped['near_n']) * 1e3:.1f}")
+    print(f"start_difference_mv = {difference * 1e3:.1f}")
     print(f"vdrv_settle_ui = {settled}")
     print(f"characterise_step_bit = {data['step_bit']}")
     print(f"characterise_vdrv_drift_mv = {data['vdrv_drift_v'] * 1e3:.2f}")

@@ -1,5 +1,7 @@
 """Stimulus and polarity helpers of the lane testbench."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -25,12 +27,21 @@ def test_allocation_out_of_range_fails(pre, post):
         lane.segment_codes(pre, post)
 
 
-def test_stream_is_prbs7_with_one_bit_either_side():
+def test_stream_starts_in_the_run_of_seven_ones():
     stream = lane.main_stream("prbs", 200)
     period = prbs7(127)
-    assert np.array_equal(stream[1:128], period)
-    assert stream[0] == period[126]
-    assert np.array_equal(stream[128:150], period[:22])
+    assert np.array_equal(stream[:8], [1, 1, 1, 1, 1, 1, 1, 0])
+    assert np.array_equal(stream[:127], np.roll(period, -120))
+    assert np.array_equal(stream[127:202], stream[:75])
+
+
+def test_longest_run_is_found_across_the_end_of_the_period():
+    assert lane.longest_run(prbs7(127)) == 120
+    assert lane.longest_run([1, 1, 0, 1, 0, 1, 1, 1]) == 5
+    assert lane.longest_run([0, 1, 1, 0, 1, 1, 1, 0]) == 4
+    for bits in ([1, 1, 1], [0, 0, 0], []):
+        with pytest.raises(lane.BenchError):
+            lane.longest_run(bits)
 
 
 def single_one_waveform(sign, size=0.3):
@@ -191,15 +202,21 @@ def stopped_point():
             "xlane.xtx.xseg0.xpulse1.lift_b_n": 0.856}
 
 
-def test_start_moves_the_channel_to_the_running_common_mode_and_pins_the_transmitter():
-    guesses, pinned = lane.start_point(stopped_point(), {"xlane.xtx.vdrv": 0.853}, 0.96)
-    assert set(guesses) == {"rx_p", "rx_n", "xlane.xtx.xpad_p.xc1.1", "xlane.xtx.xbias.xcres.1"}
+def test_start_moves_the_pads_and_pins_the_transmitter():
+    guesses, pinned = lane.start_point(stopped_point(), {"xlane.xtx.vdrv": 0.853}, 0.96, 0.05)
+    assert set(guesses) == {"xlane.xtx.xbias.xcres.1"}
     assert set(pinned) == {"near_p", "near_n", "xlane.xtx.vdrv", "xlane.xtx.xseg0.xpulse1.lift_b_n"}
-    assert (pinned["near_p"] + pinned["near_n"]) / 2 == pytest.approx(0.96)
-    assert pinned["near_n"] - pinned["near_p"] == pytest.approx(0.16)
-    assert guesses["rx_p"] == pytest.approx(0.90)
+    assert pinned["near_p"] == pytest.approx(0.985)
+    assert pinned["near_n"] == pytest.approx(0.935)
     assert guesses["xlane.xtx.xbias.xcres.1"] == 0.856
     assert pinned["xlane.xtx.vdrv"] == 0.853
+
+
+def test_start_without_a_difference_keeps_the_stopped_one():
+    guesses, pinned = lane.start_point(stopped_point(), {}, 0.96)
+    assert (pinned["near_p"] + pinned["near_n"]) / 2 == pytest.approx(0.96)
+    assert pinned["near_n"] - pinned["near_p"] == pytest.approx(0.16)
+    assert "rx_p" not in guesses and "rx_p" not in pinned
 
 
 def test_start_needs_the_pads():
@@ -220,7 +237,37 @@ def test_start_without_a_common_mode_keeps_the_stopped_pads():
     guesses, pinned = lane.start_point(point, {})
     assert pinned["near_p"] == pytest.approx(point["near_p"])
     assert pinned["near_n"] == pytest.approx(point["near_n"])
-    assert all(guesses[name] == pytest.approx(point[name]) for name in guesses)
+    assert set(guesses) == {"xlane.xtx.xbias.xcres.1"}
+
+
+TYPICAL = Path(__file__).parent / "cases" / "characterisation_typical.json"
+
+
+def test_running_difference_of_twelve_segments_at_the_channel_dc():
+    # twelve half steps of the characterisation's segment (40.63 mV at typical) into R_TX of
+    # 51 ohm a side against the channel's 124 ohm at DC instead of the characterisation's 100 ohm
+    expected = 12 * 0.0406301 / 2 * (102 * 124 / 226) / (102 * 100 / 202)
+    assert lane.running_difference(TYPICAL, [1, 0], 0, 0) == pytest.approx(expected, rel=0.02)
+    assert lane.running_difference(TYPICAL, [0, 1], 0, 0) == pytest.approx(-expected, rel=0.02)
+
+
+def test_running_difference_counts_the_taps_against_main():
+    full = lane.running_difference(TYPICAL, [1], 0, 0)
+    assert lane.running_difference(TYPICAL, [1], 1, 3) == pytest.approx(full * 4 / 12)
+    assert lane.running_difference(TYPICAL, [1], 0, 3) == pytest.approx(full * 6 / 12)
+    assert lane.running_difference(TYPICAL, [0], 0, 3) == pytest.approx(-full * 6 / 12)
+
+
+def test_running_difference_needs_a_characterisation_and_bits(tmp_path):
+    garbled = tmp_path / "characterisation.json"
+    garbled.write_text("{ not json")
+    for path in (tmp_path / "missing.json", garbled):
+        with pytest.raises(lane.BenchError):
+            lane.running_difference(path, [1], 0, 3)
+    with pytest.raises(lane.BenchError):
+        lane.running_difference(TYPICAL, [2], 0, 3)
+    with pytest.raises(lane.BenchError):
+        lane.running_difference(TYPICAL, [1], 6, 6)
 
 
 def test_register_lines_stand_in_for_the_static_allocation():
