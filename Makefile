@@ -41,9 +41,15 @@ channel: venv
 
 # The lane at the typical corner, and the far-end eye of that run. The eye is drawn even when a
 # row misses, as long as the run left its waveform, and make then fails with signoff's status.
+# signoff prints a bench's output only when it ends, so the bench's progress file is followed
+# until signoff exits.
 LANE_OUT ?= build/signoff/lane
+LANE_PROGRESS := $(LANE_OUT)/spec/lane/typical/progress.log
 lane: all
-	@status=0; signoff sim signoff/tamseg.toml lane --corner typical --out $(LANE_OUT) || status=$$?; \
+	@rm -f $(LANE_PROGRESS); status=0; \
+	signoff sim signoff/tamseg.toml lane --corner typical --out $(LANE_OUT) & sim=$$!; \
+	tail -F -n +1 --pid=$$sim $(LANE_PROGRESS) 2>/dev/null & \
+	wait $$sim || status=$$?; wait; \
 	if test -f $(LANE_OUT)/spec/lane/typical/lane.txt; then \
 	    $(PY) benches/plot_eye.py $(LANE_OUT)/spec/lane/typical/lane.txt $(LANE_OUT)/eye_typical.png \
 	        --title "far-end eye, typical" || status=1; \

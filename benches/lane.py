@@ -7,6 +7,7 @@ import os
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,11 +15,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.measure import MeasurementError, energy_per_bit, measure_eye, read_wrdata  # noqa: E402
+from model.measure import (MeasurementError, energy_per_bit, margin_width, measure_eye,  # noqa: E402
+                           read_wrdata, run_dips, supply_ripple)
 from model.characterise import RUNNING_NODES  # noqa: E402
 from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, environment,  # noqa: E402
-                           includes, operating_point, read_operating_point, run_bench, run_ngspice,
-                           start_lines, transient, transient_cost, word_launch, word_pwl,
+                           includes, operating_point, read_operating_point, report_progress, run_bench,
+                           run_ngspice, start_lines, transient, transient_cost, word_launch, word_pwl,
                            write_spiceinit)
 from model.prbs import prbs7  # noqa: E402
 
@@ -39,9 +41,11 @@ SINGLE_STARTUP_UI = 16
 # stopped and running vdrv differ by only 1.7 mV while the amplifier's states differ by 26 to 29 mV.
 START_TOLERANCE = 1e-3
 SETTLE_BAND = 0.01
+PROGRESS_UI = 10
 COMPARED_BITS = 127
 NO_RESPONSE = 0.05
 LATENCY_MAX_UI = 24        # far-end latency 21 UI at typical and fast, 22 at slow
+EYE_MARGIN = 0.025         # half the height row, for the width printed beside the row's (design review, case G2)
 TRANSMITTER = "xlane.xtx."
 CHANNEL_NETLIST = ROOT / "channel" / "channel.spice"
 FOLLOW_PADS = (TRANSMITTER + "xpad_p.", TRANSMITTER + "xpad_n.", "xlane.xpad_rxp.", "xlane.xpad_rxn.")
@@ -49,6 +53,40 @@ FIGURE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
 LANE_VECTORS = FIGURE_VECTORS + tuple(f"v({TRANSMITTER}{node})" for node in RUNNING_NODES)
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
+
+
+class Progress:
+    """Lines of the bench's progress in the run folder's progress.log, which make lane shows.
+
+    signoff keeps a command bench's output until the bench ends, so the lines go to a file.
+    A transient is reported every PROGRESS_UI of simulated time, and another deck every tenth
+    of its stop time.
+    """
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.path.write_text("")
+        self.started = time.monotonic()
+        self.reported = {}
+
+    def step(self, text):
+        elapsed = int(time.monotonic() - self.started)
+        with open(self.path, "a") as handle:
+            handle.write(f"{elapsed // 60:3d}:{elapsed % 60:02d}  {text}\n")
+
+    def transient(self, deck, now, stop):
+        interval = PROGRESS_UI * UI if deck == "lane" or stop is None else stop / 10
+        mark = int(now / interval)
+        if mark <= self.reported.get(deck, 0):
+            return
+        self.reported[deck] = mark
+        if deck == "lane":
+            self.step(f"transient: UI {now / UI:.0f} of {stop / UI:.0f}" if stop else
+                      f"transient: UI {now / UI:.0f}")
+        elif stop:
+            self.step(f"{deck}: {now * 1e9:.1f} of {stop * 1e9:.1f} ns")
+        else:
+            self.step(f"{deck}: {now * 1e9:.1f} ns")
 
 
 def segment_codes(pre, post):
@@ -355,6 +393,46 @@ def lane_figures(wave, stream, vdd, startup_ui=STARTUP_UI, start=START):
     return eye, near_eye, energy
 
 
+def handover_figures(wave, stream, eye, near_eye, startup_ui=STARTUP_UI, start=START):
+    """Figures beside the rows: the far-end width at +-EYE_MARGIN, the peak to peak of the IP's
+    supply current and its UI-rate line over the compared bits at the near end, and the near-end
+    dips on runs of equal bits."""
+    t = wave["time"]
+    sent = stream[1:]
+    far = wave["v(rx_p)"] - wave["v(rx_n)"]
+    near = wave["v(near_p)"] - wave["v(near_n)"]
+    width = margin_width(t, far, sent, start, UI, startup_ui, COMPARED_BITS, eye, EYE_MARGIN)
+    ripple = supply_ripple(t, -wave["i(vddip)"], start + (startup_ui + near_eye.latency_ui) * UI,
+                           COMPARED_BITS, UI)
+    dips = run_dips(t, near, sent, start, UI, startup_ui, COMPARED_BITS, near_eye)
+    return width, ripple, dips
+
+
+def print_handover(width, ripple, dips):
+    print(f"eye_width_25mv_ui = {width:.4f}")
+    print(f"supply_ripple_mapp = {ripple.peak_to_peak * 1e3:.2f}")
+    print(f"supply_ui_line_mapp = {ripple.line_peak_to_peak * 1e3:.2f}")
+    print(f"near_dip_runs = {dips.runs}")
+    print(f"near_dip_largest_mv = {dips.largest * 1e3:.2f}")
+    print(f"near_dip_smallest_mv = {dips.smallest * 1e3:.2f}")
+    print(f"near_dip_floor_mv = {dips.floor * 1e3:.2f}")
+
+
+def collect(run_dir):
+    """The eye and the handover figures of a lane run's waveform, without simulating."""
+    n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
+    stream = main_stream("prbs", n_bits)
+    wave = read_wrdata(Path(run_dir) / "lane.txt", list(FIGURE_VECTORS))
+    eye = measure_eye(wave["time"], wave["v(rx_p)"] - wave["v(rx_n)"], stream[1:], PRBS_START, UI,
+                      STARTUP_UI, COMPARED_BITS, (0, LATENCY_MAX_UI))
+    near_eye = measure_eye(wave["time"], wave["v(near_p)"] - wave["v(near_n)"], stream[1:], PRBS_START,
+                           UI, STARTUP_UI, COMPARED_BITS, (0, 16))
+    print(f"errors = {eye.errors}")
+    print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.eye_width_ui:.4f}")
+    print_handover(*handover_figures(wave, stream, eye, near_eye, STARTUP_UI, PRBS_START))
+
+
 def print_cost(name, cpu, uis, cost):
     print(f"{name}_cpu_s = {cpu:.0f}")
     print(f"{name}_uis = {uis:.1f}")
@@ -366,24 +444,33 @@ def print_cost(name, cpu, uis, cost):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pattern", choices=("prbs", "single"), default="prbs")
+    parser.add_argument("--collect", metavar="RUN_DIR", help="figures of a finished run's lane.txt")
     args = parser.parse_args()
+    if args.collect:
+        collect(args.collect)
+        return
 
     env = environment()
     run_dir = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     wiring = drawn_wiring(env["SIGNOFF_NETLIST"])
+    progress = Progress(run_dir / "progress.log")
+    report_progress(progress.transient)
 
     # codes: the logic around the model of this corner, or every segment on main for the wiring check
     if args.pattern == "prbs":
         from model.characterise import characterise
 
+        progress.step(f"characterisation at {env['SIGNOFF_CORNER']}: calibration sweep and step response")
         data, characterise_cpu = characterise(run_dir, dict(os.environ))
         characterise_uis = data["run_ui"]
         if "calibration" not in data:
             raise BenchError("the characterisation has no calibration sweep")
         characterisation_path = run_dir / f"characterisation_{env['SIGNOFF_CORNER']}.json"
         characterisation_path.write_text(json.dumps(data, indent=1) + "\n")
+        progress.step("logic: tamseg_ctrl finds the codes around the model")
         codes, pre, post, pu_code = find_codes(run_dir, characterisation_path)
+        progress.step(f"codes: pu_code {pu_code}, pre {pre}, post {post}")
         held = running_start(data)
         n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
         first_edge = PRBS_START
@@ -396,6 +483,7 @@ def main():
 
     write_spiceinit(run_dir)
     lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge)
+    progress.step("running start: operating point with the clocks stopped")
     nodeset, op_cpu = stopped_point(run_dir, lines)
     if args.pattern == "prbs":
         initial = start_point(nodeset, held, running_common_mode(data))
@@ -405,7 +493,9 @@ def main():
         # them. From the guesses alone Newton failed and the transient op took 70 CPU s.
         initial = start_point(nodeset, {})
     deck = write_deck(run_dir, lines, t_stop, initial)
+    progress.step(f"transient: {t_stop / UI:.0f} UI from the running point")
     lane_cpu = run_ngspice(run_dir, deck)
+    progress.step(f"transient: done in {lane_cpu:.0f} CPU s")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     lane_uis = t_stop / UI
     cost = transient_cost(run_dir / "lane.log", lane_uis)
@@ -432,13 +522,16 @@ def main():
     settled, excursion = settle_ui(wave["time"], vdrv, STARTUP_UI, first_edge)
 
     eye, near_eye, energy = lane_figures(wave, stream, vdd, STARTUP_UI, first_edge)
+    progress.step("model: the far-end eye of the same bits")
     predicted = model_eye(characterisation_path, stream[1:], pre, post)
+    progress.step(f"done: {eye.errors} errors, eye {eye.eye_height * 1e3:.2f} mV, {eye.eye_width_ui:.3f} UI")
 
     print(f"errors = {eye.errors}")
     print(f"bits = {eye.bits}")
     print(f"latency_ui = {eye.latency_ui}")
     print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.eye_width_ui:.4f}")
+    print_handover(*handover_figures(wave, stream, eye, near_eye, STARTUP_UI, first_edge))
     print(f"near_eye_height_mv = {near_eye.eye_height * 1e3:.2f}")
     print(f"near_latency_ui = {near_eye.latency_ui}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")

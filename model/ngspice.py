@@ -67,6 +67,20 @@ class BenchError(Exception):
     pass
 
 
+# A bench that shows its progress sets a callable here, taking a deck's name, the simulated time
+# and the deck's stop time. ngspice then prints its reference value, about four times a CPU second.
+_progress = None
+REFERENCE = re.compile(r"^\s*Reference value\s*:\s*(\S+)")
+TRANSIENT_START = "Initial Transient Solution"
+STOP_TIME = re.compile(r"^\s*tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def report_progress(callback):
+    """Send the transient time of every later run to callback(deck, time, stop), or stop with None."""
+    global _progress
+    _progress = callback
+
+
 def environment(*extra):
     """The run's SIGNOFF_* settings, checked, with any extra names a bench needs."""
     names = ENVIRONMENT + extra
@@ -212,7 +226,9 @@ def write_spiceinit(run_dir):
     if not os.environ.get("PDK_ROOT"):
         raise BenchError("PDK_ROOT is not set")
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    if _progress is None:
+        lines.append("set norefvalue")
     for name in OSDI:
         path = osdi / name
         if not path.is_file():
@@ -225,21 +241,52 @@ def run_ngspice(run_dir, deck):
     """Run the deck in batch mode with its log beside it, and return ngspice's CPU seconds."""
     log = Path(run_dir) / f"{Path(deck).stem}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    command = ["ngspice", "-b", Path(deck).name]
     with open(log, "w") as handle:
         try:
-            result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=run_dir, stdout=handle,
-                                    stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+            if _progress is None:
+                returncode = subprocess.run(command, cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT,
+                                            env=dict(os.environ, PDK="ihp-sg13g2")).returncode
+            else:
+                returncode = _follow(command, run_dir, Path(deck), handle)
         except OSError as error:
             raise BenchError(f"cannot start ngspice: {error}") from error
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    if returncode != 0:
+        raise BenchError(f"ngspice exited with {returncode}, see {log}")
     found = FAILURES.search(text)
     if found:
         line = text[found.start():].split("\n", 1)[0].strip()
         raise BenchError(f"ngspice reported '{line}', see {log}")
     return cpu
+
+
+def _follow(command, run_dir, deck, handle):
+    """Run ngspice with its output through this process: the reference values go to the progress
+    callback once the transient has started, and every other line to the log."""
+    found = STOP_TIME.search(Path(run_dir, deck.name).read_text(errors="replace"))
+    try:
+        stop = float(found.group(1)) if found else None
+    except ValueError:
+        stop = None
+    started = False
+    with subprocess.Popen(command, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          env=dict(os.environ, PDK="ihp-sg13g2"), text=True, errors="replace") as process:
+        # text mode splits the reference value's carriage returns into lines of their own
+        for line in process.stdout:
+            reference = REFERENCE.match(line)
+            if reference is None:
+                handle.write(line)
+                started = started or line.startswith(TRANSIENT_START)
+                continue
+            try:
+                time = float(reference.group(1))
+            except ValueError:
+                continue
+            if started:
+                _progress(deck.stem, time, stop)
+    return process.returncode
 
 
 def transient_cost(log, uis):

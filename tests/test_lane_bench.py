@@ -237,3 +237,23 @@ def test_comparator_clock_is_held_low_during_data():
     stream = lane.main_stream("prbs", 16)
     lines = [line for line in lane.sources(stream, 1.2, 20e-9, 0, 1, 3, 0.6e-9) if " cal_clk_src " in line]
     assert lines == ["vcalclk cal_clk_src 0 0"]
+
+
+# Progress and collected figures
+
+def test_progress_reports_the_transient_every_few_ui(tmp_path):
+    progress = lane.Progress(tmp_path / "progress.log")
+    progress.step("characterisation at typical")
+    for ui in range(0, 60, 3):
+        progress.transient("lane", ui * lane.UI, 211 * lane.UI)
+    progress.transient("characterise", 25e-9, 40e-9)
+    progress.transient("characterise", 25.5e-9, 40e-9)
+    lines = [line.strip().split("  ", 1)[1] for line in (tmp_path / "progress.log").read_text().splitlines()]
+    assert lines == ["characterisation at typical", "transient: UI 12 of 211", "transient: UI 21 of 211",
+                     "transient: UI 30 of 211", "transient: UI 42 of 211", "transient: UI 51 of 211",
+                     "characterise: 25.0 of 40.0 ns"]
+
+
+def test_collect_without_a_waveform_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        lane.collect(tmp_path)

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import MeasurementError, energy_per_bit, measure_eye, read_wrdata
+from model.measure import (EyeResult, MeasurementError, energy_per_bit, margin_width, measure_eye,
+                           read_wrdata, run_dips, supply_ripple)
 from model.prbs import prbs7
 
 CASES = Path(__file__).parent / "cases"
@@ -335,3 +336,256 @@ def test_bad_wrdata_fails(name, message):
 def test_wrdata_name_not_in_header_fails():
     with pytest.raises(MeasurementError, match="v\\(nothing\\)"):
         read_wrdata(CASES / "measure_good.txt", ["v(out_p)", "v(nothing)"])
+
+
+# width at a margin
+
+def trapezoid_eye(sent, latency, one, zero, rise_ui):
+    """Bit i at one or zero over slot i + latency, with a linear edge of rise_ui centred on each
+    slot boundary that changes the level. Boundaries fall half a phase before a sample."""
+    levels = np.concatenate((np.full(latency, zero), np.where(sent == 1, one, zero), np.full(20, zero)))
+    boundaries = T0 - UI / (2 * PHASES) + np.arange(levels.size) * UI
+    half = rise_ui * UI / 2
+    t, v = [0.0], [levels[0]]
+    for boundary, before, after in zip(boundaries[1:], levels, levels[1:]):
+        if before != after:
+            t += [boundary - half, boundary + half]
+            v += [before, after]
+    t.append(boundaries[-1] + UI)
+    v.append(levels[-1])
+    return np.array(t), np.array(v)
+
+
+def eye_at(latency, best_phase):
+    return EyeResult(latency_ui=latency, bits=N_BITS, errors=0, eye_height=0.0, eye_width_ui=0.0,
+                     best_phase=best_phase, openings=np.zeros(PHASES))
+
+
+def test_width_at_a_margin_of_a_symmetric_trapezoid():
+    # Edges of 0.5 UI between +-100 mV cross +-25 mV 0.0625 UI from the boundary, so the eye
+    # is open for 1 - 2 * 0.0625 = 0.875 UI. Half or twice the margin gives 0.9375 or 0.75.
+    sent = prbs7(300)
+    t, v = trapezoid_eye(sent, 3, 0.1, -0.1, 0.5)
+    eye = measure_eye(t, v, sent, T0, UI, FIRST_BIT, N_BITS, latency_range=(0, 8))
+    assert eye.latency_ui == 3
+    assert eye.eye_width_ui == 1.0
+
+    width = margin_width(t, v, sent, T0, UI, FIRST_BIT, N_BITS, eye, 0.025)
+    assert width == pytest.approx(0.875)
+    assert margin_width(t, v, sent, T0, UI, FIRST_BIT, N_BITS, eye, 0.0) == eye.eye_width_ui
+    assert margin_width(t, v, sent, T0, UI, FIRST_BIT, N_BITS, eye, 0.1) == 0.0
+
+
+@pytest.mark.parametrize("one, zero", [(0.15, -0.05), (0.05, -0.15)])
+def test_width_at_a_margin_is_set_by_the_nearer_level(one, zero):
+    # The level 50 mV from zero crosses its 25 mV margin 0.375 UI into a 0.5 UI edge spanning
+    # 200 mV, 0.1875 UI after the boundary, at both ends: 1 - 2 * 0.1875 = 0.625 UI.
+    sent = prbs7(300)
+    t, v = trapezoid_eye(sent, 3, one, zero, 0.5)
+    eye = measure_eye(t, v, sent, T0, UI, FIRST_BIT, N_BITS, latency_range=(0, 8))
+
+    assert margin_width(t, v, sent, T0, UI, FIRST_BIT, N_BITS, eye, 0.025) == pytest.approx(0.625)
+
+
+def test_width_at_a_margin_of_an_inverted_eye_is_zero():
+    sent = prbs7(300)
+    t, v = trapezoid_eye(sent, 3, 0.1, -0.1, 0.5)
+    eye = measure_eye(t, v, sent, T0, UI, FIRST_BIT, N_BITS, latency_range=(0, 8))
+    assert margin_width(t, -v, sent, T0, UI, FIRST_BIT, N_BITS, eye, 0.025) == 0.0
+
+
+def test_bad_margin_inputs_fail():
+    sent = prbs7(300)
+    t, v = trapezoid_eye(sent, 3, 0.1, -0.1, 0.5)
+    eye = measure_eye(t, v, sent, T0, UI, FIRST_BIT, N_BITS, latency_range=(0, 8))
+    good = dict(t=t, v=v, sent=sent, t0=T0, ui=UI, first_bit=FIRST_BIT, n_bits=N_BITS, eye=eye,
+                margin=0.025)
+    margin_width(**good)
+
+    v_nan = v.copy()
+    v_nan[10] = np.nan
+    bad_cases = [
+        dict(v=v_nan),
+        dict(v=v[:-1]),
+        dict(margin=-0.01),
+        dict(margin=np.nan),
+        dict(eye=eye_at(3, PHASES)),
+        dict(eye=eye_at(200, 0)),
+        dict(sent=sent[:FIRST_BIT + 10]),
+        dict(ui=-UI),
+    ]
+    for change in bad_cases:
+        with pytest.raises(MeasurementError):
+            margin_width(**{**good, **change})
+
+
+# dips on runs of equal bits
+
+RUN_LATENCY = 3
+
+
+def runs_of(sent, shortest):
+    """Compared bit ranges (first, stop) of the runs of at least shortest equal bits."""
+    ones = sent[FIRST_BIT:FIRST_BIT + N_BITS]
+    edges = np.flatnonzero(np.diff(ones)) + 1
+    starts = np.concatenate(([0], edges))
+    stops = np.concatenate((edges, [N_BITS]))
+    return [(a, b) for a, b in zip(starts, stops) if b - a >= shortest]
+
+
+def dipped_levels(sent, one, zero, depth):
+    """Levels held per slot with 40 ps edges, and a triangular dip toward zero of depth(k),
+    80 ps wide, centred on every boundary between compared bits k - 1 and k that are equal."""
+    levels = np.concatenate((np.full(RUN_LATENCY, zero), np.where(sent == 1, one, zero), np.full(20, zero)))
+    boundaries = T0 - UI / (2 * PHASES) + np.arange(levels.size) * UI
+    t, v = [0.0], [levels[0]]
+    for slot in range(1, levels.size):
+        before, after, boundary = levels[slot - 1], levels[slot], boundaries[slot]
+        bit = slot - RUN_LATENCY - FIRST_BIT
+        if before != after:
+            t += [boundary - 20e-12, boundary + 20e-12]
+            v += [before, after]
+        elif 0 < bit < N_BITS and depth(bit):
+            t += [boundary - 40e-12, boundary, boundary + 40e-12]
+            v += [before, before - np.sign(before) * depth(bit), before]
+    t.append(boundaries[-1] + UI)
+    v.append(levels[-1])
+    return np.array(t), np.array(v)
+
+
+@pytest.mark.parametrize("deep_run", [0, -1])
+def test_run_dips_pick_the_deepest_and_the_shallowest_run(deep_run):
+    sent = prbs7(300)
+    runs = runs_of(sent, 3)
+    deep, shallow = runs[deep_run], runs[-1 - deep_run]
+    assert deep != shallow
+
+    def depth(bit):
+        for run, value in ((deep, 0.05), (shallow, 0.01)):
+            if run[0] < bit < run[1]:
+                return value
+        return 0.02
+
+    t, v = dipped_levels(sent, 0.08, -0.07, depth)
+    result = run_dips(t, v, sent, T0, UI, FIRST_BIT, N_BITS, eye_at(RUN_LATENCY, 32))
+
+    assert result.runs == len(runs) > 10
+    assert result.largest == pytest.approx(0.05, abs=1e-9)
+    assert result.smallest == pytest.approx(0.01, abs=1e-9)
+    level = 0.08 if sent[FIRST_BIT + deep[0]] == 1 else 0.07
+    assert result.floor == pytest.approx(level - 0.05, abs=1e-9)
+    assert result.dips[deep_run] == pytest.approx(0.05, abs=1e-9)
+
+
+@pytest.mark.parametrize("bit", [1, 0])
+def test_a_dip_is_toward_zero_on_ones_and_on_zeros(bit):
+    sent = prbs7(300)
+    target = next(run for run in runs_of(sent, 3) if sent[FIRST_BIT + run[0]] == bit)
+
+    def depth(k):
+        return 0.03 if target[0] < k < target[1] else 0.0
+
+    t, v = dipped_levels(sent, 0.08, -0.08, depth)
+    eye = eye_at(RUN_LATENCY, 32)
+    assert run_dips(t, v, sent, T0, UI, FIRST_BIT, N_BITS, eye).largest == pytest.approx(0.03, abs=1e-9)
+
+    # the same bumps away from zero are no dip
+    t_bump, v_bump = dipped_levels(sent, 0.08, -0.08, lambda k: -depth(k))
+    assert np.abs(v_bump).max() == pytest.approx(0.11)
+    assert run_dips(t_bump, v_bump, sent, T0, UI, FIRST_BIT, N_BITS, eye).largest == pytest.approx(0.0, abs=1e-12)
+
+
+def test_dips_on_runs_of_two_do_not_count():
+    sent = prbs7(300)
+    pairs = runs_of(sent, 2)
+    pair_bits = {a + 1 for a, b in pairs if b - a == 2}
+
+    t, v = dipped_levels(sent, 0.08, -0.08, lambda k: 0.07 if k in pair_bits else 0.02)
+    result = run_dips(t, v, sent, T0, UI, FIRST_BIT, N_BITS, eye_at(RUN_LATENCY, 32))
+    assert result.largest == pytest.approx(0.02, abs=1e-9)
+    assert result.floor == pytest.approx(0.06, abs=1e-9)
+
+
+def test_bad_run_inputs_fail():
+    sent = prbs7(300)
+    t, v = dipped_levels(sent, 0.08, -0.08, lambda k: 0.02)
+    good = dict(t=t, v=v, sent=sent, t0=T0, ui=UI, first_bit=FIRST_BIT, n_bits=N_BITS,
+                eye=eye_at(RUN_LATENCY, 32))
+    run_dips(**good)
+
+    v_nan = v.copy()
+    v_nan[5] = np.nan
+    alternating = np.tile([0, 1], 150)
+    bad_cases = [
+        dict(v=v_nan),
+        dict(t=t[:-1]),
+        dict(sent=alternating),
+        dict(eye=eye_at(RUN_LATENCY, -1)),
+        dict(eye=eye_at(400, 0)),
+        dict(n_bits=0),
+        dict(shortest=1),
+    ]
+    for change in bad_cases:
+        with pytest.raises(MeasurementError):
+            run_dips(**{**good, **change})
+
+
+# supply current ripple
+
+def ripple_current(t):
+    """20 mA with a 6 mA UI-rate line, a 3 mA tone at 3 cycles in 127 UI and a 5 mA fifth
+    harmonic."""
+    return (20e-3 + 6e-3 * np.cos(2 * np.pi * t / UI + 0.7) + 3e-3 * np.cos(2 * np.pi * 3 * t / (127 * UI))
+            + 5e-3 * np.cos(2 * np.pi * 5 * t / UI))
+
+
+def test_supply_ripple_and_its_ui_line():
+    rng = np.random.default_rng(7)
+    t = np.sort(np.concatenate(([0.0, 60e-9], rng.uniform(0, 60e-9, 40000))))
+    start = 3.3e-9
+    dense = start + np.arange(127 * 400) * UI / 400
+
+    result = supply_ripple(t, ripple_current(t), start, 127, UI)
+
+    assert result.line_peak_to_peak == pytest.approx(12e-3, rel=0.01)
+    everything = ripple_current(dense)
+    assert result.peak_to_peak == pytest.approx(everything.max() - everything.min(), rel=0.01)
+
+    # the fifth harmonic removed
+    low = supply_ripple(t, ripple_current(t), start, 127, UI, cutoff_harmonic=1.5)
+    kept = 6e-3 * np.cos(2 * np.pi * dense / UI + 0.7) + 3e-3 * np.cos(2 * np.pi * 3 * dense / (127 * UI))
+    assert low.peak_to_peak == pytest.approx(kept.max() - kept.min(), rel=0.01)
+    assert 16e-3 < low.peak_to_peak < 18.1e-3
+    assert low.line_peak_to_peak == result.line_peak_to_peak
+
+
+def test_supply_ripple_of_a_constant_current_is_zero():
+    t = np.linspace(0, 60e-9, 5001)
+    result = supply_ripple(t, np.full(t.size, 20e-3), 1e-9, 100, UI)
+    assert result.peak_to_peak == pytest.approx(0.0, abs=1e-12)
+    assert result.line_peak_to_peak == pytest.approx(0.0, abs=1e-12)
+
+
+def test_bad_ripple_inputs_fail():
+    t = np.linspace(0, 60e-9, 5001)
+    current = ripple_current(t)
+    good = dict(t=t, current=current, t_start=1e-9, n_ui=127, ui=UI)
+    supply_ripple(**good)
+
+    current_nan = current.copy()
+    current_nan[7] = np.nan
+    bad_cases = [
+        dict(current=current_nan),
+        dict(current=current[:-1]),
+        dict(t_start=10e-9),
+        dict(t_start=-1e-9),
+        dict(n_ui=126.5),
+        dict(n_ui=1),
+        dict(ui=0.0),
+        dict(cutoff_harmonic=0.5),
+        dict(points_per_ui=4),
+        dict(t=[], current=[]),
+    ]
+    for change in bad_cases:
+        with pytest.raises(MeasurementError):
+            supply_ripple(**{**good, **change})

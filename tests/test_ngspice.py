@@ -234,6 +234,49 @@ def test_run_that_reports_a_failure_fails(tmp_path, monkeypatch, output):
         ngspice.run_ngspice(tmp_path, deck)
 
 
+# Progress
+
+REFERENCE_OUTPUT = ("Note: Optran step size\n Reference value :  1.00000e-07\r\nInitial Transient Solution\n"
+                    "vdd 1.2\n Reference value :  4.00000e-09\r Reference value :  8.10000e-09\r"
+                    " Reference value : garbled\r\nNo. of Data Rows : 3\ndone")
+
+
+def follow(tmp_path, monkeypatch, output):
+    deck = fake_ngspice(tmp_path, monkeypatch, output)
+    deck.write_text("* bench\n.control\ntran 1p 2.0000e-08 0 20p\n.endc\n.end\n")
+    seen = []
+    monkeypatch.setattr(ngspice, "_progress", lambda *report: seen.append(report))
+    return deck, seen
+
+
+def test_progress_follows_the_transient_and_keeps_the_log(tmp_path, monkeypatch):
+    deck, seen = follow(tmp_path, monkeypatch, REFERENCE_OUTPUT)
+    ngspice.run_ngspice(tmp_path, deck)
+    assert seen == [("bench", pytest.approx(4e-9), pytest.approx(2e-8)),
+                    ("bench", pytest.approx(8.1e-9), pytest.approx(2e-8))]
+    log = (tmp_path / "bench.log").read_text()
+    assert "Reference value" not in log
+    assert log.splitlines() == ["Note: Optran step size", "Initial Transient Solution", "vdd 1.2",
+                                "No. of Data Rows : 3", "done"]
+
+
+def test_progress_keeps_failures_in_the_log(tmp_path, monkeypatch):
+    deck, seen = follow(tmp_path, monkeypatch, REFERENCE_OUTPUT + "\nTimestep too small")
+    with pytest.raises(ngspice.BenchError, match="Timestep too small"):
+        ngspice.run_ngspice(tmp_path, deck)
+    assert len(seen) == 2
+
+
+def test_spiceinit_prints_the_reference_value_only_for_progress(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    folder = osdi_folder(tmp_path)
+    for name in ngspice.OSDI:
+        (folder / name).write_text("")
+    monkeypatch.setattr(ngspice, "_progress", print)
+    ngspice.write_spiceinit(tmp_path)
+    assert "set norefvalue" not in (tmp_path / ".spiceinit").read_text()
+
+
 # Exit status
 
 class OtherError(Exception):
