@@ -191,10 +191,13 @@ meas tran outgoing_peak max v(p0) from=$&edge_a to=$&kick_to > /dev/null
 meas tran incoming_level find v(p1) at=$&edge_a > /dev/null
 meas tran incoming_dip min v(p1) from=$&edge_a to=$&kick_to > /dev/null
 
-compose lows values $&low_a $&low_b $&low_c $&low_d
-compose highs values $&high_a $&high_b $&high_c $&high_d
-let sum_min = vecmin(lows)
-let sum_max = vecmax(highs)
+* worst of the four, from the vectors themselves so that a failed measure leaves no figure
+let low_ab = low_a*(low_a le low_b) + low_b*(low_a gt low_b)
+let low_cd = low_c*(low_c le low_d) + low_d*(low_c gt low_d)
+let sum_min = low_ab*(low_ab le low_cd) + low_cd*(low_ab gt low_cd)
+let high_ab = high_a*(high_a ge high_b) + high_b*(high_a lt high_b)
+let high_cd = high_c*(high_c ge high_d) + high_d*(high_c lt high_d)
+let sum_max = high_ab*(high_ab ge high_cd) + high_cd*(high_ab lt high_cd)
 let on_ma = on_a*1e3
 let p_to_p_cross = cross_current_a/on_a
 let p_to_n_cross = cross_current_b/on_b
