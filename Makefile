@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-CELLS := clock_buffer retimer tap_select pulse_generator driver_bias output_stage pullup_bias replica strongarm pad_esd
+CELLS := clock_buffer retimer tap_select pulse_generator driver_bias output_stage pullup_bias replica strongarm pad_esd decap
 CELL_SOURCE ?= cells
 CELL_BUILD ?= build/cells
 CELL_NETLISTS := $(CELLS:%=$(CELL_BUILD)/%.spice)
@@ -55,6 +55,16 @@ lane: all
 	        --title "far-end eye, typical" || status=1; \
 	else echo "no lane waveform in $(LANE_OUT)/spec/lane/typical, so no eye"; status=1; fi; \
 	exit $$status
+
+# The lane at slow with the IP's supply through bond wires and the decap cell, followed as lane is
+LANE_SUPPLY_OUT ?= build/signoff/lane_supply
+LANE_SUPPLY_PROGRESS := $(LANE_SUPPLY_OUT)/spec/lane_supply/slow/progress.log
+.PHONY: lane-supply
+lane-supply: all
+	@rm -f $(LANE_SUPPLY_PROGRESS); status=0; \
+	signoff sim signoff/tamseg.toml lane_supply --corner slow --out $(LANE_SUPPLY_OUT) & sim=$$!; \
+	tail -F -n +1 --pid=$$sim $(LANE_SUPPLY_PROGRESS) 2>/dev/null & \
+	wait $$sim || status=$$?; wait; exit $$status
 
 pytest: all
 	$(PY) -m pytest -q tests tb

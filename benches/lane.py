@@ -54,6 +54,13 @@ LANE_VECTORS = FIGURE_VECTORS + tuple(f"v({TRANSMITTER}{node})" for node in RUNN
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
 
+# Package supply: two bond wires on each of vdd and vss, each 1.5 mm of 25 um gold at 1 nH/mm and
+# 50 mohm/mm, with no mutual inductance taken between the two. The decap cell is on the die.
+BOND_WIRES = 2
+BOND_INDUCTANCE = 1.5e-9 / BOND_WIRES
+BOND_RESISTANCE = 0.075 / BOND_WIRES
+DIE_VECTORS = ("v(vdd_ip)", "v(vss_ip)")
+
 
 class Progress:
     """Lines of the bench's progress in the run folder's progress.log, which make lane shows.
@@ -177,23 +184,50 @@ def sources(stream, vdd, t_stop, pu_code, pre, post, launch, start=START, regist
     return lines
 
 
-def lane_instance():
+def lane_instance(vss_ip="0"):
     ports = [bus("pre_src", 7), bus("main_src", 7), bus("post_src", 7), "clk8_src", bus("ph_src", 3),
              bus("tap_src", 23), bus("sign_src", 11), bus("code_src", 4),
-             "select_src cal_clk_src cal_result near_p near_n rx_p rx_n vdd_ip vdd_bench 0 lane"]
+             f"select_src cal_clk_src cal_result near_p near_n rx_p rx_n vdd_ip vdd_bench 0 {vss_ip} lane"]
     return "xlane " + " ".join(ports)
 
 
-def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern, start=START):
+def package_lines(vdd):
+    """The IP's supply through bond wires on vdd and vss, with the decap cell between them on the die."""
+    return [f"vddip vdd_package 0 {vdd}",
+            f"lbond_vdd vdd_package vdd_wire {BOND_INDUCTANCE:.4g}",
+            f"rbond_vdd vdd_wire vdd_ip {BOND_RESISTANCE:.4g}",
+            f"lbond_vss vss_ip vss_wire {BOND_INDUCTANCE:.4g}",
+            f"rbond_vss vss_wire 0 {BOND_RESISTANCE:.4g}",
+            "xdecap vdd_ip vss_ip decap"]
+
+
+def package_start(initial, vdd):
+    """The start point of a packaged lane, from that of the same lane on the bench's supply.
+
+    The die's vdd is no longer pinned, and the package's nodes get only guesses, so that Newton
+    iteration gives the bond wires the IP's own current. A stopped point found with the package
+    in place is not used, because the transient op leaves the bond wires' current still rising.
+    """
+    guesses, pinned = initial
+    pinned = dict(pinned)
+    guesses = {**guesses, "vdd_ip": pinned.pop("vdd_ip", vdd), "vdd_package": vdd, "vdd_wire": vdd,
+               "vss_ip": 0.0, "vss_wire": 0.0, "xdecap.damp": 0.0}
+    return guesses, pinned
+
+
+def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern, start=START, package=False):
     lines = [f"* tamseg lane, {pattern}, corner {env['SIGNOFF_CORNER']}",
              *includes(env, CHANNEL_NETLIST),
              ""]
-    lines += sources(stream, vdd, t_stop, pu_code, pre, post, word_launch(env["SIGNOFF_CORNER"]), start)
-    lines += ["", lane_instance(), "rrx rx_p rx_n 100", ""]
+    supply = sources(stream, vdd, t_stop, pu_code, pre, post, word_launch(env["SIGNOFF_CORNER"]), start)
+    if package:
+        supply = package_lines(vdd) + [line for line in supply if not line.startswith("vddip ")]
+    lines += supply
+    lines += ["", lane_instance("vss_ip" if package else "0"), "rrx rx_p rx_n 100", ""]
     return lines
 
 
-def write_deck(run_dir, lines, t_stop, start=None):
+def write_deck(run_dir, lines, t_stop, start=None, vectors=LANE_VECTORS):
     """The lane's transient, from the clocks stopped or, with start, from the running point.
 
     start holds Newton's guesses and the pinned node voltages of start_point.
@@ -204,7 +238,7 @@ def write_deck(run_dir, lines, t_stop, start=None):
         lines += start_lines(nodeset, held) + [""]
 
     # the channel alone has some 9,000 unknowns, so only the measured vectors are saved
-    lines += transient(t_stop, "lane.txt", LANE_VECTORS, from_nodeset=start is not None)
+    lines += transient(t_stop, "lane.txt", vectors, from_nodeset=start is not None)
 
     deck = run_dir / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -408,6 +442,23 @@ def handover_figures(wave, stream, eye, near_eye, startup_ui=STARTUP_UI, start=S
     return width, ripple, dips
 
 
+def supply_figures(wave, near_eye, startup_ui=STARTUP_UI, start=START, package=False):
+    """Peak to peak of vdrv against the IP's vss, and of the die's vdd - vss with a package, over
+    the compared bits at the near end."""
+    t = wave["time"]
+    first = start + (startup_ui + near_eye.latency_ui) * UI
+    vss = wave["v(vss_ip)"] if package else 0.0
+    vdrv = supply_ripple(t, wave[f"v({TRANSMITTER}vdrv)"] - vss, first, COMPARED_BITS, UI)
+    print(f"vdrv_ripple_mv = {vdrv.peak_to_peak * 1e3:.2f}")
+    if package:
+        die = wave["v(vdd_ip)"] - vss
+        bounce = supply_ripple(t, die, first, COMPARED_BITS, UI)
+        print(f"die_bounce_mvpp = {bounce.peak_to_peak * 1e3:.2f}")
+        print(f"die_ui_line_mvpp = {bounce.line_peak_to_peak * 1e3:.2f}")
+        window = (t >= first) & (t <= first + COMPARED_BITS * UI)
+        print(f"die_supply_min_v = {die[window].min():.4f}")
+
+
 def print_handover(width, ripple, dips):
     print(f"eye_width_25mv_ui = {width:.4f}")
     print(f"supply_ripple_mapp = {ripple.peak_to_peak * 1e3:.2f}")
@@ -422,7 +473,7 @@ def collect(run_dir):
     """The eye and the handover figures of a lane run's waveform, without simulating."""
     n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
     stream = main_stream("prbs", n_bits)
-    wave = read_wrdata(Path(run_dir) / "lane.txt", list(FIGURE_VECTORS))
+    wave = read_wrdata(Path(run_dir) / "lane.txt", list(LANE_VECTORS))
     eye = measure_eye(wave["time"], wave["v(rx_p)"] - wave["v(rx_n)"], stream[1:], PRBS_START, UI,
                       STARTUP_UI, COMPARED_BITS, (0, LATENCY_MAX_UI))
     near_eye = measure_eye(wave["time"], wave["v(near_p)"] - wave["v(near_n)"], stream[1:], PRBS_START,
@@ -431,6 +482,7 @@ def collect(run_dir):
     print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.eye_width_ui:.4f}")
     print_handover(*handover_figures(wave, stream, eye, near_eye, STARTUP_UI, PRBS_START))
+    supply_figures(wave, near_eye, STARTUP_UI, PRBS_START)
 
 
 def print_cost(name, cpu, uis, cost):
@@ -445,7 +497,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pattern", choices=("prbs", "single"), default="prbs")
     parser.add_argument("--collect", metavar="RUN_DIR", help="figures of a finished run's lane.txt")
+    parser.add_argument("--supply", choices=("ideal", "package"), default="ideal",
+                        help="the IP's vdd and vss from the bench, or through bond wires to the decap cell")
     args = parser.parse_args()
+    package = args.supply == "package"
+    if package and args.pattern != "prbs":
+        raise BenchError("the package supply is for the PRBS lane")
     if args.collect:
         collect(args.collect)
         return
@@ -482,17 +539,24 @@ def main():
     stream = main_stream(args.pattern, n_bits)
 
     write_spiceinit(run_dir)
-    lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge)
+    lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge, package)
     progress.step("running start: operating point with the clocks stopped")
-    nodeset, op_cpu = stopped_point(run_dir, lines)
+    if package:
+        ideal = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge)
+        nodeset, op_cpu = stopped_point(run_dir, ideal)
+    else:
+        nodeset, op_cpu = stopped_point(run_dir, lines)
     if args.pattern == "prbs":
         initial = start_point(nodeset, held, running_common_mode(data))
+        if package:
+            initial = package_start(initial, vdd)
     else:
         # The single 1 starts from the stopped point itself: the transmitter and the pads are
         # pinned where it left them, and Newton iteration places the channel's ladder around
         # them. From the guesses alone Newton failed and the transient op took 70 CPU s.
         initial = start_point(nodeset, {})
-    deck = write_deck(run_dir, lines, t_stop, initial)
+    vectors = LANE_VECTORS + DIE_VECTORS if package else LANE_VECTORS
+    deck = write_deck(run_dir, lines, t_stop, initial, vectors)
     progress.step(f"transient: {t_stop / UI:.0f} UI from the running point")
     lane_cpu = run_ngspice(run_dir, deck)
     progress.step(f"transient: done in {lane_cpu:.0f} CPU s")
@@ -500,7 +564,7 @@ def main():
     lane_uis = t_stop / UI
     cost = transient_cost(run_dir / "lane.log", lane_uis)
 
-    wave = read_wrdata(run_dir / "lane.txt", list(LANE_VECTORS))
+    wave = read_wrdata(run_dir / "lane.txt", list(vectors))
 
     if args.pattern == "single":
         sign, peak = polarity(wave["time"], wave["v(near_p)"] - wave["v(near_n)"], stream)
@@ -532,6 +596,7 @@ def main():
     print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.eye_width_ui:.4f}")
     print_handover(*handover_figures(wave, stream, eye, near_eye, STARTUP_UI, first_edge))
+    supply_figures(wave, near_eye, STARTUP_UI, first_edge, package)
     print(f"near_eye_height_mv = {near_eye.eye_height * 1e3:.2f}")
     print(f"near_latency_ui = {near_eye.latency_ui}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")

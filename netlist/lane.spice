@@ -252,7 +252,8 @@ xpad_n out_n vdd vss pad_esd
 .ends tamseg_tx
 
 * Lane: bench drivers standing for the clock source and the logic, the transmitter,
-* the channel and the far-end pads. The 100 ohm receiver is the deck's own.
+* the channel and the far-end pads. The 100 ohm receiver is the deck's own. The transmitter
+* has its own vdd and vss (vss_ip), so that a package can stand between them and the bench.
 .subckt lane pre_src[7] pre_src[6] pre_src[5] pre_src[4] pre_src[3] pre_src[2] pre_src[1]
 + pre_src[0] main_src[7] main_src[6] main_src[5] main_src[4] main_src[3] main_src[2] main_src[1]
 + main_src[0] post_src[7] post_src[6] post_src[5] post_src[4] post_src[3] post_src[2] post_src[1]
@@ -262,7 +263,7 @@ xpad_n out_n vdd vss pad_esd
 + tap_src[4] tap_src[3] tap_src[2] tap_src[1] tap_src[0] sign_src[11] sign_src[10] sign_src[9]
 + sign_src[8] sign_src[7] sign_src[6] sign_src[5] sign_src[4] sign_src[3] sign_src[2] sign_src[1]
 + sign_src[0] code_src[4] code_src[3] code_src[2] code_src[1] code_src[0] select_src cal_clk_src
-+ cal_result out_p out_n rx_p rx_n vdd vdd_bench vss
++ cal_result out_p out_n rx_p rx_n vdd vdd_bench vss vss_ip
 
 * clock sources
 xbuf_ph0 ph_in[0] ph_src[0] vdd_bench vss sg13g2_buf_4
@@ -375,7 +376,7 @@ xtx pre_word[7] pre_word[6] pre_word[5] pre_word[4] pre_word[3] pre_word[2] pre_
 + seg_tap[6] seg_tap[5] seg_tap[4] seg_tap[3] seg_tap[2] seg_tap[1] seg_tap[0] seg_sign[11]
 + seg_sign[10] seg_sign[9] seg_sign[8] seg_sign[7] seg_sign[6] seg_sign[5] seg_sign[4] seg_sign[3]
 + seg_sign[2] seg_sign[1] seg_sign[0] pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0]
-+ cal_select cal_clk cal_result out_p out_n vdd vss tamseg_tx
++ cal_select cal_clk cal_result out_p out_n vdd vss_ip tamseg_tx
 
 * channel and far-end pads
 xch out_p out_n rx_p rx_n vss channel

@@ -257,3 +257,77 @@ def test_progress_reports_the_transient_every_few_ui(tmp_path):
 def test_collect_without_a_waveform_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         lane.collect(tmp_path)
+
+
+# Package supply
+
+ENV = {"SIGNOFF_CORNER": "slow", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+
+
+def test_package_puts_bond_wires_and_the_decap_between_the_bench_and_the_ip():
+    stream = lane.main_stream("prbs", 16)
+    ideal = lane.circuit(ENV, 1.14, 20e-9, stream, 0, 0, 4, "prbs")
+    package = lane.circuit(ENV, 1.14, 20e-9, stream, 0, 0, 4, "prbs", package=True)
+
+    assert "vddip vdd_ip 0 1.14" in ideal
+    assert ideal[ideal.index("rrx rx_p rx_n 100") - 1].endswith(" vdd_ip vdd_bench 0 0 lane")
+    assert not any(line.startswith(("lbond", "xdecap")) for line in ideal)
+
+    assert "vddip vdd_ip 0 1.14" not in package
+    assert package[package.index("rrx rx_p rx_n 100") - 1].endswith(" vdd_ip vdd_bench 0 vss_ip lane")
+    bond = [line.split() for line in package if line.startswith(("vddip", "lbond", "rbond", "xdecap"))]
+    assert bond == [["vddip", "vdd_package", "0", "1.14"],
+                    ["lbond_vdd", "vdd_package", "vdd_wire", "7.5e-10"],
+                    ["rbond_vdd", "vdd_wire", "vdd_ip", "0.0375"],
+                    ["lbond_vss", "vss_ip", "vss_wire", "7.5e-10"],
+                    ["rbond_vss", "vss_wire", "0", "0.0375"],
+                    ["xdecap", "vdd_ip", "vss_ip", "decap"]]
+    assert [line for line in package if not line.startswith(("vddip", "lbond", "rbond", "xdecap", "xlane"))] == \
+        [line for line in ideal if not line.startswith(("vddip", "xlane"))]
+
+
+def test_supply_figures_are_taken_against_the_die_vss(capsys):
+    t = np.linspace(0, lane.START + 200 * lane.UI, 40001)
+    bounce = 0.004 * np.sin(2 * np.pi * t / lane.UI)
+    vss = 0.002 + bounce
+    wave = {"time": t, "v(vss_ip)": vss, "v(vdd_ip)": 1.13 + 2 * bounce,
+            f"v({lane.TRANSMITTER}vdrv)": 0.9 + vss + 0.003 * np.cos(2 * np.pi * t / (4 * lane.UI))}
+    near_eye = measure_eye_stub(latency=5)
+
+    lane.supply_figures(wave, near_eye, 40, lane.START, package=True)
+    printed = figures(capsys.readouterr().out)
+    assert float(printed["vdrv_ripple_mv"]) == pytest.approx(6.0, abs=0.01)
+    assert float(printed["die_bounce_mvpp"]) == pytest.approx(8.0, abs=0.01)
+    assert float(printed["die_ui_line_mvpp"]) == pytest.approx(8.0, abs=0.05)
+    assert float(printed["die_supply_min_v"]) == pytest.approx(1.124, abs=1e-4)
+
+    # from the bench's ground, vdrv carries the bounce too
+    lane.supply_figures(wave, near_eye, 40, lane.START)
+    first = lane.START + 45 * lane.UI
+    window = (t >= first) & (t < first + 127 * lane.UI)
+    vdrv = wave[f"v({lane.TRANSMITTER}vdrv)"][window]
+    assert float(figures(capsys.readouterr().out)["vdrv_ripple_mv"]) == pytest.approx(
+        (vdrv.max() - vdrv.min()) * 1e3, abs=0.02)
+    assert vdrv.max() - vdrv.min() > 0.012
+
+    del wave["v(vss_ip)"]
+    with pytest.raises(KeyError):
+        lane.supply_figures(wave, near_eye, 40, lane.START, package=True)
+
+
+def measure_eye_stub(latency):
+    from model.measure import EyeResult
+    return EyeResult(latency_ui=latency, bits=127, errors=0, eye_height=0.1, eye_width_ui=0.9, best_phase=0,
+                     openings=np.zeros(64))
+
+
+def test_package_start_frees_the_die_supply_and_guesses_the_package():
+    guesses, pinned = lane.start_point(stopped_point(), {"xlane.xtx.vdrv": 0.853}, 0.96)
+    pinned["vdd_ip"] = 1.14
+    package_guesses, package_pinned = lane.package_start((guesses, pinned), 1.14)
+    assert "vdd_ip" not in package_pinned
+    assert {name: package_pinned[name] for name in pinned if name != "vdd_ip"} == \
+        {name: value for name, value in pinned.items() if name != "vdd_ip"}
+    assert package_guesses["vdd_ip"] == package_guesses["vdd_wire"] == 1.14
+    assert package_guesses["vss_ip"] == package_guesses["vss_wire"] == 0.0
+    assert "vdd_ip" in pinned
