@@ -2,7 +2,8 @@
 // each accepted report's post sign to the post count and its pre sign to the pre count, within
 // pre 0 to 2, post 0 to 4 and pre + post at most 4. Once both signs have settled for four windows
 // in a row, we climb on the eye monitor: one window at each in-bounds neighbour of the centre, a
-// move to the best of them, and again until none is better. After every change reports are
+// move to the best of them, and again until none is better. After six moves the climb ends at the
+// better of the centre and the last round's best. After every change reports are
 // discarded for report_lag cycles, so each one used covers a window sent wholly with the
 // allocation in force. Success needs a clean window whose monitor reaches the threshold. A report
 // is taken in two cycles, its comparisons first and the moves they decide in the next.
@@ -110,7 +111,7 @@ module tamseg_search (
     logic [1:0]  taken_next_pre;
     logic [2:0]  taken_next_post;
     logic        taken_settled, taken_changed;
-    logic        taken_beats_best, taken_beats_round;
+    logic        taken_beats_best, taken_beats_round, taken_beats_centre;
     logic        have_previous;
     logic        previous_post_sign;
     logic        previous_pre_sign;
@@ -119,6 +120,8 @@ module tamseg_search (
     score_t      best;
     score_t      centre;
     score_t      round_best;
+    logic        round_beats_centre;
+    score_t      kept;
     logic        probing;
     logic [3:0]  probe_index;
     logic [2:0]  moves;
@@ -175,6 +178,10 @@ module tamseg_search (
     assign centre_pre  = centre.pre;
     assign centre_post = centre.post;
 
+    // The tie band does not chain, so a round's best can lose to the centre. The climb still moves
+    // there, but where the moves run out it ends on whichever of the two is better.
+    assign kept = round_beats_centre ? round_best : centre;
+
     // next neighbour of the centre still to probe in this round
     always_comb begin
         for (int k = 0; k < 8; k++) begin
@@ -209,6 +216,7 @@ module tamseg_search (
             best               <= '0;
             centre             <= '0;
             round_best         <= '0;
+            round_beats_centre <= 1'b0;
             probe_index        <= 4'd0;
             moves              <= 3'd0;
             accepted_count     <= 16'd0;
@@ -222,6 +230,7 @@ module tamseg_search (
             taken_changed      <= 1'b0;
             taken_beats_best   <= 1'b0;
             taken_beats_round  <= 1'b0;
+            taken_beats_centre <= 1'b0;
         end else begin
             finished <= 1'b0;
 
@@ -262,16 +271,17 @@ module tamseg_search (
                 end
             end else if (accept) begin
                 // comparisons of the report against the state, which holds until it is used
-                pending           <= 1'b1;
-                taken             <= report;
-                taken_post_sign   <= report_post_sign;
-                taken_pre_sign    <= report_pre_sign;
-                taken_next_pre    <= next_pre;
-                taken_next_post   <= next_post;
-                taken_settled     <= settled_window;
-                taken_changed     <= changed;
-                taken_beats_best  <= !best_valid || better(report, best);
-                taken_beats_round <= better(report, round_best);
+                pending            <= 1'b1;
+                taken              <= report;
+                taken_post_sign    <= report_post_sign;
+                taken_pre_sign     <= report_pre_sign;
+                taken_next_pre     <= next_pre;
+                taken_next_post    <= next_post;
+                taken_settled      <= settled_window;
+                taken_changed      <= changed;
+                taken_beats_best   <= !best_valid || better(report, best);
+                taken_beats_round  <= better(report, round_best);
+                taken_beats_centre <= better(report, centre);
             end else if (pending) begin
                 pending        <= 1'b0;
                 accepted_count <= accepted_count + 16'd1;
@@ -283,14 +293,17 @@ module tamseg_search (
                 if (climbing) begin
                     probing     <= 1'b0;
                     probe_index <= probe_index + 4'd1;
-                    if (taken_beats_round)
-                        round_best <= taken;
+                    if (taken_beats_round) begin
+                        round_best         <= taken;
+                        round_beats_centre <= taken_beats_centre;
+                    end
                 end else if (hand_over) begin
-                    climbing    <= 1'b1;
-                    centre      <= taken;
-                    round_best  <= taken;
-                    probe_index <= 4'd0;
-                    moves       <= 3'd0;
+                    climbing           <= 1'b1;
+                    centre             <= taken;
+                    round_best         <= taken;
+                    round_beats_centre <= 1'b0;
+                    probe_index        <= 4'd0;
+                    moves              <= 3'd0;
                 end else begin
                     have_previous      <= 1'b1;
                     previous_post_sign <= taken_post_sign;
@@ -311,17 +324,18 @@ module tamseg_search (
                     lag_count   <= report_lag;
                 end else if ({round_best.pre, round_best.post} != {centre.pre, centre.post}
                              && moves != MOVES_MAX) begin
-                    centre      <= round_best;
-                    probe_index <= 4'd0;
-                    moves       <= moves + 3'd1;
+                    centre             <= round_best;
+                    round_beats_centre <= 1'b0;
+                    probe_index        <= 4'd0;
+                    moves              <= moves + 3'd1;
                 end else begin
                     busy       <= 1'b0;
                     climbing   <= 1'b0;
                     finished   <= 1'b1;
                     done       <= 1'b1;
-                    fail       <= !passes(centre, threshold);
-                    pre_count  <= centre.pre;
-                    post_count <= centre.post;
+                    fail       <= !passes(kept, threshold);
+                    pre_count  <= kept.pre;
+                    post_count <= kept.post;
                 end
             end
         end

@@ -14,7 +14,7 @@ from model.prbs import prbs7
 from tb import harness as bench
 from tb.checks import CAL_CYCLES, REPORT_DELAY_UI, SEED, check_codes, expect, follow_search
 from tb.harness import BenchFailure, Harness, within_bounds
-from tb.reference import THRESHOLD_MV
+from tb.reference import MOVES_MAX, THRESHOLD_MV
 from tb.stubs import ScriptedFarEnd, TableComparator, expected_calibration, random_rule, target_rule
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -503,6 +503,46 @@ async def search_limit_settled(dut):
     expect(h.allocation == (0, 4), f"finished at {h.allocation}, not (0, 4)")
     expect(not await h.read(bench.STATUS) & 0x20, "finished by the time-out")
 
+
+
+async def climb_to_move_limit(dut, target, monitors, kept, centre, round_best):
+    """Signs pushing the sign loop into a corner, and clean windows only at the allocations in
+    monitors. The tie band makes the climb swing between two allocations until its sixth move,
+    and the last round's best must then be kept only if it beats the centre."""
+    far_end = ScriptedFarEnd(target_rule(*target, clean=lambda pre, post: (pre, post) in monitors,
+                                         monitor=lambda pre, post: monitors[pre, post]),
+                             window_bits=bench.WINDOW_BITS, flight_ui=20, report_delay_ui=16)
+    h = Harness(dut, comparator=passing_comparator(), far_end=far_end)
+    status = await train(h)
+    check_codes(h, "move limit")
+    reference = follow_search(h)
+    expect(reference.done and reference.moves == MOVES_MAX,
+           f"the climb ended after {reference.moves} moves, not at its limit of {MOVES_MAX}")
+    expect((reference.centre.allocation, reference.round_best.allocation) == (centre, round_best),
+           f"the last round had centre {reference.centre.allocation} and best "
+           f"{reference.round_best.allocation}, not {centre} and {round_best}")
+    fail = monitors[kept] < THRESHOLD_MV
+    expect(h.allocation == kept and status["train_fail"] == fail,
+           f"kept {h.allocation} with train_fail {status['train_fail']}, not {kept} with {fail}")
+    expect(not await h.read(bench.STATUS) & 0x20, "finished by the time-out")
+
+
+@cocotb.test()
+async def search_move_limit_keeps_round_best(dut):
+    """The climb starts at (2, 2) and swings to (1, 1) and back, the way back a tie chain through
+    (0, 2). At the limit the centre is (2, 2) at 20 mV and the round's best (1, 1) at 27 mV beats
+    it, so (1, 1) is kept with success."""
+    await climb_to_move_limit(dut, (3, 5), {(2, 2): 20, (1, 1): 27, (0, 2): 24},
+                              kept=(1, 1), centre=(2, 2), round_best=(1, 1))
+
+
+@cocotb.test()
+async def search_move_limit_keeps_centre(dut):
+    """The climb starts at (2, 0) and swings to (2, 1) and back, the way there a tie chain through
+    (1, 1). At the limit the round's best (2, 1) at 24 mV does not beat the centre (2, 0) at
+    29 mV, so the centre is kept with success."""
+    await climb_to_move_limit(dut, (3, 0), {(2, 0): 29, (1, 1): 28, (2, 1): 24},
+                              kept=(2, 0), centre=(2, 0), round_best=(2, 1))
 
 async def time_out_in_climb(dut, monitor_peak):
     """A climb made slow by a long report lag and cut by the time-out: the best allocation seen is

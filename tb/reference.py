@@ -134,9 +134,11 @@ class SearchReference:
     def _next_probe(self):
         while not self.queue:
             if self.round_best.allocation == self.centre.allocation or self.moves == MOVES_MAX:
-                self.pre, self.post = self.centre.allocation
+                # the tie band does not chain, so the round's best is not always better
+                kept = self.round_best if better(self.round_best, self.centre, self.tie_mv) else self.centre
+                self.pre, self.post = kept.allocation
                 self.done = True
-                self.fail = not passes(self.centre, self.threshold_mv)
+                self.fail = not passes(kept, self.threshold_mv)
                 return
             self.centre = self.round_best
             self.moves += 1

@@ -199,6 +199,28 @@ def test_success_needs_the_threshold(monitor, fail):
     assert (reference.pre, reference.post, reference.fail) == (0, 2, fail)
 
 
+
+def answer_from_table(reference, post_sign, pre_sign, monitors, errors=40):
+    """Fixed signs, and clean windows only at the allocations in monitors, until the search ends."""
+    while not reference.done:
+        allocation = reference.pre, reference.post
+        if allocation in monitors:
+            reference.accept(post_sign, pre_sign, 0, monitors[allocation])
+        else:
+            reference.accept(post_sign, pre_sign, errors, 0)
+
+
+@pytest.mark.parametrize("signs, monitors, centre, round_best, kept, fail", [
+    ((+1, +1), {(2, 2): 20, (1, 1): 27, (0, 2): 24}, (2, 2), (1, 1), (1, 1), False),
+    ((-1, +1), {(2, 0): 29, (1, 1): 28, (2, 1): 24}, (2, 0), (2, 1), (2, 0), False),
+    ((-1, +1), {(2, 0): 24, (1, 1): 23, (2, 1): 19}, (2, 0), (2, 1), (2, 0), True)])
+def test_move_limit_keeps_the_better_of_centre_and_round_best(signs, monitors, centre, round_best, kept, fail):
+    reference = SearchReference()
+    answer_from_table(reference, *signs, monitors)
+    assert reference.moves == MOVES_MAX
+    assert (reference.centre.allocation, reference.round_best.allocation) == (centre, round_best)
+    assert (reference.pre, reference.post, reference.fail) == (*kept, fail)
+
 def test_climb_on_errors_where_every_monitor_is_zero():
     errors = {(0, 1): 30, (1, 1): 20, (1, 2): 12, (0, 3): 9, (1, 3): 15, (0, 4): 4, (0, 2): 25,
               (2, 0): 40, (2, 1): 40, (2, 2): 40, (1, 0): 40, (0, 0): 50}
