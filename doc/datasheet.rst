@@ -250,8 +250,11 @@ moves to the best and repeats until none is better. Fewer errors win first, then
 than 4 mV higher. Within 4 mV the tie goes to more tap segments and then to more post, because a
 PRBS7 window has no run longer than seven bits and so hardly sees the long post-cursor tail that
 post segments remove. On the 14 dB channel at typical, for example, pre 0, post 3 reads about
-1 mV above pre 0, post 4 without noise, while its worst-case height is 18.5 mV lower. The ports
-and registers of tamseg_ctrl are in ``doc/registers.rst``.
+1 mV above pre 0, post 4 without noise, while its worst-case height is 18.5 mV lower. Because
+such ties do not chain, the best of a round can lie under the centre it was probed from, and the
+climb can then swing between two allocations. After six moves it therefore probes once more and
+keeps the better of the centre and that round's best. The ports and registers of tamseg_ctrl are
+in ``doc/registers.rst``.
 
 Training succeeds only if the window of the allocation kept was clean with a monitor of at least
 ``THRESHOLD``, 25 mV at reset. Otherwise train_fail is set and the allocation reached is kept. A
@@ -278,6 +281,13 @@ Every one of the 30 runs ended at the model's best allocation, so also within 2 
 worst-case height, and none succeeded with a closed model eye at 1e-12. The bench took 224 CPU
 seconds on one core, and in the CI run of e7c3330 it gave the same 30 of 30 in 169 CPU seconds. The heights in the table are from ``python -m model.allocations`` on the
 characterisations of commit 8e53449, which the bench reads.
+
+Beside the training runs the bench has cases of the data path, the register port, the
+calibration and the search's own rules, 49 in all. Two of them drive the climb to its move limit
+on scripted monitors, one where the last round's best beats the centre and is kept, and one
+where it does not and the centre is kept. On commit 338e7a4 the bench (``make logic``) passed
+all 49 cases with 0 unknown outputs after reset, again with 30 of 30 training runs at the
+model's best allocation, in 182 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -376,7 +386,9 @@ The corners are those of the specification (typical tt, 1.2 V, 25 C; slow ss, 1.
 rppd and cap_cmim at worst case; fast ff, 1.26 V, −40 C at best case). "Extracted stage" means
 the transmitter with its output stage extracted from the drawing (merged fingers) and every
 other block on its schematic. Every figure of this table comes from the CI run of commit
-e7c3330 named in the README, on a clean clone beside a copy of shared with an empty HOME.
+e7c3330 named in the README, on a clean clone beside a copy of shared with an empty HOME, except
+the logic cases, which are from the logic bench on commit 338e7a4 (the CI run, with two cases
+fewer, gave 47, 0, 0).
 The channel is the project's own model, and no compliance with a standard is claimed. A
 transient run of 127 bits proves no low error rate, and ngspice's devices are silent in
 transient, so the bit error rate is given only as the model's estimate (the timing margin at
@@ -477,7 +489,7 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - ``stage``
      - extracted layout
    * - logic cases around the model, failed, unknown outputs after reset
-     - 47, 0, 0
+     - 49, 0, 0
      -
      -
      - 0 failed, 0 unknown

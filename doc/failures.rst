@@ -1250,6 +1250,24 @@ which goes to more tap segments. The same replay with 4 mV ends at the best allo
 those 60 runs (fast, seed 16, ends at pre 0, post 3), and the 30 training runs of the logic bench
 end at the best allocation.
 
+The climb ended at its centre when its moves ran out
+----------------------------------------------------
+
+After its sixth move the climb probed one more round and then kept its centre, even where a
+neighbour had won that round and was better. A round's best was taken to beat the centre, but the
+tie band does not chain. A neighbour within 4 mV with more segments wins a round, a later one
+within 4 mV of it with still more segments wins again, and that one can lie under the centre. The
+climb moves there anyway. In a scratch search over two million random fixed landscapes of the
+twelve allocations (the rule in Python), no climb reached six moves in any other way. With window
+noise it can also get there by reading a former centre higher. The logic case
+``search_move_limit_keeps_round_best`` (clean windows only at pre 2, post 2 at 20 mV, pre 1, post
+1 at 27 mV and pre 0, post 2 at 24 mV) swings between the first two. With the logic of commit
+2bfd6ba it ended at pre 2, post 2 with train_fail, where pre 1, post 1 passes. The climb now ends
+at the better of the centre and the round's best, and train_fail is judged on that window. That
+case and ``search_move_limit_keeps_centre``, where the round's best loses to the centre, pass on
+commit 338e7a4 (``make logic``). The move to a round's best that loses to its centre is unchanged,
+so in such a landscape the climb still spends its moves swinging.
+
 The impedance sweep at ss and −40 C found a wrong point at one code
 -------------------------------------------------------------------
 

@@ -256,8 +256,9 @@ last window becomes the centre of the climb and that window's report its score.
 
 The climb sends one window at each in-bounds neighbour of the centre, one step of pre and one of
 post with diagonals included, in the order pre − 1, pre, pre + 1, each with post − 1, post,
-post + 1. It then moves to the best of the centre and those neighbours and probes again around
-the new centre, until no neighbour is better or after six moves. A window is better than another
+post + 1. Each probe is compared with the best of the round so far, which starts as the centre.
+The climb then moves to the round's best and probes again around the new centre, until no
+neighbour wins the round or six moves have been made. A window is better than another
 when it has fewer errors. Between clean windows it is better when its monitor is more than 4 mV
 higher, and within 4 mV the tie goes to more tap segments, then to more post. The band is there
 because the monitor of one window moves by about 1.3 mV rms with the far end's 2 mV rms noise,
@@ -267,9 +268,17 @@ pre 0, post 3 reads about 1 mV above pre 0, post 4 without noise, while its wors
 is 18.5 mV lower.
 Where every window has errors the climb goes by the error count alone.
 
-The climb ends with train_done at its centre. train_fail is set unless the centre's window was
-clean with a monitor of at least THRESHOLD. The reset value of 25 mV is chosen so that a success
-always comes with an open model eye at 1e-12 (the datasheet, Calibration and training).
+The climb ends with train_done. Where no neighbour won the round it ends at its centre. Where a
+neighbour won the round after the sixth move, it ends at the better of the centre and that
+neighbour, which need not be the neighbour because ties do not chain. A neighbour within 4 mV of
+the centre with more segments wins the round, a later one within 4 mV of that neighbour with
+still more segments wins it again, and the last winner can lie well under the centre. The climb
+still moves there, so it can swing between two allocations until its moves run out. For example,
+with clean windows only at pre 2, post 2 (20 mV), pre 1, post 1 (27 mV) and pre 0, post 2
+(24 mV), a climb that starts at pre 2, post 2 swings between the first two and ends at pre 1,
+post 1. train_fail is set unless the window kept was clean with a monitor of at least
+THRESHOLD. The reset value of 25 mV is chosen so that a success always comes with an open model
+eye at 1e-12 (the datasheet, Calibration and training).
 
 The allocation changes only between windows. The far end's windows run free of the logic, and a
 report arrives a flight time, a window and a report delay after its window's first bit left.
