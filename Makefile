@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-CELLS := clock_buffer retimer tap_select pulse_generator driver_bias output_stage pullup_bias replica strongarm pad_esd
+CELLS := clock_buffer retimer tap_select pulse_generator driver_bias output_stage pullup_bias replica strongarm pad_esd decap
 CELL_SOURCE ?= cells
 CELL_BUILD ?= build/cells
 CELL_NETLISTS := $(CELLS:%=$(CELL_BUILD)/%.spice)
@@ -41,14 +41,30 @@ channel: venv
 
 # The lane at the typical corner, and the far-end eye of that run. The eye is drawn even when a
 # row misses, as long as the run left its waveform, and make then fails with signoff's status.
+# signoff prints a bench's output only when it ends, so the bench's progress file is followed
+# until signoff exits.
 LANE_OUT ?= build/signoff/lane
+LANE_PROGRESS := $(LANE_OUT)/spec/lane/typical/progress.log
 lane: all
-	@status=0; signoff sim signoff/tamseg.toml lane --corner typical --out $(LANE_OUT) || status=$$?; \
+	@rm -f $(LANE_PROGRESS); status=0; \
+	signoff sim signoff/tamseg.toml lane --corner typical --out $(LANE_OUT) & sim=$$!; \
+	tail -F -n +1 --pid=$$sim $(LANE_PROGRESS) 2>/dev/null & \
+	wait $$sim || status=$$?; wait; \
 	if test -f $(LANE_OUT)/spec/lane/typical/lane.txt; then \
 	    $(PY) benches/plot_eye.py $(LANE_OUT)/spec/lane/typical/lane.txt $(LANE_OUT)/eye_typical.png \
 	        --title "far-end eye, typical" || status=1; \
 	else echo "no lane waveform in $(LANE_OUT)/spec/lane/typical, so no eye"; status=1; fi; \
 	exit $$status
+
+# The lane at slow with the IP's supply through bond wires and the decap cell, followed as lane is
+LANE_SUPPLY_OUT ?= build/signoff/lane_supply
+LANE_SUPPLY_PROGRESS := $(LANE_SUPPLY_OUT)/spec/lane_supply/slow/progress.log
+.PHONY: lane-supply
+lane-supply: all
+	@rm -f $(LANE_SUPPLY_PROGRESS); status=0; \
+	signoff sim signoff/tamseg.toml lane_supply --corner slow --out $(LANE_SUPPLY_OUT) & sim=$$!; \
+	tail -F -n +1 --pid=$$sim $(LANE_SUPPLY_PROGRESS) 2>/dev/null & \
+	wait $$sim || status=$$?; wait; exit $$status
 
 pytest: all
 	$(PY) -m pytest -q tests tb

@@ -7,6 +7,7 @@ import os
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,11 +15,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.measure import MeasurementError, energy_per_bit, measure_eye, read_wrdata  # noqa: E402
+from model.measure import (MeasurementError, energy_per_bit, margin_width, measure_eye,  # noqa: E402
+                           read_wrdata, run_dips, supply_ripple)
 from model.characterise import RUNNING_NODES  # noqa: E402
 from model.ngspice import (EDGE, START, UI, BenchError, bus, drawn_wiring, environment,  # noqa: E402
-                           includes, operating_point, read_operating_point, run_bench, run_ngspice,
-                           start_lines, transient, transient_cost, word_launch, word_pwl,
+                           includes, operating_point, read_operating_point, report_progress, run_bench,
+                           run_ngspice, start_lines, transient, transient_cost, word_launch, word_pwl,
                            write_spiceinit)
 from model.prbs import prbs7  # noqa: E402
 
@@ -45,9 +47,11 @@ SINGLE_STARTUP_UI = 16
 # stopped and running vdrv differ by only 1.7 mV while the amplifier's states differ by 26 to 29 mV.
 START_TOLERANCE = 1e-3
 SETTLE_BAND = 0.01
+PROGRESS_UI = 10
 COMPARED_BITS = 127
 NO_RESPONSE = 0.05
 LATENCY_MAX_UI = 24        # far-end latency 21 UI at typical and fast, 22 at slow
+EYE_MARGIN = 0.025         # half the height row, for the width printed beside the row's (design review, case G2)
 TRANSMITTER = "xlane.xtx."
 RECEIVER = 100.0
 CHANNEL_NETLIST = ROOT / "channel" / "channel.spice"
@@ -56,6 +60,47 @@ FIGURE_VECTORS = ("v(rx_p)", "v(rx_n)", "v(near_p)", "v(near_n)", "i(vddip)")
 LANE_VECTORS = FIGURE_VECTORS + tuple(f"v({TRANSMITTER}{node})" for node in RUNNING_NODES)
 
 TAP_MAIN, TAP_PRE, TAP_POST = 0, 1, 2
+
+# Package supply: two bond wires on each of vdd and vss, each 1.5 mm of 25 um gold at 1 nH/mm and
+# 50 mohm/mm, with no mutual inductance taken between the two. The decap cell is on the die.
+BOND_WIRES = 2
+BOND_INDUCTANCE = 1.5e-9 / BOND_WIRES
+BOND_RESISTANCE = 0.075 / BOND_WIRES
+DIE_VECTORS = ("v(vdd_ip)", "v(vss_ip)")
+
+
+class Progress:
+    """Lines of the bench's progress in the run folder's progress.log, which make lane shows.
+
+    signoff keeps a command bench's output until the bench ends, so the lines go to a file.
+    A transient is reported every PROGRESS_UI of simulated time, and another deck every tenth
+    of its stop time.
+    """
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.path.write_text("")
+        self.started = time.monotonic()
+        self.reported = {}
+
+    def step(self, text):
+        elapsed = int(time.monotonic() - self.started)
+        with open(self.path, "a") as handle:
+            handle.write(f"{elapsed // 60:3d}:{elapsed % 60:02d}  {text}\n")
+
+    def transient(self, deck, now, stop):
+        interval = PROGRESS_UI * UI if deck == "lane" or stop is None else stop / 10
+        mark = int(now / interval)
+        if mark <= self.reported.get(deck, 0):
+            return
+        self.reported[deck] = mark
+        if deck == "lane":
+            self.step(f"transient: UI {now / UI:.0f} of {stop / UI:.0f}" if stop else
+                      f"transient: UI {now / UI:.0f}")
+        elif stop:
+            self.step(f"{deck}: {now * 1e9:.1f} of {stop * 1e9:.1f} ns")
+        else:
+            self.step(f"{deck}: {now * 1e9:.1f} ns")
 
 
 def segment_codes(pre, post):
@@ -161,23 +206,50 @@ def sources(stream, vdd, t_stop, pu_code, pre, post, launch, start=START, regist
     return lines
 
 
-def lane_instance():
+def lane_instance(vss_ip="0"):
     ports = [bus("pre_src", 7), bus("main_src", 7), bus("post_src", 7), "clk8_src", bus("ph_src", 3),
              bus("tap_src", 23), bus("sign_src", 11), bus("code_src", 4),
-             "select_src cal_clk_src cal_result near_p near_n rx_p rx_n vdd_ip vdd_bench 0 lane"]
+             f"select_src cal_clk_src cal_result near_p near_n rx_p rx_n vdd_ip vdd_bench 0 {vss_ip} lane"]
     return "xlane " + " ".join(ports)
 
 
-def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern, start=START):
+def package_lines(vdd):
+    """The IP's supply through bond wires on vdd and vss, with the decap cell between them on the die."""
+    return [f"vddip vdd_package 0 {vdd}",
+            f"lbond_vdd vdd_package vdd_wire {BOND_INDUCTANCE:.4g}",
+            f"rbond_vdd vdd_wire vdd_ip {BOND_RESISTANCE:.4g}",
+            f"lbond_vss vss_ip vss_wire {BOND_INDUCTANCE:.4g}",
+            f"rbond_vss vss_wire 0 {BOND_RESISTANCE:.4g}",
+            "xdecap vdd_ip vss_ip decap"]
+
+
+def package_start(initial, vdd):
+    """The start point of a packaged lane, from that of the same lane on the bench's supply.
+
+    The die's vdd is no longer pinned, and the package's nodes get only guesses, so that Newton
+    iteration gives the bond wires the IP's own current. A stopped point found with the package
+    in place is not used, because the transient op leaves the bond wires' current still rising.
+    """
+    guesses, pinned = initial
+    pinned = dict(pinned)
+    guesses = {**guesses, "vdd_ip": pinned.pop("vdd_ip", vdd), "vdd_package": vdd, "vdd_wire": vdd,
+               "vss_ip": 0.0, "vss_wire": 0.0, "xdecap.damp": 0.0}
+    return guesses, pinned
+
+
+def circuit(env, vdd, t_stop, stream, pu_code, pre, post, pattern, start=START, package=False):
     lines = [f"* tamseg lane, {pattern}, corner {env['SIGNOFF_CORNER']}",
              *includes(env, CHANNEL_NETLIST),
              ""]
-    lines += sources(stream, vdd, t_stop, pu_code, pre, post, word_launch(env["SIGNOFF_CORNER"]), start)
-    lines += ["", lane_instance(), f"rrx rx_p rx_n {RECEIVER:g}", ""]
+    supply = sources(stream, vdd, t_stop, pu_code, pre, post, word_launch(env["SIGNOFF_CORNER"]), start)
+    if package:
+        supply = package_lines(vdd) + [line for line in supply if not line.startswith("vddip ")]
+    lines += supply
+    lines += ["", lane_instance("vss_ip" if package else "0"), f"rrx rx_p rx_n {RECEIVER:g}", ""]
     return lines
 
 
-def write_deck(run_dir, lines, t_stop, start=None):
+def write_deck(run_dir, lines, t_stop, start=None, vectors=LANE_VECTORS):
     """The lane's transient, from the clocks stopped or, with start, from the running point.
 
     start holds Newton's guesses and the pinned node voltages of start_point.
@@ -188,7 +260,7 @@ def write_deck(run_dir, lines, t_stop, start=None):
         lines += start_lines(nodeset, held) + [""]
 
     # the channel alone has some 9,000 unknowns, so only the measured vectors are saved
-    lines += transient(t_stop, "lane.txt", LANE_VECTORS, from_nodeset=start is not None)
+    lines += transient(t_stop, "lane.txt", vectors, from_nodeset=start is not None)
 
     deck = run_dir / "lane.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -399,6 +471,64 @@ def lane_figures(wave, stream, vdd, startup_ui=STARTUP_UI, start=START):
     return eye, near_eye, energy
 
 
+def handover_figures(wave, stream, eye, near_eye, startup_ui=STARTUP_UI, start=START):
+    """Figures beside the rows: the far-end width at +-EYE_MARGIN, the peak to peak of the IP's
+    supply current and its UI-rate line over the compared bits at the near end, and the near-end
+    dips on runs of equal bits."""
+    t = wave["time"]
+    sent = stream[1:]
+    far = wave["v(rx_p)"] - wave["v(rx_n)"]
+    near = wave["v(near_p)"] - wave["v(near_n)"]
+    width = margin_width(t, far, sent, start, UI, startup_ui, COMPARED_BITS, eye, EYE_MARGIN)
+    ripple = supply_ripple(t, -wave["i(vddip)"], start + (startup_ui + near_eye.latency_ui) * UI,
+                           COMPARED_BITS, UI)
+    dips = run_dips(t, near, sent, start, UI, startup_ui, COMPARED_BITS, near_eye)
+    return width, ripple, dips
+
+
+def supply_figures(wave, near_eye, startup_ui=STARTUP_UI, start=START, package=False):
+    """Peak to peak of vdrv against the IP's vss, and of the die's vdd - vss with a package, over
+    the compared bits at the near end."""
+    t = wave["time"]
+    first = start + (startup_ui + near_eye.latency_ui) * UI
+    vss = wave["v(vss_ip)"] if package else 0.0
+    vdrv = supply_ripple(t, wave[f"v({TRANSMITTER}vdrv)"] - vss, first, COMPARED_BITS, UI)
+    print(f"vdrv_ripple_mv = {vdrv.peak_to_peak * 1e3:.2f}")
+    if package:
+        die = wave["v(vdd_ip)"] - vss
+        bounce = supply_ripple(t, die, first, COMPARED_BITS, UI)
+        print(f"die_bounce_mvpp = {bounce.peak_to_peak * 1e3:.2f}")
+        print(f"die_ui_line_mvpp = {bounce.line_peak_to_peak * 1e3:.2f}")
+        window = (t >= first) & (t <= first + COMPARED_BITS * UI)
+        print(f"die_supply_min_v = {die[window].min():.4f}")
+
+
+def print_handover(width, ripple, dips):
+    print(f"eye_width_25mv_ui = {width:.4f}")
+    print(f"supply_ripple_mapp = {ripple.peak_to_peak * 1e3:.2f}")
+    print(f"supply_ui_line_mapp = {ripple.line_peak_to_peak * 1e3:.2f}")
+    print(f"near_dip_runs = {dips.runs}")
+    print(f"near_dip_largest_mv = {dips.largest * 1e3:.2f}")
+    print(f"near_dip_smallest_mv = {dips.smallest * 1e3:.2f}")
+    print(f"near_dip_floor_mv = {dips.floor * 1e3:.2f}")
+
+
+def collect(run_dir):
+    """The eye and the handover figures of a lane run's waveform, without simulating."""
+    n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
+    stream = main_stream("prbs", n_bits)
+    wave = read_wrdata(Path(run_dir) / "lane.txt", list(LANE_VECTORS))
+    eye = measure_eye(wave["time"], wave["v(rx_p)"] - wave["v(rx_n)"], stream[1:], PRBS_START, UI,
+                      STARTUP_UI, COMPARED_BITS, (0, LATENCY_MAX_UI))
+    near_eye = measure_eye(wave["time"], wave["v(near_p)"] - wave["v(near_n)"], stream[1:], PRBS_START,
+                           UI, STARTUP_UI, COMPARED_BITS, (0, 16))
+    print(f"errors = {eye.errors}")
+    print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
+    print(f"eye_width_ui = {eye.eye_width_ui:.4f}")
+    print_handover(*handover_figures(wave, stream, eye, near_eye, STARTUP_UI, PRBS_START))
+    supply_figures(wave, near_eye, STARTUP_UI, PRBS_START)
+
+
 def print_cost(name, cpu, uis, cost):
     print(f"{name}_cpu_s = {cpu:.0f}")
     print(f"{name}_uis = {uis:.1f}")
@@ -410,24 +540,38 @@ def print_cost(name, cpu, uis, cost):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pattern", choices=("prbs", "single"), default="prbs")
+    parser.add_argument("--collect", metavar="RUN_DIR", help="figures of a finished run's lane.txt")
+    parser.add_argument("--supply", choices=("ideal", "package"), default="ideal",
+                        help="the IP's vdd and vss from the bench, or through bond wires to the decap cell")
     args = parser.parse_args()
+    package = args.supply == "package"
+    if package and args.pattern != "prbs":
+        raise BenchError("the package supply is for the PRBS lane")
+    if args.collect:
+        collect(args.collect)
+        return
 
     env = environment()
     run_dir = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     wiring = drawn_wiring(env["SIGNOFF_NETLIST"])
+    progress = Progress(run_dir / "progress.log")
+    report_progress(progress.transient)
 
     # codes: the logic around the model of this corner, or every segment on main for the wiring check
     if args.pattern == "prbs":
         from model.characterise import characterise
 
+        progress.step(f"characterisation at {env['SIGNOFF_CORNER']}: calibration sweep and step response")
         data, characterise_cpu = characterise(run_dir, dict(os.environ))
         characterise_uis = data["run_ui"]
         if "calibration" not in data:
             raise BenchError("the characterisation has no calibration sweep")
         characterisation_path = run_dir / f"characterisation_{env['SIGNOFF_CORNER']}.json"
         characterisation_path.write_text(json.dumps(data, indent=1) + "\n")
+        progress.step("logic: tamseg_ctrl finds the codes around the model")
         codes, pre, post, pu_code = find_codes(run_dir, characterisation_path)
+        progress.step(f"codes: pu_code {pu_code}, pre {pre}, post {post}")
         held = running_start(data)
         n_bits = STARTUP_UI + COMPARED_BITS + LATENCY_MAX_UI + 2
         first_edge = PRBS_START
@@ -439,23 +583,33 @@ def main():
     stream = main_stream(args.pattern, n_bits)
 
     write_spiceinit(run_dir)
-    lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge)
-    stopped, op_cpu = stopped_point(run_dir, lines)
+    lines = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge, package)
+    progress.step("running start: operating point with the clocks stopped")
+    if package:
+        ideal = circuit(env, vdd, t_stop, stream, pu_code, pre, post, args.pattern, first_edge)
+        stopped, op_cpu = stopped_point(run_dir, ideal)
+    else:
+        stopped, op_cpu = stopped_point(run_dir, lines)
     if args.pattern == "prbs":
         difference = running_difference(characterisation_path, stream[1:], pre, post)
         initial = start_point(stopped, held, running_common_mode(data), difference)
+        if package:
+            initial = package_start(initial, vdd)
     else:
         # The single 1 starts from the stopped point itself: the transmitter and the pads are
         # pinned where it left them, and Newton iteration places the channel's ladder around
         # them. From the guesses alone Newton failed and the transient op took 70 CPU s.
         initial = start_point(stopped, {})
-    deck = write_deck(run_dir, lines, t_stop, initial)
+    vectors = LANE_VECTORS + DIE_VECTORS if package else LANE_VECTORS
+    deck = write_deck(run_dir, lines, t_stop, initial, vectors)
+    progress.step(f"transient: {t_stop / UI:.0f} UI from the running point")
     lane_cpu = run_ngspice(run_dir, deck)
+    progress.step(f"transient: done in {lane_cpu:.0f} CPU s")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     lane_uis = t_stop / UI
     cost = transient_cost(run_dir / "lane.log", lane_uis)
 
-    wave = read_wrdata(run_dir / "lane.txt", list(LANE_VECTORS))
+    wave = read_wrdata(run_dir / "lane.txt", list(vectors))
 
     if args.pattern == "single":
         sign, peak = polarity(wave["time"], wave["v(near_p)"] - wave["v(near_n)"], stream)
@@ -477,13 +631,17 @@ def main():
     settled, excursion = settle_ui(wave["time"], vdrv, STARTUP_UI, first_edge)
 
     eye, near_eye, energy = lane_figures(wave, stream, vdd, STARTUP_UI, first_edge)
+    progress.step("model: the far-end eye of the same bits")
     predicted = model_eye(characterisation_path, stream[1:], pre, post)
+    progress.step(f"done: {eye.errors} errors, eye {eye.eye_height * 1e3:.2f} mV, {eye.eye_width_ui:.3f} UI")
 
     print(f"errors = {eye.errors}")
     print(f"bits = {eye.bits}")
     print(f"latency_ui = {eye.latency_ui}")
     print(f"eye_height_mv = {eye.eye_height * 1e3:.2f}")
     print(f"eye_width_ui = {eye.eye_width_ui:.4f}")
+    print_handover(*handover_figures(wave, stream, eye, near_eye, STARTUP_UI, first_edge))
+    supply_figures(wave, near_eye, STARTUP_UI, first_edge, package)
     print(f"near_eye_height_mv = {near_eye.eye_height * 1e3:.2f}")
     print(f"near_latency_ui = {near_eye.latency_ui}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
