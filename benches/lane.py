@@ -35,9 +35,9 @@ from model.prbs import prbs7  # noqa: E402
 #
 # The model takes the bits before the stream to repeat its first bit, so the stream starts in
 # the PRBS's run of seven ones, which the retimers' held state also sends, and the pads start at
-# the difference that the model gives a long run of ones. From the stopped difference instead
-# (309 mV at ss, 1.14 V, -40 C against 118 mV) the channel's slow tail lifted the early
-# compared zeros and the transistor eye read 15 % under the model's.
+# the difference that the model gives a long run of ones. Started at the stopped difference
+# (309 mV at ss, 1.14 V, -40 C, where the model gave the stream's first zeros -118 mV), the
+# channel's slow tail lifted the early compared zeros and the model read the eye 15 % high.
 PRBS_START = 100e-12
 STARTUP_UI = 40
 SINGLE_STARTUP_UI = 16

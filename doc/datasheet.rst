@@ -974,9 +974,14 @@ The lane starts from the running point that its own characterisation reached. Th
 characterisation's last 4 UI give vdrv, the error amplifier's two integrator nodes and the
 pads' common mode. The lane finds the stopped operating point of its own deck once, with the
 channel replaced by its DC resistance (12.013 ohm a leg), pins the
-transmitter there with the three bias states at their running values and the pads at the
-running common mode, and lets Newton iteration place the channel, which carries no common-mode
-current at DC, around the moved pads. Its clocks are held for only 100 ps, as in the UI before
+transmitter there with the three bias states at their running values, and pins the pads at the
+running common mode and at the difference that the model gives a long run of the stream's first
+bit at the channel's DC. The stream starts in the PRBS's run of seven ones, which the held
+retimers also send, so the channel starts from the history that the model assumes. Newton
+iteration places the channel, the pads' capacitors and the far end, which are linear and carry no
+common-mode current at DC, around the moved pads from no guess of their own, because guesses
+there made Newton fail at ff, 1.14 V, 105 C (design failures, "The lane at ff, 1.14 V, 105 C fell
+back on the stopped point"). Its clocks are held for only 100 ps, as in the UI before
 their first edge (ph2 and ph3 high). vdrv is within 1 % of its running value after 4 UI, and
 the compared bits start after 40 UI, because the edges' tails reach that far back over the
 constant bits ahead of the stream. Against the start from the clocks stopped with 64 UI of

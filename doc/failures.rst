@@ -1375,3 +1375,82 @@ corner.
 The low check is left as it was. Its inputs see 13.3 to 13.8 kohm on inp against 17.0 kohm on
 inn at typical, but it keeps more than 140 mV of margin at code 0 at every corner. The
 ``strongarm`` bench does not hold the replica, so its figures are unchanged.
+
+The lane at ff, 1.14 V, 105 C fell back on the stopped point
+------------------------------------------------------------
+
+The lane's transient starts from an operating point that Newton iteration finds, with ``.ic``
+lines that pin the transmitter at its stopped point, hold the driver bias's three slow states at
+the characterisation's running values and move the pads to the running common mode, and with
+``.nodeset`` guesses for the rest. Only Newton honours the ``.ic`` lines. When it fails, ngspice
+runs the transient op, which drops them, and the run starts from the clocks stopped. That
+happened with ff transistors at 1.14 V and 105 C (design review, case G4). ``signoff sim`` of
+``lane`` there at commit 2bfd6ba started with xbias.zero 59.15 mV and vdrv 6.06 mV from the held
+values, vdrv settled after 43 UI with an excursion of 67.93 mV, and the rows
+``lane_running_start`` and ``lane_vdrv_settling`` failed.
+
+Hand runs of that bench's own deck to its first time point showed which part of the start stops
+Newton.
+
+=================================================================  ==========================
+Start                                                              Newton
+=================================================================  ==========================
+as the bench wrote it                                              failed
+the three states held at their stopped values                      failed
+the driver bias's other nodes pinned at the stopped point as well  failed
+pads at the stopped common mode, states held or stopped            converged in 7 iterations
+pads moved, no guess on the pads' followers                        converged in 6 iterations
+pads moved, guesses on the near pads' capacitor nodes only         converged
+pads moved, guesses on the far pads and the receiver only          failed
+=================================================================  ==========================
+
+The guesses on the far end (rx_p, rx_n and the far pads' capacitor nodes), which the bench took
+from the stopped point moved by the common-mode shift (22.5 mV at this case), are what stopped
+Newton. At the three corners the shift is 65 to 427 mV and Newton converged with the same kind
+of guesses, so the size of the move is not the cause, and why they fail at this case alone was
+not found. They are not needed, because the channel, the pads' capacitors and the far end are
+linear and carry no common-mode current at DC, so Newton places them from the pinned pads. The
+lane now gives them no guess. Started that way, the lane decks of commit 2bfd6ba at typical, slow
+and fast (8 Newton iterations each) and hand runs at ss, 1.14 V, −40 C also converged. The lane
+at ff, 1.14 V, 105 C is recorded in the crossed corners.
+
+The model read the slow and cold eye 15 % high against a lane that started elsewhere
+------------------------------------------------------------------------------------
+
+The model takes the bits before the stream to repeat its first bit, so it predicts the far end of
+a channel that has carried that bit for ever. The transistor lane started from its stopped point
+instead. With ss transistors at 1.14 V and −40 C (design review, case G5) the pads began at their
+stopped difference of 309 mV, because the retimers' held state sends ones and the stage then
+draws more current than when running, while the stream began with six zeros, for which the model
+gives −118 mV at the channel's DC. The transmitter also sent its held ones for the 6 UI of its
+pipeline. The channel's slow tail carried that history into the compared bits. On the same bits,
+the far end less the model's fell from about 75 mV at the first bit to 12 mV at bit 40, where the
+compared bits start, and 2 mV at bit 100, and it lifted the early zeros that set the transistor
+eye (84.74 against 97.41 mVppd, ``signoff sim`` of ``lane`` at commit 2bfd6ba). The lane's own near
+end, passed through the channel's near-to-far transfer, gave its far end within 1 mV on 4-UI
+means, so the channel model was not at fault.
+
+The stream now starts in the PRBS's run of seven ones, which the held retimers also send, and the
+pads start at the running common mode and at the difference that the model gives a run of ones at
+the channel's DC (``start_difference_mv``, 117.7 mV there). Hand runs of the same lane with its
+characterisation and codes:
+
+===========================================================  ==========  ==========  =========
+Start                                                        Transistor  Model       Error
+                                                             (mVppd)     (mVppd)     (%)
+===========================================================  ==========  ==========  =========
+stopped difference, stream from the PRBS's start (2bfd6ba)   84.74       97.41       14.96
+pads at +118 mV, the sign of the held ones                   87.14       97.41       11.77
+pads at −118 mV, the model's level of the first bit          88.79       97.41       9.71
+stream from the run of seven ones, pads at +117.7 mV         87.28       96.84       10.96
+===========================================================  ==========  ==========  =========
+
+With the new start the slow drift of the far end against the model is gone (under 3 mV from the
+first bit on). What remains is a pattern-dependent difference of about ±5 mV, which lowers the
+worst ones and raises the worst zeros. Part of it is the edge. A characterisation run with all
+twelve segments on the step (the bench's own deck with every segment on pre, by hand) gives the
+same settled level per segment (35.40 mV) but an edge about 10 ps later (half-height crossing at
+1.346 against 1.321 UI), and the model with those edges reads 94.01 mVppd instead of 96.84, so
+about 3 mV of the 9.6 mV. The rest was not found. The model keeps the one-segment edges, because
+a change there moves every corner's model figures and the timing margin row, which were not
+rerun for it.
