@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {on-die decoupling of the IP's vdd, behind two bond wires a rail (1.5 nH of loop, 76 mohm)} -300 -220 0 0 0.3 0.3 {}
-T {CF: 27 x 70 x 70 um, 199 pF typ, 0.32 ohm at 2.5 GHz:} -120 -150 0 0 0.25 0.25 {}
-T {the 16 to 34 mApp UI-rate current then moves vdd - vss by about 6 mVpp} -120 -130 0 0 0.25 0.25 {}
+T {on-die decoupling of the IP's vdd, behind two bond wires a rail (1.5 nH and 75 mohm of loop)} -300 -220 0 0 0.3 0.3 {}
+T {CF: 27 x 70 x 70 um, 199 pF typ, 0.32 ohm at 2.5 GHz, so the 2.5 GHz line} -120 -150 0 0 0.25 0.25 {}
+T {(7 to 18 mApp) of the 16 to 34 mApp UI-rate current moves vdd - vss by 6 mVpp at most} -120 -130 0 0 0.25 0.25 {}
 T {CD and RD: 54 x 70 x 70 um with 146 ohm each, 398 pF through 2.70 ohm typ,} 180 -150 0 0 0.25 0.25 {}
 T {about sqrt(1.5 nH / 199 pF): the bond wires' resonance with CF (290 MHz, 96 ohm)} 180 -130 0 0 0.25 0.25 {}
 T {is damped to a 3.6 ohm peak near 220 MHz} 180 -110 0 0 0.25 0.25 {}
