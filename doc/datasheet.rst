@@ -657,6 +657,88 @@ The bit centres of the runs lie at 82 mV or more at slow (93 and 106 mV at typic
 so the level loses up to two thirds of itself once a UI. At slow the dips spread from 17 to
 54 mV between runs, while at typical and fast every run dips by about the same.
 
+Package supply
+~~~~~~~~~~~~~~
+
+Every other bench feeds the IP from an ideal source. ``make lane-supply`` runs the lane at slow
+with the IP's vdd and vss through a package of the project's own. Each rail has two bond wires,
+each 1.5 mm of 25 um gold taken at 1 nH/mm and 50 mohm/mm with no mutual inductance between the
+pair, which gives 0.75 nH and 37.5 mohm a rail. The die holds the decap cell between vdd and vss.
+The bench's buffers, the channel and the far-end pads stay on the bench's ground, and the
+characterisation and the codes are those of the ideal supply. The bench is ``lane_supply`` in
+``signoff/tamseg.toml``, with no row.
+
+.. list-table:: The decap cell (typical values)
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Value
+     - Sized for
+   * - CF
+     - 27 cap_cmim, 70 by 70 um
+     - 199 pF
+     - 0.32 ohm at 2.5 GHz, so the supply current's 2.5 GHz line (7 to 18 mApp of the 16 to
+       34 mApp peak to peak) moves vdd − vss by 6 mVpp at most
+   * - CD and RD
+     - 54 cap_cmim, 70 by 70 um, each through an rppd of 4 by 1.98 um (146 ohm)
+     - 398 pF through 2.70 ohm
+     - damping the bond wires' resonance with CF (290 MHz and 96 ohm with CF alone), with RD
+       about sqrt(1.5 nH / 199 pF); the impedance at the die then peaks at 3.6 ohm near
+       220 MHz, computed from the values in this table
+
+The 81 capacitors take 0.40 mm² of MIM, which lies between Metal5 and TopMetal1 and so can sit
+over the transmitter's devices.
+
+The run is ``make lane-supply`` (``signoff sim signoff/tamseg.toml lane_supply --corner slow``)
+on commit a3eb3e7, 15 minutes of wall time and 928 CPU s. It is set beside the slow lane on the
+ideal supply (commit 2bfd6ba, as above). Both windows are the compared bits at the near end.
+With the package, the supply current is the one in the bond wire.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at slow
+     - Ideal supply
+     - Package supply
+   * - bit errors, 127 bits compared
+     - 0
+     - 0
+   * - far-end eye height (mVppd)
+     - 85.21
+     - 85.05
+   * - far-end eye width at 0 V and at ±25 mV (UI)
+     - 0.859, 0.516
+     - 0.859, 0.516
+   * - vdrv ripple against the die's vss (mV)
+     - 11.93
+     - 13.94
+   * - die's vdd − vss, peak to peak (mVpp)
+     -
+     - 12.23
+   * - its 2.5 GHz line (mVpp)
+     -
+     - 2.09
+   * - lowest die supply (V)
+     - 1.14
+     - 1.1333
+   * - supply current from the source, peak to peak (mApp)
+     - 16.03
+     - 6.28
+   * - energy per bit (pJ)
+     - 7.922
+     - 7.912
+   * - vdrv's largest excursion from its running mean, settling (mV, UI)
+     - 14.96, 6
+     - 16.72, 4
+
+The bounce at the die is mostly slower than the UI: 9.94 mVpp of the 12.23 lies below
+1.25 GHz, where the data pattern's share of the current meets the damped resonance. The die's
+vss moves by 42.5 mVpp against the bench's ground and its vdd by 43.3 mVpp, nearly together,
+because the output current returns through the channel and not through the vss wires. The
+bench's clock and word buffers drive the transmitter from that ground, and the lane still read no
+error.
+
 Energy
 ------
 

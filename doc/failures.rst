@@ -1375,3 +1375,17 @@ corner.
 The low check is left as it was. Its inputs see 13.3 to 13.8 kohm on inp against 17.0 kohm on
 inn at typical, but it keeps more than 140 mV of margin at code 0 at every corner. The
 ``strongarm`` bench does not hold the replica, so its figures are unchanged.
+
+
+The packaged lane's first transient stopped at its initial point
+----------------------------------------------------------------
+
+The first deck of the lane with bond wires and the decap cell (slow, built by hand with the
+characterisation of the slow lane on 2bfd6ba) took its stopped operating point with the package
+in place. The transient op ends while the bond wires' current is still rising, so it left
+7.5 mV across each inductor, and the lane's start pinned both ends of them at those voltages.
+The initial point then forced 7.5e7 A through the vdd wire and ngspice stopped with "Timestep
+too small". The packaged lane now takes its stopped point with the ideal supply, as the lane does,
+and leaves the die's vdd and the package's nodes to Newton iteration with guesses only, so the
+bond wires start with the IP's own current (0 mV off the running point in ``make lane-supply`` on
+a3eb3e7).

@@ -108,6 +108,10 @@ lane at the typical corner:
 
     make lane
 
+It prints each step of the bench and the transient's UI as the run goes, since signoff shows a
+bench's own output only when it ends. `make lane-supply` runs the same lane at slow with the IP's
+supply through bond wires and the decap cell (datasheet, Package supply).
+
 Run the tests and the sign-off as CI does (`.ci/run` calls this):
 
     make test
