@@ -735,9 +735,10 @@ With the package, the supply current is the one in the bond wire.
 The bounce at the die is mostly slower than the UI: 9.94 mVpp of the 12.23 lies below
 1.25 GHz, where the data pattern's share of the current meets the damped resonance. The die's
 vss moves by 42.5 mVpp against the bench's ground and its vdd by 43.3 mVpp, nearly together,
-because the output current returns through the channel and not through the vss wires. The
-bench's clock and word buffers drive the transmitter from that ground, and the lane still read no
-error.
+so the vdd and vss wires carry different currents. The likely cause is the output current that
+returns through the channel rather than through the vss wires, which this run saves no vector to
+separate. The bench's clock and word buffers drive the transmitter from that ground, and the
+lane still read no error.
 
 Energy
 ------
