@@ -735,10 +735,12 @@ With the package, the supply current is the one in the bond wire.
 The bounce at the die is mostly slower than the UI: 9.94 mVpp of the 12.23 lies below
 1.25 GHz, where the data pattern's share of the current meets the damped resonance. The die's
 vss moves by 42.5 mVpp against the bench's ground and its vdd by 43.3 mVpp, nearly together,
-so the vdd and vss wires carry different currents. The likely cause is the output current that
-returns through the channel rather than through the vss wires, which this run saves no vector to
-separate. The bench's clock and word buffers drive the transmitter from that ground, and the
-lane still read no error.
+so the vdd and vss wires carry different currents. A scratch run of the packaged lane's first
+40 UI at slow, with the wires' currents saved (a deck by hand from the lane of commit a3eb3e7,
+not kept), gave them 5.3 and 4.8 mApp and a difference of 3.3 mApp, which is the current that
+leaves or enters the die through its pads and its clock and word inputs and returns by the bench's
+ground. At 0.75 nH a wire, a few mA changing within an edge are enough for 40 mV. The bench's
+clock and word buffers drive the transmitter from that ground, and the lane still read no error.
 
 Energy
 ------
