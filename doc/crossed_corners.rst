@@ -251,6 +251,107 @@ shorten it also cut the overlap at the locked corners and with it the segment's 
 so the design is unchanged and the case is listed as open. The design failures give the
 attempts under "The pulse is too wide at the slow corner with rppd at its best case".
 
+The lane at two crossed cases
+-----------------------------
+
+The whole lane bench (characterisation, the logic around the model for the codes, and the
+transistor lane with the extracted output stage, which the lane includes itself) was run at two
+crossed cases with ``signoff sim signoff/tamseg.toml lane`` and the options of the table above.
+The logic found pu_code 0 in both. The first run of each case is from commit 2bfd6ba and the
+second from commit 2343273, whose lane starts the stream in the PRBS's run of seven ones, pins the
+pads at the model's level of that run and gives the far end no guess (design failures, "The lane
+at ff, 1.14 V, 105 C fell back on the stopped point" and "The model read the slow and cold eye
+15 % high against a lane that started elsewhere").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.14 V, 105 C (2bfd6ba)
+     - ff, 1.14 V, 105 C (2343273)
+     - ss, 1.14 V, −40 C (2bfd6ba)
+     - ss, 1.14 V, −40 C (2343273)
+     - Limit
+   * - Errors in the bits compared
+     - 0 in 127
+     - 0 in 127
+     - 0 in 127
+     - 0 in 127
+     - 0
+   * - Allocation found (pre, post)
+     - 0, 4
+     - 0, 4
+     - 0, 3
+     - 0, 3
+     -
+   * - Far-end eye height (mVppd)
+     - 97.68
+     - 97.92
+     - 84.74
+     - 87.28
+     - 50 at the slow corner
+   * - Far-end eye width (UI)
+     - 0.8750
+     - 0.8750
+     - 0.8594
+     - 0.8594
+     - 0.55
+   * - Model's eye on the same bits (mVppd)
+     - 103.23
+     - 104.15
+     - 97.41
+     - 96.84
+     -
+   * - Model error (%)
+     - 5.68
+     - 6.37
+     - 14.96
+     - 10.96
+     - 20
+   * - Largest held state off the running point at the start (mV)
+     - 59.147 (xbias.zero, missed)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 1
+   * - vdrv settled after (UI), largest excursion of a UI mean (mV)
+     - 43, 67.93
+     - 0, 6.91
+     - 5, 19.57
+     - 5, 19.66
+     - 40 UI
+   * - Pads' difference, stopped and at the start (mV)
+     - 98.4, 98.4
+     - 98.4, 91.3
+     - 309.0, 309.0
+     - 309.0, 117.7
+     -
+   * - Energy (pJ/bit)
+     - 9.248
+     - 9.306
+     - 7.882
+     - 7.884
+     - 18 at typical
+   * - CPU (s)
+     - 1019
+     - 871
+     - 944
+     - 903
+     -
+
+The width at ±25 mV (design review, case G2) was printed only by the later runs, 0.5781 UI at
+ff, 1.14 V, 105 C and 0.5469 UI at ss, 1.14 V, −40 C.
+
+At ff, 1.14 V, 105 C the first run missed its running start, fell back on the stopped point and
+failed the rows ``lane_running_start`` and ``lane_vdrv_settling`` there. It now starts on the
+held states, and vdrv stays within 1 % of its running value from the first UI.
+
+At ss, 1.14 V, −40 C the model still reads the eye 11 % high, against 2 to 6 % at the three
+corners and at ff, 1.14 V, 105 C. The drift that the start caused is gone, and what remains is a
+pattern-dependent difference of about ±5 mV on the worst bits. About 3 mV of the 9.6 mV is the
+edge, which is 10 ps later when all twelve segments switch in the cold than when one does, and the
+rest was not found. The model's row (within 20 %) is met at both cases.
+
 Calibration margin at code 0
 ----------------------------
 

@@ -1446,7 +1446,8 @@ means, so the channel model was not at fault.
 The stream now starts in the PRBS's run of seven ones, which the held retimers also send, and the
 pads start at the running common mode and at the difference that the model gives a run of ones at
 the channel's DC (``start_difference_mv``, 117.7 mV there). Hand runs of the same lane with its
-characterisation and codes:
+characterisation and codes gave the following, and ``signoff sim`` of ``lane`` there at commit
+2343273 repeated the last row to the digit.
 
 ===========================================================  ==========  ==========  =========
 Start                                                        Transistor  Model       Error
