@@ -346,8 +346,8 @@ At ff, 1.14 V, 105 C the first run missed its running start, fell back on the st
 failed the rows ``lane_running_start`` and ``lane_vdrv_settling`` there. It now starts on the
 held states, and vdrv stays within 1 % of its running value from the first UI.
 
-At ss, 1.14 V, −40 C the model still reads the eye 11 % high, against 2 to 6 % at the three
-corners and at ff, 1.14 V, 105 C. The drift that the start caused is gone, and what remains is a
+At ss, 1.14 V, −40 C the model still reads the eye 11 % high, against 2.68 to 5.77 % at the three
+corners with the same start (commit 9bb4e7a) and 6.37 % at ff, 1.14 V, 105 C. The drift that the start caused is gone, and what remains is a
 pattern-dependent difference of about ±5 mV on the worst bits. About 3 mV of the 9.6 mV is the
 edge, which is 10 ps later when all twelve segments switch in the cold than when one does, and the
 rest was not found. The model's row (within 20 %) is met at both cases.

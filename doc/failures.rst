@@ -1468,3 +1468,20 @@ same settled level per segment (35.40 mV) but an edge about 10 ps later (half-he
 about 3 mV of the 9.6 mV. The rest was not found. The model keeps the one-segment edges, because
 a change there moves every corner's model figures and the timing margin row, which were not
 rerun for it.
+
+At the three corners the new start leaves the rows met and moves the model's error up by 0.6 to
+2 points, because the old start's history had partly offset the model's own excess there
+(``signoff sim`` of ``lane`` at commit 9bb4e7a against 2bfd6ba).
+
+==========  ========================  ========================  ======================
+Corner      Transistor eye (mVppd)    Model eye (mVppd)         Model error (%)
+==========  ========================  ========================  ======================
+typical     99.15 (100.31)            104.87 (104.14)           5.77 (3.82)
+slow        85.10 (85.21)             89.86 (89.01)             5.59 (4.45)
+fast        114.32 (114.07)           117.38 (116.40)           2.68 (2.04)
+==========  ========================  ========================  ======================
+
+Every run had 0 errors in 127 bits, all three held states 0.000 mV from the running point and
+vdrv settled after 4, 6 and 4 UI. The pads started at 90.1, 78.8 and 100.7 mV against stopped
+differences of 168.5, 101.9 and 235.0 mV. The wiring check (``signoff sim`` of ``polarity`` at
+typical, commit 9bb4e7a) found its start by Newton iteration as well and read sign 1 in 254 CPU s.
