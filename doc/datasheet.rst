@@ -39,6 +39,104 @@ switched.
 Segments are allocated as a thermometer code, pre first, then post, then main. The pre and post
 segments run with sign 1, which inverts their stream and gives the FFE its negative taps.
 
+Handover
+--------
+
+The edge that closes window k of a segment opens window k+1. On it the outgoing generator drops
+enable through MED, MGE lifts its output PMOS's gate, and MNS pulls the pulse node to ground
+through the foot, while the incoming generator pulls its gate low through MNA and MNE and its
+pulse node rises from the precharge to vdrv. The rising path is one stage shorter, so the incoming
+node crosses half height first, 26.9 ps ahead at typical (39.2 ps at slow, 14.9 ps at fast). The
+MUX current follows its gate only above the device's threshold, about 0.46 V at typical, so a
+lead at half height does not by itself hold the segment's current. The closing edge also lifts
+the outgoing node above vdrv through the output devices, and the opening edge pulls the incoming
+node down by a similar amount.
+
+The ``handover`` bench runs two adjacent generators of one segment on their lane phases and
+clock buffers, with vdrv from driver_bias, each output into a MUX device with its drain at the
+nominal low output level. It hands over p to p, p to n, n to n and n to p, and for each it takes
+the sum of the four MUX currents from 200 ps after the outgoing node crosses half of vdrv on its
+way up to 200 ps after the incoming one does, as a fraction of the on current. The on current is
+the mean of that sum over the middle 200 ps of both pulses. The rows hold the lowest and the
+highest value of the four handovers between 0.8 and 1.25.
+
+The generator does not meet them yet (``signoff sim`` of ``handover`` on 698d933, generator of
+2bfd6ba; ``pulse`` with the same generator). The four handovers agree within 0.02, and the table
+gives the p to p handover for the crossing and the time under 0.9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Slow, rppd 234 ohm/sq
+     - Row
+   * - summed current, lowest (of on)
+     - 0.559
+     - 0.702
+     - 0.340
+     - 0.969
+     - at least 0.8
+   * - summed current, highest (of on)
+     - 1.312
+     - 1.214
+     - 1.408
+     - 1.143
+     - at most 1.25
+   * - the two currents cross at (of on)
+     - 0.28
+     - 0.36
+     - 0.18
+     - 0.49
+     -
+   * - time under 0.9 of on (ps)
+     - 68
+     - 69
+     - 71
+     - 0
+     -
+   * - outgoing node, on the edge and at its peak (V)
+     - 0.865, 0.960
+     - 0.932, 1.007
+     - 0.812, 0.920
+     - 1.001, 1.065
+     -
+   * - incoming node, on the edge and at its lowest (V)
+     - 0.273, 0.147
+     - 0.217, 0.125
+     - 0.320, 0.187
+     - 0.244, 0.164
+     -
+   * - pulse width at half height (UI)
+     - 1.067
+     - 1.097
+     - 1.037
+     - 1.129
+     - 0.9 to 1.1
+   * - MUX current while precharged, of its on current
+     - 0.57 %
+     - 0.27 %
+     - 1.66 %
+     - 0.40 %
+     - at most 5 %
+   * - pulse generators' share of the energy (pJ/bit)
+     - 1.61
+     - 1.51
+     - 1.73
+     - 1.58
+     -
+
+A redesign with a pull-down on each pulse node driven by an inverter of enable from vdrv, and a
+dummy PMOS on enable that takes back the closing edge's charge (commit 36191b6), gave 0.82 / 1.21,
+0.83 / 1.19, 0.72 / 1.25 and 0.87 / 1.14 (lowest / highest, typical, slow, fast, crossed case),
+1.096, 1.090, 1.082 and 1.082 UI of width, 0.03, 0.003, 3.2 and 0.002 % of off current and 2.79,
+2.60, 3.01 and 2.71 pJ/bit for the generators (hand runs of the ``handover`` and ``pulse`` decks
+with its netlist). It cut the switching segment current at slow to 0.642 mA and raised the slow
+vdrv ripple to 24.3 mV (``signoff sim`` of ``driver_bias`` on 36191b6), so it was not kept and
+the generator above is the one in the design. The design failures give the attempts.
+
 Driver bias
 -----------
 

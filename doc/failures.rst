@@ -1467,3 +1467,79 @@ same settled level per segment (35.40 mV) but an edge about 10 ps later (half-he
 about 3 mV of the 9.6 mV. The rest was not found. The model keeps the one-segment edges, because
 a change there moves every corner's model figures and the timing margin row, which were not
 rerun for it.
+
+The summed MUX current dips at every handover
+---------------------------------------------
+
+The ``handover`` bench adds the MUX currents of two adjacent generators of one segment, from the
+middle of one pulse to the middle of the next, and divides by the on current. With the present
+generator the sum falls to 0.702, 0.559 and 0.340 of on at slow, typical and fast and rises to
+1.214, 1.312 and 1.408, and the crossed case (slow, rppd at 234 ohm per square) gives 0.969 and
+1.143 (``signoff sim`` of ``handover`` on 698d933, whose generator is that of 2bfd6ba). The rows
+ask for 0.8 to 1.25.
+
+The closing edge of window k is the opening edge of window k+1. At typical the incoming gate falls
+from 1.17 V, not from vdrv, and takes 80 ps to reach 0.1 V, so the output PMOS turns on about 60 ps
+after ph_b crosses half supply. Its falling gate pulls the incoming pulse node from 0.27 to 0.15 V,
+and the outgoing gate's rise lifts the outgoing node from 0.865 to 0.960 V, which alone gives 1.34
+of on before the incoming device conducts. The incoming node then rises from 0.43 to 0.71 V in
+35 ps and needs another 50 ps to reach 0.85 V, while the outgoing one falls from 0.86 to 0.43 V
+in 25 ps. The MUX device conducts 3 % of on at 0.48 V and 48 % at 0.71 V, so the current rises far
+more slowly than it falls.
+
+We shifted the outgoing current in time in a hand run of the deck at typical and read the sum at
+each shift, and compared the runs below at slow and fast. With these edges the sum reaches 0.8 only where the width at half height is 1.10, 1.115 and 1.095
+UI (typical, slow, fast), at the limit of the width row, and the outgoing node's lift keeps the
+maximum at 1.30 to 1.40 whatever the lead. The edges themselves have to change, not only their
+timing. The following were tried in hand runs of the ``handover`` deck with the changed netlist
+(minimum / maximum of the sum, and the width at half height in UI):
+
+================================  ==============  ==============  ==============  ===========
+Change                            typical         slow            fast            crossed
+================================  ==============  ==============  ==============  ===========
+none                              0.56 / 1.31     0.70 / 1.21     0.34 / 1.41     0.97 / 1.14
+  width                           1.067           1.098           1.037           1.130
+MPO 16 um, MNA, MNE 3.2 um,       0.48 / 1.37     0.34 / 1.26     0.28 / 1.49     0.58 / 1.18
+MGE 4 um, MNS 6 um
+MGE 2 um                          0.92 / 1.28     1.00 / 1.36     0.64 / 1.35     1.00 / 1.58
+  width                           1.130           1.200           1.079           1.231
+MNA, MNE 3.6 um                   0.93 / 1.37     1.00 / 1.26     0.71 / 1.39     1.00 / 1.50
+  width                           1.127           1.167           1.083           1.198
+RW 16 um (higher precharge)       0.75 / 1.30     0.83 / 1.20     0.58 / 1.40
+  width                           1.096           1.119           1.076
+3.4 fF from enable to p,          0.77 / 1.15     0.83 / 1.33     0.59 / 1.07     0.86 / 1.54
+MEA, MEB, MGA, MGB, MGD 1 um
+  width                           1.135           1.212           1.084           1.241
+direct pull-down, see below       0.82 / 1.21     0.83 / 1.19     0.72 / 1.25     0.87 / 1.14
+  width                           1.096           1.090           1.082           1.082
+================================  ==============  ==============  ==============  ===========
+
+A larger output device with stronger gate drive made the incoming node's dip deeper (0.06 V at
+typical), and the sum fell further. Timing alone and a higher precharge lengthen the overlap,
+which widens the pulse at every corner. A capacitor from enable to the
+pulse node took back most of the outgoing node's lift (0.82 V against 0.92 V at fast), but it
+loads enable, which then rose too late at slow, and it lifted the precharge.
+
+The last design (commit 36191b6) changed the edges. An inverter of enable supplied from vdrv
+drives a 6 um pull-down on each pulse node that ends the pulse without the foot, so the fall is
+fast at slow and the end comes later where vdrv is lowest. A 5 um PMOS with source and drain on
+the pulse node and its gate on enable takes back the charge that the output devices put on the
+node as the gate rises. MPO is 16 um, MNA 3 um, MNE 6 um and MGE 7 um (both in two fingers), MED
+3 um, MEA and MEB 1.3 um so that enable still rises before the window at slow, MNB 4 um and RW
+10 um. It met both handover rows at typical, slow and the crossed case, and the width rows at
+every corner including the crossed one (1.082 UI). At fast the sum still fell to 0.72. The
+``driver_bias`` bench on that commit, however, gave 0.642 mA of segment current at slow against
+0.65 mA and 24.3 mV of vdrv ripple against 20 mV (``signoff sim`` of ``driver_bias``, slow),
+against 0.659 mA and 13.8 mV for the present generator (CI run of e7c3330). Hand runs with a 3 um pull-down, or a
+1.5 um inverter and a 4 um pull-down, kept 0.652 and 0.665 mA but still gave 22.3 and 21.8 mV.
+The design also cost energy: the generators' share rose from 1.61 to 2.79 pJ/bit at typical
+(``pulse``), and the clock pins grew from 9.5 to 11.5 fF (ph_a) and from 28.6 to 30.0 fF (ph_b)
+per generator, which takes a lane phase net to about 690 fF against the 640 fF that the clock
+buffer was sized for. It was not kept, because it misses two rows that the present design meets.
+
+The present generator stays, and ``handover_current`` and ``handover_overshoot`` stay open. A
+design that meets them has to bring the sum to 0.8 at fast, where the pulse (1.082 UI) is still
+shorter than its edges need, and keep vdrv's ripple and the slow segment current. Two causes of
+the ripple are likely and neither was measured on its own: the draw from vdrv at each handover,
+where the pull-down fights the output PMOS before the gate has risen, and vdrv still settling in
+the ripple window (62 UI of settling at slow against 57).
