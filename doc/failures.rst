@@ -1539,7 +1539,11 @@ buffer was sized for. It was not kept, because it misses two rows that the prese
 
 The present generator stays, and ``handover_current`` and ``handover_overshoot`` stay open. A
 design that meets them has to bring the sum to 0.8 at fast, where the pulse (1.082 UI) is still
-shorter than its edges need, and keep vdrv's ripple and the slow segment current. Two causes of
-the ripple are likely and neither was measured on its own: the draw from vdrv at each handover,
-where the pull-down fights the output PMOS before the gate has risen, and vdrv still settling in
-the ripple window (62 UI of settling at slow against 57).
+shorter than its edges need, and keep vdrv's ripple and the slow segment current. The design of 36191b6
+drew 10.0 and 14.9 fC per generator and UI from vdrv at typical and slow, against 4.19 and 6.61
+for the present generator (``pulse``), through the inverter on vdrv and the pull-down fighting
+the output PMOS before its gate has risen. vdrv then settles later (62 UI at slow against 57), and
+most of the ripple figure is that settling. In a hand run of the ``driver_bias`` deck at slow
+with the 1.5 um inverter and 4 um pull-down, vdrv moved by at most 13.6 mV within each 4 UI of the
+row's window, while its 4-UI mean still rose from 0.905 to 0.917 V across it. A design that meets
+the handover rows has to draw no more from vdrv than the present one.
