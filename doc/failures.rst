@@ -1465,7 +1465,9 @@ worst ones and raises the worst zeros. Part of it is the edge. A characterisatio
 twelve segments on the step (the bench's own deck with every segment on pre, by hand) gives the
 same settled level per segment (35.40 mV) but an edge about 10 ps later (half-height crossing at
 1.346 against 1.321 UI), and the model with those edges reads 94.01 mVppd instead of 96.84, so
-about 3 mV of the 9.6 mV. The rest was not found. The model keeps the one-segment edges, because
+about 3 mV of the 9.6 mV. vdrv is not the cause either, because the characterisation sent its
+step at bit 72 with vdrv's 4-UI means within 0.84 mV of each other and vdrv drifted 0.60 mV after
+it. The rest was not found. The model keeps the one-segment edges, because
 a change there moves every corner's model figures and the timing margin row, which were not
 rerun for it.
 
