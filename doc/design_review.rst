@@ -451,6 +451,92 @@ one block bench at the case in doubt, and the model was run on channels of other
        250 GHz and its 1 UI pulse is the pulse of scikit-rf's S21 of the line within 2 % of the
        peak; the link is finite at length scales of 0.57, 0.7 and 0.79; a cascade of two arms by hand.
 
+Lane that met the specification
+-------------------------------
+
+Once the lane met the specification, the netlists and the CI run's waveforms were read again and
+copies of the pulse decks were run, and the lane was run at four crossed cases with the codes the
+logic found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The MUX current dips at every handover. One generator's MUX current plus the same current
+       one UI later goes from 1.21 to 0.70 of the on current at slow, 1.31 to 0.56 at typical and
+       1.41 to 0.34 at fast, because the incoming gate conducts only past the threshold while the
+       outgoing one is already falling, and the closing edge lifts the outgoing node through the
+       output devices. The pulse-width row at half height does not see it.
+     - serious
+     - Open. The handover is now held as a current by rows of its own (at least 0.8 and at most
+       1.25 of the on current, at every corner and at slow with rppd at its best case). Six
+       changes to the generator were tried (design failures). The best, a direct pull-down from
+       an inverter of enable and a dummy PMOS that takes back the closing feedthrough (commit
+       36191b6), reached 0.82 to 1.21, 0.83 to 1.19 and 0.72 to 1.25 at typical, slow and fast,
+       but it drew 2.3 times the charge from vdrv, and the ``driver_bias`` bench at slow gave
+       0.642 mA of segment current and 24.3 mV of vdrv ripple against rows of 0.65 mA and 20 mV,
+       so it was not kept. ``handover_current`` and ``handover_overshoot`` stand in
+       ``signoff/pending`` with their best figures.
+     - The ``handover`` bench (``benches/handover.sp``, four handovers of two adjacent
+       generators) and its four rows; ``tests/test_handover_bench.py``. The lane prints the
+       supply current's peak to peak and its 2.5 GHz line and the near-end dips on runs of equal
+       bits (24.3, 16.0 and 33.4 mApp at typical, slow and fast, ``signoff sim`` of ``lane`` on
+       2bfd6ba), with the measurement tests in ``tests/test_measure.py``.
+   * - G2
+     - The far-end eye width is taken at the zero line alone (0.859 UI at slow), while the same
+       waveform is open by ±25 mV over only 0.516, 0.578 and 0.625 UI at slow, typical and fast.
+     - moderate
+     - The row keeps the customary width at the zero line. The lane prints the width at ±25 mV
+       (``eye_width_25mv_ui``) beside it, and the datasheet gives both and says which one the
+       row holds.
+     - ``tests/test_measure.py``: a symmetric trapezoidal eye with its width at 0 V and at
+       ±25 mV worked by hand, the nearer level setting the width in both orders, and bad inputs.
+       The figures of ``signoff sim`` of ``lane`` on 2bfd6ba agree with the review's.
+   * - G3
+     - The sign-off table labels the lane's figures "on the schematic" where the README says
+       extracted stage.
+     - moderate
+     - No change was needed in the configuration. The output stage has been in the library of
+       ``signoff/tamseg.toml`` with its layout key and the merged extraction since commit
+       2cbd2d6, so signoff simulates the extraction, and its run line lists the schematic cells
+       of a bench without the output stage. signoff labels a row "on the schematic" whenever any
+       cell of its bench is a schematic, which holds for every transmitter bench until the other
+       blocks are drawn. The README's source column says so.
+     - The run line of the ``lane`` bench in the CI run ("Schematic of clock_buffer, retimer,
+       tap_select, pulse_generator, driver_bias and 4 more", the four being pullup_bias,
+       replica, strongarm and pad_esd).
+   * - G4
+     - At ff, 1.14 V, 105 C the lane misses its running start (the bias loop's states 59 mV
+       off) and vdrv takes 43 UI to settle.
+     - moderate
+     - Newton failed at that case on the guesses the lane gave the far pads and the receiver, and
+       ngspice's fallback dropped the held states. Those nodes are linear and carry no
+       common-mode current at DC, so the lane now gives them no guess. Why the guesses fail at
+       that case alone was not found.
+     - The lane there started 0.000 mV from its running point, vdrv settled in 0 UI, 0 errors in
+       127 bits and 97.92 mVppd (``signoff sim`` of ``lane`` at fast with 1.14 V and 105 C,
+       commit 2343273), recorded in the crossed corners. ``tests/test_lane_bench.py`` checks the
+       start.
+   * - G5
+     - At ss, 1.14 V, −40 C the model reads the transistor eye 15 % high (97.41 against 84.74
+       mVppd).
+     - moderate
+     - Partly fixed. The model takes the channel to have carried the stream's first bit for
+       ever, while the lane started at its stopped difference of +309 mV and sent the held ones
+       for 6 UI, and the channel's slow tail carried that into the compared bits. The stream now
+       starts in the PRBS's run of seven ones and the pads at the model's level of it. The error
+       fell to 10.96 % (87.28 against 96.84 mVppd). About 3 mV of the rest is the all-segment
+       edge arriving about 10 ps after the one-segment edge the model uses; the remainder was
+       not found.
+     - The lane there (``signoff sim`` of ``lane`` at slow with 1.14 V and −40 C, commit
+       2343273), recorded in the crossed corners, under the 20 % row.
+
 Lesser findings
 ---------------
 
@@ -469,3 +555,11 @@ vdrv had no bound. With the run lengths of case F1 the slow impedance bench runs
 at the low end (``signoff sim`` of ``zout`` at slow, commits da9c895 and 3a8e63b). The slow
 characterisation sends its step at bit 104 and vdrv drifts 0.41 mV after it, under the row
 ``vdrv_drift``.
+
+The lane that met the specification had three lesser findings. When the climb stopped at its
+move limit it kept the centre even where the round's best was better, and it now keeps the better
+of the two (commit 338e7a4, logic cases ``search_move_limit_keeps_round_best`` and
+``search_move_limit_keeps_centre``). ``make lane`` printed nothing for most of its run, and it now
+follows the bench's progress file (steps and the transient's UI). The off pull-up array loads each
+output with about 204 fF against 96 fF for that side's MUX devices while the calibration rests at
+code 0, and it is left as it is until swing settings are added.
