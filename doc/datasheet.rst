@@ -62,7 +62,8 @@ highest value of the four handovers between 0.8 and 1.25.
 
 The generator does not meet them yet (``signoff sim`` of ``handover`` on 698d933, generator of
 2bfd6ba; ``pulse`` with the same generator). The four handovers agree within 0.02, and the table
-gives the p to p handover for the crossing and the time under 0.9.
+gives the p to p handover for the crossing and the time under 0.9. The CI run of d1e4458 gave the lowest and
+highest sums within 0.001 of these at every corner and at the crossed case.
 
 .. list-table::
    :header-rows: 1
@@ -484,9 +485,7 @@ The corners are those of the specification (typical tt, 1.2 V, 25 C; slow ss, 1.
 rppd and cap_cmim at worst case; fast ff, 1.26 V, −40 C at best case). "Extracted stage" means
 the transmitter with its output stage extracted from the drawing (merged fingers) and every
 other block on its schematic. Every figure of this table comes from the CI run of commit
-e7c3330 named in the README, on a clean clone beside a copy of shared with an empty HOME, except
-the logic cases, which are from the logic bench on commit 338e7a4 (the CI run, with two cases
-fewer, gave 47, 0, 0).
+d1e4458 named in the README, on a clean clone beside a copy of shared with an empty HOME.
 The channel is the project's own model, and no compliance with a standard is claimed. A
 transient run of 127 bits proves no low error rate, and ngspice's devices are silent in
 transient, so the bit error rate is given only as the model's estimate (the timing margin at
@@ -510,30 +509,37 @@ transient, so the bit error rate is given only as the model's estimate (the timi
      - ``lane``
      - extracted stage
    * - far-end eye height (mVppd)
-     - 100.31
-     - 85.21
-     - 114.07
+     - 99.15
+     - 85.10
+     - 114.32
      - 50
      - ``lane``
      - extracted stage
-   * - far-end eye width (UI)
+   * - far-end eye width at 0 V, the row's (UI)
      - 0.891
      - 0.859
      - 0.891
      - 0.55
      - ``lane``
      - extracted stage
+   * - far-end eye width where also open by ±25 mV (UI)
+     - 0.594
+     - 0.516
+     - 0.641
+     -
+     - ``lane``
+     - extracted stage
    * - energy per bit (pJ)
-     - 9.556
-     - 7.922
-     - 11.160
+     - 9.533
+     - 7.923
+     - 11.158
      - 18 at typical (stretch 10)
      - ``lane``
      - extracted stage
    * - model eye height on the same bits (mVppd), error against transistors
-     - 104.14, 3.8 %
-     - 89.01, 4.5 %
-     - 116.40, 2.0 %
+     - 104.87, 5.8 %
+     - 89.86, 5.6 %
+     - 117.38, 2.7 %
      - 20 %
      - ``lane``
      - model
@@ -754,6 +760,56 @@ those that run printed.
 The bit centres of the runs lie at 82 mV or more at slow (93 and 106 mV at typical and fast),
 so the level loses up to two thirds of itself once a UI. At slow the dips spread from 17 to
 54 mV between runs, while at typical and fast every run dips by about the same.
+
+The same figures from the CI run of d1e4458 follow. The pulse generator is the one above, so
+the handover is unchanged, but the PRBS now starts in its run of seven ones (design review, case
+G5), so the runs sit at other places of the compared window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (lane, CI run of d1e4458)
+     - Typical
+     - Slow
+     - Fast
+   * - far-end eye height (mVppd)
+     - 99.15
+     - 85.10
+     - 114.32
+   * - far-end eye width at 0 V, the row's (UI)
+     - 0.891
+     - 0.859
+     - 0.891
+   * - far-end eye width at ±25 mV (UI)
+     - 0.594
+     - 0.516
+     - 0.641
+   * - IP supply current, peak to peak (mApp)
+     - 24.82
+     - 16.11
+     - 33.36
+   * - its 2.5 GHz line (mApp)
+     - 12.00
+     - 6.94
+     - 18.15
+   * - near-end dip on runs, largest and smallest (mV)
+     - 79.56, 23.89
+     - 53.44, 16.54
+     - 58.18, 50.89
+   * - lowest near-end level inside a run (mV)
+     - 19.27
+     - 31.62
+     - 54.87
+   * - vdrv ripple (mV)
+     - 10.13
+     - 11.77
+     - 9.30
+
+At typical one run of the 16 sets the largest dip. It is the run of four ones at compared bits
+117 to 120, whose level falls from 99 to 19 mV in the UI before its last bit, while the other 15
+runs dip by 24 to 48 mV. Its cause was not found (a hand reading of that run's waveform with
+the measurement code, not a simulation). No row judges these figures, and they will move once
+the handover rows are met.
 
 Package supply
 ~~~~~~~~~~~~~~
@@ -1245,7 +1301,7 @@ Each plot in ``doc/`` is generated and committed with the make target that draws
      - SDD21 of the channel model
      - ``make channel`` (``channel/gen_channel.py``)
    * - ``eye_typical.png``, ``eye_slow.png``, ``eye_fast.png``
-     - far-end eye of the transistor lane, extracted stage, 127 bits after start-up (CI run of e7c3330)
+     - far-end eye of the transistor lane, extracted stage, 127 bits after start-up (CI run of d1e4458)
      - ``make eyes RUNS=...`` (``benches/plot_eye.py`` on the ``lane.txt`` of each corner's run)
    * - ``training_trace.png``
      - the segment search around the model at typical (CI run of e7c3330, lane bench at typical)

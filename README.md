@@ -37,10 +37,11 @@ paragraph below the table names the run.
 | figure | typical | slow | fast | limit | run | source |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, 127 bits compared | 0 | 0 | 0 | 0 | `lane` | extracted stage |
-| far-end eye height (mVppd) | 100.31 | 85.21 | 114.07 | 50 | `lane` | extracted stage |
-| far-end eye width (UI) | 0.891 | 0.859 | 0.891 | 0.55 | `lane` | extracted stage |
-| energy per bit (pJ) | 9.556 | 7.922 | 11.160 | 18 at typical (stretch 10) | `lane` | extracted stage |
-| model eye height on the same bits (mVppd), error against transistors | 104.14, 3.8 % | 89.01, 4.5 % | 116.40, 2.0 % | 20 % | `lane` | model |
+| far-end eye height (mVppd) | 99.15 | 85.10 | 114.32 | 50 | `lane` | extracted stage |
+| far-end eye width at 0 V, the row's (UI) | 0.891 | 0.859 | 0.891 | 0.55 | `lane` | extracted stage |
+| far-end eye width where also open by ±25 mV (UI) | 0.594 | 0.516 | 0.641 | | `lane` | extracted stage |
+| energy per bit (pJ) | 9.533 | 7.923 | 11.158 | 18 at typical (stretch 10) | `lane` | extracted stage |
+| model eye height on the same bits (mVppd), error against transistors | 104.87, 5.8 % | 89.86, 5.6 % | 117.38, 2.7 % | 20 % | `lane` | model |
 | codes found by tamseg_ctrl (pu_code; pre, post) | 0; 0, 4 | 0; 0, 4 | 0; 0, 4 | | `lane`, `model` | Icarus around the model |
 | timing margin at 1e-12 (UI), 0.02 UI rms jitter and 2 mV rms noise | 0.555 | 0.539 | 0.570 | 0.15 | `model` | model, estimate |
 | single-ended impedance over the swing after calibration, vdrv running (ohm) | 47.24 to 51.04 | 52.17 to 56.37 | 42.58 to 46.11 | 40 to 60 | `zout` | extracted stage |
@@ -48,27 +49,51 @@ paragraph below the table names the run.
 | de-emphasis, 1 to 4 of 12 segments on post (dB) | 1.53, 3.47, 5.96, 9.46 | | | 1.6, 3.5, 6.0, 9.5 ± 1 | `deemph` | extracted stage |
 | segment current, switching mean (mA) | 0.803 | 0.659 (0.667 at −40 C) | 0.948 | 0.65 at every corner | `driver_bias` | extracted stage |
 | lane's vdrv settling from its running start (UI) | 4 | 6 | 4 | 40 | `lane` | extracted stage |
+| IP supply current, peak to peak and its 2.5 GHz line (mApp) | 24.82, 12.00 | 16.11, 6.94 | 33.36, 18.15 | | `lane` | extracted stage |
+| near-end dip on runs of three or more equal bits, largest and smallest of 16 runs (mV) | 79.56, 23.89 | 53.44, 16.54 | 58.18, 50.89 | | `lane` | extracted stage |
+| summed MUX current of two adjacent generators through the handover, fraction of on | 0.559 to 1.312 | 0.702 to 1.214 (0.968 to 1.143 with rppd at 234 ohm/sq) | 0.340 to 1.408 | 0.8 to 1.25, open | `handover` | schematic |
 | word launch of the benches (ns from the rising clk8 edge) | 0.89 | 0.60 | −1.49 | inside the retimer's window | `retimer`, `lane` | schematic |
 | output capacitance of the drawn stage alone (fF) | 617.97 | 627.85 | 612.41 | 800 | `stage` | extracted layout |
-| logic cases around the model, failed, unknown outputs after reset | 47, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
+| logic cases around the model, failed, unknown outputs after reset | 49, 0, 0 | | | 0 failed, 0 unknown | `logic` | Icarus and cocotb |
 | training runs at the model's best allocation (5 channels, 3 corners, 2 seeds) | 30 of 30 | | | within 2 mV of the best | `logic` | Icarus around the model |
-| routing violations; setup and hold slack at slow and fast (ns) | 0; 0.136, 0.098 (slow), 1.209, 0.105 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
-| routed logic's power at typical in data mode (mW) | 9.44 (3.78 pJ/bit) | | | | `flow` | OpenROAD, not in the energy row |
+| routing violations; setup and hold slack at slow and fast (ns) | 0; 0.049, 0.093 (slow), 1.190, 0.100 (fast) | | | 0; 0 | `flow` | OpenROAD, 5 % derate |
+| routed logic's power at typical in data mode (mW) | 9.76 (3.90 pJ/bit) | | | | `flow` | OpenROAD, not in the energy row |
 | channel SDD21 at 1.25 GHz | −14.00 dB | | | −14.0 ± 0.2 dB | `tests/test_channel.py` | channel model |
-| CPU time of the lane bench (min) | 17.3 | 18.0 | 18.9 | 35 | `lane` | |
+| CPU time of the lane bench (min) | 18.0 | 18.5 | 19.2 | 35 | `lane` | |
 
-Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit e7c3330
+Every figure of the table comes from one CI run: `.ci/run` on a clean clone of commit d1e4458
 beside a copy of shared with an empty HOME, with nothing else running on the machine. It took
-33 minutes of wall time on eight cores, within the 60-minute budget, and 190 CPU minutes in
-all. Its verdicts were `SIGNOFF OPEN tamseg` (spec 49 of 50, with the one failing row on the
-pending list, and every planted fault caught) and `SIGNOFF PASS output_stage` (DRC zero, LVS
-matched, layout fault caught), and pytest passed (493 tests). Its spec phase took 22 minutes and
-its faults phase 11. The machines that run CI here differ about twofold in speed (the CI of
-d65cad8 took 55 minutes and 280 CPU minutes on a slower one), so CPU figures are compared as
-ratios within one run. After e7c3330 the calibration, running and transient decks were made to
-share their common lines (the generated decks are byte-identical), and a second `.ci/run` on a
-clean clone of 67ca7ec, in the same conditions, gave every row's figure identical to the table,
-the same verdicts and 493 passed tests, in 29 min 34 s of wall time and 164.0 CPU minutes.
+34 min 18 s of wall time on eight cores and 197.3 CPU minutes in all. Its verdicts were
+`SIGNOFF OPEN tamseg` (spec 51 of 54, the three failing rows all on the pending list, and every
+planted fault caught, 3 of 3) and `SIGNOFF PASS output_stage` (DRC zero, LVS matched, layout
+fault caught), and pytest passed (528 tests). Its spec phase took 22 minutes and its faults
+phase 11. The machines that run CI here differ about twofold in speed (the CI of d65cad8 took
+55 minutes and 280 CPU minutes on a slower one), so CPU figures are compared as ratios within
+one run.
+
+signoff's own table calls the transmitter rows "met on the schematic". That is its label for any
+bench that still holds a schematic block, and every transmitter bench holds eight or nine of
+them. The output stage is in the library of `signoff/tamseg.toml` with its layout key and its
+merged extraction, so signoff simulates the extraction, and its note for the lane lists the
+other blocks as schematic ("clock_buffer, retimer, tap_select, pulse_generator, driver_bias and
+4 more"). The source column here says "extracted stage" for those figures.
+
+The MUX current is now held through each handover as a current. The `handover` bench adds the
+MUX currents of two adjacent generators from the middle of one pulse to the middle of the next,
+and rows of the project's own hold the sum between 0.8 and 1.25 of the on current. The present
+generator does not meet them at the three corners (table above). Six changes were tried, and
+the best one met them everywhere but the low side at fast (0.72), but it drew 2.3 times the
+charge from vdrv and missed two driver bias rows at slow, so it was not kept (datasheet,
+Handover; design failures). The lane now prints the supply current's ripple and the near-end
+dips that the handover leaves on runs of equal bits, and the far-end eye width where the eye
+is also open by ±25 mV beside the row's width at 0 V. `make lane-supply` runs the lane at slow
+with bond wires and the on-die decoupling cell `decap` (0 errors, 85.05 mVppd, 12.23 mVpp of
+die supply bounce on commit a3eb3e7). The lane's PRBS now starts in its run of seven ones with
+the pads at the model's level of that run, and Newton gets no guesses on the far end. That
+gives the running start at ff, 1.14 V, 105 C and brings the model within 10.96 % of the lane at
+ss, 1.14 V, −40 C (it was 14.96 %); both cases are recorded in `doc/crossed_corners.rst`. When
+the climb stops at its move limit it now keeps the better of its centre and its round's best.
+`make lane` shows the bench's progress while it runs.
 
 Training now ends at pre 0, post 4 on the 14 dB channel at every corner, where the sign-sign
 search alone kept pre 1, post 3. Once the sign loop settles, tamseg_ctrl sends one window at each
@@ -92,12 +117,13 @@ source impedance, so the high check turns over within 4.5 mV of its margin. `mak
 far-end eye of its run.
 
 Every row of the specification that is not met is listed in `signoff/pending`, which CI prints.
-The one failing row is the pulse width at slow with rppd at its best case (1.129 UI against
-1.1 UI, a crossed case of the project's own, with six recorded attempts). The other item is the
+The failing rows are the pulse width at slow with rppd at its best case (1.129 UI against
+1.1 UI, a crossed case of the project's own) and the two handover rows (0.340 and 1.408 of the
+on current at fast against 0.8 and 1.25), each with six recorded attempts. The other item is the
 CPU total against the plan's 240 minutes, which this machine cannot measure. The plots in `doc/`
 are the channel loss (`channel_loss.png`), the lane's eyes on the extracted stage from the CI
-run of e7c3330 (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
-from the same run (`training_trace.png`), the model's bathtub at typical at pre 0, post 4
+run of d1e4458 (`eye_typical.png`, `eye_slow.png`, `eye_fast.png`), the training trace at typical
+from the CI run of e7c3330 (`training_trace.png`), the model's bathtub at typical at pre 0, post 4
 (`bathtub.png`) and the drawn output stage (`output_stage_layout.png`), each with its generator
 named in the datasheet.
 
