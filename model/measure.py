@@ -230,12 +230,7 @@ def supply_ripple(t, current, t_start, n_ui, ui, cutoff_harmonic=None,
     if cutoff_harmonic is not None and not cutoff_harmonic >= 1:
         raise MeasurementError(f"a cutoff at {cutoff_harmonic} times the UI rate removes the line itself")
     n_ui = int(n_ui)
-    t_stop = t_start + n_ui * ui
-    slack = ROUNDING * ui
-    if t_start < t[0] - slack or t_stop > t[-1] + slack:
-        raise MeasurementError(
-            f"window {t_start:.4g} to {t_stop:.4g} s falls outside the waveform, "
-            f"{t[0]:.4g} to {t[-1]:.4g} s")
+    _check_window(t, t_start, n_ui, ui)
 
     # even samples over the whole UIs, the last one left out
     count = n_ui * points_per_ui
@@ -262,17 +257,23 @@ def energy_per_bit(t, current, vdd, t_start, n_bits, ui) -> float:
         raise MeasurementError(f"bit count must be at least 1, not {n_bits}")
     if ui <= 0:
         raise MeasurementError(f"UI must be positive, not {ui}")
-    t_stop = t_start + n_bits * ui
-    slack = ROUNDING * ui
-    if t_start < t[0] - slack or t_stop > t[-1] + slack:
-        raise MeasurementError(
-            f"window {t_start:.4g} to {t_stop:.4g} s falls outside the waveform, "
-            f"{t[0]:.4g} to {t[-1]:.4g} s")
+    t_stop = _check_window(t, t_start, n_bits, ui)
     t_start = max(t_start, t[0])
     t_stop = min(t_stop, t[-1])
 
     charge = _integral_to(t, current, t_stop) - _integral_to(t, current, t_start)
     return vdd * charge / n_bits
+
+
+def _check_window(t, t_start, n_ui, ui):
+    """End of a window of n_ui UIs from t_start, which must lie on the waveform."""
+    t_stop = t_start + n_ui * ui
+    slack = ROUNDING * ui
+    if t_start < t[0] - slack or t_stop > t[-1] + slack:
+        raise MeasurementError(
+            f"window {t_start:.4g} to {t_stop:.4g} s falls outside the waveform, "
+            f"{t[0]:.4g} to {t[-1]:.4g} s")
+    return t_stop
 
 
 def _check_timing(t0, ui, phases, n_bits):

@@ -1,11 +1,11 @@
 """The handover bench's measures, run by ngspice on behavioural pulse nodes and MUX currents."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from tests.ngspice_batch import run_batch
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "handover.sp"
@@ -72,12 +72,7 @@ def handover_deck(lags, missing=None):
 
 
 def run(tmp_path, deck):
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise RuntimeError("ngspice is not on the PATH, and the handover measures cannot be checked without it")
-    (tmp_path / "deck.sp").write_text(deck)
-    result = subprocess.run([executable, "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    _, log = run_batch(tmp_path, deck, "the handover measures")
     figures = {}
     for name, value in NUMBER.findall(log):
         try:

@@ -1,14 +1,13 @@
 """vdrv's settling rule, in Python and in the ngspice runs that pause on it."""
 
 import re
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
 from model import calibration, characterise, settling
 from model.measure import MeasurementError, read_wrdata
+from tests.ngspice_batch import run_batch
 
 UI = settling.UI
 
@@ -70,14 +69,9 @@ def test_garbled_waveform_fails():
 # ngspice runs of the pausing transients on a behavioural vdrv
 
 def run_deck(folder, text):
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise RuntimeError("ngspice is not on the PATH, and the settling runs cannot be checked without it")
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}:\n{log[-2000:]}")
+    returncode, log = run_batch(folder, text, "the settling runs")
+    if returncode != 0:
+        raise RuntimeError(f"ngspice exited with {returncode}:\n{log[-2000:]}")
     return log
 
 
