@@ -874,7 +874,7 @@ cells and the driver bias (apart from its three held states) to Newton, which co
 few iterations from the moved point.
 
 The stopped operating point spent its time on the channel
---------------------------------------------------------
+---------------------------------------------------------
 
 The lane's stopped operating point took 176 to 196 CPU s a corner in the CI run of 280209c,
 while the characterisation's own transient op, on the same transmitter without the channel,
@@ -1222,7 +1222,7 @@ the step at bit 112 and drifted 0.97 mV after it. Why Newton converged there thi
 looked into, so a fallback can still happen, and the row then fails.
 
 The impedance transient read low while vdrv settled and with a coarse step at fast
----------------------------------------------------------------------------------
+----------------------------------------------------------------------------------
 
 The first run of ``benches/zout_transient.py`` at slow (``signoff sim`` of ``zout_transient``, the
 tree of commit d195c1b before it was committed), with its windows from 64 UI after the clocks
