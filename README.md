@@ -69,7 +69,10 @@ planted fault caught, 3 of 3) and `SIGNOFF PASS output_stage` (DRC zero, LVS mat
 fault caught), and pytest passed (528 tests). Its spec phase took 22 minutes and its faults
 phase 11. The machines that run CI here differ about twofold in speed (the CI of d65cad8 took
 55 minutes and 280 CPU minutes on a slower one), so CPU figures are compared as ratios within
-one run.
+one run. After d1e4458 the measurements' window check and the tests' ngspice helper were
+each put in one place, and a second `.ci/run` on a clean clone of 93d7768, in the same
+conditions, gave every row's figure identical to the table, the same verdicts and 528 passed
+tests, in 30 min 21 s of wall time and 172.0 CPU minutes.
 
 signoff's own table calls the transmitter rows "met on the schematic". That is its label for any
 bench that still holds a schematic block, and every transmitter bench holds eight or nine of
