@@ -439,7 +439,10 @@ also missed once on the 14 dB channel at fast (seed 16, pre 0, post 3, 19.2 mV l
 Ports of the transmitter
 ------------------------
 
-The transmitter top is ``tamseg_tx`` in ``netlist/lane.spice``.
+The transmitter top is ``tamseg_tx`` in ``netlist/lane.spice``. In ngspice a deck that holds
+``tamseg_tx`` must not define a parameter named ``vdd`` or ``vss`` (in any case), because the
+output stage's instance line inside it has more than 100 nodes and ngspice then disconnects that
+node, which leaves both pads at 0 V.
 
 .. list-table::
    :header-rows: 1
