@@ -442,7 +442,7 @@ Ports of the transmitter
 The transmitter top is ``tamseg_tx`` in ``netlist/lane.spice``. In ngspice a deck that holds
 ``tamseg_tx`` must not define a parameter named ``vdd`` or ``vss`` (in any case), because the
 output stage's instance line inside it has more than 100 nodes and ngspice then disconnects that
-node, which leaves both pads at 0 V.
+node, so the stage's loads and pull-up sources hang from a floating node.
 
 .. list-table::
    :header-rows: 1
