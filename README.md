@@ -73,6 +73,10 @@ one run. After d1e4458 the measurements' window check and the tests' ngspice hel
 each put in one place, and a second `.ci/run` on a clean clone of 93d7768, in the same
 conditions, gave every row's figure identical to the table, the same verdicts and 528 passed
 tests, in 30 min 21 s of wall time and 172.0 CPU minutes.
+The latest `.ci/run`, on a fresh clone of 12adef6 in the same conditions with `CI=true`, gave
+values identical to the table, the same verdicts and 528 passed tests in 58 min 15 s of wall time
+and 335.7 CPU minutes, on a machine about twice as slow (spec phase 39 minutes, faults phase 18);
+that CPU total is over the 200 minutes CI is allowed, and stays on the pending list.
 
 signoff's own table calls the transmitter rows "met on the schematic". That is its label for any
 bench that still holds a schematic block, and every transmitter bench holds eight or nine of
