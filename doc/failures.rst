@@ -239,9 +239,9 @@ In the first ``driver_bias`` bench the IP supply node was called ``vdd``, the sa
 corner's parameter. ngspice then left the output stage's loads unconnected (out_n at 0 V and
 1.2 mA from the supply, operating point at typical) while the driver bias itself biased
 correctly. The cause is that ngspice replaces a node named like a parameter of the deck on an
-instance line of more than 100 nodes, and the output stage's line has 105. The IP supply node of that bench is
-``vdd_ip``; for a deck that holds ``tamseg_tx`` the datasheet's section "Ports of the
-transmitter" gives the rule.
+instance line of more than 100 nodes, and the output stage's line has 105. The IP supply node of
+that bench is ``vdd_ip``; for a deck that holds ``tamseg_tx`` the datasheet's section "Ports of
+the transmitter" gives the rule.
 
 Measures with param expressions failed on a second pass
 -------------------------------------------------------
